@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lane_bench.py    block and lane benches run by signoff
+# ============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from rxbench import clock, frontend, lane, lock, ring  # noqa: E402
+from rxbench.measure import MeasureError  # noqa: E402
+from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
+
+TARGET = 625e6
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def calibrate(sim, vdd):
+    frequencies = ring.dac_sweep(sim, vdd)
+    code = ring.nearest_code(frequencies, TARGET)
+    largest, smallest = ring.dac_steps(frequencies)
+    emit("ring_code", code)
+    emit("ring_error_at_code_pct", (frequencies[code] / TARGET - 1) * 100)
+    emit("ring_fmin_mhz", min(frequencies) / 1e6)
+    emit("ring_fmax_mhz", max(frequencies) / 1e6)
+    return frequencies, code, largest, smallest
+
+
+def model_bench(sim, vdd):
+    frequencies, code, largest, smallest = calibrate(sim, vdd)
+    for index, frequency in enumerate(frequencies):
+        emit(f"ring_code{index:02d}_mhz", frequency / 1e6)
+    emit("dac_step_max_pct", largest)
+    emit("dac_step_min_pct", smallest)
+    emit("pushing_pct_per_100mv", abs(ring.pushing(sim, code, vdd)))
+
+    boost = frontend.ctle_boost(sim)
+    emit("ctle_boost_db", boost["ctle_boost_db"])
+
+    latency = clock.clock_latency(sim, code)
+    emit("clock_latency_ps", latency["latency_s"] * 1e12)
+    emit("clock_latency_ui", latency["latency_ui"])
+
+    narrow = lock.lock_edges(sim, code, wide=False)
+    wide = lock.lock_edges(sim, code, wide=True)
+    emit("lock_narrow_low_pct", narrow[0])
+    emit("lock_narrow_high_pct", narrow[1])
+    emit("lock_wide_low_pct", wide[0])
+    emit("lock_wide_high_pct", wide[1])
+    emit("lock_narrow_pct", min(abs(narrow[0]), abs(narrow[1])))
+    emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
+    emit("centre_phase_ui", lock.centre_phase(sim, code))
+
+
+def lane_bench(sim, vdd):
+    _, code, _, _ = calibrate(sim, vdd)
+    emit("termination_ohm", frontend.termination(sim))
+    emit("ctle_common_mode_v", frontend.ctle_common_mode(sim))
+    figures, _ = lane.run(sim, vdd, code, eye_png=sim.workdir / "eye.png")
+    for name, value in figures.items():
+        emit(name, value)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="tuslockrx benches")
+    parser.add_argument("bench", choices=["model", "lane"])
+    arguments = parser.parse_args()
+    try:
+        sim = Sim.from_environment()
+        vdd = corner_vdd()
+        if arguments.bench == "model":
+            model_bench(sim, vdd)
+        else:
+            lane_bench(sim, vdd)
+    except (SimError, MeasureError, ValueError) as error:
+        print(f"bench {arguments.bench} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

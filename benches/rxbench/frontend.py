@@ -1,0 +1,250 @@
+# ============================================================================
+# frontend.py    termination, CTLE boost and common mode
+# ============================================================================
+import math
+
+import numpy as np
+
+from .spice import SimError
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+BOOST_FREQUENCY = 625e6
+REFERENCE_CURRENT = 50e-6
+TEST_CURRENT = 1e-3
+
+# Six slicer inputs and the edge detector's limiting stage on each output,
+# drawn as inverted kit NMOS gates (w=6 l=0.15, about 9 fF each, 63 fF a
+# side at tt) until those blocks have their own sizes.
+GATE_LOADS = 7
+
+FRONTEND = """
+Vdd      vdd      0 {{vdd}}
+Vddctle  vddctle  0 {{vdd}}
+Iref     vdd      iref {iref}
+
+Xbias    iref ibias_ctle ibias_pg ibias_dac vdd 0 bias
+Victle   ibias_ctle ictle_in 0
+Vipg     ibias_pg   ipg_in   0
+Vidac    ibias_dac  idac_in  0
+XMpg     ipg_in  ipg_in  0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMdac    idac_in idac_in 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+Vsp      sp  0   dc 0 ac 0.5
+Vsn      sn  0   dc 0 ac -0.5
+Rsp      sp  cp  50
+Rsn      sn  cn  50
+Ckp      cp  inp 1u
+Ckn      cn  inn 1u
+{test_source}
+Xterm    inp inn vcm vdd 0 rx_term
+Xctle    inp inn dp dn ictle_in vddctle 0 ctle
+
+XLoadP   0 dp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={loads}
+XLoadN   0 dn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={loads}
+"""
+
+
+class FrontendError(ValueError):
+    pass
+
+
+def netlist(test_current=0.0):
+    """Bench around rx_term, ctle and bias, with an optional DC test current."""
+    source = ""
+    if test_current:
+        source = f"Itest    inn inp dc {test_current:.6g}"
+    return FRONTEND.format(iref=f"{REFERENCE_CURRENT:.6g}", test_source=source, loads=GATE_LOADS)
+
+
+# ----------------------------------------------------------------------------
+# Pure helpers
+# ----------------------------------------------------------------------------
+def _response(frequency, gain_db):
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+        gain_db = np.asarray(gain_db, dtype=float)
+    except (TypeError, ValueError):
+        raise FrontendError("frequency and gain must be numeric arrays") from None
+    if frequency.ndim != 1 or frequency.shape != gain_db.shape:
+        raise FrontendError("frequency and gain must be 1-D arrays of one length")
+    if frequency.size < 3:
+        raise FrontendError("a response needs at least three points")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gain_db)):
+        raise FrontendError("the response holds a NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise FrontendError("frequency must be positive and rise strictly")
+    return frequency, gain_db
+
+
+def gain_at(frequency, gain_db, target):
+    """Gain in dB at target, interpolated on a log frequency axis."""
+    frequency, gain_db = _response(frequency, gain_db)
+    if not (frequency[0] <= target <= frequency[-1]):
+        raise FrontendError(f"{target:g} Hz lies outside the sweep "
+                            f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log10(target), np.log10(frequency), gain_db))
+
+
+def boost(frequency, gain_db, boost_frequency=BOOST_FREQUENCY):
+    """Boost, DC gain and peak of a CTLE response given in dB.
+
+    The DC gain is read at the first point, which must lie two decades or
+    more below the boost frequency.
+    """
+    frequency, gain_db = _response(frequency, gain_db)
+    if frequency[0] > boost_frequency / 100:
+        raise FrontendError(f"sweep starts at {frequency[0]:g} Hz, too close to "
+                            f"{boost_frequency:g} Hz to stand for DC")
+    dc = float(gain_db[0])
+    at_boost = gain_at(frequency, gain_db, boost_frequency)
+    peak = int(np.argmax(gain_db))
+    return {
+        "ctle_boost_db": at_boost - dc,
+        "ctle_dc_gain_db": dc,
+        "ctle_gain_625m_db": at_boost,
+        "ctle_peak_gain_db": float(gain_db[peak]),
+        "ctle_peak_frequency_hz": float(frequency[peak]),
+    }
+
+
+def differential_resistance(v_inp, v_inn, current):
+    """Resistance seen by a current driven into inp and out of inn."""
+    values = (v_inp, v_inn, current)
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise FrontendError(f"voltages and current must be finite, got {values!r}")
+    if current == 0:
+        raise FrontendError("a test current of zero gives no resistance")
+    resistance = (v_inp - v_inn) / current
+    if resistance <= 0:
+        raise FrontendError(f"termination reads {resistance:g} ohm; the test current "
+                            "or the nodes are swapped")
+    return resistance
+
+
+def worst_current_error(currents, target=REFERENCE_CURRENT):
+    """Largest relative error of a {label: amps} mapping, as (label, error)."""
+    if not currents:
+        raise FrontendError("no currents to compare")
+    if not target > 0:
+        raise FrontendError(f"target current {target!r} A is not positive")
+    for label, value in currents.items():
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise FrontendError(f"current for {label!r} is {value!r}; the output sources nothing")
+    label = max(currents, key=lambda key: abs(currents[key] - target))
+    return label, (currents[label] - target) / target
+
+
+def common_mode(v_outp, v_outn):
+    values = (v_outp, v_outn)
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise FrontendError(f"output voltages must be finite, got {values!r}")
+    return 0.5 * (v_outp + v_outn)
+
+
+# ----------------------------------------------------------------------------
+# Simulations
+# ----------------------------------------------------------------------------
+def ctle_boost(sim, name="frontend_ac"):
+    """CTLE gain from the line nodes to dp/dn, swept 1 MHz to 20 GHz."""
+    body = netlist() + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 100 1meg 20g",
+        "let fhz = real(frequency)",
+        "let gain = db(v(dp,dn)/v(inp,inn))",
+        f"wrdata {name}.dat fhz gain",
+        "let points = length(gain)",
+        "print points",
+        "quit",
+        ".endc",
+    ])
+    sim.run(name, body, expect=["points"])
+    table = sim.table(f"{name}.dat")
+    if "fhz" not in table or "gain" not in table:
+        raise SimError(f"{name}.dat lacks the fhz and gain columns")
+    return boost(table["fhz"], table["gain"])
+
+
+def termination(sim, name="frontend_termination"):
+    """Differential termination in ohm, DC, from a 1 mA test current."""
+    body = netlist(TEST_CURRENT) + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let term_inp = v(inp)",
+        "let term_inn = v(inn)",
+        "print term_inp term_inn",
+        "quit",
+        ".endc",
+    ])
+    values = sim.run(name, body, expect=["term_inp", "term_inn"])
+    return differential_resistance(values["term_inp"], values["term_inn"], TEST_CURRENT)
+
+
+def operating_point(sim, name="frontend_op"):
+    """Front-end bias point: centre tap, output common mode and currents."""
+    body = netlist() + "\n".join([
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let op_vcm = v(vcm)",
+        "let op_outp = v(dp)",
+        "let op_outn = v(dn)",
+        "let op_ictle = -i(vddctle)",
+        "let op_ibias_ctle = i(victle)",
+        "let op_ibias_pg = i(vipg)",
+        "let op_ibias_dac = i(vidac)",
+        "let op_ifront = -i(vdd)",
+        "print op_vcm op_outp op_outn op_ictle op_ibias_ctle op_ibias_pg op_ibias_dac op_ifront",
+        "quit",
+        ".endc",
+    ])
+    keys = ["op_vcm", "op_outp", "op_outn", "op_ictle", "op_ibias_ctle", "op_ibias_pg",
+            "op_ibias_dac", "op_ifront"]
+    values = sim.run(name, body, expect=keys)
+    return {
+        "vcm": values["op_vcm"],
+        "ctle_common_mode": common_mode(values["op_outp"], values["op_outn"]),
+        "ctle_current": values["op_ictle"],
+        "ibias_ctle": values["op_ibias_ctle"],
+        "ibias_pg": values["op_ibias_pg"],
+        "ibias_dac": values["op_ibias_dac"],
+        "term_and_bias_current": values["op_ifront"],
+    }
+
+
+def bias_compliance(sim, low=0.4, high=1.2, name="frontend_bias"):
+    """Output currents of the bias block with every output held at low and high."""
+    measures = []
+    for port in ("ctle", "pg", "dac"):
+        for label, level in (("low", low), ("high", high)):
+            measures.append(f"meas dc bias_{port}_{label} find i(vm{port}) at={level:g}")
+    body = "\n".join([
+        "Vdd      vdd  0 {vdd}",
+        f"Iref     vdd  iref {REFERENCE_CURRENT:.6g}",
+        "Xbias    iref octle opg odac vdd 0 bias",
+        "Vmctle   octle vout 0",
+        "Vmpg     opg   vout 0",
+        "Vmdac    odac  vout 0",
+        "Vout     vout  0 0",
+        ".control",
+        "set num_threads=1",
+        f"dc Vout {low:g} {high:g} {high - low:g}",
+        *measures,
+        "quit",
+        ".endc",
+    ])
+    keys = [f"bias_{port}_{label}" for port in ("ctle", "pg", "dac") for label in ("low", "high")]
+    values = sim.run(name, body, expect=keys)
+    currents = {key: values[key] for key in keys}
+    label, error = worst_current_error(currents)
+    return {**currents, "bias_worst_output": label, "bias_worst_error": error}
+
+
+def ctle_common_mode(sim, name="frontend_op"):
+    """Output common mode of the CTLE in volts at the operating point."""
+    return operating_point(sim, name)["ctle_common_mode"]

@@ -1,0 +1,286 @@
+# ============================================================================
+# ring.py    ring oscillator and ring DAC benches
+# ============================================================================
+import math
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .spice import corner_vdd
+
+CODES = 32
+TRIM_STEPS = 4
+RELEASE = 1e-9
+
+# A 10 ps step counted from 9 to 20 ns stays within 0.03 % of a 2 ps run
+# counted from 25 to 40 ns, and keeps a 32-code sweep under two minutes.
+STOP = 20e-9
+SETTLE = 9e-9
+MAX_STEP = 10e-12
+REFERENCE_CURRENT = 50e-6
+PUSH_DELTA = 0.05
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+
+def _bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def _check_code(code, trim=0):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"code {code!r} is not an integer from 0 to {CODES - 1}")
+    if not isinstance(trim, (int, np.integer)) or not 0 <= trim < TRIM_STEPS:
+        raise ValueError(f"trim {trim!r} is not an integer from 0 to {TRIM_STEPS - 1}")
+
+
+def _check_vdd(vdd):
+    if not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or not 1.0 < vdd < 2.2:
+        raise ValueError(f"vdd {vdd!r} is not a supply voltage in volts")
+    return float(vdd)
+
+
+def _controls(code, trim, high):
+    levels = [high * bit for bit in _bits(code, 5)] + [high * bit for bit in _bits(trim, 2)]
+    names = ["code0", "code1", "code2", "code3", "code4", "trim0", "trim1"]
+    return list(zip(names, levels))
+
+
+def bench_circuit(vdd, code=0, trim=0):
+    """Ring and ring_dac on their own supplies, each phase pair loaded by a replica stage."""
+    _check_code(code, trim)
+    vdd = _check_vdd(vdd)
+    lines = [
+        f"Vsupply    vdd      0        {vdd:.4f}",
+        "Vmeter_dd  vdd      vdd_ring 0",
+        "Vmeter_ss  vss_ring 0        0",
+        "Vdac_dd    vdd      vdd_dac  0",
+        f"Iref       vdd      iref     {REFERENCE_CURRENT:g}",
+        f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {RELEASE:g} 20p 20p 1 2)",
+    ]
+    lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
+    lines += [
+        "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
+        "Xdac   iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
+    ]
+
+    # clock-buffer first stages as phase loads
+    for k in range(4):
+        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage")
+    return "\n".join(lines)
+
+
+def _alter_lines(code, trim, high):
+    return [f"alter v{name} dc={level:.4f}" for name, level in _controls(code, trim, high)]
+
+
+def _transient(label):
+    return [
+        f"tran 1p {STOP:g} 0 {MAX_STEP:g}",
+        "let vd = v(p0) - v(p4)",
+        f"wrdata {label}.txt vd",
+        f"meas tran idd_{label} avg i(vmeter_dd) from={SETTLE:g} to={STOP:g}",
+        f"meas tran iss_{label} avg i(vmeter_ss) from={SETTLE:g} to={STOP:g}",
+        f"meas tran idac_{label} avg i(vdac_dd) from={SETTLE:g} to={STOP:g}",
+        f"meas tran vtop_{label} max v(p0) from={SETTLE:g} to={STOP:g}",
+        f"meas tran vbot_{label} min v(p0) from={SETTLE:g} to={STOP:g}",
+        "destroy all",
+    ]
+
+
+def _control(lines):
+    head = [
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save p0 p4 vmeter_dd#branch vmeter_ss#branch vdac_dd#branch",
+    ]
+    return "\n".join([".control"] + head + lines + ["quit", ".endc"])
+
+
+# ----------------------------------------------------------------------------
+# Waveform summaries
+# ----------------------------------------------------------------------------
+
+def free_running_frequency(t, vd, start=SETTLE):
+    """Mean frequency of a differential ring phase from rising zero crossings after start."""
+    return measure.frequency(t, vd, level=0.0, start=start, min_cycles=4)
+
+
+def half_cycle_peaks(t, vd, start):
+    """Times of zero crossings after start and the largest |vd| between each pair."""
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    edges = measure.crossings(t, vd, 0.0, "both")
+    edges = edges[edges > start]
+    peaks = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        mask = (t > left) & (t < right)
+        peaks.append(float(np.max(np.abs(vd[mask]))) if np.any(mask) else 0.0)
+    return edges, np.array(peaks)
+
+
+def start_time_from_wave(t, vd, release=RELEASE, fraction=0.8, settled_halves=4):
+    """Time from release until |vd| reaches fraction of its settled amplitude for good.
+
+    The held state already shows a large differential level, so the count
+    starts at the first zero crossing after release, and every half cycle from
+    the one returned onwards must reach the level.
+    """
+    if not 0.0 < fraction < 1.0:
+        raise ValueError(f"fraction {fraction!r} is not between 0 and 1")
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    edges, peaks = half_cycle_peaks(t, vd, release)
+    if peaks.size < settled_halves + 2:
+        raise MeasureError(f"only {peaks.size} half cycles after release; the ring did not start")
+    amplitude = float(np.median(peaks[-settled_halves:]))
+    if amplitude <= 0.0:
+        raise MeasureError("the settled amplitude is zero")
+    level = fraction * amplitude
+    below = np.nonzero(peaks < level)[0]
+    first = 0 if below.size == 0 else int(below[-1]) + 1
+    if first >= peaks.size - settled_halves:
+        raise MeasureError("the swing never stays above the start level")
+    mask = (t > edges[first]) & (t < edges[first + 1]) & (np.abs(vd) >= level)
+    return float(t[mask][0] - release)
+
+
+# ----------------------------------------------------------------------------
+# DAC summaries
+# ----------------------------------------------------------------------------
+
+def _checked_frequencies(freqs, count=None):
+    try:
+        values = np.asarray(freqs, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("frequencies must be a sequence of numbers") from None
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("frequencies must be a 1-D sequence of at least two values")
+    if count is not None and values.size != count:
+        raise ValueError(f"expected {count} frequencies, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0.0):
+        raise ValueError("every frequency must be a finite positive number")
+    return values
+
+
+def step_percent(freqs):
+    values = _checked_frequencies(freqs)
+    return 100.0 * np.diff(values) / values[:-1]
+
+
+def dac_steps(freqs):
+    """Largest and smallest signed code step in percent of the lower code's frequency."""
+    steps = step_percent(freqs)
+    return float(steps.max()), float(steps.min())
+
+
+def nearest_code(freqs, target=625e6):
+    values = _checked_frequencies(freqs)
+    if not math.isfinite(target) or target <= 0.0:
+        raise ValueError(f"target {target!r} is not a positive frequency")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def pushing_percent(f_low, f_high, delta=2 * PUSH_DELTA):
+    """Frequency change in percent per 100 mV between two supplies delta volts apart."""
+    values = _checked_frequencies([f_low, f_high])
+    if not delta > 0.0:
+        raise ValueError(f"delta {delta!r} must be positive")
+    return float(100.0 * (values[1] - values[0]) / values.mean() * (0.1 / delta))
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def _run_codes(sim, name, vdd, settings):
+    """One deck, one transient per (label, code, trim, supply) setting."""
+    vdd = _check_vdd(vdd)
+    first = settings[0]
+    lines = []
+    for label, code, trim, supply in settings:
+        _check_code(code, trim)
+        lines += _alter_lines(code, trim, vdd)
+        lines.append(f"alter vsupply dc={_check_vdd(supply):.4f}")
+        lines += _transient(label)
+    body = bench_circuit(vdd, first[1], first[2]) + "\n" + _control(lines)
+    expect = []
+    for label, *_ in settings:
+        expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"vtop_{label}", f"vbot_{label}"]
+    values = sim.run(name, body, expect=expect)
+    results = {}
+    for label, *_ in settings:
+        table = sim.table(f"{label}.txt")
+        if "time" not in table or "vd" not in table:
+            raise MeasureError(f"{label}.txt lacks time or vd")
+        results[label] = {
+            "time": table["time"],
+            "vd": table["vd"],
+            "ring_supply": values[f"idd_{label}"],
+            "tail_total": values[f"iss_{label}"],
+            "dac_supply": values[f"idac_{label}"],
+            "high": values[f"vtop_{label}"],
+            "low": values[f"vbot_{label}"],
+        }
+    return results
+
+
+def dac_sweep(sim, vdd, trim=0):
+    """Free-running frequency (Hz) at each of the 32 codes, injection idle.
+
+    injp and injn are left open. The pulse generator's idle current, which
+    adds to the tails of stages 0 and 2 in the lane, is not in this bench.
+    """
+    settings = [(f"sweep_c{code:02d}", code, trim, vdd) for code in range(CODES)]
+    results = _run_codes(sim, "ring_dac_sweep", vdd, settings)
+    freqs = [float(free_running_frequency(results[label]["time"], results[label]["vd"]))
+             for label, *_ in settings]
+    _checked_frequencies(freqs, CODES)
+    return freqs
+
+
+def trim_sweep(sim, vdd, code):
+    """Free-running frequency (Hz) at the four trim settings of one code."""
+    settings = [(f"trim_c{code:02d}_t{trim}", code, trim, vdd) for trim in range(TRIM_STEPS)]
+    results = _run_codes(sim, f"ring_trim_c{code:02d}", vdd, settings)
+    return [float(free_running_frequency(results[label]["time"], results[label]["vd"]))
+            for label, *_ in settings]
+
+
+def pushing(sim, code, vdd):
+    """Signed pushing in %/100 mV from vdd - 50 mV to vdd + 50 mV."""
+    vdd = _check_vdd(vdd)
+    settings = [("push_low", code, 0, vdd - PUSH_DELTA), ("push_high", code, 0, vdd + PUSH_DELTA)]
+    results = _run_codes(sim, f"ring_push_c{code:02d}", vdd, settings)
+    low, high = (free_running_frequency(results[label]["time"], results[label]["vd"])
+                 for label, *_ in settings)
+    return pushing_percent(low, high)
+
+
+def operating_point(sim, code, vdd):
+    """Start time, frequency, currents and swing of the ring at one code."""
+    settings = [("point", code, 0, vdd)]
+    result = _run_codes(sim, f"ring_point_c{code:02d}", vdd, settings)["point"]
+    t, vd = result["time"], result["vd"]
+    return {
+        "frequency": float(free_running_frequency(t, vd)),
+        "start_time": start_time_from_wave(t, vd),
+        "ring_supply": result["ring_supply"],
+        "dac_supply": result["dac_supply"] + REFERENCE_CURRENT,
+        "stage_tail": result["tail_total"] / 4,
+        "high": result["high"],
+        "low": result["low"],
+        "common_mode": (result["high"] + result["low"]) / 2,
+        "swing": result["high"] - result["low"],
+    }
+
+
+def start_time(sim, code, vdd=None):
+    """Time from rstb rise until the differential swing holds 80 % of its settled amplitude."""
+    if vdd is None:
+        vdd = corner_vdd()
+    return operating_point(sim, code, vdd)["start_time"]

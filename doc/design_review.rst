@@ -1,0 +1,142 @@
+=========================
+Design review of the lane
+=========================
+
+1. Findings
+===========
+
+The plan of the lane was reviewed before design work, and again later by reading the plan against
+the specification. The findings are listed in the table below with the fix taken and the test or run
+that covers each. A run marked "to come" belongs to a part that is not built yet and stands on the
+pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A window of 256 word clocks reads 0.39 % a count, so two codes 1.55 % apart can tie and
+       the search keeps a code 1.19 % off.
+     - high
+     - The deser brings out its divide-by-5 state in Johnson code (div2..div0), and the count is
+       five times the word clocks plus the change of state, 1280 counts a window.
+     - div2..div0 are built and run in the lane bench. The logic bench case with 625 MHz swept
+       across a step is to come, as is the calibration_error row.
+   * - DR2
+     - A DAC range above 625 MHz ends the search on code 0 without counting it, so no flag is
+       raised.
+     - high
+     - A sixth window counts code 0, and cal_timeout is raised when the end code reads outside
+       1 % of 1280.
+     - Logic bench cases for a range missing low and high, to come.
+   * - DR3
+     - A time-out in TRACK drops a lane that tracks well, and a silent input passes as lock.
+     - high
+     - Time-outs on CAL and ACQ only. Lock needs a low disagreement rate and enough transitions.
+     - Logic bench cases for silence after CAL, input stopped in TRACK and 100 us of TRACK, to
+       come.
+   * - DR4
+     - A pulse current that flows only on transitions moves the ring's average tail current, so
+       the lock window leaves 625 MHz.
+     - high
+     - pulse_gen steers a constant current between the tails of stages 0 and 2, split evenly when
+       idle or when inj_en is low.
+     - The model bench measures the lock edges in both modes on each side of the inj_en-low
+       frequency at the calibrated code.
+   * - DR5
+     - Equal injection into the four tails cancels at 1.25 GHz.
+     - high
+     - injp drives the tail of stage 0 and injn the tail of stage 2, in antiphase.
+     - The same bench prints the centre clock's place in the eye at zero detuning
+       (centre_phase_ui).
+   * - DR6
+     - One DAC code in the drift loop eats the narrow range on PRBS7.
+     - medium
+     - ring_dac has two trim bits of a quarter LSB, moved only by the drift loop.
+     - The trim step is built. The model run of 1e6 PRBS7 and PRBS31 bits in TRACK is to come.
+   * - DR7
+     - The clock path's absolute delay slows 1.4 to 1.7 times at ss and moves the sampling point.
+     - high
+     - The edge detector's delay and the first clock-buffer stage are replica ring cells on the
+       DAC current.
+     - The model bench prints clock_latency_ps and clock_latency_ui at every corner. The
+       margin_agreement row is to come.
+   * - DR8
+     - The resistor spread moves the termination to 84..117 ohm and the CTLE output common mode
+       out of range.
+     - medium
+     - The CTLE tail comes from a V/R replica in res_high_po. The termination is budgeted at
+       84..117 ohm.
+     - The lane bench prints termination_ohm and ctle_common_mode_v at every corner.
+   * - DR9
+     - The lane bench repeated the model bench and doubled the CI time.
+     - medium
+     - The lane bench simulates only the DAC sweep, the front-end operating point and the lane.
+       It sets its own time limit.
+     - The wall time of both benches at ss from ``signoff sim``, recorded in the README.
+   * - DR10
+     - A balanced ring starts only from solver error, about 60 ns into the run.
+     - medium
+     - The ring has a start-up device released by rstb.
+     - The typical lane run prints start_ns (under 10 ns) and compares at least 300 bits.
+
+2. Second review
+================
+
+The cases below came from a second reading of the plan. Each is listed with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - A lane in TRACK collects at most 48 flags in 1024 words before loss of lock fires, so the
+       drift loop, which needs 64, never steps.
+     - high
+     - The logic description sets loss of lock in TRACK at 16 flagged words in 64 and the drift
+       threshold at 8 in 1024.
+     - Logic bench case with a slow frequency ramp in TRACK, to come.
+   * - R2.2
+     - PRBS7 holds words with a single transition, so a rule of two transitions in every word
+       fails every 64-word window.
+     - high
+     - The logic description counts transitions over the whole 64-word window, at least 128.
+     - Logic bench case on PRBS7 and PRBS31, to come.
+   * - R2.3
+     - A word that changes on the wclk edge that captures it mixes two words in the logic.
+     - high
+     - The deser loads word, early and late on the ring edge at which wclk falls. The logic
+       samples on the rising edge, half a word later.
+     - The lane bench samples the word at the rising edge of wclk. Input delays of the logic's
+       flow are to come.
+   * - R2.4
+     - The PRBS7 row at every corner could pass on the schematic ring, although wiring can move
+       the DAC code by more than the reserve.
+     - high
+     - prbs7_errors stays pending until the ring, DAC and pulse generator are drawn and their
+       extracted view runs in the lane and in the code search.
+     - The pending row of prbs7_errors.
+   * - R2.5
+     - A swept-frequency transient overstates the lock range, because the phase slips some time
+       after the limit is crossed.
+     - high
+     - The lock edges are found by bisection over fixed offsets. An offset counts as locked only
+       when the phase settles without a slip.
+     - The model bench's lock_narrow_pct and lock_wide_pct.
+   * - R2.6
+     - A count window pairs the word count and div from different instants, and a Johnson count
+       of five states has one step in which two bits change.
+     - medium
+     - The two-bit step (110 to 000) is stated in the lane's port table. The logic description
+       takes the window edges from one ring-synchronised strobe, with div latched on that edge.
+     - Logic bench case with random window phase, to come.

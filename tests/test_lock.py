@@ -1,0 +1,154 @@
+# ============================================================================
+# test_lock.py    lock-range bookkeeping and phase checks
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from rxbench import lock  # noqa: E402
+from rxbench.lock import LockError  # noqa: E402
+
+UI = 800e-12
+
+
+def data_edges(count=120, start=1e-9, ui=UI):
+    return start + ui * np.arange(count)
+
+
+def ring_edges(count=50, start=1e-9, position=0.5, ui=UI, period_ui=2.0):
+    return start + ui * (position + period_ui * np.arange(count))
+
+
+# ----------------------------------------------------------------------------
+# Data grid and phase
+# ----------------------------------------------------------------------------
+def test_grid_recovers_start_and_ui():
+    start, ui = lock.data_grid(data_edges(start=3e-9, ui=790e-12))
+    assert start == pytest.approx(3e-9, abs=1e-15)
+    assert ui == pytest.approx(790e-12, rel=1e-9)
+
+
+def test_grid_skips_missing_edges():
+    edges = np.delete(data_edges(), [5, 6, 40])
+    start, ui = lock.data_grid(edges)
+    assert ui == pytest.approx(UI, rel=1e-9)
+
+
+def test_eye_position_known_answer():
+    assert lock.eye_position(ring_edges(position=0.5), data_edges()) == pytest.approx(0.5, abs=1e-9)
+    assert lock.eye_position(ring_edges(position=0.3), data_edges()) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_eye_position_across_the_wrap():
+    ring = ring_edges(position=0.98)
+    ring[::2] += 0.04 * UI
+    position = lock.eye_position(ring, data_edges())
+    assert min(position, 1.0 - position) < 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Slip detection
+# ----------------------------------------------------------------------------
+def test_locked_train_passes():
+    rng = np.random.default_rng(7)
+    ring = ring_edges(position=0.45) + rng.normal(0, 2e-12, 50)
+    locked, wander, slips = lock.slip_check(ring, data_edges())
+    assert locked
+    assert wander < 0.03
+    assert slips == 0
+
+
+def test_slipping_train_fails():
+    # ring 2 % slow: drifts 0.04 UI a ring cycle, about two UI in 50 cycles
+    ring = ring_edges(position=0.45, period_ui=2.04)
+    locked, wander, slips = lock.slip_check(ring, data_edges(count=130))
+    assert not locked
+    assert slips == 2
+
+
+def test_slow_drift_without_slip_fails():
+    ring = ring_edges(position=0.45, period_ui=2.002)
+    locked, wander, slips = lock.slip_check(ring, data_edges())
+    assert not locked
+    assert slips == 0
+    assert wander == pytest.approx(0.098, abs=0.002)
+
+
+def test_drift_sign_does_not_matter():
+    for period in (1.96, 2.04):
+        locked, _, slips = lock.slip_check(ring_edges(period_ui=period), data_edges(count=130))
+        assert not locked and slips == 2
+
+
+@pytest.mark.parametrize("bad", [None, [], [1e-9, 2e-9], "edges", [1e-9, np.nan, 3e-9, 4e-9],
+                                 [3e-9, 2e-9, 1e-9, 0.5e-9], np.zeros((3, 3))])
+def test_garbled_ring_edges_raise(bad):
+    with pytest.raises(LockError):
+        lock.slip_check(bad, data_edges())
+
+
+def test_garbled_data_edges_raise():
+    with pytest.raises(LockError):
+        lock.slip_check(ring_edges(), [1e-9])
+    with pytest.raises(LockError):
+        lock.eye_position(ring_edges(), None)
+
+
+# ----------------------------------------------------------------------------
+# Bisection and side pick
+# ----------------------------------------------------------------------------
+def test_bisection_converges_below_the_edge():
+    calls = []
+
+    def threshold(offset):
+        calls.append(offset)
+        return offset < 0.043
+
+    inside, outside = lock.bisect_edge(threshold, 0.0, 0.16, steps=5)
+    assert len(calls) == 5
+    assert inside < 0.043 <= outside
+    assert outside - inside == pytest.approx(0.16 / 32)
+    assert inside == pytest.approx(0.04)
+
+
+def test_bisection_all_unlocked_returns_zero():
+    inside, outside = lock.bisect_edge(lambda offset: False, 0.0, 0.12, steps=5)
+    assert inside == 0.0
+    assert outside == pytest.approx(0.12 / 32)
+
+
+def test_bisection_rejects_bad_bracket():
+    with pytest.raises(LockError):
+        lock.bisect_edge(lambda offset: True, 0.1, 0.1)
+    with pytest.raises(LockError):
+        lock.bisect_edge(lambda offset: True, 0.0, 0.1, steps=0)
+
+
+def test_smaller_side_in_both_orders():
+    assert lock.smaller_side(3.5, 5.0) == ("low", 3.5)
+    assert lock.smaller_side(5.0, 3.5) == ("high", 3.5)
+
+
+@pytest.mark.parametrize("pair", [(None, 4.0), (4.0, float("nan")), (-1.0, 4.0)])
+def test_smaller_side_rejects_missing(pair):
+    with pytest.raises(LockError):
+        lock.smaller_side(*pair)
+
+
+def test_deck_rejects_bad_code():
+    with pytest.raises(LockError):
+        lock.deck(32, 0, 1, 1.25e9, 100e-9)
+
+
+def test_deck_sets_rate_and_code():
+    body = lock.deck(21, 1, 1, 1.3e9, 100e-9)
+    period = 2 / 1.3e9
+    assert f"{period:.6e})" in body
+    for bit, value in enumerate((1, 0, 1, 0, 1)):
+        assert f"Vcode{bit} code{bit} 0 {{vdd*{value}}}" in body
+    assert "Vwide   wide  0 {vdd*1}" in body
+    assert body.index("set num_threads=1") < body.index("tran ")

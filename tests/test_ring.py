@@ -1,0 +1,162 @@
+# ============================================================================
+# test_ring.py    ring bench summaries on known waveforms
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from rxbench import ring  # noqa: E402
+from rxbench.measure import MeasureError  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def sine(frequency, stop=20e-9, step=1e-12, amplitude=0.8):
+    t = np.arange(0.0, stop, step)
+    return t, amplitude * np.sin(2 * np.pi * frequency * t + 0.3)
+
+
+def started_ring(release=1e-9, rise=3e-9, frequency=625e6, stop=30e-9, step=1e-12):
+    """Held high until release, then a sine whose amplitude grows linearly over rise."""
+    t = np.arange(0.0, stop, step)
+    after = np.clip((t - release) / rise, 0.0, 1.0)
+    envelope = 0.2 + 0.8 * after
+    vd = np.where(t < release, 0.8, envelope * np.cos(2 * np.pi * frequency * (t - release)))
+    return t, vd
+
+
+# ----------------------------------------------------------------------------
+# Frequency
+# ----------------------------------------------------------------------------
+
+def test_frequency_of_known_sine():
+    t, vd = sine(625e6)
+    assert ring.free_running_frequency(t, vd, start=9e-9) == pytest.approx(625e6, rel=1e-4)
+
+
+def test_frequency_ignores_samples_before_start():
+    t, vd = sine(625e6)
+    vd = np.where(t < 5e-9, 0.8 * np.sin(2 * np.pi * 300e6 * t), vd)
+    assert ring.free_running_frequency(t, vd, start=9e-9) == pytest.approx(625e6, rel=1e-3)
+
+
+def test_frequency_needs_cycles():
+    t = np.linspace(0.0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        ring.free_running_frequency(t, np.full_like(t, 0.5))
+
+
+# ----------------------------------------------------------------------------
+# Start time
+# ----------------------------------------------------------------------------
+
+def test_start_time_of_linear_envelope():
+    # 0.2 + 0.8 * x reaches 0.8 at x = 0.75, so 2.25 ns after release, within a half cycle
+    measured = ring.start_time_from_wave(*started_ring(), release=1e-9)
+    assert 2.25e-9 - 0.2e-9 < measured < 2.25e-9 + 0.85e-9
+
+
+def test_start_time_scales_with_rise():
+    fast = ring.start_time_from_wave(*started_ring(rise=2e-9), release=1e-9)
+    slow = ring.start_time_from_wave(*started_ring(rise=6e-9), release=1e-9)
+    assert slow > 2.5 * fast
+
+
+def test_start_time_of_a_dead_ring_raises():
+    t = np.arange(0.0, 30e-9, 1e-12)
+    vd = np.where(t < 1e-9, 0.8, 0.0)
+    with pytest.raises(MeasureError):
+        ring.start_time_from_wave(t, vd, release=1e-9)
+
+
+def test_start_time_rejects_bad_fraction():
+    with pytest.raises(ValueError):
+        ring.start_time_from_wave(*started_ring(), fraction=1.5)
+
+
+# ----------------------------------------------------------------------------
+# DAC steps and code
+# ----------------------------------------------------------------------------
+
+def test_dac_steps_known_answer():
+    freqs = [500e6, 505e6, 515.1e6, 520.251e6]
+    largest, smallest = ring.dac_steps(freqs)
+    assert largest == pytest.approx(2.0, rel=1e-9)
+    assert smallest == pytest.approx(1.0, rel=1e-9)
+
+
+def test_dac_steps_worst_in_either_order():
+    rising = [100.0, 101.0, 103.02]
+    falling_first = [100.0, 102.0, 103.02]
+    assert ring.dac_steps(rising) == pytest.approx((2.0, 1.0))
+    assert ring.dac_steps(falling_first) == pytest.approx((2.0, 1.0))
+
+
+def test_dac_steps_keep_the_sign_of_a_backward_step():
+    largest, smallest = ring.dac_steps([100.0, 101.0, 99.99])
+    assert largest == pytest.approx(1.0)
+    assert smallest == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("bad", [[], [600e6], [600e6, float("nan")], [600e6, -1.0], "abc", [[1.0, 2.0]]])
+def test_dac_steps_reject_bad_input(bad):
+    with pytest.raises(ValueError):
+        ring.dac_steps(bad)
+
+
+def test_nearest_code_known_answer():
+    freqs = np.linspace(500e6, 700e6, 32)
+    assert ring.nearest_code(freqs) == 19
+    assert ring.nearest_code(freqs, target=500e6) == 0
+    assert ring.nearest_code(freqs[::-1]) == 12
+
+
+def test_nearest_code_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring.nearest_code([625e6])
+    with pytest.raises(ValueError):
+        ring.nearest_code([600e6, 650e6], target=-625e6)
+
+
+# ----------------------------------------------------------------------------
+# Pushing
+# ----------------------------------------------------------------------------
+
+def test_pushing_known_answer_and_sign():
+    assert ring.pushing_percent(620e6, 630e6) == pytest.approx(100 * 10 / 625, rel=1e-9)
+    assert ring.pushing_percent(630e6, 620e6) == pytest.approx(-100 * 10 / 625, rel=1e-9)
+
+
+def test_pushing_scales_to_100_mv():
+    assert ring.pushing_percent(620e6, 630e6, delta=0.2) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_pushing_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring.pushing_percent(0.0, 630e6)
+    with pytest.raises(ValueError):
+        ring.pushing_percent(620e6, 630e6, delta=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Deck settings
+# ----------------------------------------------------------------------------
+
+def test_code_bits_reach_the_right_sources():
+    text = ring.bench_circuit(1.8, code=0b10011, trim=0b10)
+    levels = {line.split()[0]: float(line.split()[3]) for line in text.splitlines()
+              if line.startswith(("Vcode", "Vtrim"))}
+    assert levels == {"Vcode0": 1.8, "Vcode1": 1.8, "Vcode2": 0.0, "Vcode3": 0.0, "Vcode4": 1.8,
+                      "Vtrim0": 0.0, "Vtrim1": 1.8}
+
+
+@pytest.mark.parametrize("code, trim", [(32, 0), (-1, 0), (3, 4), (1.5, 0)])
+def test_out_of_range_codes_raise(code, trim):
+    with pytest.raises(ValueError):
+        ring.bench_circuit(1.8, code=code, trim=trim)
