@@ -9,7 +9,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rxbench import clock, frontend, lane, lock, ring  # noqa: E402
-from rxbench.measure import MeasureError  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 
 TARGET = 625e6
@@ -41,8 +40,11 @@ def model_bench(sim, vdd):
     boost = frontend.ctle_boost(sim)
     emit("ctle_boost_db", boost["ctle_boost_db"])
 
+    spacing = clock.phase_spacing(sim, code)
+    emit("clock_spacing_error_ui", spacing["spacing_error"])
+    emit("clock_duty_ck2_pct", spacing["duty_ck2"] * 100)
     latency = clock.clock_latency(sim, code)
-    emit("clock_latency_ps", latency["latency_s"] * 1e12)
+    emit("clock_latency_ps", latency["latency"] * 1e12)
     emit("clock_latency_ui", latency["latency_ui"])
 
     narrow = lock.lock_edges(sim, code, wide=False)
@@ -76,7 +78,7 @@ def main():
             model_bench(sim, vdd)
         else:
             lane_bench(sim, vdd)
-    except (SimError, MeasureError, ValueError) as error:
+    except (SimError, ValueError) as error:
         print(f"bench {arguments.bench} failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -5,13 +5,14 @@
 .subckt pulse_gen edge wide injp injn ibias vdd vss
 
 * bias diode and sources
-* The sources are wide so they stay saturated at the 0.4 V low point of the
-* ring tail nodes. Idle, injp and injn each sink 200 uA.
-XMB  ibias ibias vss vss sky130_fd_pr__nfet_01v8           w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 50 uA in, 12.5 uA per 2 um
-XMS1 s1    ibias vss vss sky130_fd_pr__nfet_01v8           w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ narrow step, 100 uA
-XMS2 s2    ibias vss vss sky130_fd_pr__nfet_01v8           w=16   l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide extra step, 100 uA
-XMP0 injp  ibias vss vss sky130_fd_pr__nfet_01v8           w=32   l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58  $ fixed half of the split, 200 uA
-XMPD injn  vss   vss vss sky130_fd_pr__nfet_01v8           w=32   l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58  $ off dummy, matches the injp drain load
+* Idle, injp and injn each sink 88 uA. The sources are kept narrow because
+* drain capacitance on the ring tail nodes raises supply pushing at ss (2.07,
+* 1.74 and 1.58 %/100 mV with 28, 14 and 7 um on injp).
+XMB  ibias ibias vss vss sky130_fd_pr__nfet_01v8           w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 50 uA in, 12.5 uA per um
+XMS1 s1    ibias vss vss sky130_fd_pr__nfet_01v8           w=3.5  l=0.5  ad=1.015 as=1.015 pd=7.58 ps=7.58  $ narrow step, 44 uA
+XMS2 s2    ibias vss vss sky130_fd_pr__nfet_01v8           w=3.5  l=0.5  ad=1.015 as=1.015 pd=7.58 ps=7.58  $ wide extra step, 44 uA
+XMP0 injp  ibias vss vss sky130_fd_pr__nfet_01v8           w=7    l=0.5  ad=2.03 as=2.03 pd=14.58 ps=14.58  $ fixed half of the split, 88 uA
+XMPD injn  vss   vss vss sky130_fd_pr__nfet_01v8           w=7    l=0.5  ad=2.03 as=2.03 pd=14.58 ps=14.58  $ off dummy, matches the injp drain load
 
 * steering switches
 XMW1 injp  p1    s1  vss sky130_fd_pr__nfet_01v8           w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ triode at full gate drive

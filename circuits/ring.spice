@@ -3,38 +3,42 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Delay cell
+* Injected delay cell
 * ----------------------------------------------------------------------------
-* The LVT PMOS diode sets the swing to about |Vgs| of the load at the tail
-* current, so the swing does not follow vdd. The diode is wide to keep its
-* overdrive small, which makes the frequency track the tail current closely.
-* The cross-coupled pair is kept weaker than the diode (5/8) so the cell never
-* latches at balance.
-.subckt ring_stage inp inn outp outn tail ictl vdd vss
-* input pair
-XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ fully steered by 0.2 V, well inside the 0.6 V swing
-XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XM1
-
-* tail, three times the ring_dac output diode
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ L=2 takes tail pushing from 1.0 to 0.25 %/100 mV
-
-* loads
-XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for low overdrive, swing 0.6 V at 130 uA
-XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5/8 of diode, gain without latch
-XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMD1
-XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMX1
-.ends ring_stage
+* The two injected stages carry the idle share of pulse_gen (88 uA) on their
+* tail nodes, so their own tail is a quarter of a ring_stage tail. Own tail
+* plus idle share is close to a ring_stage tail near 625 MHz at tt. Everything
+* else is a copy of ring_stage, which stays the replica for edge_det and clkbuf.
+.subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ copy of ring_stage
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1.5 units, 33 uA beside the 88 uA idle share
+XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends ring_stage_injected
 
 * ----------------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------------
 * Stage k drives p_k and p_k+4. The wrap from stage 3 to stage 0 is crossed
-* (p7 to the positive input) to give the inversion.
+* (p7 to the positive input) to give the inversion. injp is the tail of stage 3
+* and injn the tail of stage 1. With this pair the centre clock (p0 rising)
+* locks about 0.4 UI after the data crossing at tt, against 0.16 UI with
+* injection on stages 0 and 2.
 .subckt ring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd vss
-X0   p7 p3 p0 p4 injp ictl vdd vss ring_stage
-X1   p0 p4 p1 p5 tail1 ictl vdd vss ring_stage
-X2   p1 p5 p2 p6 injn ictl vdd vss ring_stage
-X3   p2 p6 p3 p7 tail3 ictl vdd vss ring_stage
+X0   p7 p3 p0 p4 tail0 ictl vdd vss ring_stage
+X1   p0 p4 p1 p5 injn ictl vdd vss ring_stage_injected
+X2   p1 p5 p2 p6 tail2 ictl vdd vss ring_stage
+X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
+
+* idle offset on the injn stage
+* The injn stage carries one unit (22 uA) more than the injp stage while the
+* edge is low, and the steered current reverses the difference during an
+* edge pulse. The ring then slows less during injection than with equal idle
+* tails, which keeps the lock range centred on the calibrated frequency.
+XMTO injn ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one ring_dac diode unit
 
 * start-up
 * While rstb is low p0 is pulled to vdd against stage 0, which holds every

@@ -5,9 +5,9 @@
 * ----------------------------------------------------------------------------
 * Ring tail DAC
 * ----------------------------------------------------------------------------
-* One PMOS unit (5 uA / 26, 0.192 uA) is a quarter LSB. The base of 180 units
+* One PMOS unit (5 uA / 19, 0.263 uA) is a quarter LSB. The base of 112 units
 * keeps the first code step under 1.5 % of frequency, and the 124 code units
-* carry the output from 34.6 uA to 58.5 uA. A second array on the same
+* carry the output from 29.5 uA to 62.1 uA. A second array on the same
 * switch gates feeds the replica bias ictl_copy, to keep replica cells off the
 * ring's own bias node.
 .subckt ring_dac iref code0 code1 code2 code3 code4 trim0 trim1 iout ictl_copy vdd vss
@@ -15,7 +15,7 @@
 * reference, 50 uA in, 5 uA to the PMOS diode
 XNR   iref iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA a unit
 XNM   vbp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1/10 of XNR, L=8 because its drain follows vdd
-XPR   vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 26 units, 0.192 uA each
+XPR   vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=19 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 19 units, 0.263 uA each
 
 * bit inverters for the PMOS switches, minimum size
 XINT0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -33,8 +33,8 @@ XIPC3 codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29
 XINC4 codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIPC4 codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* ring array, units of 0.192 uA, L=4 against pushing
-XPB   nb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=180 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ base 34.6 uA
+* ring array, units of 0.263 uA, L=4 against pushing
+XPB   nb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=112 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ base 29.5 uA
 XPT0  nt0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter LSB
 XPT1  nt1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half LSB
 XPC0  nc0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB
@@ -58,7 +58,7 @@ XND   iout iout vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=
 XCD   iout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                              $ 200 fF holds ictl against tail kick
 
 * replica array
-XQB   mb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=180 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPB
+XQB   mb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=112 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPB
 XQT0  mt0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPT0
 XQT1  mt1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPT1
 XQC0  mc0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC0

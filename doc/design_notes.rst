@@ -40,3 +40,37 @@ The lane bench presets the coupling capacitors with an initial condition at the 
 While the far-end source started at its low level, the preset stored half the swing as a
 differential offset, and the slicer input never crossed zero. The source now idles at zero until
 the first bit, so the preset holds only the common mode.
+
+6. Behavioural ring without lock in narrow mode
+===============================================
+
+The lane was first closed on the behavioural stand-ins in benches/behavioural. Their ring, a
+gm-C model whose tail current sets both the pull-down current and the load conductance, locked in
+wide mode but slipped in narrow mode at every code tried (codes 5, 6 and 8). Its XSPICE back end
+and hard-threshold slicer forced time steps so small that a 200-bit run had not finished after
+18 CPU minutes. The behavioural run served to debug the bench itself (the coupling preset, the word
+sampling and the PRBS alignment), and the lane was then closed on the transistor blocks.
+
+7. Lane run time
+================
+
+With no maximum step given, ngspice limits the step to the print step, here 5 ps, and a 60-bit run
+of the transistor lane took 10.8 CPU minutes. A maximum step of 20 ps brings it to 5.0 minutes,
+because the step control still resolves every edge. Relaxing reltol to 3e-3 would save a further
+20 %, and was not taken.
+
+8. Injection current that moved the ring out of its range
+=========================================================
+
+The first pulse generator sank an idle 200 uA into each injected tail, against a tail of about
+130 uA, so with the pulse generator attached the ring ran 30 % fast and no code reached 625 MHz.
+The idle share is now 88 uA, the injected stages have their own smaller tail device so that tail
+and idle share together match the other stages, and the DAC range was moved. The DAC sweep now
+runs with the pulse generator attached and idle, which is the calibration condition.
+
+9. Centre clock on the data edge
+================================
+
+With injection into stages 0 and 2, the ring locked with p0 0.16 UI after the data crossing, close
+to the edge. Injection was moved to stages 3 (injp) and 1 (injn), which are also in antiphase at
+twice the ring frequency and put p0 0.38 UI after the crossing.

@@ -44,14 +44,16 @@ pending list in ``signoff/pending``.
      - A pulse current that flows only on transitions moves the ring's average tail current, so
        the lock window leaves 625 MHz.
      - high
-     - pulse_gen steers a constant current between the tails of stages 0 and 2, split evenly when
-       idle or when inj_en is low.
+     - pulse_gen steers a constant current between the tails of two ring stages, split evenly
+       when idle or when inj_en is low.
      - The model bench measures the lock edges in both modes on each side of the inj_en-low
        frequency at the calibrated code.
    * - DR5
      - Equal injection into the four tails cancels at 1.25 GHz.
      - high
-     - injp drives the tail of stage 0 and injn the tail of stage 2, in antiphase.
+     - injp drives the tail of stage 3 and injn the tail of stage 1, two stages apart and so in
+       antiphase. Of the four such choices this pair puts the centre clock nearest the middle of
+       the eye (p0 at 0.38 UI after the data crossing, against 0.13, 0.63 and 0.88 UI).
      - The same bench prints the centre clock's place in the eye at zero detuning
        (centre_phase_ui).
    * - DR6

@@ -80,9 +80,38 @@ def test_every_circuit_is_kit_devices_only():
 
 def test_the_twelve_blocks_and_the_top_are_there():
     names = {path.stem for path in circuit_files()}
-    blocks = {"rx_term", "ctle", "bias", "edge_det", "pulse_gen", "ring", "ring_dac",
+    blocks = {"rx_term", "ctle", "bias", "edge_det", "pulse_gen", "ring_stage", "ring", "ring_dac",
               "clkbuf", "slicer", "vote", "retimer", "deser", "lane"}
     assert blocks <= names, sorted(blocks - names)
+
+
+def subcircuit_devices(text, name):
+    """Element lines of one subcircuit, keyed by element name."""
+    devices, inside = {}, False
+    for _, body, _ in logical_lines(text):
+        words = body.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            devices[words[0]] = " ".join(words[1:])
+    if not devices:
+        raise ValueError(f"no subcircuit {name} with devices")
+    return devices
+
+
+def test_injected_stage_is_the_delay_cell_but_for_its_tail():
+    stage = subcircuit_devices((ROOT / "circuits" / "ring_stage.spice").read_text(), "ring_stage")
+    injected = subcircuit_devices((ROOT / "circuits" / "ring.spice").read_text(), "ring_stage_injected")
+    assert set(stage) == set(injected)
+    differ = sorted(name for name in stage if stage[name] != injected[name])
+    assert differ == ["XMT"]
+
+
+def test_missing_subcircuit_is_refused():
+    with pytest.raises(ValueError):
+        subcircuit_devices(".subckt other a b\nXM1 a b a a sky130_fd_pr__nfet_01v8\n.ends\n", "ring_stage")
 
 
 CASES = ROOT / "tests" / "cases" / "netlists"

@@ -152,3 +152,11 @@ def test_deck_sets_rate_and_code():
         assert f"Vcode{bit} code{bit} 0 {{vdd*{value}}}" in body
     assert "Vwide   wide  0 {vdd*1}" in body
     assert body.index("set num_threads=1") < body.index("tran ")
+
+
+def test_deck_loads_every_phase_pair_once():
+    body = lock.deck(13, 0, 1, 1.25e9, 100e-9)
+    loads = [line.split() for line in body.splitlines() if line.startswith("Xload")]
+    assert [line[1:3] for line in loads] == [["p0", "p4"], ["p1", "p5"], ["p2", "p6"], ["p3", "p7"]]
+    assert all(line[6] == "ictlr" and line[-1] == "ring_stage" for line in loads)
+

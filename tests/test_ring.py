@@ -160,3 +160,16 @@ def test_code_bits_reach_the_right_sources():
 def test_out_of_range_codes_raise(code, trim):
     with pytest.raises(ValueError):
         ring.bench_circuit(1.8, code=code, trim=trim)
+
+
+def test_bench_holds_pulse_gen_idle():
+    text = ring.bench_circuit(1.8, code=5)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert lines["Xpulse"][1:6] == ["edge", "wide", "injp", "injn", "ib_pulse"]
+    assert lines["Xpulse"][-1] == "pulse_gen"
+    assert lines["Vedge"][1:4] == ["edge_s", "0", "0"]
+    assert lines["Redge"][1:3] == ["edge_s", "edge"] and float(lines["Redge"][3]) > 0.0
+    assert float(lines["Vwide"][3]) == 0.0
+    assert float(lines["Ipulse"][3]) == pytest.approx(50e-6)
+    assert lines["Xring"][9:11] == ["injp", "injn"]
+

@@ -202,6 +202,10 @@ def _controls(code, trim):
     return lines
 
 
+# ring phases into clkbuf, one step early as in circuits/lane.spice
+LANE_PHASES = "p7 p0 p1 p2 p3 p4 p5 p6"
+
+
 def _clock_section(sim):
     """Ring, DAC, clock buffer and their loads, shared by both decks."""
     slicers = "slicer" in netlist_cells(sim)
@@ -213,7 +217,7 @@ def _clock_section(sim):
         f"Rrst rstb_src rstb {CONTROL_RESISTANCE}",
         "Xdac iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring",
-        "Xclk p0 p1 p2 p3 p4 p5 p6 p7 ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",
+        f"Xclk {LANE_PHASES} ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",
         f"Cret ck2 0 {RETIMER_LOAD}",
     ]
     if slicers:
@@ -293,7 +297,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
         section + _controls(code, trim) + injection + [
             ".control",
             "set num_threads=1",
-            f"tran 1p {stop} 0 2p",
+            f"tran 2p {stop} 0 5p",
             f"meas tran iclk avg i(vck) from={start} to={stop}",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -370,7 +374,7 @@ def clock_latency(sim, code, trim=0, wide=1, stop=LOCK_STOP, window=LOCK_WINDOW,
             "Xpulse edge wide injp injn ibias_pg vdd 0 pulse_gen",
             ".control",
             "set num_threads=1",
-            f"tran 1p {stop} 0 2p",
+            f"tran 2p {stop} 0 5p",
             "set wr_singlescale",
             "set wr_vecnames",
             "linearize",

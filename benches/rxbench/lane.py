@@ -27,13 +27,14 @@ class LanePlan:
     code: int
     trim: int = 0
     wide_bits: int = 40
-    bits: int = 400
+    bits: int = 380
     rstb_ns: float = 2.0
     data_start_ns: float = 4.0
     settle_words: int = 3
     seed: int = 0x7F
     rail_seed: int = 7
     step_ps: float = 5.0
+    max_step_ps: float = 20.0
 
 
 # ----------------------------------------------------------------------------
@@ -88,9 +89,8 @@ def deck_body(plan, vdd, bits, out_file):
     text.append("Cwclk wclk 0 20f\nCearly early 0 5f\nClate late 0 5f")
 
     step = plan.step_ps * 1e-12
-    text.append(".options interp")
     text.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-                f"tran {step:.4g} {stop:.6g}\n"
+                f"tran {step:.4g} {stop:.6g} 0 {plan.max_step_ps * 1e-12:.4g}\n"
                 f"wrdata {out_file} {' '.join(SIGNALS)}\n"
                 "quit\n.endc")
     return "\n".join(text) + "\n", stop

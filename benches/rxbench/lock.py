@@ -116,7 +116,11 @@ def smaller_side(low, high):
 # Bench
 # ----------------------------------------------------------------------------
 def deck(code, wide, enable, rate, stop):
-    """Deck body: data at rate (bit/s) into edge_det, pulse_gen, ring and ring_dac."""
+    """Deck body: data at rate (bit/s) into edge_det, pulse_gen, ring and ring_dac.
+
+    Each phase pair drives a replica stage, the first stage of clkbuf, so the
+    ring runs at the frequency that the DAC sweep gives for the code.
+    """
     if not 0 <= code <= 31:
         raise LockError(f"code {code} is outside 0..31")
     period = 2.0 / rate
@@ -124,6 +128,8 @@ def deck(code, wide, enable, rate, stop):
     high = DATA_CM + DATA_SWING / 4
     pulse = f"{DATA_START:.6e} {EDGE_TIME:.3e} {EDGE_TIME:.3e} {period / 2 - EDGE_TIME:.6e} {period:.6e}"
     bits = "\n".join(f"Vcode{k} code{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
+    loads = "\n".join(f"Xload{k}  p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage"
+                      for k in range(4))
     return f"""
 Vsupply vdd 0 {{vdd}}
 Iref    vdd iref  50u
@@ -142,6 +148,7 @@ Xedge   dp dn inj_en ictlr edge vdd 0 edge_det
 Xpulse  edge wide injp injn ib_pg vdd 0 pulse_gen
 Xdac    iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring
+{loads}
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 {MAX_STEP:.3e}

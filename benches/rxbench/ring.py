@@ -19,6 +19,8 @@ STOP = 20e-9
 SETTLE = 9e-9
 MAX_STEP = 10e-12
 REFERENCE_CURRENT = 50e-6
+PULSE_BIAS = 50e-6
+EDGE_RES = 1000.0
 PUSH_DELTA = 0.05
 
 
@@ -50,7 +52,12 @@ def _controls(code, trim, high):
 
 
 def bench_circuit(vdd, code=0, trim=0):
-    """Ring and ring_dac on their own supplies, each phase pair loaded by a replica stage."""
+    """Ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
+
+    The pulse generator's edge input is held low through a resistor, which is
+    the lane's calibration condition: its idle current flows in the stage 0
+    and stage 2 tails.
+    """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
     lines = [
@@ -58,6 +65,11 @@ def bench_circuit(vdd, code=0, trim=0):
         "Vmeter_dd  vdd      vdd_ring 0",
         "Vmeter_ss  vss_ring 0        0",
         "Vdac_dd    vdd      vdd_dac  0",
+        "Vpulse_ss  vss_pulse 0       0",
+        f"Ipulse     vdd      ib_pulse {PULSE_BIAS:g}",
+        "Vedge      edge_s   0        0",
+        f"Redge      edge_s   edge     {EDGE_RES:g}",
+        "Vwide      wide     0        0",
         f"Iref       vdd      iref     {REFERENCE_CURRENT:g}",
         f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {RELEASE:g} 20p 20p 1 2)",
     ]
@@ -65,6 +77,7 @@ def bench_circuit(vdd, code=0, trim=0):
     lines += [
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
         "Xdac   iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
+        "Xpulse edge wide injp injn ib_pulse vdd vss_pulse pulse_gen",
     ]
 
     # clock-buffer first stages as phase loads
@@ -85,6 +98,7 @@ def _transient(label):
         f"meas tran idd_{label} avg i(vmeter_dd) from={SETTLE:g} to={STOP:g}",
         f"meas tran iss_{label} avg i(vmeter_ss) from={SETTLE:g} to={STOP:g}",
         f"meas tran idac_{label} avg i(vdac_dd) from={SETTLE:g} to={STOP:g}",
+        f"meas tran ipulse_{label} avg i(vpulse_ss) from={SETTLE:g} to={STOP:g}",
         f"meas tran vtop_{label} max v(p0) from={SETTLE:g} to={STOP:g}",
         f"meas tran vbot_{label} min v(p0) from={SETTLE:g} to={STOP:g}",
         "destroy all",
@@ -96,7 +110,7 @@ def _control(lines):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save p0 p4 vmeter_dd#branch vmeter_ss#branch vdac_dd#branch",
+        "save p0 p4 vmeter_dd#branch vmeter_ss#branch vdac_dd#branch vpulse_ss#branch",
     ]
     return "\n".join([".control"] + head + lines + ["quit", ".endc"])
 
@@ -210,7 +224,8 @@ def _run_codes(sim, name, vdd, settings):
     body = bench_circuit(vdd, first[1], first[2]) + "\n" + _control(lines)
     expect = []
     for label, *_ in settings:
-        expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"vtop_{label}", f"vbot_{label}"]
+        expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"ipulse_{label}",
+                   f"vtop_{label}", f"vbot_{label}"]
     values = sim.run(name, body, expect=expect)
     results = {}
     for label, *_ in settings:
@@ -223,6 +238,7 @@ def _run_codes(sim, name, vdd, settings):
             "ring_supply": values[f"idd_{label}"],
             "tail_total": values[f"iss_{label}"],
             "dac_supply": values[f"idac_{label}"],
+            "pulse_supply": values[f"ipulse_{label}"],
             "high": values[f"vtop_{label}"],
             "low": values[f"vbot_{label}"],
         }
@@ -230,11 +246,7 @@ def _run_codes(sim, name, vdd, settings):
 
 
 def dac_sweep(sim, vdd, trim=0):
-    """Free-running frequency (Hz) at each of the 32 codes, injection idle.
-
-    injp and injn are left open. The pulse generator's idle current, which
-    adds to the tails of stages 0 and 2 in the lane, is not in this bench.
-    """
+    """Free-running frequency (Hz) at each of the 32 codes with pulse_gen idle."""
     settings = [(f"sweep_c{code:02d}", code, trim, vdd) for code in range(CODES)]
     results = _run_codes(sim, "ring_dac_sweep", vdd, settings)
     freqs = [float(free_running_frequency(results[label]["time"], results[label]["vd"]))
@@ -271,7 +283,8 @@ def operating_point(sim, code, vdd):
         "start_time": start_time_from_wave(t, vd),
         "ring_supply": result["ring_supply"],
         "dac_supply": result["dac_supply"] + REFERENCE_CURRENT,
-        "stage_tail": result["tail_total"] / 4,
+        "pulse_supply": result["pulse_supply"],
+        "stage_tail": (result["tail_total"] + result["pulse_supply"] - PULSE_BIAS) / 4,
         "high": result["high"],
         "low": result["low"],
         "common_mode": (result["high"] + result["low"]) / 2,

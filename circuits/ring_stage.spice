@@ -1,0 +1,23 @@
+* ============================================================================
+* ring_stage.spice    ring delay cell, also the replica cell
+* ============================================================================
+
+* The LVT PMOS diode sets the swing to about |Vgs| of the load at the tail
+* current, so the swing does not follow vdd. The diode is wide to keep its
+* overdrive small, which makes the frequency track the tail current closely.
+* The cross-coupled pair is kept weaker than the diode (5/8) so the cell never
+* latches at balance.
+.subckt ring_stage inp inn outp outn tail ictl vdd vss
+* input pair
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ fully steered by 0.2 V, well inside the 0.6 V swing
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XM1
+
+* tail, three times the ring_dac output diode
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ L=2 takes tail pushing from 1.0 to 0.25 %/100 mV
+
+* loads
+XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for low overdrive, swing 0.6 V at 130 uA
+XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5/8 of diode, gain without latch
+XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMD1
+XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMX1
+.ends ring_stage

@@ -2,12 +2,13 @@
 
 tuslockrx is one receive lane of a network switch port, 1.25 Gb/s NRZ from the pad to a 10-bit
 word, on SKY130 at 1.8 V. Its clock is recovered by a four-stage differential ring at 625 MHz that
-data edges pull into lock. An XOR edge detector and a pulse generator steer a constant current
-between the tails of ring stages 0 and 2 for half a UI at every data edge, and the tails, which move
-at twice the ring frequency, lock the ring to the 1.25 GHz edge grid. There is no phase detector and
-no loop filter. Six StrongARM slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a
-two-of-three vote decides it, and a retimer and a 2:10 deserialiser give the word on a 125 MHz word
-clock, the ring divided by five. The blocks are hand-written SPICE subcircuits on the kit's devices.
+data edges pull into lock. An XOR edge detector turns every data transition into a pulse, and a
+pulse generator then steers a constant current between the tails of ring stages 3 and 1. These
+tails move in antiphase at twice the ring frequency, so the steered current locks the ring to the
+1.25 GHz edge grid of the data. There is no phase detector and no loop filter. Six StrongARM
+slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a two-of-three vote decides it, and a
+retimer and a 2:10 deserialiser give the word on a 125 MHz word clock, the ring divided by five.
+The blocks are hand-written SPICE subcircuits on the kit's devices.
 
 ## 1. Block diagram
 
