@@ -89,7 +89,9 @@ def deck_body(plan, vdd, bits, out_file):
     text.append("Cwclk wclk 0 20f\nCearly early 0 5f\nClate late 0 5f")
 
     step = plan.step_ps * 1e-12
+    # Saving only what the analysis reads keeps a long run from slowing down.
     text.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                f"save {' '.join(SIGNALS)}\n"
                 f"tran {step:.4g} {stop:.6g} 0 {plan.max_step_ps * 1e-12:.4g}\n"
                 f"wrdata {out_file} {' '.join(SIGNALS)}\n"
                 "quit\n.endc")
