@@ -74,3 +74,68 @@ runs with the pulse generator attached and idle, which is the calibration condit
 With injection into stages 0 and 2, the ring locked with p0 0.16 UI after the data crossing, close
 to the edge. Injection was moved to stages 3 (injp) and 1 (injn), which are also in antiphase at
 twice the ring frequency and put p0 0.38 UI after the crossing.
+
+10. Lock range and pushing at ss
+================================
+
+At ss the ring needs code 28, and with a fixed injection current the injected share of the tail
+current falls. The lock ranges then miss at ss (narrow +3.0 %, wide +5.25 %), and pushing is
+1.57 %/100 mV. A second attempt, run on a copy of the tree and not yet merged, makes the injection
+track the ring: pulse_gen's current sources mirror the DAC's copy bias node (net ictlr) instead of
+the bias block's 50 uA. The changes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+   * - pulse_gen
+     - bias diode removed, sources gate on the ibias port, which the lane wires to ictlr; units
+       w=2 l=0.5 (about 1.15 DAC diode units each); narrow step m=3, extra wide step m=3, fixed
+       part and its dummy m=5
+   * - ring
+     - injected-stage tail reduced to w=2 l=2 m=1
+   * - ring_dac
+     - reference PMOS m=31 (unit 0.161 uA), base and its copy m=200 (32.3 to 52.3 uA)
+
+On the schematic the block benches then gave the figures below, measured with the same fixed-offset
+method. The whole lane was not run on this version, so it is not merged yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Pushing (%/100 mV)
+     - Narrow range (%)
+     - Wide range (%)
+     - Largest DAC step (%)
+   * - tt
+     - 14
+     - 1.08
+     - -9.0, +9.0
+     - -19.5, +16.5
+     - 1.48
+   * - ss
+     - 24
+     - 1.24
+     - -5.25, +4.5
+     - -12.75, +8.25
+     - 1.40
+   * - ff
+     - 5
+     - 0.89
+     - -10.1, +10.9
+     - -20.25, +21.75
+     - 1.53
+
+11. Clock latency that does not follow the UI
+=============================================
+
+The delay from a data crossing to the centre clock is 0.33 UI at ff, 0.44 UI at tt and 0.58 UI at
+ss (1010 at the CTLE output, model bench). The edge detector's delay and the first clock-buffer
+stage are replica ring cells, but the CML-to-CMOS converters, the XOR and the clock inverters that
+follow them are plain CMOS, whose delay changes with the corner while the UI does not. This is not
+fixed yet. Making more of the path replica cells, or trimming the clock phase from the outer
+samples, are the candidates, and the model's margin comparison will show how much of the eye it
+costs.

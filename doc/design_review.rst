@@ -66,8 +66,9 @@ pending list in ``signoff/pending``.
      - high
      - The edge detector's delay and the first clock-buffer stage are replica ring cells on the
        DAC current.
-     - The model bench prints clock_latency_ps and clock_latency_ui at every corner. The
-       margin_agreement row is to come.
+     - The model bench prints clock_latency_ps and clock_latency_ui at every corner: 0.33 UI
+       at ff, 0.44 UI at tt and 0.58 UI at ss, so the latency still moves with the corner (design
+       note 11). The margin_agreement row is to come.
    * - DR8
      - The resistor spread moves the termination to 84..117 ohm and the CTLE output common mode
        out of range.
@@ -80,7 +81,9 @@ pending list in ``signoff/pending``.
      - medium
      - The lane bench simulates only the DAC sweep, the front-end operating point and the lane.
        It sets its own time limit.
-     - The wall time of both benches at ss from ``signoff sim``, recorded in the README.
+     - The model bench at ss took 12 min 25 s in ``signoff sim``. The lane bench at ss was timed
+       only inside a whole ``signoff run`` (41 min 41 s for both benches at three corners on 8
+       cores), not alone.
    * - DR10
      - A balanced ring starts only from solver error, about 60 ns into the run.
      - medium

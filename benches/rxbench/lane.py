@@ -226,7 +226,7 @@ def plot_eye(time, differential, clock_edges, start, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=72)
     for edge in clock_edges[clock_edges >= start][:-1]:
         mask = (time >= edge - UI) & (time <= edge + UI)
         axis.plot((time[mask] - edge) / UI, differential[mask] * 1e3, color="tab:blue",

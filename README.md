@@ -28,7 +28,7 @@ The lane top, `lane` in circuits/lane.spice, has the ports below.
 
 | Port | Direction | Function |
 |---|---|---|
-| inp, inn | in | line from the pad, AC-coupled; the lane sets the common mode at 1.2 V |
+| inp, inn | in | line from the pad, AC-coupled; the lane sets the common mode at two thirds of vdd (1.2 V at 1.8 V) |
 | iref | in | 50 uA reference current into the pin |
 | code[4:0] | in | ring DAC code |
 | trim[1:0] | in | ring trim of a quarter DAC step, moved by the drift loop |
@@ -42,7 +42,55 @@ The lane top, `lane` in circuits/lane.spice, has the ports below.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the blocks in circuits/ with junction areas and
+estimated wire loads, simulated in ngspice. No block is drawn yet, so no figure comes from an
+extracted layout, and the model is not built yet. The lane runs at the DAC code nearest 625 MHz
+from the bench's own sweep, because the training logic that will find the code is not built yet.
+
+The lane figures come from the lane bench. The typical column is from `make lane` (`signoff sim
+signoff/tuslockrx.toml lane --corner tt`), which took 36 min 45 s of wall time on one core. The ss
+and ff columns are from a whole `signoff run signoff/tuslockrx.toml` on this tree, which gave the
+same typical figures and took 41 min 41 s for both benches at the three corners on 8 cores.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors through pads, channel and rail ripple | 0 | 0 | 0 | 0 |
+| bits compared after lock | 310 | 310 | 320 | at least 254 |
+| rail ripple at the lane's vdd (mVpp) | 136.0 | 149.4 | 154.9 | at least 60 |
+| energy per bit, all blocks and the 50 uA reference (pJ/bit) | 7.51 | 7.02 | 8.49 | at most 26 at tt |
+| ring start after rstb (ns) | 1.25 | 1.06 | 0.47 | under 10 |
+| clock locked after rstb (ns) | 9.0 | 26.1 | 12.1 | |
+| termination (ohm) | 99.9 | 116.2 | 84.7 | 84 to 117 |
+| CTLE output common mode (V) | 1.280 | 1.257 | 1.301 | 1.2 to 1.35 |
+| DAC code used, and its free-running error | 15, -0.32 % | 28, +0.03 % | 4, -0.23 % | |
+
+The eye at the slicer input at tt, folded on the recovered centre clocks, is in doc/eye_tt.png.
+A run of a few hundred bits proves no low error rate, and ngspice's devices are silent in a
+transient, so these runs count bits and estimate no rate.
+
+The block figures at the three corners come from the model bench in a whole `signoff run
+signoff/tuslockrx.toml` on this tree. The wall times are those of `signoff sim
+signoff/tuslockrx.toml model --corner C` for one corner at a time.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DAC range, pulse generator idle (MHz) | 523.5 to 711.7 | 476.4 to 637.4 | 591.5 to 812.5 | covers 625 |
+| code nearest 625 MHz | 15 | 28 | 4 | |
+| largest DAC step (%) | 1.39 | 1.36 | 1.37 | at most 1.6 |
+| smallest DAC step (%) | 0.73 | 0.63 | 0.77 | at least 0.1 |
+| pushing (%/100 mV) | 0.78 | **1.57** | 0.93 | at most 1.5 |
+| CTLE boost at 625 MHz over DC (dB) | 11.3 | 11.8 | 10.8 | at least 7 at ss |
+| lock range, narrow, 1010, low and high side (%) | -6.4, +5.3 | **-3.4, +3.0** | -8.3, +7.5 | at least 4 |
+| lock range, wide, 1010, low and high side (%) | -13.5, +9.8 | **-7.5, +5.3** | -17.3, +14.3 | at least 8 |
+| ring phase p0 after the data crossing, zero detuning (UI) | 0.38 | 0.47 | 0.34 | |
+| clock phase spacing error (UI) | 0.014 | 0.021 | 0.008 | under 0.04 |
+| centre clock ck0 after the data crossing, 1010 at the CTLE output (ps) | 354 | 465 | 266 | |
+| the same in UI | 0.44 | 0.58 | 0.33 | |
+| model bench wall time | 13 min 46 s | 12 min 25 s | 19 min 35 s | |
+
+Figures in bold miss their limit and stand on the pending list with their reason. The lock ranges
+are found by bisection over fixed frequency offsets (five transients a side), with an offset counted
+as locked only when the ring's phase settles without a slip.
 
 ## 4. Use
 
