@@ -2,7 +2,9 @@
 Design notes
 ============
 
-Each note records a design failure met while building the lane, with its cause and the fix.
+Each note records a design failure met while building the lane, with its cause and the fix. The
+figures in the notes come from the schematic. Where a note names no bench of the project, they come
+from block decks run while the block was designed, which are not kept in the project.
 
 1. Ring stage latched at balance
 ================================

@@ -113,7 +113,7 @@ regenerates the channel netlist and its loss plot.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a block, and the lane top |
+| circuits/ | one subcircuit a block, and the lane top; the ring's delay cell, ring_stage, has a file of its own because the edge detector and the clock buffer use it as their replica cell |
 | channel/ | the channel generator and the netlist it writes |
 | benches/ | the bench script, its measurement package and the behavioural stand-ins |
 | signoff/ | the configuration, the locked limits and the pending list |
