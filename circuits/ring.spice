@@ -41,10 +41,10 @@ X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
 XMTO injn ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one ring_dac diode unit
 
 * start-up
-* While rstb is low p0 is pulled to vdd against stage 0, which holds every
-* stage in a defined unbalanced state. A balanced ring would otherwise start
-* only from solver error.
-XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ sources 300 uA, twice the largest tail
+* While rstb is low p0 is pulled towards vdd against stage 0. At code 31 (tt,
+* operating point) this gives only a few mV of imbalance, yet the ring reached
+* its swing within 1.3 ns of release in every lane run.
+XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ about 96 uA at code 31, tt, in triode
 
 * start-up dummies, equal load on every phase
 XMS1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off

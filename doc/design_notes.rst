@@ -141,3 +141,12 @@ follow them are plain CMOS, whose delay changes with the corner while the UI doe
 fixed yet. Making more of the path replica cells, or trimming the clock phase from the outer
 samples, are the candidates, and the model's margin comparison will show how much of the eye it
 costs.
+
+12. Start-up device weaker than sized
+=====================================
+
+The start-up PMOS on p0 was commented as sourcing 300 uA, twice the largest tail. An operating
+point at code 31 (tt, rstb low) shows about 96 uA, in triode, and only 2.8 mV between p0 and p4,
+so the device barely unbalances the ring. The ring still reached its swing 0.47 to 1.25 ns after
+rstb rose in the three corner lane runs, which meets the 10 ns start. The comment now gives the
+measured current. A device that holds a clear imbalance is to be sized when the ring is drawn.
