@@ -58,6 +58,12 @@ def model_bench(sim, vdd):
     emit("centre_phase_ui", lock.centre_phase(sim, code))
 
 
+def dac_bench(sim, vdd):
+    frequencies, _, largest, smallest = calibrate(sim, vdd)
+    emit("dac_step_max_pct", largest)
+    emit("dac_step_min_pct", smallest)
+
+
 def lane_bench(sim, vdd):
     _, code, _, _ = calibrate(sim, vdd)
     emit("termination_ohm", frontend.termination(sim))
@@ -69,13 +75,15 @@ def lane_bench(sim, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("bench", choices=["model", "lane", "dac"])
     arguments = parser.parse_args()
     try:
         sim = Sim.from_environment()
         vdd = corner_vdd()
         if arguments.bench == "model":
             model_bench(sim, vdd)
+        elif arguments.bench == "dac":
+            dac_bench(sim, vdd)
         else:
             lane_bench(sim, vdd)
     except (SimError, ValueError) as error:
