@@ -1,0 +1,141 @@
+# ============================================================================
+# estimate.py    model figures of one corner
+# ============================================================================
+import numpy as np
+
+from . import ber, lane
+from .params import Params
+from .patterns import PRBS7_PERIOD, prbs7, prbs31
+from .signal import ctle_of, pulse
+
+RATE = 1.25e9
+RING = 625e6
+PPM_OFFSET = 200e-6
+RESIDUAL = 0.01
+
+BER_BITS = 64 * PRBS7_PERIOD
+SETTLE_BITS = 8 * PRBS7_PERIOD
+LOCK_BITS = 48 * PRBS7_PERIOD
+BISECT_STEPS = 12
+DRIFT_BITS = 1_000_000
+DRIFT_RAMP_PCT = 1.0
+PRBS31_SEED = 0x6A09E667
+
+
+class EstimateError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+def residual_condition(sign):
+    """(data rate, ring) with 1 % residual ring error and 200 ppm, both one way."""
+    return RATE * (1 + sign * PPM_OFFSET), RING * (1 - sign * RESIDUAL)
+
+
+def smaller_side(params, mode="narrow"):
+    """+1 when the high side of the 1010 range is the smaller one, else -1."""
+    low, high = params.lock_range(mode)
+    return 1 if high <= -low else -1
+
+
+# ----------------------------------------------------------------------------
+# Lock range on PRBS7
+# ----------------------------------------------------------------------------
+def holds(params, bits, crossing, offset, mode="narrow"):
+    """True when the ring holds a fixed detuning without a slip after settling."""
+    k_low, k_high = lane.pull_strengths(params, mode)
+    transition = np.r_[False, bits[1:] != bits[:-1]]
+    detuning = np.full(len(bits), offset)
+    _, phase, anchor, _ = lane.advance(0.0, detuning[:SETTLE_BITS], transition[:SETTLE_BITS],
+                                       crossing[:SETTLE_BITS], k_low, k_high, 0.0)
+    _, _, _, slips = lane.advance(phase, detuning[SETTLE_BITS:], transition[SETTLE_BITS:],
+                                  crossing[SETTLE_BITS:], k_low, k_high, anchor)
+    return slips == 0
+
+
+def lock_range_prbs7(params, mode="narrow"):
+    """(low, high) PRBS7 lock range in %, by bisection over fixed detunings."""
+    bits = prbs7(LOCK_BITS)
+    crossing = np.nan_to_num(lane.crossings(pulse(params, RATE), bits))
+    k_low, k_high = lane.pull_strengths(params, mode)
+    sides = []
+    for sign, strength in ((-1, k_low), (1, k_high)):
+        inside, outside = 0.0, strength
+        if not holds(params, bits, crossing, 0.0, mode):
+            raise EstimateError("the model slips at zero detuning on PRBS7")
+        if holds(params, bits, crossing, sign * outside, mode):
+            raise EstimateError("PRBS7 holds at the 1010 range edge, which a pull per "
+                                "transition cannot do")
+        for _ in range(BISECT_STEPS):
+            middle = 0.5 * (inside + outside)
+            if holds(params, bits, crossing, sign * middle, mode):
+                inside = middle
+            else:
+                outside = middle
+        sides.append(100.0 * inside)
+    return -sides[0], sides[1]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def jitter_pct_ui(result, start=SETTLE_BITS):
+    return 100.0 * float(np.std(result.phase_ui[start:]))
+
+
+def residual_run(params, bits, sign, seed):
+    """Narrow PRBS7 run at the residual condition of one sign, and its figures."""
+    rate, ring = residual_condition(sign)
+    result = lane.simulate(params, bits, rate, ring, "narrow", seed=seed)
+    if result.slips:
+        raise EstimateError(f"the ring slips at {-sign * 100 * RESIDUAL:+.0f} % ring error")
+    vote, centre = ber.vote_ber(pulse(params, rate), result, SETTLE_BITS,
+                                params.slicer_offset_mv, params.slicer_noise_mv,
+                                params.clock_jitter_ui)
+    return {"vote": vote, "centre": centre, "jitter": jitter_pct_ui(result),
+            "margin": float(np.min(np.abs(result.slicer_mv[SETTLE_BITS:, 1]))),
+            "errors": result.errors}
+
+
+def figures(params, seed=1):
+    if not isinstance(params, Params):
+        raise EstimateError("figures needs a Params")
+    figures = {}
+    ctle = ctle_of(params)
+    figures["ctle_fit_error_db"] = ctle.error_db
+
+    # BER at 1 % residual and 200 ppm, the worse sign
+    bits = prbs7(BER_BITS)
+    runs = [residual_run(params, bits, sign, seed) for sign in (1, -1)]
+    figures["ber_log10"] = ber.rate_log10(max(run["vote"] for run in runs))
+    figures["ber_centre_log10"] = ber.rate_log10(max(run["centre"] for run in runs))
+    figures["assumed_noise_mv"] = params.slicer_noise_mv
+    figures["assumed_jitter_ui"] = params.clock_jitter_ui
+    figures["assumed_supply_noise_mv"] = params.supply_noise_mv
+    figures["slicer_offset_mv"] = params.slicer_offset_mv
+    figures["ber_margin_mv"] = min(run["margin"] for run in runs)
+    figures["ber_run_errors"] = sum(run["errors"] for run in runs)
+    figures["jitter_narrow_residual_pct_ui"] = max(run["jitter"] for run in runs)
+
+    # lock range on PRBS7
+    low, high = lock_range_prbs7(params, "narrow")
+    figures["lock_narrow_prbs7_low_pct"] = low
+    figures["lock_narrow_prbs7_high_pct"] = high
+    figures["lock_narrow_prbs7_pct"] = min(-low, high)
+
+    # jitter at the calibrated frequency
+    for mode in ("narrow", "wide"):
+        result = lane.simulate(params, bits, RATE * (1 + PPM_OFFSET), RING, mode, seed=seed)
+        figures[f"jitter_{mode}_pct_ui"] = jitter_pct_ui(result)
+
+    # drift in TRACK, towards the smaller side of the range
+    sign = smaller_side(params)
+    rate, ring = residual_condition(sign)
+    for name, pattern in (("prbs7", prbs7(DRIFT_BITS)), ("prbs31", prbs31(DRIFT_BITS, PRBS31_SEED))):
+        result = lane.simulate(params, pattern, rate, ring, "narrow", seed=seed,
+                               ramp_pct=-sign * DRIFT_RAMP_PCT, drift_loop=True)
+        figures[f"drift_slips_{name}"] = result.slips
+        figures[f"drift_trim_steps_{name}"] = len(result.trims)
+    return figures

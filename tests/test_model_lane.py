@@ -1,0 +1,285 @@
+# ============================================================================
+# test_model_lane.py    lane model on known answers
+# ============================================================================
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import ber, estimate, lane, margin, patterns, plots, signal  # noqa: E402
+from model.lane import LaneError  # noqa: E402
+from model.margin import MarginError  # noqa: E402
+from model.params import Params  # noqa: E402
+from model.plots import PlotError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RING = 625e6
+
+
+def params(**changes):
+    data = json.loads((CASES / "params_tt.json").read_text())
+    data.update(changes)
+    return Params.from_dict(data)
+
+
+def quiet(p, bits, offset, mode="narrow", **options):
+    """Run at a fixed detuning with no ripple and no noise."""
+    return lane.simulate(p, bits, 2 * RING * (1 + offset), RING, mode, ripple=False, noise=False,
+                         **options)
+
+
+# ----------------------------------------------------------------------------
+# Adler pull against the 1010 range
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("mode, side", [("narrow", 1), ("narrow", 0), ("wide", 1), ("wide", 0)])
+def test_pull_holds_inside_and_slips_outside_the_1010_range(mode, side):
+    p = params()
+    edge = p.lock_range(mode)[side]
+    bits = patterns.clock_pattern(3000)
+    assert quiet(p, bits, 0.98 * edge, mode).slips == 0
+    assert quiet(p, bits, 1.02 * edge, mode).slips > 5
+
+
+def test_pull_settles_at_the_adler_phase():
+    p = params()
+    high = p.lock_range("narrow")[1]
+    result = quiet(p, patterns.clock_pattern(2000), 0.5 * high)
+    # K sin(2 pi x) = K / 2 at x = 1/12
+    assert result.phase_ui[-1] == pytest.approx(1 / 12, abs=0.003)
+    low = p.lock_range("narrow")[0]
+    result = quiet(p, patterns.clock_pattern(2000), 0.5 * low)
+    assert result.phase_ui[-1] == pytest.approx(-1 / 12, abs=0.003)
+
+
+def test_no_transition_runs_free():
+    p = params()
+    result = quiet(p, np.zeros(500, dtype=np.int8), 0.02)
+    assert np.diff(result.phase_ui) == pytest.approx(np.full(499, 0.02), abs=1e-12)
+
+
+def test_prbs7_range_is_about_half_the_1010_range():
+    p = params()
+    low, high = estimate.lock_range_prbs7(p, "narrow")
+    k_low, k_high = p.lock_range("narrow")
+    assert 0.35 < high / (100 * k_high) < 0.6
+    assert 0.35 < low / (100 * k_low) < 0.6
+
+
+def test_wide_prbs7_range_exceeds_narrow():
+    # runs of up to seven bits drift unpulled, so PRBS7 gains less than the 1010 ratio
+    p = params()
+    wide = estimate.lock_range_prbs7(p, "wide")
+    narrow = estimate.lock_range_prbs7(p, "narrow")
+    assert wide[1] > 1.2 * narrow[1]
+    assert wide[0] < 1.2 * narrow[0]
+
+
+# ----------------------------------------------------------------------------
+# Pushing and drift
+# ----------------------------------------------------------------------------
+def test_pushing_step_moves_the_ring():
+    p = params(pushing_pct_per_100mv=1.0)
+    count = 400
+    rail = np.r_[np.zeros(200), np.full(200, 100.0)]
+    result = lane.simulate(p, np.zeros(count, dtype=np.int8), 2 * RING, RING, "narrow",
+                           noise=False, rail_mv=rail)
+    # ring 1 % fast, so the data lags it by 1/1.01 - 1 of a UI each UI
+    assert result.detuning[:200] == pytest.approx(np.zeros(200), abs=1e-12)
+    assert result.detuning[200:] == pytest.approx(np.full(200, 1 / 1.01 - 1), rel=1e-9)
+    assert result.phase_ui[-1] - result.phase_ui[199] == pytest.approx(200 * (1 / 1.01 - 1))
+
+
+def test_ripple_has_its_peak_to_peak():
+    from model.ripple import rail_ripple
+    rail = rail_ripple(30000, 800e-12, 60.0, seed=3)
+    assert np.ptp(rail[:10000]) == pytest.approx(60.0)
+    assert 60.0 <= np.ptp(rail) < 80.0
+    assert abs(np.mean(rail)) < 1e-9
+    assert np.ptp(rail_ripple(30000, 800e-12, 30.0, seed=3)[:10000]) == pytest.approx(30.0)
+    assert not np.array_equal(rail, rail_ripple(30000, 800e-12, 60.0, seed=4))
+
+
+def test_trim_wraps_into_the_code():
+    assert lane._trim_step(16, 3, 1) == (17, 0)
+    assert lane._trim_step(16, 0, -1) == (15, 3)
+    assert lane._trim_step(16, 1, 1) == (16, 2)
+    assert lane._trim_step(31, 3, 1) == (31, 3)
+    assert lane._trim_step(0, 0, -1) == (0, 0)
+
+
+def test_drift_loop_speeds_up_a_slow_ring():
+    p = params()
+    bits = patterns.prbs7(4 * lane.DRIFT_WORDS * lane.WORD_BITS)
+    high = 0.95 * estimate.lock_range_prbs7(p)[1] / 100
+    result = quiet(p, bits, high, drift_loop=True)
+    assert result.trims, "no trim step near the edge of the range"
+    code, trim = result.trims[-1][1:]
+    assert code * 4 + trim > p.nearest_code(RING) * 4
+
+
+# ----------------------------------------------------------------------------
+# Samples, vote and flags
+# ----------------------------------------------------------------------------
+def test_early_clock_sets_early_flags_only():
+    p = params(clock_latency_ui=0.05)
+    result = quiet(p, patterns.prbs7(1270), 0.0)
+    early, late = result.word_flags()
+    assert early[20:].mean() > 0.5
+    assert not late.any()
+
+
+def test_late_clock_sets_late_flags_only():
+    p = params(clock_latency_ui=0.9)
+    result = quiet(p, patterns.prbs7(1270), 0.0)
+    early, late = result.word_flags()
+    assert late[20:].mean() > 0.5
+    assert not early.any()
+
+
+def test_locked_lane_decides_every_bit():
+    p = params()
+    result = lane.simulate(p, patterns.prbs7(2540), 1.25e9 * 1.0002, RING, "narrow", seed=2)
+    assert result.slips == 0
+    assert result.errors == 0
+    valid = result.sampled >= 0
+    assert np.array_equal(result.vote[valid], result.bits[result.sampled[valid]])
+
+
+def test_bad_inputs_raise():
+    p = params()
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 2], 1.25e9, RING, "narrow")
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 1.25e9, RING, "medium")
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 0, RING, "narrow")
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 1.25e9, RING, "narrow", rail_mv=[0.0, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Sampling margin on a clean synthetic eye
+# ----------------------------------------------------------------------------
+def trapezoid(amplitude=0.3, edge=0.2, steps=signal.TABLE_STEPS):
+    """NRZ of +-amplitude with linear edges of edge UI centred on the crossings."""
+    x = np.arange(steps + 1) / steps
+
+    def ramp(t):
+        return np.clip(t / edge + 0.5, 0, 1)
+
+    rows = [amplitude * ramp(x - 1), amplitude * (ramp(x) - ramp(x - 1)),
+            amplitude * (1 - ramp(x))]
+    slopes = [np.gradient(row, x) for row in rows]
+    return signal.Pulse(800e-12, 1, np.array(rows), np.array(slopes), np.zeros(0))
+
+
+def test_clean_eye_margin_is_its_level(monkeypatch):
+    monkeypatch.setattr(lane, "pulse", lambda *args: trapezoid())
+    p = params()
+    bits = patterns.prbs7(400)
+    value = margin.sampling_margin(p, bits, 1.25e9 * 1.0102, RING, "narrow")
+    assert value == pytest.approx(300.0, abs=1e-6)
+
+
+def test_clock_on_the_crossing_closes_the_margin(monkeypatch):
+    monkeypatch.setattr(lane, "pulse", lambda *args: trapezoid())
+    p = params(clock_latency_ui=0.0)
+    bits = patterns.prbs7(400)
+    value = margin.sampling_margin(p, bits, 1.25e9, RING, "narrow", ripple=False, noise=False)
+    assert value < 10.0
+
+
+def test_clean_eye_bathtub(monkeypatch):
+    monkeypatch.setattr(lane, "pulse", lambda *args: trapezoid())
+    p = params(slicer_offset_mv=0.0)
+    bits = patterns.prbs7(1270)
+    result = lane.simulate(p, bits, 1.25e9, RING, "narrow", ripple=False, noise=False)
+    rates = ber.bathtub(trapezoid(), result, 127, [0.0, 0.5, 1.0], 0.0, 2.0, 0.0)
+    # on the crossing every transition is a coin toss, in the middle nothing fails
+    density = patterns.transition_density(bits[127:])
+    assert rates[0] == pytest.approx(0.5 * density, abs=0.01)
+    assert rates[1] < 1e-100
+    assert rates[2] == pytest.approx(0.5 * density, abs=0.01)
+
+
+def test_margin_of_the_example():
+    p = params()
+    value = margin.sampling_margin(p, patterns.prbs7(400), 1.25e9 * 1.0102, RING, "narrow")
+    assert 100 < value < 260
+
+
+def test_agreement():
+    assert margin.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert margin.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert margin.agreement_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    for bad in (0.0, -5.0, float("nan"), None):
+        with pytest.raises(MarginError):
+            margin.agreement_pct(100.0, bad)
+    with pytest.raises(MarginError):
+        margin.agreement_pct(float("inf"), 100.0)
+
+
+def test_margin_needs_compared_bits():
+    with pytest.raises(MarginError):
+        margin.sampling_margin(params(), patterns.prbs7(30), 1.25e9, RING, "narrow", skip=40)
+
+
+# ----------------------------------------------------------------------------
+# Figures, command line and plots
+# ----------------------------------------------------------------------------
+def test_command_prints_figures():
+    run = subprocess.run([sys.executable, "-m", "model", "figures", "--params",
+                          str(CASES / "params_tt.json")], cwd=ROOT, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    for name in ("ber_log10", "assumed_noise_mv", "assumed_jitter_ui", "lock_narrow_prbs7_pct",
+                 "jitter_narrow_pct_ui", "jitter_wide_pct_ui", "drift_slips_prbs7",
+                 "drift_slips_prbs31"):
+        assert math.isfinite(figures[name]), name
+    assert figures["ber_log10"] < -12
+    assert figures["assumed_noise_mv"] == 2.0
+    assert 1.5 < figures["lock_narrow_prbs7_pct"] < 3.2
+    assert figures["drift_slips_prbs7"] == 0
+
+
+def test_command_fails_on_a_bad_file(tmp_path):
+    path = tmp_path / "params.json"
+    data = json.loads((CASES / "params_tt.json").read_text())
+    del data["pushing_pct_per_100mv"]
+    path.write_text(json.dumps(data))
+    run = subprocess.run([sys.executable, "-m", "model", "figures", "--params", str(path)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "pushing_pct_per_100mv" in run.stderr
+    assert run.stdout == ""
+
+
+def test_training_trace_plot(tmp_path):
+    out = plots.training_trace(CASES / "training_example.csv", tmp_path / "training.png")
+    assert out.stat().st_size > 10_000
+    trace = plots.read_trace(CASES / "training_example.csv")
+    assert trace["state"][0] == "RESET" and trace["state"][-1] == "TRACK"
+
+
+@pytest.mark.parametrize("text", [
+    "time_us,state,code,trim,count\n0,RESET,16,0,0\n",
+    "time_us,state,code,trim,count,phase_ui\n0,RESET,16,0,zero,0\n",
+    "time_us,state,code,trim,count,phase_ui\n1,RESET,16,0,0,0\n0,CAL,16,0,0,0\n",
+    "time_us,state,code,trim,count,phase_ui\n",
+])
+def test_training_trace_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(PlotError):
+        plots.training_trace(path, tmp_path / "out.png")
