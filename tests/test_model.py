@@ -17,6 +17,8 @@ from model import ber, patterns, signal  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 from model.signal import SignalError  # noqa: E402
 
+# The example holds the first lane's typical block figures (schematic); its
+# CTLE sweep is a pole-zero guess with 11.3 dB of boost at 625 MHz.
 CASE = ROOT / "tests" / "cases" / "params_tt.json"
 
 

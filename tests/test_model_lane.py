@@ -81,6 +81,18 @@ def test_wide_prbs7_range_exceeds_narrow():
     assert wide[0] < 1.2 * narrow[0]
 
 
+def test_smaller_side_in_both_orders():
+    assert estimate.smaller_side(params(lock_narrow_pct=[-6.4, 5.3])) == 1
+    assert estimate.smaller_side(params(lock_narrow_pct=[-5.3, 6.4])) == -1
+
+
+def test_residual_condition_signs():
+    rate, ring = estimate.residual_condition(1)
+    assert rate / (2 * ring) - 1 == pytest.approx(1.0002 / 0.99 - 1, abs=1e-9)
+    rate, ring = estimate.residual_condition(-1)
+    assert rate / (2 * ring) - 1 == pytest.approx(0.9998 / 1.01 - 1, abs=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Pushing and drift
 # ----------------------------------------------------------------------------
