@@ -89,12 +89,15 @@ def residual_run(params, bits, sign, seed):
     """Narrow PRBS7 run at the residual condition of one sign, and its figures."""
     rate, ring = residual_condition(sign)
     result = lane.simulate(params, bits, rate, ring, "narrow", seed=seed)
-    if result.slips:
-        raise EstimateError(f"the ring slips at {-sign * 100 * RESIDUAL:+.0f} % ring error")
     vote, centre = ber.vote_ber(pulse(params, rate), result, SETTLE_BITS,
                                 params.slicer_offset_mv, params.slicer_noise_mv,
                                 params.clock_jitter_ui)
-    return {"vote": vote, "centre": centre, "jitter": jitter_pct_ui(result),
+
+    # A slip drops or repeats a bit, which the tails do not see because every
+    # decision is checked against the bit under its own sample.
+    floor = result.slips / (len(bits) - SETTLE_BITS)
+    return {"vote": max(vote, floor), "centre": max(centre, floor), "slips": result.slips,
+            "jitter": jitter_pct_ui(result),
             "margin": float(np.min(np.abs(result.slicer_mv[SETTLE_BITS:, 1]))),
             "errors": result.errors}
 
@@ -117,6 +120,7 @@ def figures(params, seed=1):
     figures["slicer_offset_mv"] = params.slicer_offset_mv
     figures["ber_margin_mv"] = min(run["margin"] for run in runs)
     figures["ber_run_errors"] = sum(run["errors"] for run in runs)
+    figures["ber_run_slips"] = sum(run["slips"] for run in runs)
     figures["jitter_narrow_residual_pct_ui"] = max(run["jitter"] for run in runs)
 
     # lock range on PRBS7
