@@ -6,9 +6,9 @@ import math
 import numpy as np
 from scipy.special import log_ndtr, ndtr
 
-TIMING_SPAN = 8.0        # sigmas of timing jitter covered
+TIMING_SPAN   = 8.0       # sigmas of timing jitter covered
 TIMING_POINTS = 65
-FLOOR_LOG10 = -300.0     # below this a double no longer holds the rate
+FLOOR_LOG10   = -300.0    # below this a double no longer holds the rate
 
 
 class BerError(ValueError):

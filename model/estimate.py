@@ -8,18 +8,18 @@ from .params import Params
 from .patterns import PRBS7_PERIOD, prbs7, prbs31
 from .signal import ctle_of, pulse
 
-RATE = 1.25e9
-RING = 625e6
-PPM_OFFSET = 200e-6
-RESIDUAL = 0.01
+RATE           = 1.25e9
+RING           = 625e6
+PPM_OFFSET     = 200e-6
+RESIDUAL       = 0.01        # free-running error left by calibration
 
-BER_BITS = 64 * PRBS7_PERIOD
-SETTLE_BITS = 8 * PRBS7_PERIOD
-LOCK_BITS = 48 * PRBS7_PERIOD
-BISECT_STEPS = 12
-DRIFT_BITS = 1_000_000
+BER_BITS       = 64 * PRBS7_PERIOD
+SETTLE_BITS    = 8 * PRBS7_PERIOD
+LOCK_BITS      = 48 * PRBS7_PERIOD
+BISECT_STEPS   = 12
+DRIFT_BITS     = 1_000_000
 DRIFT_RAMP_PCT = 1.0
-PRBS31_SEED = 0x6A09E667
+PRBS31_SEED    = 0x6A09E667  # a seed away from the long zero runs of the all-ones start
 
 
 class EstimateError(RuntimeError):

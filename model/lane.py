@@ -10,11 +10,11 @@ from .params import CODES, Params
 from .ripple import rail_ripple
 from .signal import pulse
 
-SAMPLE_OFFSETS = (-0.25, 0.0, 0.25)     # UI, early, centre and late around the centre clock
-WORD_BITS = 10
-DRIFT_WORDS = 1024
+SAMPLE_OFFSETS  = (-0.25, 0.0, 0.25)   # UI, early, centre and late around the centre clock
+WORD_BITS       = 10
+DRIFT_WORDS     = 1024
 DRIFT_THRESHOLD = 8
-SLIP_HYSTERESIS = 0.75                  # UI from the lock point that counts as a slip
+SLIP_HYSTERESIS = 0.75                 # UI from the lock point that counts as a slip
 
 
 class LaneError(ValueError):

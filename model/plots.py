@@ -15,9 +15,9 @@ from .estimate import BER_BITS, PPM_OFFSET, RATE, RING, SETTLE_BITS, residual_co
 from .patterns import prbs7  # noqa: E402
 from .signal import pulse  # noqa: E402
 
-TRACE_COLUMNS = ("time_us", "state", "code", "trim", "count", "phase_ui")
+TRACE_COLUMNS  = ("time_us", "state", "code", "trim", "count", "phase_ui")
 BATHTUB_POINTS = 101
-BATHTUB_FLOOR = 1e-20
+BATHTUB_FLOOR  = 1e-20
 
 
 class PlotError(ValueError):

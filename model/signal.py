@@ -10,14 +10,14 @@ from scipy.signal import fftconvolve
 
 from channel import gen_channel
 
-SWING = 0.4              # V, each polarity of the far end into a matched load
-EDGE = 100e-12           # s, far-end edge, 0 to 100 %
-OVERSAMPLE = 32          # time points per UI in the FFT
-RECORD_UI = 256          # FFT record, long enough for the channel tail
-TABLE_STEPS = 128        # interpolation steps per UI in the pulse tables
-TABLE_FRACTION = 1e-2    # cursors below this share of the peak go to the tail
-FIT_LIMIT_DB = 0.2
-FIT_REJECT_DB = 1.0
+SWING          = 0.4      # V, each polarity of the far end into a matched load
+EDGE           = 100e-12  # s, far-end edge, 0 to 100 %
+OVERSAMPLE     = 32       # time points per UI in the FFT
+RECORD_UI      = 256      # FFT record, long enough for the channel tail
+TABLE_STEPS    = 128      # interpolation steps per UI in the pulse tables
+TABLE_FRACTION = 1e-2     # cursors below this share of the peak go to the tail
+FIT_LIMIT_DB   = 0.2
+FIT_REJECT_DB  = 1.0
 
 
 class SignalError(ValueError):

@@ -295,3 +295,11 @@ def test_training_trace_rejects_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(PlotError):
         plots.training_trace(path, tmp_path / "out.png")
+
+
+def test_slips_set_a_floor_under_the_rate():
+    p = params(lock_narrow_pct=[-1.0, 0.8])
+    run = estimate.residual_run(p, patterns.prbs7(estimate.BER_BITS), 1, seed=1)
+    assert run["slips"] > 0
+    assert run["vote"] >= run["slips"] / (estimate.BER_BITS - estimate.SETTLE_BITS)
+    assert ber.rate_log10(run["vote"]) > -4
