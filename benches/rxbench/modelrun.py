@@ -1,0 +1,103 @@
+# ============================================================================
+# modelrun.py    lane model and training logic runs for the benches
+# ============================================================================
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .spice import SimError
+
+ROOT = Path(__file__).resolve().parents[2]
+TRAIN = ROOT / "benches" / "logic" / "train.py"
+TARGET = 625e6
+
+# The slicer offset is taken at its mismatch limit, which the mismatch row
+# holds; a nominal deck has no offset to measure.
+SLICER_OFFSET_MV = 20.0
+SLICER_NOISE_MV = 2.0
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+def parse_figures(text, source):
+    """The 'name = number' lines of a run's output, every one of them a number."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise SimError(f"{source} printed no figure")
+    return values
+
+
+def params(corner, vdd, frequencies, trim_step_pct, pushing, narrow, wide, latency_ui,
+           ctle_frequency, ctle_gain):
+    """The model's parameters of one corner, every one from this bench's own runs."""
+    return {
+        "corner": corner,
+        "vdd": float(vdd),
+        "ring_frequencies_hz": [float(value) for value in frequencies],
+        "trim_step_pct": float(trim_step_pct),
+        "pushing_pct_per_100mv": float(pushing),
+        "lock_narrow_pct": [float(narrow[0]), float(narrow[1])],
+        "lock_wide_pct": [float(wide[0]), float(wide[1])],
+        "clock_latency_ui": float(latency_ui),
+        "ctle_frequency_hz": [float(value) for value in ctle_frequency],
+        "ctle_gain_db": [float(value) for value in ctle_gain],
+        "slicer_offset_mv": SLICER_OFFSET_MV,
+        "slicer_noise_mv": SLICER_NOISE_MV,
+    }
+
+
+def write(path, data):
+    path = Path(path)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def _run(command, source, workdir, timeout):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{source} ran past {timeout} s") from None
+    Path(workdir, f"{Path(source).stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
+        raise SimError(f"{source} exited {result.returncode}: {' / '.join(tail)}")
+    return parse_figures(result.stdout, source)
+
+
+def model_figures(params_path, workdir, bathtub=None, timeout=1800):
+    command = [sys.executable, "-m", "model", "figures", "--params", str(params_path)]
+    if bathtub:
+        command += ["--bathtub", str(bathtub)]
+    return _run(command, "model", workdir, timeout)
+
+
+def train(params_path, workdir, probe=None, trace=None, timeout=3600):
+    """Run the training logic on the model; returns code, trim and training time."""
+    if not TRAIN.is_file():
+        raise SimError(f"{TRAIN} is missing")
+    command = [sys.executable, str(TRAIN), "--params", str(params_path)]
+    if probe:
+        command += ["--probe", probe]
+    if trace:
+        command += ["--trace", str(trace)]
+    figures = _run(command, "train", workdir, timeout)
+    for key in ("train_time_us", "code", "trim"):
+        if key not in figures:
+            raise SimError(f"training printed no {key}")
+    return figures
+
+
+def calibration_error_pct(frequencies, code, target=TARGET):
+    if not 0 <= code < len(frequencies) or code != int(code):
+        raise ValueError(f"code {code!r} is not one of the {len(frequencies)} measured codes")
+    return (frequencies[int(code)] / target - 1) * 100
