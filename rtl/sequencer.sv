@@ -1,0 +1,302 @@
+// ============================================================================
+// sequencer.sv    training states, code search and lock judgement
+// ============================================================================
+module sequencer #(
+    parameter int BIAS_CYCLES     = 64,
+    parameter int SETTLE_CYCLES   = 8,
+    parameter int WINDOW_CYCLES   = 256,
+    parameter int COUNT_WAIT      = 64,
+    parameter int COUNT_TARGET    = 1280,
+    parameter int COUNT_TOLERANCE = 12,
+    parameter int PULLIN_CYCLES   = 16,
+    parameter int ACQ_WINDOWS     = 8,
+    parameter int ACQ_ATTEMPTS    = 4,
+    parameter int WATCHDOG_CYCLES = 256,
+    parameter int LOCK_FLAGS      = 4,
+    parameter int LOSS_FLAGS      = 16,
+    parameter int MIN_TRANSITIONS = 128
+) (
+    input  logic        refclk,
+    input  logic        rst_n,
+    input  logic        enable,
+
+    // count results: {sack level, ring cycles}
+    input  logic        count_valid,
+    input  logic [16:0] count_data,
+
+    // window results: {restart tag, flagged words, transitions}
+    input  logic        window_valid,
+    input  logic [17:0] window_data,
+
+    // drift steps
+    input  logic        drift_valid,
+    input  logic        drift_up,
+
+    // lane controls
+    output logic [4:0]  code,
+    output logic [1:0]  trim,
+    output logic        inj_en,
+    output logic        wide,
+    output logic        rstb,
+    output logic        strobe,
+
+    // word-clock domain controls
+    output logic        restart,
+    output logic        track,
+
+    // status
+    output logic [2:0]  state,
+    output logic        cal_timeout,
+    output logic        lock_timeout,
+    output logic        locked,
+    output logic [15:0] last_count,
+    output logic [1:0]  attempts
+);
+
+    localparam logic [2:0] S_RESET = 3'd0;
+    localparam logic [2:0] S_CAL   = 3'd1;
+    localparam logic [2:0] S_ACQ   = 3'd2;
+    localparam logic [2:0] S_TRACK = 3'd3;
+    localparam logic [2:0] S_FAIL  = 3'd4;
+
+    localparam logic [2:0] P_SETTLE = 3'd0;
+    localparam logic [2:0] P_OPEN   = 3'd1;
+    localparam logic [2:0] P_CLOSE  = 3'd2;
+    localparam logic [2:0] P_FINISH = 3'd3;
+    localparam logic [2:0] P_PULLIN = 3'd4;
+    localparam logic [2:0] P_WAIT   = 3'd5;
+
+    logic [2:0]  step;
+    logic [8:0]  timer;
+    logic [2:0]  bit_index;
+    logic        sixth;
+    logic [4:0]  search_code;
+    logic [4:0]  best_code;
+    logic [15:0] best_error;
+    logic [15:0] best_count;
+    logic [3:0]  windows;
+
+    logic [15:0] count;
+    logic [15:0] count_error;
+    logic [6:0]  flagged;
+    logic [9:0]  transitions;
+    logic        window_ours;
+    logic        window_locks;
+    logic        window_loses;
+
+    // count and window decode
+    assign count       = count_data[15:0];
+    assign count_error = (count > 16'(COUNT_TARGET)) ? count - 16'(COUNT_TARGET)
+                                                      : 16'(COUNT_TARGET) - count;
+    assign flagged      = window_data[16:10];
+    assign transitions  = window_data[9:0];
+    assign window_ours  = window_valid && window_data[17] == restart;
+    assign window_locks = flagged < 7'(LOCK_FLAGS) && transitions >= 10'(MIN_TRANSITIONS);
+    assign window_loses = flagged >= 7'(LOSS_FLAGS) || transitions < 10'(MIN_TRANSITIONS);
+
+    assign track = state == S_TRACK;
+
+    always_ff @(posedge refclk or negedge rst_n)
+        if (!rst_n) begin
+            state        <= S_RESET;
+            step         <= P_SETTLE;
+            timer        <= '0;
+            bit_index    <= 3'd4;
+            sixth        <= 1'b0;
+            search_code  <= '0;
+            best_code    <= '0;
+            best_error   <= '1;
+            best_count   <= '0;
+            windows      <= '0;
+            code         <= 5'd16;
+            trim         <= '0;
+            inj_en       <= 1'b0;
+            wide         <= 1'b0;
+            rstb         <= 1'b0;
+            strobe       <= 1'b0;
+            restart      <= 1'b0;
+            cal_timeout  <= 1'b0;
+            lock_timeout <= 1'b0;
+            locked       <= 1'b0;
+            last_count   <= '0;
+            attempts     <= '0;
+        end else if (!enable) begin
+            state  <= S_RESET;
+            timer  <= '0;
+            rstb   <= 1'b0;
+            strobe <= 1'b0;
+            inj_en <= 1'b0;
+            wide   <= 1'b0;
+            locked <= 1'b0;
+        end else begin
+            timer <= timer + 9'd1;
+
+            case (state)
+
+            // ----------------------------------------------------------------
+            // bias settling with the ring held
+            // ----------------------------------------------------------------
+            S_RESET: begin
+                rstb   <= 1'b0;
+                strobe <= 1'b0;
+                code   <= 5'd16;
+                trim   <= '0;
+                if (timer == 9'(BIAS_CYCLES - 1)) begin
+                    state        <= S_CAL;
+                    step         <= P_SETTLE;
+                    timer        <= '0;
+                    bit_index    <= 3'd4;
+                    sixth        <= 1'b0;
+                    search_code  <= '0;
+                    best_error   <= '1;
+                    cal_timeout  <= 1'b0;
+                    lock_timeout <= 1'b0;
+                    attempts     <= '0;
+                    rstb         <= 1'b1;
+                end
+            end
+
+            // ----------------------------------------------------------------
+            // binary search, one count window a bit
+            // ----------------------------------------------------------------
+            S_CAL: begin
+                case (step)
+                P_SETTLE: begin
+                    code <= sixth ? 5'd0 : search_code | (5'd1 << bit_index);
+                    if (timer == 9'(SETTLE_CYCLES - 1)) begin
+                        strobe <= ~strobe;
+                        step   <= P_OPEN;
+                        timer  <= '0;
+                    end
+                end
+
+                P_OPEN:
+                    if (timer == 9'(WINDOW_CYCLES - 1)) begin
+                        strobe <= ~strobe;
+                        step   <= P_CLOSE;
+                        timer  <= '0;
+                    end
+
+                P_CLOSE:
+                    if (count_valid && count_data[16] == strobe) begin
+                        last_count <= count;
+                        if (count_error < best_error) begin
+                            best_error <= count_error;
+                            best_code  <= code;
+                            best_count <= count;
+                        end
+                        if (!sixth && count <= 16'(COUNT_TARGET))
+                            search_code <= code;
+                        if (sixth || bit_index == 3'd0)
+                            step <= P_FINISH;
+                        else begin
+                            bit_index <= bit_index - 3'd1;
+                            step      <= P_SETTLE;
+                        end
+                        timer <= '0;
+                    end else if (timer == 9'(COUNT_WAIT - 1)) begin
+                        state       <= S_FAIL;
+                        cal_timeout <= 1'b1;
+                    end
+
+                default:
+                    if (search_code == 5'd0 && !sixth) begin
+                        sixth <= 1'b1;
+                        step  <= P_SETTLE;
+                        timer <= '0;
+                    end else if ((best_code == 5'd0 || best_code == 5'd31)
+                                 && best_error > 16'(COUNT_TOLERANCE)) begin
+                        state       <= S_FAIL;
+                        code        <= best_code;
+                        cal_timeout <= 1'b1;
+                    end else begin
+                        state   <= S_ACQ;
+                        step    <= P_PULLIN;
+                        code    <= best_code;
+                        timer   <= '0;
+                        windows <= '0;
+                        inj_en  <= 1'b1;
+                        wide    <= 1'b1;
+                    end
+                endcase
+            end
+
+            // ----------------------------------------------------------------
+            // wide injection until a clean window
+            // ----------------------------------------------------------------
+            S_ACQ: begin
+                inj_en <= 1'b1;
+                wide   <= 1'b1;
+                if (step == P_PULLIN) begin
+                    if (timer == 9'(PULLIN_CYCLES - 1)) begin
+                        restart <= ~restart;
+                        step    <= P_WAIT;
+                        timer   <= '0;
+                    end
+                end else if (window_ours && window_locks) begin
+                    state    <= S_TRACK;
+                    restart  <= ~restart;
+                    timer    <= '0;
+                    attempts <= '0;
+                    wide     <= 1'b0;
+                end else if (window_ours || timer == 9'(WATCHDOG_CYCLES - 1)) begin
+                    timer   <= '0;
+                    windows <= windows + 4'd1;
+                    if (windows == 4'(ACQ_WINDOWS - 1)) begin
+                        windows <= '0;
+                        step    <= P_PULLIN;
+                        if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
+                            state        <= S_FAIL;
+                            lock_timeout <= 1'b1;
+                        end else
+                            attempts <= attempts + 2'd1;
+                    end
+                end
+            end
+
+            // ----------------------------------------------------------------
+            // narrow injection, drift loop, loss of lock
+            // ----------------------------------------------------------------
+            S_TRACK: begin
+                inj_en <= 1'b1;
+                wide   <= 1'b0;
+                if ((window_ours && window_loses) || timer == 9'(WATCHDOG_CYCLES - 1)) begin
+                    state   <= S_ACQ;
+                    step    <= P_PULLIN;
+                    timer   <= '0;
+                    windows <= '0;
+                    locked  <= 1'b0;
+                    wide    <= 1'b1;
+                end else begin
+                    if (window_ours) begin
+                        locked <= 1'b1;
+                        timer  <= '0;
+                    end
+                    if (drift_valid) begin
+                        if (drift_up && !(code == 5'd31 && trim == 2'd3)) begin
+                            trim <= trim + 2'd1;
+                            if (trim == 2'd3)
+                                code <= code + 5'd1;
+                        end else if (!drift_up && !(code == 5'd0 && trim == 2'd0)) begin
+                            trim <= trim - 2'd1;
+                            if (trim == 2'd0)
+                                code <= code - 5'd1;
+                        end
+                    end
+                end
+            end
+
+            // ----------------------------------------------------------------
+            // held until reset or enable drops
+            // ----------------------------------------------------------------
+            default: begin
+                state  <= S_FAIL;
+                inj_en <= 1'b0;
+                wide   <= 1'b0;
+                locked <= 1'b0;
+            end
+
+            endcase
+        end
+
+endmodule
