@@ -53,7 +53,7 @@ _running = {}
 
 
 async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
-                   start_delay=None):
+                   start_delay=None, frequency=None):
     """Fresh lane model and reset; a second call in one case replaces the first."""
     clock = _running.get("clock")
     if clock is None or clock.done():
@@ -68,7 +68,7 @@ async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
 
     # the linear table steps about 1 % a code, so its trim step is a quarter of that
     trim_step = TRIM_STEP_PCT if table else NOMINAL_TRIM_STEP_PCT
-    frequency = words.RingFrequency(table or words.linear_table(), trim_step)
+    frequency = frequency or words.RingFrequency(table or words.linear_table(), trim_step)
     data = data or words.DataSource("prbs7")
     data.origin_s = now_s()
     model = words.LaneModel(frequency, data,
@@ -256,8 +256,10 @@ async def end_code_0_high_passes(dut):
 # ----------------------------------------------------------------------------
 
 async def train(dut, driver, limit_us=TRAIN_LIMIT_US + 5):
-    locked = await wait_for(dut, lambda: int(dut.locked.value) == 1, limit_us, step_ns=8)
-    if locked is None:
+    """Time from reset release to lock in us, None when the logic never locks."""
+    locked = await wait_for(dut, lambda: int(dut.locked.value) == 1 or state(dut) == FAIL,
+                            limit_us, step_ns=8)
+    if locked is None or not int(dut.locked.value):
         return None
     return (locked - driver.released) * 1e6
 
