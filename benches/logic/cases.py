@@ -53,7 +53,8 @@ _running = {}
 
 
 async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
-                   start_delay=None, frequency=None):
+                   start_delay=None, frequency=None, threshold_ui=words.FLAG_THRESHOLD_UI,
+                   jitter_ui=words.JITTER_UI):
     """Fresh lane model and reset; a second call in one case replaces the first."""
     clock = _running.get("clock")
     if clock is None or clock.done():
@@ -72,7 +73,8 @@ async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
     data = data or words.DataSource("prbs7")
     data.origin_s = now_s()
     model = words.LaneModel(frequency, data,
-                            ranges or words.LockRanges(), seed=seed)
+                            ranges or words.LockRanges(), seed=seed,
+                            threshold_ui=threshold_ui, jitter_ui=jitter_ui)
     driver = LaneDriver(dut, model, seed=seed, trace=trace)
     driver.start_delay = start_delay
     driver.start()
@@ -244,11 +246,14 @@ async def end_code_31_low_passes(dut):
 
 @cocotb.test()
 async def end_code_0_high_passes(dut):
-    """Code 0 at +0.5 % is kept after the sixth window."""
-    await bring_up(dut, table=table_with(0, 0.5))
+    """Code 0 at +0.5 % is kept after the sixth window, and training ends in time."""
+    driver = await bring_up(dut, table=table_with(0, 0.5))
     final = await calibrate(dut)
     assert final == ACQ and int(dut.code.value) == 0, f"state {final}, code {dut.code.value}"
     assert int(dut.cal_timeout.value) == 0
+    time_us = await train(dut, driver)
+    record("train_time_sixth_us", time_us if time_us is not None else -1)
+    assert time_us is not None and time_us < TRAIN_LIMIT_US, f"trained in {time_us} us"
 
 
 # ----------------------------------------------------------------------------
@@ -272,6 +277,19 @@ async def train_nominal(dut):
     record("train_time_us", time_us if time_us is not None else -1)
     assert time_us is not None, f"no lock, state {state(dut)}"
     assert time_us < TRAIN_LIMIT_US, f"training took {time_us:.2f} us"
+
+
+@cocotb.test()
+async def train_at_worst_pick(dut):
+    """ACQ locks on PRBS7 with the code 0.8 % below 625 MHz, the worst pick of CAL."""
+    table = table_with(15, 0.8)
+    driver = await bring_up(dut, table=table, seed=3)
+    time_us = await train(dut, driver)
+    picked = (table[int(dut.code.value)] / TARGET_HZ - 1) * 100
+    record("worst_pick_pct", picked)
+    assert picked < -0.75, f"picked {picked:.2f} %"
+    assert time_us is not None and time_us < TRAIN_LIMIT_US, \
+        f"no lock within 15 us at {picked:.2f} %, state {state(dut)}"
 
 
 @cocotb.test()

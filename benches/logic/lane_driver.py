@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Edge, RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -60,7 +60,7 @@ class LaneDriver:
 
     async def _watch_strobe(self):
         while True:
-            await Edge(self.dut.strobe)
+            await self.dut.strobe.value_change
             if self.model.running:
                 self.model.strobe_toggled(now_s())
 

@@ -46,6 +46,10 @@ def load_params(path, probing):
         if not (isinstance(value, list) and len(value) == 2 and all(
                 isinstance(v, (int, float)) and v > 0 for v in value)):
             raise ParamsError(f"{key} must be [low, high] in %")
+    for key in ("flag_threshold_ui", "jitter_ui"):
+        value = params.get(key, 0.1)
+        if not (isinstance(value, (int, float)) and 0 <= value < 0.5):
+            raise ParamsError(f"{key} must lie in [0, 0.5) UI")
     if params.get("pattern", "prbs7") not in ("prbs7", "prbs31", "clock", "silence"):
         raise ParamsError(f"unknown pattern {params['pattern']!r}")
     return params

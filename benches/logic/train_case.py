@@ -58,7 +58,10 @@ async def train_once(dut):
     result = {"probes": 0, "probe_failures": failures}
     try:
         driver = await bring_up(dut, data=data, ranges=lock_ranges(params), seed=seed,
-                                trace=trace_path is not None, frequency=frequency)
+                                trace=trace_path is not None, frequency=frequency,
+                                threshold_ui=float(params.get("flag_threshold_ui",
+                                                              words.FLAG_THRESHOLD_UI)),
+                                jitter_ui=float(params.get("jitter_ui", words.JITTER_UI)))
         time_us = await train(dut, driver, limit_us=60)
         result.update(train_time_us=time_us, code=int(dut.code.value),
                       trim=int(dut.trim.value), final_state=state(dut))
