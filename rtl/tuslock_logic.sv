@@ -81,6 +81,7 @@ module tuslock_logic (
 
     logic        drift_send;
     logic        drift_up;
+    logic        drift_busy;
     logic        drift_valid;
     logic        drift_data;
 
@@ -193,7 +194,7 @@ module tuslock_logic (
 
     bus_sync #(.WIDTH(1)) drift_cross (
         .src_clk(wclk), .src_rst_n(word_rst_n), .src_send(drift_send),
-        .src_data(drift_up), .src_busy(),
+        .src_data(drift_up), .src_busy(drift_busy),
         .dst_clk(refclk), .dst_rst_n(ref_rst_n), .dst_valid(drift_valid), .dst_data(drift_data)
     );
 
@@ -215,7 +216,7 @@ module tuslock_logic (
         .wclk(wclk), .rst_n(word_rst_n), .word(word_q), .early(early_q), .late(late_q),
         .restart(restart_word), .track(track_word),
         .window_send(window_send), .window_result(window_result), .window_busy(window_busy),
-        .drift_send(drift_send), .drift_up(drift_up)
+        .drift_send(drift_send), .drift_up(drift_up), .drift_busy(drift_busy)
     );
 
     prbs_check prbs_checker (

@@ -21,7 +21,8 @@ module word_monitor #(
 
     // drift step: 1 = trim up, 0 = trim down
     output logic        drift_send,
-    output logic        drift_up
+    output logic        drift_up,
+    input  logic        drift_busy
 );
 
     logic [5:0]  window_words;
@@ -79,6 +80,9 @@ module word_monitor #(
     // drift sum, early counts up and late down
     assign drift_next = drift_sum + 12'(early) - 12'(late);
 
+    // A step is taken as soon as the sum passes the limit, so a lane that
+    // enters TRACK with its calibration residual steps trim within the first
+    // 64-word window instead of losing lock before the block ends.
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
             drift_words <= '0;
@@ -90,16 +94,14 @@ module word_monitor #(
             if (!track || restart != restart_seen) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
+            end else if ((drift_next >= DRIFT_LIMIT || drift_next <= -DRIFT_LIMIT) && !drift_busy) begin
+                drift_words <= '0;
+                drift_sum   <= '0;
+                drift_send  <= 1'b1;
+                drift_up    <= drift_next < 0;
             end else if (drift_words == 10'(DRIFT_WORDS - 1)) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
-                if (drift_next >= DRIFT_LIMIT) begin
-                    drift_send <= 1'b1;
-                    drift_up   <= 1'b0;
-                end else if (drift_next <= -DRIFT_LIMIT) begin
-                    drift_send <= 1'b1;
-                    drift_up   <= 1'b1;
-                end
             end else begin
                 drift_words <= drift_words + 10'd1;
                 drift_sum   <= drift_next;
