@@ -111,7 +111,6 @@ class DataSource:
     ramp_ppm_per_us: float = 0.0
     stop_us: float = math.inf
     errors_at: tuple = ()
-    offset: int = 0
     origin_s: float = 0.0
     _cache: np.ndarray = field(default=None, repr=False)
 
@@ -133,8 +132,7 @@ class DataSource:
             return 0
         if self.pattern == "clock":
             return n & 1
-        period = 127 if self.pattern == "prbs7" else None
-        if period is not None:
+        if self.pattern == "prbs7":
             if self._cache.size == 0:
                 self._cache = prbs_bits(7, 127)
             return int(self._cache[n % 127])
@@ -155,20 +153,12 @@ class DataSource:
             if self._stopped_at is None:
                 self._stopped_at = n
             n = self._stopped_at
-        n += self.offset
         value = self._pattern_bit(max(n, 0))
         return value ^ (1 if n in self._errors else 0)
 
     def plant(self, first, count, spacing):
         """Send count bits inverted, spacing bits apart from bit number first."""
         self._errors.update(first + i * spacing for i in range(count))
-
-    def transitions_per_bit(self):
-        if self.pattern == "clock":
-            return 1.0
-        if self.pattern == "silence":
-            return 0.0
-        return PRBS7_DENSITY
 
 
 # ----------------------------------------------------------------------------

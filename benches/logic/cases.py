@@ -97,9 +97,8 @@ async def calibrate(dut, limit_us=20):
     return state(dut)
 
 
-def check_counts(driver, windows):
+def check_counts(windows):
     """Every window count against the model's ring cycles between latches."""
-    latches = driver.latches
     wrong = []
     for start, end, count in windows:
         if end - start != count:
@@ -162,7 +161,7 @@ async def cal_sweep_one_step(dut):
         error_pct = (table[code] / TARGET_HZ - 1) * 100
         if abs(error_pct) > 1.0 or state(dut) != ACQ:
             misses.append((round(offset, 2), code, round(error_pct, 3), state(dut)))
-        wrong_counts += check_counts(driver, pairs)
+        wrong_counts += check_counts(pairs)
         phases |= {(start % 5, end % 5) for start, end, _ in pairs}
     record("cal_sweep_points", 33)
     record("cal_sweep_wrong_counts", len(wrong_counts))
@@ -180,7 +179,7 @@ async def strobe_ring_phases(dut):
         delay = 2e-9 + index * 1.6e-9 / 3 + rng.uniform(0, 0.1e-9)
         driver = await bring_up(dut, table=table, seed=index + 1, start_delay=delay)
         pairs = await collect_windows(dut, driver)
-        wrong += check_counts(driver, pairs)
+        wrong += check_counts(pairs)
         starts |= {start % 5 for start, _, _ in pairs}
         ends |= {end % 5 for _, end, _ in pairs}
     assert not wrong, f"counts that differ from the ring: {wrong[:5]}"
@@ -198,8 +197,8 @@ async def window_on_div_wrap(dut):
         pairs = await collect_windows(dut, driver)
         on_wrap = [(start, end, count) for start, end, count in pairs if end % 5 == 0]
         if on_wrap:
-            assert not check_counts(driver, on_wrap), f"wrong count on the wrap: {on_wrap}"
-            assert not check_counts(driver, pairs)
+            assert not check_counts(on_wrap), f"wrong count on the wrap: {on_wrap}"
+            assert not check_counts(pairs)
             return
     assert False, "no window ended on the div wrap"
 

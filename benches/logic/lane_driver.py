@@ -14,7 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model import words  # noqa: E402
 
 REFCLK_NS = 8
-STATES = {0: "RESET", 1: "CAL", 2: "ACQ", 3: "TRACK", 4: "FAIL"}
 OUTPUTS = ["rdata", "code", "trim", "wide", "inj_en", "rstb", "strobe", "pattern",
            "state", "cal_timeout", "lock_timeout", "locked"]
 
@@ -111,18 +110,6 @@ class LaneDriver:
 # ----------------------------------------------------------------------------
 # Bench helpers
 # ----------------------------------------------------------------------------
-
-async def reset(dut, cycles=4):
-    dut.rst_n.value = 0
-    dut.addr.value = 0
-    dut.wdata.value = 0
-    dut.write.value = 0
-    await Timer(cycles * REFCLK_NS, unit="ns")
-    await RisingEdge(dut.refclk)
-    await Timer(1, unit="ns")
-    dut.rst_n.value = 1
-    return now_s()
-
 
 async def write_register(dut, address, value):
     await RisingEdge(dut.refclk)
