@@ -234,11 +234,10 @@ module sequencer #(
                         timer   <= '0;
                     end
                 end else if (window_ours && window_locks) begin
-                    state    <= S_TRACK;
-                    restart  <= ~restart;
-                    timer    <= '0;
-                    attempts <= '0;
-                    wide     <= 1'b0;
+                    state   <= S_TRACK;
+                    restart <= ~restart;
+                    timer   <= '0;
+                    wide    <= 1'b0;
                 end else if (window_ours || timer == 9'(WATCHDOG_CYCLES - 1)) begin
                     timer   <= '0;
                     windows <= windows + 4'd1;
@@ -260,6 +259,8 @@ module sequencer #(
             S_TRACK: begin
                 inj_en <= 1'b1;
                 wide   <= 1'b0;
+                // A lane that loses lock in its first TRACK window has not
+                // acquired, so that counts as a failed acquisition too.
                 if ((window_ours && window_loses) || timer == 9'(WATCHDOG_CYCLES - 1)) begin
                     state   <= S_ACQ;
                     step    <= P_PULLIN;
@@ -267,10 +268,18 @@ module sequencer #(
                     windows <= '0;
                     locked  <= 1'b0;
                     wide    <= 1'b1;
+                    if (!locked) begin
+                        if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
+                            state        <= S_FAIL;
+                            lock_timeout <= 1'b1;
+                        end else
+                            attempts <= attempts + 2'd1;
+                    end
                 end else begin
                     if (window_ours) begin
-                        locked <= 1'b1;
-                        timer  <= '0;
+                        locked   <= 1'b1;
+                        attempts <= '0;
+                        timer    <= '0;
                     end
                     if (drift_valid) begin
                         if (drift_up && !(code == 5'd31 && trim == 2'd3)) begin

@@ -352,6 +352,18 @@ async def input_stopped_in_track(dut):
 
 
 @cocotb.test()
+async def track_never_holds(dut):
+    """A narrow range too small to hold: four tries, then FAIL with lock_timeout."""
+    ranges = words.LockRanges(narrow=(0.2, 0.2))
+    await bring_up(dut, table=table_with(15, 0.5), ranges=ranges, seed=4)
+    await wait_for(dut, lambda: state(dut) == ACQ, 15)
+    seen = await watch_states(dut, 30, step_ns=8)
+    assert TRACK in seen, f"states {seen}"
+    assert state(dut) == FAIL and int(dut.lock_timeout.value) == 1, f"states {seen}"
+    assert int(dut.locked.value) == 0
+
+
+@cocotb.test()
 async def track_100us(dut):
     """100 us of TRACK with no change of state (DR3)."""
     driver = await bring_up(dut, seed=3)
