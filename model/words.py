@@ -247,6 +247,8 @@ class LaneModel:
     Locked, psi settles at sin(pi psi) = (f_free - f_data / 2) / (k f_free),
     Adler's steady phase. Outside the range psi runs through whole UI and
     the ring slips. Only transitions pull, so silence leaves the ring free.
+    With injection on, f_free carries the idle shift of the mode against the
+    inj_en-low frequency (mode_shift_pct, narrow then wide).
 
     The two centre samples of a cycle lie at u + 0.5 and u + 1.5 plus jitter.
     A sample ahead of its bit centre by more than the threshold, with the bit
@@ -261,8 +263,9 @@ class LaneModel:
     """
 
     def __init__(self, frequency, data, ranges, seed=1,
-                 threshold_ui=FLAG_THRESHOLD_UI, jitter_ui=JITTER_UI):
+                 threshold_ui=FLAG_THRESHOLD_UI, jitter_ui=JITTER_UI, mode_shift_pct=(0.0, 0.0)):
         self.frequency = frequency
+        self.mode_shift = (mode_shift_pct[0] / 100, mode_shift_pct[1] / 100)
         self.data = data
         self.ranges = ranges
         self.threshold = threshold_ui
@@ -326,6 +329,8 @@ class LaneModel:
 
     def _ring_cycle(self, free_hz, inject, wide):
         rate = self.data.rate(self.time)
+        if inject:
+            free_hz *= 1 + self.mode_shift[1 if wide else 0]
         position = self.ring - self.psi
         self._sample(position + 0.5)
         self._sample(position + 1.5)

@@ -114,6 +114,8 @@ def test_train_nominal_with_probe(tmp_path):
     {"lock_wide_pct": [8.0]},
     {"lock_narrow_pct": None},
     {"pattern": "prbs15"},
+    {"mode_shift_pct": [1.0]},
+    {"flag_threshold_ui": 0.7},
 ])
 def test_train_rejects_bad_params(tmp_path, change):
     params = nominal_params()

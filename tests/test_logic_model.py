@@ -79,6 +79,15 @@ def test_silence_gives_no_pull_and_no_flags():
     assert result[-1].frequency_hz == pytest.approx(free)
 
 
+@pytest.mark.parametrize("wide, expected", [(False, 0.99), (True, 1.02)])
+def test_mode_shift_moves_idle_ring(wide, expected):
+    model = words.LaneModel(words.RingFrequency(flat_table(600e6)), words.DataSource("silence"),
+                            words.LockRanges(), seed=1, mode_shift_pct=(-1.0, 2.0))
+    model.start(0.0, psi=0.0)
+    assert run_words(model, 3, wide=wide)[-1].frequency_hz == pytest.approx(600e6 * expected)
+    assert run_words(model, 3, inject=False)[-1].frequency_hz == pytest.approx(600e6)
+
+
 # ----------------------------------------------------------------------------
 # Divider and strobe
 # ----------------------------------------------------------------------------

@@ -54,7 +54,7 @@ _running = {}
 
 async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
                    start_delay=None, frequency=None, threshold_ui=words.FLAG_THRESHOLD_UI,
-                   jitter_ui=words.JITTER_UI):
+                   jitter_ui=words.JITTER_UI, mode_shift_pct=(0.0, 0.0)):
     """Fresh lane model and reset; a second call in one case replaces the first."""
     clock = _running.get("clock")
     if clock is None or clock.done():
@@ -74,7 +74,8 @@ async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
     data.origin_s = now_s()
     model = words.LaneModel(frequency, data,
                             ranges or words.LockRanges(), seed=seed,
-                            threshold_ui=threshold_ui, jitter_ui=jitter_ui)
+                            threshold_ui=threshold_ui, jitter_ui=jitter_ui,
+                            mode_shift_pct=mode_shift_pct)
     driver = LaneDriver(dut, model, seed=seed, trace=trace)
     driver.start_delay = start_delay
     driver.start()
@@ -131,13 +132,17 @@ async def collect_windows(dut, driver, limit_us=20):
 
 @cocotb.test()
 async def reset_outputs(dut):
-    """No output is X or Z after reset."""
+    """No output is X or Z while reset is held or after it is released."""
+    _running["clock"] = Clock(dut.refclk, 8, unit="ns").start()
+    dut.rst_n.value = 0
+    await Timer(20, unit="ns")
+    unknown = {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+
     await bring_up(dut)
     await Timer(100, unit="ns")
-    unknown = [name for name in OUTPUTS
-               if not getattr(dut, name).value.is_resolvable]
+    unknown |= {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
     record("unknown_outputs", len(unknown))
-    assert not unknown, f"unknown outputs after reset: {unknown}"
+    assert not unknown, f"unknown outputs after reset: {sorted(unknown)}"
     assert state(dut) == RESET and int(dut.rstb.value) == 0
 
 

@@ -46,6 +46,10 @@ def load_params(path, probing):
         if not (isinstance(value, list) and len(value) == 2 and all(
                 isinstance(v, (int, float)) and v > 0 for v in value)):
             raise ParamsError(f"{key} must be [low, high] in %")
+    shift = params.get("mode_shift_pct", [0.0, 0.0])
+    if not (isinstance(shift, list) and len(shift) == 2 and all(
+            isinstance(v, (int, float)) and abs(v) < 20 for v in shift)):
+        raise ParamsError("mode_shift_pct must be [narrow, wide] in %")
     for key in ("flag_threshold_ui", "jitter_ui"):
         value = params.get(key, 0.1)
         if not (isinstance(value, (int, float)) and 0 <= value < 0.5):

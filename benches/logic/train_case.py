@@ -61,7 +61,8 @@ async def train_once(dut):
                                 trace=trace_path is not None, frequency=frequency,
                                 threshold_ui=float(params.get("flag_threshold_ui",
                                                               words.FLAG_THRESHOLD_UI)),
-                                jitter_ui=float(params.get("jitter_ui", words.JITTER_UI)))
+                                jitter_ui=float(params.get("jitter_ui", words.JITTER_UI)),
+                                mode_shift_pct=tuple(params.get("mode_shift_pct", (0.0, 0.0))))
         time_us = await train(dut, driver, limit_us=60)
         result.update(train_time_us=time_us, code=int(dut.code.value),
                       trim=int(dut.trim.value), final_state=state(dut))
