@@ -6,7 +6,7 @@ CONFIG   := signoff/tuslockrx.toml
 SIMDIR   := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER   ?= tt
 
-.PHONY: setup lane model channel test pytest signoff pending clean
+.PHONY: setup lane model logic channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -29,6 +29,10 @@ lane: setup
 model: setup
 	mkdir -p build
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/model_$(CORNER).txt
+
+logic: setup
+	mkdir -p build
+	signoff sim $(CONFIG) logic | tee build/logic.txt
 
 channel: setup
 	$(PYTHON) channel/gen_channel.py

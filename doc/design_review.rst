@@ -145,3 +145,123 @@ The cases below came from a second reading of the plan. Each is listed with what
      - The two-bit step (110 to 000) is stated in the lane's port table. The logic description
        takes the window edges from one ring-synchronised strobe, with div latched on that edge.
      - Logic bench case with random window phase, to come.
+
+3. Review of the first lane
+===========================
+
+The first lane was read block by block against the specification, with its typical lane and model
+benches run again and short decks of single blocks run at the three corners and at crossed corners.
+The data path met its budgets at every corner. The findings below are in the clock path and in the
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, -40 C and 1.71 V code 31 gives 599.9 MHz, and at sf, -40 C 610.1 MHz, so the DAC
+       can't reach 625 MHz on cold slow silicon. No locked corner is cold and slow.
+     - high
+     - See section 5, R3.1.
+     - FIXES_L1
+   * - L2
+     - The ring, lock and clock decks fed ring_dac and pulse_gen from ideal 50 uA sources. With the
+       bias block's PMOS mirror in the deck, tt code 15 ran at -1.15 % instead of -0.32 % and
+       pushing rose from 0.78 to 1.30 %/100 mV at tt and from 1.58 to 1.94 at ss.
+     - high
+     - Every ring, lock, clock and pushing deck instantiates the bias block as the lane does. The
+       bias mirrors are cascoded.
+     - FIXES_L2
+   * - L3
+     - The steered current shifted the ring (-0.73 % narrow, -5.36 % wide with the edge held
+       high), so the lock range sat off centre, and the injection came from the 50 uA reference,
+       so its share of the tail fell at ss.
+     - high
+     - pulse_gen mirrors the DAC copy bias, and a pulse swaps the two injected tails exactly in
+       both modes.
+     - FIXES_L3
+   * - L4
+     - PRBS7 gets less than half the 1010 range. At ss narrow mode held +-1 % and slipped at
+       +1.5 %, against 1 % residual error, 200 ppm and about 0.6 % from ripple.
+     - high
+     - Narrow injection sized for a PRBS7 range of at least 2.5 % at ss.
+     - FIXES_L4
+   * - L5
+     - The lane ran at the code nearest 625 MHz with no data offset, and its lock check compared
+       the clock with its own mean phase, so a free ring at +0.03 % passed.
+     - high
+     - The lane's data is sent 1 % plus 200 ppm faster than twice the ring's free-running
+       frequency, and lock is judged against the data edge grid over the whole compared window.
+     - FIXES_L5
+   * - L6
+     - The centre clock sat 0.33, 0.44 and 0.58 UI after the data crossing at ff, tt and ss, which
+       used up the outer samples' distance to the crossings.
+     - medium
+     - FIX_L6
+     - FIXES_L6
+   * - L7
+     - The lane bench preset the coupling at 1.2 V at every corner.
+     - low
+     - The coupling is preset from the front end's operating point at the corner.
+     - The lane bench (tests/test_lane.py holds the preset's arithmetic).
+   * - L8
+     - The 'tool:' row on prbs7_errors passed only because nothing was drawn, and kept the tool
+       from asking for its removal.
+     - medium
+     - The row is removed. The drawn-block keys without a colon carry the extracted-ring condition
+       until the layout lands, and the README says the PRBS7 rows are met on the schematic.
+     - The pending list.
+   * - L9
+     - ngspice's default Sparse solver took 1.6 times the CPU time of KLU on the lane deck.
+     - low
+     - KLU in every simulation, through the configuration's spice options. No deck runs .noise.
+     - The CPU-time table of the README.
+
+4. Review of the plan for logic, model, corners, layout and flow
+================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Every locked model row is a figure of the whole model bench, so faults and samples would
+       grow CI to 200 to 260 CPU-minutes.
+     - high
+     - KLU, a six-step code search in the lane, mismatch from DC runs, faults aimed at short rows,
+       and a budget of 180 CPU-minutes with a table per bench and corner.
+     - The CPU-time table of the README.
+   * - P2
+     - The logic work could close with lock still failing at ss, because a miss is also a figure.
+     - high
+     - Lock ranges, pushing, the detuned PRBS7 lane, the PRBS7 range, ring shift and latency must
+       be met at every corner or carry three recorded attempts.
+     - The pending list, with each attempt.
+   * - P3
+     - The layout lands after the tuning and can undo it.
+     - high
+     - Wire loads are estimated from a first floorplan before tuning, and the layout work closes
+       every clock-path row again on the extracted block.
+     - The wire estimates in ring, pulse_gen, edge_det and clkbuf.
+   * - P4
+     - A latency allowance of 0.1 UI uses up the outer samples.
+     - high
+     - The centre clock within 0.05 UI of the eye centre at every corner.
+     - The row clock_centre.
+   * - P5
+     - Code 31 runs at 599.9 MHz at ss, -40 C, 1.71 V and at 812.5 MHz at ff, -40 C, 1.89 V, a
+       spread of 1.35 against about 1.42 that a linear DAC with a 1.6 % first step gives between
+       codes 2 and 29.
+     - high
+     - See section 5, R3.1.
+     - FIXES_L1
