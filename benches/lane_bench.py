@@ -3,6 +3,7 @@
 # lane_bench.py    block and lane benches run by signoff
 # ============================================================================
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -65,18 +66,47 @@ def dac_bench(sim, vdd):
 
 
 def lane_bench(sim, vdd):
-    _, code, _, _ = calibrate(sim, vdd)
+    code, visited = lane.lane_code(sim, vdd, TARGET)
+    free = visited[code]
+    ui = lane.data_ui(free)
+    emit("code", code)
+    emit("codes_probed", len(visited))
+    emit("free_running_mhz", free / 1e6)
+    emit("data_rate_mbps", 1e-6 / ui)
+    emit("detuning_pct", (1 / ui / (2 * free) - 1) * 100)
+
+    point = frontend.operating_point(sim)
     emit("termination_ohm", frontend.termination(sim))
-    emit("ctle_common_mode_v", frontend.ctle_common_mode(sim))
-    figures, _ = lane.run(sim, vdd, code, eye_png=sim.workdir / "eye.png")
+    emit("ctle_common_mode_v", point["ctle_common_mode"])
+    emit("input_common_mode_v", point["vcm"])
+
+    plan = lane.LanePlan(code=code, input_common_mode=point["vcm"], ui=ui)
+    context = {"code": code, "free_running_hz": free, "probed_hz": visited,
+               "detuning": lane.DETUNING * lane.DETUNING_SIGN}
+    figures = lane.run(sim, vdd, plan, eye_png=sim.workdir / "eye.png",
+                       record=sim.workdir / "lane_run.json", context=context)
     for name, value in figures.items():
         emit(name, value)
+    emit("cpu_min", cpu_seconds() / 60)
+
+
+def probe_bench(sim, vdd, code):
+    emit("frequency_hz", lane.probe_frequency(sim, vdd, code))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe"])
+    parser.add_argument("--code", type=int, help="DAC code of the probe bench")
     arguments = parser.parse_args()
+    if arguments.bench == "probe" and arguments.code is None:
+        parser.error("the probe bench needs --code")
     try:
         sim = Sim.from_environment()
         vdd = corner_vdd()
@@ -84,6 +114,8 @@ def main():
             model_bench(sim, vdd)
         elif arguments.bench == "dac":
             dac_bench(sim, vdd)
+        elif arguments.bench == "probe":
+            probe_bench(sim, vdd, arguments.code)
         else:
             lane_bench(sim, vdd)
     except (SimError, ValueError) as error:

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_lane.py    lane bench analysis on known waveforms
 # ============================================================================
+import json
 import sys
 from pathlib import Path
 
@@ -115,27 +116,264 @@ def test_start_time_fails_without_swing():
 
 
 # ----------------------------------------------------------------------------
+# Code search and data rate
+# ----------------------------------------------------------------------------
+def linear_dac(first=500e6, step=8e6):
+    visits = []
+
+    def frequency(code):
+        visits.append(code)
+        return first + step * code
+    return frequency, visits
+
+
+@pytest.mark.parametrize("target, expected", [(625e6, 16), (627e6, 16), (629e6, 16),
+                                              (632.1e6, 17), (635e6, 17), (500e6, 0),
+                                              (400e6, 0), (900e6, 31), (747e6, 31)])
+def test_search_finds_the_nearest_code(target, expected):
+    frequency, visits = linear_dac()
+    code, visited = lane.search_code(frequency, target)
+    assert code == expected
+    assert len(visits) == len(set(visits)) == len(visited) <= 6
+    assert visited[code] == 500e6 + 8e6 * code
+
+
+def test_search_picks_the_nearer_of_two_unequal_neighbours_in_both_orders():
+    table = {code: 600e6 + 5e6 * code for code in range(32)}
+    table[6] = 624e6
+    table[7] = 627e6
+    assert lane.search_code(table.get, 625e6)[0] == 6
+    table[6], table[7] = 622e6, 625.5e6
+    assert lane.search_code(table.get, 625e6)[0] == 7
+
+
+def test_search_refuses_a_falling_dac():
+    with pytest.raises(MeasureError):
+        lane.search_code(lambda code: 700e6 - 3e6 * code, 625e6)
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1e6])
+def test_search_refuses_a_garbled_frequency(value):
+    with pytest.raises(MeasureError):
+        lane.search_code(lambda code: value, 625e6)
+
+
+def test_data_is_sent_faster_than_twice_the_ring():
+    ui = lane.data_ui(620e6)
+    assert 1 / ui == pytest.approx(2 * 620e6 * 1.0102, rel=1e-12)
+    slower = lane.data_ui(620e6, sign=-1)
+    assert 1 / slower == pytest.approx(2 * 620e6 * 0.9898, rel=1e-12)
+
+
+@pytest.mark.parametrize("kwargs", [dict(free_running=0.0), dict(free_running=float("nan")),
+                                    dict(free_running=620e6, sign=0),
+                                    dict(free_running=620e6, detuning=-0.01)])
+def test_data_rate_refuses_bad_settings(kwargs):
+    with pytest.raises(ValueError):
+        lane.data_ui(**kwargs)
+
+
+# ----------------------------------------------------------------------------
+# Clock against the data grid
+# ----------------------------------------------------------------------------
+def pulled_ring(bits, detuning=0.0102, pull=0.3, ui=UI, start=4e-9, offset=0.4):
+    """Centre-clock edges of a ring pulled on each transition, one edge per two UI.
+
+    Between transitions the ring slips detuning UI per bit against the data;
+    a transition pulls back a fraction of the error.
+    """
+    phase, phases = offset, []
+    for index in range(len(bits)):
+        phase -= detuning
+        if index and bits[index] != bits[index - 1]:
+            phase += pull * (offset - phase)
+        phases.append(phase)
+    phases = np.array(phases)
+    return start + ui * (np.arange(len(bits)) + phases)[::2]
+
+
+def free_ring(count, error, ui=UI, start=4e-9, offset=0.4):
+    """Edges of a ring running error faster than half the data rate."""
+    return start + ui * (offset + 2 * np.arange(count) / (1 + error))
+
+
+def test_pulled_ring_passes_the_grid_check():
+    bits = sources.prbs7(127 * 6)
+    edges = pulled_ring(bits)[100:]
+    wander, slips = lane.clock_wander(edges, 4e-9, UI)
+    assert wander < 1e-3
+    assert slips == 0
+    phase = lane.grid_phase(edges, 4e-9, UI)
+    assert np.ptp(phase) > 0.05, "the pattern should move a pulled ring"
+
+
+@pytest.mark.parametrize("error", [3e-4, -3e-4])
+def test_free_ring_at_three_hundredths_of_a_percent_fails(error):
+    edges = free_ring(140, error)
+    wander, slips = lane.clock_wander(edges, 4e-9, UI)
+    assert wander == pytest.approx(254 * abs(error) / (1 + error), rel=0.01)
+    assert wander > lane.WANDER_LIMIT
+    assert slips == 0
+
+
+def test_slips_count_whole_unit_intervals():
+    edges = free_ring(400, 0.01)
+    _, slips = lane.clock_wander(edges, 4e-9, UI)
+    assert slips == int(np.floor(2 * 399 * 0.01 / 1.01 + 0.5)) == 8
+
+
+def test_grid_phase_is_read_against_the_sent_grid_not_the_clock():
+    edges = free_ring(50, 0.0, offset=0.25)
+    assert np.allclose(lane.grid_phase(edges, 4e-9, UI), 0.25)
+    assert np.allclose(lane.grid_phase(edges, 4e-9 + 0.1 * UI, UI), 0.15)
+
+
+def test_wander_needs_a_whole_pattern_period():
+    with pytest.raises(MeasureError):
+        lane.clock_wander(free_ring(127, 0.0), 4e-9, UI)
+    with pytest.raises(MeasureError):
+        lane.clock_wander([1e-9, 1e-9, 2e-9], 0.0, UI)
+
+
+def test_lock_time_is_judged_against_the_data_unit_interval():
+    ui = lane.data_ui(600e6)
+    edges = 4e-9 + ui * (0.4 + 2 * np.arange(120))
+    assert lane.lock_time(edges, 2 * ui, 0.05, edges[-20]) == pytest.approx(edges[0])
+    with pytest.raises(MeasureError):
+        lane.lock_time(edges, 2 * UI, 0.05, edges[-20])
+
+
+# ----------------------------------------------------------------------------
+# Sampling instants and margin
+# ----------------------------------------------------------------------------
+def mapped_run(base=7, words=6, extra=12, seed=5):
+    rng = np.random.default_rng(seed)
+    count = base + WORD * words + extra
+    edges = 1e-9 + UI * np.arange(count)
+    values = rng.choice([-1, 1], count) * rng.uniform(0.02, 0.2, count)
+    decisions = (values > 0).astype(int)
+    received = decisions[base:base + WORD * words].reshape(words, WORD)
+    word_times = edges[base + WORD * np.arange(words) + WORD + 3] + 0.3 * UI
+    return edges, values, decisions, word_times, received
+
+
+WORD = lane.WORD_BITS
+
+
+def test_sampling_instants_map_each_bit_to_its_edge():
+    edges, values, decisions, word_times, received = mapped_run()
+    index = lane.sampling_instants(edges, decisions, word_times, received)
+    assert index[0, 0] == 7
+    assert index[-1, -1] == 7 + 6 * WORD - 1
+    assert lane.sampling_margin(values[index]) == pytest.approx(np.min(np.abs(values[7:67])))
+
+
+def test_sampling_instants_refuse_inverted_decisions():
+    edges, _, decisions, word_times, received = mapped_run()
+    with pytest.raises(MeasureError):
+        lane.sampling_instants(edges, 1 - decisions, word_times, received)
+
+
+def test_sampling_instants_refuse_a_skipped_word_clock():
+    edges, _, decisions, word_times, received = mapped_run()
+    word_times = word_times.copy()
+    word_times[3:] += 10 * UI
+    with pytest.raises(MeasureError):
+        lane.sampling_instants(edges, decisions, word_times, received)
+
+
+def test_sampling_instants_refuse_garbled_words():
+    edges, _, decisions, word_times, received = mapped_run()
+    with pytest.raises(MeasureError):
+        lane.sampling_instants(edges, decisions, word_times, received[:, :9])
+    with pytest.raises(MeasureError):
+        lane.sampling_instants(edges[:-1], decisions, word_times, received)
+
+
+def test_margin_is_the_smallest_magnitude_of_either_sign():
+    assert lane.sampling_margin([0.2, -0.03, 0.05]) == pytest.approx(0.03)
+    assert lane.sampling_margin([-0.2, 0.03, -0.05]) == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        lane.sampling_margin([])
+    with pytest.raises(MeasureError):
+        lane.sampling_margin([0.1, float("nan")])
+
+
+# ----------------------------------------------------------------------------
+# Flagged words
+# ----------------------------------------------------------------------------
+def test_a_word_flagged_early_and_late_counts_once():
+    flagged = lane.flagged_words([1, 0, 1, 0], [0, 1, 1, 0])
+    assert flagged.tolist() == [True, True, True, False]
+
+
+def test_flags_in_a_short_run_are_scaled_to_64():
+    assert lane.flags_per_64([1] + [0] * 31) == pytest.approx(2.0)
+    assert lane.flags_per_64([1, 1] + [0] * 30) == pytest.approx(4.0)
+
+
+def test_flags_in_a_long_run_take_the_worst_window():
+    flagged = np.zeros(200, dtype=int)
+    flagged[[3, 150, 160, 170, 180, 190]] = 1
+    assert lane.flags_per_64(flagged) == 5
+    assert lane.flags_per_64(flagged[::-1]) == 5
+
+
+@pytest.mark.parametrize("per_64, expected", [(0, (True, True)), (3.9, (True, True)),
+                                              (4, (False, True)), (15.9, (False, True)),
+                                              (16, (False, False))])
+def test_lock_rule_of_the_logic(per_64, expected):
+    assert lane.lock_rule(per_64) == expected
+
+
+def test_flag_counts_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        lane.flagged_words([1, 0], [1])
+    with pytest.raises(MeasureError):
+        lane.flagged_words([2, 0], [0, 0])
+    with pytest.raises(MeasureError):
+        lane.flags_per_64([])
+    with pytest.raises(MeasureError):
+        lane.lock_rule(float("nan"))
+
+
+# ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
 def test_energy_per_bit_from_current_and_supply():
-    current = np.full(100, -10e-3)
-    voltage = np.full(100, 1.8)
-    assert lane.energy_pj_per_bit(current, voltage) == pytest.approx(14.4)
-    assert lane.energy_pj_per_bit(current, voltage, 50e-6) == pytest.approx(14.472)
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full(101, -10e-3)
+    voltage = np.full(101, 1.8)
+    assert lane.energy_pj_per_bit(time, current, voltage, 1.25e9) == pytest.approx(14.4)
+    assert lane.energy_pj_per_bit(time, current, voltage, 1.25e9, 50e-6) == pytest.approx(14.472)
+    assert lane.energy_pj_per_bit(time, current, voltage, 2.5e9) == pytest.approx(7.2)
+
+
+def test_energy_is_weighted_by_time_on_an_uneven_grid():
+    # dense points late in the run, where the current is high
+    time = np.concatenate([np.linspace(0, 50e-9, 6), np.linspace(50.01e-9, 100e-9, 5000)])
+    current = -20e-3 * time / 100e-9
+    voltage = np.full(time.size, 1.5)
+    energy = lane.energy_pj_per_bit(time, current, voltage, 1e9)
+    assert energy == pytest.approx(10e-3 * 1.5 / 1e9 * 1e12, rel=1e-6)
+    assert np.mean(np.abs(current) * voltage) / 1e9 * 1e12 > 1.4 * energy
 
 
 def test_energy_refuses_unequal_arrays():
+    time = np.arange(4) * 1e-9
     with pytest.raises(MeasureError):
-        lane.energy_pj_per_bit(np.ones(3), np.ones(4))
+        lane.energy_pj_per_bit(time, np.ones(3), np.ones(4), 1e9)
     with pytest.raises(MeasureError):
-        lane.energy_pj_per_bit([], [])
+        lane.energy_pj_per_bit([], [], [], 1e9)
+    with pytest.raises(MeasureError):
+        lane.energy_pj_per_bit(time[::-1], np.ones(4), np.ones(4), 1e9)
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Deck and record
 # ----------------------------------------------------------------------------
 def test_deck_sets_code_bits_and_switches_to_narrow():
-    plan = lane.LanePlan(code=0b10110, trim=2, bits=20, wide_bits=5)
+    plan = lane.LanePlan(code=0b10110, input_common_mode=1.2, trim=2, bits=20, wide_bits=5)
     body, stop = lane.deck_body(plan, 1.8, sources.prbs7(20), "lane.dat")
     assert "Vcode0 code0_s 0 0" in body
     assert "Vcode1 code1_s 0 1.8" in body
@@ -146,6 +384,32 @@ def test_deck_sets_code_bits_and_switches_to_narrow():
     assert stop == pytest.approx(plan.data_start_ns * 1e-9 + 22 * UI)
 
 
-def test_deck_refuses_a_code_out_of_range():
+def test_deck_sends_data_on_the_detuned_grid_and_presets_the_coupling():
+    ui = lane.data_ui(615e6)
+    plan = lane.LanePlan(code=3, input_common_mode=1.137, ui=ui, bits=30, wide_bits=10)
+    body, stop = lane.deck_body(plan, 1.71, sources.prbs7(30), "lane.dat")
+    assert ".ic v(inp)=1.1370 v(inn)=1.1370" in body
+    assert "1.2" not in body.split(".ic")[1].splitlines()[0]
+    assert stop == pytest.approx(plan.start + 32 * ui)
+    assert f"{plan.start + 10 * ui:.6g} 1.71" in body
+
+
+def test_deck_refuses_a_code_or_common_mode_out_of_range():
     with pytest.raises(ValueError):
-        lane.deck_body(lane.LanePlan(code=32), 1.8, [1, 0], "lane.dat")
+        lane.deck_body(lane.LanePlan(code=32, input_common_mode=1.2), 1.8, [1, 0], "lane.dat")
+    with pytest.raises(ValueError):
+        lane.deck_body(lane.LanePlan(code=3, input_common_mode=1.9), 1.8, [1, 0], "lane.dat")
+
+
+def test_record_keeps_bits_rate_and_schedule(tmp_path):
+    plan = lane.LanePlan(code=9, input_common_mode=1.2, ui=lane.data_ui(620e6), bits=12)
+    bits = sources.prbs7(12)
+    path = tmp_path / "lane_run.json"
+    lane.write_record(path, plan, bits, 20e-9, {"first_compared_s": 15e-9, "free_running_hz": 620e6})
+    record = json.loads(path.read_text())
+    assert record["bits"] == bits
+    assert record["data_rate_bps"] == pytest.approx(2 * 620e6 * 1.0102)
+    assert record["plan"]["code"] == 9
+    assert [step["mode"] for step in record["schedule"]] == ["reset", "wide", "narrow"]
+    assert record["schedule"][2]["from_s"] == pytest.approx(plan.narrow_from)
+    assert record["first_compared_s"] == 15e-9

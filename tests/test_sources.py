@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -102,6 +103,18 @@ def test_pwl_text_is_continued_and_exact():
 
 def test_pwl_text_keeps_picoseconds_late_in_a_long_run():
     assert pwl_text([(0.0, 0.0), (1234.5671e-9, 1.0)]) == "pwl(0n 0 1234.5671n 1)"
+
+
+def test_detuned_grid_survives_the_pwl_text():
+    ui = 1 / (2 * 623.017e6 * 1.0102)
+    bits = prbs7(300)
+    text = pwl_text(nrz_pwl(bits, ui=ui, edge=100e-12, t0=4e-9))
+    numbers = text.replace("pwl(", "").replace(")", "").replace("+", " ").split()
+    times = np.array([float(value[:-1]) * 1e-9 for value in numbers[::2]])
+    centres = (times[1:-1:2] + times[2:-1:2]) / 2
+    boundaries = 4e-9 + ui * np.nonzero(np.diff(bits))[0].astype(float) + ui
+    assert centres.size == boundaries.size
+    assert np.max(np.abs(centres - boundaries)) < 0.06e-12
 
 
 def test_pwl_text_rejects_unordered_times():

@@ -1,21 +1,36 @@
 # ============================================================================
 # lane.py    whole-lane PRBS7 run through pads and channel
 # ============================================================================
-from dataclasses import dataclass
+import json
+import math
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import sources
+from . import ring, sources
 from .measure import MeasureError, crossings
 
 UI = 800e-12
-RATE = 1.0 / UI
 WORD_BITS = 10
+CODES = 32
 REF_CURRENT = 50e-6
+TARGET = 625e6
+PATTERN_BITS = 127
 ROOT = Path(__file__).resolve().parents[2]
 LANE = ROOT / "circuits" / "lane.spice"
 CHANNEL = ROOT / "channel" / "channel.spice"
+
+# ----------------------------------------------------------------------------
+# Detuning and lock rules
+# ----------------------------------------------------------------------------
+DETUNING = 0.01 + 200e-6     # residual calibration error plus reference offset
+DETUNING_SIGN = +1           # +1 sends the data faster than twice the ring
+WANDER_LIMIT = 0.05          # UI, phase change over one pattern period
+LOCK_FLAGS = 4               # flagged words in 64 below which the logic locks
+LOSS_FLAGS = 16              # flagged words in 64 at which the logic drops lock
+RULE_WORDS = 64
+MIN_AGREEMENT = 0.9          # centre decisions against received bits
 
 SIGNALS = ["v(wclk)"] + [f"v(word{index})" for index in range(WORD_BITS)] + [
     "v(early)", "v(late)", "v(vdd_lane)", "i(vlane_supply)", "v(xlane.dp)", "v(xlane.dn)",
@@ -25,9 +40,11 @@ SIGNALS = ["v(wclk)"] + [f"v(word{index})" for index in range(WORD_BITS)] + [
 @dataclass
 class LanePlan:
     code: int
+    input_common_mode: float
+    ui: float = UI
     trim: int = 0
     wide_bits: int = 40
-    bits: int = 380
+    bits: int = 350
     rstb_ns: float = 2.0
     data_start_ns: float = 4.0
     settle_words: int = 3
@@ -35,6 +52,85 @@ class LanePlan:
     rail_seed: int = 7
     step_ps: float = 5.0
     max_step_ps: float = 20.0
+
+    @property
+    def rate(self):
+        return 1.0 / self.ui
+
+    @property
+    def start(self):
+        return self.data_start_ns * 1e-9
+
+    @property
+    def narrow_from(self):
+        return self.start + self.wide_bits * self.ui
+
+
+# ----------------------------------------------------------------------------
+# Code search and data rate
+# ----------------------------------------------------------------------------
+def probe_frequency(sim, vdd, code):
+    """Free-running ring frequency (Hz) at one code, from a short ring bench run."""
+    label = f"probe_c{code:02d}"
+    result = ring._run_codes(sim, f"ring_probe_c{code:02d}", vdd, [(label, code, 0, vdd)])[label]
+    return float(ring.free_running_frequency(result["time"], result["vd"]))
+
+
+def search_code(frequency_at, target=TARGET, codes=CODES):
+    """Code nearest target by a binary search, MSB first, and the frequencies it visited.
+
+    The search keeps each bit whose trial code runs at or below target, then
+    compares the result with the next code up. That visits five or six codes
+    and needs the frequency to rise with the code.
+    """
+    width = int(codes - 1).bit_length()
+    if codes < 2 or 1 << width != codes:
+        raise ValueError(f"{codes} codes is not a power of two")
+    if not math.isfinite(target) or target <= 0:
+        raise ValueError(f"target {target!r} is not a positive frequency")
+
+    visited = {}
+
+    def frequency(code):
+        if code not in visited:
+            value = float(frequency_at(code))
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"code {code} gave frequency {value!r}")
+            visited[code] = value
+        return visited[code]
+
+    code = 0
+    for bit in reversed(range(width)):
+        trial = code | (1 << bit)
+        if frequency(trial) <= target:
+            code = trial
+    candidates = [code] + ([code + 1] if code + 1 < codes else [])
+    best = min(candidates, key=lambda candidate: abs(frequency(candidate) - target))
+
+    ordered = [visited[key] for key in sorted(visited)]
+    if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasureError("the ring frequency does not rise with the code over the codes visited: "
+                           + ", ".join(f"{key}: {visited[key] / 1e6:.2f} MHz" for key in sorted(visited)))
+    return best, visited
+
+
+def lane_code(sim, vdd, target=TARGET):
+    """Lane code and the free-running frequencies probed on the way.
+
+    Stands in for the training logic's calibration until the logic runs on the model.
+    """
+    return search_code(lambda code: probe_frequency(sim, vdd, code), target)
+
+
+def data_ui(free_running, detuning=DETUNING, sign=DETUNING_SIGN):
+    """Unit interval of data sent detuning away from twice the ring frequency."""
+    if not math.isfinite(free_running) or free_running <= 0:
+        raise ValueError(f"free-running frequency {free_running!r} is not positive")
+    if sign not in (-1, 1):
+        raise ValueError(f"detuning sign must be +1 or -1, not {sign!r}")
+    if not 0 <= detuning < 0.2:
+        raise ValueError(f"detuning {detuning!r} is not a fraction below 0.2")
+    return 1.0 / (2.0 * free_running * (1.0 + sign * detuning))
 
 
 # ----------------------------------------------------------------------------
@@ -45,16 +141,19 @@ def _logic_source(name, node, level, vdd):
 
 
 def deck_body(plan, vdd, bits, out_file):
-    if not 0 <= plan.code < 32 or not 0 <= plan.trim < 4:
+    if not 0 <= plan.code < CODES or not 0 <= plan.trim < 4:
         raise ValueError(f"code {plan.code} or trim {plan.trim} out of range")
-    t0 = plan.data_start_ns * 1e-9
-    stop = t0 + (len(bits) + 2) * UI
-    wide_off = t0 + plan.wide_bits * UI
+    if not 0.5 < plan.input_common_mode < vdd:
+        raise ValueError(f"input common mode {plan.input_common_mode!r} V is not inside the rail")
+    ui = plan.ui
+    t0 = plan.start
+    stop = t0 + (len(bits) + 2) * ui
+    wide_off = plan.narrow_from
 
     # far end: 800 mVppd into a matched load from 50 ohm each side
     high, low = 0.4, -0.4
     # The line idles at zero before the first bit, so the preset coupling holds no offset.
-    positive = [(0.0, 0.0)] + sources.nrz_pwl(bits, ui=UI, edge=100e-12, high=high, low=low, t0=t0)
+    positive = [(0.0, 0.0)] + sources.nrz_pwl(bits, ui=ui, edge=100e-12, high=high, low=low, t0=t0)
     negative = [(time, -value) for time, value in positive]
 
     text = []
@@ -65,9 +164,10 @@ def deck_body(plan, vdd, bits, out_file):
     text.append("Rfp fp chp 50\nRfn fn chn 50")
     text.append("Xch chp chn farp farn channel")
 
-    # AC coupling, preset to the lane's common mode by .ic
+    # AC coupling, preset to the front end's operating point by .ic
+    common = f"{plan.input_common_mode:.4f}"
     text.append("Cacp farp inp 100n\nCacn farn inn 100n")
-    text.append(".ic v(inp)=1.2 v(inn)=1.2")
+    text.append(f".ic v(inp)={common} v(inn)={common}")
 
     text.append(f"Iref rail_source iref {REF_CURRENT}")
     for bit in range(5):
@@ -81,6 +181,7 @@ def deck_body(plan, vdd, bits, out_file):
     rstb = plan.rstb_ns * 1e-9
     text.append(f"Vrstb rstb_s 0 pwl(0 0 {rstb:.6g} 0 {rstb + rise:.6g} {vdd})\nRrstb rstb_s rstb 1k")
 
+    # lane instance
     words = " ".join(f"word{index}" for index in range(WORD_BITS))
     text.append("Xlane inp inn iref code0 code1 code2 code3 code4 trim0 trim1 wide inj_en rstb\n"
                 f"+ {words} wclk early late div0 div1 div2 vdd_lane 0 lane")
@@ -99,7 +200,7 @@ def deck_body(plan, vdd, bits, out_file):
 
 
 # ----------------------------------------------------------------------------
-# Analysis
+# Words and bits
 # ----------------------------------------------------------------------------
 def sample_words(time, wclk, words, threshold):
     """Word bits (word0 first) at each rising wclk crossing, with the edge times."""
@@ -126,8 +227,97 @@ def align_prbs(received, pattern):
     return best, errors[best]
 
 
+def sampling_instants(edge_times, decisions, word_times, words, latest=40):
+    """Index of the centre-clock edge that sampled each received bit.
+
+    Consecutive words hold consecutive centre samples, word0 first, so bit b
+    of word j came from edge base + WORD_BITS * j + b. The base is the one at
+    which the centre decisions agree best with the received bits, searched
+    over the latest edges before the first word edge.
+    """
+    edge_times = np.asarray(edge_times, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    word_times = np.asarray(word_times, dtype=float)
+    words = np.asarray(words, dtype=int)
+    if edge_times.ndim != 1 or edge_times.shape != decisions.shape or edge_times.size == 0:
+        raise MeasureError("edge times and decisions must be equal, non-empty 1-D arrays")
+    if words.ndim != 2 or words.shape[0] == 0 or words.shape != (word_times.size, WORD_BITS):
+        raise MeasureError(f"words must be one row of {WORD_BITS} bits for each word time")
+    if np.any(np.diff(edge_times) <= 0) or np.any(np.diff(word_times) <= 0):
+        raise MeasureError("edge and word times must rise strictly")
+    if word_times.size > 1:
+        spacing = np.diff(word_times)
+        if np.any(np.abs(spacing / np.median(spacing) - 1) > 0.25):
+            raise MeasureError("the word clock skipped or added an edge in the compared window")
+
+    before = int(np.searchsorted(edge_times, word_times[0]))
+    offsets = WORD_BITS * np.arange(words.shape[0])[:, None] + np.arange(WORD_BITS)[None, :]
+    scores = {}
+    for base in range(max(before - latest, 0), before):
+        index = base + offsets
+        if index[-1, -1] >= edge_times.size:
+            break
+        scores[base] = float(np.mean(decisions[index] == words))
+    if not scores:
+        raise MeasureError("too few centre-clock edges to map the received bits")
+    base = max(scores, key=scores.get)
+    if scores[base] < MIN_AGREEMENT:
+        raise MeasureError(f"centre decisions agree with at most {scores[base]:.0%} of the "
+                           "received bits; the samples can't be mapped")
+    return base + offsets
+
+
+def sampling_margin(values):
+    """Smallest magnitude of the slicer input over the given samples."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite slicer input samples")
+    return float(np.min(np.abs(values)))
+
+
+# ----------------------------------------------------------------------------
+# Clock against the data grid
+# ----------------------------------------------------------------------------
+def grid_phase(edge_times, start, ui):
+    """Unwrapped phase (UI) of clock edges against the sent grid start + k ui."""
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("at least two finite clock edges are needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("clock edges must rise strictly")
+    if not ui > 0:
+        raise MeasureError(f"unit interval {ui!r} is not positive")
+    position = np.mod((edges - start) / ui, 1.0)
+    return np.unwrap(2 * np.pi * position) / (2 * np.pi)
+
+
+def clock_wander(edge_times, start, ui, pattern_bits=PATTERN_BITS):
+    """(wander, slips) of a centre clock against the data grid.
+
+    A locked clock repeats its phase wherever the pattern repeats, so wander
+    is the largest phase change between edges one pattern period apart
+    (pattern-dependent jitter cancels; a free ring shows its own drift).
+    Slips counts the whole UI by which the phase leaves its first value.
+    """
+    phase = grid_phase(edge_times, start, ui)
+    step = int(round(np.median(np.diff(edge_times)) / ui))
+    if step < 1:
+        raise MeasureError("clock edges are closer than one unit interval")
+    lag = math.lcm(pattern_bits, step) // step
+    if phase.size <= lag:
+        raise MeasureError(f"{phase.size} clock edges do not span one pattern period "
+                           f"({lag + 1} are needed)")
+    wander = float(np.max(np.abs(phase[lag:] - phase[:-lag])))
+    slips = int(np.floor(np.max(np.abs(phase - phase[0])) + 0.5))
+    return wander, slips
+
+
 def lock_time(edge_times, period, tolerance, tail_time):
-    """First time after which the clock phase stays within tolerance of its final value."""
+    """First time after which the clock phase stays within tolerance of its final value.
+
+    The phase is taken modulo period, so with twice the data UI it is judged
+    against the data grid.
+    """
     edge_times = np.asarray(edge_times, dtype=float)
     if edge_times.size < 8:
         raise MeasureError(f"only {edge_times.size} clock edges to judge lock")
@@ -145,6 +335,41 @@ def lock_time(edge_times, period, tolerance, tail_time):
     return float(edge_times[outside[-1] + 1])
 
 
+# ----------------------------------------------------------------------------
+# Flagged words
+# ----------------------------------------------------------------------------
+def flagged_words(early, late):
+    """Words with early or late set, from the two flag columns."""
+    early = np.asarray(early, dtype=int)
+    late = np.asarray(late, dtype=int)
+    if early.ndim != 1 or early.shape != late.shape or early.size == 0:
+        raise MeasureError("early and late must be equal, non-empty 1-D arrays")
+    if np.any((early != 0) & (early != 1)) or np.any((late != 0) & (late != 1)):
+        raise MeasureError("early and late must be 0 or 1")
+    return (early | late).astype(bool)
+
+
+def flags_per_64(flagged):
+    """Flagged words per 64: the worst 64-word window, or scaled from a shorter run."""
+    flagged = np.asarray(flagged, dtype=int)
+    if flagged.ndim != 1 or flagged.size == 0:
+        raise MeasureError("no words to count flags over")
+    if flagged.size < RULE_WORDS:
+        return float(flagged.sum()) * RULE_WORDS / flagged.size
+    window = np.convolve(flagged, np.ones(RULE_WORDS, dtype=int), mode="valid")
+    return float(window.max())
+
+
+def lock_rule(per_64):
+    """(locks, keeps lock) under the logic's rule on flagged words per 64."""
+    if not math.isfinite(per_64) or per_64 < 0:
+        raise MeasureError(f"flagged words per 64 of {per_64!r} is not a count")
+    return per_64 < LOCK_FLAGS, per_64 < LOSS_FLAGS
+
+
+# ----------------------------------------------------------------------------
+# Start, energy
+# ----------------------------------------------------------------------------
 def start_time(time, differential, release, fraction=0.8):
     """Time from release until the ring's swing first reaches a fraction of its final swing."""
     time = np.asarray(time, dtype=float)
@@ -159,77 +384,153 @@ def start_time(time, differential, release, fraction=0.8):
     return float(time[after[0]] - release)
 
 
-def energy_pj_per_bit(current, voltage, extra_current=0.0):
+def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0):
+    """Mean supply power over time (trapezoid on the simulator's own points) per bit."""
+    time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
-    if current.size == 0 or current.shape != voltage.shape:
-        raise MeasureError("supply current and voltage must be equal, non-empty arrays")
-    power = np.mean(np.abs(current) * voltage) + extra_current * np.mean(voltage)
-    return power / RATE * 1e12
+    if time.ndim != 1 or time.size < 2 or current.shape != time.shape or voltage.shape != time.shape:
+        raise MeasureError("time, supply current and voltage must be equal arrays of two or more points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not rate > 0:
+        raise MeasureError(f"bit rate {rate!r} is not positive")
+    power = np.abs(current) * voltage + extra_current * voltage
+    mean = np.trapezoid(power, time) / (time[-1] - time[0])
+    return float(mean / rate * 1e12)
 
 
-def run(sim, vdd, code, trim=0, plan=None, eye_png=None):
-    """Run the lane and return its printed figures."""
-    plan = plan or LanePlan(code=code, trim=trim)
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def run(sim, vdd, plan, eye_png=None, record=None, context=None):
+    """Run the lane and return its printed figures; record keeps what the model needs."""
     bits = sources.prbs7(plan.bits, plan.seed)
     body, stop = deck_body(plan, vdd, bits, "lane.dat")
-    values = sim.run("lane", f".include {LANE}\n.include {CHANNEL}\n" + body)
+    sim.run("lane", f".include {LANE}\n.include {CHANNEL}\n" + body)
     table = sim.table("lane.dat")
-    return analyse(table, plan, vdd, bits, stop, eye_png), values
+    missing = [name for name in ["time"] + SIGNALS if name not in table]
+    if missing:
+        raise MeasureError(f"lane.dat lacks {', '.join(missing)}")
+    figures, facts = analyse(table, plan, vdd, stop, eye_png)
+    if record:
+        write_record(record, plan, bits, stop, {**facts, **(context or {})})
+    return figures
 
 
-def analyse(table, plan, vdd, bits, stop, eye_png=None):
+def write_record(path, plan, bits, stop, facts):
+    """Bits, rate, code and mode schedule of a lane run, for the model to replay."""
+    record = {
+        "plan": asdict(plan),
+        "bits": [int(bit) for bit in bits],
+        "data_rate_bps": plan.rate,
+        "ui_s": plan.ui,
+        "first_bit_s": plan.start,
+        "stop_s": stop,
+        "schedule": [
+            {"mode": "reset", "from_s": 0.0, "to_s": plan.rstb_ns * 1e-9},
+            {"mode": "wide", "from_s": plan.rstb_ns * 1e-9, "to_s": plan.narrow_from},
+            {"mode": "narrow", "from_s": plan.narrow_from, "to_s": stop},
+        ],
+        **facts,
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def analyse(table, plan, vdd, stop, eye_png=None):
+    """Figures of a lane run, and the facts the run record keeps."""
     time = table["time"]
     threshold = vdd / 2
+    ui = plan.ui
     release = plan.rstb_ns * 1e-9
-    narrow_from = plan.data_start_ns * 1e-9 + plan.wide_bits * UI
+    narrow_from = plan.narrow_from
 
-    ring = table["v(xlane.p0)"] - table["v(xlane.p4)"]
-    started = start_time(time, ring, release)
+    ring_swing = table["v(xlane.p0)"] - table["v(xlane.p4)"]
+    started = start_time(time, ring_swing, release)
 
-    clock_edges = crossings(time, table["v(xlane.ck0)"], threshold, "rise")
+    # lock against the data grid
+    even_edges = crossings(time, table["v(xlane.ck0)"], threshold, "rise")
     odd_edges = crossings(time, table["v(xlane.ck4)"], threshold, "rise")
-    locked = lock_time(clock_edges, 2 * UI, 0.1, stop - 100e-9)
+    try:
+        locked = lock_time(even_edges, 2 * ui, 0.1, stop - 100e-9)
+    except MeasureError:
+        locked = None
 
-    edges, words = sample_words(time, table["v(wclk)"],
-                                [table[f"v(word{index})"] for index in range(WORD_BITS)], threshold)
-    first = max(locked, narrow_from) + plan.settle_words * WORD_BITS * UI
-    keep = edges >= first
+    # received words and flags
+    columns = [table[f"v(word{index})"] for index in range(WORD_BITS)]
+    word_edges, samples = sample_words(time, table["v(wclk)"],
+                                       columns + [table["v(early)"], table["v(late)"]], threshold)
+    words, early, late = samples[:, :WORD_BITS], samples[:, WORD_BITS], samples[:, WORD_BITS + 1]
+    first = max(locked if locked is not None else narrow_from, narrow_from) \
+        + plan.settle_words * WORD_BITS * ui
+    keep = word_edges >= first
     if np.count_nonzero(keep) == 0:
         raise MeasureError("no word was received after lock")
     received = words[keep].reshape(-1)
-    pattern = sources.prbs7(127, plan.seed)
+    pattern = sources.prbs7(PATTERN_BITS, plan.seed)
     shift, errors = align_prbs(received, pattern)
+
+    flagged = flagged_words(early[keep], late[keep])
+    per_64 = flags_per_64(flagged)
+    locks, _ = lock_rule(per_64)
+
+    # samples behind the compared bits
+    centre = np.concatenate([even_edges, odd_edges])
+    is_even = np.concatenate([np.ones(even_edges.size, bool), np.zeros(odd_edges.size, bool)])
+    order = np.argsort(centre)
+    centre, is_even = centre[order], is_even[order]
+    slicer_input = np.interp(centre, time, table["v(xlane.dp)"] - table["v(xlane.dn)"])
+    index = sampling_instants(centre, (slicer_input > 0).astype(int), word_edges[keep], words[keep])
+    margin = sampling_margin(slicer_input[index])
+    used = np.zeros(centre.size, bool)
+    used[index.reshape(-1)] = True
+    wander, slips = clock_wander(centre[used & is_even], plan.start, ui)
+    clock_locked = locked is not None and slips == 0 and wander <= WANDER_LIMIT
 
     window = time >= narrow_from
     ripple = float(np.ptp(table["v(vdd_lane)"][window]))
-    energy = energy_pj_per_bit(table["i(vlane_supply)"][window], table["v(vdd_lane)"][window], REF_CURRENT)
+    energy = energy_pj_per_bit(time[window], table["i(vlane_supply)"][window],
+                               table["v(vdd_lane)"][window], plan.rate, REF_CURRENT)
 
     if eye_png:
-        plot_eye(time, table["v(xlane.dp)"] - table["v(xlane.dn)"],
-                 np.sort(np.concatenate([clock_edges, odd_edges])), first, eye_png)
+        plot_eye(time, table["v(xlane.dp)"] - table["v(xlane.dn)"], centre, first, ui, eye_png)
 
-    return {
+    figures = {
         "bit_errors": errors,
         "bits_compared": int(received.size),
+        "clock_wander_ui": wander,
+        "clock_slips": slips,
+        "clock_locked": int(clock_locked),
+        "flagged_words": int(flagged.sum()),
+        "words_compared": int(flagged.size),
+        "flagged_per_64": per_64,
+        "lock_rule_met": int(locks),
+        "sampling_margin_mv": margin * 1e3,
         "ripple_mvpp": ripple * 1e3,
         "energy_pj_per_bit": energy,
         "start_ns": started * 1e9,
-        "lock_ns": (locked - release) * 1e9,
         "first_compared_ns": first * 1e9,
         "prbs_shift": shift,
     }
+    if locked is not None:
+        figures["lock_ns"] = (locked - release) * 1e9
+    facts = {
+        "first_compared_s": first,
+        "first_sample_s": float(centre[index[0, 0]]),
+        "prbs_shift": shift,
+    }
+    return figures, facts
 
 
-def plot_eye(time, differential, clock_edges, start, path):
+def plot_eye(time, differential, clock_edges, start, ui, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=72)
     for edge in clock_edges[clock_edges >= start][:-1]:
-        mask = (time >= edge - UI) & (time <= edge + UI)
-        axis.plot((time[mask] - edge) / UI, differential[mask] * 1e3, color="tab:blue",
+        mask = (time >= edge - ui) & (time <= edge + ui)
+        axis.plot((time[mask] - edge) / ui, differential[mask] * 1e3, color="tab:blue",
                   alpha=0.15, linewidth=0.7)
     axis.axvline(0, color="tab:red", linewidth=0.8)
     axis.set_xlabel("time from centre clock (UI)")
