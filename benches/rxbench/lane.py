@@ -472,7 +472,7 @@ def analyse(table, plan, vdd, stop, eye_png=None):
 
     flagged = flagged_words(early[keep], late[keep])
     per_64 = flags_per_64(flagged)
-    locks, _ = lock_rule(per_64)
+    locks, keeps = lock_rule(per_64)
 
     # samples behind the compared bits
     centre = np.concatenate([even_edges, odd_edges])
@@ -505,6 +505,7 @@ def analyse(table, plan, vdd, stop, eye_png=None):
         "words_compared": int(flagged.size),
         "flagged_per_64": per_64,
         "lock_rule_met": int(locks),
+        "lock_kept": int(keeps),
         "sampling_margin_mv": margin * 1e3,
         "ripple_mvpp": ripple * 1e3,
         "energy_pj_per_bit": energy,
