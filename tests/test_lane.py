@@ -413,3 +413,85 @@ def test_record_keeps_bits_rate_and_schedule(tmp_path):
     assert [step["mode"] for step in record["schedule"]] == ["reset", "wide", "narrow"]
     assert record["schedule"][2]["from_s"] == pytest.approx(plan.narrow_from)
     assert record["first_compared_s"] == 15e-9
+
+
+# ----------------------------------------------------------------------------
+# Whole analysis on a synthetic run
+# ----------------------------------------------------------------------------
+def synthetic_run(plan, clock_error=0.0, swap=False, flags=(), vdd=1.8):
+    """Lane waveforms with a known slicer input, clock, words and flags."""
+    ui, start = plan.ui, plan.start
+    bits = np.array(sources.prbs7(plan.bits, plan.seed))
+    stop = start + (bits.size + 2) * ui
+    time = np.arange(0.0, stop, 10e-12)
+    delay = 3.3 * ui
+
+    # slicer input, 0.3 V to 0.5 V by bit
+    index = np.floor((time - start - delay) / ui).astype(int)
+    inside = (index >= 0) & (index < bits.size)
+    level = np.where(inside, bits[np.clip(index, 0, bits.size - 1)], 0)
+    amplitude = 0.3 + 0.1 * (np.clip(index, 0, None) % 3)
+    differential = np.where(level == 1, amplitude, -amplitude)
+
+    # centre clocks in mid-bit, ck4 one UI after ck0
+    clock_ui = ui / (1 + clock_error)
+    cycle = np.mod((time - start - delay) / (2 * clock_ui) - 0.25, 1.0)
+    ck0 = np.where(cycle < 0.5, vdd, 0.0)
+    ck4 = np.where(np.mod(cycle + 0.5, 1.0) < 0.5, vdd, 0.0)
+
+    # word j holds bits 10j to 10j + 9, latched 13 UI after its first bit
+    word_count = bits.size // WORD
+    latch = start + delay + (WORD * np.arange(word_count) + 13) * ui
+    wclk = np.where(np.mod((time - latch[0]) / (WORD * ui), 1.0) < 0.5, vdd, 0.0)
+    wclk[time < latch[0] - 2 * ui] = 0.0
+    slot = np.clip(np.searchsorted(latch - 2 * ui, time, side="right") - 1, -1, word_count - 1)
+    table = {"time": time, "v(wclk)": wclk, "v(xlane.ck0)": ck0, "v(xlane.ck4)": ck4}
+    for bit in range(WORD):
+        values = np.where(slot >= 0, bits[np.clip(slot, 0, None) * WORD + bit], 0)
+        table[f"v(word{bit})"] = values * vdd
+    flagged = np.isin(slot, list(flags)) & (slot >= 0)
+    table["v(early)"] = np.where(flagged, vdd, 0.0)
+    table["v(late)"] = np.zeros_like(time)
+
+    dp, dn = 1.0 + differential / 2, 1.0 - differential / 2
+    table["v(xlane.dp)"], table["v(xlane.dn)"] = (dn, dp) if swap else (dp, dn)
+    swing = 0.25 * np.sin(np.pi * time / ui) * (time > plan.rstb_ns * 1e-9)
+    table["v(xlane.p0)"], table["v(xlane.p4)"] = 0.9 + swing, 0.9 - swing
+    table["v(vdd_lane)"] = np.full(time.size, vdd)
+    table["i(vlane_supply)"] = np.full(time.size, -5e-3)
+    table["v(wide)"] = np.zeros_like(time)
+    return table, stop
+
+
+def test_analysis_of_a_clean_locked_run():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop = synthetic_run(plan, flags=(10, 20))
+    figures, facts = lane.analyse(table, plan, 1.8, stop)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] >= 254
+    assert figures["clock_wander_ui"] < 0.01
+    assert figures["clock_slips"] == 0
+    assert figures["clock_locked"] == 1
+    assert figures["flagged_words"] == 2
+    assert figures["words_compared"] == 28
+    assert figures["flagged_per_64"] == pytest.approx(2 * 64 / 28)
+    assert (figures["lock_rule_met"], figures["lock_kept"]) == (0, 1)
+    assert figures["sampling_margin_mv"] == pytest.approx(300, abs=1)
+    assert figures["energy_pj_per_bit"] == pytest.approx((5e-3 + 50e-6) * 1.8 * plan.ui * 1e12)
+    assert facts["first_sample_s"] < facts["first_compared_s"]
+
+
+def test_analysis_fails_the_lock_of_a_free_clock_but_compares_bits():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop = synthetic_run(plan, clock_error=3e-4)
+    figures, _ = lane.analyse(table, plan, 1.8, stop)
+    assert figures["clock_wander_ui"] > lane.WANDER_LIMIT
+    assert figures["clock_locked"] == 0
+    assert figures["bit_errors"] == 0
+
+
+def test_analysis_refuses_swapped_slicer_inputs():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop = synthetic_run(plan, swap=True)
+    with pytest.raises(MeasureError):
+        lane.analyse(table, plan, 1.8, stop)
