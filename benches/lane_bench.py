@@ -65,10 +65,10 @@ def dac_bench(sim, vdd):
     emit("dac_step_min_pct", smallest)
 
 
-def lane_bench(sim, vdd):
+def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     code, visited = lane.lane_code(sim, vdd, TARGET)
     free = visited[code]
-    ui = lane.data_ui(free)
+    ui = lane.data_ui(free, sign=sign)
     emit("code", code)
     emit("codes_probed", len(visited))
     emit("free_running_mhz", free / 1e6)
@@ -82,7 +82,7 @@ def lane_bench(sim, vdd):
 
     plan = lane.LanePlan(code=code, input_common_mode=point["vcm"], ui=ui)
     context = {"code": code, "free_running_hz": free, "probed_hz": visited,
-               "detuning": lane.DETUNING * lane.DETUNING_SIGN}
+               "detuning": lane.DETUNING * sign}
     figures = lane.run(sim, vdd, plan, eye_png=sim.workdir / "eye.png",
                        record=sim.workdir / "lane_run.json", context=context)
     for name, value in figures.items():
@@ -104,6 +104,8 @@ def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
     parser.add_argument("bench", choices=["model", "lane", "dac", "probe"])
     parser.add_argument("--code", type=int, help="DAC code of the probe bench")
+    parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
+                        help="+1 sends the lane's data faster than twice the ring, -1 slower")
     arguments = parser.parse_args()
     if arguments.bench == "probe" and arguments.code is None:
         parser.error("the probe bench needs --code")
@@ -117,7 +119,7 @@ def main():
         elif arguments.bench == "probe":
             probe_bench(sim, vdd, arguments.code)
         else:
-            lane_bench(sim, vdd)
+            lane_bench(sim, vdd, arguments.detuning_sign)
     except (SimError, ValueError) as error:
         print(f"bench {arguments.bench} failed: {error}", file=sys.stderr, flush=True)
         return 1
