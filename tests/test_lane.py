@@ -473,8 +473,8 @@ def test_analysis_of_a_clean_locked_run():
     assert figures["clock_slips"] == 0
     assert figures["clock_locked"] == 1
     assert figures["flagged_words"] == 2
-    assert figures["words_compared"] == 28
-    assert figures["flagged_per_64"] == pytest.approx(2 * 64 / 28)
+    assert figures["words_compared"] == 27
+    assert figures["flagged_per_64"] == pytest.approx(2 * 64 / 27)
     assert (figures["lock_rule_met"], figures["lock_kept"]) == (0, 1)
     assert figures["sampling_margin_mv"] == pytest.approx(300, abs=1)
     assert figures["energy_pj_per_bit"] == pytest.approx((5e-3 + 50e-6) * 1.8 * plan.ui * 1e12)

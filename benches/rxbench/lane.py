@@ -44,7 +44,7 @@ class LanePlan:
     ui: float = UI
     trim: int = 0
     wide_bits: int = 40
-    bits: int = 350
+    bits: int = 340
     rstb_ns: float = 2.0
     data_start_ns: float = 4.0
     settle_words: int = 3
