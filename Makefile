@@ -1,10 +1,13 @@
 # ============================================================================
 # Makefile    set-up, lane run and tests of tuslockrx
 # ============================================================================
-PYTHON   := .venv/bin/python
-CONFIG   := signoff/tuslockrx.toml
-SIMDIR   := build/signoff/tuslockrx.sim.lane/spec/lane/tt
-CORNER   ?= tt
+# A bench piped through tee must still fail the recipe.
+SHELL       := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+PYTHON      := .venv/bin/python
+CONFIG      := signoff/tuslockrx.toml
+SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
+CORNER      ?= tt
 
 .PHONY: setup lane model channel test pytest signoff pending clean
 
