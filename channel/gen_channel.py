@@ -6,12 +6,16 @@
 Each side of the pair is an uncoupled 50 ohm single-ended half, so the
 differential S21 in 100 ohm equals the single-ended S21 of one half in 50 ohm.
 """
+import argparse
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+# One BLAS thread, so the fit sums in the same order on every machine and
+# the netlist comes out byte for byte the same.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[variable] = "1"
 
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
@@ -429,12 +433,18 @@ def check_fit(trace, fit):
     return worst
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="fit the channel and write its netlist")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="netlist to write")
+    parser.add_argument("--figure", type=Path, default=FIGURE, help="loss plot to write")
+    options = parser.parse_args(arguments)
+
     trace, fit = design()
     worst = check_fit(trace, fit)
-    NETLIST.write_text(netlist_text(trace, fit))
-    FIGURE.parent.mkdir(exist_ok=True)
-    write_figure(trace, fit, FIGURE)
+    options.netlist.parent.mkdir(parents=True, exist_ok=True)
+    options.netlist.write_text(netlist_text(trace, fit))
+    options.figure.parent.mkdir(parents=True, exist_ok=True)
+    write_figure(trace, fit, options.figure)
 
     points = np.array([312.5e6, 625e6, 1.25e9])
     target = loss_db(s21(target_abcd(points, trace)))

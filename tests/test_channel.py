@@ -137,3 +137,18 @@ def test_reference_pulse_is_not_trivial():
     assert 4e-9 < delay < 6e-9
     assert 0.05 < model.max() < 0.5
     assert abs(model[time < START]).max() < 0.01 * model.max()
+
+
+# ----------------------------------------------------------------------------
+# Reproducible netlist
+# ----------------------------------------------------------------------------
+def test_generator_rewrites_the_committed_netlist(tmp_path):
+    netlist = tmp_path / "channel.spice"
+    figure = tmp_path / "channel_loss.png"
+    result = subprocess.run([sys.executable, str(ROOT / "channel" / "gen_channel.py"),
+                             "--netlist", str(netlist), "--figure", str(figure)],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure.is_file()
+    assert netlist.read_bytes() == NETLIST.read_bytes()
+
