@@ -9,10 +9,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+from rxbench import digital  # noqa: E402
 from rxbench.slicer import (  # noqa: E402
     SlicerError,
+    backend_check,
+    backend_figures,
     bisect_narrow,
+    centre,
     decision_delays,
+    edge_start,
     hysteresis,
     parse_bisection,
     replay_bisection,
@@ -176,6 +181,19 @@ def test_sides_are_kept_apart():
 def test_hysteresis_needs_both_sides():
     with pytest.raises(SlicerError, match="preset side"):
         hysteresis({-1: 0.003})
+    with pytest.raises(SlicerError, match="preset side"):
+        centre({1: 0.003})
+    with pytest.raises(SlicerError, match="not a voltage"):
+        hysteresis({-1: float("nan"), 1: 0.001})
+
+
+def test_centre_and_hysteresis_known_answers():
+    found = {-1: 0.0042, 1: 0.0018}
+    assert centre(found) == pytest.approx(0.0030)
+    assert hysteresis(found) == pytest.approx(0.0024)
+    swapped = {-1: 0.0018, 1: 0.0042}
+    assert centre(swapped) == pytest.approx(0.0030)
+    assert hysteresis(swapped) == pytest.approx(-0.0024)
 
 
 def test_threshold_outside_range_raises():
@@ -198,3 +216,57 @@ def test_missing_or_garbled_log_raises():
     lines[6] = lines[6].replace("bisect -1 4 ", "bisect -1 4 0.05 ").rsplit(" ", 1)[0]
     with pytest.raises(SlicerError, match="middle"):
         replay_bisection(parse_bisection("\n".join(lines), -1), -0.08, 0.08)
+
+
+# ----------------------------------------------------------------------------
+# Back end at the slicer delay
+# ----------------------------------------------------------------------------
+RESULT = {"words": 11, "word_errors": 1, "flag_errors": 2, "idd": 4.9e-4,
+          "word_delay": -119e-12, "word_setup": 3.33e-9}
+
+
+def test_edge_start_is_half_an_edge_early():
+    assert edge_start(222e-12, 50e-12) == pytest.approx(197e-12)
+    assert edge_start(300e-12) == pytest.approx(300e-12 - digital.EDGE / 2)
+
+
+@pytest.mark.parametrize("decision", [None, float("nan"), 0.0, -10e-12, 20e-12])
+def test_edge_start_rejects_impossible_delays(decision):
+    with pytest.raises(SlicerError):
+        edge_start(decision, 50e-12)
+
+
+def test_backend_figures_known_answer():
+    figures = backend_figures(RESULT)
+    assert figures["backend_words"] == 11
+    assert figures["backend_errors"] == 3
+    assert figures["backend_word_errors"] == 1
+    assert figures["backend_flag_errors"] == 2
+    assert figures["backend_setup_margin_ps"] == pytest.approx(3330.0)
+    assert figures["backend_word_delay_ps"] == pytest.approx(-119.0)
+    assert figures["backend_idd_ma"] == pytest.approx(0.49)
+
+
+@pytest.mark.parametrize("change", [{"words": 0}, {"word_setup": float("nan")}, {"idd": None}])
+def test_backend_figures_reject_garbled_results(change):
+    with pytest.raises(SlicerError):
+        backend_figures({**RESULT, **change})
+
+
+def test_backend_figures_reject_a_missing_key():
+    partial = dict(RESULT)
+    del partial["word_setup"]
+    with pytest.raises(SlicerError, match="word_setup"):
+        backend_figures(partial)
+
+
+def test_backend_check_passes_the_edge_start():
+    seen = []
+
+    def check(sim, decision_delay):
+        seen.append((sim, decision_delay))
+        return RESULT
+
+    figures = backend_check("sim", 260e-12, check=check)
+    assert seen == [("sim", pytest.approx(260e-12 - digital.EDGE / 2))]
+    assert figures["backend_errors"] == 3

@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+from . import digital
 from .measure import MeasureError, crossings
 from .spice import SimError
 
@@ -291,18 +292,32 @@ def thresholds(sim, span=0.08, steps=10, vcm=1.25, name="slicer_offset"):
     return found
 
 
+def _sides(found):
+    try:
+        low, high = found[-1], found[1]
+    except (KeyError, TypeError):
+        raise SlicerError(f"thresholds {found!r} lack a preset side") from None
+    for value in (low, high):
+        if value is None or not math.isfinite(value):
+            raise SlicerError(f"threshold {value!r} is not a voltage")
+    return low, high
+
+
+def centre(found):
+    """Mean of the two preset thresholds in volts."""
+    low, high = _sides(found)
+    return (low + high) / 2
+
+
 def offset(sim, **options):
     """Input offset in volts, the mean of the two preset thresholds."""
-    found = thresholds(sim, **options)
-    return (found[-1] + found[1]) / 2
+    return centre(thresholds(sim, **options))
 
 
 def hysteresis(found):
     """Threshold after q low minus threshold after q high, in volts."""
-    try:
-        return found[-1] - found[1]
-    except (KeyError, TypeError):
-        raise SlicerError(f"thresholds {found!r} lack a preset side") from None
+    low, high = _sides(found)
+    return low - high
 
 
 def supply_current(sim, vcm=1.25, vin_diff=0.02, name="slicer_current"):
@@ -324,3 +339,46 @@ def supply_current(sim, vcm=1.25, vin_diff=0.02, name="slicer_current"):
     if not value < 0:
         raise SlicerError(f"supply source delivers {-value!r} A, expected a positive current")
     return -value
+
+
+# ----------------------------------------------------------------------------
+# Back end behind the slicers
+# ----------------------------------------------------------------------------
+BACKEND_KEYS = ("words", "word_errors", "flag_errors", "idd", "word_delay", "word_setup")
+
+
+def edge_start(decision, edge=digital.EDGE):
+    """Start of a linear output edge whose midpoint lies decision after the clock."""
+    if decision is None or not math.isfinite(decision) or decision <= 0:
+        raise SlicerError(f"decision delay {decision!r} is not a delay")
+    start = decision - edge / 2
+    if start <= 0:
+        raise SlicerError(f"decision delay {decision:.4g} s is shorter than half a {edge:.3g} s edge")
+    return start
+
+
+def backend_figures(result):
+    """Bench figures of one back-end check, in ps and mA."""
+    missing = [key for key in BACKEND_KEYS if key not in result]
+    if missing:
+        raise SlicerError(f"back-end check lacks {', '.join(missing)}")
+    for key in BACKEND_KEYS:
+        value = result[key]
+        if value is None or not math.isfinite(value):
+            raise SlicerError(f"back-end {key} is {value!r}")
+    if result["words"] < 1:
+        raise SlicerError("the back-end check compared no words")
+    return {
+        "backend_words": int(result["words"]),
+        "backend_word_errors": int(result["word_errors"]),
+        "backend_flag_errors": int(result["flag_errors"]),
+        "backend_errors": int(result["word_errors"] + result["flag_errors"]),
+        "backend_setup_margin_ps": result["word_setup"] * 1e12,
+        "backend_word_delay_ps": result["word_delay"] * 1e12,
+        "backend_idd_ma": result["idd"] * 1e3,
+    }
+
+
+def backend_check(sim, decision, check=digital.check_backend):
+    """Vote, retimer and deser fed at the slicer decision delay of this corner."""
+    return backend_figures(check(sim, decision_delay=edge_start(decision)))
