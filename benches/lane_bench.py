@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rxbench import clock, frontend, lane, lock, ring  # noqa: E402
+from rxbench import clock, frontend, lane, lock, ring, slicer  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 
 TARGET = 625e6
@@ -37,8 +37,18 @@ def model_bench(sim, vdd):
     emit("dac_step_min_pct", smallest)
     emit("pushing_pct_per_100mv", abs(ring.pushing(sim, code, vdd)))
 
-    boost = frontend.ctle_boost(sim)
+    boost = frontend.ctle_boost(sim, code)
     emit("ctle_boost_db", boost["ctle_boost_db"])
+    emit("ctle_boost_sampling_db", boost["ctle_boost_sampling_db"])
+    emit("ctle_boost_reset_db", boost["ctle_boost_reset_db"])
+
+    decision = slicer.decision_time(sim)
+    emit("slicer_decision_ps", decision * 1e12)
+    thresholds = slicer.thresholds(sim)
+    emit("slicer_offset_mv", slicer.centre(thresholds) * 1e3)
+    emit("slicer_hysteresis_mv", slicer.hysteresis(thresholds) * 1e3)
+    for name, value in slicer.backend_check(sim, decision).items():
+        emit(name, value)
 
     spacing = clock.phase_spacing(sim, code)
     emit("clock_spacing_error_ui", spacing["spacing_error"])

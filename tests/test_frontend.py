@@ -168,18 +168,137 @@ def test_termination_reads_the_printed_nodes():
     assert "set num_threads=1" in sim.bodies[0]
 
 
-def test_boost_reads_the_written_table():
+def latch_values(split):
+    return {f"latch_{slicer}": split for slicer in frontend.SLICERS}
+
+
+class StateSim(FakeSim):
+    """Answers each clock state with its own response and latch reading."""
+
+    def __init__(self, responses, splits):
+        super().__init__()
+        self.responses = responses
+        self.splits = splits
+        self.state = None
+
+    def run(self, name, body, expect=()):
+        self.bodies.append(body)
+        self.state = name.rsplit("_", 1)[1]
+        return {"points": 3, **latch_values(self.splits[self.state])}
+
+    def table(self, filename):
+        return self.responses[self.state]
+
+
+def response(zero):
     frequency = sweep()
-    gain = zero_two_poles(frequency, -1.0, 150e6, 900e6, 3e9)
-    sim = FakeSim({"points": frequency.size}, {"fhz": frequency, "gain": gain})
-    result = frontend.ctle_boost(sim)
-    assert result["ctle_boost_db"] > 7
+    return {"fhz": frequency, "gain": zero_two_poles(frequency, -1.0, zero, 900e6, 3e9)}
+
+
+@pytest.mark.parametrize("sampling_zero, reset_zero, state", [
+    (150e6, 120e6, "sampling"),
+    (120e6, 150e6, "reset"),
+])
+def test_boost_reads_both_clock_states_and_keeps_the_smaller(sampling_zero, reset_zero, state):
+    sim = StateSim({"sampling": response(sampling_zero), "reset": response(reset_zero)},
+                   {"sampling": 1.8, "reset": 0.0})
+    result = frontend.ctle_boost(sim, 15)
+    assert len(sim.bodies) == 2
+    assert result["ctle_worst_state"] == state
+    assert result["ctle_boost_db"] == min(result["ctle_boost_sampling_db"],
+                                          result["ctle_boost_reset_db"])
+    assert result["ctle_boost_sampling_db"] != pytest.approx(result["ctle_boost_reset_db"], abs=0.5)
+    assert 7 < result["ctle_boost_db"] < 12
+
+
+def test_boost_with_an_undecided_latch_fails():
+    sim = StateSim({"sampling": response(150e6), "reset": response(150e6)},
+                   {"sampling": 0.002, "reset": 0.0})
+    with pytest.raises(FrontendError, match="not decided"):
+        frontend.ctle_boost(sim, 15)
 
 
 def test_boost_without_its_columns_fails():
-    sim = FakeSim({"points": 3}, {"frequency": np.array([1e6, 1e7, 1e8])})
-    with pytest.raises(SimError):
-        frontend.ctle_boost(sim)
+    sim = FakeSim({"points": 3, **latch_values(0.0)}, {"frequency": np.array([1e6, 1e7, 1e8])})
+    with pytest.raises((SimError, FrontendError)):
+        frontend.ctle_boost(sim, 15)
+
+
+def test_boost_without_a_code_fails():
+    with pytest.raises(TypeError):
+        frontend.ctle_boost(FakeSim())
+
+
+# ----------------------------------------------------------------------------
+# Slicer and edge detector loads
+# ----------------------------------------------------------------------------
+def test_load_has_six_slicers_and_the_edge_detector_on_the_ctle_output():
+    text = frontend.netlist(code=15, clocks="sampling")
+    slicers = [line for line in text.splitlines() if line.startswith("Xs")]
+    assert len(slicers) == 6
+    assert all(line.split()[1:3] == ["dp", "dn"] for line in slicers)
+    assert all(line.split()[-1] == "slicer" for line in slicers)
+    edge = [line for line in text.splitlines() if line.startswith("Xedge")]
+    assert len(edge) == 1 and edge[0].split()[1:3] == ["dp", "dn"]
+    assert "XLoad" not in text
+
+
+def test_clock_state_sets_the_clock_level_and_the_nodeset():
+    sampling = frontend.netlist(code=15, clocks="sampling")
+    reset = frontend.netlist(code=15, clocks="reset")
+    assert "Vclock   clock 0 {vdd}" in sampling
+    assert "Vclock   clock 0 0" in reset
+    assert sampling.count("v(xs") == 6 and ".nodeset" in sampling
+    assert ".nodeset" not in reset
+
+
+def test_code_bits_reach_the_dac():
+    text = frontend.netlist(code=0b10110)
+    levels = [line.split()[-1] for line in text.splitlines() if line.startswith("Vcode")]
+    assert levels == ["{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}", "{vdd*1}"]
+
+
+@pytest.mark.parametrize("code, clocks", [(32, "reset"), (-1, "reset"), (True, "reset"),
+                                          (15.0, "reset"), (15, "open")])
+def test_bad_code_or_clock_state_fails(code, clocks):
+    with pytest.raises(FrontendError):
+        frontend.netlist(code=code, clocks=clocks)
+
+
+def test_latch_check_known_answers():
+    decided = {slicer: 1.8 for slicer in frontend.SLICERS}
+    decided["l1"] = -1.7
+    frontend.check_latches(decided, "sampling")
+    frontend.check_latches({slicer: 0.0 for slicer in frontend.SLICERS}, "reset")
+    with pytest.raises(FrontendError, match="precharged"):
+        frontend.check_latches(decided, "reset")
+    half = dict(decided, c0=0.5)
+    with pytest.raises(FrontendError, match="c0"):
+        frontend.check_latches(half, "sampling")
+
+
+@pytest.mark.parametrize("splits", [{}, {"e0": 1.8}, {**{s: 1.8 for s in ("e0", "c0", "l0", "e1", "c1")},
+                                                      "l1": float("nan")}])
+def test_latch_check_with_missing_or_garbled_values_fails(splits):
+    with pytest.raises(FrontendError):
+        frontend.check_latches(splits, "sampling")
+
+
+@pytest.mark.parametrize("results, state", [
+    ({"sampling": {"ctle_boost_db": 10.9}, "reset": {"ctle_boost_db": 11.4}}, "sampling"),
+    ({"reset": {"ctle_boost_db": 11.4}, "sampling": {"ctle_boost_db": 10.9}}, "sampling"),
+    ({"sampling": {"ctle_boost_db": 11.4}, "reset": {"ctle_boost_db": 10.9}}, "reset"),
+    ({"reset": {"ctle_boost_db": 10.9}, "sampling": {"ctle_boost_db": 11.4}}, "reset"),
+])
+def test_worst_boost_in_either_order(results, state):
+    assert frontend.worst_boost(results)[0] == state
+
+
+@pytest.mark.parametrize("results", [{}, {"sampling": {}}, {"reset": {"ctle_boost_db": None}},
+                                     {"reset": {"ctle_boost_db": float("inf")}}])
+def test_worst_boost_of_garbled_results_fails(results):
+    with pytest.raises(FrontendError):
+        frontend.worst_boost(results)
 
 
 def test_bias_compliance_reports_the_worst_output():

@@ -14,14 +14,19 @@ BOOST_FREQUENCY = 625e6
 REFERENCE_CURRENT = 50e-6
 TEST_CURRENT = 1e-3
 
-# Six slicer inputs and the edge detector's limiting stage on each output,
-# drawn as inverted kit NMOS gates (w=6 l=0.15, about 9 fF each, 63 fF a
-# side at tt) until those blocks have their own sizes.
-GATE_LOADS = 7
+# loads on dp and dn as the lane wires them
+SLICERS = ("e0", "c0", "l0", "e1", "c1", "l1")
+CLOCK_RESISTANCE = 300.0
+VOTE_LOAD = 5e-15
+LOAD_CODE = 15
+CLOCK_STATES = ("sampling", "reset")
+LATCH_DECIDED = 1.0
+LATCH_BALANCED = 0.1
 
 FRONTEND = """
 Vdd      vdd      0 {{vdd}}
 Vddctle  vddctle  0 {{vdd}}
+Vddload  vddload  0 {{vdd}}
 Iref     vdd      iref {iref}
 
 Xbias    iref ibias_ctle ibias_pg ibias_dac vdd 0 bias
@@ -29,7 +34,6 @@ Victle   ibias_ctle ictle_in 0
 Vipg     ibias_pg   ipg_in   0
 Vidac    ibias_dac  idac_in  0
 XMpg     ipg_in  ipg_in  0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMdac    idac_in idac_in 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 Vsp      sp  0   dc 0 ac 0.5
 Vsn      sn  0   dc 0 ac -0.5
@@ -40,9 +44,6 @@ Ckn      cn  inn 1u
 {test_source}
 Xterm    inp inn vcm vdd 0 rx_term
 Xctle    inp inn dp dn ictle_in vddctle 0 ctle
-
-XLoadP   0 dp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={loads}
-XLoadN   0 dn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={loads}
 """
 
 
@@ -50,12 +51,60 @@ class FrontendError(ValueError):
     pass
 
 
-def netlist(test_current=0.0):
-    """Bench around rx_term, ctle and bias, with an optional DC test current."""
+def _load_lines(code, clocks):
+    """Edge detector, its DAC bias and the six slicers on dp and dn.
+
+    In the sampling state every slicer clock is high and each latch is
+    started off decided, because a balanced StrongARM at DC is its
+    metastable point, not a state the lane holds. A decided latch has both
+    input devices in triode, the largest gate load it shows.
+    """
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise FrontendError(f"code {code!r} is not an integer from 0 to 31")
+    if clocks not in CLOCK_STATES:
+        raise FrontendError(f"clock state {clocks!r} is not one of {CLOCK_STATES}")
+    level = "{vdd}" if clocks == "sampling" else "0"
+
+    lines = ["", "* DAC bias of the edge detector"]
+    lines += [f"Vcode{bit}   code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
+    lines += [
+        "Vtrim0   trim0 0 0",
+        "Vtrim1   trim1 0 0",
+        "Xdac     idac_in code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vddload 0 ring_dac",
+        "",
+        "* edge detector, enabled",
+        "Xedge    dp dn vddload ictlr edge vddload 0 edge_det",
+        "",
+        "* slicers",
+        f"Vclock   clock 0 {level}",
+    ]
+    for slicer in SLICERS:
+        lines += [
+            f"Rclk_{slicer}  clock clk_{slicer} {CLOCK_RESISTANCE:g}",
+            f"Xs{slicer}     dp dn clk_{slicer} q_{slicer} qb_{slicer} vddload 0 slicer",
+            f"Cq_{slicer}    q_{slicer}  0 {VOTE_LOAD:g}",
+            f"Cqb_{slicer}   qb_{slicer} 0 {VOTE_LOAD:g}",
+        ]
+    if clocks == "sampling":
+        # Gmin and source stepping are turned off because they walk every latch
+        # back to balance. Newton then starts from the nodeset.
+        lines.append(".nodeset " + " ".join(f"v(xs{slicer}.outl)=0" for slicer in SLICERS))
+        lines.append(".options gminsteps=0 srcsteps=0")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(test_current=0.0, code=LOAD_CODE, clocks="reset"):
+    """Bench around rx_term, ctle and bias, loaded as in the lane.
+
+    test_current adds a DC current into inp and out of inn. code sets the
+    DAC that biases the edge detector, and clocks holds every slicer clock
+    low (reset) or high (sampling).
+    """
     source = ""
     if test_current:
         source = f"Itest    inn inp dc {test_current:.6g}"
-    return FRONTEND.format(iref=f"{REFERENCE_CURRENT:.6g}", test_source=source, loads=GATE_LOADS)
+    body = FRONTEND.format(iref=f"{REFERENCE_CURRENT:.6g}", test_source=source)
+    return body + _load_lines(code, clocks)
 
 
 # ----------------------------------------------------------------------------
@@ -109,6 +158,38 @@ def boost(frequency, gain_db, boost_frequency=BOOST_FREQUENCY):
     }
 
 
+def worst_boost(results):
+    """Smallest boost of a {state: boost result} mapping, as (state, result)."""
+    if not results:
+        raise FrontendError("no CTLE responses to compare")
+    for state, result in results.items():
+        value = result.get("ctle_boost_db") if isinstance(result, dict) else None
+        if value is None or not math.isfinite(value):
+            raise FrontendError(f"boost for {state!r} is {value!r}")
+    state = min(results, key=lambda key: results[key]["ctle_boost_db"])
+    return state, results[state]
+
+
+def check_latches(splits, clocks):
+    """Fail unless every slicer latch (outr - outl, volts) is in the clock state's condition.
+
+    Sampling needs every latch decided, reset needs every one precharged.
+    """
+    if clocks not in CLOCK_STATES:
+        raise FrontendError(f"clock state {clocks!r} is not one of {CLOCK_STATES}")
+    missing = [slicer for slicer in SLICERS if slicer not in splits]
+    if missing:
+        raise FrontendError(f"no latch state for slicer {', '.join(missing)}")
+    for slicer in SLICERS:
+        value = splits[slicer]
+        if value is None or not math.isfinite(value):
+            raise FrontendError(f"latch of slicer {slicer} reads {value!r}")
+        if clocks == "sampling" and abs(value) < LATCH_DECIDED:
+            raise FrontendError(f"slicer {slicer} is not decided ({value:.3g} V) with its clock high")
+        if clocks == "reset" and abs(value) > LATCH_BALANCED:
+            raise FrontendError(f"slicer {slicer} is not precharged ({value:.3g} V) with its clock low")
+
+
 def differential_resistance(v_inp, v_inn, current):
     """Resistance seen by a current driven into inp and out of inn."""
     values = (v_inp, v_inn, current)
@@ -146,13 +227,16 @@ def common_mode(v_outp, v_outn):
 # ----------------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------------
-def ctle_boost(sim, name="frontend_ac"):
-    """CTLE gain from the line nodes to dp/dn, swept 1 MHz to 20 GHz."""
-    body = netlist() + "\n".join([
+def _ac_response(sim, code, clocks, name):
+    latches = [f"latch_{slicer}" for slicer in SLICERS]
+    body = netlist(code=code, clocks=clocks) + "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "op",
+        *[f"let latch_{slicer} = v(xs{slicer}.outr) - v(xs{slicer}.outl)" for slicer in SLICERS],
+        "print " + " ".join(latches),
         "ac dec 100 1meg 20g",
         "let fhz = real(frequency)",
         "let gain = db(v(dp,dn)/v(inp,inn))",
@@ -162,11 +246,28 @@ def ctle_boost(sim, name="frontend_ac"):
         "quit",
         ".endc",
     ])
-    sim.run(name, body, expect=["points"])
+    values = sim.run(name, body, expect=["points", *latches])
+    check_latches({slicer: values[f"latch_{slicer}"] for slicer in SLICERS}, clocks)
     table = sim.table(f"{name}.dat")
     if "fhz" not in table or "gain" not in table:
         raise SimError(f"{name}.dat lacks the fhz and gain columns")
     return boost(table["fhz"], table["gain"])
+
+
+def ctle_boost(sim, code, name="frontend_ac"):
+    """CTLE gain from the line nodes to dp/dn, swept 1 MHz to 20 GHz.
+
+    The sweep runs with the slicer clocks held high and held low, and the
+    state with the smaller boost is returned, with both boosts beside it.
+    """
+    results = {clocks: _ac_response(sim, code, clocks, f"{name}_{clocks}")
+               for clocks in CLOCK_STATES}
+    state, result = worst_boost(results)
+    figures = dict(result)
+    figures["ctle_worst_state"] = state
+    for clocks, values in results.items():
+        figures[f"ctle_boost_{clocks}_db"] = values["ctle_boost_db"]
+    return figures
 
 
 def termination(sim, name="frontend_termination"):
