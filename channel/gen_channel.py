@@ -1,7 +1,7 @@
 # ============================================================================
 # gen_channel.py    FR4 backplane channel fit and netlist writer
 # ============================================================================
-"""Write channel/channel.spice and doc/channel_loss.png.
+"""Write channel/channel.spice and doc/channel_loss.png, or the paths given.
 
 Each side of the pair is an uncoupled 50 ohm single-ended half, so the
 differential S21 in 100 ohm equals the single-ended S21 of one half in 50 ohm.
@@ -12,8 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# One BLAS thread, so the fit sums in the same order on every machine and
-# the netlist comes out byte for byte the same.
+# The fit runs on one BLAS thread to keep its sums in a fixed order. The
+# netlist then comes out the same byte for byte.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
