@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rxbench import clock, frontend, lane, lock, ring, slicer  # noqa: E402
+from rxbench import clock, frontend, lane, lock, modelrun, ring, slicer  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 
 TARGET = 625e6
@@ -76,11 +76,18 @@ def dac_bench(sim, vdd):
 
 
 def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
-    code, visited = lane.lane_code(sim, vdd, TARGET)
-    free = visited[code]
+    # code from the training logic on the model, ring frequencies from probes
+    params = modelrun.write(sim.workdir / "lane_training.json", modelrun.lane_training_params())
+    training = modelrun.train(params, sim.workdir, probe=modelrun.probe_command(),
+                              trace=sim.workdir / "lane_training.csv")
+    code = int(training["code"])
+    free = lane.probe_frequency(sim, vdd, code)
+    visited = {code: free}
     ui = lane.data_ui(free, sign=sign)
     emit("code", code)
-    emit("codes_probed", len(visited))
+    emit("codes_probed", training["probes"])
+    emit("train_time_us", training["train_time_us"])
+    emit("calibration_error_pct", (free / TARGET - 1) * 100)
     emit("free_running_mhz", free / 1e6)
     emit("data_rate_mbps", 1e-6 / ui)
     emit("detuning_pct", (1 / ui / (2 * free) - 1) * 100)
@@ -100,6 +107,14 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     emit("cpu_min", cpu_seconds() / 60)
 
 
+def code_bench(sim, vdd):
+    params = modelrun.write(sim.workdir / "lane_training.json", modelrun.lane_training_params())
+    training = modelrun.train(params, sim.workdir, probe=modelrun.probe_command())
+    emit("code", training["code"])
+    emit("codes_probed", training["probes"])
+    emit("train_time_us", training["train_time_us"])
+
+
 def probe_bench(sim, vdd, code):
     emit("frequency_hz", lane.probe_frequency(sim, vdd, code))
 
@@ -112,7 +127,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac", "probe"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code"])
     parser.add_argument("--code", type=int, help="DAC code of the probe bench")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
                         help="+1 sends the lane's data faster than twice the ring, -1 slower")
@@ -126,6 +141,8 @@ def main():
             model_bench(sim, vdd)
         elif arguments.bench == "dac":
             dac_bench(sim, vdd)
+        elif arguments.bench == "code":
+            code_bench(sim, vdd)
         elif arguments.bench == "probe":
             probe_bench(sim, vdd, arguments.code)
         else:

@@ -4,6 +4,7 @@
 # ============================================================================
 import argparse
 import json
+import os
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -13,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import build  # noqa: E402
 
-DEFAULT_DIR = build.ROOT / "build" / "logic"
+# Under signoff every run has its own folder, so parallel runs never share a build.
+DEFAULT_DIR = Path(os.environ.get("SIGNOFF_DIR") or build.ROOT / "build") / "logic"
 
 
 class RunError(RuntimeError):

@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -12,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import build  # noqa: E402
 
-DEFAULT_DIR = build.ROOT / "build" / "logic_train"
+# Under signoff every run has its own folder, so parallel runs never share a build.
+DEFAULT_DIR = Path(os.environ.get("SIGNOFF_DIR") or build.ROOT / "build") / "logic_train"
 REQUIRED = ("trim_step_pct", "lock_narrow_pct", "lock_wide_pct")
 PAIRS = ("lock_narrow_pct", "lock_wide_pct", "lock_narrow_prbs7_pct")
 

@@ -85,7 +85,8 @@ def train(params_path, workdir, probe=None, trace=None, timeout=3600):
     """Run the training logic on the model; returns code, trim and training time."""
     if not TRAIN.is_file():
         raise SimError(f"{TRAIN} is missing")
-    command = [sys.executable, str(TRAIN), "--params", str(params_path)]
+    command = [sys.executable, str(TRAIN), "--params", str(params_path),
+               "--build-dir", str(Path(workdir) / "logic_train")]
     if probe:
         command += ["--probe", probe]
     if trace:
@@ -95,6 +96,22 @@ def train(params_path, workdir, probe=None, trace=None, timeout=3600):
         if key not in figures:
             raise SimError(f"training printed no {key}")
     return figures
+
+
+def probe_command(code_field="{code}"):
+    """The command that the training runs at each code it visits: a short ring run."""
+    return f"{sys.executable} {ROOT / 'benches' / 'lane_bench.py'} probe --code {code_field}"
+
+
+def lane_training_params():
+    """Training parameters of the lane bench, which measures no lock range.
+
+    The code search reads only the ring frequencies, which the probes give. The
+    lock ranges and the trim step take the specification's limits, which bear
+    only on ACQ and TRACK of the word model.
+    """
+    return {"trim_step_pct": 0.4, "lock_narrow_pct": [4.0, 4.0], "lock_wide_pct": [8.0, 8.0],
+            "pattern": "prbs7", "seed": 1}
 
 
 def calibration_error_pct(frequencies, code, target=TARGET):
