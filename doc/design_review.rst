@@ -265,3 +265,81 @@ benches.
      - high
      - See section 5, R3.1.
      - FIXES_L1
+
+5. Review of the changed clock path, count and training plan
+============================================================
+
+The repairs of sections 3 and 4 changed the plan (the ring's swing held to a reference, injection
+biased from the DAC copy, a phase select, the count strobe). The changed plan was reviewed before
+design work by working cases through it with numbers and short single-block decks, and then fixed as
+the table below records. Figures in the failing cases come from those review decks, not from the
+project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - res_high_po moves +13.8/-14.8 % over its corners and 0.514e-3/K with temperature, so a swing
+       of 50 uA through it differs by 1.44 between ss at 105 C and ff at -40 C. A replica ring held
+       to that swing ran at 549.3, 640.6 and 765.5 MHz at ss, tt and ff for one tail current, a
+       spread of 1.39 against 1.24 to 1.27 for the diode-load ring.
+     - high
+     - The swing reference was dropped and the diode-load ring kept. The DAC steps are a near-constant
+       percentage of the present current, so 31 steps of at most 1.6 % span more than a linear
+       DAC.
+     - FIXES_R31
+   * - R3.2
+     - A ring bias held by a slow loop hides supply pushing at the ripple's frequencies.
+     - high
+     - No bias of the ring is held by a loop, since R3.1 dropped it.
+     - The pushing row.
+   * - R3.3
+     - With an exact swap the idle split is one step in narrow and two in wide, and the ring
+       frequency is convex in the split, so the two modes idle at different frequencies (first
+       lane's ring at tt -1.9 % and -7.4 %). ACQ then sees data up to 4.4 % from its idle
+       frequency at ss.
+     - high
+     - FIX_R33
+     - The row mode_shift, with the ring-shift rows.
+   * - R3.4
+     - In a ring held to a replica swing the frequency falls with one stage's tail current, which
+       turns the injection's phase by half a UI.
+     - medium
+     - Falls away with R3.1. The centre phase is measured at every corner.
+     - The row clock_centre.
+   * - R3.5
+     - sack and the latched div could change on the ring edge at which wclk rises, and a count
+       taken from 000 as index 0 is off by five counts in 64 to 96 of 210 start and length cases.
+     - high
+     - deser presents the latched div and toggles sack on the ring edge at which wclk falls, and
+       the index counts from 000, the state entered at that edge.
+     - Logic bench cases strobe_ring_phases and window_on_div_wrap (every count exact), and the
+       strobe check of the back-end bench.
+   * - R3.6
+     - A phase select trained from the early and late flags after ACQ is circular, because a bad
+       phase keeps ACQ from locking (about 37 of 64 words flagged at ff).
+     - high
+     - FIX_R36
+     - The row clock_centre.
+   * - R3.7
+     - The training budget has little margin: a sixth window brings it to about 14.9 us.
+     - high
+     - The sixth window is spent only when the search ends on code 0, which a DAC with two spare
+       codes reaches only on a failing range. Training time is measured from reset release to the
+       end of the first clean 64-word window in TRACK.
+     - Logic bench cases train_nominal and end_code_0_high_passes (14.80 us), and the
+       training_time row at every corner.
+   * - R3.8
+     - 254 bits are only 25 words, so the 64-word lock rule can't be judged in the transistor lane,
+       and a 760-bit lane would take about 25 CPU-minutes a corner.
+     - medium
+     - The lane keeps about 340 bits and must show no flagged word in the compared window, with
+       lock judged against the data edge grid. The 64-word rules are judged by the logic bench
+       on the model. The transistor PRBS7 lock bench uses few bisection steps.
+     - The rows lane_flagged_words and lane_clock_slips.
