@@ -74,7 +74,7 @@ XMs4p  sf    ckp   s1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * ----------------------------------------------------------------------------
 
 .subckt deser r0 r1 rxe rxl ck rstb word0 word1 word2 word3 word4 word5 word6
-+ word7 word8 word9 early late wclk div0 div1 div2 vdd vss
++ word7 word8 word9 early late wclk div0 div1 div2 strobe sack vdd vss
 
 * Clock tree. The last stage (2/4 um) drives 25 flops of about 2.5 fF and
 * the wire. Its delay is covered by the hold buffers in the retimer.
@@ -84,9 +84,15 @@ XMck2n cki   ckb   vss   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as
 XMck2p cki   ckb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 Cw_cki cki vss 15f $ wire estimate
 
+* Own branch for the ten strobe flops, so the word path keeps its clock
+* delay. 1/2 um for 25 fF of flops and 5 fF of wire.
+XMck3n cks   ckb   vss   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMck3p cks   ckb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Cw_cks cks vss 5f $ wire estimate
+
 * Clear tree. rstb is asserted asynchronously and must be released away
 * from a rising edge of ck, because the counter has no synchroniser. The
-* last stage (1/2 um) drives 50 NAND inputs.
+* last stage (1/2 um) drives 70 NAND inputs.
 XMrs1n rsb   rstb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMrs1p rsb   rstb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMrs2n rsi   rsb   vss   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -154,15 +160,60 @@ Xfe  fe cki rsi early vdd vss deser_dffr
 Xml  ol late  load loadb fl vdd vss deser_mux2
 Xfl  fl cki rsi late  vdd vss deser_dffr
 
-* counter state out, wclk stage 1/2 um for 20 fF of logic
+* wclk, stage 1/2 um for 20 fF of logic
 XMw1n  w1b   q1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMw1p  w1b   q1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMw2n  wclk  w1b   vss   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMw2p  wclk  w1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-Xb0a q0 b0 vdd vss deser_inv
+
+* Strobe synchroniser. strobe toggles in the refclk domain, so it passes
+* two flops before its change is looked for.
+Xy1  strobe cks rsi sy1 vdd vss deser_dffr
+Xy2  sy1 cks rsi sy2 vdd vss deser_dffr
+Xy3  sy2 cks rsi sy3 vdd vss deser_dffr
+Xiy2 sy2 sy2b vdd vss deser_inv
+Xiy3 sy3 sy3b vdd vss deser_inv
+
+* change, sy2 xor sy3
+Xxch sy2b sy2 sy3 sy3b chx vdd vss deser_mux2
+Xchb chx chb vdd vss deser_inv
+Xch  chb ch vdd vss deser_inv
+Cw_ch ch vss 3f $ wire estimate
+
+* Counter state held on the cycle the synchronised strobe changes
+Xh0m q0 h0 ch chb h0d vdd vss deser_mux2
+Xh0  h0d cks rsi h0 vdd vss deser_dffr
+Xh1m q1 h1 ch chb h1d vdd vss deser_mux2
+Xh1  h1d cks rsi h1 vdd vss deser_dffr
+Xh2m q2 h2 ch chb h2d vdd vss deser_mux2
+Xh2  h2d cks rsi h2 vdd vss deser_dffr
+
+* The held state is presented, and sack takes the synchronised strobe, on
+* the load edge, where wclk falls. A change seen on the load cycle itself
+* goes straight through the hold mux, so the count stays exact in every
+* phase. The buffers keep two pass gates from driving a third.
+Xh0a h0d h0e vdd vss deser_inv
+Xh0b h0e h0f vdd vss deser_inv
+Xh1a h1d h1e vdd vss deser_inv
+Xh1b h1e h1f vdd vss deser_inv
+Xh2a h2d h2e vdd vss deser_inv
+Xh2b h2e h2f vdd vss deser_inv
+Xd0m h0f dq0 load loadb dd0 vdd vss deser_mux2
+Xd0  dd0 cks rsi dq0 vdd vss deser_dffr
+Xd1m h1f dq1 load loadb dd1 vdd vss deser_mux2
+Xd1  dd1 cks rsi dq1 vdd vss deser_dffr
+Xd2m h2f dq2 load loadb dd2 vdd vss deser_mux2
+Xd2  dd2 cks rsi dq2 vdd vss deser_dffr
+Xakm sy2 akq load loadb akd vdd vss deser_mux2
+Xak  akd cks rsi akq vdd vss deser_dffr
+
+* output buffers
+Xb0a dq0 b0 vdd vss deser_inv
 Xb0b b0 div0 vdd vss deser_inv
-Xb1a q1 b1 vdd vss deser_inv
+Xb1a dq1 b1 vdd vss deser_inv
 Xb1b b1 div1 vdd vss deser_inv
-Xb2a q2 b2 vdd vss deser_inv
+Xb2a dq2 b2 vdd vss deser_inv
 Xb2b b2 div2 vdd vss deser_inv
+Xbka akq bk vdd vss deser_inv
+Xbkb bk sack vdd vss deser_inv
 .ends deser

@@ -4,7 +4,7 @@
 
 .subckt lane inp inn iref code0 code1 code2 code3 code4 trim0 trim1 wide inj_en rstb
 + word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 wclk early late
-+ div0 div1 div2 vdd vss
++ div0 div1 div2 strobe sack vdd vss
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -41,6 +41,6 @@ Xsl1    dp dn ck5 l1 l1b vdd vss                     slicer
 Xvote   e0 c0 l0 e1 c1 l1 d0 d1 x0e x0l x1e x1l vdd vss  vote
 Xret    d0 d1 x0e x0l x1e x1l ck2 r0 r1 rxe rxl vdd vss  retimer
 Xdeser  r0 r1 rxe rxl ck2 rstb word0 word1 word2 word3 word4 word5 word6 word7
-+       word8 word9 early late wclk div0 div1 div2 vdd vss deser
++       word8 word9 early late wclk div0 div1 div2 strobe sack vdd vss deser
 
 .ends lane

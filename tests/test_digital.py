@@ -144,3 +144,111 @@ def test_pwl_points_has_edges_only_at_changes():
 def test_check_refuses_a_run_too_short():
     with pytest.raises(DigitalError):
         digital.check_backend(sim=None, n_cycles=5, seed=1)
+
+
+# ----------------------------------------------------------------------------
+# Count strobe
+# ----------------------------------------------------------------------------
+
+def test_div_index_follows_the_count_order():
+    assert [digital.div_index(state) for state in digital.JOHNSON] == [0, 1, 2, 3, 4]
+    assert digital.div_index((1, 1, 0)) == 4
+    assert digital.div_index((0, 0, 1)) == 1
+
+
+@pytest.mark.parametrize("state", [(1, 0, 1), (0, 1, 0), (1, 0, 0), (0, 1), None, (0, "x", 1)])
+def test_div_index_rejects_other_states(state):
+    with pytest.raises(DigitalError):
+        digital.div_index(state)
+
+
+def test_index_before_counts_from_the_load():
+    assert digital.index_before(10, 10) == 4
+    assert digital.index_before(11, 10) == 0
+    assert digital.index_before(13, 10) == 2
+    assert digital.index_before(25, 10) == 4
+    assert digital.index_before(8, 10) == 2
+
+
+def test_strobe_expectation_known_answers():
+    # capture three edges after the strobe's edge, shown at the next load
+    assert digital.strobe_expectation(20, 10) == (23, 25, 2)
+    # state 110 at capture, so the capture edge is the load edge itself
+    assert digital.strobe_expectation(17, 10) == (20, 20, 4)
+    assert digital.strobe_expectation(18, 10) == (21, 25, 0)
+
+
+def _consistent(strobe_times, load_edge=10):
+    strobes = [(time, int(np.floor(time))) for time in strobe_times]
+    sack_edges, presented = [], []
+    for _, edge in strobes:
+        _, present, index = digital.strobe_expectation(edge, load_edge)
+        sack_edges.append(present)
+        presented.append(index)
+    return strobes, sack_edges, presented
+
+
+def test_check_strobes_passes_a_correct_run():
+    strobes, sack_edges, presented = _consistent([20.3, 31.6, 42.45])
+    result = digital.check_strobes(strobes, 10, sack_edges, presented, sack_edges)
+    assert result["div_errors"] == 0
+    assert result["div_stray"] == 0
+    assert result["latency_min"] == pytest.approx(2.4)
+    assert result["latency_max"] == pytest.approx(2.7)
+
+
+def test_check_strobes_catches_a_late_sack_and_a_wrong_state():
+    strobes, sack_edges, presented = _consistent([20.3, 31.6, 42.45])
+    late = [sack_edges[0] + 5] + sack_edges[1:]
+    assert digital.check_strobes(strobes, 10, late, presented, late)["div_errors"] == 1
+    wrong = presented[:2] + [(presented[2] + 1) % 5]
+    assert digital.check_strobes(strobes, 10, sack_edges, wrong, sack_edges)["div_errors"] == 1
+    missing = sack_edges[:2] + [None]
+    result = digital.check_strobes(strobes, 10, missing, presented, sack_edges[:2])
+    assert result["div_errors"] == 1
+    assert np.isnan(result["latency_max"])
+
+
+def test_check_strobes_counts_div_changes_between_strobes():
+    strobes, sack_edges, presented = _consistent([20.3, 31.6])
+    result = digital.check_strobes(strobes, 10, sack_edges, presented, sack_edges + [27, 33])
+    assert result["div_stray"] == 2
+
+
+def test_check_strobes_rejects_garbled_input():
+    strobes, sack_edges, presented = _consistent([20.3, 31.6])
+    with pytest.raises(DigitalError):
+        digital.check_strobes([], 10, [], [], [])
+    with pytest.raises(DigitalError):
+        digital.check_strobes(strobes, 10, sack_edges[:1], presented, [])
+    with pytest.raises(DigitalError):
+        digital.check_strobes([(20.3, 19)], 10, [25], [2], [])
+
+
+def test_strobe_schedule_visits_every_word_phase():
+    times = digital.strobe_schedule(80)
+    phases = {int(np.floor(time)) % digital.WORD_CYCLES for time in times}
+    assert phases == set(range(digital.WORD_CYCLES))
+    assert all(0.25 <= time % 1 <= 0.75 for time in times)
+    with pytest.raises(DigitalError):
+        digital.strobe_schedule(40)
+
+
+def test_backend_passes_needs_every_figure():
+    good = {"word_errors": 0, "flag_errors": 0, "strobe_div_errors": 0, "strobe_div_stray": 0,
+            "strobe_latency_min": 2.35, "strobe_latency_max": 2.7}
+    assert digital.backend_passes(good)
+    for key, value in [("strobe_div_errors", 1), ("strobe_div_stray", 1), ("word_errors", 1),
+                       ("strobe_latency_min", 1.9), ("strobe_latency_max", 3.4),
+                       ("strobe_latency_max", float("nan"))]:
+        assert not digital.backend_passes({**good, key: value})
+
+
+def test_clock_line_rises_at_every_period():
+    origin = 2 * digital.PERIOD
+    fields = digital.clock_line(origin, origin + 4 * digital.PERIOD).split("(")[1].rstrip(")").split()
+    times = [float(value) for value in fields[0::2]]
+    rises = [times[k] for k in range(1, len(times)) if fields[2 * k + 1] == "{1*vdd}"
+             and fields[2 * k - 1] == "{0*vdd}"]
+    first = origin + digital.CK2_RISE + digital.EDGE / 2
+    assert rises[:3] == pytest.approx([first, first + digital.PERIOD, first + 2 * digital.PERIOD])

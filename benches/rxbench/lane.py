@@ -82,8 +82,9 @@ def deck_body(plan, vdd, bits, out_file):
     text.append(f"Vrstb rstb_s 0 pwl(0 0 {rstb:.6g} 0 {rstb + rise:.6g} {vdd})\nRrstb rstb_s rstb 1k")
 
     words = " ".join(f"word{index}" for index in range(WORD_BITS))
-    text.append("Xlane inp inn iref code0 code1 code2 code3 code4 trim0 trim1 wide inj_en rstb\n"
-                f"+ {words} wclk early late div0 div1 div2 vdd_lane 0 lane")
+    text.append(_logic_source("strobe", "strobe", 0, vdd)
+                + "Xlane inp inn iref code0 code1 code2 code3 code4 trim0 trim1 wide inj_en rstb\n"
+                f"+ {words} wclk early late div0 div1 div2 strobe sack vdd_lane 0 lane")
     for index in range(WORD_BITS):
         text.append(f"Cw{index} word{index} 0 5f")
     text.append("Cwclk wclk 0 20f\nCearly early 0 5f\nClate late 0 5f")
