@@ -46,7 +46,7 @@ the first bit, so the preset holds only the common mode.
 6. Behavioural ring without lock in narrow mode
 ===============================================
 
-The lane was first closed on the behavioural stand-ins in benches/behavioural. Their ring, a
+The lane was first closed on behavioural stand-ins, since removed from the project. Their ring, a
 gm-C model whose tail current sets both the pull-down current and the load conductance, locked in
 wide mode but slipped in narrow mode at every code tried (codes 5, 6 and 8). Its XSPICE back end
 and hard-threshold slicer forced time steps so small that a 200-bit run had not finished after

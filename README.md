@@ -115,7 +115,7 @@ regenerates the channel netlist and its loss plot.
 |---|---|
 | circuits/ | one subcircuit a block, and the lane top; the ring's delay cell, ring_stage, has a file of its own because the edge detector and the clock buffer use it as their replica cell |
 | channel/ | the channel generator and the netlist it writes |
-| benches/ | the bench script, its measurement package and the behavioural stand-ins |
+| benches/ | the bench script, its measurement package, the mismatch bench and the logic bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, logic rules, design notes and plots |
 | tests/ | the project's own tests, with the inputs they use in tests/cases/ |
