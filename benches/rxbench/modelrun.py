@@ -118,3 +118,63 @@ def calibration_error_pct(frequencies, code, target=TARGET):
     if not 0 <= code < len(frequencies) or code != int(code):
         raise ValueError(f"code {code!r} is not one of the {len(frequencies)} measured codes")
     return (frequencies[int(code)] / target - 1) * 100
+
+
+# ----------------------------------------------------------------------------
+# Model bench: model figures and training on this corner's block figures
+# ----------------------------------------------------------------------------
+def trim_step_pct(trim_frequencies):
+    """Mean ring step of one trim count, in %."""
+    steps = [(later / earlier - 1) * 100 for earlier, later in zip(trim_frequencies, trim_frequencies[1:])]
+    if not steps or any(step <= 0 for step in steps):
+        raise SimError(f"the ring does not rise with trim: {trim_frequencies}")
+    return sum(steps) / len(steps)
+
+
+def training_params(model_params, prbs7_range=None, mode_shift=None):
+    """The word model's parameters, from the model's own (magnitudes of each side)."""
+    data = {
+        "ring_frequencies_hz": model_params["ring_frequencies_hz"],
+        "trim_step_pct": model_params["trim_step_pct"],
+        "lock_narrow_pct": [abs(value) for value in model_params["lock_narrow_pct"]],
+        "lock_wide_pct": [abs(value) for value in model_params["lock_wide_pct"]],
+        "pattern": "prbs7",
+        "seed": 1,
+    }
+    if prbs7_range is not None:
+        data["lock_narrow_prbs7_pct"] = [abs(value) for value in prbs7_range]
+    if mode_shift is not None:
+        data["mode_shift_pct"] = [float(value) for value in mode_shift]
+    return data
+
+
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER", "")
+    if not name:
+        raise SimError("$SIGNOFF_CORNER is not set; run the bench through signoff")
+    return name
+
+
+# ----------------------------------------------------------------------------
+# Lane bench: the model's margin on the lane's own bits
+# ----------------------------------------------------------------------------
+def lane_margin(params_path, record_path, first_compared_s):
+    """The model's sampling margin (mV) on the bits, rate and ring of a lane run."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model.margin import sampling_margin
+    from model.params import Params
+
+    record = json.loads(Path(record_path).read_text())
+    bits = record["bits"]
+    ui = float(record["ui_s"])
+    skip = int(round((first_compared_s - record["first_bit_s"]) / ui))
+    if not 0 <= skip < len(bits):
+        raise SimError(f"first compared bit {skip} lies outside the {len(bits)} bits sent")
+    wide_bits = 0
+    for step in record["schedule"]:
+        if step["mode"] == "wide":
+            wide_bits = max(0, int(round((step["to_s"] - record["first_bit_s"]) / ui)))
+    params = Params.from_json(params_path)
+    return sampling_margin(params, bits, 1.0 / ui, float(record["free_running_hz"]), "narrow",
+                           skip=skip, wide_bits=wide_bits)
