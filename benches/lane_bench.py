@@ -64,6 +64,23 @@ def dac_bench(sim, vdd):
     emit("dac_step_min_pct", smallest)
 
 
+def ring_bench(sim, vdd):
+    frequencies, code, largest, smallest = calibrate(sim, vdd)
+    emit("dac_step_max_pct", largest)
+    emit("dac_step_min_pct", smallest)
+    trims = ring.trim_sweep(sim, vdd, code)
+    emit("trim_step_max_pct", max(ring.step_percent(trims)))
+    emit("trim_step_min_pct", min(ring.step_percent(trims)))
+    emit("pushing_pct_per_100mv", ring.pushing(sim, code, vdd))
+    point = ring.operating_point(sim, code, vdd)
+    emit("ring_start_ns", point["start_time"] * 1e9)
+    emit("ring_swing_v", point["swing"])
+    for name in ("ring_supply", "dac_supply", "bias_supply"):
+        emit(f"{name}_ua", point[name] * 1e6)
+    emit("clock_source_supply_ma",
+         (point["ring_supply"] + point["dac_supply"] + point["bias_supply"]) * 1e3)
+
+
 def lane_bench(sim, vdd):
     _, code, _, _ = calibrate(sim, vdd)
     emit("termination_ohm", frontend.termination(sim))
@@ -75,7 +92,7 @@ def lane_bench(sim, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "ring"])
     arguments = parser.parse_args()
     try:
         sim = Sim.from_environment()
@@ -84,6 +101,8 @@ def main():
             model_bench(sim, vdd)
         elif arguments.bench == "dac":
             dac_bench(sim, vdd)
+        elif arguments.bench == "ring":
+            ring_bench(sim, vdd)
         else:
             lane_bench(sim, vdd)
     except (SimError, ValueError) as error:

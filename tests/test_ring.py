@@ -165,11 +165,24 @@ def test_out_of_range_codes_raise(code, trim):
 def test_bench_holds_pulse_gen_idle():
     text = ring.bench_circuit(1.8, code=5)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
-    assert lines["Xpulse"][1:6] == ["edge", "wide", "injp", "injn", "ib_pulse"]
+    assert lines["Xpulse"][1:6] == ["edge", "wide", "injp", "injn", "ib_pg"]
     assert lines["Xpulse"][-1] == "pulse_gen"
     assert lines["Vedge"][1:4] == ["edge_s", "0", "0"]
     assert lines["Redge"][1:3] == ["edge_s", "edge"] and float(lines["Redge"][3]) > 0.0
     assert float(lines["Vwide"][3]) == 0.0
-    assert float(lines["Ipulse"][3]) == pytest.approx(50e-6)
     assert lines["Xring"][9:11] == ["injp", "injn"]
 
+
+def test_bench_feeds_dac_and_pulse_gen_from_the_bias_block():
+    text = ring.bench_circuit(1.8, code=5)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert lines["Xbias"][-1] == "bias"
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xdac"][1] == "ib_dac"
+    assert lines["Xpulse"][5] == "ib_pg"
+    assert lines["Iref"][1:3] == ["vdd", "iref"] and float(lines["Iref"][3]) == pytest.approx(50e-6)
+    # nothing else may inject current into the bias outputs
+    sources = [words for name, words in lines.items() if name.startswith("I")]
+    assert len(sources) == 1
+    assert any(words[1] == "ib_ctle" and words[-1] != "bias" for name, words in lines.items()
+               if name.startswith("XM"))

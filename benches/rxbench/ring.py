@@ -20,6 +20,8 @@ SETTLE = 9e-9
 MAX_STEP = 10e-12
 REFERENCE_CURRENT = 50e-6
 PULSE_BIAS = 50e-6
+CTLE_BIAS_LOAD = ("XMctle ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 "
+                  "ad=3.48 as=3.48 pd=24.58 ps=24.58")
 EDGE_RES = 1000.0
 PUSH_DELTA = 0.05
 
@@ -52,11 +54,12 @@ def _controls(code, trim, high):
 
 
 def bench_circuit(vdd, code=0, trim=0):
-    """Ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
+    """Bias, ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
 
-    The pulse generator's edge input is held low through a resistor, which is
-    the lane's calibration condition: its idle current flows in the stage 0
-    and stage 2 tails.
+    The bias block feeds ring_dac and pulse_gen as in the lane, from a 50 uA
+    reference into iref, and its CTLE output drives a copy of the CTLE's bias
+    diode. The pulse generator's edge input is held low through a resistor,
+    which is the lane's calibration condition.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -65,8 +68,8 @@ def bench_circuit(vdd, code=0, trim=0):
         "Vmeter_dd  vdd      vdd_ring 0",
         "Vmeter_ss  vss_ring 0        0",
         "Vdac_dd    vdd      vdd_dac  0",
+        "Vbias_dd   vdd      vdd_bias 0",
         "Vpulse_ss  vss_pulse 0       0",
-        f"Ipulse     vdd      ib_pulse {PULSE_BIAS:g}",
         "Vedge      edge_s   0        0",
         f"Redge      edge_s   edge     {EDGE_RES:g}",
         "Vwide      wide     0        0",
@@ -75,9 +78,11 @@ def bench_circuit(vdd, code=0, trim=0):
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
     lines += [
+        "Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias",
+        "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
-        "Xdac   iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
-        "Xpulse edge wide injp injn ib_pulse vdd vss_pulse pulse_gen",
+        "Xpulse edge wide injp injn ib_pg vdd vss_pulse pulse_gen",
+        CTLE_BIAS_LOAD,
     ]
 
     # clock-buffer first stages as phase loads
@@ -98,6 +103,7 @@ def _transient(label):
         f"meas tran idd_{label} avg i(vmeter_dd) from={SETTLE:g} to={STOP:g}",
         f"meas tran iss_{label} avg i(vmeter_ss) from={SETTLE:g} to={STOP:g}",
         f"meas tran idac_{label} avg i(vdac_dd) from={SETTLE:g} to={STOP:g}",
+        f"meas tran ibias_{label} avg i(vbias_dd) from={SETTLE:g} to={STOP:g}",
         f"meas tran ipulse_{label} avg i(vpulse_ss) from={SETTLE:g} to={STOP:g}",
         f"meas tran vtop_{label} max v(p0) from={SETTLE:g} to={STOP:g}",
         f"meas tran vbot_{label} min v(p0) from={SETTLE:g} to={STOP:g}",
@@ -110,7 +116,7 @@ def _control(lines):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save p0 p4 vmeter_dd#branch vmeter_ss#branch vdac_dd#branch vpulse_ss#branch",
+        "save p0 p4 vmeter_dd#branch vmeter_ss#branch vdac_dd#branch vbias_dd#branch vpulse_ss#branch",
     ]
     return "\n".join([".control"] + head + lines + ["quit", ".endc"])
 
@@ -224,8 +230,8 @@ def _run_codes(sim, name, vdd, settings):
     body = bench_circuit(vdd, first[1], first[2]) + "\n" + _control(lines)
     expect = []
     for label, *_ in settings:
-        expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"ipulse_{label}",
-                   f"vtop_{label}", f"vbot_{label}"]
+        expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"ibias_{label}",
+                   f"ipulse_{label}", f"vtop_{label}", f"vbot_{label}"]
     values = sim.run(name, body, expect=expect)
     results = {}
     for label, *_ in settings:
@@ -238,6 +244,7 @@ def _run_codes(sim, name, vdd, settings):
             "ring_supply": values[f"idd_{label}"],
             "tail_total": values[f"iss_{label}"],
             "dac_supply": values[f"idac_{label}"],
+            "bias_supply": values[f"ibias_{label}"],
             "pulse_supply": values[f"ipulse_{label}"],
             "high": values[f"vtop_{label}"],
             "low": values[f"vbot_{label}"],
@@ -282,7 +289,8 @@ def operating_point(sim, code, vdd):
         "frequency": float(free_running_frequency(t, vd)),
         "start_time": start_time_from_wave(t, vd),
         "ring_supply": result["ring_supply"],
-        "dac_supply": result["dac_supply"] + REFERENCE_CURRENT,
+        "dac_supply": result["dac_supply"],
+        "bias_supply": result["bias_supply"] + REFERENCE_CURRENT,
         "pulse_supply": result["pulse_supply"],
         "stage_tail": (result["tail_total"] + result["pulse_supply"] - PULSE_BIAS) / 4,
         "high": result["high"],
