@@ -58,6 +58,21 @@ def model_bench(sim, vdd):
     emit("centre_phase_ui", lock.centre_phase(sim, code))
 
 
+def injection_figures(sim, code=None):
+    if code is None:
+        code, _ = lock.calibrate(sim)
+        emit("inject_code", code)
+    shift = lock.ring_shift(sim, code)
+    emit("ring_shift_narrow_pct", shift["narrow_pct"])
+    emit("ring_shift_wide_pct", shift["wide_pct"])
+    emit("mode_shift_pct", shift["mode_pct"])
+    return code, shift
+
+
+def inject_bench(sim, vdd):
+    code, shift = injection_figures(sim)
+
+
 def dac_bench(sim, vdd):
     frequencies, _, largest, smallest = calibrate(sim, vdd)
     emit("dac_step_max_pct", largest)
@@ -75,7 +90,7 @@ def lane_bench(sim, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "inject"])
     arguments = parser.parse_args()
     try:
         sim = Sim.from_environment()
@@ -84,6 +99,8 @@ def main():
             model_bench(sim, vdd)
         elif arguments.bench == "dac":
             dac_bench(sim, vdd)
+        elif arguments.bench == "inject":
+            inject_bench(sim, vdd)
         else:
             lane_bench(sim, vdd)
     except (SimError, ValueError) as error:

@@ -5,14 +5,14 @@
 * ----------------------------------------------------------------------------
 * Injected delay cell
 * ----------------------------------------------------------------------------
-* The two injected stages carry the idle share of pulse_gen (88 uA) on their
-* tail nodes, so their own tail is a quarter of a ring_stage tail. Own tail
-* plus idle share is close to a ring_stage tail near 625 MHz at tt. Everything
-* else is a copy of ring_stage, which stays the replica for edge_det and clkbuf.
+* The two injected stages carry the steered current of pulse_gen on their
+* tail nodes, so their own tail is two thirds of a ring_stage tail. The two
+* tails then average a ring_stage tail. Everything else is a
+* copy of ring_stage, which stays the replica for edge_det and clkbuf.
 .subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
 XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ copy of ring_stage
 XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1.5 units, 33 uA beside the 88 uA idle share
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units; pulse_gen steers 4 more
 XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -32,13 +32,6 @@ X0   p7 p3 p0 p4 tail0 ictl vdd vss ring_stage
 X1   p0 p4 p1 p5 injn ictl vdd vss ring_stage_injected
 X2   p1 p5 p2 p6 tail2 ictl vdd vss ring_stage
 X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
-
-* idle offset on the injn stage
-* The injn stage carries one unit (22 uA) more than the injp stage while the
-* edge is low, and the steered current reverses the difference during an
-* edge pulse. The ring then slows less during injection than with equal idle
-* tails, which keeps the lock range centred on the calibrated frequency.
-XMTO injn ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one ring_dac diode unit
 
 * start-up
 * While rstb is low p0 is pulled towards vdd against stage 0. At code 31 (tt,

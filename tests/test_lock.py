@@ -160,3 +160,151 @@ def test_deck_loads_every_phase_pair_once():
     assert [line[1:3] for line in loads] == [["p0", "p4"], ["p1", "p5"], ["p2", "p6"], ["p3", "p7"]]
     assert all(line[6] == "ictlr" and line[-1] == "ring_stage" for line in loads)
 
+
+
+def test_deck_wires_bias_and_copy_bias_as_the_lane():
+    body = lock.deck(13, 0, 1, 1.25e9, 100e-9)
+    lines = {line.split()[0]: line.split() for line in body.splitlines() if line.startswith("X")}
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xdac"][1] == "ib_dac"
+    assert lines["Xpulse"][4] == "ictlr"
+    assert lines["Xedge"][4:6] == ["wide", "ictlr"]
+    assert "Iref    vdd iref 5e-05" in body
+
+
+def test_held_edge_deck_drops_edge_det():
+    high = lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=1)
+    low = lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=0)
+    assert "edge_det" not in high and "Xpulse" in high
+    assert "Vedge   edge_s 0 {vdd*1}" in high
+    assert "Vedge   edge_s 0 {vdd*0}" in low
+    with pytest.raises(LockError):
+        lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=2)
+
+
+def test_prbs_deck_carries_the_pattern():
+    bits = [0, 1, 1, 0, 0, 0, 1, 0]
+    body = lock.deck(13, 0, 1, 1.25e9, 20e-9, bits=bits)
+    source = next(line for line in body.splitlines() if line.startswith("Vdatap"))
+    assert "pwl(" in source
+    # four transitions, two points each, after the start point and the first level
+    points = body[body.index("Vdatap"):body.index("Vdatan")].replace("+", " ")
+    assert points.count("n ") >= 2 + 2 * 4
+
+
+# ----------------------------------------------------------------------------
+# Ring shift and mode shift arithmetic
+# ----------------------------------------------------------------------------
+def test_ring_shift_known_answer_both_orders():
+    assert lock.ring_shift_pct(625e6, 626.25e6) == pytest.approx(0.2)
+    assert lock.ring_shift_pct(626.25e6, 625e6) == pytest.approx(100 * 1.25 / 626.25)
+
+
+def test_ring_shift_catches_a_factor_of_two():
+    assert lock.ring_shift_pct(600e6, 612e6) == pytest.approx(2.0)
+    assert lock.ring_shift_pct(600e6, 606e6) == pytest.approx(1.0)
+
+
+def test_mode_shift_takes_the_worse_mode():
+    assert lock.mode_shift_pct(625e6, 625e6, 621.25e6) == pytest.approx(0.6)
+    assert lock.mode_shift_pct(625e6, 621.25e6, 625e6) == pytest.approx(0.6)
+    assert lock.mode_shift_pct(625e6, 626.25e6, 621.25e6) == pytest.approx(0.6)
+    assert lock.mode_shift_pct(625e6, 621.25e6, 626.25e6) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("bad", [None, 0.0, -625e6, float("nan"), "fast"])
+def test_shift_rejects_missing_frequency(bad):
+    with pytest.raises(LockError):
+        lock.ring_shift_pct(625e6, bad)
+    with pytest.raises(LockError):
+        lock.mode_shift_pct(bad, 625e6, 625e6)
+
+
+# ----------------------------------------------------------------------------
+# Calibration search
+# ----------------------------------------------------------------------------
+def test_nearest_code_finds_the_code_and_counts_runs():
+    calls = []
+
+    def ring(code):
+        calls.append(code)
+        return 560e6 * 1.008 ** code
+
+    code, tried = lock.nearest_code(ring, 625e6)
+    assert code == 14
+    assert len(calls) == len(set(calls)) <= 8
+
+
+def test_nearest_code_picks_the_closer_neighbour():
+    assert lock.nearest_code(lambda code: 600e6 + 2e6 * code, 625e6)[0] == 12
+    assert lock.nearest_code(lambda code: 600e6 + 2e6 * code, 627.5e6)[0] == 14
+    assert lock.nearest_code(lambda code: 600e6 + 2e6 * code, 700e6)[0] == 31
+    assert lock.nearest_code(lambda code: 600e6 + 2e6 * code, 500e6)[0] == 0
+
+
+def test_nearest_code_rejects_a_failed_run():
+    with pytest.raises(LockError):
+        lock.nearest_code(lambda code: None)
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 phase check
+# ----------------------------------------------------------------------------
+def prbs_edges(count, ui=UI, start=1e-9):
+    from rxbench import sources
+    bits = sources.prbs7(count + 1)
+    index = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    return start + ui * np.array(index, dtype=float)
+
+
+def test_prbs_grid_needs_the_bit_time():
+    data = prbs_edges(300, ui=790e-12)
+    start, ui = lock.data_grid(data, ui=790e-12)
+    assert ui == pytest.approx(790e-12, rel=1e-9)
+    with pytest.raises(LockError):
+        lock.data_grid(data, ui=0.0)
+    with pytest.raises(LockError):
+        lock.data_grid(data, ui=395e-12)
+
+
+def test_prbs_locked_train_passes():
+    data = prbs_edges(300)
+    rng = np.random.default_rng(3)
+    ring = ring_edges(count=140, position=0.45) + rng.normal(0, 5e-12, 140)
+    locked, wander, slips, drift = lock.pattern_check(ring, data, UI)
+    assert locked and slips == 0
+    assert abs(drift) < 0.01
+
+
+def test_prbs_pattern_wander_is_not_drift():
+    # phase follows the pattern with a period of 127 bits: large wander, no drift
+    data = prbs_edges(300)
+    ring = ring_edges(count=140, position=0.45)
+    ring += 0.08 * UI * np.sin(2 * np.pi * (ring - ring[0]) / (127 * UI))
+    locked, wander, slips, drift = lock.pattern_check(ring, data, UI)
+    assert locked
+    assert wander == pytest.approx(0.16, abs=0.01)
+    assert abs(drift) < 0.005
+
+
+def test_prbs_slow_drift_fails_both_signs():
+    data = prbs_edges(300)
+    for period in (2.001, 1.999):
+        ring = ring_edges(count=140, position=0.45, period_ui=period)
+        locked, wander, slips, drift = lock.pattern_check(ring, data, UI)
+        assert not locked
+        assert slips == 0
+        # the window means are 76 ring cycles apart
+        assert drift == pytest.approx((period - 2.0) * 76, abs=0.005)
+
+
+def test_prbs_slip_fails():
+    data = prbs_edges(300)
+    ring = ring_edges(count=140, position=0.45, period_ui=2.03)
+    locked, wander, slips, drift = lock.pattern_check(ring, data, UI)
+    assert not locked and slips >= 3
+
+
+def test_prbs_window_shorter_than_a_period_raises():
+    with pytest.raises(LockError):
+        lock.pattern_check(ring_edges(count=50), prbs_edges(300), UI)

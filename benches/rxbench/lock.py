@@ -1,9 +1,9 @@
 # ============================================================================
-# lock.py    injection lock range and centre-clock phase on a 1010 pattern
+# lock.py    injection lock range, ring shift and centre-clock phase
 # ============================================================================
 import numpy as np
 
-from . import measure
+from . import measure, sources
 from .spice import SimError
 
 # ----------------------------------------------------------------------------
@@ -17,11 +17,27 @@ MAX_STEP      = 25e-12    # s, moves the phase by under 3 ps against 10 ps
 DATA_START    = 2e-9      # s, first data edge, after the ring is released
 EDGE_TIME     = 100e-12   # s, source edge, 0 to 100 %
 SOURCE_RES    = 1000.0    # ohm, about the CTLE load
+EDGE_RES      = 1000.0    # ohm, source of a held edge net
 DATA_CM       = 1.275     # V, middle of the CTLE output range
 DATA_SWING    = 0.4       # V peak-to-peak differential
+IREF          = 50e-6     # A, into the bias block, as in the lane bench
 PHASE_LIMIT   = 0.05      # UI, largest phase wander over the window when locked
 BISECT_STEPS  = 5
 BRACKET       = {0: 0.12, 1: 0.24}   # outer end of each side's search, by wide
+TARGET        = 625e6     # Hz, calibration target
+
+# PRBS7 runs
+# The ring drifts through the longest runs of a PRBS7 pattern, so the phase
+# wanders more than on 1010. A lock is judged by the wander, slips and the
+# drift between the mean phase over the first and the last full pattern
+# period, which hold the same bits and so cancel the pattern's own wander.
+PRBS_PERIOD   = 127
+PRBS_SETTLE   = 30        # bits
+PRBS_OBSERVE  = 190       # bits, 1.5 pattern periods
+PRBS_WANDER   = 0.25      # UI, keeps the centre sample within 1/8 UI of its mean
+PRBS_DRIFT    = 0.03      # UI, between the two period means
+PRBS_STEPS    = 4
+PRBS_BRACKET  = 0.08
 
 
 class LockError(ValueError):
@@ -47,39 +63,129 @@ def _edges(values, name, minimum=3):
     return edges
 
 
-def data_grid(data_edges):
-    """Start and unit interval of the data edge grid, fitted to every edge."""
+def data_grid(data_edges, ui=None):
+    """Start and unit interval of the data edge grid, fitted to every edge.
+
+    Without ui the grid spacing is the median edge spacing, which holds for
+    1010. A random pattern needs the nominal bit time to number its edges.
+    """
     edges = _edges(data_edges, "data edges")
-    spacing = np.median(np.diff(edges))
+    spacing = np.median(np.diff(edges)) if ui is None else float(ui)
+    if not spacing > 0:
+        raise LockError(f"bit time {ui!r} is not positive")
     index = np.round((edges - edges[0]) / spacing)
-    if np.any(np.diff(index) < 1):
+    steps = np.diff(index).astype(int)
+    if np.any(steps < 1):
         raise LockError("data edges do not sit on a grid")
-    ui, start = np.polyfit(index, edges, 1)
-    return float(start), float(ui)
+    if np.gcd.reduce(steps) != 1:
+        raise LockError(f"data edges are {np.gcd.reduce(steps)} grid steps apart at least; "
+                        f"the bit time is a fraction of the real one")
+    fitted, start = np.polyfit(index, edges, 1)
+    if ui is not None and abs(fitted / spacing - 1) > 0.01:
+        raise LockError(f"data edges give a bit time {fitted:.4g} s against {spacing:.4g} s")
+    return float(start), float(fitted)
 
 
-def ring_phase(ring_edges, data_edges):
+def ring_phase(ring_edges, data_edges, ui=None):
     """Unwrapped phase of each ring edge after the last data edge, in UI."""
     ring = _edges(ring_edges, "ring edges")
-    start, ui = data_grid(data_edges)
-    position = np.mod((ring - start) / ui, 1.0)
+    start, bit = data_grid(data_edges, ui)
+    position = np.mod((ring - start) / bit, 1.0)
     return np.unwrap(position * 2 * np.pi) / (2 * np.pi)
 
 
-def slip_check(ring_edges, data_edges, limit=PHASE_LIMIT):
+def slip_check(ring_edges, data_edges, limit=PHASE_LIMIT, ui=None):
     """(locked, wander in UI, whole-UI slips) over the edges given."""
-    phase = ring_phase(ring_edges, data_edges)
+    phase = ring_phase(ring_edges, data_edges, ui)
     wander = float(phase.max() - phase.min())
     slips = int(np.floor(abs(phase[-1] - phase[0]) + 0.5))
     return wander < limit and slips == 0, wander, slips
 
 
-def eye_position(ring_edges, data_edges):
+def pattern_check(ring_edges, data_edges, ui, period_bits=PRBS_PERIOD,
+                  limit=PRBS_WANDER, drift_limit=PRBS_DRIFT):
+    """(locked, wander, slips, drift) for a repeating pattern of period_bits.
+
+    The ring edges must span more than one pattern period. The drift is the
+    change of the mean phase between the first and the last full period.
+    """
+    ring = _edges(ring_edges, "ring edges")
+    phase = ring_phase(ring, data_edges, ui)
+    span = period_bits * ui
+    if ring[-1] - ring[0] < span:
+        raise LockError(f"ring edges span {(ring[-1] - ring[0]) / ui:.1f} bits, "
+                        f"less than one pattern period of {period_bits}")
+    first = phase[ring < ring[0] + span].mean()
+    last = phase[ring > ring[-1] - span].mean()
+    drift = float(last - first)
+    wander = float(phase.max() - phase.min())
+    slips = int(np.floor(abs(phase[-1] - phase[0]) + 0.5))
+    locked = wander < limit and slips == 0 and abs(drift) < drift_limit
+    return locked, wander, slips, drift
+
+
+def eye_position(ring_edges, data_edges, ui=None):
     """Mean position of the ring edges after the data crossing, 0 to 1 UI."""
     ring = _edges(ring_edges, "ring edges")
-    start, ui = data_grid(data_edges)
-    angle = 2 * np.pi * np.mod((ring - start) / ui, 1.0)
+    start, bit = data_grid(data_edges, ui)
+    angle = 2 * np.pi * np.mod((ring - start) / bit, 1.0)
     return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi), 1.0))
+
+
+# ----------------------------------------------------------------------------
+# Frequency bookkeeping
+# ----------------------------------------------------------------------------
+def _frequency(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise LockError(f"{name} {value!r} is not a frequency") from None
+    if not np.isfinite(value) or value <= 0:
+        raise LockError(f"{name} {value!r} is not a frequency")
+    return value
+
+
+def ring_shift_pct(held_low, held_high):
+    """Frequency change with the edge held high against held low, in % (magnitude)."""
+    low = _frequency(held_low, "held-low frequency")
+    high = _frequency(held_high, "held-high frequency")
+    return 100.0 * abs(high - low) / low
+
+
+def mode_shift_pct(calibrated, idle_narrow, idle_wide):
+    """Largest idle offset of either mode from the calibrated frequency, in %."""
+    cal = _frequency(calibrated, "calibrated frequency")
+    narrow = _frequency(idle_narrow, "narrow idle frequency")
+    wide = _frequency(idle_wide, "wide idle frequency")
+    return 100.0 * max(abs(narrow - cal), abs(wide - cal)) / cal
+
+
+def nearest_code(search, target=TARGET, low=0, high=31):
+    """Code whose frequency is nearest target, for a frequency rising with code.
+
+    search(code) returns the frequency; it is called about log2(32) + 2 times.
+    """
+    frequencies = {}
+
+    def at(code):
+        if code not in frequencies:
+            frequencies[code] = _frequency(search(code), f"code {code} frequency")
+        return frequencies[code]
+
+    if at(low) >= target:
+        return low, frequencies
+    if at(high) <= target:
+        return high, frequencies
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    if at(high) <= at(low):
+        raise LockError(f"frequency does not rise from code {low} to {high}")
+    best = low if target - at(low) <= at(high) - target else high
+    return best, frequencies
 
 
 # ----------------------------------------------------------------------------
@@ -113,75 +219,141 @@ def smaller_side(low, high):
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Decks
 # ----------------------------------------------------------------------------
-def deck(code, wide, enable, rate, stop):
-    """Deck body: data at rate (bit/s) into edge_det, pulse_gen, ring and ring_dac.
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise LockError(f"code {code!r} is outside 0..31")
 
-    Each phase pair drives a replica stage, the first stage of clkbuf, so the
-    ring runs at the frequency that the DAC sweep gives for the code.
-    """
-    if not 0 <= code <= 31:
-        raise LockError(f"code {code} is outside 0..31")
-    period = 2.0 / rate
+
+def data_pattern(rate, bits=None):
+    """(p source, n source) of the data: 1010 as a pulse, or bits as a PWL."""
     low = DATA_CM - DATA_SWING / 4
     high = DATA_CM + DATA_SWING / 4
-    pulse = f"{DATA_START:.6e} {EDGE_TIME:.3e} {EDGE_TIME:.3e} {period / 2 - EDGE_TIME:.6e} {period:.6e}"
-    bits = "\n".join(f"Vcode{k} code{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
+    if bits is None:
+        period = 2.0 / rate
+        timing = f"{DATA_START:.6e} {EDGE_TIME:.3e} {EDGE_TIME:.3e} {period / 2 - EDGE_TIME:.6e} {period:.6e}"
+        return f"pulse({low:.4f} {high:.4f} {timing})", f"pulse({high:.4f} {low:.4f} {timing})"
+    ui = 1.0 / rate
+    half = DATA_SWING / 4
+    positive = sources.nrz_pwl(bits, ui, EDGE_TIME, DATA_CM + half, DATA_CM - half, DATA_START)
+    negative = sources.nrz_pwl(bits, ui, EDGE_TIME, DATA_CM - half, DATA_CM + half, DATA_START)
+    return sources.pwl_text([(0.0, positive[0][1])] + positive), \
+        sources.pwl_text([(0.0, negative[0][1])] + negative)
+
+
+def deck(code, wide, enable, rate, stop, bits=None, edge=None):
+    """Deck body: bias, ring_dac, ring and pulse_gen, with edge_det on data at rate (bit/s).
+
+    The bias block feeds ring_dac from 50 uA, and pulse_gen and edge_det take
+    the DAC copy bias (ictlr), as in the lane. Each phase pair drives a
+    replica stage, the first stage of clkbuf. With edge set to 0 or 1 the
+    edge net is held through a resistor and edge_det is left out.
+    """
+    _check_code(code)
+    if edge not in (None, 0, 1):
+        raise LockError(f"edge {edge!r} must be None, 0 or 1")
+    control = "\n".join(f"Vcode{k} code{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
     loads = "\n".join(f"Xload{k}  p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage"
                       for k in range(4))
+    if edge is None:
+        positive, negative = data_pattern(rate, bits)
+        front = f"""Venable inj_en 0 {{vdd*{int(enable)}}}
+Vdatap  sp 0 {positive}
+Vdatan  sn 0 {negative}
+Rdatap  sp dp {SOURCE_RES:g}
+Rdatan  sn dn {SOURCE_RES:g}
+Xedge   dp dn inj_en wide ictlr edge vdd 0 edge_det"""
+        probes = "let data = v(dp) - v(dn)\nwrdata lock.txt ring data"
+    else:
+        front = f"""Vedge   edge_s 0 {{vdd*{int(edge)}}}
+Redge   edge_s edge {EDGE_RES:g}"""
+        probes = "wrdata lock.txt ring"
     return f"""
 Vsupply vdd 0 {{vdd}}
-Iref    vdd iref  50u
-Ipulse  vdd ib_pg 50u
-{bits}
+Iref    vdd iref {IREF:g}
+{control}
 Vtrim0  trim0 0 0
 Vtrim1  trim1 0 0
 Vwide   wide  0 {{vdd*{int(wide)}}}
-Venable inj_en 0 {{vdd*{int(enable)}}}
 Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
-Vdatap  sp 0 pulse({low:.4f} {high:.4f} {pulse})
-Vdatan  sn 0 pulse({high:.4f} {low:.4f} {pulse})
-Rdatap  sp dp {SOURCE_RES:g}
-Rdatan  sn dn {SOURCE_RES:g}
-Xedge   dp dn inj_en ictlr edge vdd 0 edge_det
-Xpulse  edge wide injp injn ib_pg vdd 0 pulse_gen
-Xdac    iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
+{front}
+Xbias   iref ib_ctle ib_pg ib_dac vdd 0 bias
+Xpulse  edge injp injn ictlr vdd 0 pulse_gen
+Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring
 {loads}
 .control
 set num_threads=1
+save p0 p4 dp dn vsupply#branch
 tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
 let ring = v(p0) - v(p4)
-let data = v(dp) - v(dn)
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt ring data
+{probes}
 meas tran supply avg i(Vsupply) from={stop / 2:.6e} to={stop:.6e}
 quit
 .endc
 """
 
 
-def _run(sim, name, code, wide, enable, rate, stop):
+def _run(sim, name, stop, **settings):
     (sim.workdir / "lock.txt").unlink(missing_ok=True)
-    sim.run(name, deck(code, wide, enable, rate, stop), expect=["supply"])
+    values = sim.run(name, deck(stop=stop, **settings), expect=["supply"])
     table = sim.table("lock.txt")
-    for key in ("time", "ring", "data"):
+    wanted = ("time", "ring") if settings.get("edge") is not None else ("time", "ring", "data")
+    for key in wanted:
         if key not in table:
             raise SimError(f"{name}: lock.txt has no column {key}")
+    table["supply"] = -values["supply"]
     return table
 
 
-def free_running(sim, code):
-    """Ring frequency with inj_en low, in Hz."""
-    table = _run(sim, f"lock_free_{code}", code, 0, 0, 1.25e9, FREE_STOP)
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+def free_running(sim, code, wide=0, edge=None):
+    """Ring frequency in Hz with inj_en low, or with the edge net held."""
+    name = f"lock_free_{code}_{int(wide)}" + ("" if edge is None else f"_held{edge}")
+    table = _run(sim, name, FREE_STOP, code=code, wide=wide, enable=0, rate=1.25e9, edge=edge)
     return measure.frequency(table["time"], table["ring"], start=FREE_START)
+
+
+def idle_running(sim, code, wide, enable=1):
+    """Ring frequency in Hz with edge_det on steady data, so no edge is seen."""
+    name = f"lock_idle_{code}_{int(wide)}_{int(enable)}"
+    table = _run(sim, name, FREE_STOP, code=code, wide=wide, enable=enable, rate=1.25e9, bits=[1])
+    return measure.frequency(table["time"], table["ring"], start=FREE_START)
+
+
+def calibrate(sim, target=TARGET):
+    """Code nearest target with inj_en low, and the frequencies tried."""
+    return nearest_code(lambda code: free_running(sim, code), target)
+
+
+def ring_shift(sim, code):
+    """Held-edge and idle frequencies, and the ring and mode shifts, at a code.
+
+    The edge net is held through a resistor for the ring shift. The mode
+    shift compares the idle ring in each mode, inj_en high on steady data,
+    against inj_en low.
+    """
+    held = {(wide, edge): free_running(sim, code, wide, edge) for wide in (0, 1) for edge in (0, 1)}
+    idle = {wide: idle_running(sim, code, wide) for wide in (0, 1)}
+    calibrated = idle_running(sim, code, 0, enable=0)
+    return {
+        "held": held,
+        "idle": idle,
+        "calibrated": calibrated,
+        "narrow_pct": ring_shift_pct(held[(0, 0)], held[(0, 1)]),
+        "wide_pct": ring_shift_pct(held[(1, 0)], held[(1, 1)]),
+        "mode_pct": mode_shift_pct(calibrated, idle[0], idle[1]),
+    }
 
 
 def locked_at(sim, code, wide, rate, name):
     """(locked, wander, slips, ring edges, data edges) over the observing window."""
-    table = _run(sim, name, code, wide, 1, rate, SETTLE + OBSERVE)
+    table = _run(sim, name, SETTLE + OBSERVE, code=code, wide=wide, enable=1, rate=rate)
     time = table["time"]
     ring = measure.crossings(time, table["ring"], 0.0, "rise")
     data = measure.crossings(time, table["data"], 0.0, "both")
@@ -191,9 +363,9 @@ def locked_at(sim, code, wide, rate, name):
     return locked, wander, slips, ring, data
 
 
-def lock_edges(sim, code, wide, log=None):
-    """Lock range (low_pct, high_pct) about the free-running frequency."""
-    free = free_running(sim, code)
+def lock_edges(sim, code, wide, log=None, free=None):
+    """Lock range (low_pct, high_pct) about the inj_en-low frequency."""
+    free = free_running(sim, code) if free is None else free
     outer = BRACKET[int(bool(wide))]
     sides = {}
     for side, sign in (("low", -1.0), ("high", 1.0)):
@@ -209,6 +381,39 @@ def lock_edges(sim, code, wide, log=None):
         sides[side] = 100.0 * inside
     if log is not None:
         log(f"free-running {free / 1e6:.2f} MHz")
+    return sides["low"], sides["high"]
+
+
+def prbs_locked_at(sim, code, rate, name, wide=0):
+    """(locked, wander, slips, drift) of a PRBS7 run at rate, over 1.5 pattern periods."""
+    bits = sources.prbs7(PRBS_SETTLE + PRBS_OBSERVE)
+    ui = 1.0 / rate
+    settle = DATA_START + PRBS_SETTLE * ui
+    stop = DATA_START + (PRBS_SETTLE + PRBS_OBSERVE) * ui
+    table = _run(sim, name, stop, code=code, wide=wide, enable=1, rate=rate, bits=bits)
+    time = table["time"]
+    ring = measure.crossings(time, table["ring"], 0.0, "rise")
+    data = measure.crossings(time, table["data"], 0.0, "both")
+    ring = ring[ring >= settle]
+    data = data[data >= settle]
+    return pattern_check(ring, data, ui)
+
+
+def prbs_lock_edges(sim, code, log=None, free=None):
+    """Narrow-mode PRBS7 lock range (low_pct, high_pct) about the inj_en-low frequency."""
+    free = free_running(sim, code) if free is None else free
+    sides = {}
+    for side, sign in (("low", -1.0), ("high", 1.0)):
+        def test(offset, side=side, sign=sign):
+            rate = 2.0 * free * (1.0 + sign * offset)
+            locked, wander, slips, drift = prbs_locked_at(
+                sim, code, rate, f"prbs_{side}_{offset * 1e4:.0f}")
+            if log is not None:
+                log(f"prbs {side:4s} {offset * 100:6.2f} %  wander {wander:.3f} UI  "
+                    f"drift {drift:+.3f} UI  slips {slips}  {'locked' if locked else 'unlocked'}")
+            return locked
+        inside, _ = bisect_edge(test, 0.0, PRBS_BRACKET, steps=PRBS_STEPS)
+        sides[side] = 100.0 * inside
     return sides["low"], sides["high"]
 
 
