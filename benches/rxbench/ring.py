@@ -19,7 +19,6 @@ STOP = 20e-9
 SETTLE = 9e-9
 MAX_STEP = 10e-12
 REFERENCE_CURRENT = 50e-6
-PULSE_BIAS = 50e-6
 CTLE_BIAS_LOAD = ("XMctle ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 "
                   "ad=3.48 as=3.48 pd=24.58 ps=24.58")
 EDGE_RES = 1000.0
@@ -56,10 +55,10 @@ def _controls(code, trim, high):
 def bench_circuit(vdd, code=0, trim=0):
     """Bias, ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
 
-    The bias block feeds ring_dac and pulse_gen as in the lane, from a 50 uA
-    reference into iref, and its CTLE output drives a copy of the CTLE's bias
-    diode. The pulse generator's edge input is held low through a resistor,
-    which is the lane's calibration condition.
+    The bias block feeds ring_dac as in the lane, from a 50 uA reference into
+    iref, and its CTLE output drives a copy of the CTLE's bias diode. pulse_gen
+    runs from the DAC copy bias, and its edge input is held low through a
+    resistor, which is the lane's calibration condition.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -72,16 +71,15 @@ def bench_circuit(vdd, code=0, trim=0):
         "Vpulse_ss  vss_pulse 0       0",
         "Vedge      edge_s   0        0",
         f"Redge      edge_s   edge     {EDGE_RES:g}",
-        "Vwide      wide     0        0",
         f"Iref       vdd      iref     {REFERENCE_CURRENT:g}",
         f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {RELEASE:g} 20p 20p 1 2)",
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
     lines += [
-        "Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias",
+        "Xbias  iref ib_ctle ib_dac vdd_bias 0 bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
-        "Xpulse edge wide injp injn ib_pg vdd vss_pulse pulse_gen",
+        "Xpulse edge injp injn ictlr vdd vss_pulse pulse_gen",
         CTLE_BIAS_LOAD,
     ]
 
@@ -292,7 +290,7 @@ def operating_point(sim, code, vdd):
         "dac_supply": result["dac_supply"],
         "bias_supply": result["bias_supply"] + REFERENCE_CURRENT,
         "pulse_supply": result["pulse_supply"],
-        "stage_tail": (result["tail_total"] + result["pulse_supply"] - PULSE_BIAS) / 4,
+        "stage_tail": (result["tail_total"] + result["pulse_supply"]) / 4,
         "high": result["high"],
         "low": result["low"],
         "common_mode": (result["high"] + result["low"]) / 2,
