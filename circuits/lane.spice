@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 Xterm   inp inn vcm vdd vss                          rx_term
 Xctle   inp inn dp dn ib_ctle vdd vss                ctle
-Xbias   iref ib_ctle ib_dac vdd vss                  bias
+Xbias   iref ib_ctle ib_pg ib_dac vdd vss            bias
 
 * ----------------------------------------------------------------------------
 * Injection-locked clock

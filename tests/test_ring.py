@@ -176,7 +176,7 @@ def test_bench_feeds_the_dac_from_the_bias_block():
     text = ring.bench_circuit(1.8, code=5)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
     assert lines["Xbias"][-1] == "bias"
-    assert lines["Xbias"][1:4] == ["iref", "ib_ctle", "ib_dac"]
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
     assert lines["Xdac"][-3] == "ictlr" and lines["Xpulse"][4] == "ictlr"
     assert lines["Iref"][1:3] == ["vdd", "iref"] and float(lines["Iref"][3]) == pytest.approx(50e-6)

@@ -76,7 +76,7 @@ def bench_circuit(vdd, code=0, trim=0):
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
     lines += [
-        "Xbias  iref ib_ctle ib_dac vdd_bias 0 bias",
+        "Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
         "Xpulse edge injp injn ictlr vdd vss_pulse pulse_gen",
