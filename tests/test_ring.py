@@ -178,7 +178,7 @@ def test_bench_feeds_the_dac_from_the_bias_block():
     assert lines["Xbias"][-1] == "bias"
     assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
-    assert lines["Xdac"][-3] == "ictlr" and lines["Xpulse"][4] == "ictlr"
+    assert lines["Xdac"][-4] == "ictlr" and lines["Xpulse"][4] == "ictlr"
     assert lines["Iref"][1:3] == ["vdd", "iref"] and float(lines["Iref"][3]) == pytest.approx(50e-6)
     # nothing else may inject current into the bias outputs
     sources = [words for name, words in lines.items() if name.startswith("I")]
