@@ -48,13 +48,27 @@ XMS5 p5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMS6 p6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
 XMS7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
 
-* phase wiring
-Cw_p0 p0 vss 4f $ wire estimate
-Cw_p1 p1 vss 4f $ wire estimate
-Cw_p2 p2 vss 4f $ wire estimate
-Cw_p3 p3 vss 4f $ wire estimate
-Cw_p4 p4 vss 4f $ wire estimate
-Cw_p5 p5 vss 4f $ wire estimate
-Cw_p6 p6 vss 4f $ wire estimate
-Cw_p7 p7 vss 4f $ wire estimate
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* The stages are placed as a 2 x 2 square (about 40 um a side) beside
+* clkbuf, so the crossed wrap stays short. Each phase runs about 25 um to the
+* next stage and 40 um to clkbuf. Loads are 0.1 fF/um with a margin of 1.5.
+
+* phases, 65 um each
+Cw_p0    p0    vss 10f $ wire estimate
+Cw_p1    p1    vss 10f $ wire estimate
+Cw_p2    p2    vss 10f $ wire estimate
+Cw_p3    p3    vss 10f $ wire estimate
+Cw_p4    p4    vss 10f $ wire estimate
+Cw_p5    p5    vss 10f $ wire estimate
+Cw_p6    p6    vss 10f $ wire estimate
+Cw_p7    p7    vss 10f $ wire estimate
+
+* plain stage tails, 10 um inside the stage
+Cw_tail0 tail0 vss 2f $ wire estimate
+Cw_tail2 tail2 vss 2f $ wire estimate
+
+* tail bias across the four stages, 100 um
+Cw_ictl  ictl  vss 15f $ wire estimate
 .ends ring

@@ -13,9 +13,10 @@ CODES = 32
 TRIM_STEPS = 4
 RELEASE = 1e-9
 
-# A 10 ps step counted from 9 to 20 ns stays within 0.03 % of a 2 ps run
-# counted from 25 to 40 ns, and keeps a 32-code sweep under two minutes.
-STOP = 20e-9
+# A 10 ps step counted from 9 ns stays within 0.03 % of a 2 ps run counted
+# from 25 to 40 ns. The 15 ns window still holds four cycles at 300 MHz, below
+# code 0 at ss -40 C.
+STOP = 24e-9
 SETTLE = 9e-9
 MAX_STEP = 10e-12
 REFERENCE_CURRENT = 50e-6
