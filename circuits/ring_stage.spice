@@ -6,11 +6,14 @@
 * current, so the swing does not follow vdd. The diode is wide to keep its
 * overdrive small, which makes the frequency track the tail current closely.
 * The cross-coupled pair is kept weaker than the diode (5/8) so the cell never
-* latches at balance.
+* latches at balance. The input pair is LVT because at ss -40 C the swing
+* reaches 0.85 V and a standard pair left the tail at 0.2 to 0.4 V, so the
+* tail fell out of saturation. The starved tail alone asked 25 % more DAC
+* current there.
 .subckt ring_stage inp inn outp outn tail ictl vdd vss
 * input pair
-XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ fully steered by 0.2 V, well inside the 0.6 V swing
-XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XM1
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ LVT lifts the tail node, see above
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XM1
 
 * tail, three times the ring_dac output diode
 XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ L=2 takes tail pushing from 1.0 to 0.25 %/100 mV
