@@ -14,75 +14,75 @@
 * on the sum they follow.
 
 * reference, 50 uA in
-XNR   iref      iref    vss  vss sky130_fd_pr__nfet_01v8 w=4    l=8    m=10  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA a unit
+XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=8    m=10  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA a unit
 
 * bit 4 stage, 0.625 uA units, L=16 against pushing
-XN4B  n4b       iref    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
-XN4S  n4s       iref    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=12  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 43/31
-XS4B  pa        vdd     n4b  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of XS4S
-XS4S  pa        code4   n4s  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
+XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=12  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 43/31
+XS4B  pa        vdd     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of XS4S
+XS4S  pa        code4   n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 3 stage
-XPA   pa        pa      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3B  p3b       pa      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
-XP3S  p3s       pa      vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/45
-XS3B  nb        vss     p3b  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=6   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on
-XS3S  nb        codeb3  p3s  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/45
+XS3B  nb        vss     p3b       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=6   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on
+XS3S  nb        codeb3  p3s       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2 stage
-XNB   nb        nb      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2B  n2b       nb      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
-XN2S  n2s       nb      vss  vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 51/47
-XS2B  vbp       vdd     n2b  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on
-XS2S  vbp       code2   n2s  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
+XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 51/47
+XS2B  vbp       vdd     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on
+XS2S  vbp       code2   n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * last stage diode
-XPR   vbp       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
 
 * bit inverters for the PMOS switches, minimum size
-XINT0 trimb0    trim0   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPT0 trimb0    trim0   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT1 trimb1    trim1   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPT1 trimb1    trim1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINC0 codeb0    code0   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC0 codeb0    code0   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINC1 codeb1    code1   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC1 codeb1    code1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINC3 codeb3    code3   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC3 codeb3    code3   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINT0 trimb0    trim0   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPT0 trimb0    trim0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINT1 trimb1    trim1   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPT1 trimb1    trim1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINC0 codeb0    code0   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPC0 codeb0    code0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINC1 codeb1    code1   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPC1 codeb1    code1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINC3 codeb3    code3   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPC3 codeb3    code3   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   nb        vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
-XPT0  nt0       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
-XPT1  nt1       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  nc0       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
-XPC1  nc1       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
+XPB   nb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPT0  nt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
+XPT1  nt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
+XPC0  nc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
+XPC1  nc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
 
 * ring array switches, on when the bit is high
-XSB   nb        vss     iout vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
-XST0  nt0       trimb0  iout vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XST1  nt1       trimb1  iout vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC0  nc0       codeb0  iout vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC1  nc1       codeb1  iout vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB   nb        vss     iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
+XST0  nt0       trimb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST1  nt1       trimb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC0  nc0       codeb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC1  nc1       codeb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   mb        vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
-XQT0  mt0       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQT1  mt1       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC0  mc0       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC1  mc1       vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQB   mb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQT0  mt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQT1  mt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC0  mc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC1  mc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy array switches, on when the bit is high
-XRB   mb        vss     ictl_copyvdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT0  mt0       trimb0  ictl_copyvdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT1  mt1       trimb1  ictl_copyvdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC0  mc0       codeb0  ictl_copyvdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC1  mc1       codeb1  ictl_copyvdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB   mb        vss     ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT0  mt0       trimb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT1  mt1       trimb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC0  mc0       codeb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1  mc1       codeb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ring tail diode and its copy
-XND   iout      iout    vss  vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units against 6 in each ring tail
+XND   iout      iout    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units against 6 in each ring tail
 XCD   iout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                       $ 200 fF holds ictl against tail kick
-XNC   ictl_copy ictl_copyvss  vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XND
+XNC   ictl_copy ictl_copy vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XND
 XCC   ictl_copy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ copy of XCD
 
 * wire loads
