@@ -52,32 +52,32 @@ XINC3 codeb3    code3   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15     
 XIPC3 codeb3    code3   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   nb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
-XPT0  nt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
-XPT1  nt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  nc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
-XPC1  nc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
+XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
+XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
 
 * ring array switches, on when the bit is high
-XSB   nb        vss     iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
-XST0  nt0       trimb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XST1  nt1       trimb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC0  nc0       codeb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC1  nc1       codeb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB   rb        vss     iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
+XST0  rt0       trimb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST1  rt1       trimb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC0  rc0       codeb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC1  rc1       codeb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   mb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
-XQT0  mt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQT1  mt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC0  mc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC1  mc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy array switches, on when the bit is high
-XRB   mb        vss     ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT0  mt0       trimb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT1  mt1       trimb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC0  mc0       codeb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC1  mc1       codeb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB   cb        vss     ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT0  ct0       trimb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT1  ct1       trimb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC0  cc0       codeb0  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1  cc1       codeb1  ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ring tail diode and its copy
 XND   iout      iout    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units against 6 in each ring tail
