@@ -185,3 +185,53 @@ def test_bench_feeds_the_dac_from_the_bias_block():
     assert len(sources) == 1
     assert any(words[1] == "ib_ctle" and words[-1] != "bias" for name, words in lines.items()
                if name.startswith("XM"))
+
+
+# ----------------------------------------------------------------------------
+# Operating point from a stand-in simulator
+# ----------------------------------------------------------------------------
+
+class FakeSim:
+    """Answers every expected measure and serves one waveform for every table."""
+
+    def __init__(self, values, table):
+        self.values = values
+        self.tables = table
+        self.bodies = []
+
+    def run(self, name, body, expect=()):
+        self.bodies.append(body)
+        missing = [key for key in expect if key.split("_")[0] not in self.values]
+        if missing:
+            raise AssertionError(f"no value for {missing}")
+        return {key: self.values[key.split("_")[0]] for key in expect}
+
+    def table(self, name):
+        return self.tables
+
+
+def point_sim(table=None):
+    if table is None:
+        t, vd = started_ring(release=1e-9, rise=1e-9, frequency=625e6, stop=24e-9)
+        table = {"time": t, "vd": vd}
+    values = {"idd": 500e-6, "iss": 420e-6, "idac": 90e-6, "ibias": 210e-6, "ipulse": 60e-6,
+              "vtop": 1.8, "vbot": 1.2}
+    return FakeSim(values, table)
+
+
+def test_operating_point_sums_and_frequency():
+    sim = point_sim()
+    point = ring.operating_point(sim, 12, 1.8)
+    assert point["frequency"] == pytest.approx(625e6, rel=1e-3)
+    assert point["dac_supply"] == pytest.approx(90e-6)
+    # the 50 uA reference is drawn from the same supply as the bias block
+    assert point["bias_supply"] == pytest.approx(260e-6)
+    assert point["stage_tail"] == pytest.approx(120e-6)
+    assert point["swing"] == pytest.approx(0.6)
+    assert 0.0 < point["start_time"] < 3e-9
+    assert "Xbias" in sim.bodies[0] and "i(vbias_dd)" in sim.bodies[0]
+
+
+def test_operating_point_without_a_waveform_raises():
+    with pytest.raises(MeasureError):
+        ring.operating_point(point_sim({"time": np.arange(10.0)}), 12, 1.8)
