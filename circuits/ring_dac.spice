@@ -14,7 +14,9 @@
 * on the sum they follow.
 
 * reference, 50 uA in
-XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=8    m=10  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA a unit
+* The reference is built of the bit 4 stage unit. A w=4 l=8 diode read 16 %
+* high against w=1 l=16 units at tt.
+XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=80  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.625 uA a unit
 
 * bit 4 stage, 0.625 uA units, L=16 against pushing
 XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
@@ -23,9 +25,9 @@ XS4B  pa        vdd     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3 
 XS4S  pa        code4   n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 3 stage
-XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
-XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=8    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/45
+XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/45
 XS3B  nb        vss     p3b       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=6   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on
 XS3S  nb        codeb3  p3s       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -37,7 +39,7 @@ XS2B  vbp       vdd     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12
 XS2S  vbp       code2   n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * last stage diode
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
 
 * bit inverters for the PMOS switches, minimum size
 XINT0 trimb0    trim0   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -52,11 +54,11 @@ XINC3 codeb3    code3   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15     
 XIPC3 codeb3    code3   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
-XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
-XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
-XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
+XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
+XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
 
 * ring array switches, on when the bit is high
 XSB   rb        vss     iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
@@ -66,11 +68,11 @@ XSC0  rc0       codeb0  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15     
 XSC1  rc1       codeb1  iout      vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
-XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy array switches, on when the bit is high
 XRB   cb        vss     ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
