@@ -3,6 +3,7 @@
 # lane_bench.py    block and lane benches run by signoff
 # ============================================================================
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -46,6 +47,7 @@ def model_bench(sim, vdd):
     latency = clock.clock_latency(sim, code)
     emit("clock_latency_ps", latency["latency"] * 1e12)
     emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
 
     narrow = lock.lock_edges(sim, code, wide=False)
     wide = lock.lock_edges(sim, code, wide=True)
@@ -56,21 +58,58 @@ def model_bench(sim, vdd):
     emit("lock_narrow_pct", min(abs(narrow[0]), abs(narrow[1])))
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
+    shift_figures(sim, code)
+    prbs_figures(sim, code)
 
 
-def injection_figures(sim, code=None):
-    if code is None:
-        code, _ = lock.calibrate(sim)
-        emit("inject_code", code)
+def shift_figures(sim, code):
     shift = lock.ring_shift(sim, code)
     emit("ring_shift_narrow_pct", shift["narrow_pct"])
     emit("ring_shift_wide_pct", shift["wide_pct"])
     emit("mode_shift_pct", shift["mode_pct"])
-    return code, shift
+
+
+def prbs_figures(sim, code):
+    low, high = lock.prbs_lock_edges(sim, code)
+    emit("lock_narrow_prbs7_transistor_low_pct", low)
+    emit("lock_narrow_prbs7_transistor_high_pct", high)
+    emit("lock_narrow_prbs7_transistor_pct", min(low, high))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def inject_bench(sim, vdd):
-    code, shift = injection_figures(sim)
+    code, _ = lock.calibrate(sim)
+    emit("inject_code", code)
+    steps = [
+        ("shift", lambda: shift_figures(sim, code)),
+        ("lock", lambda: lock_figures(sim, code)),
+        ("prbs7", lambda: prbs_figures(sim, code)),
+        ("latency", lambda: latency_figures(sim, code)),
+    ]
+    for name, step in steps:
+        start = cpu_seconds()
+        step()
+        emit(f"cpu_{name}_s", cpu_seconds() - start)
+
+
+def lock_figures(sim, code):
+    for mode, wide in (("narrow", False), ("wide", True)):
+        low, high = lock.lock_edges(sim, code, wide=wide)
+        emit(f"lock_{mode}_low_pct", low)
+        emit(f"lock_{mode}_high_pct", high)
+        emit(f"lock_{mode}_pct", min(low, high))
+
+
+def latency_figures(sim, code):
+    latency = clock.clock_latency(sim, code)
+    emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    spacing = clock.phase_spacing(sim, code)
+    emit("clkbuf_current_ma", spacing["current"] * 1e3)
 
 
 def dac_bench(sim, vdd):

@@ -215,7 +215,8 @@ def _clock_section(sim):
         f"Iref vdd iref {IREF}",
         f"Vrst rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         f"Rrst rstb_src rstb {CONTROL_RESISTANCE}",
-        "Xdac iref code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
+        "Xbias iref ib_ctle ib_pg ib_dac vdd 0 bias",
+        "Xdac ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring",
         f"Xclk {LANE_PHASES} ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",
         f"Cret ck2 0 {RETIMER_LOAD}",
@@ -269,7 +270,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     """Phase spacing of ck0..ck7 with the ring running free at a DAC code.
 
     With idle_injection (the default when the netlist has pulse_gen) the
-    pulse generator sits idle on the tails of stages 0 and 2, as it does
+    pulse generator sits idle on the tails of stages 1 and 3, as it does
     in the lane during calibration. Returns spacing error (UI, signed,
     worst clock), ck2 duty cycle, frequency and clock buffer current.
     """
@@ -287,9 +288,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     if idle_injection:
         injection = [
             "Vedge edge 0 0",
-            "Vwide wide 0 0",
-            f"Ipg vdd ibias_pg {IREF}",
-            "Xpulse edge wide injp injn ibias_pg vdd 0 pulse_gen",
+            "Xpulse edge injp injn ictlr vdd 0 pulse_gen",
         ]
 
     probes = " ".join(f"v(ck{k})" for k in range(PHASES))
@@ -341,7 +340,7 @@ def data_source(stop, bit_time=UI):
     return points
 
 
-def clock_latency(sim, code, trim=0, wide=1, stop=LOCK_STOP, window=LOCK_WINDOW,
+def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
                   bit_time=UI, name=None):
     """Delay from a data crossing at the edge_det input to ck0's rising edge.
 
@@ -369,16 +368,15 @@ def clock_latency(sim, code, trim=0, wide=1, stop=LOCK_STOP, window=LOCK_WINDOW,
             f"Cdn dn 0 {DATA_WIRE}",
             "Ven inj_en 0 {vdd}",
             f"Vwide wide 0 {{{wide}*vdd}}",
-            f"Ipg vdd ibias_pg {IREF}",
-            "Xedge dp dn inj_en ictlr edge vdd 0 edge_det",
-            "Xpulse edge wide injp injn ibias_pg vdd 0 pulse_gen",
+            "Xedge dp dn inj_en wide ictlr edge vdd 0 edge_det",
+            "Xpulse edge injp injn ictlr vdd 0 pulse_gen",
             ".control",
             "set num_threads=1",
             f"tran 2p {stop} 0 5p",
             "set wr_singlescale",
             "set wr_vecnames",
             "linearize",
-            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0)",
+            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0) v(edge) v(p3) v(p7)",
             "quit",
             ".endc",
         ])
