@@ -313,3 +313,23 @@ def test_idle_injection_needs_pulse_gen(tmp_path):
     assert "pulse_gen" not in sim.bodies[-1]
     with pytest.raises(SimError, match="pulse_gen"):
         clock.phase_spacing(sim, 16, idle_injection=True)
+
+
+def test_latency_deck_wires_the_lane_bias(tmp_path):
+    sim = FakeSim(tmp_path, lock_waves(300 * PS))
+    clock.clock_latency(sim, 16)
+    lines = {line.split()[0]: line.split() for line in sim.bodies[0].splitlines()
+             if line.startswith("X")}
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xdac"][1] == "ib_dac"
+    assert lines["Xpulse"][4] == "ictlr"
+    assert lines["Xedge"][4:6] == ["wide", "ictlr"]
+    assert "Vwide wide 0 {0*vdd}" in sim.bodies[0]
+
+
+def test_latency_in_wide_mode_on_request(tmp_path):
+    sim = FakeSim(tmp_path, lock_waves(300 * PS))
+    clock.clock_latency(sim, 16, wide=1)
+    assert "Vwide wide 0 {1*vdd}" in sim.bodies[0]
+    with pytest.raises(ClockError):
+        clock.clock_latency(sim, 16, wide=2)

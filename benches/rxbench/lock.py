@@ -23,7 +23,7 @@ DATA_SWING    = 0.4       # V peak-to-peak differential
 IREF          = 50e-6     # A, into the bias block, as in the lane bench
 PHASE_LIMIT   = 0.05      # UI, largest phase wander over the window when locked
 BISECT_STEPS  = 5
-BRACKET       = {0: 0.12, 1: 0.24}   # outer end of each side's search, by wide
+BRACKET       = {0: 0.2, 1: 0.24}    # outer end of each side's search, by wide
 TARGET        = 625e6     # Hz, calibration target
 
 # PRBS7 runs
