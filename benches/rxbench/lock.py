@@ -23,7 +23,7 @@ DATA_SWING    = 0.4       # V peak-to-peak differential
 IREF          = 50e-6     # A, into the bias block, as in the lane bench
 PHASE_LIMIT   = 0.05      # UI, largest phase wander over the window when locked
 BISECT_STEPS  = 5
-BRACKET       = {0: 0.12, 1: 0.24}   # outer end of each side's search, by wide
+BRACKET       = {0: 0.2, 1: 0.24}    # outer end of each side's search, by wide
 TARGET        = 625e6     # Hz, calibration target
 
 # PRBS7 runs
@@ -316,6 +316,13 @@ def free_running(sim, code, wide=0, edge=None):
     """Ring frequency in Hz with inj_en low, or with the edge net held."""
     name = f"lock_free_{code}_{int(wide)}" + ("" if edge is None else f"_held{edge}")
     table = _run(sim, name, FREE_STOP, code=code, wide=wide, enable=0, rate=1.25e9, edge=edge)
+    return measure.frequency(table["time"], table["ring"], start=FREE_START)
+
+
+def idle_running(sim, code, wide, enable=1):
+    """Ring frequency in Hz with edge_det on steady data, so no edge is seen."""
+    name = f"lock_idle_{code}_{int(wide)}_{int(enable)}"
+    table = _run(sim, name, FREE_STOP, code=code, wide=wide, enable=enable, rate=1.25e9, bits=[1])
     return measure.frequency(table["time"], table["ring"], start=FREE_START)
 
 
