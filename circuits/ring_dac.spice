@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Code to current
 * ----------------------------------------------------------------------------
-* Every code step is close to 2 % of the present current. Bits 4, 3 and 2
-* each switch the ratio of one mirror stage (43/31, 53/45, 51/47), so their
+* Every code step is close to 2.2 % of the present current. Bits 4, 3 and 2
+* each switch the ratio of one mirror stage (44/31, 56/47, 48/44), so their
 * steps multiply. Bits 1 and 0 and the trims add units to the last stage,
 * which falls 0.1 % short of a product at code 3, so bits 2 to 4 are sized
 * on the sum they follow.
@@ -20,29 +20,29 @@ XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=80
 
 * bit 4 stage, 0.625 uA units, L=16 against pushing
 XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
-XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=12  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 43/31
+XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=13  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 44/31
 XS4B  pa        vcn     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS4S  pa        on4     n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 4
 XD4S  vdd       off4    n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 3 stage
-XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=45  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
-XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/45
+XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=9   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 56/47
 XS3B  nb        vcp     p3b       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=6   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS3S  nb        on3     p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 3
 XD3S  vss       off3    p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 2 stage
-XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
-XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 51/47
+XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
+XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 48/44
 XS2B  vbp       vcn     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS2S  vbp       on2     n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 2
 XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * last stage diode
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=100 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=102 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
@@ -101,10 +101,10 @@ XFNT1 offt1     invt1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15     
 XFPT1 offt1     invt1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
 XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
 XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.1 % of the base
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.2 % of the base
 XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
 
 * ring array cascode switches
@@ -119,7 +119,7 @@ XSDC0 vss       off0    rc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 
 XSDC1 vss       off1    rc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=190 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
 XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
