@@ -95,13 +95,13 @@ XMN6 n4  enb  vdd vdd sky130_fd_pr__pfet_01v8              w=3.36 l=0.15 ad=0.97
 * The replicas sit in a row beside the data inputs, about 30 um of wire on
 * each phase, and the edge net runs about 40 um to pulse_gen, at 0.1 fF/um
 * with a margin of 1.5.
-Cw_l1p  l1p  vss 4.5f $ wire estimate, 30 um
-Cw_l1n  l1n  vss 4.5f $ wire estimate, 30 um
-Cw_up   up   vss 4.5f $ wire estimate, 30 um
-Cw_un   un   vss 4.5f $ wire estimate, 30 um
-Cw_dp   dp   vss 4.5f $ wire estimate, 30 um
-Cw_dn   dn   vss 4.5f $ wire estimate, 30 um
-Cw_d2p  d2p  vss 4.5f $ wire estimate, 30 um
-Cw_d2n  d2n  vss 4.5f $ wire estimate, 30 um
-Cw_edge edge vss 6f   $ wire estimate, 40 um
+Cw_l1p  l1p  vss 4.5f $ wire estimate
+Cw_l1n  l1n  vss 4.5f $ wire estimate
+Cw_up   up   vss 4.5f $ wire estimate
+Cw_un   un   vss 4.5f $ wire estimate
+Cw_dp   dp   vss 4.5f $ wire estimate
+Cw_dn   dn   vss 4.5f $ wire estimate
+Cw_d2p  d2p  vss 4.5f $ wire estimate
+Cw_d2n  d2n  vss 4.5f $ wire estimate
+Cw_edge edge vss 6f   $ wire estimate
 .ends edge_det

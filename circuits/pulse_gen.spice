@@ -26,6 +26,6 @@ XMG4  p1  n1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * wiring
 * Pulse_gen is placed between the two injected stages, about 60 um of wire
 * from each tail. At 0.1 fF/um and a margin of 1.5 this gives 9 fF.
-Cw_injp injp vss 9f $ wire estimate, 60 um
-Cw_injn injn vss 9f $ wire estimate, 60 um
+Cw_injp injp vss 9f $ wire estimate
+Cw_injn injn vss 9f $ wire estimate
 .ends pulse_gen
