@@ -110,6 +110,10 @@ def latency_figures(sim, code):
     emit("centre_error_ui", latency["latency_ui"] - 0.5)
     spacing = clock.phase_spacing(sim, code)
     emit("clkbuf_current_ma", spacing["current"] * 1e3)
+    for wide in (0, 1):
+        edge, pulse = lock.injection_current(sim, code, wide)
+        emit(f"edge_det_current_{'wide' if wide else 'narrow'}_ma", edge * 1e3)
+        emit(f"pulse_gen_current_{'wide' if wide else 'narrow'}_ma", pulse * 1e3)
 
 
 def dac_bench(sim, vdd):

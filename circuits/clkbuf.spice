@@ -14,6 +14,17 @@ Xrep1  p1 p5 rep1 rep5 tail1 ictl vdd vss ring_stage
 Xrep2  p2 p6 rep2 rep6 tail2 ictl vdd vss ring_stage
 Xrep3  p3 p7 rep3 rep7 tail3 ictl vdd vss ring_stage
 
+* replica outputs, about 20 um each to the coupling caps, at 0.1 fF/um and a
+* margin of 1.5
+Cw_rep0 rep0 vss 3f $ wire estimate
+Cw_rep1 rep1 vss 3f $ wire estimate
+Cw_rep2 rep2 vss 3f $ wire estimate
+Cw_rep3 rep3 vss 3f $ wire estimate
+Cw_rep4 rep4 vss 3f $ wire estimate
+Cw_rep5 rep5 vss 3f $ wire estimate
+Cw_rep6 rep6 vss 3f $ wire estimate
+Cw_rep7 rep7 vss 3f $ wire estimate
+
 * ----------------------------------------------------------------------------
 * Clock paths
 * ----------------------------------------------------------------------------

@@ -263,8 +263,11 @@ Vdatap  sp 0 {positive}
 Vdatan  sn 0 {negative}
 Rdatap  sp dp {SOURCE_RES:g}
 Rdatan  sn dn {SOURCE_RES:g}
-Xedge   dp dn inj_en wide ictlr edge vdd 0 edge_det"""
-        probes = "let data = v(dp) - v(dn)\nwrdata lock.txt ring data"
+Vmeter_edge vdd vdd_edge 0
+Xedge   dp dn inj_en wide ictlr edge vdd_edge 0 edge_det"""
+        probes = ("let data = v(dp) - v(dn)\nwrdata lock.txt ring data\n"
+                  f"meas tran edge_supply avg i(Vmeter_edge) from={stop / 2:.6e} to={stop:.6e}\n"
+                  f"meas tran pulse_supply avg i(Vmeter_pulse) from={stop / 2:.6e} to={stop:.6e}")
     else:
         front = f"""Vedge   edge_s 0 {{vdd*{int(edge)}}}
 Redge   edge_s edge {EDGE_RES:g}"""
@@ -279,13 +282,14 @@ Vwide   wide  0 {{vdd*{int(wide)}}}
 Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
 {front}
 Xbias   iref ib_ctle ib_pg ib_dac vdd 0 bias
-Xpulse  edge injp injn ictlr vdd 0 pulse_gen
+Vmeter_pulse vss_pulse 0 0
+Xpulse  edge injp injn ictlr vdd vss_pulse pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring
 {loads}
 .control
 set num_threads=1
-save p0 p4 dp dn vsupply#branch
+save p0 p4 dp dn vsupply#branch vmeter_edge#branch vmeter_pulse#branch
 tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
 let ring = v(p0) - v(p4)
 set wr_singlescale
@@ -306,6 +310,9 @@ def _run(sim, name, stop, **settings):
         if key not in table:
             raise SimError(f"{name}: lock.txt has no column {key}")
     table["supply"] = -values["supply"]
+    for key in ("edge_supply", "pulse_supply"):
+        if key in values:
+            table[key] = abs(values[key])
     return table
 
 
@@ -422,6 +429,17 @@ def prbs_lock_edges(sim, code, log=None, free=None):
         inside, _ = bisect_edge(test, 0.0, PRBS_BRACKET, steps=PRBS_STEPS)
         sides[side] = 100.0 * inside
     return sides["low"], sides["high"]
+
+
+def injection_current(sim, code, wide=0):
+    """Supply current of edge_det and of pulse_gen, locked on 1010 at zero detuning."""
+    free = free_running(sim, code)
+    table = _run(sim, f"lock_current_{code}_{int(wide)}", SETTLE + OBSERVE, code=code, wide=wide,
+                 enable=1, rate=2.0 * free)
+    for key in ("edge_supply", "pulse_supply"):
+        if key not in table:
+            raise SimError(f"lock_current_{code}: no value printed for {key}")
+    return table["edge_supply"], table["pulse_supply"]
 
 
 def centre_phase(sim, code, wide=0):
