@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 from .measure import MeasureError, crossings
+from .ring import CTLE_BIAS_LOAD
 from .spice import SimError
 
 # ----------------------------------------------------------------------------
@@ -216,6 +217,7 @@ def _clock_section(sim):
         f"Vrst rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         f"Rrst rstb_src rstb {CONTROL_RESISTANCE}",
         "Xbias iref ib_ctle ib_pg ib_dac vdd 0 bias",
+        CTLE_BIAS_LOAD,
         "Xdac ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring",
         f"Xclk {LANE_PHASES} ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",

@@ -4,6 +4,7 @@
 import numpy as np
 
 from . import measure, sources
+from .ring import CTLE_BIAS_LOAD
 from .spice import SimError
 
 # ----------------------------------------------------------------------------
@@ -282,6 +283,7 @@ Vwide   wide  0 {{vdd*{int(wide)}}}
 Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
 {front}
 Xbias   iref ib_ctle ib_pg ib_dac vdd 0 bias
+{CTLE_BIAS_LOAD}
 Vmeter_pulse vss_pulse 0 0
 Xpulse  edge injp injn ictlr vdd vss_pulse pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
