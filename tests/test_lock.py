@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from rxbench import lock  # noqa: E402
 from rxbench.lock import LockError  # noqa: E402
+from rxbench.spice import SimError  # noqa: E402
 
 UI = 800e-12
 
@@ -308,3 +309,41 @@ def test_prbs_slip_fails():
 def test_prbs_window_shorter_than_a_period_raises():
     with pytest.raises(LockError):
         lock.pattern_check(ring_edges(count=50), prbs_edges(300), UI)
+
+
+# ----------------------------------------------------------------------------
+# Supply current of the injection path
+# ----------------------------------------------------------------------------
+class FakeLockSim:
+    def __init__(self, tmp_path, values):
+        self.workdir = tmp_path
+        self.values = values
+        self.bodies = []
+
+    def run(self, name, body, expect=()):
+        self.bodies.append(body)
+        missing = [key for key in expect if key not in self.values]
+        if missing:
+            raise SimError(f"{name}: no value printed for {missing}")
+        return self.values
+
+    def table(self, filename):
+        time = np.linspace(0, lock.SETTLE + lock.OBSERVE, 20001)
+        return {"time": time, "ring": np.sin(2 * np.pi * 625e6 * time),
+                "data": np.sin(2 * np.pi * 625e6 * time)}
+
+
+def test_injection_current_reads_both_meters(tmp_path):
+    sim = FakeLockSim(tmp_path, {"supply": -3e-3, "edge_supply": -7.3e-4, "pulse_supply": 1.1e-4})
+    edge, pulse = lock.injection_current(sim, 16)
+    assert edge == pytest.approx(7.3e-4)
+    assert pulse == pytest.approx(1.1e-4)
+    body = sim.bodies[-1]
+    assert "Xedge   dp dn inj_en wide ictlr edge vdd_edge 0 edge_det" in body
+    assert "Xpulse  edge injp injn ictlr vdd vss_pulse pulse_gen" in body
+
+
+def test_injection_current_without_meter_fails(tmp_path):
+    sim = FakeLockSim(tmp_path, {"supply": -3e-3, "edge_supply": -7.3e-4})
+    with pytest.raises(SimError):
+        lock.injection_current(sim, 16)
