@@ -42,7 +42,7 @@ XS2S  vbp       on2     n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15     
 XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * last stage diode
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=102 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=96  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
