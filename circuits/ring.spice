@@ -34,10 +34,10 @@ X2   p1 p5 p2 p6 tail2 ictl vdd vss ring_stage
 X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
 
 * start-up
-* While rstb is low p0 is pulled towards vdd against stage 0. At code 31 (tt,
-* operating point) this gives only a few mV of imbalance, yet the ring reached
-* its swing within 1.3 ns of release in every lane run.
-XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ about 96 uA at code 31, tt, in triode
+* While rstb is low p0 is pulled towards vdd against stage 0. The imbalance is
+* small, yet the ring bench saw 80 % of the swing within 0.7 ns of release at
+* tt and within 1.1 ns at ss -40 C.
+XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ minimum size, a small kick is enough
 
 * start-up dummies, equal load on every phase
 XMS1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
