@@ -57,6 +57,7 @@ def model_bench(sim, vdd):
     latency = clock.clock_latency(sim, code)
     emit("clock_latency_ps", latency["latency"] * 1e12)
     emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
 
     narrow = lock.lock_edges(sim, code, wide=False)
     wide = lock.lock_edges(sim, code, wide=True)
@@ -67,12 +68,80 @@ def model_bench(sim, vdd):
     emit("lock_narrow_pct", min(abs(narrow[0]), abs(narrow[1])))
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
+    shift_figures(sim, code)
+    prbs_figures(sim, code)
+
+
+def shift_figures(sim, code):
+    shift = lock.ring_shift(sim, code)
+    emit("ring_shift_narrow_pct", shift["narrow_pct"])
+    emit("ring_shift_wide_pct", shift["wide_pct"])
+    emit("mode_shift_pct", shift["mode_pct"])
+
+
+def prbs_figures(sim, code):
+    low, high = lock.prbs_lock_edges(sim, code)
+    emit("lock_narrow_prbs7_transistor_low_pct", low)
+    emit("lock_narrow_prbs7_transistor_high_pct", high)
+    emit("lock_narrow_prbs7_transistor_pct", min(low, high))
+
+
+def inject_bench(sim, vdd):
+    code, _ = lock.calibrate(sim)
+    emit("inject_code", code)
+    steps = [
+        ("shift", lambda: shift_figures(sim, code)),
+        ("lock", lambda: lock_figures(sim, code)),
+        ("prbs7", lambda: prbs_figures(sim, code)),
+        ("latency", lambda: latency_figures(sim, code)),
+    ]
+    for name, step in steps:
+        start = cpu_seconds()
+        step()
+        emit(f"cpu_{name}_s", cpu_seconds() - start)
+
+
+def lock_figures(sim, code):
+    for mode, wide in (("narrow", False), ("wide", True)):
+        low, high = lock.lock_edges(sim, code, wide=wide)
+        emit(f"lock_{mode}_low_pct", low)
+        emit(f"lock_{mode}_high_pct", high)
+        emit(f"lock_{mode}_pct", min(low, high))
+
+
+def latency_figures(sim, code):
+    latency = clock.clock_latency(sim, code)
+    emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    spacing = clock.phase_spacing(sim, code)
+    emit("clkbuf_current_ma", spacing["current"] * 1e3)
+    for wide in (0, 1):
+        edge, pulse = lock.injection_current(sim, code, wide)
+        emit(f"edge_det_current_{'wide' if wide else 'narrow'}_ma", edge * 1e3)
+        emit(f"pulse_gen_current_{'wide' if wide else 'narrow'}_ma", pulse * 1e3)
 
 
 def dac_bench(sim, vdd):
     frequencies, _, largest, smallest = calibrate(sim, vdd)
     emit("dac_step_max_pct", largest)
     emit("dac_step_min_pct", smallest)
+
+
+def ring_bench(sim, vdd):
+    frequencies, code, largest, smallest = calibrate(sim, vdd)
+    emit("dac_step_max_pct", largest)
+    emit("dac_step_min_pct", smallest)
+    trims = ring.trim_sweep(sim, vdd, code)
+    emit("trim_step_max_pct", max(ring.step_percent(trims)))
+    emit("trim_step_min_pct", min(ring.step_percent(trims)))
+    emit("pushing_pct_per_100mv", ring.pushing(sim, code, vdd))
+    point = ring.operating_point(sim, code, vdd)
+    emit("ring_start_ns", point["start_time"] * 1e9)
+    emit("ring_swing_v", point["swing"])
+    for name in ("ring_supply", "dac_supply", "bias_supply"):
+        emit(f"{name}_ua", point[name] * 1e6)
+    emit("clock_source_supply_ma",
+         (point["ring_supply"] + point["dac_supply"] + point["bias_supply"]) * 1e3)
 
 
 def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
@@ -127,7 +196,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject"])
     parser.add_argument("--code", type=int, help="DAC code of the probe bench")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
                         help="+1 sends the lane's data faster than twice the ring, -1 slower")
@@ -145,6 +214,10 @@ def main():
             code_bench(sim, vdd)
         elif arguments.bench == "probe":
             probe_bench(sim, vdd, arguments.code)
+        elif arguments.bench == "ring":
+            ring_bench(sim, vdd)
+        elif arguments.bench == "inject":
+            inject_bench(sim, vdd)
         else:
             lane_bench(sim, vdd, arguments.detuning_sign)
     except (SimError, ValueError) as error:

@@ -5,14 +5,14 @@
 * ----------------------------------------------------------------------------
 * Injected delay cell
 * ----------------------------------------------------------------------------
-* The two injected stages carry the idle share of pulse_gen (88 uA) on their
-* tail nodes, so their own tail is a quarter of a ring_stage tail. Own tail
-* plus idle share is close to a ring_stage tail near 625 MHz at tt. Everything
-* else is a copy of ring_stage, which stays the replica for edge_det and clkbuf.
+* The two injected stages carry the steered current of pulse_gen on their
+* tail nodes, so their own tail is two thirds of a ring_stage tail. The two
+* tails then average a ring_stage tail. Everything else is a
+* copy of ring_stage, which stays the replica for edge_det and clkbuf.
 .subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
-XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ copy of ring_stage
-XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=3 l=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 1.5 units, 33 uA beside the 88 uA idle share
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ copy of ring_stage
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units; pulse_gen steers 4 more
 XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -33,18 +33,11 @@ X1   p0 p4 p1 p5 injn ictl vdd vss ring_stage_injected
 X2   p1 p5 p2 p6 tail2 ictl vdd vss ring_stage
 X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
 
-* idle offset on the injn stage
-* The injn stage carries one unit (22 uA) more than the injp stage while the
-* edge is low, and the steered current reverses the difference during an
-* edge pulse. The ring then slows less during injection than with equal idle
-* tails, which keeps the lock range centred on the calibrated frequency.
-XMTO injn ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one ring_dac diode unit
-
 * start-up
-* While rstb is low p0 is pulled towards vdd against stage 0. At code 31 (tt,
-* operating point) this gives only a few mV of imbalance, yet the ring reached
-* its swing within 1.3 ns of release in every lane run.
-XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ about 96 uA at code 31, tt, in triode
+* While rstb is low p0 is pulled towards vdd against stage 0. The imbalance is
+* small, yet the ring bench saw 80 % of the swing within 0.7 ns of release at
+* tt and within 1.1 ns at ss -40 C.
+XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ minimum size, a small kick is enough
 
 * start-up dummies, equal load on every phase
 XMS1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
@@ -55,13 +48,27 @@ XMS5 p5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMS6 p6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
 XMS7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
 
-* phase wiring
-Cw_p0 p0 vss 4f $ wire estimate
-Cw_p1 p1 vss 4f $ wire estimate
-Cw_p2 p2 vss 4f $ wire estimate
-Cw_p3 p3 vss 4f $ wire estimate
-Cw_p4 p4 vss 4f $ wire estimate
-Cw_p5 p5 vss 4f $ wire estimate
-Cw_p6 p6 vss 4f $ wire estimate
-Cw_p7 p7 vss 4f $ wire estimate
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* The stages are placed as a 2 x 2 square (about 40 um a side) beside
+* clkbuf, so the crossed wrap stays short. Each phase runs about 25 um to the
+* next stage and 40 um to clkbuf. Loads are 0.1 fF/um with a margin of 1.5.
+
+* phases, 65 um each
+Cw_p0    p0    vss 10f $ wire estimate
+Cw_p1    p1    vss 10f $ wire estimate
+Cw_p2    p2    vss 10f $ wire estimate
+Cw_p3    p3    vss 10f $ wire estimate
+Cw_p4    p4    vss 10f $ wire estimate
+Cw_p5    p5    vss 10f $ wire estimate
+Cw_p6    p6    vss 10f $ wire estimate
+Cw_p7    p7    vss 10f $ wire estimate
+
+* plain stage tails, 10 um inside the stage
+Cw_tail0 tail0 vss 2f $ wire estimate
+Cw_tail2 tail2 vss 2f $ wire estimate
+
+* tail bias across the four stages, 100 um
+Cw_ictl  ictl  vss 15f $ wire estimate
 .ends ring

@@ -1,83 +1,149 @@
 * ============================================================================
-* ring_dac.spice    5-bit ring tail DAC with quarter-LSB trim
+* ring_dac.spice    5-bit geometric ring tail DAC with quarter-LSB trim
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* Ring tail DAC
-* ----------------------------------------------------------------------------
-* One PMOS unit (5 uA / 19, 0.263 uA) is a quarter LSB. The base of 112 units
-* keeps the first code step under 1.5 % of frequency, and the 124 code units
-* carry the output from 29.5 uA to 62.1 uA. A second array on the same
-* switch gates feeds the replica bias ictl_copy, to keep replica cells off the
-* ring's own bias node.
 .subckt ring_dac iref code0 code1 code2 code3 code4 trim0 trim1 iout ictl_copy vdd vss
 
-* reference, 50 uA in, 5 uA to the PMOS diode
-XNR   iref iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA a unit
-XNM   vbp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1/10 of XNR, L=8 because its drain follows vdd
-XPR   vbp  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=19 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 19 units, 0.263 uA each
+* ----------------------------------------------------------------------------
+* Code to current
+* ----------------------------------------------------------------------------
+* Every code step is close to 2.2 % of the present current. Bits 4, 3 and 2
+* each switch the ratio of one mirror stage (44/31, 56/47, 48/44), so their
+* steps multiply. Bits 1 and 0 and the trims add units to the last stage,
+* which falls 0.1 % short of a product at code 3, so bits 2 to 4 are sized
+* on the sum they follow.
 
-* bit inverters for the PMOS switches, minimum size
-XINT0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPT0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINT1 trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPT1 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINC0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINC1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC1 codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINC2 codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC2 codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINC3 codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC3 codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XINC4 codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIPC4 codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* reference, 50 uA in
+* The reference is built of the bit 4 stage unit. A w=4 l=8 diode read 16 %
+* high against w=1 l=16 units at tt.
+XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=80  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.625 uA a unit
 
-* ring array, units of 0.263 uA, L=4 against pushing
-XPB   nb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=112 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ base 29.5 uA
-XPT0  nt0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter LSB
-XPT1  nt1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half LSB
-XPC0  nc0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB
-XPC1  nc1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 LSB
-XPC2  nc2  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 LSB
-XPC3  nc3  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 LSB
-XPC4  nc4  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=64  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 LSB
+* bit 4 stage, 0.625 uA units, L=16 against pushing
+XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
+XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=13  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 44/31
+XS4B  pa        vcn     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
+XS4S  pa        on4     n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 4
+XD4S  vdd       off4    n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
-* ring array switches, on when the bit is high, under 20 mV drop at 40 uA
-XSB   nb   vss    iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always on, matches the drop of the others
-XST0  nt0  trimb0 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XST1  nt1  trimb1 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC0  nc0  codeb0 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC1  nc1  codeb1 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC2  nc2  codeb2 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC3  nc3  codeb3 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC4  nc4  codeb4 iout      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 3 stage
+XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=9   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 56/47
+XS3B  nb        vcp     p3b       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=6   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
+XS3S  nb        on3     p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 3
+XD3S  vss       off3    p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
-* ring tail diode
-XND   iout iout vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 units against 6 in each ring tail
-XCD   iout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                              $ 200 fF holds ictl against tail kick
+* bit 2 stage
+XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
+XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 48/44
+XS2B  vbp       vcn     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
+XS2S  vbp       on2     n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 2
+XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
-* replica array
-XQB   mb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=112 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPB
-XQT0  mt0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPT0
-XQT1  mt1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPT1
-XQC0  mc0  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC0
-XQC1  mc1  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC1
-XQC2  mc2  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC2
-XQC3  mc3  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=32  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC3
-XQC4  mc4  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=64  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XPC4
+* last stage diode
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=96  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
 
-* replica array switches
-XRB   mb   vss    ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of XSB
-XRT0  mt0  trimb0 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRT1  mt1  trimb1 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC0  mc0  codeb0 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC1  mc1  codeb1 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC2  mc2  codeb2 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC3  mc3  codeb3 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC4  mc4  codeb4 ictl_copy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gate biases
+* Every switch is also the cascode of its branch. Without them the DAC
+* current rose 0.83 %/100 mV at ss. Both biases come from the reference alone,
+* because biases taken from the stages moved with the code and bent the bit 3
+* and bit 4 steps by up to 4 %.
+XNW   vcp       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four reference units, 2.5 uA
+XPW   vcp       vcp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPV   vcn       vcp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNV   vcn       vcn     vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica diode
-XNC   ictl_copy ictl_copy vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XND
-XCC   ictl_copy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                          $ copy of XCD
+* switch drive, on level at the cascode bias
+* A bit steers its units either to the output or to a dump rail, so an off
+* branch keeps its cascode biased and leaks nothing into the output.
+XIN2  codeb2    code2   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP2  codeb2    code2   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON2  on2       codeb2  vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP2  on2       codeb2  vcn       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN2  off2      code2   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFP2  off2      code2   vcn       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN4  codeb4    code4   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP4  codeb4    code4   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON4  on4       codeb4  vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP4  on4       codeb4  vcn       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN4  off4      code4   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFP4  off4      code4   vcn       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN3  inv3      code3   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP3  inv3      code3   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON3  on3       code3   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP3  on3       code3   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN3  off3      inv3    vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFP3  off3      inv3    vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN0  inv0      code0   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP0  inv0      code0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON0  on0       code0   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP0  on0       code0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN0  off0      inv0    vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFP0  off0      inv0    vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1  inv1      code1   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP1  inv1      code1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON1  on1       code1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOP1  on1       code1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN1  off1      inv1    vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFP1  off1      inv1    vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINT0 invt0     trim0   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPT0 invt0     trim0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONT0 ont0      trim0   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOPT0 ont0      trim0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNT0 offt0     invt0   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPT0 offt0     invt0   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINT1 invt1     trim1   vss       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPT1 invt1     trim1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONT1 ont1      trim1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOPT1 ont1      trim1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNT1 offt1     invt1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15       ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPT1 offt1     invt1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ring array, L=4 units
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
+XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.2 % of the base
+XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
+
+* ring array cascode switches
+XSB   rb        vcp     iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=16  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
+XST0  rt0       ont0    iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST1  rt1       ont1    iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC0  rc0       on0     iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC1  rc1       on1     iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDT0 vss       offt0   rt0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDT1 vss       offt1   rt1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDC0 vss       off0    rc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDC1 vss       off1    rc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* copy array, L=4 units
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4          ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy array cascode switches
+XRB   cb        vcp     ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=16  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT0  ct0       ont0    ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRT1  ct1       ont1    ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC0  cc0       on0     ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC1  cc1       on1     ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDT0 vss       offt0   ct0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDT1 vss       offt1   ct1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDC0 vss       off0    cc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDC1 vss       off1    cc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35       ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ring tail diode and its copy
+XND   iout      iout    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units against 6 in each ring tail
+XCD   iout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                       $ 200 fF holds ictl against tail kick
+XNC   ictl_copy ictl_copy vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XND
+XCC   ictl_copy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ copy of XCD
+
+* wire loads
+* The copy bias runs about 300 um to clkbuf, edge_det and pulse_gen, at
+* 0.1 fF/um with a margin of 1.5.
+Cw_copy ictl_copy vss 45f $ wire estimate
 .ends ring_dac
