@@ -9,7 +9,7 @@ CONFIG      := signoff/tuslockrx.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup lane model logic channel test pytest signoff pending clean
+.PHONY: setup lane model logic crossed channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -36,6 +36,14 @@ model: setup
 logic: setup
 	mkdir -p build
 	signoff sim $(CONFIG) logic | tee build/logic.txt
+
+# Crossed corners, outside CI: the short block benches at each crossing
+CROSSED := ss_cold sf_cold ff_hot_low ff_hot_high ss_low_rc ff_high_rc
+crossed: setup
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner | tee build/crossed/$$corner.txt; \
+	done
 
 channel: setup
 	$(PYTHON) channel/gen_channel.py

@@ -176,6 +176,22 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     emit("cpu_min", cpu_seconds() / 60)
 
 
+def blocks_bench(sim, vdd):
+    frequencies, code, largest, smallest = calibrate(sim, vdd)
+    emit("dac_step_max_pct", largest)
+    emit("dac_step_min_pct", smallest)
+    emit("pushing_pct_per_100mv", abs(ring.pushing(sim, code, vdd)))
+    emit("termination_ohm", frontend.termination(sim))
+    emit("ctle_common_mode_v", frontend.operating_point(sim)["ctle_common_mode"])
+    emit("ctle_boost_db", frontend.ctle_boost(sim, code)["ctle_boost_db"])
+    emit("slicer_decision_ps", slicer.decision_time(sim) * 1e12)
+    emit("clock_spacing_error_ui", clock.phase_spacing(sim, code)["spacing_error"])
+    latency = clock.clock_latency(sim, code)
+    emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    shift_figures(sim, code)
+
+
 def code_bench(sim, vdd):
     params = modelrun.write(sim.workdir / "lane_training.json", modelrun.lane_training_params())
     training = modelrun.train(params, sim.workdir, probe=modelrun.probe_command())
@@ -196,7 +212,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject"])
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks"])
     parser.add_argument("--code", type=int, help="DAC code of the probe bench")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
                         help="+1 sends the lane's data faster than twice the ring, -1 slower")
@@ -210,6 +226,8 @@ def main():
             model_bench(sim, vdd)
         elif arguments.bench == "dac":
             dac_bench(sim, vdd)
+        elif arguments.bench == "blocks":
+            blocks_bench(sim, vdd)
         elif arguments.bench == "code":
             code_bench(sim, vdd)
         elif arguments.bench == "probe":
