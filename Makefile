@@ -42,7 +42,7 @@ CROSSED := ss_cold sf_cold ff_hot_low ff_hot_high ss_low_rc ff_high_rc
 crossed: setup
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
-	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner | tee build/crossed/$$corner.txt; \
+	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner --out build/crossed/out_$$corner | tee build/crossed/$$corner.txt; \
 	done
 
 channel: setup
