@@ -36,7 +36,8 @@ def model_bench(sim, vdd):
         emit(f"ring_code{index:02d}_mhz", frequency / 1e6)
     emit("dac_step_max_pct", largest)
     emit("dac_step_min_pct", smallest)
-    emit("pushing_pct_per_100mv", abs(ring.pushing(sim, code, vdd)))
+    pushing = abs(ring.pushing(sim, code, vdd))
+    emit("pushing_pct_per_100mv", pushing)
 
     boost = frontend.ctle_boost(sim, code)
     emit("ctle_boost_db", boost["ctle_boost_db"])
@@ -68,8 +69,31 @@ def model_bench(sim, vdd):
     emit("lock_narrow_pct", min(abs(narrow[0]), abs(narrow[1])))
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
-    shift_figures(sim, code)
+    shift = shift_figures(sim, code)
     prbs_figures(sim, code)
+
+    # model and training on this corner's block figures
+    trims = ring.trim_sweep(sim, vdd, code)
+    emit("trim_step_pct", modelrun.trim_step_pct(trims))
+    ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
+    params = modelrun.params(modelrun.corner_name(), vdd, frequencies, modelrun.trim_step_pct(trims),
+                             pushing, (-abs(narrow[0]), abs(narrow[1])),
+                             (-abs(wide[0]), abs(wide[1])), latency["latency_ui"],
+                             ctle["fhz"], ctle["gain"])
+    params_path = modelrun.write(sim.workdir / "model_params.json", params)
+    figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png")
+    for name, value in figures.items():
+        emit(name, value)
+
+    idle_shift = [(shift["idle"][wide] / shift["calibrated"] - 1) * 100 for wide in (0, 1)]
+    training_params = modelrun.training_params(
+        params, (figures["lock_narrow_prbs7_low_pct"], figures["lock_narrow_prbs7_high_pct"]),
+        idle_shift)
+    training_path = modelrun.write(sim.workdir / "training_params.json", training_params)
+    training = modelrun.train(training_path, sim.workdir, trace=sim.workdir / "training.csv")
+    emit("train_time_us", training["train_time_us"])
+    emit("train_code", training["code"])
+    emit("cal_error_pct", modelrun.calibration_error_pct(frequencies, int(training["code"])))
 
 
 def shift_figures(sim, code):
@@ -77,6 +101,7 @@ def shift_figures(sim, code):
     emit("ring_shift_narrow_pct", shift["narrow_pct"])
     emit("ring_shift_wide_pct", shift["wide_pct"])
     emit("mode_shift_pct", shift["mode_pct"])
+    return shift
 
 
 def prbs_figures(sim, code):
