@@ -37,8 +37,8 @@ PRBS_SETTLE   = 30        # bits
 PRBS_OBSERVE  = 190       # bits, 1.5 pattern periods
 PRBS_WANDER   = 0.25      # UI, keeps the centre sample within 1/8 UI of its mean
 PRBS_DRIFT    = 0.03      # UI, between the two period means
-PRBS_STEPS    = 4
-PRBS_BRACKET  = 0.08
+PRBS_STEPS    = 3
+PRBS_BRACKET  = 0.05      # first test at 2.5 %, the narrow limit at ss
 
 
 class LockError(ValueError):
