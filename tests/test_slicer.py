@@ -222,7 +222,8 @@ def test_missing_or_garbled_log_raises():
 # Back end at the slicer delay
 # ----------------------------------------------------------------------------
 RESULT = {"words": 11, "word_errors": 1, "flag_errors": 2, "idd": 4.9e-4,
-          "word_delay": -119e-12, "word_setup": 3.33e-9}
+          "word_delay": -119e-12, "word_setup": 3.33e-9, "strobe_latency_min": 2.35,
+          "strobe_latency_max": 2.7, "strobe_div_errors": 1, "strobe_div_stray": 2}
 
 
 def test_edge_start_is_half_an_edge_early():
@@ -245,6 +246,9 @@ def test_backend_figures_known_answer():
     assert figures["backend_setup_margin_ps"] == pytest.approx(3330.0)
     assert figures["backend_word_delay_ps"] == pytest.approx(-119.0)
     assert figures["backend_idd_ma"] == pytest.approx(0.49)
+    assert figures["strobe_latency_cycles_min"] == pytest.approx(2.35)
+    assert figures["strobe_latency_cycles_max"] == pytest.approx(2.7)
+    assert figures["strobe_div_errors"] == 3
 
 
 @pytest.mark.parametrize("change", [{"words": 0}, {"word_setup": float("nan")}, {"idd": None}])

@@ -344,7 +344,8 @@ def supply_current(sim, vcm=1.25, vin_diff=0.02, name="slicer_current"):
 # ----------------------------------------------------------------------------
 # Back end behind the slicers
 # ----------------------------------------------------------------------------
-BACKEND_KEYS = ("words", "word_errors", "flag_errors", "idd", "word_delay", "word_setup")
+BACKEND_KEYS = ("words", "word_errors", "flag_errors", "idd", "word_delay", "word_setup",
+                "strobe_latency_min", "strobe_latency_max", "strobe_div_errors", "strobe_div_stray")
 
 
 def edge_start(decision, edge=digital.EDGE):
@@ -376,6 +377,9 @@ def backend_figures(result):
         "backend_setup_margin_ps": result["word_setup"] * 1e12,
         "backend_word_delay_ps": result["word_delay"] * 1e12,
         "backend_idd_ma": result["idd"] * 1e3,
+        "strobe_latency_cycles_min": result["strobe_latency_min"],
+        "strobe_latency_cycles_max": result["strobe_latency_max"],
+        "strobe_div_errors": int(result["strobe_div_errors"] + result["strobe_div_stray"]),
     }
 
 
