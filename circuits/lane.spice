@@ -20,9 +20,9 @@ Xedge   dp dn inj_en wide ictlr edge vdd vss         edge_det
 Xpulse  edge injp injn ictlr vdd vss                 pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd vss ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd vss ring
-* The phases enter clkbuf one step early, so ck0 is ring phase 315 deg. Through
-* the channel the ring locks with p0 about 0.8 UI after the crossing at the
-* slicer input, and one step earlier puts the centre sample near mid-eye.
+* The phases enter clkbuf one step early, so ck0 is ring phase 315 deg. On the
+* first lane p0 locked about 0.8 UI after the crossing at the slicer input, and
+* one step earlier put the centre sample near mid-eye.
 Xclk    p7 p0 p1 p2 p3 p4 p5 p6 ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss clkbuf
 
 * ----------------------------------------------------------------------------

@@ -24,9 +24,9 @@ XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 * ----------------------------------------------------------------------------
 * Stage k drives p_k and p_k+4. The wrap from stage 3 to stage 0 is crossed
 * (p7 to the positive input) to give the inversion. injp is the tail of stage 3
-* and injn the tail of stage 1. With this pair the centre clock (p0 rising)
-* locks about 0.4 UI after the data crossing at tt, against 0.16 UI with
-* injection on stages 0 and 2.
+* and injn the tail of stage 1. Of the antiphase pairs this one puts the
+* centre clock nearest mid-eye (0.16 UI after the crossing with stages 0 and 2
+* on the first ring).
 .subckt ring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd vss
 X0   p7 p3 p0 p4 tail0 ictl vdd vss ring_stage
 X1   p0 p4 p1 p5 injn ictl vdd vss ring_stage_injected

@@ -80,67 +80,27 @@ twice the ring frequency and put p0 0.38 UI after the crossing.
 10. Lock range and pushing at ss
 ================================
 
-At ss the ring needs code 28, and with a fixed injection current the injected share of the tail
-current falls. The lock ranges then miss at ss (narrow +3.0 %, wide +5.25 %), and pushing is
-1.57 %/100 mV. A second attempt, run on a copy of the tree and not yet merged, makes the injection
-track the ring: pulse_gen's current sources mirror the DAC's copy bias node (net ictlr) instead of
-the bias block's 50 uA. The changes are listed in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Change
-   * - pulse_gen
-     - bias diode removed, sources gate on the ibias port, which the lane wires to ictlr; units
-       w=2 l=0.5 (about 1.15 DAC diode units each); narrow step m=3, extra wide step m=3, fixed
-       part and its dummy m=5
-   * - ring
-     - injected-stage tail reduced to w=2 l=2 m=1
-   * - ring_dac
-     - reference PMOS m=31 (unit 0.161 uA), base and its copy m=200 (32.3 to 52.3 uA)
-
-On the schematic the block benches then gave the figures below, measured with the same fixed-offset
-method. The whole lane was not run on this version, so it is not merged yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Pushing (%/100 mV)
-     - Narrow range (%)
-     - Wide range (%)
-     - Largest DAC step (%)
-   * - tt
-     - 14
-     - 1.08
-     - -9.0, +9.0
-     - -19.5, +16.5
-     - 1.48
-   * - ss
-     - 24
-     - 1.24
-     - -5.25, +4.5
-     - -12.75, +8.25
-     - 1.40
-   * - ff
-     - 5
-     - 0.89
-     - -10.1, +10.9
-     - -20.25, +21.75
-     - 1.53
+At ss the first lane needed code 28, and with a fixed injection current the injected share of the
+tail current fell, so the lock ranges missed at ss (narrow +3.0 %, wide +5.25 %) and pushing was
+1.57 %/100 mV. pulse_gen now gates its step on the DAC copy bias (net ictlr), one step of four
+units (one unit is half a DAC output unit), and the injected-stage tail is four units. Idle, the
+step sits on injn and a pulse moves it to injp, so the two tails swap exactly and a held edge moves
+the ring by under 0.003 %. With the ring, DAC and bias repairs of notes 13 to 16 the 1010 ranges
+are 13.5 % or more at every corner (inject bench, schematic), and pushing is 1.35 %/100 mV at ss
+(ring bench).
 
 11. Clock latency that does not follow the UI
 =============================================
 
-The delay from a data crossing to the centre clock is 0.33 UI at ff, 0.44 UI at tt and 0.58 UI at
-ss (1010 at the CTLE output, model bench). The edge detector's delay and the first clock-buffer
-stage are replica ring cells, but the CML-to-CMOS converters, the XOR and the clock inverters that
-follow them are plain CMOS, whose delay changes with the corner while the UI does not. This is not
-fixed yet. Making more of the path replica cells, or trimming the clock phase from the outer
-samples, are the candidates, and the model's margin comparison will show how much of the eye it
-costs.
+The delay from a data crossing to the centre clock was 0.33 UI at ff, 0.44 UI at tt and 0.58 UI at
+ss in the first lane, and is 0.26, 0.44 and 0.62 UI on the repaired clock path (inject bench,
+1010 at the CTLE output, narrow mode). The edge detector's delay and the first clock-buffer stage
+are replica ring cells, but the CML-to-CMOS converters, the XOR and the clock inverters are plain
+CMOS. Of the 102 ps added in the edge path and 64 ps in clkbuf between tt and ss, none follows the
+UI. A current-starved clkbuf input inverter stopped ck0 at ff, because the AC-coupled input swings
+only 0.22 Vpp there, and a starved drive stage left the corner trend unchanged at two units and
+stopped the clock at one. The fix still to be made is an edge XOR and clock path of CML replica
+stages with one converter at the end, which must remove about 270 ps between ss and ff.
 
 12. Start-up device weaker than sized
 =====================================
@@ -150,3 +110,91 @@ point at code 31 (tt, rstb low) shows about 96 uA, in triode, and only 2.8 mV be
 so the device barely unbalances the ring. The ring still reached its swing 0.47 to 1.25 ns after
 rstb rose in the three corner lane runs, which meets the 10 ns start. The comment now gives the
 measured current. A device that holds a clear imbalance is to be sized when the ring is drawn.
+
+13. Ring tail out of saturation at ss and -40 C
+===============================================
+
+At ss, -40 C and 1.71 V the ring's tail node sat at 0.19 to 0.37 V with a 0.85 V swing, so the
+tail left saturation and the DAC lost control of the frequency at the top codes. The ring's input
+pair is now LVT, which also cut the current span that the corners need from 1.83 to 1.58.
+
+14. DAC reference of another device size
+========================================
+
+A w=4 l=8 reference diode against mirror units of w=1 l=16 read 16 % off at tt, because the two
+sizes see different edge and short-channel effects. The reference is now built of the same unit as
+the first mirror stage.
+
+15. Standard PMOS mirrors starved at ss and -40 C
+=================================================
+
+The DAC's PMOS diode took 1.34 V at ss, -40 C and 1.71 V, and pushing rose to 4 to 6 %/100 mV.
+Every PMOS mirror of the DAC and the bias block is now LVT, and the bias mirrors are cascoded, which
+brought the bias block's own supply sensitivity from 1.2 to about 0.1 %/100 mV.
+
+16. Cascode switches of the geometric DAC
+=========================================
+
+The DAC switches each bit as the cascode of its branch. Standard-size cascodes saturated at code 31,
+which a base switch four times wider fixed. LVT switches that float when off leaked at ff and
+105 C, so every off unit now steers to a dump rail.
+
+17. Wide injection that moved the idle ring
+===========================================
+
+A wide mode built as a larger step changed the idle split of the two injected tails, and since the
+ring frequency is convex in the split, the idle ring moved with the mode (-0.31, -1.55 and +1.26 %
+at tt, ss and ff with a fixed correction current, and no single correction ratio fits ss and ff).
+Wide mode now keeps the step and doubles the pulse length, so the idle split never changes and
+the mode shift is below 1e-6 %.
+
+18. Equal lock ranges in narrow and wide mode
+=============================================
+
+Loading the edge detector's replica delay cell the way the next stage loads a ring cell lengthened
+the narrow pulse to about 0.33 UI, which raised the narrow 1010 range at ss from 6 % to above 11 %
+on the first ring, so the wide range is now about equal to the narrow one. Both meet their rows,
+but the PRBS7 range is not raised in proportion, because on PRBS7 the wander over the long runs
+between transitions sets the limit (pending row lock_range_narrow_prbs7_transistors).
+
+19. TRACK lost at the calibration residual
+==========================================
+
+With the code 0.8 % off, narrow injection (PRBS7 range about 2 % on the word model) flagged about
+40 of 64 words, and loss of lock fired long before a 1024-word drift block ended, so the lane
+cycled between ACQ and TRACK. Wider wide ranges did not help, since the fault is in TRACK. The
+drift loop now steps trim as soon as its sum reaches 8, then restarts its block. A loss of lock in
+the first window of TRACK also counts as a failed acquisition, so the cycling ends in FAIL with
+lock_timeout after four tries.
+
+20. Drift loop that acts late on PRBS31
+=======================================
+
+The outer samples sit 0.25 UI from the centre clock, so early and late flags appear only when the
+phase is near the edge of the lock range. On 1e6 PRBS31 bits with a 1 % ramp the model's ring
+slipped 9 times at the example parameters before the loop had stepped. A lower drift threshold or
+outer samples closer to the centre are the candidates. This is open (pending row
+drift_slips_prbs31).
+
+21. StrongARM latches balanced in the AC sweep
+==============================================
+
+With the slicer clocks held high in the CTLE's AC bench, every StrongARM settled at its balanced
+metastable point, because gmin and source stepping pull the latches back to balance even with a
+nodeset. The deck now sets gminsteps=0 and srcsteps=0 with a nodeset on each latch, and fails if
+a latch is not decided. The boost barely moved (10.937 dB balanced, 10.935 dB decided at tt).
+
+22. Back-end bench stopped after the data
+=========================================
+
+The back-end transient stopped with "Timestep too small" about 17 ns after the data ended, with and
+without KLU, with a PULSE or a PWL clock. The bench now stops 14 ns after the data ends. The cause
+is not found.
+
+23. DAC step from two codes
+===========================
+
+The mismatch bench first took the ring's slope d ln f / d ln I from two codes, which overstated the
+code-0 step by 8 % (1.50 % against 1.39 % from the 32-code sweep at tt). It now fits ln f against
+ln I over three codes (0, 16 and 31) and agrees with the sweep within 0.02 points.
+

@@ -7,8 +7,8 @@ Design review of the lane
 
 The plan of the lane was reviewed before design work, and again later by reading the plan against
 the specification. The findings are listed in the table below with the fix taken and the test or run
-that covers each. A run marked "to come" belongs to a part that is not built yet and stands on the
-pending list in ``signoff/pending``.
+that covers each. A row marked pending stands on the pending list in ``signoff/pending`` with its
+reason and attempts.
 
 .. list-table::
    :header-rows: 1
@@ -25,29 +25,32 @@ pending list in ``signoff/pending``.
      - high
      - The deser brings out its divide-by-5 state in Johnson code (div2..div0), and the count is
        five times the word clocks plus the change of state, 1280 counts a window.
-     - div2..div0 are built and run in the lane bench. The logic bench case with 625 MHz swept
-       across a step is to come, as is the calibration_error row.
+     - Logic bench case cal_sweep_one_step (625 MHz across a 1.6 % step in 0.05 % steps with
+       random window phase, every pick within 1 %, every count exact), and the calibration_error
+       row at every corner (the transistor frequency at the code the logic picks on the model).
    * - DR2
      - A DAC range above 625 MHz ends the search on code 0 without counting it, so no flag is
        raised.
      - high
      - A sixth window counts code 0, and cal_timeout is raised when the end code reads outside
        1 % of 1280.
-     - Logic bench cases for a range missing low and high, to come.
+     - Logic bench cases range_misses_low, range_misses_high, between_codes_0_and_1,
+       end_code_31_low_passes and end_code_0_high_passes, and the logic_dac_miss_timeout row.
    * - DR3
      - A time-out in TRACK drops a lane that tracks well, and a silent input passes as lock.
      - high
      - Time-outs on CAL and ACQ only. Lock needs a low disagreement rate and enough transitions.
-     - Logic bench cases for silence after CAL, input stopped in TRACK and 100 us of TRACK, to
-       come.
+     - Logic bench cases silence_after_cal, input_stopped_in_track, track_never_holds and
+       track_100us.
    * - DR4
      - A pulse current that flows only on transitions moves the ring's average tail current, so
        the lock window leaves 625 MHz.
      - high
-     - pulse_gen steers a constant current between the tails of two ring stages, split evenly
-       when idle or when inj_en is low.
+     - pulse_gen steers a constant current between the tails of two ring stages, and a pulse
+       swaps the two tails exactly (section 3, L3).
      - The model bench measures the lock edges in both modes on each side of the inj_en-low
-       frequency at the calibrated code.
+       frequency at the calibrated code, and the rows ring_shift_narrow, ring_shift_wide and
+       mode_shift hold the shifts under 0.3 %.
    * - DR5
      - Equal injection into the four tails cancels at 1.25 GHz.
      - high
@@ -60,15 +63,17 @@ pending list in ``signoff/pending``.
      - One DAC code in the drift loop eats the narrow range on PRBS7.
      - medium
      - ring_dac has two trim bits of a quarter LSB, moved only by the drift loop.
-     - The trim step is built. The model run of 1e6 PRBS7 and PRBS31 bits in TRACK is to come.
+     - The rows drift_slips_prbs7 and drift_slips_prbs31 (1e6 bits each in TRACK with ripple and
+       a 1 % ramp, model), and the logic bench case drift_steps_trim_then_code. PRBS31 still
+       slips on the model (pending).
    * - DR7
      - The clock path's absolute delay slows 1.4 to 1.7 times at ss and moves the sampling point.
      - high
      - The edge detector's delay and the first clock-buffer stage are replica ring cells on the
        DAC current.
-     - The model bench prints clock_latency_ps and clock_latency_ui at every corner: 0.33 UI
-       at ff, 0.44 UI at tt and 0.58 UI at ss, so the latency still moves with the corner (design
-       note 11). The margin_agreement row is to come.
+     - The model bench prints clock_latency_ui at every corner, and the row clock_centre holds it
+       to 0.05 UI of the eye centre. It still moves with the corner (pending, design note 11).
+       The model takes the measured latency. The margin_agreement row is pending.
    * - DR8
      - The resistor spread moves the termination to 84..117 ohm and the CTLE output common mode
        out of range.
@@ -110,27 +115,30 @@ The cases below came from a second reading of the plan. Each is listed with what
      - high
      - The logic description sets loss of lock in TRACK at 16 flagged words in 64 and the drift
        threshold at 8 in 1024.
-     - Logic bench case with a slow frequency ramp in TRACK, to come.
+     - Logic bench case drift_steps_trim_then_code (data rate rising 100 ppm/us steps trim,
+       then the code). The logic now steps trim as soon as the sum reaches 8 (design note 19).
    * - R2.2
      - PRBS7 holds words with a single transition, so a rule of two transitions in every word
        fails every 64-word window.
      - high
      - The logic description counts transitions over the whole 64-word window, at least 128.
-     - Logic bench case on PRBS7 and PRBS31, to come.
+     - Logic bench cases lock_prbs7 and lock_prbs31.
    * - R2.3
      - A word that changes on the wclk edge that captures it mixes two words in the logic.
      - high
      - The deser loads word, early and late on the ring edge at which wclk falls. The logic
        samples on the rising edge, half a word later.
-     - The lane bench samples the word at the rising edge of wclk. Input delays of the logic's
-       flow are to come.
+     - The lane bench samples the word at the rising edge of wclk, and the logic samples word,
+       early, late, div and sack on that edge. Input delays of the logic's flow come with the
+       flow (pending).
    * - R2.4
      - The PRBS7 row at every corner could pass on the schematic ring, although wiring can move
        the DAC code by more than the reserve.
      - high
-     - prbs7_errors stays pending until the ring, DAC and pulse generator are drawn and their
-       extracted view runs in the lane and in the code search.
-     - The pending row of prbs7_errors.
+     - The extracted-ring condition of prbs7_errors is carried by the drawn-block keys of the
+       pending list until the ring, DAC and pulse generator are drawn and their extracted view
+       runs in the lane and the code search.
+     - The pending key drawn_ring.
    * - R2.5
      - A swept-frequency transient overstates the lock range, because the phase slips some time
        after the limit is crossed.
@@ -142,9 +150,10 @@ The cases below came from a second reading of the plan. Each is listed with what
      - A count window pairs the word count and div from different instants, and a Johnson count
        of five states has one step in which two bits change.
      - medium
-     - The two-bit step (110 to 000) is stated in the lane's port table. The logic description
-       takes the window edges from one ring-synchronised strobe, with div latched on that edge.
-     - Logic bench case with random window phase, to come.
+     - The two-bit step (110 to 000) is stated in the lane's port table. The window edges come
+       from one strobe synchronised to the ring clock in deser, with div latched on that edge
+       and presented with sack at the next load edge (section 5, R3.5).
+     - Logic bench cases strobe_ring_phases and window_on_div_wrap, and the strobe_count row.
 
 3. Review of the first lane
 ===========================
@@ -168,7 +177,9 @@ benches.
        can't reach 625 MHz on cold slow silicon. No locked corner is cold and slow.
      - high
      - See section 5, R3.1.
-     - FIXES_L1
+     - The rows dac_spare_codes (code nearest 625 MHz between 2 and 29), dac_step and
+       dac_monotonic at tt, ss and ff, and the DAC sweep at the crossed corners (make crossed,
+       outside CI; README section 3).
    * - L2
      - The ring, lock and clock decks fed ring_dac and pulse_gen from ideal 50 uA sources. With the
        bias block's PMOS mirror in the deck, tt code 15 ran at -1.15 % instead of -0.32 % and
@@ -176,7 +187,7 @@ benches.
      - high
      - Every ring, lock, clock and pushing deck instantiates the bias block as the lane does. The
        bias mirrors are cascoded.
-     - FIXES_L2
+     - The pushing row at every corner, measured with the bias block in the deck.
    * - L3
      - The steered current shifted the ring (-0.73 % narrow, -5.36 % wide with the edge held
        high), so the lock range sat off centre, and the injection came from the 50 uA reference,
@@ -184,26 +195,30 @@ benches.
      - high
      - pulse_gen mirrors the DAC copy bias, and a pulse swaps the two injected tails exactly in
        both modes.
-     - FIXES_L3
+     - The rows ring_shift_narrow, ring_shift_wide and mode_shift at every corner.
    * - L4
      - PRBS7 gets less than half the 1010 range. At ss narrow mode held +-1 % and slipped at
        +1.5 %, against 1 % residual error, 200 ppm and about 0.6 % from ripple.
      - high
      - Narrow injection sized for a PRBS7 range of at least 2.5 % at ss.
-     - FIXES_L4
+     - The row lock_range_narrow_prbs7_transistors (fixed offsets, slip-checked, at ss), printed
+       at every corner, and the detuned lane.
    * - L5
      - The lane ran at the code nearest 625 MHz with no data offset, and its lock check compared
        the clock with its own mean phase, so a free ring at +0.03 % passed.
      - high
      - The lane's data is sent 1 % plus 200 ppm faster than twice the ring's free-running
        frequency, and lock is judged against the data edge grid over the whole compared window.
-     - FIXES_L5
+     - The rows lane_clock_slips and lane_flagged_words, and tests/test_lane.py, in which a free
+       ring at +-0.03 % fails the lock check.
    * - L6
      - The centre clock sat 0.33, 0.44 and 0.58 UI after the data crossing at ff, tt and ss, which
        used up the outer samples' distance to the crossings.
      - medium
-     - FIX_L6
-     - FIXES_L6
+     - The injection path keeps the replica delay cells and is biased from the DAC copy. The
+       converters, XOR and clock inverters are still CMOS, so the latency still moves with the
+       corner (pending, three attempts).
+     - The row clock_centre, and the lane row lane_flagged_words.
    * - L7
      - The lane bench preset the coupling at 1.2 V at every corner.
      - low
@@ -264,7 +279,7 @@ benches.
        codes 2 and 29.
      - high
      - See section 5, R3.1.
-     - FIXES_L1
+     - The row dac_spare_codes and the crossed-corner DAC sweep.
 
 5. Review of the changed clock path, count and training plan
 ============================================================
@@ -293,7 +308,8 @@ project's benches.
      - The swing reference was dropped and the diode-load ring kept. The DAC steps are a near-constant
        percentage of the present current, so 31 steps of at most 1.6 % span more than a linear
        DAC.
-     - FIXES_R31
+     - The row dac_spare_codes at tt, ss and ff, the dac_step and dac_monotonic rows, and the
+       crossed-corner sweep (make crossed).
    * - R3.2
      - A ring bias held by a slow loop hides supply pushing at the ripple's frequencies.
      - high
@@ -305,7 +321,8 @@ project's benches.
        lane's ring at tt -1.9 % and -7.4 %). ACQ then sees data up to 4.4 % from its idle
        frequency at ss.
      - high
-     - FIX_R33
+     - Wide injection lengthens the pulse instead of doubling the step, so the idle split is the
+       same in every mode.
      - The row mode_shift, with the ring-shift rows.
    * - R3.4
      - In a ring held to a replica swing the frequency falls with one stage's tail current, which
@@ -325,7 +342,8 @@ project's benches.
      - A phase select trained from the early and late flags after ACQ is circular, because a bad
        phase keeps ACQ from locking (about 37 of 64 words flagged at ff).
      - high
-     - FIX_R36
+     - No phase select. The clock path is to follow the UI in circuit, which is not yet met
+       (clock_centre pending).
      - The row clock_centre.
    * - R3.7
      - The training budget has little margin: a sixth window brings it to about 14.9 us.
