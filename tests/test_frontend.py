@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -180,9 +181,13 @@ class StateSim(FakeSim):
         self.responses = responses
         self.splits = splits
         self.state = None
+        self.workdir = Path(tempfile.mkdtemp())
 
     def run(self, name, body, expect=()):
         self.bodies.append(body)
+        if name.endswith("_start"):
+            (self.workdir / f"{name}.log").write_text("xdac.vcp = 1.2\nxsc0.outl = 0.75\n")
+            return {}
         self.state = name.rsplit("_", 1)[1]
         return {"points": 3, **latch_values(self.splits[self.state])}
 
@@ -203,7 +208,10 @@ def test_boost_reads_both_clock_states_and_keeps_the_smaller(sampling_zero, rese
     sim = StateSim({"sampling": response(sampling_zero), "reset": response(reset_zero)},
                    {"sampling": 1.8, "reset": 0.0})
     result = frontend.ctle_boost(sim, 15)
-    assert len(sim.bodies) == 2
+    assert len(sim.bodies) == 3
+    assert "print all" in sim.bodies[0]
+    assert "v(xdac.vcp)=1.2" in sim.bodies[1] and "gminsteps=0" in sim.bodies[1]
+    assert ".nodeset" not in sim.bodies[2]
     assert result["ctle_worst_state"] == state
     assert result["ctle_boost_db"] == min(result["ctle_boost_sampling_db"],
                                           result["ctle_boost_reset_db"])
@@ -220,6 +228,8 @@ def test_boost_with_an_undecided_latch_fails():
 
 def test_boost_without_its_columns_fails():
     sim = FakeSim({"points": 3, **latch_values(0.0)}, {"frequency": np.array([1e6, 1e7, 1e8])})
+    sim.workdir = Path(tempfile.mkdtemp())
+    (sim.workdir / "frontend_ac_sampling_start.log").write_text("xdac.vcp = 1.2\n")
     with pytest.raises((SimError, FrontendError)):
         frontend.ctle_boost(sim, 15)
 
@@ -248,8 +258,7 @@ def test_clock_state_sets_the_clock_level_and_the_nodeset():
     reset = frontend.netlist(code=15, clocks="reset")
     assert "Vclock   clock 0 {vdd}" in sampling
     assert "Vclock   clock 0 0" in reset
-    assert sampling.count("v(xs") == 6 and ".nodeset" in sampling
-    assert ".nodeset" not in reset
+    assert ".nodeset" not in sampling and ".nodeset" not in reset
 
 
 def test_code_bits_reach_the_dac():
@@ -315,3 +324,26 @@ def test_common_mode_from_the_operating_point():
               "op_ibias_ctle": 49e-6, "op_ibias_pg": 49e-6, "op_ibias_dac": 49e-6,
               "op_ifront": 0.3e-3}
     assert frontend.ctle_common_mode(FakeSim(values)) == pytest.approx(1.30)
+
+
+# ----------------------------------------------------------------------------
+# Decided latches from a plain operating point
+# ----------------------------------------------------------------------------
+def test_node_voltages_are_read_from_print_all():
+    text = "Doing analysis\nin = 1.000000e+00\nx1.c = 6.666667e-01\nv1#branch = -3.3e-04\n"
+    assert frontend.node_voltages(text) == {"in": 1.0, "x1.c": pytest.approx(0.6666667),
+                                            "v1#branch": -3.3e-04}
+
+
+def test_decided_latches_start_outside_the_slicers_and_hold_outl_low():
+    text = frontend.decided_latches({"xdac.vcp": 1.2, "xsc0.outl": 0.75, "v1#branch": 1e-3})
+    assert "v(xdac.vcp)=1.2" in text
+    assert "xsc0.outl)=0.75" not in text
+    assert "#" not in text
+    assert all(f"v(xs{slicer}.outl)=0" in text for slicer in frontend.SLICERS)
+    assert text.rstrip().endswith(".options gminsteps=0 srcsteps=0")
+
+
+def test_decided_latches_need_a_node():
+    with pytest.raises(frontend.FrontendError):
+        frontend.decided_latches({"xsc0.outl": 0.75})

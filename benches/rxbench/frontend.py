@@ -2,6 +2,7 @@
 # frontend.py    termination, CTLE boost and common mode
 # ============================================================================
 import math
+import re
 
 import numpy as np
 
@@ -85,12 +86,38 @@ def _load_lines(code, clocks):
             f"Cq_{slicer}    q_{slicer}  0 {VOTE_LOAD:g}",
             f"Cqb_{slicer}   qb_{slicer} 0 {VOTE_LOAD:g}",
         ]
-    if clocks == "sampling":
-        # Gmin and source stepping are turned off because they walk every latch
-        # back to balance. Newton then starts from the nodeset.
-        lines.append(".nodeset " + " ".join(f"v(xs{slicer}.outl)=0" for slicer in SLICERS))
-        lines.append(".options gminsteps=0 srcsteps=0")
     return "\n".join(lines) + "\n"
+
+
+def decided_latches(start):
+    """Nodesets and options that hold every latch decided in the operating point.
+
+    Gmin and source stepping are turned off because they walk every latch back
+    to balance. Without them Newton must start near a solution, so every node
+    outside the slicers starts from a plain operating point (start, node to
+    volts) and each latch from outl low.
+    """
+    nodes = {name: value for name, value in start.items()
+             if not name.startswith("xs") and "#" not in name}
+    if not nodes:
+        raise FrontendError("the plain operating point gave no node voltage")
+    settings = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+    settings += [f"v(xs{slicer}.outl)=0" for slicer in SLICERS]
+    lines = [".nodeset " + " ".join(settings[index:index + 6]) for index in range(0, len(settings), 6)]
+    return "\n".join(lines + [".options gminsteps=0 srcsteps=0"]) + "\n"
+
+
+NODE_LINE = re.compile(r"^\s*([a-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+
+
+def node_voltages(text):
+    """Node voltages from the output of ngspice's 'print all' after op."""
+    values = {}
+    for line in text.splitlines():
+        match = NODE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
 
 
 def netlist(test_current=0.0, code=LOAD_CODE, clocks="reset"):
@@ -229,7 +256,13 @@ def common_mode(v_outp, v_outn):
 # ----------------------------------------------------------------------------
 def _ac_response(sim, code, clocks, name):
     latches = [f"latch_{slicer}" for slicer in SLICERS]
-    body = netlist(code=code, clocks=clocks) + "\n".join([
+    body = netlist(code=code, clocks=clocks)
+    if clocks == "sampling":
+        sim.run(f"{name}_start", body + "\n".join([
+            ".control", "set num_threads=1", "op", "print all", "quit", ".endc"]))
+        start = (sim.workdir / f"{name}_start.log").read_text()
+        body += decided_latches(node_voltages(start))
+    body += "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
