@@ -198,6 +198,22 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
                        record=sim.workdir / "lane_run.json", context=context)
     for name, value in figures.items():
         emit(name, value)
+
+    # the model's sampling margin on the same bits, from this bench's own block runs
+    boost = frontend.ctle_boost(sim, code)
+    ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
+    pushing = abs(ring.pushing(sim, code, vdd))
+    latency = clock.clock_latency(sim, code)["latency_ui"]
+    narrow = modelrun.lane_lock_bound(
+        lambda offset: lock.locked_at(sim, code, 0, 2 * free * (1 + offset),
+                                      f"lane_lock_{offset * 1e4:+.0f}")[0])
+    params = modelrun.lane_params(modelrun.corner_name(), vdd, free, pushing, narrow, latency,
+                                  ctle["fhz"], ctle["gain"])
+    params_path = modelrun.write(sim.workdir / "lane_model_params.json", params)
+    model_mv = modelrun.lane_margin(params_path, sim.workdir / "lane_run.json",
+                                    figures["first_compared_ns"] * 1e-9)
+    emit("model_sampling_margin_mv", model_mv)
+    emit("margin_agreement_pct", modelrun.agreement_pct(model_mv, figures["sampling_margin_mv"]))
     emit("cpu_min", cpu_seconds() / 60)
 
 

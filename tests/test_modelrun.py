@@ -44,3 +44,34 @@ def test_garbled_parameters_fail_the_model_run(tmp_path):
     path = modelrun.write(tmp_path / "params.json", {"corner": "tt"})
     with pytest.raises(SimError):
         modelrun.model_figures(path, tmp_path)
+
+
+def test_lane_lock_bound_tries_both_sides_at_the_row_limit():
+    tried = []
+
+    def locked(offset):
+        tried.append(offset)
+        return True
+
+    assert modelrun.lane_lock_bound(locked) == (-4.0, 4.0)
+    assert tried == [-0.04, 0.04]
+
+
+@pytest.mark.parametrize("side", [-0.04, 0.04])
+def test_lane_lock_bound_fails_when_a_side_slips(side):
+    with pytest.raises(SimError):
+        modelrun.lane_lock_bound(lambda offset: offset != side)
+
+
+def test_lane_params_hold_the_lane_ring_and_the_narrow_bound():
+    data = modelrun.lane_params("tt", 1.8, 620e6, 0.6, (-4.0, 4.0), 0.45, [1e6, 1e8, 1e9],
+                                [0.0, 1.0, 10.0])
+    assert data["ring_frequencies_hz"][0] == pytest.approx(620e6)
+    assert len(data["ring_frequencies_hz"]) == 32
+    assert data["lock_wide_pct"] == data["lock_narrow_pct"] == [-4.0, 4.0]
+    assert data["clock_latency_ui"] == 0.45
+
+
+def test_agreement_is_relative_to_the_lane():
+    assert modelrun.agreement_pct(180.0, 200.0) == pytest.approx(10.0)
+    assert modelrun.agreement_pct(220.0, 200.0) == pytest.approx(10.0)

@@ -158,6 +158,36 @@ def corner_name():
 # ----------------------------------------------------------------------------
 # Lane bench: the model's margin on the lane's own bits
 # ----------------------------------------------------------------------------
+LANE_LOCK_BOUND = 0.04   # the narrow row's own limit, tried on each side
+
+
+def lane_lock_bound(locked_at_offset, bound=LANE_LOCK_BOUND):
+    """(low, high) narrow 1010 range in %, as a bound shown locked on each side.
+
+    The model's margin run needs only the pull near a 1 % detuning, so one
+    transient a side at the row's limit stands in for the bisection. A side that
+    does not hold at the bound fails the bench, because the lock row misses too.
+    """
+    sides = []
+    for sign in (-1.0, 1.0):
+        if not locked_at_offset(sign * bound):
+            raise SimError(f"narrow injection does not hold {sign * bound * 100:+.1f} % on 1010")
+        sides.append(sign * bound * 100)
+    return tuple(sides)
+
+
+def lane_params(corner, vdd, ring_hz, pushing, narrow, latency_ui, ctle_frequency, ctle_gain):
+    """Model parameters for the margin run of the lane bench.
+
+    The compared bits all run in narrow injection, and the run starts in
+    narrow (no wide bits), so the wide range takes the narrow bound. The ring
+    table holds the lane's own free-running frequency at every code, since the
+    margin run has no drift loop and never leaves the code.
+    """
+    return params(corner, vdd, [ring_hz * (1 + 1e-6 * code) for code in range(32)], 0.25,
+                  pushing, narrow, narrow, latency_ui, ctle_frequency, ctle_gain)
+
+
 def lane_margin(params_path, record_path, first_compared_s):
     """The model's sampling margin (mV) on the bits, rate and ring of a lane run."""
     if str(ROOT) not in sys.path:
@@ -171,10 +201,13 @@ def lane_margin(params_path, record_path, first_compared_s):
     skip = int(round((first_compared_s - record["first_bit_s"]) / ui))
     if not 0 <= skip < len(bits):
         raise SimError(f"first compared bit {skip} lies outside the {len(bits)} bits sent")
-    wide_bits = 0
-    for step in record["schedule"]:
-        if step["mode"] == "wide":
-            wide_bits = max(0, int(round((step["to_s"] - record["first_bit_s"]) / ui)))
     params = Params.from_json(params_path)
     return sampling_margin(params, bits, 1.0 / ui, float(record["free_running_hz"]), "narrow",
-                           skip=skip, wide_bits=wide_bits)
+                           skip=skip)
+
+
+def agreement_pct(model_mv, lane_mv):
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model.margin import agreement_pct as agreement
+    return agreement(model_mv, lane_mv)
