@@ -23,7 +23,9 @@ DATA_CM       = 1.275     # V, middle of the CTLE output range
 DATA_SWING    = 0.4       # V peak-to-peak differential
 IREF          = 50e-6     # A, into the bias block, as in the lane bench
 PHASE_LIMIT   = 0.05      # UI, largest phase wander over the window when locked
-BISECT_STEPS  = 5
+# Three halvings of the bracket read each side to 2.5 % (narrow) and 3 % (wide),
+# well inside the 4 and 8 % rows, at half the CPU time of five.
+BISECT_STEPS  = 3
 BRACKET       = {0: 0.2, 1: 0.24}    # outer end of each side's search, by wide
 TARGET        = 625e6     # Hz, calibration target
 
