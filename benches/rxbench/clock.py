@@ -35,7 +35,9 @@ DATA_WIRE = 10e-15
 # clock whose frequency moves between the judged cycles is not settled.
 FREE_STOP = 45e-9
 FREE_WINDOW = 16e-9
-LOCK_STOP = 120e-9
+# The ring pulls in within about 15 ns of narrow 1010 injection on every corner
+# run so far, and a ring still drifting at the window fails the lock check.
+LOCK_STOP = 64e-9
 LOCK_WINDOW = 24e-9
 LOCK_TOLERANCE = 2e-3
 LOCK_DRIFT = 0.05
