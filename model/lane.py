@@ -12,8 +12,10 @@ from .signal import pulse
 
 SAMPLE_OFFSETS  = (-0.25, 0.0, 0.25)   # UI, early, centre and late around the centre clock
 WORD_BITS       = 10
-DRIFT_WORDS     = 1024
-DRIFT_THRESHOLD = 8
+DRIFT_WORDS     = 4096
+DRIFT_THRESHOLD = 2
+DRIFT_LATENCY   = 6                    # words from the flagged word to the new trim
+CHUNK_WORDS     = 64
 SLIP_HYSTERESIS = 0.75                 # UI from the lock point that counts as a slip
 
 
@@ -131,8 +133,9 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
     """Run the lane over bits sent at data_rate_hz to a ring free-running at ring_hz.
 
     ramp_pct moves the ring linearly by that much over the record. With
-    drift_loop the trim follows the early and late words as in TRACK, and
-    steps the code when it runs out. The first wide_bits run in wide mode.
+    drift_loop the trim follows the early and late words word by word as in
+    TRACK, and steps the code when it wraps. The first wide_bits run in wide
+    mode, with the loop held.
     rail_mv, one value per UI, replaces the neighbours' ripple on the rail.
     """
     bits = _check(params, bits, data_rate_hz, ring_hz, mode)
@@ -166,7 +169,9 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
     step = params.trim_step_pct / 100.0
     rings = params.ring_frequencies_hz
 
-    window = DRIFT_WORDS * WORD_BITS if drift_loop else count
+    chunk = CHUNK_WORDS * WORD_BITS if drift_loop else count
+    loop = DriftLoop() if drift_loop else None
+    pending = None
     phase = phase0 if phase0 is not None else generator.uniform(-0.5, 0.5)
     anchor = float(math.floor(phase + 0.5))
     phases = np.empty(count)
@@ -176,20 +181,16 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
     slicer = np.empty((count, 3))
     sampled = np.empty(count, dtype=int)
     decisions = np.empty((count, 3), dtype=bool)
-    for start in range(0, count, window):
-        stop = min(start + window, count)
+    start = 0
+    while start < count:
+        stop = min(start + chunk, count)
+        if pending is not None:
+            stop = min(stop, pending[0] * WORD_BITS)
         factor = rings[code] / rings[first_code] * (1 + trim * step)
         detuning[start:stop] = data_rate_hz / (2.0 * base[start:stop] * factor) - 1.0
-
-        # phase, wide then the chosen mode
-        split = min(max(wide_bits - start, 0), stop - start)
-        pieces = ((start, start + split, wide), (start + split, stop, narrow))
-        for first, last, (k_low, k_high) in pieces:
-            if last > first:
-                phases[first:last], phase, anchor, count_slips = advance(
-                    phase, detuning[first:last], transition[first:last], crossing[first:last],
-                    k_low, k_high, anchor)
-                slips += count_slips
+        state = (phase, anchor)
+        phase, anchor, count_slips = _run_phase(phases, detuning, transition, crossing,
+                                                start, stop, wide_bits, wide, narrow, *state)
 
         # samples
         span = np.arange(start, stop)
@@ -201,15 +202,32 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
         sampled[start:stop] = np.where((index >= 0) & (index < count), index, -1)
         decisions[start:stop] = _decide(params, slicer[start:stop], generator, noise)
 
-        # drift loop, once a full window of words is in
-        if drift_loop and stop - start == window:
-            words = decisions[start:stop].reshape(DRIFT_WORDS, WORD_BITS, 3)
-            early = (words[:, :, 0] != words[:, :, 1]).any(axis=1)
-            late = (words[:, :, 2] != words[:, :, 1]).any(axis=1)
-            score = int(early.sum() - late.sum())
-            if abs(score) > DRIFT_THRESHOLD:
-                code, trim = _trim_step(code, trim, -1 if score > 0 else 1)
+        # drift loop, word by word as in the logic
+        if loop is not None:
+            cut = stop
+            for word in range(start // WORD_BITS, stop // WORD_BITS):
+                samples = decisions[word * WORD_BITS:(word + 1) * WORD_BITS]
+                early = bool((samples[:, 0] != samples[:, 1]).any())
+                late = bool((samples[:, 2] != samples[:, 1]).any())
+                direction = loop.word(early, late) if word * WORD_BITS >= wide_bits else 0
+                if direction:
+                    pending = (word + 1 + DRIFT_LATENCY, direction)
+                    cut = min(cut, pending[0] * WORD_BITS)
+                if (word + 1) * WORD_BITS >= cut:
+                    break
+
+            # rerun the phase up to the step, the samples already taken stand
+            if cut < stop:
+                phase, anchor, count_slips = _run_phase(phases, detuning, transition, crossing,
+                                                        start, cut, wide_bits, wide, narrow,
+                                                        *state)
+                stop = cut
+            if pending is not None and stop == pending[0] * WORD_BITS:
+                code, trim = _trim_step(code, trim, pending[1])
                 trims.append((stop, code, trim))
+                pending = None
+        slips += count_slips
+        start = stop
 
     vote = decisions.sum(axis=1) >= 2
     return Result(bits=bits, phase_ui=phases, detuning=detuning,
@@ -217,6 +235,53 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
                   slicer_mv=slicer, sampled=sampled, decisions=decisions,
                   vote=vote.astype(np.int8), early=decisions[:, 0] != decisions[:, 1],
                   late=decisions[:, 2] != decisions[:, 1], slips=int(slips), trims=trims)
+
+
+def _run_phase(phases, detuning, transition, crossing, start, stop, wide_bits, wide, narrow,
+               phase, anchor):
+    """Advance the phase over start to stop, wide then narrow; returns phase, anchor, slips."""
+    slips = 0
+    split = min(max(wide_bits - start, 0), stop - start)
+    for first, last, (k_low, k_high) in ((start, start + split, wide),
+                                         (start + split, stop, narrow)):
+        if last > first:
+            phases[first:last], phase, anchor, count = advance(
+                phase, detuning[first:last], transition[first:last], crossing[first:last],
+                k_low, k_high, anchor)
+            slips += count
+    return phase, anchor, slips
+
+
+class DriftLoop:
+    """Early minus late over blocks of words, a step as soon as the sum reaches the limit.
+
+    While a step is on its way to the sequencer (DRIFT_LATENCY words) the
+    sum runs on but no new step is sent, as with the busy handshake.
+    """
+
+    def __init__(self, words=None, limit=None):
+        self.words = DRIFT_WORDS if words is None else words
+        self.limit = DRIFT_THRESHOLD if limit is None else limit
+        if self.words < 1 or self.limit < 1:
+            raise LaneError("drift block and limit must be positive")
+        self.count = 0
+        self.sum = 0
+        self.busy = 0
+
+    def word(self, early, late):
+        """Take one word's flags; returns +1 (trim up), -1 (trim down) or 0."""
+        following = self.sum + int(early) - int(late)
+        busy = self.busy > 0
+        self.busy = max(self.busy - 1, 0)
+        if abs(following) >= self.limit and not busy:
+            self.count, self.sum, self.busy = 0, 0, DRIFT_LATENCY
+            return 1 if following < 0 else -1
+        if self.count == self.words - 1:
+            self.count, self.sum = 0, 0
+        else:
+            self.count += 1
+            self.sum = following
+        return 0
 
 
 def _decide(params, slicer_mv, generator, noise):

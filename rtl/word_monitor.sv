@@ -3,8 +3,8 @@
 // ============================================================================
 module word_monitor #(
     parameter int WINDOW_WORDS = 64,
-    parameter int DRIFT_WORDS  = 1024,
-    parameter int DRIFT_LIMIT  = 8
+    parameter int DRIFT_WORDS  = 4096,
+    parameter int DRIFT_LIMIT  = 2
 ) (
     input  logic        wclk,
     input  logic        rst_n,
@@ -31,7 +31,7 @@ module word_monitor #(
     logic        last_bit;
     logic        restart_seen;
     logic [3:0]  word_transitions;
-    logic [9:0]  drift_words;
+    logic [11:0] drift_words;
     logic signed [11:0] drift_sum;
     logic signed [11:0] drift_next;
 
@@ -99,11 +99,11 @@ module word_monitor #(
                 drift_sum   <= '0;
                 drift_send  <= 1'b1;
                 drift_up    <= drift_next < 0;
-            end else if (drift_words == 10'(DRIFT_WORDS - 1)) begin
+            end else if (drift_words == 12'(DRIFT_WORDS - 1)) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
             end else begin
-                drift_words <= drift_words + 10'd1;
+                drift_words <= drift_words + 12'd1;
                 drift_sum   <= drift_next;
             end
         end

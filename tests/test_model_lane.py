@@ -3,6 +3,7 @@
 # ============================================================================
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -128,12 +129,60 @@ def test_trim_wraps_into_the_code():
 
 def test_drift_loop_speeds_up_a_slow_ring():
     p = params()
-    bits = patterns.prbs7(4 * lane.DRIFT_WORDS * lane.WORD_BITS)
+    bits = patterns.prbs7(40_000)
     high = 0.95 * estimate.lock_range_prbs7(p)[1] / 100
     result = quiet(p, bits, high, drift_loop=True)
     assert result.trims, "no trim step near the edge of the range"
     code, trim = result.trims[-1][1:]
     assert code * 4 + trim > p.nearest_code(RING) * 4
+    assert result.trims[0][0] < 64 * lane.WORD_BITS, "no step in the first window"
+
+
+def feed(loop, flags):
+    return [loop.word(early, late) for early, late in flags]
+
+
+def test_drift_loop_steps_at_the_limit():
+    steps = feed(lane.DriftLoop(words=64, limit=3), [(True, False)] * 3)
+    assert steps == [0, 0, -1]
+    steps = feed(lane.DriftLoop(words=64, limit=3), [(False, True)] * 3)
+    assert steps == [0, 0, 1]
+
+
+def test_drift_loop_cancels_a_word_with_both_flags():
+    steps = feed(lane.DriftLoop(words=64, limit=2), [(True, True)] * 10 + [(False, True)] * 2)
+    assert steps == [0] * 11 + [1]
+
+
+def test_drift_loop_block_restarts():
+    quiet_words = [(False, False)] * 6
+    steps = feed(lane.DriftLoop(words=8, limit=2), [(True, False)] + quiet_words + [(True, False)])
+    assert steps[-1] == -1
+    steps = feed(lane.DriftLoop(words=8, limit=2),
+                 [(True, False)] + quiet_words + [(False, False), (True, False)])
+    assert steps == [0] * 9
+
+
+def test_drift_loop_holds_while_a_step_is_on_its_way():
+    loop = lane.DriftLoop(words=1024, limit=2)
+    steps = feed(loop, [(False, True)] * (2 + lane.DRIFT_LATENCY + 1))
+    assert steps[1] == 1
+    assert steps[2:-1] == [0] * lane.DRIFT_LATENCY
+    assert steps[-1] == 1, "sum ran on during the hold, so the step follows it"
+
+
+def test_drift_loop_matches_the_logic():
+    source = (ROOT / "rtl" / "word_monitor.sv").read_text()
+    values = dict(re.findall(r"parameter int (\w+)\s*=\s*(\d+)", source))
+    assert int(values["DRIFT_WORDS"]) == lane.DRIFT_WORDS
+    assert int(values["DRIFT_LIMIT"]) == lane.DRIFT_THRESHOLD
+
+
+def test_drift_loop_rejects_bad_settings():
+    with pytest.raises(LaneError):
+        lane.DriftLoop(words=0)
+    with pytest.raises(LaneError):
+        lane.DriftLoop(limit=0)
 
 
 # ----------------------------------------------------------------------------
@@ -263,6 +312,7 @@ def test_command_prints_figures():
     assert figures["assumed_noise_mv"] == 2.0
     assert 1.5 < figures["lock_narrow_prbs7_pct"] < 3.2
     assert figures["drift_slips_prbs7"] == 0
+    assert figures["drift_slips_prbs31"] == 0
 
 
 def test_command_fails_on_a_bad_file(tmp_path):

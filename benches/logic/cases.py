@@ -370,11 +370,14 @@ async def track_never_holds(dut):
 
 @cocotb.test()
 async def track_100us(dut):
-    """100 us of TRACK with no change of state (DR3)."""
+    """100 us of TRACK with no change of state (DR3), and trim within one step."""
     driver = await bring_up(dut, seed=3)
     assert await train(dut, driver) is not None
+    setting = 4 * int(dut.code.value) + int(dut.trim.value)
     seen = await watch_states(dut, 100, step_ns=80)
     assert seen == [TRACK] and int(dut.locked.value) == 1, f"states {seen}"
+    after = 4 * int(dut.code.value) + int(dut.trim.value)
+    assert abs(after - setting) <= 1, f"trim wandered from {setting} to {after}"
 
 
 @cocotb.test()
@@ -398,6 +401,34 @@ async def drift_steps_trim_then_code(dut):
     assert settings[-1][0] > code, f"code never stepped: {settings}"
     for (code_a, trim_a), (code_b, trim_b) in zip(settings, settings[1:]):
         assert 4 * code_b + trim_b == 4 * code_a + trim_a + 1, f"step {settings}"
+
+
+@cocotb.test()
+async def drift_steps_on_sparse_flags(dut):
+    """Two flagged words in one 4096-word block step trim once, in either direction."""
+    driver = await bring_up(dut, seed=3)
+    assert await train(dut, driver) is not None
+    await Timer(2, unit="us")
+    setting = 4 * int(dut.code.value) + int(dut.trim.value)
+
+    async def flag_and_wait(flags, words_after):
+        for gap, early, late in flags:
+            driver.forced_flags[driver.words + gap] = (early, late)
+        await Timer(8 * (max(gap for gap, _, _ in flags) + words_after), unit="ns")
+        return 4 * int(dut.code.value) + int(dut.trim.value)
+
+    # early words close together, the block restarts at the step
+    after = await flag_and_wait([(10, True, False), (20, True, False)], 40)
+    assert after == setting - 1, f"setting {setting} went to {after}"
+
+    # late words 2000 apart, one block
+    after = await flag_and_wait([(10, False, True), (2010, False, True)], 40)
+    assert after == setting, f"no step up, {after}"
+
+    # late words 4200 apart, two blocks
+    after = await flag_and_wait([(10, False, True), (4210, False, True)], 40)
+    assert after == setting, f"a step across a block end, {after}"
+    assert state(dut) == TRACK and int(dut.locked.value) == 1
 
 
 # ----------------------------------------------------------------------------

@@ -42,6 +42,7 @@ class LaneDriver:
         self.words = 0
         self.latches = []
         self.start_delay = None
+        self.forced_flags = {}       # word count: (early, late) in place of the model's
 
     def start(self):
         dut = self.dut
@@ -90,8 +91,9 @@ class LaneDriver:
                 self.latches.append(model.latched_cycle)
             dut.wclk.value = 0
             dut.word.value = sum(bit << i for i, bit in enumerate(word.bits))
-            dut.early.value = word.early
-            dut.late.value = word.late
+            early, late = self.forced_flags.pop(self.words, (word.early, word.late))
+            dut.early.value = early
+            dut.late.value = late
             dut.div.value = word.div
             dut.sack.value = word.sack
             self.words += 1
