@@ -80,7 +80,7 @@ module word_monitor #(
     // drift sum, early counts up and late down
     assign drift_next = drift_sum + 12'(early) - 12'(late);
 
-    // A step is taken as soon as the sum passes the limit, so a lane that
+    // A step is taken as soon as the sum reaches the limit, so a lane that
     // enters TRACK with its calibration residual steps trim within the first
     // 64-word window instead of losing lock before the block ends.
     always_ff @(posedge wclk or negedge rst_n)
