@@ -163,18 +163,23 @@ between transitions sets the limit (pending row lock_range_narrow_prbs7_transist
 With the code 0.8 % off, narrow injection (PRBS7 range about 2 % on the word model) flagged about
 40 of 64 words, and loss of lock fired long before a 1024-word drift block ended, so the lane
 cycled between ACQ and TRACK. Wider wide ranges did not help, since the fault is in TRACK. The
-drift loop now steps trim as soon as its sum reaches 8, then restarts its block. A loss of lock in
-the first window of TRACK also counts as a failed acquisition, so the cycling ends in FAIL with
-lock_timeout after four tries.
+drift loop now steps trim as soon as its sum reaches the limit, then restarts its block. A loss of
+lock in the first window of TRACK also counts as a failed acquisition, so the cycling ends in FAIL
+with lock_timeout after four tries.
 
-20. Drift loop that acts late on PRBS31
-=======================================
+20. Drift loop that acted late on PRBS31
+========================================
 
 The outer samples sit 0.25 UI from the centre clock, so early and late flags appear only when the
-phase is near the edge of the lock range. On 1e6 PRBS31 bits with a 1 % ramp the model's ring
-slipped 9 times at the example parameters before the loop had stepped. A lower drift threshold or
-outer samples closer to the centre are the candidates. This is open (pending row
-drift_slips_prbs31).
+phase is near the edge of the lock range, one at a time and hundreds of words apart, and then in a
+burst about five words before a slip, inside the loop's step latency. With a limit of 8 over
+1024-word blocks the model's ring slipped 6 to 10 times on 1e6 PRBS31 bits with a 1 % ramp.
+The model's loop had also differed from the logic's (whole-block sums, a strict limit and a step
+one block late), and now runs the logic's loop word by word. Settings tried on the model (PRBS31
+slips over seeds): 1024/8 gave 6, 7 and 10; 1024/4 gave 2, 1 and 2; 1024/2 gave 0, 0 and 1; 1024/1
+moved trim on a still PRBS31 signal. A limit of 2 over 4096-word blocks gave no slip in five seeds,
+no trim move on a clean signal, and is now in the logic and the model. Shorter blocks do not help,
+because each restart throws away the few flags gathered.
 
 21. StrongARM latches balanced in the AC sweep
 ==============================================

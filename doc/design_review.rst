@@ -64,8 +64,8 @@ reason and attempts.
      - medium
      - ring_dac has two trim bits of a quarter LSB, moved only by the drift loop.
      - The rows drift_slips_prbs7 and drift_slips_prbs31 (1e6 bits each in TRACK with ripple and
-       a 1 % ramp, model), and the logic bench case drift_steps_trim_then_code. PRBS31 still
-       slips on the model (pending).
+       a 1 % ramp, model), and the logic bench cases drift_steps_trim_then_code and
+       drift_steps_on_sparse_flags.
    * - DR7
      - The clock path's absolute delay slows 1.4 to 1.7 times at ss and moves the sampling point.
      - high
@@ -113,10 +113,11 @@ The cases below came from a second reading of the plan. Each is listed with what
      - A lane in TRACK collects at most 48 flags in 1024 words before loss of lock fires, so the
        drift loop, which needs 64, never steps.
      - high
-     - The logic description sets loss of lock in TRACK at 16 flagged words in 64 and the drift
-       threshold at 8 in 1024.
-     - Logic bench case drift_steps_trim_then_code (data rate rising 100 ppm/us steps trim,
-       then the code). The logic now steps trim as soon as the sum reaches 8 (design note 19).
+     - Loss of lock in TRACK is 16 flagged words in 64. The drift loop steps trim as soon as
+       early minus late over a 4096-word block reaches 2 in either direction (design notes 19
+       and 20).
+     - Logic bench cases drift_steps_trim_then_code (data rate rising 100 ppm/us steps trim,
+       then the code) and drift_steps_on_sparse_flags.
    * - R2.2
      - PRBS7 holds words with a single transition, so a rule of two transitions in every word
        fails every 64-word window.
