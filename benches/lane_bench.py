@@ -83,7 +83,8 @@ def model_bench(sim, vdd):
     params_path = modelrun.write(sim.workdir / "model_params.json", params)
     figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png")
     for name, value in figures.items():
-        emit(name, value)
+        # the slicer offset the model assumes, apart from the one measured above
+        emit("assumed_slicer_offset_mv" if name == "slicer_offset_mv" else name, value)
 
     idle_shift = [(shift["idle"][wide] / shift["calibrated"] - 1) * 100 for wide in (0, 1)]
     training_params = modelrun.training_params(
