@@ -8,7 +8,10 @@ tails move in antiphase at twice the ring frequency, so the steered current lock
 1.25 GHz edge grid of the data. There is no phase detector and no loop filter. Six StrongARM
 slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a two-of-three vote decides it, and a
 retimer and a 2:10 deserialiser give the word on a 125 MHz word clock, the ring divided by five.
-The blocks are hand-written SPICE subcircuits on the kit's devices.
+The blocks are hand-written SPICE subcircuits on the kit's devices. SystemVerilog logic trains the
+lane: it sets the DAC code by a binary search on a count of ring cycles, acquires in wide injection,
+tracks in narrow injection and trims the ring from the outer samples. A bit-by-bit Python model,
+built from the block benches of each corner, carries training and long runs.
 
 ## 1. Block diagram
 
@@ -16,9 +19,9 @@ The data path runs along the top and the recovered clock along the bottom.
 
 ```
  inp/inn ─► rx_term ─► ctle ─┬──────────────► slicer x6 ─► vote ─► retimer ─► deser ─► word[9:0], early, late
-                             │                     ▲ ck0..ck7                 ▲          wclk, div[2:0]
+                             │                     ▲ ck0..ck7                 ▲          wclk, div[2:0], sack ◄─ strobe
                              └─► edge_det ─► pulse_gen ─► ring ─► clkbuf ─────┴──────────┘
-                                              ▲ inj_en, wide  ▲ rstb
+                                 ▲ inj_en, wide              ▲ rstb
                                   iref ─► bias ─► ring_dac ◄── code[4:0], trim[1:0]
 ```
 
@@ -32,13 +35,19 @@ The lane top, `lane` in circuits/lane.spice, has the ports below.
 | iref | in | 50 uA reference current into the pin |
 | code[4:0] | in | ring DAC code |
 | trim[1:0] | in | ring trim of a quarter DAC step, moved by the drift loop |
-| wide | in | 1 selects the wide injection strength |
-| inj_en | in | 0 holds the steered current split, so the ring runs free |
+| wide | in | 1 doubles the injection pulse length (wide lock range) |
+| inj_en | in | 0 holds the steered current on its idle tail, so the ring runs free |
 | rstb | in | ring start-up, divider and flag reset, active low |
 | word[9:0], wclk | out | received word, word[0] first in time; loaded when wclk falls, sampled on its rising edge |
 | early, late | out | an outer sample disagreed with the centre during this word |
-| div[2:0] | out | divide-by-5 state 000, 001, 011, 111, 110; the step back to 000 changes two bits |
+| strobe | in | count strobe, a toggle from the logic; synchronised by two ring-clocked flops |
+| div[2:0] | out | divide-by-5 state (000, 001, 011, 111, 110) latched at the synchronised strobe, presented when wclk falls |
+| sack | out | toggles with each synchronised strobe, presented with div |
 | vdd, vss | supply | 1.8 V +-5 % |
+
+The training logic, `tuslock_logic` in rtl/, drives code, trim, wide, inj_en, rstb and strobe, and
+reads word, early, late, div and sack on wclk's rising edge. Its ports, states, registers and
+rules are in rtl/README.rst.
 
 ## 3. Results
 
@@ -94,28 +103,33 @@ as locked only when the ring's phase settles without a slip.
 
 ## 4. Use
 
-The project needs ngspice, Python 3 with venv, GNU make and `signoff`, the sign-off command
-installed on the design machines. `signoff run` judges every row of the specification at the three
-corners, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice, Icarus Verilog, Yosys, Python 3 with venv, GNU make and `signoff`, the
+sign-off command installed on the design machines. `signoff run` judges every row of the
+specification at the three corners, and only its last line SIGNOFF PASS means signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-These two commands do all the set-up on a fresh machine.
+The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the typical lane on transistors, prints bit errors, bits compared and energy per bit, and writes the eye to doc/eye_tt.png |
 | `make test` | runs the project's own tests, then `signoff run signoff/tuslockrx.toml` whole, and prints the pending list (this is what .ci/run calls) |
-
-`make model` runs the block benches at one corner (CORNER=tt, ss or ff), and `make channel`
-regenerates the channel netlist and its loss plot.
+| `make lane` | runs the lane on transistors at one corner (CORNER=tt, ss or ff) and writes its eye to doc/eye_CORNER.png |
+| `make model` | runs the block benches, the model and the training logic on the model at one corner |
+| `make logic` | runs the logic bench (cocotb on Icarus Verilog, closed around the word-level lane model) |
+| `make crossed` | runs the short block bench at the crossed corners, outside CI |
+| `make channel` | regenerates the channel netlist and its loss plot, byte for byte |
 
 ## 5. Contents
+
+The folders of the project are listed below.
 
 | Path | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the lane top; the ring's delay cell, ring_stage, has a file of its own because the edge detector and the clock buffer use it as their replica cell |
+| rtl/ | the training logic, one SystemVerilog module a file, and its document rtl/README.rst |
+| model/ | the bit-by-bit lane model, and the word-level lane model that the logic bench drives |
 | channel/ | the channel generator and the netlist it writes |
-| benches/ | the bench script, its measurement package, the mismatch bench and the logic bench |
+| benches/ | the bench script and its measurement package, the mismatch bench, the logic bench and the crossed-corner configuration |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, logic rules, design notes and plots |
+| doc/ | design review, design notes, the detuning budget and plots |
 | tests/ | the project's own tests, with the inputs they use in tests/cases/ |
