@@ -203,3 +203,16 @@ The mismatch bench first took the ring's slope d ln f / d ln I from two codes, w
 code-0 step by 8 % (1.50 % against 1.39 % from the 32-code sweep at tt). It now fits ln f against
 ln I over three codes (0, 16 and 31) and agrees with the sweep within 0.02 points.
 
+24. Clock buffer at ss and -40 C
+================================
+
+At ss, -40 C and 1.71 V the clock phase-spacing bench found no cycle with every clock near its
+slot. The ring oscillated, but clkbuf's input inverter, whose 11 kohm res_high_po bias resistor
+runs from its output back to its input, reached a gain of only 0.4 there, so ck0 and ck4 (fed from
+the injected stage with the smallest swing) stopped at 1.28 V and their vdd/2 crossings fell out
+of their slots. Lengthening the resistors from l=10 to l=30 (about 30 kohm) gives every clock its
+full swing at ss -40 C (spacing error -0.027 UI) and moves the locked corners little (spacing by
+0.0008 UI at most, latency 0.442 to 0.430 UI at tt, 0.624 to 0.621 at ss, unchanged at ff, clkbuf
+current 0.07 to 0.19 mA lower), on a clock bench run at each corner. The change is not merged yet,
+because the whole sign-off was not run on it.
+
