@@ -86,8 +86,8 @@ tail current fell, so the lock ranges missed at ss (narrow +3.0 %, wide +5.25 %)
 units (one unit is half a DAC output unit), and the injected-stage tail is four units. Idle, the
 step sits on injn and a pulse moves it to injp, so the two tails swap exactly and a held edge moves
 the ring by under 0.003 %. With the ring, DAC and bias repairs of notes 13 to 16 the 1010 ranges
-are 13.5 % or more at every corner (inject bench, schematic), and pushing is 1.35 %/100 mV at ss
-(ring bench).
+are 12 % or more at every corner (model bench, schematic), and pushing is 1.35 %/100 mV at ss
+(model bench).
 
 11. Clock latency that does not follow the UI
 =============================================
