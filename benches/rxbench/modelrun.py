@@ -181,8 +181,11 @@ def lane_params(corner, vdd, ring_hz, pushing, narrow, latency_ui, ctle_frequenc
 
     The compared bits all run in narrow injection, and the run starts in
     narrow (no wide bits), so the wide range takes the narrow bound. The ring
-    table holds the lane's own free-running frequency at every code, since the
-    margin run has no drift loop and never leaves the code.
+    table holds the lane's own free-running frequency at every code (rising by
+    1 ppm a code only because the parameters must rise), since the margin run
+    has no drift loop and never leaves the code. The trim step
+    (0.25 %) is likewise never used there. Neither is a measured figure, and
+    neither is printed.
     """
     return params(corner, vdd, [ring_hz * (1 + 1e-6 * code) for code in range(32)], 0.25,
                   pushing, narrow, narrow, latency_ui, ctle_frequency, ctle_gain)

@@ -207,7 +207,8 @@ table gives the CPU minutes of each bench run, from the first and last file of i
 This is over the 120 CPU-minutes aimed at for this stage and over the 180 budgeted for the whole
 CI with the drawn block, its bench, the flow and four faults still to come. The model bench spends
 about a third of its time in the lock-range bisections and the PRBS7 lock bench, and a seventh in the
-back-end transient. The lane bench spends about 20 minutes in the 340-bit transistor lane. The wall
+back-end transient. The lane bench spends about 18 to 25 minutes a corner in the 340-bit transistor lane and about
+4 in the block runs for the model's margin. The wall
 time is close to the 30-minute aim only because the six long runs go side by side on 8 cores; on 2
 cores it would be about 95 minutes.
 
