@@ -216,3 +216,30 @@ full swing at ss -40 C (spacing error -0.027 UI) and moves the locked corners li
 current 0.07 to 0.19 mA lower), on a clock bench run at each corner. The change is not merged yet,
 because the whole sign-off was not run on it.
 
+
+25. Detuned lane on the first clock path
+========================================
+
+With the first clock path, data sent 1.02 % fast slipped at ss (98 errors in 280 bits, four slips)
+and flagged 6 of 28 words at tt, because the ring bench that gave the code ran on an ideal 50 uA
+bias (0.8 % above the lane's own ring) and the narrow PRBS7 range at ss was about 1 %. With the
+bias block in every deck and the repaired injection, the whole sign-off run of commit 8e597ff gave
+no error and no slip at any corner, and no flagged word at tt and ff. At ss 27 of 28 words are
+still flagged, because the centre clock sits 0.12 UI late (note 11).
+
+26. CTLE operating point without stepping at ff
+===============================================
+
+With gmin and source stepping turned off to keep the slicer latches decided (note 21), the CTLE's
+AC deck failed its operating point at ff with a singular matrix at the DAC's cascode bias node,
+because Newton started from zero volts there. The deck now first takes a plain operating point and
+starts the decided-latch one from its node voltages outside the slicers, which converged at ff
+(boost 10.5 dB).
+
+27. Model bench past its time-out
+=================================
+
+The first whole sign-off run with the block, model and training steps stopped the model bench at
+its 30-minute time-out on a loaded machine. The bench was given 80 minutes, the lock bisection was
+cut from five to three halvings a side and the clock-latency run from 120 to 64 ns (the same
+latency at tt), which brought the model bench to about 30 CPU-minutes a corner.
