@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -59,15 +60,23 @@ def write(path, data):
     return path
 
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _run(command, source, workdir, timeout):
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    before = _children_cpu()
     try:
         result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
                                 timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
         raise SimError(f"{source} ran past {timeout} s") from None
     Path(workdir, f"{Path(source).stem}.log").write_text(result.stdout + result.stderr)
+    with Path(workdir, "cpu_seconds.txt").open("a") as handle:
+        handle.write(f"{Path(source).stem} {_children_cpu() - before:.1f}\n")
     if result.returncode != 0:
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
         raise SimError(f"{source} exited {result.returncode}: {' / '.join(tail)}")

@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -86,6 +87,7 @@ def run(name, body, workdir, header, netlist, includes=(), expect=(), timeout=36
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text(name, header, netlist, body, includes))
+    before = _children_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                                 text=True, timeout=timeout)
@@ -93,6 +95,9 @@ def run(name, body, workdir, header, netlist, includes=(), expect=(), timeout=36
         raise SimError(f"{name}: ngspice ran past {timeout} s") from None
     text = result.stdout + result.stderr
     log.write_text(text)
+    # CPU seconds of each deck, for the bench's time table
+    with (workdir / "cpu_seconds.txt").open("a") as handle:
+        handle.write(f"{name} {_children_cpu() - before:.1f}\n")
     if result.returncode != 0:
         raise SimError(f"{name}: ngspice exited {result.returncode}; see {log}")
     check_log(text, name)
@@ -101,6 +106,11 @@ def run(name, body, workdir, header, netlist, includes=(), expect=(), timeout=36
     if missing:
         raise SimError(f"{name}: no value printed for {', '.join(missing)}; see {log}")
     return values
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_table(path):
