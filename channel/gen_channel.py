@@ -12,10 +12,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# The fit runs on one BLAS thread to keep its sums in a fixed order. The
-# netlist then comes out the same byte for byte.
+# The fit runs on one BLAS thread with the AVX2 kernels, and numpy's AVX-512
+# loops are turned off, to keep its sums in a fixed order on any x86-64
+# machine. The fit is sensitive to the last bit, so the netlist then comes out
+# the same byte for byte.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
+os.environ["OPENBLAS_CORETYPE"] = "Haswell"
+os.environ["NPY_DISABLE_CPU_FEATURES"] = "X86_V4 AVX512_ICL AVX512_SPR"
 
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls

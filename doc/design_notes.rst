@@ -243,3 +243,34 @@ The first whole sign-off run with the block, model and training steps stopped th
 its 30-minute time-out on a loaded machine. The bench was given 80 minutes, the lock bisection was
 cut from five to three halvings a side and the clock-latency run from 120 to 64 ns (the same
 latency at tt), which brought the model bench to about 30 CPU-minutes a corner.
+
+30. Channel netlist that changed with the machine
+=================================================
+
+On a machine without AVX-512 the channel generator no longer rewrote channel/channel.spice byte for
+byte, and the project's channel test failed. The fit of the ladder and the T line is sensitive to
+the last bit of its sums, and numpy and OpenBLAS pick their vector kernels from the processor, so a
+machine with AVX-512 and one without ended in different fits (the last ladder section 35.1 against
+57.2 ohm, both within 0.026 dB of the target loss). The generator now fixes the OpenBLAS kernel to
+Haswell and turns numpy's AVX-512 loops off before it imports them, so every x86-64 machine with
+AVX2 runs the same sums, and the netlist was written again on that setting. On the typical lane the
+new channel moved the sampling margin from 277.3 to 279.8 mV and the energy from 8.278 to
+8.281 pJ/bit, with no error in 270 bits (lane bench at tt, commit of this note).
+
+31. Sign-off CPU time over its budget
+=====================================
+
+The whole CI took 178 to 186 CPU-minutes, against the 120 aimed at for this stage and the 180
+budgeted with the drawn block, the flow and four faults still to come. Each deck now logs its own
+CPU seconds (cpu_seconds.txt in the run folder), which showed where the model bench spends its
+time at tt on an idle machine: the back-end transient 300 s, the lock-range and PRBS7 bisections
+340 s, the two clock decks 153 s and the DAC sweep 115 s, of 1012 s. Three cuts were made, each
+checked on the model bench at tt against the run before it. The clock decks' largest step went
+from 5 to 10 ps (latency 0.4424 to 0.4435 UI, spacing within 0.0001 UI), the ring decks' from 10 to
+20 ps (every code's frequency 0.05 % lower, DAC steps within 0.002 %, pushing 0.585 to 0.583
+%/100 mV), and the back-end transient was cut from 75 to 61 ring cycles, the shortest run that
+still holds one count strobe in each word phase, with a largest step of 40 ps (setup margin 3317.8
+to 3313.5 ps, every word, flag and strobe still checked). The model bench came to 731 s at tt. A
+largest step of 40 ps in the lane deck raised the rail ripple it reports from 173 to 205 mVpp, so
+the lane deck keeps 20 ps, and a looser truncation tolerance (trtol 14) saved little, so it was
+not taken.

@@ -22,6 +22,7 @@ SAMPLE_CLOCKS = {
 }
 DECISION_DELAY = 250e-12
 STEP = 20e-12
+MAX_STEP = 40e-12
 
 WORD_PINS = [f"word{k}" for k in range(10)]
 FLAG_PINS = ["early", "late"]
@@ -37,6 +38,8 @@ LOAD_INDEX = 4
 SYNC_EDGES = 2
 STROBE_FIRST_CYCLE = 6
 STROBE_SPACING = 11
+# the shortest run that holds five strobes, one in each word phase
+BACKEND_CYCLES = STROBE_FIRST_CYCLE + (WORD_CYCLES - 1) * STROBE_SPACING + STROBE_SPACING
 STROBE_FRACTIONS = (0.30, 0.55, 0.40, 0.65, 0.50, 0.35, 0.60)
 STROBE_LATENCY = (2.0, 3.0)
 
@@ -272,7 +275,7 @@ def bench_body(early, centre, late, origin, release, stop, decision_delay=DECISI
         "Cload_wclk wclk 0 20f",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3e} {stop:.4e}",
+        f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
         f"meas tran digital_idd avg i(vdig) from={release + 2 * PERIOD:.4e} to={stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -332,7 +335,7 @@ def _strobe_figures(t, table, vdd, origin, strobe_times, falls, rises, stop):
     return result
 
 
-def check_backend(sim, n_cycles=75, seed=1, decision_delay=DECISION_DELAY):
+def check_backend(sim, n_cycles=BACKEND_CYCLES, seed=1, decision_delay=DECISION_DELAY):
     """Run vote, retimer and deser in one transient and compare every word.
 
     decision_delay is the time from a slicer clock to the start of its
@@ -430,7 +433,7 @@ def backend_passes(result):
 
 def main():
     sim = Sim.from_environment()
-    result = check_backend(sim, n_cycles=75, seed=1)
+    result = check_backend(sim, n_cycles=BACKEND_CYCLES, seed=1)
     print(f"digital_words       = {result['words']}")
     print(f"digital_word_errors = {result['word_errors']}")
     print(f"digital_flag_errors = {result['flag_errors']}")

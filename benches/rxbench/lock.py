@@ -337,13 +337,6 @@ def idle_running(sim, code, wide, enable=1):
     return measure.frequency(table["time"], table["ring"], start=FREE_START)
 
 
-def idle_running(sim, code, wide, enable=1):
-    """Ring frequency in Hz with edge_det on steady data, so no edge is seen."""
-    name = f"lock_idle_{code}_{int(wide)}_{int(enable)}"
-    table = _run(sim, name, FREE_STOP, code=code, wide=wide, enable=enable, rate=1.25e9, bits=[1])
-    return measure.frequency(table["time"], table["ring"], start=FREE_START)
-
-
 def calibrate(sim, target=TARGET):
     """Code nearest target with inj_en low, and the frequencies tried."""
     return nearest_code(lambda code: free_running(sim, code), target)

@@ -18,7 +18,7 @@ RELEASE = 1e-9
 # code 0 at ss -40 C.
 STOP = 24e-9
 SETTLE = 9e-9
-MAX_STEP = 10e-12
+MAX_STEP = 20e-12
 REFERENCE_CURRENT = 50e-6
 CTLE_BIAS_LOAD = ("XMctle ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 "
                   "ad=3.48 as=3.48 pd=24.58 ps=24.58")
