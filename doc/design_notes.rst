@@ -270,7 +270,8 @@ from 5 to 10 ps (latency 0.4424 to 0.4435 UI, spacing within 0.0001 UI), the rin
 20 ps (every code's frequency 0.05 % lower, DAC steps within 0.002 %, pushing 0.585 to 0.583
 %/100 mV), and the back-end transient was cut from 75 to 61 ring cycles, the shortest run that
 still holds one count strobe in each word phase, with a largest step of 40 ps (setup margin 3317.8
-to 3313.5 ps, every word, flag and strobe still checked). The model bench came to 731 s at tt. A
+to 3313.5 ps at tt, every word, flag and strobe still checked). With the new steps the model bench
+took 773 s at tt before the back-end run was shortened, and the 61-cycle run took 149 s at ss. A
 largest step of 40 ps in the lane deck raised the rail ripple it reports from 173 to 205 mVpp, so
 the lane deck keeps 20 ps, and a looser truncation tolerance (trtol 14) saved little, so it was
 not taken.
