@@ -272,6 +272,7 @@ from 5 to 10 ps (latency 0.4424 to 0.4435 UI, spacing within 0.0001 UI), the rin
 still holds one count strobe in each word phase, with a largest step of 40 ps (setup margin 3317.8
 to 3313.5 ps at tt, every word, flag and strobe still checked). With the new steps the model bench
 took 773 s at tt before the back-end run was shortened, and the 61-cycle run took 149 s at ss. A
-largest step of 40 ps in the lane deck raised the rail ripple it reports from 173 to 205 mVpp, so
-the lane deck keeps 20 ps, and a looser truncation tolerance (trtol 14) saved little, so it was
-not taken.
+largest step of 40 ps in the lane deck saved about a tenth of its 800 s but moved the start-up time
+it reports from 1.15 to 0.59 ns, the clock wander from 0.0099 to 0.0131 UI and the sampling margin
+by 4 mV, so the lane deck keeps 20 ps. A looser truncation tolerance (trtol 14) saved little, so it
+was not taken either.
