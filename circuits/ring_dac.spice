@@ -7,11 +7,16 @@
 * ----------------------------------------------------------------------------
 * Code to current
 * ----------------------------------------------------------------------------
-* Every code step is close to 2.2 % of the present current. Bits 4, 3 and 2
-* each switch the ratio of one mirror stage (44/31, 56/47, 48/44), so their
-* steps multiply. Bits 1 and 0 and the trims add units to the last stage,
-* which falls 0.1 % short of a product at code 3, so bits 2 to 4 are sized
-* on the sum they follow.
+* Every code step is close to 2.4 % of the switched current. Bits 4, 3 and 2
+* each switch the ratio of one mirror stage (54/37, 76/63, 45/41), so their
+* steps multiply. Bits 1 and 0 and the trims add units to the last stage.
+* Bits 2 to 4 are sized on the simulated sums they follow, because their
+* stage gains fall up to 3 % short of the unit ratios.
+*
+* A fixed 5 uA from the reference adds to each output, 14 % of the current
+* at code 0. It shrinks the relative steps at the low codes, where the ring's
+* frequency follows its current most steeply, so the frequency steps come out
+* nearly equal across the range (1.19 to 1.37 % at tt).
 *
 * Every multiplied device passes mult as well as m. The PDK divides the
 * mismatch of a device by sqrt(l*w*mult), so with m alone each array drew
@@ -23,30 +28,38 @@
 XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=80  mult=80   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.625 uA a unit
 
 * bit 4 stage, 0.625 uA units, L=16 against pushing
-XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=31  mult=31   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 19.4 uA
-XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=13  mult=13   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 44/31
+XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=37  mult=37   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 23.1 uA
+XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=17  mult=17   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 54/37
 XS4B  pa        vcn     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   mult=3    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS4S  pa        on4     n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 4
 XD4S  vdd       off4    n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 3 stage
-XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  mult=47   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=47  mult=47   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XPA
-XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=9   mult=9    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 56/47
+* The base copies 63/76 of the bit 4 current, which keeps the bit 2 diode
+* near its old current density. At 1:1 the diode sat at 0.97 V at ss, the
+* bit 3 cascodes kept only 0.19 V, and pushing at ss rose from 1.33 to
+* 1.49 %/100 mV.
+XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=76  mult=76   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=63  mult=63   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, 63/76 of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=13  mult=13   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 76/63
 XS3B  nb        vcp     p3b       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=6   mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS3S  nb        on3     p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 3
 XD3S  vss       off3    p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 2 stage
-XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  mult=44   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=44  mult=44   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
-XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 48/44
+XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=41  mult=41   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=41  mult=41   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
+XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 45/41
 XS2B  vbp       vcn     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  mult=12   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS2S  vbp       on2     n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 2
 XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * last stage diode
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=96  mult=96   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the unit of the output arrays
+* The last stage keeps L=4 units. L=8 cut the spread of the bit 0 and bit 1
+* steps by a third, but doubled the gate load on vbp and slowed the DAC after
+* a code change. After a step from code 16 to 8 at tt, a count window opened
+* 64 ns later then read the tail current 1.8 % off on average, against 1.1 %.
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=101 mult=101  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of the output arrays, 101 balances the spare codes of ss_cold and ff_hot_high
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
@@ -105,10 +118,10 @@ XFNT1 offt1     invt1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15     
 XFPT1 offt1     invt1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15                 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 mult=178  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=165 mult=165  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
 XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4                    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
 XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   mult=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.2 % of the base
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.4 % of the base
 XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   mult=8    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
 
 * ring array cascode switches
@@ -123,7 +136,7 @@ XSDC0 vss       off0    rc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 
 XSDC1 vss       off1    rc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=178 mult=178  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=165 mult=165  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
 XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4                    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   mult=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,6 +152,17 @@ XRDT0 vss       offt0   ct0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 
 XRDT1 vss       offt1   ct1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDC0 vss       off0    cc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDC1 vss       off1    cc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed offset
+* The offset has a mirror of its own from the reference and a cascode like
+* the array units. A PMOS gated from vcp took the bias diode's 1.1 V of gate
+* drive at ss with only 0.73 V across it.
+XNF   vfp       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four reference units, 2.5 uA
+XPD   vfp       vfp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=8   mult=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF   rf        vfp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=16  mult=16   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA into the ring tail diode
+XSF   iout      vcp     rf        vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQF   cf        vfp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=16  mult=16   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPF
+XRF   ictl_copy vcp     cf        vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ring tail diode and its copy
 XND   iout      iout    vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units against 6 in each ring tail

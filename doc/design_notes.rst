@@ -243,3 +243,285 @@ The first whole sign-off run with the block, model and training steps stopped th
 its 30-minute time-out on a loaded machine. The bench was given 80 minutes, the lock bisection was
 cut from five to three halvings a side and the clock-latency run from 120 to 64 ns (the same
 latency at tt), which brought the model bench to about 30 CPU-minutes a corner.
+
+29. DAC step under mismatch
+===========================
+
+The mismatch bench gave a worst DAC step of 1.81 % at tt (sample 1), with 4 of 8 samples above
+1.6 %, while the nominal steps at tt were 1.15 to 1.48 %. Part of the excess came from the netlist.
+The PDK divides the threshold mismatch of a device by sqrt(l*w*mult), and ring_dac gave its arrays
+m alone, so an array of m units drew the mismatch of a single unit. In a check deck of 40 devices
+of w=1 l=16 at tt, the drain current spread by 2.3 % (1 sigma) for one unit, 2.1 % for m=16 and
+0.52 % for m=16 with mult=16. Every multiplied device of ring_dac now passes mult as well as m.
+With that change alone the first DAC gives 1.46 to 1.57 %. The ring, ring_stage and pulse_gen
+netlists still hold one device each with m alone.
+
+A step from code c to c+1 adds the log-ratio errors of the stages that switch on and subtracts
+those of the stages that switch off. A stage with S switched units on B base units has a log-ratio
+error of S/(S+B) times sqrt(sigma_S^2 + sigma_B^2), where sigma is the relative current mismatch of
+each group. The following table gives the spread of each bit's ratio, ln(I(2^k)/I(0)), over the
+eight samples, from the tail currents that the bench prints (percent, 1 sigma).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10
+
+   * - DAC
+     - Bit 0
+     - Bit 1
+     - Bit 2
+     - Bit 3
+     - Bit 4
+   * - Attempt 1, m alone
+     - 0.11
+     - 0.21
+     - 0.26
+     - 0.68
+     - 1.00
+   * - Attempt 1, with mult
+     - 0.05
+     - 0.09
+     - 0.08
+     - 0.17
+     - 0.30
+   * - Attempt 2
+     - 0.04
+     - 0.06
+     - 0.08
+     - 0.18
+     - 0.30
+   * - Attempt 3
+     - 0.04
+     - 0.09
+     - 0.07
+     - 0.10
+     - 0.23
+
+Bit 4 spreads most, but the worst steps did not fall at code 15 to 16, whose nominal current step
+was 0.4 points smaller than the others. They fell at the low codes, where the ring's frequency
+follows its current most steeply (d ln f / d ln I of 0.67 at code 0 and 0.59 at code 31 at tt).
+These are codes 0 to 2, set by the bit 0 and bit 1 units of the last stage, and code 7 to 8, set by
+bit 3. Both are LVT PMOS arrays, whose threshold mismatch per unit (5.4 mV for w=1 l=4, 3.9 mV for
+l=8) is four to five times that of the w=1 l=16 NMOS units (1.0 mV).
+
+Attempt 2 built the last stage (its diode, both output arrays and the trims) of L=8 units instead
+of L=4, which cut the spread of the bit 0 and bit 1 steps by a third and met the row (1.46 to
+1.51 %). It doubled the gate load on vbp, however, and slowed the DAC after a code change. The
+sequencer opens its count window 64 ns (8 refclk periods) after it sets a code. After a step from
+code 16 to 8, the tail current averaged over a 2.048 us window opened 64 ns after the step was
+1.1 % off its final value with the first DAC and 1.9 % off with attempt 2 at tt. At ss an L=8
+last stage gave 2.1 % against 1.3 %. Attempt 2 was not kept for this reason.
+
+Attempt 3 keeps the L=4 last stage and makes the nominal frequency steps nearly equal. A fixed
+5 uA is added to the ring output and to its copy, from a mirror of its own on the reference and
+cascoded like the array units. It is 14 % of the current at code 0, so the relative current steps
+shrink toward code 0, where the ring is steepest. The switched part then takes steps of about
+2.4 % (an LSB of 4 units on a base of 165), and bits 2 to 4 were resized on the simulated sums they
+follow (45/41, 76/63 and 54/37). The largest nominal step fell from 1.48, 1.43 and 1.51 % to
+1.37, 1.33 and 1.39 % at tt, ss and ff. With the L=8 last stage as well, the same DAC gave 1.33 to
+1.40 % under mismatch, at the settling cost above.
+
+The first sizing of attempt 3 took the bit 3 base as a 1:1 copy of its diode (58/58). The bit 2
+diode then ran at 0.97 V at ss, which left 0.19 V across the bit 3 cascodes, and pushing at ss rose
+from 1.33 to 1.49 %/100 mV, close to its limit. The bit 3 base now copies 63/76 of the bit 4
+current, which brought the bit 2 diode back near its old current density and pushing at ss to 1.32
+%/100 mV.
+
+The mismatch bench gave the figures in the following table for the eight samples at tt
+(schematic, percent).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 8 8 8
+
+   * - DAC
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Attempt 1, m alone
+     - 1.81
+     - 1.48
+     - 1.74
+     - 1.68
+     - 1.69
+     - 1.56
+     - 1.49
+     - 1.40
+   * - Attempt 1, with mult
+     - 1.48
+     - 1.46
+     - 1.57
+     - 1.47
+     - 1.50
+     - 1.51
+     - 1.47
+     - 1.46
+   * - Attempt 2
+     - 1.48
+     - 1.46
+     - 1.51
+     - 1.47
+     - 1.49
+     - 1.48
+     - 1.47
+     - 1.47
+   * - Attempt 3
+     - 1.40
+     - 1.33
+     - 1.46
+     - 1.37
+     - 1.37
+     - 1.40
+     - 1.38
+     - 1.34
+
+The ring bench gave the nominal figures in the following table (schematic, code nearest 625 MHz,
+smallest and largest step in percent, pushing in %/100 mV at that code, DAC supply current at that
+code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 16 16 18 16
+
+   * - DAC
+     - Corner
+     - Code
+     - Smallest step (%)
+     - Largest step (%)
+     - Pushing (%/100 mV)
+     - DAC current (uA)
+   * - Attempt 1
+     - tt
+     - 16
+     - 1.15
+     - 1.48
+     - 0.58
+     - 201
+   * - Attempt 1
+     - ss
+     - 25
+     - 0.99
+     - 1.43
+     - 1.35
+     - 227
+   * - Attempt 1
+     - ff
+     - 8
+     - 1.23
+     - 1.51
+     - 0.62
+     - 169
+   * - Attempt 2
+     - tt
+     - 16
+     - 1.17
+     - 1.47
+     - 0.57
+     - 201
+   * - Attempt 2
+     - ss
+     - 25
+     - 1.02
+     - 1.43
+     - 1.33
+     - 227
+   * - Attempt 2
+     - ff
+     - 8
+     - 1.26
+     - 1.51
+     - 0.61
+     - 170
+   * - Attempt 3
+     - tt
+     - 16
+     - 1.19
+     - 1.37
+     - 0.58
+     - 211
+   * - Attempt 3
+     - ss
+     - 25
+     - 1.07
+     - 1.33
+     - 1.32
+     - 237
+   * - Attempt 3
+     - ff
+     - 8
+     - 1.23
+     - 1.39
+     - 0.63
+     - 178
+
+The DAC sweep at the crossed corners gave the figures in the following table (schematic, crossed
+configuration, code nearest 625 MHz and steps in percent).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 20 20
+
+   * - DAC
+     - Corner
+     - Code
+     - Smallest step (%)
+     - Largest step (%)
+   * - Attempt 2
+     - ss_cold
+     - 27
+     - 1.13
+     - 1.62
+   * - Attempt 2
+     - sf_cold
+     - 26
+     - 1.34
+     - 1.67
+   * - Attempt 2
+     - ff_hot_low
+     - 5
+     - 0.88
+     - 1.19
+   * - Attempt 2
+     - ff_hot_high
+     - 4
+     - 0.92
+     - 1.19
+   * - Attempt 3
+     - ss_cold
+     - 28
+     - 1.13
+     - 1.52
+   * - Attempt 3
+     - sf_cold
+     - 27
+     - 1.35
+     - 1.55
+   * - Attempt 3
+     - ff_hot_low
+     - 4
+     - 0.96
+     - 1.11
+   * - Attempt 3
+     - ff_hot_high
+     - 3
+     - 0.97
+     - 1.11
+
+Attempt 3 has 7160 um2 of gate area against 6400 um2 in the first DAC (8330 um2 in attempt 2),
+and draws 10 uA more at the calibrated code at tt (211 against 201 uA). Its new nodes belong to
+the offset mirror, and the ring tail bias (iout) and its copy gain one cascode drain each. Pushing
+stays within 0.03 %/100 mV of the first DAC at tt, ss and ff. The blocks bench gave ring shifts of
+at most 0.006 %, mode shifts below 1e-6 % and centre errors of -0.056, +0.132 and -0.230 UI at tt,
+ss and ff (-0.058 UI at tt with the first DAC).
+
+Attempt 3 settles as the first DAC did (1.06 % at tt and 1.29 % at ss on the same step), but
+every version settles too slowly for the 64 ns that the sequencer allows after a code change. The
+count that follows a large change is then biased toward the previous code by about 0.7 % of
+frequency, which can move the search's pick by one code. The model and the logic bench do not
+see this. A settling time of 64 refclk periods (512 ns) brings the window error after the same
+step below 0.01 % at tt.
