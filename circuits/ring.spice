@@ -12,7 +12,7 @@
 .subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
 XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ copy of ring_stage
 XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units; pulse_gen steers 4 more
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units; pulse_gen steers 4 more
 XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
