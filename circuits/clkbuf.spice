@@ -37,7 +37,7 @@ Cw_rep7 rep7 vss 3f $ wire estimate
 
 * ck0, slicer
 Xcc0   rep4 in0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf0   in0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in0 at the trip point
+Xrf0   in0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa0n   mid0   in0    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa0p   mid0   in0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb0n   drv0   mid0   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -48,7 +48,7 @@ Cw_ck0  ck0 vss 10f $ wire estimate
 
 * ck1, slicer
 Xcc1   rep5 in1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf1   in1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in1 at the trip point
+Xrf1   in1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa1n   mid1   in1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa1p   mid1   in1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb1n   drv1   mid1   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -59,7 +59,7 @@ Cw_ck1  ck1 vss 10f $ wire estimate
 
 * ck2, retimer and deser
 Xcc2   rep6 in2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf2   in2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in2 at the trip point
+Xrf2   in2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa2n   mid2   in2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa2p   mid2   in2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb2n   drv2   mid2   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -70,7 +70,7 @@ Cw_ck2  ck2 vss 20f $ wire estimate
 
 * ck3, slicer
 Xcc3   rep7 in3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf3   in3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in3 at the trip point
+Xrf3   in3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa3n   mid3   in3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa3p   mid3   in3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb3n   drv3   mid3   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -81,7 +81,7 @@ Cw_ck3  ck3 vss 10f $ wire estimate
 
 * ck4, slicer
 Xcc4   rep0 in4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf4   in4 mid4 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in4 at the trip point
+Xrf4   in4 mid4 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa4n   mid4   in4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa4p   mid4   in4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb4n   drv4   mid4   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -92,7 +92,7 @@ Cw_ck4  ck4 vss 10f $ wire estimate
 
 * ck5, slicer
 Xcc5   rep1 in5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf5   in5 mid5 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in5 at the trip point
+Xrf5   in5 mid5 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa5n   mid5   in5    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa5p   mid5   in5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb5n   drv5   mid5   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -103,7 +103,7 @@ Cw_ck5  ck5 vss 10f $ wire estimate
 
 * ck6, dummy
 Xcc6   rep2 in6 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf6   in6 mid6 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in6 at the trip point
+Xrf6   in6 mid6 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa6n   mid6   in6    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa6p   mid6   in6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb6n   drv6   mid6   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
@@ -114,7 +114,7 @@ Cw_ck6  ck6 vss 20f $ wire estimate
 
 * ck7, slicer
 Xcc7   rep3 in7 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf7   in7 mid7 vss sky130_fd_pr__res_high_po w=0.35 l=10                             $ 11 kohm holds in7 at the trip point
+Xrf7   in7 mid7 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
 XMa7n   mid7   in7    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
 XMa7p   mid7   in7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
 XMb7n   drv7   mid7   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
