@@ -147,6 +147,17 @@ def latency_figures(sim, code):
         emit(f"pulse_gen_current_{'wide' if wide else 'narrow'}_ma", pulse * 1e3)
 
 
+def latency_bench(sim, code=None):
+    if code is None:
+        code, _ = lock.calibrate(sim)
+    emit("inject_code", code)
+    start = cpu_seconds()
+    latency = clock.clock_latency(sim, code)
+    emit("clock_latency_ui", latency["latency_ui"])
+    emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    emit("cpu_latency_s", cpu_seconds() - start)
+
+
 def dac_bench(sim, vdd):
     frequencies, _, largest, smallest = calibrate(sim, vdd)
     emit("dac_step_max_pct", largest)
@@ -254,8 +265,10 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks"])
-    parser.add_argument("--code", type=int, help="DAC code of the probe bench")
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
+                                          "latency"])
+    parser.add_argument("--code", type=int,
+                        help="DAC code of the probe bench, or of the latency bench instead of calibrating")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
                         help="+1 sends the lane's data faster than twice the ring, -1 slower")
     arguments = parser.parse_args()
@@ -278,6 +291,8 @@ def main():
             ring_bench(sim, vdd)
         elif arguments.bench == "inject":
             inject_bench(sim, vdd)
+        elif arguments.bench == "latency":
+            latency_bench(sim, arguments.code)
         else:
             lane_bench(sim, vdd, arguments.detuning_sign)
     except (SimError, ValueError) as error:
