@@ -14,7 +14,7 @@ Xrep1  p1 p5 rep1 rep5 tail1 ictl vdd vss ring_stage
 Xrep2  p2 p6 rep2 rep6 tail2 ictl vdd vss ring_stage
 Xrep3  p3 p7 rep3 rep7 tail3 ictl vdd vss ring_stage
 
-* replica outputs, about 20 um each to the coupling caps, at 0.1 fF/um and a
+* replica outputs, about 20 um each to the converters, at 0.1 fF/um and a
 * margin of 1.5
 Cw_rep0 rep0 vss 3f $ wire estimate
 Cw_rep1 rep1 vss 3f $ wire estimate
@@ -25,21 +25,42 @@ Cw_rep5 rep5 vss 3f $ wire estimate
 Cw_rep6 rep6 vss 3f $ wire estimate
 Cw_rep7 rep7 vss 3f $ wire estimate
 
+* replica delay trim
+* A MIM load on each replica output lengthens the replica's delay, which
+* follows the UI, and puts the centre clock mid-eye at every corner.
+Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 38 fF, centres ck0 in the eye
+
 * ----------------------------------------------------------------------------
 * Clock paths
 * ----------------------------------------------------------------------------
-* Each clock is taken from the opposite replica output through three
-* inversions. The input inverter is AC coupled and self-biased at its own
-* trip point, so the ring's common mode and swing do not set the duty cycle.
+* Each clock is taken from its replica pair by a current-mode converter on
+* the replica bias, whose delay follows the ring current, and two inverters.
+* The converter compares the two phases, so the ring's common mode and swing
+* do not set the duty cycle. A leaker holds each pull-down diode while its
+* side carries no current, because the floating diode kept the lane's decks
+* from starting under KLU.
 * All eight paths are the same, so their delays track over corners. ck2's
 * longer wire and the retimer and deser clock pins come to about the load
 * of a slicer clock.
 
 * ck0, slicer
-Xcc0   rep4 in0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf0   in0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa0n   mid0   in0    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa0p   mid0   in0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt0    t0     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi0p   ia0    rep0   t0   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi0n   ib0    rep4   t0   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl0p   ia0    ia0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl0n   ib0    ib0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu0    mid0   ia0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm0p   ic0    ib0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm0n   ic0    ic0    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd0    mid0   ic0    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk0    ic0    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb0n   drv0   mid0   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb0p   drv0   mid0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc0n   ck0    drv0   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -47,10 +68,16 @@ XMc0p   ck0    drv0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck0  ck0 vss 10f $ wire estimate
 
 * ck1, slicer
-Xcc1   rep5 in1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf1   in1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa1n   mid1   in1    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa1p   mid1   in1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt1    t1     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi1p   ia1    rep1   t1   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi1n   ib1    rep5   t1   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl1p   ia1    ia1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl1n   ib1    ib1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu1    mid1   ia1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm1p   ic1    ib1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm1n   ic1    ic1    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd1    mid1   ic1    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk1    ic1    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb1n   drv1   mid1   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb1p   drv1   mid1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc1n   ck1    drv1   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -58,10 +85,16 @@ XMc1p   ck1    drv1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck1  ck1 vss 10f $ wire estimate
 
 * ck2, retimer and deser
-Xcc2   rep6 in2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf2   in2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa2n   mid2   in2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa2p   mid2   in2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt2    t2     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi2p   ia2    rep2   t2   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi2n   ib2    rep6   t2   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl2p   ia2    ia2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl2n   ib2    ib2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu2    mid2   ia2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm2p   ic2    ib2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm2n   ic2    ic2    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd2    mid2   ic2    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk2    ic2    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb2n   drv2   mid2   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb2p   drv2   mid2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc2n   ck2    drv2   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -69,10 +102,16 @@ XMc2p   ck2    drv2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck2  ck2 vss 20f $ wire estimate
 
 * ck3, slicer
-Xcc3   rep7 in3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf3   in3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa3n   mid3   in3    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa3p   mid3   in3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt3    t3     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi3p   ia3    rep3   t3   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi3n   ib3    rep7   t3   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl3p   ia3    ia3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl3n   ib3    ib3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu3    mid3   ia3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm3p   ic3    ib3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm3n   ic3    ic3    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd3    mid3   ic3    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk3    ic3    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb3n   drv3   mid3   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb3p   drv3   mid3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc3n   ck3    drv3   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -80,10 +119,16 @@ XMc3p   ck3    drv3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck3  ck3 vss 10f $ wire estimate
 
 * ck4, slicer
-Xcc4   rep0 in4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf4   in4 mid4 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa4n   mid4   in4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa4p   mid4   in4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt4    t4     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi4p   ia4    rep4   t4   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi4n   ib4    rep0   t4   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl4p   ia4    ia4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl4n   ib4    ib4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu4    mid4   ia4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm4p   ic4    ib4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm4n   ic4    ic4    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd4    mid4   ic4    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk4    ic4    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb4n   drv4   mid4   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb4p   drv4   mid4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc4n   ck4    drv4   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -91,10 +136,16 @@ XMc4p   ck4    drv4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck4  ck4 vss 10f $ wire estimate
 
 * ck5, slicer
-Xcc5   rep1 in5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf5   in5 mid5 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa5n   mid5   in5    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa5p   mid5   in5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt5    t5     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi5p   ia5    rep5   t5   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi5n   ib5    rep1   t5   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl5p   ia5    ia5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl5n   ib5    ib5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu5    mid5   ia5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm5p   ic5    ib5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm5n   ic5    ic5    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd5    mid5   ic5    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk5    ic5    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb5n   drv5   mid5   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb5p   drv5   mid5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc5n   ck5    drv5   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -102,10 +153,16 @@ XMc5p   ck5    drv5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck5  ck5 vss 10f $ wire estimate
 
 * ck6, dummy
-Xcc6   rep2 in6 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf6   in6 mid6 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa6n   mid6   in6    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa6p   mid6   in6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt6    t6     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi6p   ia6    rep6   t6   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi6n   ib6    rep2   t6   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl6p   ia6    ia6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl6n   ib6    ib6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu6    mid6   ia6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm6p   ic6    ib6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm6n   ic6    ic6    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd6    mid6   ic6    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk6    ic6    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb6n   drv6   mid6   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb6p   drv6   mid6   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc6n   ck6    drv6   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer
@@ -113,10 +170,16 @@ XMc6p   ck6    drv6   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck6  ck6 vss 20f $ wire estimate
 
 * ck7, slicer
-Xcc7   rep3 in7 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                   $ 34 fF, about 10x the input gate
-Xrf7   in7 mid7 vss sky130_fd_pr__res_high_po w=0.35 l=30                             $ 30 kohm, at 11 kohm the input inverter fell to a gain of 0.4 at ss -40 C
-XMa7n   mid7   in7    vss  vss  sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98   $ input inverter, small to keep the crowbar current low
-XMa7p   mid7   in7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ 2:1 puts the trip near vdd/2
+XMt7    t7     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, 1.5 ring_dac diode units
+XMi7p   ia7    rep7   t7   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMi7n   ib7    rep3   t7   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMl7p   ia7    ia7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
+XMl7n   ib7    ib7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMu7    mid7   ia7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2x pull-up
+XMm7p   ic7    ib7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMm7n   ic7    ic7    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XMd7    mid7   ic7    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2x pull-down
+XMk7    ic7    ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker, about 1/40 unit
 XMb7n   drv7   mid7   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38   $ fanout 2
 XMb7p   drv7   mid7   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ 2:1 for equal edges
 XMc7n   ck7    drv7   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 65 ps edges (20-80 %) into a slicer

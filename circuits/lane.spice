@@ -16,8 +16,8 @@ Xbias   iref ib_ctle ib_pg ib_dac vdd vss            bias
 * ----------------------------------------------------------------------------
 * Injection-locked clock
 * ----------------------------------------------------------------------------
-Xedge   dp dn inj_en wide ictlr edge vdd vss         edge_det
-Xpulse  edge injp injn ictlr vdd vss                 pulse_gen
+Xedge   dp dn inj_en wide ictlr a ab b bb vdd vss   edge_det
+Xpulse  a ab b bb injp injn ictlr vdd vss            pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd vss ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd vss ring
 * The phases enter clkbuf one step early, so ck0 is ring phase 315 deg. On the

@@ -1,8 +1,8 @@
 * ============================================================================
-* pulse_gen.spice    steered tail-injection current for the ring
+* pulse_gen.spice    XOR-steered tail-injection current for the ring
 * ============================================================================
 
-.subckt pulse_gen edge injp injn ibias vdd vss
+.subckt pulse_gen a ab b bb injp injn ibias vdd vss
 
 * step source
 * The source is four w=4 l=2 units on the ring_dac copy diode (two such
@@ -10,18 +10,20 @@
 * tail at every code and corner.
 XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units
 
-* steering switches
-* Idle the step sits on injn and a pulse moves it to injp, so the edge held
-* high gives the two tails of the edge held low, swapped, and the ring the
-* same frequency.
-XMW1  injp p1  s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ triode at full gate drive
-XMW2  injn n1  s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XOR steering
+* The step takes injp while a and b differ and injn while they agree. The
+* two levels are symmetric, so the edge held high gives the two tails of the
+* edge held low, swapped, and the ring the same frequency.
+XMA1  na   a    s1  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ triode, w=2 left the step source in triode at ss
+XMA2  nb   ab   s1  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1  injp bb   na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2  injn b    na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3  injp b    nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4  injn bb   nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* switch drive
-XMG1  n1  edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG2  n1  edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG3  p1  n1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG4  p1  n1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gate loads, so a and ab see the two gates that b and bb drive
+XMG1  vss  a    vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG2  vss  ab   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring
 * Pulse_gen is placed between the two injected stages, about 60 um of wire

@@ -168,8 +168,8 @@ def test_deck_wires_bias_and_copy_bias_as_the_lane():
     lines = {line.split()[0]: line.split() for line in body.splitlines() if line.startswith("X")}
     assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
-    assert lines["Xpulse"][4] == "ictlr"
-    assert lines["Xedge"][4:6] == ["wide", "ictlr"]
+    assert lines["Xpulse"][1:8] == ["a", "ab", "b", "bb", "injp", "injn", "ictlr"]
+    assert lines["Xedge"][3:10] == ["inj_en", "wide", "ictlr", "a", "ab", "b", "bb"]
     assert "Iref    vdd iref 5e-05" in body
 
 
@@ -177,8 +177,9 @@ def test_held_edge_deck_drops_edge_det():
     high = lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=1)
     low = lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=0)
     assert "edge_det" not in high and "Xpulse" in high
-    assert "Vedge   edge_s 0 {vdd*1}" in high
-    assert "Vedge   edge_s 0 {vdd*0}" in low
+    assert "Vb      b_s  0 {vdd*0}" in high and "Vbb     bb_s 0 {vdd*1}" in high
+    assert "Vb      b_s  0 {vdd*1}" in low and "Vbb     bb_s 0 {vdd*0}" in low
+    assert "Va      a_s  0 {vdd}" in high and "Va      a_s  0 {vdd}" in low
     with pytest.raises(LockError):
         lock.deck(13, 1, 0, 1.25e9, 25e-9, edge=2)
 
@@ -339,8 +340,8 @@ def test_injection_current_reads_both_meters(tmp_path):
     assert edge == pytest.approx(7.3e-4)
     assert pulse == pytest.approx(1.1e-4)
     body = sim.bodies[-1]
-    assert "Xedge   dp dn inj_en wide ictlr edge vdd_edge 0 edge_det" in body
-    assert "Xpulse  edge injp injn ictlr vdd vss_pulse pulse_gen" in body
+    assert "Xedge   dp dn inj_en wide ictlr a ab b bb vdd_edge 0 edge_det" in body
+    assert "Xpulse  a ab b bb injp injn ictlr vdd vss_pulse pulse_gen" in body
 
 
 def test_injection_current_without_meter_fails(tmp_path):

@@ -287,12 +287,13 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     start = stop - window
     section, slicers = _clock_section(sim)
 
-    # idle pulse generator, edge held low
+    # idle pulse generator, phase pairs held agreeing as with inj_en low
     injection = []
     if idle_injection:
         injection = [
             "Vedge edge 0 0",
-            "Xpulse edge injp injn ictlr vdd 0 pulse_gen",
+            "Vagree agree 0 {vdd}",
+            "Xpulse agree edge agree edge injp injn ictlr vdd 0 pulse_gen",
         ]
 
     probes = " ".join(f"v(ck{k})" for k in range(PHASES))
@@ -372,15 +373,15 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
             f"Cdn dn 0 {DATA_WIRE}",
             "Ven inj_en 0 {vdd}",
             f"Vwide wide 0 {{{wide}*vdd}}",
-            "Xedge dp dn inj_en wide ictlr edge vdd 0 edge_det",
-            "Xpulse edge injp injn ictlr vdd 0 pulse_gen",
+            "Xedge dp dn inj_en wide ictlr a ab b bb vdd 0 edge_det",
+            "Xpulse a ab b bb injp injn ictlr vdd 0 pulse_gen",
             ".control",
             "set num_threads=1",
             f"tran 2p {stop} 0 5p",
             "set wr_singlescale",
             "set wr_vecnames",
             "linearize",
-            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0) v(edge) v(p3) v(p7)",
+            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0) v(a) v(b) v(p3) v(p7)",
             "quit",
             ".endc",
         ])

@@ -74,7 +74,7 @@ def _load_lines(code, clocks):
         "Xdac     idac_in code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vddload 0 ring_dac",
         "",
         "* edge detector, enabled",
-        "Xedge    dp dn vddload 0 ictlr edge vddload 0 edge_det",
+        "Xedge    dp dn vddload 0 ictlr a ab b bb vddload 0 edge_det",
         "",
         "* slicers",
         f"Vclock   clock 0 {level}",

@@ -251,7 +251,8 @@ def deck(code, wide, enable, rate, stop, bits=None, edge=None):
     The bias block feeds ring_dac from 50 uA, and pulse_gen and edge_det take
     the DAC copy bias (ictlr), as in the lane. Each phase pair drives a
     replica stage, the first stage of clkbuf. With edge set to 0 or 1 the
-    edge net is held through a resistor and edge_det is left out.
+    phase pairs into pulse_gen are held through resistors, agreeing for 0 and
+    differing for 1, and edge_det is left out.
     """
     _check_code(code)
     if edge not in (None, 0, 1):
@@ -267,13 +268,19 @@ Vdatan  sn 0 {negative}
 Rdatap  sp dp {SOURCE_RES:g}
 Rdatan  sn dn {SOURCE_RES:g}
 Vmeter_edge vdd vdd_edge 0
-Xedge   dp dn inj_en wide ictlr edge vdd_edge 0 edge_det"""
+Xedge   dp dn inj_en wide ictlr a ab b bb vdd_edge 0 edge_det"""
         probes = ("let data = v(dp) - v(dn)\nwrdata lock.txt ring data\n"
                   f"meas tran edge_supply avg i(Vmeter_edge) from={stop / 2:.6e} to={stop:.6e}\n"
                   f"meas tran pulse_supply avg i(Vmeter_pulse) from={stop / 2:.6e} to={stop:.6e}")
     else:
-        front = f"""Vedge   edge_s 0 {{vdd*{int(edge)}}}
-Redge   edge_s edge {EDGE_RES:g}"""
+        front = f"""Va      a_s  0 {{vdd}}
+Vab     ab_s 0 0
+Vb      b_s  0 {{vdd*{1 - int(edge)}}}
+Vbb     bb_s 0 {{vdd*{int(edge)}}}
+Ra      a_s  a  {EDGE_RES:g}
+Rab     ab_s ab {EDGE_RES:g}
+Rb      b_s  b  {EDGE_RES:g}
+Rbb     bb_s bb {EDGE_RES:g}"""
         probes = "wrdata lock.txt ring"
     return f"""
 Vsupply vdd 0 {{vdd}}
@@ -287,7 +294,7 @@ Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
 Xbias   iref ib_ctle ib_pg ib_dac vdd 0 bias
 {CTLE_BIAS_LOAD}
 Vmeter_pulse vss_pulse 0 0
-Xpulse  edge injp injn ictlr vdd vss_pulse pulse_gen
+Xpulse  a ab b bb injp injn ictlr vdd vss_pulse pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring
 {loads}

@@ -118,6 +118,8 @@ def dac_circuit(vdd, code):
         f"Vctle      ib_ctle  0        {CTLE_BIAS_VOLTS:g}",
         "Vedge      edge_s   0        0",
         f"Redge      edge_s   edge     {ring.EDGE_RES:g}",
+        f"Vagree     agree_s  0        {vdd:.4f}",
+        f"Ragree     agree_s  agree    {ring.EDGE_RES:g}",
         f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {ring.RELEASE:g} 20p 20p 1 2)",
         "Vlow       low      0        0",
         "Vtail      mtail    0        0.5",
@@ -127,7 +129,7 @@ def dac_circuit(vdd, code):
         "Xbias  iref ib_ctle ib_pg ib_dac vdd 0 bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring",
-        "Xpulse edge injp injn ictlr vdd 0 pulse_gen",
+        "Xpulse agree edge agree edge injp injn ictlr vdd 0 pulse_gen",
         "Xmeas  low low mp mn mtail ictl vdd 0 ring_stage",
     ]
 

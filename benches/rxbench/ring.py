@@ -58,8 +58,8 @@ def bench_circuit(vdd, code=0, trim=0):
 
     The bias block feeds ring_dac as in the lane, from a 50 uA reference into
     iref, and its CTLE output drives a copy of the CTLE's bias diode. pulse_gen
-    runs from the DAC copy bias, and its edge input is held low through a
-    resistor, which is the lane's calibration condition.
+    runs from the DAC copy bias, and its phase pairs are held agreeing through
+    resistors, as edge_det holds them in the lane's calibration condition.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -72,6 +72,8 @@ def bench_circuit(vdd, code=0, trim=0):
         "Vpulse_ss  vss_pulse 0       0",
         "Vedge      edge_s   0        0",
         f"Redge      edge_s   edge     {EDGE_RES:g}",
+        f"Vagree     agree_s  0        {vdd:.4f}",
+        f"Ragree     agree_s  agree    {EDGE_RES:g}",
         f"Iref       vdd      iref     {REFERENCE_CURRENT:g}",
         f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {RELEASE:g} 20p 20p 1 2)",
     ]
@@ -80,7 +82,7 @@ def bench_circuit(vdd, code=0, trim=0):
         "Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
-        "Xpulse edge injp injn ictlr vdd vss_pulse pulse_gen",
+        "Xpulse agree edge agree edge injp injn ictlr vdd vss_pulse pulse_gen",
         CTLE_BIAS_LOAD,
     ]
 
