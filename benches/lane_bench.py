@@ -152,9 +152,7 @@ def latency_bench(sim, code=None):
         code, _ = lock.calibrate(sim)
     emit("inject_code", code)
     start = cpu_seconds()
-    latency = clock.clock_latency(sim, code)
-    emit("clock_latency_ui", latency["latency_ui"])
-    emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    latency_figures(sim, code)
     emit("cpu_latency_s", cpu_seconds() - start)
 
 

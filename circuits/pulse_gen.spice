@@ -16,7 +16,7 @@ XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8
 * edge held low, swapped, and the ring the same frequency.
 XMA1  na   a    s1  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide, so s1 keeps the step source saturated at ss
 XMA2  nb   ab   s1  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1  injp bb   na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ w=1, drains shared in pairs; w=4 on the tails gave 1.59 %/100 mV pushing at ss
+XMB1  injp bb   na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ drains shared in pairs, as w=4 gave 1.59 %/100 mV pushing at ss
 XMB2  injn b    na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMB3  injp b    nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMB4  injn bb   nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
