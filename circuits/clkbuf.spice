@@ -28,14 +28,14 @@ Cw_rep7 rep7 vss 3f $ wire estimate
 * replica delay trim
 * A MIM load on each replica output lengthens the replica's delay, which
 * follows the UI, and puts the centre clock mid-eye at every corner.
-Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
-Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, centres ck0 in the eye
+Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
 
 * ----------------------------------------------------------------------------
 * Clock paths
