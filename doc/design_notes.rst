@@ -213,8 +213,8 @@ the injected stage with the smallest swing) stopped at 1.28 V and their vdd/2 cr
 of their slots. Lengthening the resistors from l=10 to l=30 (about 30 kohm) gives every clock its
 full swing at ss -40 C (spacing error -0.027 UI) and moves the locked corners little (spacing by
 0.0008 UI at most, latency 0.442 to 0.430 UI at tt, 0.624 to 0.621 at ss, unchanged at ff, clkbuf
-current 0.07 to 0.19 mA lower), on a clock bench run at each corner. The change is not merged yet,
-because the whole sign-off was not run on it.
+current 0.07 to 0.19 mA lower), on a clock bench run at each corner. The change was merged, and
+note 28 then replaced the AC-coupled input inverter by a converter.
 
 
 25. Detuned lane on the first clock path
@@ -243,3 +243,128 @@ The first whole sign-off run with the block, model and training steps stopped th
 its 30-minute time-out on a loaded machine. The bench was given 80 minutes, the lock bisection was
 cut from five to three halvings a side and the clock-latency run from 120 to 64 ns (the same
 latency at tt), which brought the model bench to about 30 CPU-minutes a corner.
+
+28. Clock centre that moved with the corner
+===========================================
+
+The centre clock sat 0.274, 0.430 and 0.621 UI after the data crossing at ff, tt and ss (latency
+bench of commit 18d8d07, codes 8, 16 and 25, schematic). The ring is calibrated to 625 MHz at every
+corner, so its stages and their replicas keep their delay in UI, but the converters, gates and
+inverters between them did not. A locked 1010 block deck with probes on every stage gave the
+delays below (ps, schematic), of 275 ps between ff and ss in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12
+
+   * - Stage
+     - ff
+     - tt
+     - ss
+   * - edge_det converter
+     - 164
+     - 180
+     - 186
+   * - edge_det inverters, XNOR and NOR
+     - 189
+     - 233
+     - 293
+   * - pulse_gen switch drive
+     - 62
+     - 86
+     - 124
+   * - clkbuf after the replica, to ck0
+     - 21
+     - 80
+     - 148
+
+The path now holds no CMOS gate between the data and the injected current, and one pair of
+inverters in each clock.
+
+* edge_det keeps the two limiting replicas and the delay cells. A CML multiplexer on ring_stage
+  loads takes one delay cell in narrow mode and two in wide mode. Two current-mode converters on
+  the DAC copy bias (two diode units each) drive the undelayed pair a, ab and the delayed pair b,
+  bb from mirror legs, so no inverter makes a complement. With inj_en low the converter tails are
+  switched off and keepers hold a and b high and ab and bb low.
+* pulse_gen steers its step through two levels of switches, the lower on a and ab and the upper
+  on b and bb, to injp while the pairs differ and to injn while they agree. The path is
+  symmetric, so a held edge still swaps the two tails exactly.
+* clkbuf takes each clock from its replica pair by a current-mode converter (1.5 diode units) and
+  two inverters, in place of the AC-coupled inverter. A 48 fF MIM capacitor on each replica output
+  lengthens the replica delay, which follows the UI, and sets the mean latency mid-eye.
+
+On the same block deck (codes 8, 16 and 25) the ring phase now moves by 8 ps between ff and ss,
+and clkbuf by 50 ps, of which 22 ps are in its converter and 28 ps in its two inverters. These
+inverters are what remains to be removed.
+
+The model benches of commit 39a6756 (codes, centre error and pushing) and of commit 28372b6, whose
+lock and shift decks hold no clkbuf and so are unchanged by the trim, gave the figures below at
+the codes nearest 625 MHz (schematic). The centre clock meets its row at ff by 0.001 UI only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12
+
+   * - Figure
+     - ff
+     - tt
+     - ss
+   * - code, and ring error at the code (%)
+     - 9, +0.64
+     - 17, +0.05
+     - 26, -0.23
+   * - centre error (UI)
+     - -0.049
+     - +0.012
+     - +0.043
+   * - ring shift, narrow and wide (%)
+     - 0.0035
+     - 0.0004
+     - 0.0007
+   * - mode shift (%)
+     - 0.009
+     - 0.010
+     - 0.007
+   * - lock range, narrow and wide 1010 (%)
+     - 15 and 12
+     - 12.5 and 12
+     - 10 and 9
+   * - lock range, narrow PRBS7 on transistors (%)
+     - 1.25
+     - 1.875
+     - 1.875
+   * - pushing (%/100 mV)
+     - 0.50
+     - 0.60
+     - 1.43
+
+The edge detector draws about 1.33, 1.39 and 1.59 mA at ff, tt and ss and the pulse generator
+0.08 to 0.10 mA, locked on 1010 (block deck), against 0.70 to 0.93 mA and 0.10 to 0.13 mA before.
+The calibration residual takes part of the window. At ff the centre clock sat 0.027 UI earlier at
+code 9 (+0.64 %) than at code 8 (-0.82 %) on the same circuit (block deck).
+
+Several steps failed on the way.
+
+* A Gilbert-cell XOR on the replica outputs, with source followers into its lower pairs and into
+  the steering pair, did not switch. The replica outputs are nearly sine waves on 1010, so the
+  cell multiplied, and the followers (0.65 to 0.7 V of shift with body effect) left the tails of
+  the XOR and of the step source in triode at ss. The spread grew to 333 ps.
+* The converters' pull-down diodes float while their side carries no current, and the locked deck
+  stopped at its first time step with "Timestep too small" under KLU, not under Sparse. A leaker
+  of about 1/40 unit holds each of these diodes.
+* With inj_en in pulse_gen, as a series switch and a bypass to injn, the step source left
+  saturation at ss (mode shift 1.6 %). A bypass of matched resistance loaded injn alone and moved
+  the held-edge ring by 2.4 %, a dummy copy on injp raised the codes by two, and the step lost at
+  each crossing of the lower switches cut the PRBS7 range at the high side to 0 to 1.25 %. The
+  enable now acts in edge_det, and pulse_gen has two switches in series.
+* A 200 fF capacitor on the step source node held it during the crossings, but it loads the
+  injected tails through the switches, raised the codes by three to four and cut the wide range to
+  6 %.
+* Upper switches of w=4 on the injected tails raised pushing at ss to 1.59 %/100 mV (1.34 with the
+  old pulse generator). They are now w=1 with shared drains (1.43 at code 26, ring deck).
+
+At ss, -40 C and 1.71 V (not run in CI) the ring's balanced operating point at code 31 holds injn
+at 0.18 V, so the step source is in triode there with the old pulse generator (s1 at 0.135 V
+against a saturation voltage of 0.25 V, 91.5 uA) and more so with the new one, whose two switches
+in series leave 0.102 V and 75 uA (operating point only). The locked behaviour there has not been
+run.
