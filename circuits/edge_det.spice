@@ -27,8 +27,8 @@ XMM3 mn  d2p  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.
 XMM4 mp  d2n  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 XMS1 tm1 wideb sm1 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ triode select switch
 XMS2 tm2 wide  sm2 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1 sm1 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ a ring_stage tail
-XMT2 sm2 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XMT1 sm1 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 mult=6 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ a ring_stage tail
+XMT2 sm2 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 mult=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
 XMD1 mn  mn   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ring_stage loads
 XMX1 mn  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=10   l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 mp  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -41,7 +41,7 @@ XMI2 wideb wide vdd vdd sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=
 * ----------------------------------------------------------------------------
 * Each converter drives both phases of its pair from mirror legs, so the
 * pair needs no inverter and both edges follow the converter current.
-XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two ring_dac diode units, for the edge rate into the switch gates
+XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two ring_dac diode units, for the edge rate into the switch gates
 XMUE us  en   ust vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ enable, triode
 XMU1 ua  up   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fully switched by the ring swing
 XMU2 ub  un   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,7 +61,7 @@ XMKud ud  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as
 * ----------------------------------------------------------------------------
 * CML to CMOS, delayed, b = mp (copy of the undelayed converter)
 * ----------------------------------------------------------------------------
-XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDE ds  en   dst vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 da  mp   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD4 db  mn   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,7 @@
 * The source is four w=4 l=2 units on the ring_dac copy diode (two such
 * units), so the step is twice the DAC output and two thirds of a ring_stage
 * tail at every code and corner.
-XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units
+XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units
 
 * XOR steering
 * The step takes injp while a and b differ and injn while they agree. The
