@@ -72,8 +72,8 @@ reason and attempts.
      - The edge detector's delay and the first clock-buffer stage are replica ring cells on the
        DAC current.
      - The model bench prints clock_latency_ui at every corner, and the row clock_centre holds it
-       to 0.05 UI of the eye centre. It still moves with the corner (pending, design note 11).
-       The model takes the measured latency. The margin_agreement row is pending.
+       to 0.05 UI of the eye centre, met at every corner with the clock path of design note 28.
+       The model takes the measured latency.
    * - DR8
      - The resistor spread moves the termination to 84..117 ohm and the CTLE output common mode
        out of range.
@@ -216,9 +216,10 @@ benches.
      - The centre clock sat 0.33, 0.44 and 0.58 UI after the data crossing at ff, tt and ss, which
        used up the outer samples' distance to the crossings.
      - medium
-     - The injection path keeps the replica delay cells and is biased from the DAC copy. The
-       converters, XOR and clock inverters are still CMOS, so the latency still moves with the
-       corner (pending, three attempts).
+     - The edge path is made of ring_stage replicas and current-mode converters on the DAC copy
+       bias, whose outputs steer pulse_gen's step through two switch levels with no CMOS gate,
+       and every clock is taken through a current-mode converter and two inverters (design note
+       28, the fourth attempt). Only the two clock inverters do not follow the UI.
      - The row clock_centre, and the lane row lane_flagged_words.
    * - L7
      - The lane bench preset the coupling at 1.2 V at every corner.
@@ -343,8 +344,7 @@ project's benches.
      - A phase select trained from the early and late flags after ACQ is circular, because a bad
        phase keeps ACQ from locking (about 37 of 64 words flagged at ff).
      - high
-     - No phase select. The clock path is to follow the UI in circuit, which is not yet met
-       (clock_centre pending).
+     - No phase select. The clock path follows the UI in circuit (design note 28).
      - The row clock_centre.
    * - R3.7
      - The training budget has little margin: a sixth window brings it to about 14.9 us.
