@@ -685,3 +685,15 @@ largest step of 40 ps in the lane deck saved about a tenth of its 800 s but move
 it reports from 1.15 to 0.59 ns, the clock wander from 0.0099 to 0.0131 UI and the sampling margin
 by 4 mV, so the lane deck keeps 20 ps. A looser truncation tolerance (trtol 14) saved little, so it
 was not taken either.
+
+32. DAC span at ss and -40 C on the new clock path
+==================================================
+
+The crossed-corner run on the circuits of commit 8e0f6ff (make crossed) found the code nearest
+625 MHz at 31 at ss, -40 C and 1.71 V, where the top code gives 624.8 MHz, so no code is left to
+spare. The ring DAC's own runs (note 29) gave code 28 there on the earlier clock path. The
+pulse generator of note 28 adds its two switch levels and their drains to the injected tails,
+which raised the code by one at tt and ss and by three at this corner. The other end of the span
+is ff at 105 C and 1.89 V, at code 3, so the DAC can't be shifted as a whole. About 2 % more span,
+at steps that stay under 1.6 % with mismatch, is needed. Not mended yet (crossed_ss_cold pending).
+

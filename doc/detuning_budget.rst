@@ -19,29 +19,31 @@ row names the model.
      - Source
    * - residual calibration error after CAL
      - 1 % (the specification's condition); the search itself leaves at most half the largest
-       step plus one count, 0.76 + 0.08 %
-     - largest DAC step 1.51 % at ff (ring bench)
+       step plus one count, 0.70 + 0.08 %, and the DAC's settling before the count window can
+       add 0.1 to 0.25 % (pending, dac_settling)
+     - largest DAC step 1.40 % at ff (model bench)
    * - residual after the drift loop has trimmed
-     - half a trim step, at most 0.19 %
-     - trim step 0.30 to 0.37 % (ring bench)
+     - half a trim step, at most 0.18 %
+     - trim step 0.28 to 0.35 % (model bench)
    * - reference offset
      - 0.02 %
      - the specification's 200 ppm
    * - rail ripple through pushing, 60 mVpp
-     - +-0.41 % at ss
-     - pushing 1.35 %/100 mV at ss (ring bench)
-   * - rail ripple through pushing, as the lane bench sees it (about 150 mVpp at the lane's vdd)
-     - +-1.0 % at ss, peak
-     - lane bench ripple, first lane 136 to 155 mVpp
+     - +-0.43 % at ss
+     - pushing 1.44 %/100 mV at ss (model bench)
+   * - rail ripple through pushing, as the lane bench sees it (155 to 206 mVpp at the lane's vdd)
+     - +-1.1 % at ss, peak
+     - lane bench ripple
    * - idle shift between CAL, ACQ and TRACK
      - under 0.01 %
      - mode_shift and ring_shift rows (inject bench)
 
-Against a narrow PRBS7 range of 1.875 to 2.0 % on the high side at every corner (transistor PRBS7
-bench), the specification's condition (1 % + 0.02 % + 0.41 %) leaves 0.45 % at ss, and with the
-ripple the lane bench actually puts on the lane's vdd it leaves nothing before the drift loop has
-trimmed. After trimming the sum is about 0.6 % (with 60 mVpp) to 1.2 % (with 150 mVpp). The narrow
-range therefore needs the 2.5 % that the row asks for, which it misses (pending).
+Against a narrow PRBS7 range of 1.875 % on the high side at tt and ss and 1.25 % at ff (transistor
+PRBS7 bench, three halvings), the specification's condition (1 % + 0.02 % + 0.43 %) leaves 0.43 %
+at ss and nothing at ff, and with the ripple the lane bench actually puts on the lane's vdd it
+leaves nothing before the drift loop has trimmed. After trimming the sum is about 0.6 % (with
+60 mVpp) to 1.3 % (with 155 mVpp). The narrow range therefore needs the 2.5 % that the row asks for,
+which it misses (pending).
 
 2. Phase
 ========
@@ -58,11 +60,11 @@ the eye centre.
      - Size
      - Source
    * - clock latency error, zero detuning
-     - -0.06 (tt), +0.12 (ss), -0.24 UI (ff)
-     - clock_centre row, inject bench (pending)
+     - +0.015 (tt), +0.026 (ss), -0.030 UI (ff)
+     - clock_centre row, model bench
    * - Adler phase on PRBS7 at 1.02 % detuning
-     - about 0.08 UI (asin(1.02/2.0) / 2 pi)
-     - PRBS7 range 2.0 % (transistor PRBS7 bench)
+     - about 0.09 UI (asin(1.02/1.875) / 2 pi) at tt and ss, more at ff
+     - PRBS7 range 1.875 % (transistor PRBS7 bench)
    * - ripple through pushing, integrated between transitions
      - about 0.01 UI over a seven-bit run at +-1 %
      - pushing and ripple above
@@ -70,8 +72,11 @@ the eye centre.
      - 0.01 UI rms, assumed
      - the model's assumption, printed with its figures
 
-The sum at tt (0.06 + 0.08 + 0.01) stays inside 0.15 UI only when the signs oppose, and at ss and
-ff the latency error alone uses most or all of it, which flags words early or late and drives the
-drift loop to detune the ring to cancel the error. The latency error must come down to 0.05 UI
-(clock_centre row) before the phase budget closes. The latency also enters the model, which takes
-the measured figure at each corner.
+With the clock path of design note 28 the latency error stays under 0.03 UI at every corner, so
+the Adler phase of the detuning is the largest term. At tt and ss the sum (0.02 + 0.09 + 0.01 UI,
+with the random jitter on top) reaches the 0.15 UI to the crossings, and the lane bench flags 10 and
+22 of 27 words there (lane_flagged_words, pending). At ff the latency error is early and cancels
+part of it, and no word is flagged. The phase budget closes only with a wider PRBS7 range on the
+high side, which lowers the Adler term. The latency also enters the model, which takes the
+measured figure at each corner, and the drift loop trims the detuning, and with it the Adler
+phase, once TRACK has run some thousand words.

@@ -2,8 +2,9 @@
 
 tuslockrx is one receive lane of a network switch port, 1.25 Gb/s NRZ from the pad to a 10-bit
 word, on SKY130 at 1.8 V. Its clock is recovered by a four-stage differential ring at 625 MHz that
-data edges pull into lock. An XOR edge detector turns every data transition into a pulse, and a
-pulse generator then steers a constant current between the tails of ring stages 3 and 1. These
+data edges pull into lock. An edge detector presents the data and a copy delayed by one ring cell
+as current-mode pairs, and the pulse generator's two switch levels form their XOR, so every data
+transition steers a constant current between the tails of ring stages 3 and 1 for a pulse. These
 tails move in antiphase at twice the ring frequency, so the steered current locks the ring to the
 1.25 GHz edge grid of the data. There is no phase detector and no loop filter. Six StrongARM
 slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a two-of-three vote decides it, and a
@@ -56,7 +57,9 @@ and estimated wire loads, simulated in ngspice with KLU. No block is drawn yet, 
 from an extracted layout. Model figures come from the bit-by-bit model in model/, whose parameters
 are the block figures of the same bench at the same corner. Unless a table names another run, the
 figures come from the whole `signoff run signoff/tuslockrx.toml` that `.ci/run` made on a clean
-clone of commit 8e597ff, which ended SIGNOFF OPEN with every miss on the pending list. Figures in
+clone of commit 8e0f6ff. That run ended SIGNOFF FAIL only because the margin_agreement row, met at
+every corner there, still stood on the pending list. The list was then brought up to date, and the
+circuits and benches have not changed since. Figures in
 bold miss their limit. Those of binding rows stand on the pending list with their reason and
 attempts, and the stretch rows gate nothing.
 
@@ -78,22 +81,22 @@ figures of the three corners.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DAC code that the logic picked on the model, from transistor probes | 16 | 25 | 8 |  |
+| DAC code that the logic picked on the model, from transistor probes | 17 | 27 | 8 |  |
 | codes probed by the search | 5 | 5 | 5 |  |
-| free-running error at that code (%) | -0.50 | +0.26 | -0.05 | -1 to +1 |
-| data rate sent, 1.02 % faster than twice the ring (Mb/s) | 1256.4 | 1266.0 | 1262.1 |  |
+| free-running error at that code (%) | -0.14 | +0.46 | -0.58 | -1 to +1 |
+| data rate sent, 1.02 % faster than twice the ring (Mb/s) | 1261.0 | 1268.6 | 1255.4 |  |
 | PRBS7 bit errors through pads, channel and rail ripple | 0 | 0 | 0 | 0 |
-| bits compared after lock | 270 | 280 | 280 | at least 254 |
-| centre-clock wander against the data edge grid (UI) | 0.006 | 0.012 | 0.009 | under 0.05 |
+| bits compared after lock | 270 | 270 | 280 | at least 254 |
+| centre-clock wander against the data edge grid (UI) | 0.003 | 0.002 | 0.012 | under 0.05 |
 | slips against the data edge grid | 0 | 0 | 0 | 0 |
-| words flagged early or late, of the compared words | 0 | **27** | 0 | 0 |
-| sampling margin, transistors (mV) | 277.3 | 81.0 | 209.5 |  |
-| sampling margin, model on the same bits (mV) | 267.6 | 105.7 | 249.7 |  |
-| margin agreement (%) | 3.5 | **30.5** | 19.2 | at most 20 |
-| rail ripple at the lane's vdd (mVpp) | 173.0 | 184.1 | 224.6 | at least 60 |
-| energy per bit, all blocks and the 50 uA reference (pJ/bit) | 8.28 | 7.73 | 9.32 | at most 26 at tt |
-| ring start after rstb (ns) | 1.17 | 0.88 | 0.42 | under 10 |
-| clock locked to the data grid after rstb (ns) | 13.8 | 2.2 | 13.7 |  |
+| words flagged early or late, of the compared words | **10** of 27 | **22** of 27 | 0 of 28 | 0 |
+| sampling margin, transistors (mV) | 233.2 | 205.5 | 254.9 |  |
+| sampling margin, model on the same bits (mV) | 230.2 | 194.9 | 285.6 |  |
+| margin agreement (%) | 1.3 | 5.1 | 12.0 | at most 20 |
+| rail ripple at the lane's vdd (mVpp) | 206.4 | 154.6 | 195.3 | at least 60 |
+| energy per bit, all blocks and the 50 uA reference (pJ/bit) | 10.04 | 9.72 | 10.87 | at most 26 at tt |
+| ring start after rstb (ns) | 1.04 | 1.85 | 1.15 | under 10 |
+| clock locked to the data grid after rstb (ns) | 1.2 | 4.5 | 5.3 |  |
 | termination (ohm) | 99.9 | 116.2 | 84.7 | 84 to 117 |
 | CTLE output common mode (V) | 1.282 | 1.260 | 1.303 | 1.2 to 1.35 |
 
@@ -101,10 +104,11 @@ The eye at the slicer input at tt, folded on the recovered centre clocks, is in 
 (copied from that run's lane folder). A run of a few hundred bits proves no low error rate, and
 ngspice's devices are silent in a transient, so these runs count bits and estimate no rate. The
 PRBS7 rows are met on the schematic ring. The specification asks for the extracted ring, which
-stands open until the ring, DAC and pulse generator are drawn. At ss
-the lane decides every bit, but the late sample sits on the crossings in 27 of 28 words, because
-the centre clock runs 0.12 UI late there (section 3.2) and the detuning adds about 0.08 UI of
-Adler phase.
+stands open until the ring, DAC and pulse generator are drawn. At tt
+and ss the lane decides every bit, but the late sample reaches the crossings in 10 and 22 of 27
+words. The centre clock sits within 0.03 UI of the eye centre at zero detuning (section 3.2), and
+the data sent 1.02 % fast adds about 0.09 UI of Adler phase, because the transistor PRBS7 range on
+that side is only 1.875 %.
 
 ### 3.2 Blocks on transistors
 
@@ -116,20 +120,20 @@ and drift between two pattern periods. The table gives the figures of the three 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DAC range, pulse generator idle (MHz) | 499.6 to 754.4 | 455.0 to 670.6 | 556.7 to 850.6 | covers 625 |
-| code nearest 625 MHz | 16 | 25 | 8 | 2 to 29 |
-| largest DAC step (%) | 1.48 | 1.43 | 1.51 | at most 1.6 |
-| smallest DAC step (%) | 1.15 | 0.99 | 1.23 | at least 0.1 |
-| trim step (%) | 0.35 | 0.30 | 0.37 |  |
-| pushing, bias block in the deck (%/100 mV) | 0.58 | 1.35 | 0.62 | at most 1.5 |
-| ring shift, edge held high against low, narrow and wide (%) | 0.0027 | 0.0043 | 0.0035 | under 0.3 |
-| idle shift between inj_en low, narrow and wide (%) | 4.3e-07 | 5.2e-07 | 7.0e-07 | under 0.3 |
-| lock range, narrow, 1010, low and high side (%) | 15.0, 17.5 | 12.5, 12.5 | 15.0, 17.5 | at least 4 |
-| lock range, wide, 1010, low and high side (%) | 15.0, 15.0 | 12.0, 12.0 | 18.0, 18.0 | at least 8 |
-| lock range, narrow, PRBS7, transistors, low and high side (%) | 3.12, 1.88 | **3.12, 1.88** | 3.75, 1.88 | at least 2.5 at ss |
-| centre clock after the data crossing, 1010 (UI) | 0.442 | 0.624 | 0.274 |  |
-| centre clock from the eye centre (UI) | **-0.058** | **+0.124** | **-0.226** | within 0.05 |
-| clock phase spacing error (UI) | -0.023 | -0.025 | -0.021 | under 0.04 |
+| DAC range, pulse generator idle (MHz) | 500.1 to 742.9 | 454.3 to 656.4 | 558.1 to 840.8 | covers 625 |
+| code nearest 625 MHz | 17 | 27 | 8 | 2 to 29 |
+| largest DAC step (%) | 1.37 | 1.31 | 1.40 | at most 1.6 |
+| smallest DAC step (%) | 1.17 | 1.07 | 1.23 | at least 0.1 |
+| trim step (%) | 0.33 | 0.28 | 0.35 |  |
+| pushing, bias block in the deck (%/100 mV) | 0.59 | 1.44 | 0.50 | at most 1.5 |
+| ring shift, edge held high against low, narrow and wide (%) | 0.0024 | 0.0022 | 0.0045 | under 0.3 |
+| idle shift between inj_en low, narrow and wide (%) | 0.0091 | 0.0071 | 0.0095 | under 0.3 |
+| lock range, narrow, 1010, low and high side (%) | 12.5, 17.5 | 10.0, 12.5 | 15.0, 17.5 | at least 4 |
+| lock range, wide, 1010, low and high side (%) | 15.0, 12.0 | 12.0, 9.0 | 15.0, 12.0 | at least 8 |
+| lock range, narrow, PRBS7, transistors, low and high side (%) | 3.12, 1.88 | **3.12, 1.88** | 3.12, 1.25 | at least 2.5 at ss |
+| centre clock after the data crossing, 1010 (UI) | 0.515 | 0.526 | 0.470 |  |
+| centre clock from the eye centre (UI) | +0.015 | +0.026 | -0.030 | within 0.05 |
+| clock phase spacing error (UI) | -0.023 | -0.023 | -0.021 | under 0.04 |
 | CTLE boost at 625 MHz over DC, slicers as load (dB) | 10.9 | 11.4 | 10.5 | at least 7 at ss |
 | slicer decision time, 20 mV (ps) | 222 | 287 | 167 | at most 300 |
 | back-end word and flag errors | 0 | 0 | 0 | 0 |
@@ -140,25 +144,25 @@ and drift between two pattern periods. The table gives the figures of the three 
 The model figures below are those of the model bench at each corner, on that corner's block
 figures. The BER estimate assumes a slicer offset of 20 mV (the mismatch row's limit), 2 mV rms of
 slicer noise, 2 mV rms of white rail noise and 0.01 UI rms of random clock jitter, with 60 mVpp of
-neighbour-lane ripple through the measured pushing. At tt and ff every Gaussian term lies below
+neighbour-lane ripple through the measured pushing. At every corner each Gaussian term lies below
 1e-300, which the model prints as -300. The training time is the logic in Icarus on the word-level
 model with the corner's DAC table, from reset release to the end of the first clean 64-word window
 in TRACK. The training trace at tt is in doc/training_tt.png and the bathtub at tt in
 doc/bathtub_tt.png (both made from that run's model folder at tt, the trace by `python -m model
-training`). The model's PRBS7 range (about 3 to 4 %) is wider than the transistors' (1.88 % on the
+training`). The model's PRBS7 range (about 3 to 4 %) is wider than the transistors' (1.25 to 1.88 % on the
 high side), so the model is optimistic on PRBS7 pull; the BER row is judged with the 1 % residual
 error, inside both.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time, reset to narrow lock (us) | 12.62 | 12.65 | 12.62 | at most 15 |
-| code the logic picked on the model | 16 | 25 | 8 |  |
-| free-running error at that code, transistors (%) | -0.50 | +0.26 | -0.05 | -1 to +1 |
-| BER estimate, PRBS7, 200 ppm, 1 % residual (log10) | -300 (floor) | -267 | -300 (floor) | at most -12 |
-| smallest sampled margin in that run (mV) | 296 | 165 | 221 |  |
-| lock range, narrow, PRBS7, model, low and high side (%) | -4.35, 3.86 | -3.86, 3.10 | -4.25, 4.13 | stretch |
-| rms clock jitter, narrow (% UI) | **3.85** | **3.92** | **2.29** | at most 2, stretch |
-| rms clock jitter, wide (% UI) | 3.56 | 3.76 | 2.55 | stretch |
+| training time, reset to narrow lock (us) | 12.63 | 12.63 | 12.64 | at most 15 |
+| code the logic picked on the model | 17 | 27 | 8 |  |
+| free-running error at that code, transistors (%) | -0.14 | +0.46 | -0.58 | -1 to +1 |
+| BER estimate, PRBS7, 200 ppm, 1 % residual (log10) | -300 (floor) | -300 (floor) | -300 (floor) | at most -12 |
+| smallest sampled margin in that run (mV) | 278 | 240 | 296 |  |
+| lock range, narrow, PRBS7, model, low and high side (%) | -3.93, 3.86 | -3.36, 3.10 | -4.25, 4.13 | stretch |
+| rms clock jitter, narrow (% UI) | **3.51** | **3.56** | **2.29** | at most 2, stretch |
+| rms clock jitter, wide (% UI) | 3.19 | 3.27 | 1.88 | stretch |
 | slips in 1e6 PRBS7 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
 | slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
 
@@ -169,48 +173,50 @@ ran 23 cases with no failure, raised cal_timeout on both failing DAC ranges, and
 unknown after reset, in 2.6 minutes. Its cases are listed in rtl/README.rst section 10.
 
 The mismatch bench ran eight fixed-seed samples at tt. The largest DAC frequency step, from DC tail
-currents and the ring's fitted slope, lay between 1.40 and **1.81 %**, four samples above the
-1.6 % limit (pending). The worst of the six slicers' offsets lay between 4.7 and 17.2 mV, under 20.
+currents and the ring's fitted slope, lay between 1.34 and 1.47 %, under the 1.6 % limit. Every
+multiplied device passes the kit's mult parameter with m, so an array draws the mismatch of its
+own area (design note 29). The worst of the six slicers' offsets lay between 4.7 and 17.2 mV,
+under 20.
 
-The short block bench ran once at the crossed corners outside CI (`make crossed`, on commit
-73f4d60, whose circuits differ from this one in comments only). The table gives what it measured.
+The short block bench ran once at the crossed corners outside CI (`make crossed`, on the circuits
+of commit 8e0f6ff). The table gives what it measured.
 
 | Corner | Code (error) | DAC step max (%) | Pushing (%/100 mV) | Termination (ohm) | CTLE boost (dB) | Centre error (UI) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V | 28 (+0.52 %) | **1.65** | **5.04** | 111.0 | 11.9 | clocks fail, see below |
-| sf, -40 C, 1.71 V | 27 (+0.54 %) | **1.67** | **1.75** | 98.1 | 11.3 | **+0.254** |
-| ff, 105 C, 1.71 V | 4 (-0.05 %) | 1.19 | 0.51 | 88.6 | 9.4 | **-0.154** |
-| ff, 105 C, 1.89 V | 3 (-0.32 %) | 1.19 | 0.38 | 88.6 | 9.6 | **-0.261** |
-| ss, 105 C, 1.71 V, low passives | 25 (+0.25 %) | 1.43 | 1.35 | 88.3 | 9.7 | **+0.151** |
-| ff, -40 C, 1.89 V, high passives | 8 (-0.05 %) | 1.51 | 0.62 | 111.4 | 12.6 | **-0.219** |
+| ss, -40 C, 1.71 V | **31** (-0.04 %) | 1.49 | **5.31** | 111.0 | 11.8 | -0.024 |
+| sf, -40 C, 1.71 V | 29 (+0.12 %) | 1.51 | **2.62** | 98.1 | 11.3 | **-0.067** |
+| ff, 105 C, 1.71 V | 4 (+0.07 %) | 1.11 | 0.20 | 88.6 | 9.4 | +0.046 |
+| ff, 105 C, 1.89 V | 3 (-0.08 %) | 1.11 | 0.05 | 88.6 | 9.6 | +0.037 |
+| ss, 105 C, 1.71 V, low passives | 27 (+0.46 %) | 1.31 | 1.44 | 88.3 | 9.7 | +0.001 |
+| ff, -40 C, 1.89 V, high passives | 8 (-0.57 %) | 1.40 | 0.50 | 111.4 | 12.6 | -0.010 |
 
-The DAC keeps two codes to spare at every crossed corner. At ss and -40 C the clock buffer's input
-inverters lose gain and two clocks stop short of the rail, so the phase-spacing bench fails there. A
-mend is described in design note 24 and is not merged yet. Pushing at ss and -40 C also misses.
-Both stand on the pending list.
+Every clock now runs at every crossed corner, and the centre clock stays within 0.05 UI of the eye
+centre except at sf and -40 C. At ss and -40 C the DAC's top code only just reaches 625 MHz (624.8
+MHz at code 31), so no code is left to spare there. The clock path of design note 28 loads the
+injected tails a little more and raised the code nearest 625 MHz by one at tt and ss, and by three
+at this corner (code 28 in the ring DAC's own runs of design note 29). Pushing at both cold corners misses its
+limit. These misses stand on the pending list.
 
 ### 3.5 CI time
 
-The whole `.ci/run` on a clean clone of commit 8e597ff, with an empty HOME, took 33 min 50 s of wall
-time on 8 cores and 185.7 CPU-minutes (user 11041 s plus system 102 s, from /usr/bin/time). The
-table gives the CPU minutes of each bench run, from the first and last file of its run folder
-(each run is one single-threaded process, and the machine held about as many runs as cores).
+The whole `.ci/run` on a clean clone of commit 8e0f6ff, with an empty HOME, took 21 min 48 s of wall
+time on 8 cores and 87.7 CPU-minutes (user 5190 s plus system 69 s, from /usr/bin/time). The table
+gives the CPU minutes of each bench run, summed from the CPU seconds that each deck and model run
+logs in its run folder (cpu_seconds.txt).
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| model (blocks, model, training) | 30.2 | 29.4 | 31.3 | 90.9 |
-| lane (training, lane, model margin) | 25.6 | 23.5 | 30.6 | 79.7 |
-| mismatch (eight samples at tt) | 11.4 | | | 11.4 |
-| logic (no corner) | 2.6 | | | 2.6 |
-| set-up and the project's tests | about 1.7 | | | 1.7 |
+| model (blocks, model, training) | 11.0 | 10.7 | 11.2 | 32.9 |
+| lane (training, lane, model margin) | 14.5 | 13.2 | 20.5 | 48.2 |
+| mismatch (eight samples at tt) | 4.0 | | | 4.0 |
+| logic (no corner, wall time) | 1.4 | | | 1.4 |
+| set-up, the project's tests and the bench scripts | about 1.2 | | | 1.2 |
 
-This is over the 120 CPU-minutes aimed at for this stage and over the 180 budgeted for the whole
-CI with the drawn block, its bench, the flow and four faults still to come. The model bench spends
-about a third of its time in the lock-range bisections and the PRBS7 lock bench, and a seventh in the
-back-end transient. The lane bench spends about 18 to 25 minutes a corner in the 340-bit transistor lane and about
-4 in the block runs for the model's margin. The wall
-time is close to the 30-minute aim only because the six long runs go side by side on 8 cores; on 2
-cores it would be about 95 minutes.
+This is within the 120 CPU-minutes aimed at for this stage, and leaves about 90 of the 180 budgeted
+for the whole CI for the extracted block and its bench, the flow and four faults. The cuts that got
+here are in design note 31. The transistor lane deck alone takes 11 to 19 minutes a corner and sets
+the wall time, which is under the 30-minute aim on 8 cores. On 2 cores the same work would take
+about 45 minutes of wall time.
 
 ## 4. Use
 
