@@ -697,3 +697,19 @@ which raised the code by one at tt and ss and by three at this corner. The other
 is ff at 105 C and 1.89 V, at code 3, so the DAC can't be shifted as a whole. About 2 % more span,
 at steps that stay under 1.6 % with mismatch, is needed. Not mended yet (crossed_ss_cold pending).
 
+33. Flagged words in the detuned lane
+=====================================
+
+With the clock path of note 28 the centre clock sits +0.015, +0.026 and -0.030 UI from the eye
+centre at zero detuning, but the lane bench, which sends PRBS7 1.02 % faster than twice the ring,
+flagged 10 and 22 of 27 words at tt and ss, and none at ff (clean-clone run of commit 8e0f6ff). The
+transistor PRBS7 range on that side is 1.875 %, so the detuning adds about 0.09 UI of Adler phase
+and the late sample reaches the crossings. The first clock path sat 0.058 UI early at tt, which hid
+this there. On the slower side the range is 3.125 % and the phase about 0.05 UI, so a centre about
+0.02 UI early balances the two sides. With the replica trim capacitors in clkbuf cut from 48 to
+37 fF the centre error became -0.003, +0.007 and -0.045 UI at tt, ss and ff (latency bench), and the
+lane flagged 3 of 27 words at tt and still 22 of 27 at ss, with no bit error (lane bench, schematic).
+The change was not merged, because it meets neither corner and leaves the clock_centre row only
+0.005 UI at ff. The flags fall only with a wider PRBS7 range on the faster side, which is the
+row lock_range_narrow_prbs7_transistors.
+

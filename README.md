@@ -108,7 +108,8 @@ stands open until the ring, DAC and pulse generator are drawn. At tt
 and ss the lane decides every bit, but the late sample reaches the crossings in 10 and 22 of 27
 words. The centre clock sits within 0.03 UI of the eye centre at zero detuning (section 3.2), and
 the data sent 1.02 % fast adds about 0.09 UI of Adler phase, because the transistor PRBS7 range on
-that side is only 1.875 %.
+that side is only 1.875 %. A centre clock 0.02 UI earlier brought tt to 3 flagged words and left ss
+at 22, and was not kept (design note 33).
 
 ### 3.2 Blocks on transistors
 
