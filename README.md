@@ -58,8 +58,9 @@ from an extracted layout. Model figures come from the bit-by-bit model in model/
 are the block figures of the same bench at the same corner. Unless a table names another run, the
 figures come from the whole `signoff run signoff/tuslockrx.toml` that `.ci/run` made on a clean
 clone of commit 8e0f6ff. That run ended SIGNOFF FAIL only because the margin_agreement row, met at
-every corner there, still stood on the pending list. The list was then brought up to date, and the
-circuits and benches have not changed since. Figures in
+every corner there, still stood on the pending list. The list was then brought up to date, and a
+second clean-clone run, of commit 80b00b2, ended SIGNOFF OPEN with every figure repeated exactly.
+The circuits and benches have not changed since. Figures in
 bold miss their limit. Those of binding rows stand on the pending list with their reason and
 attempts, and the stretch rows gate nothing.
 
@@ -201,7 +202,8 @@ limit. These misses stand on the pending list.
 ### 3.5 CI time
 
 The whole `.ci/run` on a clean clone of commit 8e0f6ff, with an empty HOME, took 21 min 48 s of wall
-time on 8 cores and 87.7 CPU-minutes (user 5190 s plus system 69 s, from /usr/bin/time). The table
+time on 8 cores and 87.7 CPU-minutes (user 5190 s plus system 69 s, from /usr/bin/time), and the
+run of commit 80b00b2 took 22 min 53 s and 86.7 CPU-minutes. The table
 gives the CPU minutes of each bench run, summed from the CPU seconds that each deck and model run
 logs in its run folder (cpu_seconds.txt).
 
