@@ -41,7 +41,7 @@ XMI2 wideb wide vdd vdd sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=
 * ----------------------------------------------------------------------------
 * Each converter drives both phases of its pair from mirror legs, so the
 * pair needs no inverter and both edges follow the converter current.
-XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two ring_dac diode units, for the edge rate into the switch gates
+XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about three ring_dac diode units (op at tt), for the edge rate into the switch gates
 XMUE us  en   ust vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ enable, triode
 XMU1 ua  up   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fully switched by the ring swing
 XMU2 ub  un   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

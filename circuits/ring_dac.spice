@@ -16,7 +16,7 @@
 * A fixed 5 uA from the reference adds to each output, 14 % of the current
 * at code 0. It shrinks the relative steps at the low codes, where the ring's
 * frequency follows its current most steeply, so the frequency steps come out
-* nearly equal across the range (1.19 to 1.37 % at tt).
+* nearly equal across the range (1.17 to 1.37 % at tt, model bench).
 *
 * Every multiplied device passes mult as well as m. The PDK divides the
 * mismatch of a device by sqrt(l*w*mult), so with m alone each array drew

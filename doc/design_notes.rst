@@ -283,13 +283,13 @@ inverters in each clock.
 
 * edge_det keeps the two limiting replicas and the delay cells. A CML multiplexer on ring_stage
   loads takes one delay cell in narrow mode and two in wide mode. Two current-mode converters on
-  the DAC copy bias (two diode units each) drive the undelayed pair a, ab and the delayed pair b,
+  the DAC copy bias (about three diode units each) drive the undelayed pair a, ab and the delayed pair b,
   bb from mirror legs, so no inverter makes a complement. With inj_en low the converter tails are
   switched off and keepers hold a and b high and ab and bb low.
 * pulse_gen steers its step through two levels of switches, the lower on a and ab and the upper
   on b and bb, to injp while the pairs differ and to injn while they agree. The path is
   symmetric, so a held edge still swaps the two tails exactly.
-* clkbuf takes each clock from its replica pair by a current-mode converter (1.5 diode units) and
+* clkbuf takes each clock from its replica pair by a current-mode converter (about 2.3 diode units) and
   two inverters, in place of the AC-coupled inverter. A 48 fF MIM capacitor on each replica output
   lengthens the replica delay, which follows the UI, and sets the mean latency mid-eye.
 
