@@ -6,10 +6,11 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 PYTHON      := .venv/bin/python
 CONFIG      := signoff/tuslockrx.toml
+ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup lane model logic crossed channel test pytest signoff pending clean
+.PHONY: setup layout lane model logic ilo crossed channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -22,14 +23,28 @@ setup: .venv/done
 	touch $@
 
 # ----------------------------------------------------------------------------
+# Drawn block: ring, ring_dac and pulse_gen into build/gds
+# ----------------------------------------------------------------------------
+# Magic's extraction (signoff extract) writes a device for each finger; the
+# benches simulate it with parallel fingers merged (layout/merge.py).
+DRAWN := ring ring_dac pulse_gen
+layout: setup
+	$(PYTHON) layout/ilo.py --png build/gds/layout_ilo.png
+	signoff extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice; done
+
+# ----------------------------------------------------------------------------
 # Main job: the typical lane on transistors
 # ----------------------------------------------------------------------------
-lane: setup
+lane: layout
 	mkdir -p build
 	signoff sim $(CONFIG) lane --corner $(CORNER) | tee build/lane_$(CORNER).txt
 	cp build/signoff/tuslockrx.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
-model: setup
+ilo: layout
+	signoff sim $(ILO_CONFIG) ilo --corner $(CORNER) | tee build/ilo_$(CORNER).txt
+
+model: layout
 	mkdir -p build
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/model_$(CORNER).txt
 
@@ -39,7 +54,7 @@ logic: setup
 
 # Crossed corners, outside CI: the short block benches at each crossing
 CROSSED := ss_cold sf_cold ff_hot_low ff_hot_high ss_low_rc ff_high_rc
-crossed: setup
+crossed: layout
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
 	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner --out build/crossed/out_$$corner | tee build/crossed/$$corner.txt; \
@@ -51,14 +66,21 @@ channel: setup
 # ----------------------------------------------------------------------------
 # Tests: own tests, then the whole sign-off
 # ----------------------------------------------------------------------------
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
+# The drawn block's configuration runs beside the lane's, its report printed
+# after the lane's; either verdict failing fails the target.
+signoff: layout
+	@status=0; ilo=0; \
+	signoff run $(ILO_CONFIG) > build/signoff_ilo.txt 2>&1 & pid=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$pid || ilo=$$?; \
+	echo "----- $(ILO_CONFIG) -----"; cat build/signoff_ilo.txt; \
+	echo "----- signoff/pending -----"; cat signoff/pending; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$ilo
 
 clean:
 	rm -rf build

@@ -162,6 +162,18 @@ def dac_bench(sim, vdd):
     emit("dac_step_min_pct", smallest)
 
 
+def ilo_bench(sim, vdd):
+    """The drawn block alone: codes to spare on each side of the code nearest 625 MHz."""
+    code, probed = ring.code_search(sim, vdd, TARGET)
+    emit("code", code)
+    emit("spare_codes", min(code, ring.CODES - 1 - code))
+    emit("error_at_code_pct", (probed[code] / TARGET - 1) * 100)
+    emit("fmin_mhz", probed[0] / 1e6)
+    emit("fmax_mhz", probed[ring.CODES - 1] / 1e6)
+    emit("codes_probed", len(probed))
+    emit("cpu_min", cpu_seconds() / 60)
+
+
 def ring_bench(sim, vdd):
     frequencies, code, largest, smallest = calibrate(sim, vdd)
     emit("dac_step_max_pct", largest)
@@ -264,7 +276,7 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
     parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
-                                          "latency"])
+                                          "latency", "ilo"])
     parser.add_argument("--code", type=int,
                         help="DAC code of the probe bench, or of the latency bench instead of calibrating")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
@@ -289,6 +301,8 @@ def main():
             ring_bench(sim, vdd)
         elif arguments.bench == "inject":
             inject_bench(sim, vdd)
+        elif arguments.bench == "ilo":
+            ilo_bench(sim, vdd)
         elif arguments.bench == "latency":
             latency_bench(sim, arguments.code)
         else:

@@ -14,28 +14,45 @@ Xrep1  p1 p5 rep1 rep5 tail1 ictl vdd vss ring_stage
 Xrep2  p2 p6 rep2 rep6 tail2 ictl vdd vss ring_stage
 Xrep3  p3 p7 rep3 rep7 tail3 ictl vdd vss ring_stage
 
-* replica outputs, about 20 um each to the converters, at 0.1 fF/um and a
-* margin of 1.5
-Cw_rep0 rep0 vss 3f $ wire estimate
-Cw_rep1 rep1 vss 3f $ wire estimate
-Cw_rep2 rep2 vss 3f $ wire estimate
-Cw_rep3 rep3 vss 3f $ wire estimate
-Cw_rep4 rep4 vss 3f $ wire estimate
-Cw_rep5 rep5 vss 3f $ wire estimate
-Cw_rep6 rep6 vss 3f $ wire estimate
-Cw_rep7 rep7 vss 3f $ wire estimate
+* inputs
+* The ring and ring_dac are drawn (layout/ilo.py) and their wiring is
+* extracted up to their ports. The run from the ring's phase ports to this
+* block, about 30 um each, and the copy bias's 300 um run from ring_dac to
+* clkbuf, edge_det and pulse_gen lie outside the drawn block and are estimated
+* here, at 0.1 fF/um with a margin of 1.5.
+Cw_in0 p0 vss 4.5f $ wire estimate
+Cw_in1 p1 vss 4.5f $ wire estimate
+Cw_in2 p2 vss 4.5f $ wire estimate
+Cw_in3 p3 vss 4.5f $ wire estimate
+Cw_in4 p4 vss 4.5f $ wire estimate
+Cw_in5 p5 vss 4.5f $ wire estimate
+Cw_in6 p6 vss 4.5f $ wire estimate
+Cw_in7 p7 vss 4.5f $ wire estimate
+Cw_ictl ictl vss 45f $ wire estimate
+
+* replica outputs: the wiring of a drawn ring phase, 25 fF (the mean of the
+* eight phases of the extracted ring, design note 34), so the replica delay
+* follows the ring's stage delay over corners
+Cw_rep0 rep0 vss 25f $ wire estimate
+Cw_rep1 rep1 vss 25f $ wire estimate
+Cw_rep2 rep2 vss 25f $ wire estimate
+Cw_rep3 rep3 vss 25f $ wire estimate
+Cw_rep4 rep4 vss 25f $ wire estimate
+Cw_rep5 rep5 vss 25f $ wire estimate
+Cw_rep6 rep6 vss 25f $ wire estimate
+Cw_rep7 rep7 vss 25f $ wire estimate
 
 * replica delay trim
 * A MIM load on each replica output lengthens the replica's delay, which
 * follows the UI, and puts the centre clock mid-eye at every corner.
-Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
-Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ about 48 fF, centres ck0 in the eye
+Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
 
 * ----------------------------------------------------------------------------
 * Clock paths

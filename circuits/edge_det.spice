@@ -27,8 +27,8 @@ XMM3 mn  d2p  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.
 XMM4 mp  d2n  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 XMS1 tm1 wideb sm1 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ triode select switch
 XMS2 tm2 wide  sm2 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1 sm1 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 mult=6 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ a ring_stage tail
-XMT2 sm2 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=6 mult=6 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XMT1 sm1 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=9 mult=9 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ a ring_stage tail
+XMT2 sm2 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=9 mult=9 ad=0.58 as=1.16 pd=4.29 ps=8.58
 XMD1 mn  mn   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ring_stage loads
 XMX1 mn  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=10   l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 mp  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -94,19 +94,19 @@ XMK6 enb en   vdd vdd sky130_fd_pr__pfet_01v8        w=0.84 l=0.15 ad=0.2436 as=
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* The replicas sit in a row beside the data inputs, about 30 um of wire on
-* each phase, and the four phase nets run about 40 um to pulse_gen, at
-* 0.1 fF/um with a margin of 1.5.
-Cw_l1p  l1p  vss 4.5f $ wire estimate
-Cw_l1n  l1n  vss 4.5f $ wire estimate
-Cw_up   up   vss 4.5f $ wire estimate
-Cw_un   un   vss 4.5f $ wire estimate
-Cw_dp   dp   vss 4.5f $ wire estimate
-Cw_dn   dn   vss 4.5f $ wire estimate
-Cw_d2p  d2p  vss 4.5f $ wire estimate
-Cw_d2n  d2n  vss 4.5f $ wire estimate
-Cw_mp   mp   vss 4.5f $ wire estimate
-Cw_mn   mn   vss 4.5f $ wire estimate
+* Each replica output carries the wiring of a drawn ring phase, 25 fF (the
+* mean of the eight phases of the extracted ring, design note 34), so the
+* replica delays keep the ring's stage delay over corners.
+Cw_l1p  l1p  vss 25f $ wire estimate
+Cw_l1n  l1n  vss 25f $ wire estimate
+Cw_up   up   vss 25f $ wire estimate
+Cw_un   un   vss 25f $ wire estimate
+Cw_dp   dp   vss 25f $ wire estimate
+Cw_dn   dn   vss 25f $ wire estimate
+Cw_d2p  d2p  vss 25f $ wire estimate
+Cw_d2n  d2n  vss 25f $ wire estimate
+Cw_mp   mp   vss 25f $ wire estimate
+Cw_mn   mn   vss 25f $ wire estimate
 Cw_a    a    vss 6f   $ wire estimate
 Cw_ab   ab   vss 6f   $ wire estimate
 Cw_b    b    vss 6f   $ wire estimate

@@ -5,10 +5,10 @@
 .subckt pulse_gen a ab b bb injp injn ibias vdd vss
 
 * step source
-* The source is four w=4 l=2 units on the ring_dac copy diode (two such
-* units), so the step is twice the DAC output and two thirds of a ring_stage
-* tail at every code and corner.
-XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units
+* The source is six w=4 l=2 units on the ring_dac copy diode (two such
+* units), so the step is three times the DAC output and two thirds of a
+* ring_stage tail at every code and corner.
+XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 6 units
 
 * XOR steering
 * The step takes injp while a and b differ and injn while they agree. The
@@ -26,8 +26,7 @@ XMG1  vss  b    vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 XMG2  vss  bb   vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wiring
-* Pulse_gen is placed between the two injected stages, about 60 um of wire
-* from each tail. At 0.1 fF/um and a margin of 1.5 this gives 9 fF.
-Cw_injp injp vss 9f $ wire estimate
-Cw_injn injn vss 9f $ wire estimate
+* pulse_gen is drawn (layout/ilo.py) and abuts the ring's right edge, where
+* the ring's own injp and injn lines end; both come from the extracted
+* layout, so this schematic carries no wire estimate.
 .ends pulse_gen

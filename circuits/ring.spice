@@ -12,7 +12,7 @@
 .subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
 XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ copy of ring_stage
 XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units; pulse_gen steers 4 more
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 6 units; pulse_gen steers 6 more
 XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -49,26 +49,8 @@ XMS6 p6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMS7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ copy of XMS0, off
 
 * ----------------------------------------------------------------------------
-* Wire loads
+* Wiring
 * ----------------------------------------------------------------------------
-* The stages are placed as a 2 x 2 square (about 40 um a side) beside
-* clkbuf, so the crossed wrap stays short. Each phase runs about 25 um to the
-* next stage and 40 um to clkbuf. Loads are 0.1 fF/um with a margin of 1.5.
-
-* phases, 65 um each
-Cw_p0    p0    vss 10f $ wire estimate
-Cw_p1    p1    vss 10f $ wire estimate
-Cw_p2    p2    vss 10f $ wire estimate
-Cw_p3    p3    vss 10f $ wire estimate
-Cw_p4    p4    vss 10f $ wire estimate
-Cw_p5    p5    vss 10f $ wire estimate
-Cw_p6    p6    vss 10f $ wire estimate
-Cw_p7    p7    vss 10f $ wire estimate
-
-* plain stage tails, 10 um inside the stage
-Cw_tail0 tail0 vss 2f $ wire estimate
-Cw_tail2 tail2 vss 2f $ wire estimate
-
-* tail bias across the four stages, 100 um
-Cw_ictl  ictl  vss 15f $ wire estimate
+* The ring is drawn (layout/ilo.py); its wiring comes from the extracted
+* layout, so this schematic carries no wire estimate.
 .ends ring

@@ -59,7 +59,7 @@ XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15     
 * steps by a third, but doubled the gate load on vbp and slowed the DAC after
 * a code change. After a step from code 16 to 8 at tt, a count window opened
 * 64 ns later then read the tail current 1.8 % off on average, against 1.1 %.
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=101 mult=101  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of the output arrays, 101 balances the spare codes of ss_cold and ff_hot_high
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=97  mult=97   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of the output arrays; 97 puts the drawn block's range about its codes (design note 34)
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
@@ -170,8 +170,8 @@ XCD   iout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                       $ 200 
 XNC   ictl_copy ictl_copy vss       vss sky130_fd_pr__nfet_01v8 w=4    l=2    m=2   mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XND
 XCC   ictl_copy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ copy of XCD
 
-* wire loads
-* The copy bias runs about 300 um to clkbuf, edge_det and pulse_gen, at
-* 0.1 fF/um with a margin of 1.5.
-Cw_copy ictl_copy vss 45f $ wire estimate
+* wiring
+* ring_dac is drawn (layout/ilo.py) and its wiring comes from the extracted
+* layout. The copy bias's run to clkbuf, edge_det and pulse_gen lies outside
+* the drawn block and is estimated in clkbuf, at its far end.
 .ends ring_dac

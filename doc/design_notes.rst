@@ -3,8 +3,10 @@ Design notes
 ============
 
 Each note records a design failure met while building the lane, with its cause and the fix. The
-figures in the notes come from the schematic. Where a note names no bench of the project, they come
-from block decks run while the block was designed, which are not kept in the project.
+figures in notes 1 to 33 come from the schematic; note 34 says for each figure whether it comes
+from the schematic or from the extracted layout of the drawn block. Where a note names no bench of
+the project, the figures come from block decks run while the block was designed, which are not
+kept in the project.
 
 1. Ring stage latched at balance
 ================================
@@ -712,4 +714,61 @@ lane flagged 3 of 27 words at tt and still 22 of 27 at ss, with no bit error (la
 The change was not merged, because it meets neither corner and leaves the clock_centre row only
 0.005 UI at ff. The flags fall only with a wider PRBS7 range on the faster side, which is the
 row lock_range_narrow_prbs7_transistors.
+
+34. The drawn oscillator block
+==============================
+
+layout/ilo.py draws ring, ring_dac and pulse_gen (make layout), Magic extracts them (signoff
+extract) and layout/merge.py writes the extraction with the parallel fingers of each transistor as
+one multiplied device, which every bench simulates. All three cells pass the kit's KLayout deck,
+Magic's full rules and the LVS match (signoff run signoff/tuslockrx_ilo.toml). The failures met on
+the way, each with what was changed:
+
+- Phase wiring far above its estimate. The schematic gave each phase 10 fF of wire. The first ring
+  floorplan, four stages in a line under eight metal4 phase lines the width of the ring, gave 58 to
+  66 fF a phase, of which 21 fF was the coupling between a phase and its complement on the
+  neighbouring line (extracted). Four stages on the corners of a square, their trunks facing the
+  middle, gave 30 to 39 fF; rows that end flush at the trunks, loads in two rows and a track pitch
+  of 1 um in the stages brought it to about 25 fF (22.5 to 26.6 fF, extracted). With the six tail
+  units of the schematic the drawn ring ran a quarter slower than the schematic one: the DAC range
+  at tt was 378.9 to 559.7 MHz against 500.1 to 742.9 MHz, and ss reached only 496 MHz at code 31
+  (dac sweep on the extracted ring, DAC and pulse generator).
+- Tail current. Eight, nine and ten tail units (the injected tails and the step at 6 and 4, 6 and
+  6, 7 and 6 units) gave the code nearest 625 MHz at ss as 31, 27 and 20, and at ff as 10, 5 and 0
+  (block alone, bench ilo, extracted, with the 25 fF wiring). At ss the range compresses at the
+  top: ten units reached only 600 MHz with the 30 fF wiring of the square floorplan (model bench),
+  because the tail runs near triode at 1.71 V and 105 C. Nine units, six in each injected tail and a step of six (pulse_gen), keep the
+  ratios of the schematic. ring_stage is also the replica cell of edge_det and clkbuf, and the
+  edge_det multiplexer tail follows it, so their currents rose by the same half.
+- Ring shift. With the top stages drawn as a second variant (trunk columns exchanged so that the
+  vertical hops ran straight) the two injected stages had different loads, and the ring ran 0.8 %
+  apart with a fixed current in one injected tail or the other (ideal current source, ff). Stage 2
+  is now stage 0 turned by 180 degrees about the centre and stage 3 is stage 1 turned, so the two
+  injected stages see the same wiring; the same test gave 645.387 against 645.369 MHz.
+- Pulse generator asymmetry. In the first pulse_gen the drains na and nb of the first level
+  carried 8.8 and 6.0 fF (extracted), and the node on the idle side stays tied to the other tail,
+  so the ring moved 0.8 % between the held edge states at ff (ring_shift 1.59 % with the ring
+  asymmetry above, model bench). pulse_gen is now two mirrored halves whose shared nets join on
+  straps symmetric about the middle; na and nb carry 9.75 fF each.
+- Injected tail capacitance. The tails of stages 1 and 3 reach pulse_gen, and their wiring first
+  came to 28.9 fF in the ring and 14.3 fF in pulse_gen, against the 9 fF estimated. The narrow lock
+  range at ss fell from 10 to 5 % and the wide one from 9 to 6 % (model bench). The stages now
+  stand with their tail and input pair towards the middle band, and the tail lines run from their
+  trunks to the right edge only, 1.5 um or more from the other lines: 20.4 fF in the ring.
+- Clock centre. The replica stages of edge_det and clkbuf now carry the mean phase wiring of the
+  extracted ring, 25 fF, on each output, so that their delays keep the ring's stage delay over
+  corners. The centre clock then sat +0.088, +0.063 and +0.013 UI from the eye centre at tt, ss and
+  ff (latency bench, extracted block). The replica trim capacitors in clkbuf cut from 4.75 to 2.5 um
+  a side (about 48 to 14 fF) gave +0.033, +0.003 and -0.033 UI there, but +0.013, -0.004 and
+  -0.0499 UI in the model bench on the final block, at the row's edge at ff; at 3.25 um a side,
+  about 24 fF, the blocks bench gave +0.031, +0.014 and -0.034 UI.
+- DAC balance. With nine tail units the code nearest 625 MHz came to 30 at ss and 8 at ff on the
+  block alone; the last-stage diode of the DAC went from 101 to 97 units, which raises every code's
+  current by about 4 %: codes 28, 16 and 6 at ss, tt and ff (bench ilo, extracted).
+- CPU time. Magic writes a device for each drawn finger, about a thousand in the DAC, and the DAC
+  sweep took about 27 s a code against 3 s with the fingers merged into multiplied devices (the
+  same netlist otherwise, two probes of bench ilo at tt). The benches run the merged netlist,
+  which signoff accepts through the extracted key with all of Magic's capacitance.
+
+What is still missed on the extracted block stands on the pending list with these attempts.
 

@@ -136,10 +136,15 @@ The cases below came from a second reading of the plan. Each is listed with what
      - The PRBS7 row at every corner could pass on the schematic ring, although wiring can move
        the DAC code by more than the reserve.
      - high
-     - The extracted-ring condition of prbs7_errors is carried by the drawn-block keys of the
-       pending list until the ring, DAC and pulse generator are drawn and their extracted view
-       runs in the lane and the code search.
-     - The pending key drawn_ring.
+     - The ring, DAC and pulse generator are drawn (layout/ilo.py), and their extracted view, with
+       Magic's capacitance, stands in for the schematics in every bench, the code search and the
+       lane. The drawn ring did move out of the DAC: its phase wiring, about 25 fF against the 10 fF
+       estimated, left ss short of 625 MHz at the top code, and the ring tail, the pulse generator's
+       step and the DAC's last diode were resized until the block alone keeps two codes or more to
+       spare at every corner (design note 34).
+     - The row range_spare_codes of signoff/tuslockrx_ilo.toml (bench ilo, the block alone,
+       extracted), and dac_spare_codes and prbs7_errors of signoff/tuslockrx.toml, run on the
+       extracted block at every corner.
    * - R2.5
      - A swept-frequency transient overstates the lock range, because the phase slips some time
        after the limit is crossed.
@@ -267,9 +272,12 @@ benches.
    * - P3
      - The layout lands after the tuning and can undo it.
      - high
-     - Wire loads are estimated from a first floorplan before tuning, and the layout work closes
-       every clock-path row again on the extracted block.
-     - The wire estimates in ring, pulse_gen, edge_det and clkbuf.
+     - Wire loads were estimated from a first floorplan before tuning, and the layout work closed
+       the clock-path rows again on the extracted block. The estimate was 2.5 times short on the
+       phases, and the rows that the extracted block still misses stand on the pending list with
+       their attempts (design note 34).
+     - The extracted block in every bench; the replica stages of edge_det and clkbuf carry the
+       extracted phase wiring.
    * - P4
      - A latency allowance of 0.1 UI uses up the outer samples.
      - high

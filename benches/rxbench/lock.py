@@ -4,7 +4,7 @@
 import numpy as np
 
 from . import measure, sources
-from .ring import CTLE_BIAS_LOAD
+from .ring import CTLE_BIAS_LOAD, phase_loads
 from .spice import SimError
 
 # ----------------------------------------------------------------------------
@@ -258,8 +258,7 @@ def deck(code, wide, enable, rate, stop, bits=None, edge=None):
     if edge not in (None, 0, 1):
         raise LockError(f"edge {edge!r} must be None, 0 or 1")
     control = "\n".join(f"Vcode{k} code{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
-    loads = "\n".join(f"Xload{k}  p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage"
-                      for k in range(4))
+    loads = "\n".join(phase_loads())
     if edge is None:
         positive, negative = data_pattern(rate, bits)
         front = f"""Venable inj_en 0 {{vdd*{int(enable)}}}

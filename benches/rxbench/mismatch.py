@@ -133,9 +133,7 @@ def dac_circuit(vdd, code):
         "Xmeas  low low mp mn mtail ictl vdd 0 ring_stage",
     ]
 
-    # clock-buffer first stages as phase loads
-    for k in range(4):
-        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage")
+    lines += ring.phase_loads()
     return "\n".join(lines)
 
 

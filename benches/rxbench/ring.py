@@ -53,13 +53,16 @@ def _controls(code, trim, high):
     return list(zip(names, levels))
 
 
-def bench_circuit(vdd, code=0, trim=0):
+def bench_circuit(vdd, code=0, trim=0, alone=False):
     """Bias, ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
 
     The bias block feeds ring_dac as in the lane, from a 50 uA reference into
     iref, and its CTLE output drives a copy of the CTLE's bias diode. pulse_gen
     runs from the DAC copy bias, and its phase pairs are held agreeing through
     resistors, as edge_det holds them in the lane's calibration condition.
+    With alone, the drawn block stands by itself: the 50 uA that the bias
+    block copies goes straight into the DAC's input, and there is no CTLE
+    bias load.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -78,18 +81,33 @@ def bench_circuit(vdd, code=0, trim=0):
         f"Vrstb      rstb     0        PULSE(0 {vdd:.4f} {RELEASE:g} 20p 20p 1 2)",
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
+    if alone:
+        lines += ["Vref   iref     ib_dac   0"]
+    else:
+        lines += ["Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
     lines += [
-        "Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
         "Xpulse agree edge agree edge injp injn ictlr vdd vss_pulse pulse_gen",
-        CTLE_BIAS_LOAD,
     ]
 
-    # clock-buffer first stages as phase loads
+    lines += phase_loads()
+    return "\n".join(lines)
+
+
+# The run from the drawn ring's phase ports to clkbuf, about 30 um at 0.1 fF/um
+# with a margin of 1.5, lies outside the drawn block; clkbuf carries the same
+# estimate on its inputs.
+PHASE_RUN = 4.5e-15
+
+
+def phase_loads():
+    """clkbuf's first stages as phase loads, with the run to them."""
+    lines = []
     for k in range(4):
         lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage")
-    return "\n".join(lines)
+    lines += [f"Crun{k} p{k} 0 {PHASE_RUN:g}" for k in range(8)]
+    return lines
 
 
 def _alter_lines(code, trim, high):
@@ -218,7 +236,7 @@ def pushing_percent(f_low, f_high, delta=2 * PUSH_DELTA):
 # Benches
 # ----------------------------------------------------------------------------
 
-def _run_codes(sim, name, vdd, settings):
+def _run_codes(sim, name, vdd, settings, alone=False):
     """One deck, one transient per (label, code, trim, supply) setting."""
     vdd = _check_vdd(vdd)
     first = settings[0]
@@ -228,7 +246,7 @@ def _run_codes(sim, name, vdd, settings):
         lines += _alter_lines(code, trim, vdd)
         lines.append(f"alter vsupply dc={_check_vdd(supply):.4f}")
         lines += _transient(label)
-    body = bench_circuit(vdd, first[1], first[2]) + "\n" + _control(lines)
+    body = bench_circuit(vdd, first[1], first[2], alone) + "\n" + _control(lines)
     expect = []
     for label, *_ in settings:
         expect += [f"idd_{label}", f"iss_{label}", f"idac_{label}", f"ibias_{label}",
@@ -261,6 +279,36 @@ def dac_sweep(sim, vdd, trim=0):
              for label, *_ in settings]
     _checked_frequencies(freqs, CODES)
     return freqs
+
+
+def code_search(sim, vdd, target=625e6):
+    """The code nearest target on the drawn block alone, found by bisection.
+
+    The frequency rises with the code, so the two ends and about five more
+    codes settle it. Returns (code, {code: frequency in Hz})."""
+    probed = {}
+
+    def frequency(code):
+        if code not in probed:
+            label = f"search_c{code:02d}"
+            result = _run_codes(sim, f"ilo_{label}", vdd, [(label, code, 0, vdd)], alone=True)[label]
+            probed[code] = float(free_running_frequency(result["time"], result["vd"]))
+        return probed[code]
+
+    low, high = 0, CODES - 1
+    bottom, top = frequency(low), frequency(high)
+    if bottom >= target:
+        return low, probed
+    if top < target:
+        return high, probed
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    code = low if abs(frequency(low) - target) <= abs(frequency(high) - target) else high
+    return code, probed
 
 
 def trim_sweep(sim, vdd, code):

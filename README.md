@@ -232,7 +232,9 @@ The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the project's own tests, then `signoff run signoff/tuslockrx.toml` whole, and prints the pending list (this is what .ci/run calls) |
+| `make test` | draws the oscillator block, runs the project's own tests, then `signoff run` whole on signoff/tuslockrx.toml and, beside it, on signoff/tuslockrx_ilo.toml, and prints the pending list (this is what .ci/run calls) |
+| `make layout` | draws ring, ring_dac and pulse_gen into build/gds (layout/ilo.py) with a plot, extracts them (signoff extract) and merges their parallel fingers into build/merged (layout/merge.py) |
+| `make ilo` | runs the drawn block alone at one corner (bench ilo: the codes to spare about 625 MHz) |
 | `make lane` | runs the lane on transistors at one corner (CORNER=tt, ss or ff) and writes its eye to doc/eye_CORNER.png |
 | `make model` | runs the block benches, the model and the training logic on the model at one corner |
 | `make logic` | runs the logic bench (cocotb on Icarus Verilog, closed around the word-level lane model) |
@@ -250,6 +252,7 @@ The folders of the project are listed below.
 | model/ | the bit-by-bit lane model, and the word-level lane model that the logic bench drives |
 | channel/ | the channel generator and the netlist it writes |
 | benches/ | the bench script and its measurement package, the mismatch bench, the logic bench and the crossed-corner configuration |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the script that draws the oscillator block, the finger merge of its extraction, and the configuration that `signoff extract` reads |
+| signoff/ | the two configurations (the lane, and the drawn oscillator block), their locked limits and the pending list |
 | doc/ | design review, design notes, the detuning budget and plots |
 | tests/ | the project's own tests, with the inputs they use in tests/cases/ |
