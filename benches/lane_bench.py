@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rxbench import clock, frontend, lane, lock, modelrun, ring, slicer  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 TARGET = 625e6
 
 
@@ -285,7 +286,10 @@ def main():
     if arguments.bench == "probe" and arguments.code is None:
         parser.error("the probe bench needs --code")
     try:
-        sim = Sim.from_environment()
+        # The drawn block's bench loads its phases with clkbuf's first stage,
+        # which is not drawn, so it includes that schematic itself.
+        includes = [ROOT / "circuits" / "ring_stage.spice"] if arguments.bench == "ilo" else []
+        sim = Sim.from_environment(includes)
         vdd = corner_vdd()
         if arguments.bench == "model":
             model_bench(sim, vdd)

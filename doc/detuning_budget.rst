@@ -8,8 +8,9 @@ Detuning and phase budget in TRACK
 In TRACK the ring runs in narrow injection, and on PRBS7 it holds only the data rates that lie
 within its PRBS7 lock range. Every term below moves the ring away from half the data rate, and
 their sum must stay inside the smaller side of that range. The table gives each term at the
-corner where it is largest, with the run that gave it. Figures come from the schematic unless a
-row names the model.
+corner where it is largest, with the run that gave it. Figures come from the clean-clone sign-off
+run of commit dbf16d5, with the extracted ring, DAC and pulse generator and the schematic of the
+other blocks, unless a row names the model.
 
 .. list-table::
    :header-rows: 1
@@ -19,31 +20,32 @@ row names the model.
      - Source
    * - residual calibration error after CAL
      - 1 % (the specification's condition); the search itself leaves at most half the largest
-       step plus one count, 0.70 + 0.08 %, and the DAC's settling before the count window can
+       step plus one count, 0.66 + 0.08 %, and the DAC's settling before the count window can
        add 0.1 to 0.25 % (pending, dac_settling)
-     - largest DAC step 1.40 % at ff (model bench)
+     - largest DAC step 1.32 % at ff (model bench)
    * - residual after the drift loop has trimmed
-     - half a trim step, at most 0.18 %
-     - trim step 0.28 to 0.35 % (model bench)
+     - half a trim step, at most 0.15 %
+     - trim step 0.21 to 0.30 % (model bench)
    * - reference offset
      - 0.02 %
      - the specification's 200 ppm
    * - rail ripple through pushing, 60 mVpp
-     - +-0.43 % at ss
-     - pushing 1.44 %/100 mV at ss (model bench)
-   * - rail ripple through pushing, as the lane bench sees it (155 to 206 mVpp at the lane's vdd)
-     - +-1.1 % at ss, peak
+     - +-1.20 % at ss (+-0.36 % at tt and ff)
+     - pushing 4.01 %/100 mV at ss, 1.18 at tt and ff (model bench; pending)
+   * - rail ripple through pushing, as the lane bench sees it (147 to 155 mVpp at the lane's vdd)
+     - +-2.9 % at ss, peak
      - lane bench ripple
    * - idle shift between CAL, ACQ and TRACK
      - under 0.01 %
      - mode_shift and ring_shift rows (inject bench)
 
 Against a narrow PRBS7 range of 1.875 % on the high side at tt and ss and 1.25 % at ff (transistor
-PRBS7 bench, three halvings), the specification's condition (1 % + 0.02 % + 0.43 %) leaves 0.43 %
-at ss and nothing at ff, and with the ripple the lane bench actually puts on the lane's vdd it
-leaves nothing before the drift loop has trimmed. After trimming the sum is about 0.6 % (with
-60 mVpp) to 1.3 % (with 155 mVpp). The narrow range therefore needs the 2.5 % that the row asks for,
-which it misses (pending).
+PRBS7 bench, three halvings), the specification's condition (1 % + 0.02 % + 0.36 %) leaves 0.5 %
+at tt and nothing at ff, and at ss the drawn block's pushing (1.20 %) alone uses up the range, so
+with the ripple the lane bench actually puts on the lane's vdd nothing is left there before the
+drift loop has trimmed; the lane still decided every bit at ss in its 280 bits, where the ripple is
+periodic. The narrow range therefore needs the 2.5 % that the row asks for, and ss needs the
+pushing row met (both pending).
 
 2. Phase
 ========
@@ -60,7 +62,7 @@ the eye centre.
      - Size
      - Source
    * - clock latency error, zero detuning
-     - +0.015 (tt), +0.026 (ss), -0.030 UI (ff)
+     - +0.031 (tt), +0.014 (ss), -0.034 UI (ff)
      - clock_centre row, model bench
    * - Adler phase on PRBS7 at 1.02 % detuning
      - about 0.09 UI (asin(1.02/1.875) / 2 pi) at tt and ss, more at ff
@@ -72,10 +74,10 @@ the eye centre.
      - 0.01 UI rms, assumed
      - the model's assumption, printed with its figures
 
-With the clock path of design note 28 the latency error stays under 0.03 UI at every corner, so
-the Adler phase of the detuning is the largest term. At tt and ss the sum (0.02 + 0.09 + 0.01 UI,
-with the random jitter on top) reaches the 0.15 UI to the crossings, and the lane bench flags 10 and
-22 of 27 words there (lane_flagged_words, pending). At ff the latency error is early and cancels
+With the clock path of design notes 28 and 34 the latency error stays within 0.035 UI at every
+corner, so the Adler phase of the detuning is the largest term. At tt and ss the sum (0.03 + 0.09 +
+0.01 UI, with the random jitter on top) reaches the 0.15 UI to the crossings, and the lane bench
+flags 21 of 27 and 22 of 28 words there (lane_flagged_words, pending). At ff the latency error is early and cancels
 part of it, and no word is flagged. The phase budget closes only with a wider PRBS7 range on the
 high side, which lowers the Adler term. The latency also enters the model, which takes the
 measured figure at each corner, and the drift loop trims the detuning, and with it the Adler

@@ -1,7 +1,9 @@
 """Draws the injection-locked oscillator block of tuslockrx: ring, ring_dac and pulse_gen.
 
-Writes build/gds/ring.gds, build/gds/ring_dac.gds and build/gds/pulse_gen.gds
-(and, with --png, doc/layout_ilo.png). Every cell is built the same way:
+Writes build/gds/ring.gds, build/gds/ring_dac.gds and build/gds/pulse_gen.gds,
+and with --png a picture of the three (make layout writes it to
+build/gds/layout_ilo.png; doc/layout_ilo.png is a copy). Every cell is built
+the same way:
 
   * devices stand in rows; a row is a tap strip, a diffusion strip of fingers
     with a poly bus on the far side, and a channel of metal2 tracks beyond it;
@@ -10,7 +12,8 @@ Writes build/gds/ring.gds, build/gds/ring_dac.gds and build/gds/pulse_gen.gds
   * each source or drain column rises on metal1 to its net's track, or falls
     to the tap rail where it is the body supply;
   * tracks run on metal2 to vertical metal3 trunks beside the rows, one per
-    net, where the cell's ports are labelled.
+    net; the ring and pulse_gen join their parts' trunks on metal4, and each
+    port is labelled on its trunk or its metal4 line.
 
 Sizes come from the kit's rules for the 1.8 V devices (periphery rules of the
 SKY130 design rule manual, as Magic's sky130A tech file states them), with
