@@ -9,7 +9,8 @@ tails move in antiphase at twice the ring frequency, so the steered current lock
 1.25 GHz edge grid of the data. There is no phase detector and no loop filter. Six StrongARM
 slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a two-of-three vote decides it, and a
 retimer and a 2:10 deserialiser give the word on a 125 MHz word clock, the ring divided by five.
-The blocks are hand-written SPICE subcircuits on the kit's devices. SystemVerilog logic trains the
+The blocks are hand-written SPICE subcircuits on the kit's devices; the ring, its DAC and the pulse
+generator are also drawn by one script (layout/ilo.py), and every bench simulates them extracted. SystemVerilog logic trains the
 lane: it sets the DAC code by a binary search on a count of ring cycles, acquires in wide injection,
 tracks in narrow injection and trims the ring from the outer samples. A bit-by-bit Python model,
 built from the block benches of each corner, carries training and long runs.
@@ -60,7 +61,7 @@ figures of the same bench at the same corner. Unless a table names another run, 
 from the whole `signoff run signoff/tuslockrx.toml` that `.ci/run` made on a clean clone of commit
 dbf16d5, with an empty HOME. That run ended SIGNOFF OPEN for the lane; its drawn-block
 configuration failed on its bench's cell list, which was mended, and the clean-clone run of
-commit RUNFINAL repeated every figure of the lane (section 3.6). Section 3.5 gives the schematic
+commit 033e195 repeated every figure of the lane (section 3.6). Section 3.5 gives the schematic
 figures of commit 8e0f6ff beside these where the drawn block moved them. Figures in bold miss their
 limit. Those of binding rows stand on the pending list with their reason and attempts, and the
 stretch rows gate nothing.
@@ -209,7 +210,7 @@ copies of stages 0 and 1), the ring DAC (its unit arrays spread along their rows
 with dummy poly at the row ends and a tap strip between every two rows) and the pulse generator (two
 mirrored halves). `signoff run signoff/tuslockrx_ilo.toml` checks the three with the kit's KLayout
 deck, Magic's full rules and the LVS match, and runs the bench ilo on the block alone: the
-clean-clone run of commit RUNFINAL ended SIGNOFF PASS. The plot is doc/layout_ilo.png (made by
+clean-clone run of commit 033e195 ended SIGNOFF PASS. The plot is doc/layout_ilo.png (made by
 `make layout`). Areas and the block alone (bench ilo, extracted):
 
 | Figure | tt | ss | ff | Limit |
@@ -257,25 +258,27 @@ injected tails carry about 35 fF of wiring against the 9 fF estimated.
 
 ### 3.6 CI time
 
-The whole `.ci/run` on a clean clone of commit 8e0f6ff, with an empty HOME, took 21 min 48 s of wall
-time on 8 cores and 87.7 CPU-minutes (user 5190 s plus system 69 s, from /usr/bin/time), and the
-run of commit 80b00b2 took 22 min 53 s and 86.7 CPU-minutes. The table
-gives the CPU minutes of each bench run, summed from the CPU seconds that each deck and model run
-logs in its run folder (cpu_seconds.txt).
+The whole `.ci/run` on a clean clone of commit 033e195, with an empty HOME, took 25 min 38 s of wall
+time on 8 cores and 100.6 CPU-minutes (user 5963 s plus system 75 s, from /usr/bin/time), and ended
+with exit 0: SIGNOFF OPEN for the lane and SIGNOFF PASS for the drawn block, whose configuration
+runs beside the lane's. The run of commit dbf16d5 took 23 min 15 s and 90.6 CPU-minutes. The table
+gives the CPU minutes of each bench in the run of commit 033e195, summed from the CPU seconds that
+each deck and model run logs in its run folder (cpu_seconds.txt).
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| model (blocks, model, training) | 11.0 | 10.7 | 11.2 | 32.9 |
-| lane (training, lane, model margin) | 14.5 | 13.2 | 20.5 | 48.2 |
-| mismatch (eight samples at tt) | 4.0 | | | 4.0 |
-| logic (no corner, wall time) | 1.4 | | | 1.4 |
-| set-up, the project's tests and the bench scripts | about 1.2 | | | 1.2 |
+| model (blocks, model, training) | 12.2 | 12.6 | 13.0 | 37.8 |
+| lane (training, lane, model margin) | 15.5 | 13.9 | 23.8 | 53.2 |
+| mismatch (eight samples at tt) | 5.0 | | | 5.0 |
+| ilo (the drawn block alone) | 0.4 | 0.4 | 0.4 | 1.2 |
+| logic, drawn checks, extraction, set-up, tests and bench scripts | about 3.4 | | | 3.4 |
 
-This is within the 120 CPU-minutes aimed at for this stage, and leaves about 90 of the 180 budgeted
-for the whole CI for the extracted block and its bench, the flow and four faults. The cuts that got
-here are in design note 31. The transistor lane deck alone takes 11 to 19 minutes a corner and sets
-the wall time, which is under the 30-minute aim on 8 cores. On 2 cores the same work would take
-about 45 minutes of wall time.
+The drawn block costs little: Magic writes about a thousand finger devices for the DAC, and the
+benches simulate them merged into multiplied devices (layout/merge.py), which made the DAC sweep
+about eight times faster than the netlist as Magic writes it (design note 34). The cuts that got
+here earlier are in design note 31. The lane bench takes 14 to 24 CPU-minutes a corner and sets
+the wall time, which is under the 30-minute aim on 8 cores. No run limited to two cores
+was made; the CPU minutes above put it near 55 minutes of wall time there.
 
 ## 4. Use
 
