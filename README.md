@@ -261,7 +261,9 @@ injected tails carry about 35 fF of wiring against the 9 fF estimated.
 The whole `.ci/run` on a clean clone of commit 033e195, with an empty HOME, took 25 min 38 s of wall
 time on 8 cores and 100.6 CPU-minutes (user 5963 s plus system 75 s, from /usr/bin/time), and ended
 with exit 0: SIGNOFF OPEN for the lane and SIGNOFF PASS for the drawn block, whose configuration
-runs beside the lane's. The run of commit dbf16d5 took 23 min 15 s and 90.6 CPU-minutes. The table
+runs beside the lane's. The run of commit dbf16d5 took 23 min 15 s and 90.6 CPU-minutes, and
+that of commit 66a570c (only this README changed after 033e195) repeated every figure in 23 min
+36 s and 99.8 CPU-minutes. The table
 gives the CPU minutes of each bench in the run of commit 033e195, summed from the CPU seconds that
 each deck and model run logs in its run folder (cpu_seconds.txt).
 
