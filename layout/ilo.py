@@ -531,6 +531,23 @@ def mim(c, x, y, size, top, x_top, x_bottom):
 # ---------------------------------------------------------------------------
 # ring_dac
 # ---------------------------------------------------------------------------
+def drivers(rail, source24, source):
+    """The switch drivers of one polarity, (gate, net_a, net_b, fingers).
+
+    Bits 2 and 4 drive n cascode switches: an inverter to rail gives codeb,
+    and the on and off levels are pulled to source24. The other bits and the
+    trims drive p switches: an inverter gives inv, and the on and off levels
+    are pulled to source (ring_dac's switch drive section)."""
+    devices = []
+    for bit in "24":
+        devices += [(f"code{bit}", rail, f"codeb{bit}", 1), (f"codeb{bit}", source24, f"on{bit}", 1),
+                    (f"code{bit}", source24, f"off{bit}", 1)]
+    for bit, inv in [("0", "inv0"), ("1", "inv1"), ("3", "inv3"), ("t0", "invt0"), ("t1", "invt1")]:
+        code = f"code{bit}" if bit[0] != "t" else f"trim{bit[1]}"
+        devices += [(code, rail, inv, 1), (code, source, f"on{bit}", 1), (inv, source, f"off{bit}", 1)]
+    return devices
+
+
 def draw_ring_dac():
     """The DAC: four mirror arrays, the switch and cascode rows, and the two
     hold capacitors over the l=16 array.
@@ -551,25 +568,13 @@ def draw_ring_dac():
     # n switch and cascode rows
     casc = by_gate([("vcn", "n4b", "pa", 3), ("vcn", "n2b", "vbp", 12), ("on4", "n4s", "pa", 1),
                     ("off4", "n4s", "vdd", 1), ("on2", "n2s", "vbp", 1), ("off2", "n2s", "vdd", 1)], 2, 0.15)
-    drv = []
-    for bit in "24":
-        drv += [(f"code{bit}", "vss", f"codeb{bit}", 1), (f"codeb{bit}", "vss", f"on{bit}", 1),
-                (f"code{bit}", "vss", f"off{bit}", 1)]
-    for bit, inv in [("0", "inv0"), ("1", "inv1"), ("3", "inv3"), ("t0", "invt0"), ("t1", "invt1")]:
-        code = f"code{bit}" if bit[0] != "t" else f"trim{bit[1]}"
-        drv += [(code, "vss", inv, 1), (code, "vcp", f"on{bit}", 1), (inv, "vcp", f"off{bit}", 1)]
+    drv = drivers("vss", "vss", "vcp")
     diodes = by_gate([("iout", "vss", "iout", 2), ("ictl_copy", "vss", "ictl_copy", 2)], 4, 2)
     nrows = pack(casc, n, row_len) + pack(by_gate(drv, 0.5, 0.15), n, row_len) + pack(diodes, n, row_len)
     c.stack(nrows)
     c.space(2.0)
     # p switch rows and cascodes
-    drvp = []
-    for bit in "24":
-        drvp += [(f"code{bit}", "vdd", f"codeb{bit}", 1), (f"codeb{bit}", "vcn", f"on{bit}", 1),
-                 (f"code{bit}", "vcn", f"off{bit}", 1)]
-    for bit, inv in [("0", "inv0"), ("1", "inv1"), ("3", "inv3"), ("t0", "invt0"), ("t1", "invt1")]:
-        code = f"code{bit}" if bit[0] != "t" else f"trim{bit[1]}"
-        drvp += [(code, "vdd", inv, 1), (code, "vdd", f"on{bit}", 1), (inv, "vdd", f"off{bit}", 1)]
+    drvp = drivers("vdd", "vcn", "vdd")
     cascp = [("vcp", "p3b", "nb", 6), ("vcp", "iout", "rb", 16), ("vcp", "ictl_copy", "cb", 16),
              ("vcp", "iout", "rf", 1), ("vcp", "ictl_copy", "cf", 1),
              ("on3", "p3s", "nb", 1), ("off3", "p3s", "vss", 1)]

@@ -242,43 +242,37 @@ def test_operating_point_without_a_waveform_raises():
 # Code search of the drawn block
 # ----------------------------------------------------------------------------
 
-def test_code_search_finds_the_nearest_code(monkeypatch):
-    """A stand-in for the deck: 500 MHz at code 0, 1.2 % a code."""
-    runs = []
-
+def fake_codes(law, runs=None):
+    """A stand-in for the deck of one code: a sine at law(code) Hz."""
     def fake_run(sim, name, vdd, settings, alone=False):
         assert alone
         (label, code, trim, supply), = settings
-        runs.append(code)
+        if runs is not None:
+            runs.append(code)
         t = np.arange(0.0, ring.STOP, 1e-12)
-        return {label: {"time": t, "vd": np.sin(2 * np.pi * 500e6 * 1.012 ** code * t)}}
+        return {label: {"time": t, "vd": np.sin(2 * np.pi * law(code) * t)}}
+    return fake_run
 
-    monkeypatch.setattr(ring, "_run_codes", fake_run)
+
+def test_code_search_finds_the_nearest_code(monkeypatch):
+    runs = []
+    law = lambda code: 500e6 * 1.012 ** code  # noqa: E731
+    monkeypatch.setattr(ring, "_run_codes", fake_codes(law, runs))
     code, probed = ring.code_search(None, 1.8, 625e6)
-    expected = int(np.argmin([abs(500e6 * 1.012 ** c - 625e6) for c in range(ring.CODES)]))
-    assert code == expected
+    assert code == int(np.argmin([abs(law(c) - 625e6) for c in range(ring.CODES)]))
     assert len(runs) == len(set(runs)) <= 8
+    assert {0, ring.CODES - 1} <= set(probed)
 
 
 def test_code_search_stops_at_the_top_code(monkeypatch):
-    def fake_run(sim, name, vdd, settings, alone=False):
-        (label, code, trim, supply), = settings
-        t = np.arange(0.0, ring.STOP, 1e-12)
-        return {label: {"time": t, "vd": np.sin(2 * np.pi * (400e6 + 1e6 * code) * t)}}
-
-    monkeypatch.setattr(ring, "_run_codes", fake_run)
+    monkeypatch.setattr(ring, "_run_codes", fake_codes(lambda code: 400e6 + 1e6 * code))
     code, probed = ring.code_search(None, 1.8, 625e6)
     assert code == ring.CODES - 1
     assert sorted(probed) == [0, ring.CODES - 1]
 
 
 def test_code_search_probes_both_ends_below_the_range(monkeypatch):
-    def fake_run(sim, name, vdd, settings, alone=False):
-        (label, code, trim, supply), = settings
-        t = np.arange(0.0, ring.STOP, 1e-12)
-        return {label: {"time": t, "vd": np.sin(2 * np.pi * (700e6 + 1e6 * code) * t)}}
-
-    monkeypatch.setattr(ring, "_run_codes", fake_run)
+    monkeypatch.setattr(ring, "_run_codes", fake_codes(lambda code: 700e6 + 1e6 * code))
     code, probed = ring.code_search(None, 1.8, 625e6)
     assert code == 0
     assert sorted(probed) == [0, ring.CODES - 1]

@@ -282,10 +282,12 @@ def dac_sweep(sim, vdd, trim=0):
 
 
 def code_search(sim, vdd, target=625e6):
-    """The code nearest target on the drawn block alone, found by bisection.
+    """The code nearest target on the drawn block alone, found by the lock
+    bench's bisection (lock.nearest_code). Both end codes are always probed,
+    so the range is known whichever way the search ends.
+    Returns (code, {code: frequency in Hz})."""
+    from .lock import nearest_code   # lock imports this module
 
-    The frequency rises with the code, so the two ends and about five more
-    codes settle it. Returns (code, {code: frequency in Hz})."""
     probed = {}
 
     def frequency(code):
@@ -295,19 +297,9 @@ def code_search(sim, vdd, target=625e6):
             probed[code] = float(free_running_frequency(result["time"], result["vd"]))
         return probed[code]
 
-    low, high = 0, CODES - 1
-    bottom, top = frequency(low), frequency(high)
-    if bottom >= target:
-        return low, probed
-    if top < target:
-        return high, probed
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < target:
-            low = middle
-        else:
-            high = middle
-    code = low if abs(frequency(low) - target) <= abs(frequency(high) - target) else high
+    frequency(0)
+    frequency(CODES - 1)
+    code, _ = nearest_code(frequency, target, 0, CODES - 1)
     return code, probed
 
 
