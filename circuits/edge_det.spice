@@ -107,6 +107,7 @@ Cw_d2p  d2p  vss 25f $ wire estimate
 Cw_d2n  d2n  vss 25f $ wire estimate
 Cw_mp   mp   vss 25f $ wire estimate
 Cw_mn   mn   vss 25f $ wire estimate
+* the four pairs run about 40 um to pulse_gen, at 0.1 fF/um with a margin of 1.5
 Cw_a    a    vss 6f   $ wire estimate
 Cw_ab   ab   vss 6f   $ wire estimate
 Cw_b    b    vss 6f   $ wire estimate

@@ -14,9 +14,9 @@ XMS1  s1  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.
 * The step takes injp while a and b differ and injn while they agree. The
 * two levels are symmetric, so the edge held high gives the two tails of the
 * edge held low, swapped, and the ring the same frequency.
-XMA1  na   a    s1  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide, so s1 keeps the step source saturated at ss
+XMA1  na   a    s1  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide, to keep s1 up for the step source at ss (sized for a four-unit step, not rechecked at six)
 XMA2  nb   ab   s1  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1  injp bb   na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ drains shared in pairs, as w=4 gave 1.59 %/100 mV pushing at ss
+XMB1  injp bb   na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ w=1, as w=4 gave 1.59 %/100 mV pushing at ss; drains shared in pairs here, one drain a switch in the drawn halves
 XMB2  injn b    na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMB3  injp b    nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMB4  injn bb   nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58

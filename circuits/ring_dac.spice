@@ -13,10 +13,11 @@
 * Bits 2 to 4 are sized on the simulated sums they follow, because their
 * stage gains fall up to 3 % short of the unit ratios.
 *
-* A fixed 5 uA from the reference adds to each output, 14 % of the current
-* at code 0. It shrinks the relative steps at the low codes, where the ring's
+* A fixed 5 uA from the reference adds to each output, about 14 % of the
+* current at code 0. It shrinks the relative steps at the low codes, where the ring's
 * frequency follows its current most steeply, so the frequency steps come out
-* nearly equal across the range (1.17 to 1.37 % at tt, model bench).
+* nearly equal across the range (1.05 to 1.27 % at tt on the extracted block,
+* model bench of the clean-clone run of commit 033e195).
 *
 * Every multiplied device passes mult as well as m. The PDK divides the
 * mismatch of a device by sqrt(l*w*mult), so with m alone each array drew
