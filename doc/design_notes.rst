@@ -770,5 +770,17 @@ the way, each with what was changed:
   same netlist otherwise, two probes of bench ilo at tt). The benches run the merged netlist,
   which signoff accepts through the extracted key with all of Magic's capacitance.
 
+- Drawing faults that signoff's checks caught on the way, each mended in the script: via3 arrays
+  on a trunk narrower than they were (KLayout via3 rules); the dummy poly of one segment laid over
+  the next segment's diffusion (Magic: transistor width and licon.11); the two hold capacitors'
+  metal4 straps crossing the other capacitor's plate (LVS: iout, ictl_copy and vss shorted);
+  the plain stages' trunks ending 0.2 um short of the middle band, because their rows were one
+  track lower than the injected ones (LVS: ictl and two phases open); tap contacts of two
+  right-aligned rows of a pair drawn twice, 0.1 um apart (licon.2), now one tap strip a pair.
+- Configuration. The drawn block's bench first listed ring_stage, its phase load, as a cell; with
+  no layout for it signoff judged the row as met on the schematic and failed it (clean-clone run of
+  commit dbf16d5). The bench now includes ring_stage's schematic itself and lists the three drawn
+  cells only.
+
 What is still missed on the extracted block stands on the pending list with these attempts.
 
