@@ -20,6 +20,10 @@ module prbs_check #(
     logic [9:0]  expected;
     logic [9:0]  difference;
     logic [3:0]  wrong;
+    logic        counting;
+    logic [4:0]  low_sum;
+    logic [15:0] errors_sum;
+    logic        errors_high;
     logic [2:0]  good_words;
     logic        clear_seen;
     logic        select_seen;
@@ -28,12 +32,16 @@ module prbs_check #(
     // error is counted once and not again when it leaves the taps.
     assign expected   = prbs_next(history, select_31);
     assign difference = expected ^ word;
+    assign counting   = synced && select_31 == select_seen;
 
-    always_comb begin
-        wrong = '0;
-        for (int i = 0; i < 10; i++)
-            wrong = wrong + 4'(difference[i]);
-    end
+    // errors of a word, counted three words later
+    ones_count error_count (.clk(wclk), .rst_n(rst_n), .bits(counting ? difference : '0), .count(wrong));
+
+    // The count saturates only from 0xfff0 up, where a word's errors can
+    // reach the top, so the carry out of the full sum is never needed.
+    assign low_sum     = 5'(errors[3:0]) + 5'(wrong);
+    assign errors_sum  = {errors[15:4] + 12'(low_sum[4]), low_sum[3:0]};
+    assign errors_high = &errors[15:4];
 
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
@@ -48,10 +56,10 @@ module prbs_check #(
             select_seen <= select_31;
 
             // seeding from the received bits
-            if (!synced || select_31 != select_seen) begin
+            if (!counting) begin
                 history <= prbs_shift(history, word);
                 synced  <= 1'b0;
-                if (wrong == 4'd0 && history != '0 && select_31 == select_seen) begin
+                if (difference == '0 && history != '0 && select_31 == select_seen) begin
                     if (good_words == 3'(SEED_WORDS - 1))
                         synced <= 1'b1;
                     else
@@ -67,14 +75,15 @@ module prbs_check #(
                     synced     <= 1'b0;
                     good_words <= '0;
                 end
-                if (errors > 16'hffff - 16'(wrong))
-                    errors <= 16'hffff;
-                else
-                    errors <= errors + 16'(wrong);
             end
 
+            // error count, saturating
             if (clear != clear_seen)
                 errors <= '0;
+            else if (errors_high && low_sum[4])
+                errors <= 16'hffff;
+            else
+                errors <= errors_sum;
         end
 
 endmodule

@@ -65,6 +65,7 @@ module sequencer #(
     localparam logic [2:0] P_FINISH = 3'd3;
     localparam logic [2:0] P_PULLIN = 3'd4;
     localparam logic [2:0] P_WAIT   = 3'd5;
+    localparam logic [2:0] P_JUDGE  = 3'd6;
 
     logic [2:0]  step;
     logic [8:0]  timer;
@@ -73,7 +74,6 @@ module sequencer #(
     logic [4:0]  search_code;
     logic [4:0]  best_code;
     logic [15:0] best_error;
-    logic [15:0] best_count;
     logic [3:0]  windows;
 
     logic [15:0] count;
@@ -86,15 +86,18 @@ module sequencer #(
 
     // count and window decode
     assign count       = count_data[15:0];
-    assign count_error = (count > 16'(COUNT_TARGET)) ? count - 16'(COUNT_TARGET)
-                                                      : 16'(COUNT_TARGET) - count;
     assign flagged      = window_data[16:10];
     assign transitions  = window_data[9:0];
     assign window_ours  = window_valid && window_data[17] == restart;
     assign window_locks = flagged < 7'(LOCK_FLAGS) && transitions >= 10'(MIN_TRANSITIONS);
     assign window_loses = flagged >= 7'(LOSS_FLAGS) || transitions < 10'(MIN_TRANSITIONS);
 
-    assign track = state == S_TRACK;
+    // track enters a synchroniser, so it comes from a flop
+    always_ff @(posedge refclk or negedge rst_n)
+        if (!rst_n)
+            track <= 1'b0;
+        else
+            track <= state == S_TRACK;
 
     always_ff @(posedge refclk or negedge rst_n)
         if (!rst_n) begin
@@ -106,7 +109,7 @@ module sequencer #(
             search_code  <= '0;
             best_code    <= '0;
             best_error   <= '1;
-            best_count   <= '0;
+            count_error  <= '0;
             windows      <= '0;
             code         <= 5'd16;
             trim         <= '0;
@@ -179,25 +182,31 @@ module sequencer #(
 
                 P_CLOSE:
                     if (count_valid && count_data[16] == strobe) begin
-                        last_count <= count;
-                        if (count_error < best_error) begin
-                            best_error <= count_error;
-                            best_code  <= code;
-                            best_count <= count;
-                        end
-                        if (!sixth && count <= 16'(COUNT_TARGET))
-                            search_code <= code;
-                        if (sixth || bit_index == 3'd0)
-                            step <= P_FINISH;
-                        else begin
-                            bit_index <= bit_index - 3'd1;
-                            step      <= P_SETTLE;
-                        end
-                        timer <= '0;
+                        last_count  <= count;
+                        count_error <= (count > 16'(COUNT_TARGET)) ? count - 16'(COUNT_TARGET)
+                                                                    : 16'(COUNT_TARGET) - count;
+                        step        <= P_JUDGE;
                     end else if (timer == 9'(COUNT_WAIT - 1)) begin
                         state       <= S_FAIL;
                         cal_timeout <= 1'b1;
                     end
+
+                // the count is judged a cycle after it arrives, from registers
+                P_JUDGE: begin
+                    if (count_error < best_error) begin
+                        best_error <= count_error;
+                        best_code  <= code;
+                    end
+                    if (!sixth && last_count <= 16'(COUNT_TARGET))
+                        search_code <= code;
+                    if (sixth || bit_index == 3'd0)
+                        step <= P_FINISH;
+                    else begin
+                        bit_index <= bit_index - 3'd1;
+                        step      <= P_SETTLE;
+                    end
+                    timer <= '0;
+                end
 
                 default:
                     if (search_code == 5'd0 && !sixth) begin

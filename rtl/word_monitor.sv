@@ -30,21 +30,35 @@ module word_monitor #(
     logic [9:0]  transitions;
     logic        last_bit;
     logic        restart_seen;
+    logic [9:0]  changes;
     logic [3:0]  word_transitions;
+    logic [2:0]  early_line;
+    logic [2:0]  late_line;
+    logic        early_q;
+    logic        late_q;
     logic [11:0] drift_words;
-    logic signed [11:0] drift_sum;
-    logic signed [11:0] drift_next;
+    logic signed [4:0]  drift_sum;
+    logic        drift_full;
 
     // transitions within the word and from the previous one
-    always_comb begin
-        logic previous;
-        word_transitions = '0;
-        previous = last_bit;
-        for (int i = 0; i < 10; i++) begin
-            word_transitions = word_transitions + 4'(word[i] ^ previous);
-            previous = word[i];
+    assign changes = word ^ {word[8:0], last_bit};
+
+    ones_count transition_count (.clk(wclk), .rst_n(rst_n), .bits(changes), .count(word_transitions));
+
+    // flags delayed to meet the transition count of the same word
+    always_ff @(posedge wclk or negedge rst_n)
+        if (!rst_n) begin
+            last_bit   <= 1'b0;
+            early_line <= '0;
+            late_line  <= '0;
+        end else begin
+            last_bit   <= word[9];
+            early_line <= {early_line[1:0], early};
+            late_line  <= {late_line[1:0], late};
         end
-    end
+
+    assign early_q = early_line[2];
+    assign late_q  = late_line[2];
 
     // 64-word windows
     always_ff @(posedge wclk or negedge rst_n)
@@ -52,12 +66,10 @@ module word_monitor #(
             window_words  <= '0;
             flagged       <= '0;
             transitions   <= '0;
-            last_bit      <= 1'b0;
             restart_seen  <= 1'b0;
             window_send   <= 1'b0;
             window_result <= '0;
         end else begin
-            last_bit    <= word[9];
             window_send <= 1'b0;
             if (restart != restart_seen) begin
                 restart_seen <= restart;
@@ -69,20 +81,22 @@ module word_monitor #(
                 flagged       <= '0;
                 transitions   <= '0;
                 window_send   <= !window_busy;
-                window_result <= {restart_seen, flagged + 7'(early | late), transitions + 10'(word_transitions)};
+                window_result <= {restart_seen, flagged + 7'(early_q | late_q), transitions + 10'(word_transitions)};
             end else begin
                 window_words <= window_words + 6'd1;
-                flagged      <= flagged + 7'(early | late);
+                flagged      <= flagged + 7'(early_q | late_q);
                 transitions  <= transitions + 10'(word_transitions);
             end
         end
 
     // drift sum, early counts up and late down
-    assign drift_next = drift_sum + 12'(early) - 12'(late);
+    assign drift_full = drift_sum >= DRIFT_LIMIT || drift_sum <= -DRIFT_LIMIT;
 
     // A step is taken as soon as the sum reaches the limit, so a lane that
     // enters TRACK with its calibration residual steps trim within the first
-    // 64-word window instead of losing lock before the block ends.
+    // 64-word window instead of losing lock before the block ends. The limit
+    // is judged on the registered sum, one word late, so the word in hand
+    // starts the next block.
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
             drift_words <= '0;
@@ -94,17 +108,20 @@ module word_monitor #(
             if (!track || restart != restart_seen) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
-            end else if ((drift_next >= DRIFT_LIMIT || drift_next <= -DRIFT_LIMIT) && !drift_busy) begin
+            end else if (drift_full && !drift_busy) begin
                 drift_words <= '0;
-                drift_sum   <= '0;
+                drift_sum   <= 5'(early_q) - 5'(late_q);
                 drift_send  <= 1'b1;
-                drift_up    <= drift_next < 0;
+                drift_up    <= drift_sum < 0;
             end else if (drift_words == 12'(DRIFT_WORDS - 1)) begin
                 drift_words <= '0;
-                drift_sum   <= '0;
+                drift_sum   <= 5'(early_q) - 5'(late_q);
             end else begin
                 drift_words <= drift_words + 12'd1;
-                drift_sum   <= drift_next;
+                if (early_q && !late_q && drift_sum != 5'sd15)
+                    drift_sum <= drift_sum + 5'sd1;
+                else if (late_q && !early_q && drift_sum != -5'sd15)
+                    drift_sum <= drift_sum - 5'sd1;
             end
         end
 

@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 SOURCES = ["prbs_pkg.sv", "bit_sync.sv", "reset_sync.sv", "bus_sync.sv", "ring_counter.sv",
-           "word_monitor.sv", "prbs_gen.sv", "prbs_check.sv", "registers.sv", "sequencer.sv",
-           "tuslock_logic.sv"]
+           "ones_count.sv", "word_monitor.sv", "prbs_gen.sv", "prbs_check.sv", "registers.sv",
+           "sequencer.sv", "tuslock_logic.sv"]
 TOP = "tuslock_logic"
 
 
