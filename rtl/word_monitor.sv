@@ -32,13 +32,13 @@ module word_monitor #(
     logic        restart_seen;
     logic [9:0]  changes;
     logic [3:0]  word_transitions;
-    logic [2:0]  early_line;
-    logic [2:0]  late_line;
-    logic        early_q;
-    logic        late_q;
+    logic [2:0]  flag_line;
     logic [11:0] drift_words;
     logic signed [4:0]  drift_sum;
-    logic        drift_full;
+    logic        step_up;
+    logic        step_down;
+    logic        reach_up;
+    logic        reach_down;
 
     // transitions within the word and from the previous one
     assign changes = word ^ {word[8:0], last_bit};
@@ -48,17 +48,12 @@ module word_monitor #(
     // flags delayed to meet the transition count of the same word
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
-            last_bit   <= 1'b0;
-            early_line <= '0;
-            late_line  <= '0;
+            last_bit  <= 1'b0;
+            flag_line <= '0;
         end else begin
-            last_bit   <= word[9];
-            early_line <= {early_line[1:0], early};
-            late_line  <= {late_line[1:0], late};
+            last_bit  <= word[9];
+            flag_line <= {flag_line[1:0], early | late};
         end
-
-    assign early_q = early_line[2];
-    assign late_q  = late_line[2];
 
     // 64-word windows
     always_ff @(posedge wclk or negedge rst_n)
@@ -81,22 +76,27 @@ module word_monitor #(
                 flagged       <= '0;
                 transitions   <= '0;
                 window_send   <= !window_busy;
-                window_result <= {restart_seen, flagged + 7'(early_q | late_q), transitions + 10'(word_transitions)};
+                window_result <= {restart_seen, flagged + 7'(flag_line[2]), transitions + 10'(word_transitions)};
             end else begin
                 window_words <= window_words + 6'd1;
-                flagged      <= flagged + 7'(early_q | late_q);
+                flagged      <= flagged + 7'(flag_line[2]);
                 transitions  <= transitions + 10'(word_transitions);
             end
         end
 
     // drift sum, early counts up and late down
-    assign drift_full = drift_sum >= DRIFT_LIMIT || drift_sum <= -DRIFT_LIMIT;
+    assign step_up    = early && !late;
+    assign step_down  = late && !early;
+    assign reach_up   = drift_sum >= DRIFT_LIMIT + 1 || (drift_sum >= DRIFT_LIMIT && !step_down)
+                        || (drift_sum >= DRIFT_LIMIT - 1 && step_up);
+    assign reach_down = drift_sum <= -DRIFT_LIMIT - 1 || (drift_sum <= -DRIFT_LIMIT && !step_up)
+                        || (drift_sum <= 1 - DRIFT_LIMIT && step_down);
 
     // A step is taken as soon as the sum reaches the limit, so a lane that
     // enters TRACK with its calibration residual steps trim within the first
     // 64-word window instead of losing lock before the block ends. The limit
-    // is judged on the registered sum, one word late, so the word in hand
-    // starts the next block.
+    // is compared with the registered sum less one step, so no add lies
+    // ahead of the compare. The sum holds at +-15 while a step is crossing.
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
             drift_words <= '0;
@@ -108,19 +108,19 @@ module word_monitor #(
             if (!track || restart != restart_seen) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
-            end else if (drift_full && !drift_busy) begin
+            end else if ((reach_up || reach_down) && !drift_busy) begin
                 drift_words <= '0;
-                drift_sum   <= 5'(early_q) - 5'(late_q);
+                drift_sum   <= '0;
                 drift_send  <= 1'b1;
-                drift_up    <= drift_sum < 0;
+                drift_up    <= reach_down;
             end else if (drift_words == 12'(DRIFT_WORDS - 1)) begin
                 drift_words <= '0;
-                drift_sum   <= 5'(early_q) - 5'(late_q);
+                drift_sum   <= '0;
             end else begin
                 drift_words <= drift_words + 12'd1;
-                if (early_q && !late_q && drift_sum != 5'sd15)
+                if (step_up && drift_sum != 5'sd15)
                     drift_sum <= drift_sum + 5'sd1;
-                else if (late_q && !early_q && drift_sum != -5'sd15)
+                else if (step_down && drift_sum != -5'sd15)
                     drift_sum <= drift_sum - 5'sd1;
             end
         end
