@@ -46,7 +46,7 @@ def test_synthesis_has_no_latch_and_no_error(tmp_path):
 
 def test_runner_short_cases(tmp_path):
     done = subprocess.run([sys.executable, str(BENCH / "run.py"), "--build-dir", str(tmp_path),
-                           "--case", "reset_outputs", "--case", "range_misses_high"],
+                           "--case", "outputs_known", "--case", "range_misses_high"],
                           capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr[-2000:]
     values = figures(done.stdout)
@@ -77,6 +77,19 @@ def test_results_garbled_or_incomplete_raise(tmp_path):
         run.read_results(xml)
     with pytest.raises(run.RunError):
         run.summary([("a", True)], {}, full=True)
+
+
+# ----------------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["logic_timeouts", "logic_reset"])
+def test_fault_patch_applies_and_says_so(name):
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from lane_driver import (OUTPUTS, LaneDriver, now_s, read_register, state, wait_for,
                          watch_states, write_register)
@@ -130,20 +130,37 @@ async def collect_windows(dut, driver, limit_us=20):
 # Reset
 # ----------------------------------------------------------------------------
 
+async def watch_outputs(dut, unknown, addresses, edges):
+    """Outputs read on every refclk edge, addr stepped on every falling edge."""
+    address = 0
+    while True:
+        await RisingEdge(dut.refclk)
+        await ReadOnly()
+        edges.append(now_s())
+        unknown |= {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+        await FallingEdge(dut.refclk)
+        dut.addr.value = address
+        addresses.add(address)
+        address = (address + 1) % 8
+
+
 @cocotb.test()
-async def reset_outputs(dut):
-    """No output is X or Z while reset is held or after it is released."""
+async def outputs_known(dut):
+    """No output is X or Z on any refclk edge from reset to TRACK, every register read."""
     _running["clock"] = Clock(dut.refclk, 8, unit="ns").start()
     dut.rst_n.value = 0
-    await Timer(20, unit="ns")
-    unknown = {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+    unknown, addresses, edges = set(), set(), []
+    watcher = cocotb.start_soon(watch_outputs(dut, unknown, addresses, edges))
 
-    await bring_up(dut)
-    await Timer(100, unit="ns")
-    unknown |= {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+    driver = await bring_up(dut)
+    time_us = await train(dut, driver)
+    await Timer(2, unit="us")
+    watcher.cancel()
     record("unknown_outputs", len(unknown))
-    assert not unknown, f"unknown outputs after reset: {sorted(unknown)}"
-    assert state(dut) == RESET and int(dut.rstb.value) == 0
+    assert not unknown, f"unknown outputs: {sorted(unknown)}"
+    assert time_us is not None, f"no lock, state {state(dut)}"
+    assert addresses == set(range(8)) and len(edges) > 1500, f"{len(edges)} edges read"
+    assert edges[0] < driver.released, "no edge read in reset"
 
 
 # ----------------------------------------------------------------------------
@@ -357,6 +374,41 @@ async def input_stopped_in_track(dut):
 
 
 @cocotb.test()
+async def wclk_stopped_in_cal(dut):
+    """The ring stops in the second count window: cal_timeout and FAIL (E12)."""
+    driver = await bring_up(dut)
+    await wait_for(dut, lambda: state(dut) == CAL, 2)
+    driver.halt_s = now_s() + 3e-6
+    seen = await watch_states(dut, 10)
+    assert seen == [CAL, FAIL], f"states {seen}"
+    assert int(dut.cal_timeout.value) == 1
+
+
+@cocotb.test()
+async def wclk_stopped_in_track(dut):
+    """The ring stops in TRACK: ACQ within one watchdog, then FAIL with lock_timeout (E12)."""
+    driver = await bring_up(dut)
+    assert await train(dut, driver) is not None
+    driver.halt_s = now_s() + 1e-6
+    driver.halt_level = 1
+    left = await wait_for(dut, lambda: state(dut) != TRACK, 5)
+    assert left is not None and left - driver.halt_s < 2.6e-6, f"left TRACK at {left}"
+    seen = await watch_states(dut, 75, step_ns=200)
+    assert seen == [ACQ, FAIL], f"states {seen}"
+    assert int(dut.lock_timeout.value) == 1 and int(dut.locked.value) == 0
+
+
+@cocotb.test()
+async def sack_never_returns(dut):
+    """sack freezes after the first window and the next start: cal_timeout and FAIL (E12)."""
+    driver = await bring_up(dut)
+    driver.sack_limit = 3
+    final = await calibrate(dut, limit_us=10)
+    assert final == FAIL and int(dut.cal_timeout.value) == 1, f"state {final}"
+    assert len(driver.latches) > 3, "the ring passed no further strobe"
+
+
+@cocotb.test()
 async def track_never_holds(dut):
     """A narrow range too small to hold: four tries, then FAIL with lock_timeout."""
     ranges = words.LockRanges(narrow=(0.2, 0.2))
@@ -505,3 +557,55 @@ async def prbs_generator(dut):
     reference = list(words.prbs_bits(7, 127)) * 4
     text = "".join(map(str, reference))
     assert "".join(map(str, stream[:127])) in text, "pattern is not PRBS7"
+
+
+def prbs_step(history, select_31):
+    """The generator's history one word on, as prbs_pkg forms it."""
+    line = history
+    for _ in range(10):
+        if select_31:
+            bit = (line >> 30 ^ line >> 27) & 1
+        else:
+            bit = (line >> 6 ^ line >> 5) & 1
+        line = line << 1 | bit
+    return line & (1 << 31) - 1
+
+
+async def pattern_bits(dut, count):
+    bits = []
+    for _ in range(count):
+        await RisingEdge(dut.refclk)
+        await Timer(1, unit="ns")
+        value = int(dut.pattern.value)
+        bits += [(value >> i) & 1 for i in range(10)]
+    return "".join(map(str, bits))
+
+
+@cocotb.test()
+async def prbs31_to_prbs7_at_zero_taps(dut):
+    """PRBS31 switched to PRBS7 on a word whose PRBS7 taps are zero, and zero taps forced (E13)."""
+    await bring_up(dut)
+    await write_register(dut, A_CONTROL, 0x0021)
+    reference = "".join(map(str, words.prbs_bits(7, 127))) * 5
+
+    # The select changes on the next edge, so the write goes out one word
+    # ahead of the history whose PRBS7 taps are zero.
+    for _ in range(20000):
+        await RisingEdge(dut.refclk)
+        await Timer(1, unit="ns")
+        if prbs_step(int(dut.generator.history.value), 1) & 0x7F == 0:
+            break
+    dut.addr.value = A_CONTROL
+    dut.wdata.value = 0x0001
+    dut.write.value = 1
+    await RisingEdge(dut.refclk)
+    await Timer(1, unit="ns")
+    dut.write.value = 0
+    taps = int(dut.generator.history.value) & 0x7F
+    assert taps == 0 and int(dut.generator.select_31.value) == 0, "the switch missed the zero taps"
+    stream = await pattern_bits(dut, 30)
+    assert stream[:254] in reference, f"no PRBS7 after the switch: {stream[:40]}"
+
+    dut.generator.history.value = 0
+    stream = await pattern_bits(dut, 30)
+    assert stream[10:264] in reference, f"no PRBS7 after zero taps: {stream[:40]}"

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Event, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -43,6 +43,10 @@ class LaneDriver:
         self.latches = []
         self.start_delay = None
         self.forced_flags = {}       # word count: (early, late) in place of the model's
+        self.halt_s = None           # the ring stops here, wclk held at halt_level
+        self.halt_level = 0
+        self.sack_limit = None       # sack toggles passed before sack freezes
+        self.sack_out = 0
 
     def start(self):
         dut = self.dut
@@ -76,6 +80,7 @@ class LaneDriver:
                 dut.wclk.value = 0
                 dut.div.value = 0
                 dut.sack.value = 0
+                self.sack_out = 0
                 await RisingEdge(dut.rstb)
                 delay = self.start_delay if self.start_delay is not None \
                     else self.random.uniform(2e-9, 10e-9)
@@ -83,6 +88,11 @@ class LaneDriver:
                 if not self._read("rstb"):
                     continue
                 model.start(now_s())
+
+            if self.halt_s is not None and now_s() >= self.halt_s:
+                model.stop()
+                dut.wclk.value = self.halt_level
+                await Event().wait()
 
             sack_before = model.sack
             word = model.next_word(self._read("code"), self._read("trim"),
@@ -95,7 +105,9 @@ class LaneDriver:
             dut.early.value = early
             dut.late.value = late
             dut.div.value = word.div
-            dut.sack.value = word.sack
+            if self.sack_limit is None or len(self.latches) <= self.sack_limit:
+                self.sack_out = word.sack
+            dut.sack.value = self.sack_out
             self.words += 1
             if self.trace is not None:
                 self.trace.append((word.fall_s * 1e6, self._read("state"), self._read("code"),

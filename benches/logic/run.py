@@ -47,7 +47,7 @@ def summary(cases, figures, full):
     if "unknown_outputs" in figures:
         lines.append(f"unknown_outputs = {figures['unknown_outputs']}")
     elif full:
-        raise RunError("the reset case measured no unknown outputs")
+        raise RunError("the outputs case measured no unknown outputs")
     return failed, lines
 
 
@@ -57,6 +57,8 @@ def main(argv=None):
     parser.add_argument("--build-dir", type=Path, default=DEFAULT_DIR)
     args = parser.parse_args(argv)
 
+    # cocotb writes its results relative to the build folder, so the path is made absolute
+    args.build_dir = args.build_dir.resolve()
     started = time.monotonic()
     args.build_dir.mkdir(parents=True, exist_ok=True)
     figures_path = args.build_dir / "figures.json"

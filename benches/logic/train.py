@@ -78,6 +78,8 @@ def main(argv=None):
         print(f"bad parameters: {error}", file=sys.stderr)
         return 2
 
+    # cocotb writes its results relative to the build folder, so the path is made absolute
+    args.build_dir = args.build_dir.resolve()
     args.build_dir.mkdir(parents=True, exist_ok=True)
     params_path = args.build_dir / "params.json"
     params_path.write_text(json.dumps(params))
