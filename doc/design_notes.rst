@@ -4,7 +4,8 @@ Design notes
 
 Each note records a design failure met while building the lane, with its cause and the fix. The
 figures in notes 1 to 33 come from the schematic; note 34 says for each figure whether it comes
-from the schematic or from the extracted layout of the drawn block. Where a note names no bench of
+from the schematic or from the extracted layout of the drawn block. Note 35 concerns the training logic,
+and its figures come from the RTL in Icarus and from a quick synthesis. Where a note names no bench of
 the project, the figures come from block decks run while the block was designed, which are not
 kept in the project.
 
@@ -784,3 +785,41 @@ the way, each with what was changed:
 
 What is still missed on the extracted block stands on the pending list with these attempts.
 
+35. Word-clock sums of the training logic
+=========================================
+
+The training logic added a word's counts into its sums in the same word clock, and ring_counter
+subtracted, multiplied by five, added and saturated in one cycle. Against the 5.82 ns word clock
+of the fastest ring this failed by far at the slow corner. The figures below come from a quick
+check that is not kept in the project (Yosys 0.69 with read_slang and synth, ABC at 5.82 ns,
+OpenSTA at sky130_fd_sc_hd ss_n40C_1v60 with a late derate of 5 %, ideal clocks, no wire load),
+run on each attempt. ABC mapped every add as a ripple of about 1 ns a bit.
+
+- Commit cb7e267, with Yosys's own ABC delay mapping: worst wclk slack -14.62 ns through the ring
+  count, refclk -4.02 ns through the count judgement of the sequencer.
+- The count formed over several word clocks, each word's counts registered before the sums:
+  wclk -4.15 ns, refclk -5.07 ns. The ten-bit count of a word's bit errors alone took 5 ns, and
+  the sequencer still judged a count in the cycle in which it arrived.
+- The ones of a word counted in three registered stages (ones_count), and the count judged one
+  refclk cycle after it arrives: wclk -2.43 ns and refclk -0.37 ns, or -0.15 and +1.31 ns with
+  the stock flow's ABC speed script. The drift loop's 12-bit add of early minus late lay ahead of
+  its compare.
+- The drift sum as a five-bit up and down count: wclk +0.80 ns and refclk +2.83 ns (speed script).
+  The drift step then left one word later, and with flags delayed to meet the transition count
+  four words later, against the latency of six words that the lane model assumes for the loop.
+  The loop now takes the undelayed flags and compares the registered sum less the word's step
+  with the limit, so its steps leave on the same word as before.
+- The extra stages cost training time. Six count windows took 14.97 us against the 15 us limit
+  (end_code_0_high_passes, logic bench on the RTL of commit 979eb08). The end index is now added
+  in the word of the sack edge and the count saturated a word later, which gave 14.87 us, and
+  12.70 us for five windows (logic bench, commit a612d02), with wclk +1.02 ns and refclk +2.57 ns
+  (speed script), or +0.96 and +2.32 ns with the adders mapped to the library's adder cells.
+
+The PRBS generator stuck at zero on a change from PRBS31 to PRBS7 at a word whose PRBS7 taps
+were zero. The case prbs31_to_prbs7_at_zero_taps failed with the generator of commit cb7e267
+(logic bench on a copy with that file) and passes since the generator reseeds on a change of
+select and on all-zero taps.
+
+benches/logic/run.py first failed with a relative --build-dir, because cocotb took the results
+path relative to the build folder once more and found no results. The bench now makes the
+folder absolute.
