@@ -127,7 +127,7 @@ async def collect_windows(dut, driver, limit_us=20):
 
 
 # ----------------------------------------------------------------------------
-# Reset
+# Outputs from reset to TRACK
 # ----------------------------------------------------------------------------
 
 async def watch_outputs(dut, unknown, addresses, edges):
