@@ -240,6 +240,22 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     emit("cpu_min", cpu_seconds() / 60)
 
 
+def frontend_bench(sim, vdd):
+    emit("termination_ohm", frontend.termination(sim))
+    point = frontend.operating_point(sim)
+    emit("ctle_common_mode_v", point["ctle_common_mode"])
+    emit("input_common_mode_v", point["vcm"])
+
+    # The edge detector's DAC sits at mid code, because this bench calibrates no ring.
+    boost = frontend.ctle_boost(sim, frontend.LOAD_CODE)
+    for name in ("ctle_boost_db", "ctle_boost_sampling_db", "ctle_boost_reset_db", "ctle_dc_gain_db"):
+        emit(name, boost[name])
+    ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
+    for name, value in modelrun.eye_figures(ctle["fhz"], ctle["gain"]).items():
+        emit(name, value)
+    emit("cpu_min", cpu_seconds() / 60)
+
+
 def blocks_bench(sim, vdd):
     frequencies, code, largest, smallest = calibrate(sim, vdd)
     emit("dac_step_max_pct", largest)
@@ -277,7 +293,7 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
     parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
-                                          "latency", "ilo"])
+                                          "latency", "ilo", "frontend"])
     parser.add_argument("--code", type=int,
                         help="DAC code of the probe bench, or of the latency bench instead of calibrating")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
@@ -297,6 +313,8 @@ def main():
             dac_bench(sim, vdd)
         elif arguments.bench == "blocks":
             blocks_bench(sim, vdd)
+        elif arguments.bench == "frontend":
+            frontend_bench(sim, vdd)
         elif arguments.bench == "code":
             code_bench(sim, vdd)
         elif arguments.bench == "probe":

@@ -2,6 +2,7 @@
 # estimate.py    model figures of one corner
 # ============================================================================
 import numpy as np
+from scipy.special import ndtri
 
 from . import ber, lane
 from .params import Params
@@ -20,6 +21,10 @@ BISECT_STEPS   = 12
 DRIFT_BITS     = 1_000_000
 DRIFT_RAMP_PCT = 1.0
 PRBS31_SEED    = 0x6A09E667  # a seed away from the long zero runs of the all-ones start
+
+BER_TARGET     = 1e-12
+EYE_WINDOW_UI  = 0.05        # the clock_centre row's tolerance about the eye centre
+EYE_POSITIONS  = 11
 
 
 class EstimateError(RuntimeError):
@@ -76,6 +81,38 @@ def lock_range_prbs7(params, mode="narrow"):
                 outside = middle
         sides.append(100.0 * inside)
     return -sides[0], sides[1]
+
+
+# ----------------------------------------------------------------------------
+# Vertical eye at the centre sample
+# ----------------------------------------------------------------------------
+def centre_eye_mv(shape, window=EYE_WINDOW_UI, positions=EYE_POSITIONS):
+    """Smallest slicer input (mV) towards the bit sent, over one PRBS7 period
+    and the sample positions within window UI of the eye centre.
+
+    Negative when the eye is closed. The period is taken after three others,
+    so that the channel's tail has filled in.
+    """
+    if not 0 <= window < 0.5 or isinstance(positions, bool) or not isinstance(positions, int) \
+            or positions < 1:
+        raise EstimateError(f"window {window!r} UI or positions {positions!r} out of range")
+    bits = prbs7(5 * PRBS7_PERIOD)
+    span = np.arange(3 * PRBS7_PERIOD, 4 * PRBS7_PERIOD)
+    sign = 2.0 * bits[span] - 1.0
+    record = shape.on(bits)
+    return min(1e3 * float(np.min(sign * record.value(span, position)))
+               for position in np.linspace(0.5 - window, 0.5 + window, positions))
+
+
+def needed_eye_mv(offset_mv, slicer_noise_mv, supply_noise_mv, ber_target=BER_TARGET):
+    """Slicer input that the offset and the Gaussian tail of both noises need at ber_target."""
+    for name, value in (("offset_mv", offset_mv), ("slicer_noise_mv", slicer_noise_mv),
+                        ("supply_noise_mv", supply_noise_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+            raise EstimateError(f"{name} must be a number of zero or more, not {value!r}")
+    if not 0 < ber_target < 0.5:
+        raise EstimateError(f"ber_target {ber_target!r} must lie between 0 and 0.5")
+    return abs(offset_mv) - float(ndtri(ber_target)) * float(np.hypot(slicer_noise_mv, supply_noise_mv))
 
 
 # ----------------------------------------------------------------------------

@@ -218,6 +218,27 @@ def lane_margin(params_path, record_path, first_compared_s):
                            skip=skip)
 
 
+# ----------------------------------------------------------------------------
+# Front-end bench: the model's eye through the channel and this corner's CTLE
+# ----------------------------------------------------------------------------
+def eye_figures(ctle_frequency, ctle_gain):
+    """The model's vertical eye at the centre sample on PRBS7, and the eye that
+    the assumed slicer offset and noise need at a BER of 1e-12 (mV)."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model.estimate import RATE, centre_eye_mv, needed_eye_mv
+    from model.params import Params
+    from model.signal import fit_ctle, pulse
+
+    fit = fit_ctle(ctle_frequency, ctle_gain)
+    return {
+        "eye_centre_mv": centre_eye_mv(pulse(fit, RATE)),
+        "eye_needed_mv": needed_eye_mv(SLICER_OFFSET_MV, SLICER_NOISE_MV,
+                                       Params.supply_noise_mv),
+        "ctle_fit_error_db": fit.error_db,
+    }
+
+
 def agreement_pct(model_mv, lane_mv):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
