@@ -353,3 +353,53 @@ def test_slips_set_a_floor_under_the_rate():
     assert run["slips"] > 0
     assert run["vote"] >= run["slips"] / (estimate.BER_BITS - estimate.SETTLE_BITS)
     assert ber.rate_log10(run["vote"]) > -4
+
+
+# ----------------------------------------------------------------------------
+# Vertical eye at the centre sample
+# ----------------------------------------------------------------------------
+def with_postcursor(shape, level):
+    """The shape with one more cursor of a constant level (V), two UI after the main."""
+    rows = np.vstack([shape.table, np.full(shape.table.shape[1], level)])
+    slopes = np.vstack([shape.slope, np.zeros(shape.table.shape[1])])
+    return signal.Pulse(shape.ui, shape.precursors, rows, slopes, shape.tail)
+
+
+def test_clean_eye_is_its_level():
+    assert estimate.centre_eye_mv(trapezoid()) == pytest.approx(300.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.05, -0.05])
+def test_postcursor_closes_the_eye_by_its_level(level):
+    value = estimate.centre_eye_mv(with_postcursor(trapezoid(), level))
+    assert value == pytest.approx(250.0, abs=1e-6)
+
+
+def test_wide_window_reaches_the_edges():
+    # 0.05 UI from the crossing a 0.2 UI edge has risen to 0.75 and the last bit's fallen to 0.25
+    assert estimate.centre_eye_mv(trapezoid(), window=0.45) == pytest.approx(150.0, abs=1e-6)
+
+
+def test_closed_eye_is_negative():
+    assert estimate.centre_eye_mv(with_postcursor(trapezoid(), 0.4)) == pytest.approx(-100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("window, positions", [(0.5, 11), (-0.1, 11), (0.05, 0), (0.05, True),
+                                               (0.05, 2.5)])
+def test_eye_rejects_garbled_windows(window, positions):
+    with pytest.raises(estimate.EstimateError):
+        estimate.centre_eye_mv(trapezoid(), window=window, positions=positions)
+
+
+def test_needed_eye_is_offset_and_tail():
+    # Q(7.034) is 1e-12, and 2 and 2 mV add to 2.83 mV rms
+    assert estimate.needed_eye_mv(20.0, 2.0, 2.0) == pytest.approx(39.897, abs=0.005)
+    assert estimate.needed_eye_mv(0.0, 1.0, 0.0) == pytest.approx(7.034, abs=0.001)
+    assert estimate.needed_eye_mv(10.0, 0.0, 3.0, ber_target=1e-3) == pytest.approx(19.27, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [(20.0, -2.0, 2.0), (None, 2.0, 2.0), (20.0, 2.0, float("nan")),
+                                       (20.0, 2.0, 2.0, 0.0), (20.0, 2.0, 2.0, 0.7)])
+def test_needed_eye_rejects_garbled_inputs(arguments):
+    with pytest.raises(estimate.EstimateError):
+        estimate.needed_eye_mv(*arguments)

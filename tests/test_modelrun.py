@@ -5,11 +5,14 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
+from model import signal  # noqa: E402
 from rxbench import modelrun  # noqa: E402
 from rxbench.spice import SimError  # noqa: E402
 
@@ -75,3 +78,25 @@ def test_lane_params_hold_the_lane_ring_and_the_narrow_bound():
 def test_agreement_is_relative_to_the_lane():
     assert modelrun.agreement_pct(180.0, 200.0) == pytest.approx(10.0)
     assert modelrun.agreement_pct(220.0, 200.0) == pytest.approx(10.0)
+
+
+def ctle_sweep(zero_hz):
+    frequency = np.logspace(6, np.log10(20e9), 400)
+    fit = signal.CtleFit(0.0, (zero_hz,), (5.5 * zero_hz, 5e9), 0.0)
+    return frequency, fit.gain(frequency)
+
+
+def test_eye_opens_with_the_ctle_zero_in_place():
+    boosted = modelrun.eye_figures(*ctle_sweep(95e6))
+    flat = modelrun.eye_figures(*ctle_sweep(9.5e9))
+    assert boosted["eye_centre_mv"] > 200
+    assert flat["eye_centre_mv"] < 20
+    assert boosted["eye_needed_mv"] == pytest.approx(39.9, abs=0.05)
+    assert boosted["ctle_fit_error_db"] < 0.2
+
+
+def test_eye_fails_on_a_garbled_sweep():
+    frequency, gain = ctle_sweep(95e6)
+    gain[10] = np.nan
+    with pytest.raises(ValueError):
+        modelrun.eye_figures(frequency, gain)
