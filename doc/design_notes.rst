@@ -784,3 +784,68 @@ the way, each with what was changed:
 
 What is still missed on the extracted block stands on the pending list with these attempts.
 
+
+37. Planted faults and the front-end bench
+==========================================
+
+Three of the four planted faults are patches in tests/cases/faults, each applied by signoff to a
+copy of the project. They are aimed at short benches, because a fault reruns its row's bench at
+every corner of that row. The table lists them with the item that catches each one.
+
+============================ ================================== ===================================
+Fault                        Slip                               Caught by
+============================ ================================== ===================================
+fault_circuit_row            slicer input device XMinr 5 um     slicer_offset_mismatch, mismatch
+                             wide against 6 um for XMinl        bench, eight samples at tt
+fault_circuit_model          CTLE degeneration capacitor        eye_centre, frontend bench, tt,
+                             w=2.6 for 26 (about a tenth)       ss and ff
+fault_layout                 bit 1 copy array of ring_dac       lvs of ring_dac
+                             drawn with 7 units for 8
+============================ ================================== ===================================
+
+The frontend bench simulates the termination, the CTLE operating point and the CTLE AC response
+loaded by the six slicers and the edge detector, as benches/rxbench/frontend.py has them, with the
+edge detector's DAC at code 15 because the bench calibrates no ring. The CTLE sweep of the state
+with the smaller boost is fitted as in the model bench, and the model lays PRBS7 through the
+project's channel and that fit. The row eye_centre takes the smallest slicer input towards the
+bit sent over one PRBS7 period, at sample positions within 0.05 UI of the eye centre (the
+clock_centre row's tolerance). Its limit of 40 mV is the BER estimate's assumed 20 mV slicer offset
+plus 7.03 times the rms sum of its assumed 2 mV slicer noise and 2 mV rail noise, the Gaussian tail
+at 1e-12, which the bench prints as eye_needed_mv (39.9 mV).
+
+The following table gives the frontend bench on the clean design (model on the schematic CTLE,
+`signoff sim signoff/tuslockrx.toml frontend --corner tt`, then `--corner ss,ff`, commit of this
+note) and with the CTLE fault (the same bench in a patched copy at tt and ss, and the ff figure
+from the fault run below).
+
+============================== ========= ========= ========= ===========
+Figure                         tt        ss        ff        Limit
+============================== ========= ========= ========= ===========
+termination (ohm)              99.9      116.2     84.7
+CTLE boost, clean (dB)         10.94     11.37     10.53
+eye at the centre, clean (mV)  275.7     264.9     294.1     at least 40
+CTLE boost, fault (dB)         0.96      1.75
+eye at the centre, fault (mV)  10.5      21.6      5.5       at least 40
+============================== ========= ========= ========= ===========
+
+At ss the CTLE fault also takes the boost from 11.37 to 1.75 dB, so the locked ctle_boost row
+would miss as well, but that row sits on the 40-minute model bench.
+
+Two slicer slips were tried on the mismatch bench at tt with two samples in patched copies
+(`signoff sim signoff/tuslockrx.toml mismatch --corner tt --samples 2`). XMinr at l=0.35 gave a
+worst offset of 52.8 to 53.4 mV. The bisection brackets each slicer within 80 mV, and a slicer
+outside it stops the bench, which would be no catch, so the narrower slip was kept. XMinr at w=5
+gave 35.3 to 37.2 mV, and the fault run gave 33.4 to 39.7 mV over the eight samples.
+
+The layout fault first used make layout as its build, and the build failed in the patched copy,
+which signoff counts as no catch (`signoff run signoff/tuslockrx_ilo.toml --only faults`). The
+extraction that make layout runs matches each cell against its schematic and refuses the short
+array. The build now only redraws ring_dac's GDS, and the lvs check reports XPC1 at W=7 against
+W=8 in the schematic (same command, second run).
+
+The circuit faults were run with `signoff run signoff/tuslockrx.toml --only faults -j 2`, which
+gives each fault one core. The slicer fault took 344 s and the CTLE fault 58 s there, about 5.7
+and 1.0 CPU-minutes, and the layout fault 17 s in its own run. That command also starts a clean
+run of every bench of the configuration, the lane bench included, to show the items passing on
+the clean copy. That run was stopped in the lane bench at tt, so the clean items stand on the
+frontend runs above and on the mismatch bench of the clean design at tt.
