@@ -112,7 +112,7 @@ def needed_eye_mv(offset_mv, slicer_noise_mv, supply_noise_mv, ber_target=BER_TA
             raise EstimateError(f"{name} must be a number of zero or more, not {value!r}")
     if not 0 < ber_target < 0.5:
         raise EstimateError(f"ber_target {ber_target!r} must lie between 0 and 0.5")
-    return abs(offset_mv) - float(ndtri(ber_target)) * float(np.hypot(slicer_noise_mv, supply_noise_mv))
+    return offset_mv - float(ndtri(ber_target)) * float(np.hypot(slicer_noise_mv, supply_noise_mv))
 
 
 # ----------------------------------------------------------------------------
