@@ -848,4 +848,6 @@ gives each fault one core. The slicer fault took 344 s and the CTLE fault 58 s t
 and 1.0 CPU-minutes, and the layout fault 17 s in its own run. That command also starts a clean
 run of every bench of the configuration, the lane bench included, to show the items passing on
 the clean copy. That run was stopped in the lane bench at tt, so the clean items stand on the
-frontend runs above and on the mismatch bench of the clean design at tt.
+frontend runs above and on the mismatch bench of the clean design, whose worst slicer offset was
+4.7 to 17.2 mV over the eight samples (`signoff sim signoff/tuslockrx.toml mismatch --corner tt`,
+commit of this note).
