@@ -83,9 +83,15 @@ def test_results_garbled_or_incomplete_raise(tmp_path):
 # Planted faults
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["logic_timeouts", "logic_reset"])
-def test_fault_patch_applies_and_says_so(name):
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+FAULTS = sorted((ROOT / "tests" / "cases" / "faults").glob("*.patch"))
+
+
+def test_every_planted_fault_is_listed():
+    assert {patch.name for patch in FAULTS} >= {"logic_timeouts.patch", "logic_reset.patch"}
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[patch.stem for patch in FAULTS])
+def test_fault_patch_applies_and_says_so(patch):
     assert patch.read_text().startswith("Deliberate test bug")
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
                           capture_output=True, text=True)
