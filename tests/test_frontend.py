@@ -186,7 +186,7 @@ class StateSim(FakeSim):
     def run(self, name, body, expect=()):
         self.bodies.append(body)
         if name.endswith("_start"):
-            (self.workdir / f"{name}.log").write_text("xdac.vcp = 1.2\nxsc0.outl = 0.75\n")
+            (self.workdir / f"{name}.log").write_text("vdd = 1.8\nxdac.vcp = 1.2\nxsc0.outl = 0.75\n")
             return {}
         self.state = name.rsplit("_", 1)[1]
         return {"points": 3, **latch_values(self.splits[self.state])}
@@ -335,15 +335,22 @@ def test_node_voltages_are_read_from_print_all():
                                             "v1#branch": -3.3e-04}
 
 
-def test_decided_latches_start_outside_the_slicers_and_hold_outl_low():
-    text = frontend.decided_latches({"xdac.vcp": 1.2, "xsc0.outl": 0.75, "v1#branch": 1e-3})
+def test_decided_latches_start_outside_the_slicers_and_hold_outl_low_outr_high():
+    text = frontend.decided_latches({"vdd": 1.71, "xdac.vcp": 1.2, "xsc0.outl": 0.75,
+                                     "v1#branch": 1e-3})
     assert "v(xdac.vcp)=1.2" in text
     assert "xsc0.outl)=0.75" not in text
     assert "#" not in text
     assert all(f"v(xs{slicer}.outl)=0" in text for slicer in frontend.SLICERS)
+    assert all(f"v(xs{slicer}.outr)=1.71" in text for slicer in frontend.SLICERS)
     assert text.rstrip().endswith(".options gminsteps=0 srcsteps=0")
 
 
 def test_decided_latches_need_a_node():
     with pytest.raises(frontend.FrontendError):
         frontend.decided_latches({"xsc0.outl": 0.75})
+
+
+def test_decided_latches_need_the_supply():
+    with pytest.raises(frontend.FrontendError):
+        frontend.decided_latches({"xdac.vcp": 1.2, "xsc0.outl": 0.75})

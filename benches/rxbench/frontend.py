@@ -95,14 +95,18 @@ def decided_latches(start):
     Gmin and source stepping are turned off because they walk every latch back
     to balance. Without them Newton must start near a solution, so every node
     outside the slicers starts from a plain operating point (start, node to
-    volts) and each latch from outl low.
+    volts) and each latch from outl low and outr at the supply.
     """
     nodes = {name: value for name, value in start.items()
              if not name.startswith("xs") and "#" not in name}
     if not nodes:
         raise FrontendError("the plain operating point gave no node voltage")
+    if "vdd" not in nodes:
+        raise FrontendError("the plain operating point gave no supply voltage")
     settings = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items())]
-    settings += [f"v(xs{slicer}.outl)=0" for slicer in SLICERS]
+    # outr is held too because with outl alone Newton ran to NaN at sf, -40 C
+    for slicer in SLICERS:
+        settings += [f"v(xs{slicer}.outl)=0", f"v(xs{slicer}.outr)={nodes['vdd']:.6g}"]
     lines = [".nodeset " + " ".join(settings[index:index + 6]) for index in range(0, len(settings), 6)]
     return "\n".join(lines + [".options gminsteps=0 srcsteps=0"]) + "\n"
 
