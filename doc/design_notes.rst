@@ -784,3 +784,52 @@ the way, each with what was changed:
 
 What is still missed on the extracted block stands on the pending list with these attempts.
 
+
+38. Crossed corners on the drawn block
+======================================
+
+The short block bench (make crossed) was run at the six crossed corners on the extracted ring,
+ring DAC and pulse generator, with the schematic of every other block, on commit 7b46f26. Its
+figures are in the README (section 3.4). Against the schematic run of commit 8e0f6ff the drawn
+block misses more, as follows. Every figure below comes from these runs unless another is named.
+
+- DAC span. At ss, -40 C and 1.71 V no code reaches 625 MHz: code 31 runs at 598.8 MHz
+  (-4.19 %), where the schematic gave 624.8 MHz. At code 31 the phase p0 swings from 0.75 to
+  1.70 V with 986 uA in the ring tails, against 1.07 to 1.63 V and 1072 uA at ff, 105 C and
+  1.71 V (ring_dac_sweep deck of each run), so the slow corner loses its frequency mainly to the
+  larger swing of the diode loads rather than to the tail current. The DAC balance of note 34
+  (codes 28, 16 and 6 at ss, tt and ff) puts both ff corners at 105 C on code 1 (-0.43 % at
+  1.71 V, +0.38 % at 1.89 V), and sf at -40 C on code 30 (+0.16 %), each with one code to spare.
+  At code 2 ff at 105 C and 1.71 V runs 1.47 times faster than ss at -40 C, while the DAC covers
+  1.37 between codes 2 and 29 at ss, -40 C (worked from the per-code frequencies of the two
+  runs). Two codes to spare at both ends would need geometric steps of about 1.43 % there, which
+  leaves little room under the 1.6 % limit once mismatch is added (note 29). The DAC can't be
+  shifted as a whole, so the span must come from a ring whose frequency follows the corners less.
+  Not mended (crossed_ss_cold, crossed_sf_cold, crossed_ff_hot_low and crossed_ff_hot_high
+  pending).
+- Pushing. The bench gave 7.79 %/100 mV at ss, -40 C, 5.21 at sf, -40 C and 4.01 at ss, 105 C
+  with low passives, against 1.5 (the schematic gave 5.31, 2.62 and 1.44). The last equals the ss
+  figure of the sign-off run, where the nine-unit ring tails run near triode at 1.71 V (note 34).
+  The bench prints no tail voltage, so the same cause at the cold corners is inferred from the
+  pushing row and was not measured here. The ff corners gave 0.46 to 1.18. Not mended
+  (crossed_ss_cold, crossed_sf_cold and crossed_ss_low_rc pending).
+- Centre clock. The centre clock sat +0.074 UI from the eye centre at ss, -40 C, -0.086 UI at sf,
+  -40 C and +0.087 UI at ff, 105 C and 1.71 V, against 0.05 (the schematic gave -0.024, -0.067
+  and +0.046). At ff and 105 C it moved from +0.087 to +0.048 UI between 1.71 and 1.89 V while
+  the ring stayed at code 1 within 0.8 %, so about 0.04 UI of the clock latency follows the
+  supply outside the ring. The clock spacing error stays between -0.021 and -0.034 UI at every
+  corner. The bench does not split the latency between edge_det, the ring and clkbuf, so the
+  cause is not found. Not mended (crossed_ss_cold, crossed_sf_cold and crossed_ff_hot_low
+  pending).
+- CTLE AC deck at sf and -40 C. On commit cb7e267 the bench stopped at sf, -40 C in the deck
+  frontend_ac_sampling, twice: its operating point, with gmin and source stepping off and each
+  latch started from outl low (notes 21 and 26), failed with "Transient op failed, timestep too
+  small" after Newton had run to NaN. The same deck converged in about 4 s when outr was also set
+  to the supply, so the deck now holds outr there as well. The sampling sweep saved at ss, -40 C
+  then gave an identical gain file, and at ff, -40 C, 1.89 V the gain moved by 2e-8 dB (the saved
+  decks run again with the change). On commit 7b46f26 every corner ran, and the five corners
+  that had run on cb7e267 gave the same figures.
+
+The termination (88.3 to 111.4 ohm) and the largest DAC step (1.03 to 1.45 %) meet their limits
+at every crossed corner, and ff at -40 C, 1.89 V with high passives meets every limit (code 6,
++0.08 %).
