@@ -800,8 +800,8 @@ block misses more, as follows. Every figure below comes from these runs unless a
   larger swing of the diode loads rather than to the tail current. The DAC balance of note 34
   (codes 28, 16 and 6 at ss, tt and ff) puts both ff corners at 105 C on code 1 (-0.43 % at
   1.71 V, +0.38 % at 1.89 V), and sf at -40 C on code 30 (+0.16 %), each with one code to spare.
-  At code 2 ff at 105 C and 1.71 V runs 1.47 times faster than ss at -40 C, while the DAC covers
-  1.37 between codes 2 and 29 at ss, -40 C (worked from the per-code frequencies of the two
+  At code 2 ff at 105 C and 1.71 V runs 1.47 times faster than ss at -40 C, while the DAC covers a
+  ratio of 1.37 between codes 2 and 29 at ss, -40 C (worked from the per-code frequencies of the two
   runs). Two codes to spare at both ends would need geometric steps of about 1.43 % there, which
   leaves little room under the 1.6 % limit once mismatch is added (note 29). The DAC can't be
   shifted as a whole, so the span must come from a ring whose frequency follows the corners less.
