@@ -413,6 +413,7 @@ def write_figure(trace, fit, path):
     axes.set_xlim(0, PLOT_LIMIT / 1e9)
     axes.grid(True, alpha=0.4)
     axes.legend(loc="upper right")
+    axes.set_title("Channel model: target line and the generated netlist's ladder", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

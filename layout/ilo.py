@@ -793,6 +793,7 @@ def plot(cells, path, layers=None):
         ax.set_aspect("equal")
         ax.set_title(f"{c.cell.name}: {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=10)
         ax.tick_params(labelsize=7)
+    fig.suptitle("Drawn oscillator block, layout/ilo.py", fontsize=10)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)

@@ -58,7 +58,7 @@ def bathtub(params, path, seed=1):
     axes.set_xlim(0, 1)
     axes.set_xlabel("sampling instant after the data crossing (UI)")
     axes.set_ylabel("BER, centre slicer alone")
-    axes.set_title(f"PRBS7, narrow, {params.corner}: noise {params.slicer_noise_mv:g} mV rms, "
+    axes.set_title(f"Model, PRBS7, narrow, {params.corner}: noise {params.slicer_noise_mv:g} mV rms, "
                    f"jitter {params.clock_jitter_ui:g} UI rms (assumed)", fontsize=9)
     axes.grid(True, which="major", alpha=0.4)
     axes.legend(loc="lower center", fontsize=8)
@@ -130,6 +130,7 @@ def training_trace(csv_path, path):
     for axis in axes:
         axis.grid(True, alpha=0.4)
     axes[3].set_xlim(time[0], time[-1])
+    axes[0].set_title("Training: logic in Icarus on the word-level lane model", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -539,6 +539,7 @@ def plot_eye(time, differential, clock_edges, start, ui, path):
     axis.set_ylabel("slicer input (mV)")
     axis.set_xlim(-1, 1)
     axis.grid(alpha=0.3)
+    axis.set_title("Transistor lane, extracted ring, DAC and pulse generator", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
