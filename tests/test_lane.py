@@ -444,6 +444,17 @@ def test_block_energies_group_the_instances():
     assert sum(energies.values()) == pytest.approx(total)
 
 
+def test_block_energies_count_charge_handed_back_to_the_rail():
+    time = np.linspace(0, 100e-9, 2001)
+    currents = meter_currents(time)
+    currents["xdac"] = currents["xdac"] + 3e-3 * np.sin(2 * np.pi * time / 10e-9)
+    table = meter_table(currents, time)
+    total = (5e-3 + 50e-6) * 1.8 * 1e3
+    energies = lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total)
+    step = 3e-3 / (len(LANE_CELLS) - 1) * 1.8 * 1e3
+    assert energies["clock_source"] == pytest.approx(3 * step, rel=1e-3)
+
+
 def test_block_energies_fail_a_sum_off_the_total():
     time = np.linspace(0, 100e-9, 101)
     table = meter_table(meter_currents(time), time)

@@ -280,7 +280,9 @@ def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT)
     for group, members in BLOCK_GROUPS.items():
         current = sum((table[meter_signal(name)][window] for name, cell in cells.items()
                        if cell in members), np.zeros(time.size))
-        energies[group] = energy_pj_per_bit(time, current, voltage, rate)
+        # Signed, because a block's decoupling on the rippling rail hands charge back for part
+        # of each cycle. The magnitude counted that charge twice and tripled the DAC's figure.
+        energies[group] = energy_pj_per_bit(time, current, voltage, rate, signed=True)
     energies["reference"] = energy_pj_per_bit(time, np.zeros(time.size), voltage, rate,
                                               extra_current)
 
@@ -476,7 +478,7 @@ def start_time(time, differential, release, fraction=0.8):
     return float(time[after[0]] - release)
 
 
-def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0):
+def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0, signed=False):
     """Mean supply power over time (trapezoid on the simulator's own points) per bit."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -487,7 +489,7 @@ def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0):
         raise MeasureError("time must rise strictly")
     if not rate > 0:
         raise MeasureError(f"bit rate {rate!r} is not positive")
-    power = np.abs(current) * voltage + extra_current * voltage
+    power = (current if signed else np.abs(current)) * voltage + extra_current * voltage
     mean = np.trapezoid(power, time) / (time[-1] - time[0])
     return float(mean / rate * 1e12)
 
