@@ -784,3 +784,23 @@ the way, each with what was changed:
 
 What is still missed on the extracted block stands on the pending list with these attempts.
 
+
+40. Block energy on a rippling rail
+===================================
+
+The lane bench meters each block's supply current in a copy of the lane top, and its first version
+took each group's energy per bit from the magnitude of that current, as the lane's own figure is
+taken. At tt the groups then summed to 11.465 pJ/bit against the lane's 11.355, 0.97 % over and
+only just inside the bench's 1 % check (lane bench at commit 245f05d, extracted ring, ring_dac and
+pulse_gen with the other blocks as schematics). The excess came mostly from ring_dac, whose supply
+current swung from -3.28 mA upwards and was negative for 40 % of the compared window. A fit over
+that window gave 3.77 pF times the slope of the lane's vdd plus 0.189 mA, with r² of 0.99, so the
+DAC's capacitance to vdd charges and discharges with the 155 mVpp rail ripple. The magnitude put
+ring_dac alone at 0.904 pJ/bit against 0.272 from the signed current, and the slicers and the
+back end also hand a little charge back. These per-instance figures and the fit were read from that
+run's waveforms by a short script that is not kept.
+
+Each group's energy is now the mean of its signed current times the lane's vdd, which is the power
+the rail delivers to it. The lane's own current never reverses (1.87 to 13.66 mA over the window),
+so its figure is unchanged, and the groups sum to it within rounding. The rerun at commit 3e2073c
+gave identical waveforms and 1.774 pJ/bit for ring, ring_dac and bias, against 1.841 before.

@@ -280,8 +280,8 @@ def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT)
     for group, members in BLOCK_GROUPS.items():
         current = sum((table[meter_signal(name)][window] for name, cell in cells.items()
                        if cell in members), np.zeros(time.size))
-        # Signed, because a block's decoupling on the rippling rail hands charge back for part
-        # of each cycle. The magnitude counted that charge twice and tripled the DAC's figure.
+        # Signed, because a block's capacitance to vdd hands charge back to the rippling rail
+        # for part of each cycle, and the magnitude would count that charge as energy.
         energies[group] = energy_pj_per_bit(time, current, voltage, rate, signed=True)
     energies["reference"] = energy_pj_per_bit(time, np.zeros(time.size), voltage, rate,
                                               extra_current)
