@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model logic ilo crossed channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic ilo crossed channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -47,6 +47,10 @@ ilo: layout
 model: layout
 	mkdir -p build
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/model_$(CORNER).txt
+
+frontend: layout
+	mkdir -p build
+	signoff sim $(CONFIG) frontend --corner $(CORNER) | tee build/frontend_$(CORNER).txt
 
 logic: setup
 	mkdir -p build
