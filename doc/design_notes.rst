@@ -3,10 +3,10 @@ Design notes
 ============
 
 Each note records a design failure met while building the lane, with its cause and the fix. The
-figures in notes 1 to 33 come from the schematic; note 34 says for each figure whether it comes
-from the schematic or from the extracted layout of the drawn block. Where a note names no bench of
-the project, the figures come from block decks run while the block was designed, which are not
-kept in the project.
+figures in notes 1 to 33 come from the schematic unless a figure names the extracted layout of the
+drawn block, and note 34 says for each figure which of the two it comes from. Where a note names no
+bench of the project, the figures come from block decks run while the block was designed, which are
+not kept in the project.
 
 1. Ring stage latched at balance
 ================================
@@ -159,6 +159,41 @@ on the first ring, so the wide range is now about equal to the narrow one. Both 
 but the PRBS7 range is not raised in proportion, because on PRBS7 the wander over the long runs
 between transitions sets the limit (pending row lock_range_narrow_prbs7_transistors).
 
+The PRBS7 range on transistors was measured on the versions in the following table (PRBS7 lock
+deck of the model bench, narrow mode, percent, low and high side). The high side misses at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Version
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Injection on the DAC copy bias (note 10) with the ring, DAC and bias repairs of notes 13
+       to 16
+     - 3.125, 1.875
+     - 3.125, 1.875
+     - 3.75, 1.875
+     - model bench of the clean-clone sign-off run of commit 8e597ff, schematic
+   * - Clock path of note 28
+     - 3.125, 1.875
+     - 3.125, 1.875
+     - 3.125, 1.25
+     - model bench of the clean-clone sign-off run of commit 8e0f6ff, schematic
+   * - Drawn block (note 34)
+     - 3.125, 1.875
+     - 2.5, 1.875
+     - 2.5, 1.25
+     - model bench of the clean-clone sign-off run of commit dbf16d5, extracted block
+
+Only the first version was made for this row, so it is the one recorded attempt on it. The first
+ring held about 1 % at ss and slipped at +1.5 % (note 25, and the design review of the lane,
+section 3, L4), but no deck of that figure is recorded. A step of six units on a tail of three
+(+2.5 % failing with 0.305 UI of wander) was quoted on the pending list with no deck, corner or
+run. Neither is counted as an attempt.
+
 19. TRACK lost at the calibration residual
 ==========================================
 
@@ -225,9 +260,10 @@ note 28 then replaced the AC-coupled input inverter by a converter.
 With the first clock path, data sent 1.02 % fast slipped at ss (98 errors in 280 bits, four slips)
 and flagged 6 of 28 words at tt, because the ring bench that gave the code ran on an ideal 50 uA
 bias (0.8 % above the lane's own ring) and the narrow PRBS7 range at ss was about 1 %. With the
-bias block in every deck and the repaired injection, the whole sign-off run of commit 8e597ff gave
-no error and no slip at any corner, and no flagged word at tt and ff. At ss 27 of 28 words are
-still flagged, because the centre clock sits 0.12 UI late (note 11).
+bias block in every deck and the repaired injection, the lane bench of the whole clean-clone
+sign-off run of commit 8e597ff gave no error and no slip at any corner, and no flagged word at tt
+and ff. At ss 27 of 28 words were still flagged, because the centre clock sat 0.12 UI late (model
+bench of the same run, +0.124 UI from the eye centre, note 11).
 
 26. CTLE operating point without stepping at ff
 ===============================================
@@ -709,8 +745,9 @@ transistor PRBS7 range on that side is 1.875 %, so the detuning adds about 0.09 
 and the late sample reaches the crossings. The first clock path sat 0.058 UI early at tt, which hid
 this there. On the slower side the range is 3.125 % and the phase about 0.05 UI, so a centre about
 0.02 UI early balances the two sides. With the replica trim capacitors in clkbuf cut from 48 to
-37 fF the centre error became -0.003, +0.007 and -0.045 UI at tt, ss and ff (latency bench), and the
-lane flagged 3 of 27 words at tt and still 22 of 27 at ss, with no bit error (lane bench, schematic).
+37 fF on the circuits of commit 8e0f6ff, the centre error became -0.003, +0.007 and -0.045 UI at tt,
+ss and ff (latency bench), and the lane flagged 3 of 27 words at tt and still 22 of 27 at ss, with
+no bit error (lane bench, schematic).
 The change was not merged, because it meets neither corner and leaves the clock_centre row only
 0.005 UI at ff. The flags fall only with a wider PRBS7 range on the faster side, which is the
 row lock_range_narrow_prbs7_transistors.
@@ -782,5 +819,35 @@ the way, each with what was changed:
   commit dbf16d5). The bench now includes ring_stage's schematic itself and lists the three drawn
   cells only.
 
-What is still missed on the extracted block stands on the pending list with these attempts.
+Pushing and the wide lock range at ss are still missed on the extracted block and stand on the
+pending list. The attempts on them whose deck, corner and figure are recorded are given in the
+following table (model bench at ss, extracted block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 14 32
+
+   * - Row
+     - Block
+     - Figure at ss
+     - Run
+   * - lock_range_wide
+     - Injected tails as first drawn, 28.9 fF in the ring and 14.3 fF in pulse_gen
+     - 6 %
+     - model bench on the working tree before commit 7777782, not kept
+   * - lock_range_wide
+     - Tails and input pairs towards the middle band, 20.4 fF in the ring (the final block)
+     - 6 %
+     - model bench of the clean-clone sign-off run of commit dbf16d5
+   * - pushing
+     - The final block, with the DAC's last diode at 97 units
+     - 4.01 %/100 mV
+     - model bench of the clean-clone sign-off run of commit dbf16d5
+
+BASELINE_SENTENCE
+
+Further trials quoted on the pending list while the block was drawn have no recorded deck or run,
+so they are not counted as attempts. These are the pushing of the square floorplan, ring tails and
+the DAC output diode on units twice as wide, ten tail units, and a step of eight units on injected
+tails of five.
 

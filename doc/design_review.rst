@@ -370,3 +370,241 @@ project's benches.
        lock judged against the data edge grid. The 64-word rules are judged by the logic bench
        on the model. The transistor PRBS7 lock bench uses few bisection steps.
      - The rows lane_flagged_words and lane_clock_slips.
+
+6. Review of the drawn block, the corners and the logic
+=======================================================
+
+The lane with the drawn block was reviewed at the slow corners with operating points and short
+transients of single stages, the benches and the model were read against what they sign off, the
+logic was put through the stock flow (synthesis and static timing) and planted mutants, and lane
+runs were made at detunings, sides and seeds chosen for the review. Figures in the failing cases
+come from those runs, not from the project's benches. A fix marked open belongs to the coming work
+on the clock path and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The ring stage does not fit in 1.71 V at ss. Its PMOS load diode and LVT input pair take
+       1.41 V at 105 C and 1.58 V at -40 C, so the tails sit at 0.31 to 0.36 V against a
+       saturation voltage of 0.39 V, and at 0.14 to 0.16 V against 0.26 V. The tail current falls
+       8 to 12 % and 23 to 29 % below the mirror ratio, and pushing misses at ss.
+     - high
+     - Open. A stage whose swing is held near 0.4 V by a replica loop (PMOS triode load), which
+       leaves about 0.6 V for the tail at both slow corners, with the DAC stepped again for the
+       steeper slope.
+     - Pending rows pushing and crossed_ss_cold. Each tail's saturation margin is to be printed at
+       ss and at ss, -40 C.
+   * - E2
+     - The injection step source is in deep triode at ss. Its w=1 switches drop 0.16 V and leave
+       0.13 V on a source that needs 0.39 V, so the step is 51 % of its ratio at 105 C and 40 % at
+       -40 C, and every ss lock range is half to two thirds of the tt one.
+     - high
+     - Open. Switches with under 0.1 V of drop and a step source with at least 50 mV of saturation
+       margin.
+     - Pending row lock_range_wide. The step current is to be printed against its mirror ratio at
+       every corner (within 10 %).
+   * - E3
+     - Wide mode is no wider than narrow. It doubles the pulse from about 0.33 to 0.66 UI, and the
+       injection at the edge rate scales with sin(pi x pulse/UI), which is 0.87 at both lengths.
+     - high
+     - Open. A pulse of about 0.5 UI in both modes and a larger step in wide mode, taken from the
+       injected stages' own tail units so that the idle split does not move.
+     - Pending row lock_range_wide, and an own row to come (wide at least 1.5 times narrow).
+   * - E4
+     - The lock bisection never tries the limit. Three halvings of a 24 % bracket try offsets on a
+       3 % grid, so 6 % at ss may be anything from 6 to 9 %, and no met lock row was tested at 8 %
+       or 4 %.
+     - high
+     - Open. The first offset tried is the row's limit, then the bisection.
+     - Open, with no pending row. A test that each bisection tries its limit first is to come.
+   * - E5
+     - At the residual the specification allows, the locked phase uses up the outer samples. The
+       detuned lane puts ck0 0.64 UI (tt) and 0.66 UI (ss) after the mean crossing, the late
+       sample is high for most of the compared time, and the lane's own lock_rule_met and
+       lock_kept are 0 at tt and ss. The logic locks only under 4 flagged words in 64, so on
+       transistors it would not leave ACQ, while its bench passes on the word-level model. The
+       frequency probe runs on an ideal rail while the lane's rail drops 12 mV, so the real
+       detuning is 1.16 to 1.50 %.
+     - high
+     - Open. E1 to E3, an ACQ that trims the ring from the early and late balance before it judges
+       lock, the free-running frequency measured in the lane deck itself, and the lock rule kept
+       on the lane's flags.
+     - Pending row lane_flagged_words. Lane rows on lock_rule_met and lock_kept at every corner
+       and a logic case at the transistor flag rate are to come.
+   * - E6
+     - The model is compared at conditions other than those it signs off. The margin comparison
+       gives it a narrow range of +-4 % with wide equal to narrow, while BER, jitter, drift and
+       training use the measured ranges, and it replays 60 mVpp of ripple (seed 1) where the lane
+       has 150 mVpp (seed 7) and a 12 mV drop. Both parameter sets flag 0 of 27 words where the
+       transistors flag 21.
+     - high
+     - Open. One parameter set for every model figure, the lane's rail in the replay, and
+       agreement also on the mean centre phase, the signed outer margins and the flagged words.
+     - Open, with no pending row, since margin_agreement is met. Own rows on phase agreement
+       (within 0.03 UI) and flagged-word agreement are to come.
+   * - E7
+     - The transistor PRBS7 bench depends on the start phase. Its 30 settle bits hold 10
+       transitions, and at +2.5 % at ss the wander ranges from 0.24 to 0.85 UI over 16 start
+       phases (0.24 UI at all of them after 127 settle bits). The model's figure of the same name
+       counts slips only.
+     - medium
+     - Open. Settle one pattern period, keep the worst of several start phases, and judge both
+       figures with one function.
+     - Pending row lock_range_narrow_prbs7_transistors, whose figure comes from one start phase.
+       Tests of the judging function on known trajectories are to come.
+   * - E8
+     - The PRBS31 drift row avoids the long runs by its seed. The longest run in its window is 19
+       bits, and the window from the all-ones start, which holds the 30- and 31-bit runs, slips
+       three times at tt and once at ss.
+     - medium
+     - Open. The row runs through the longest runs after a settle, and a slip stays a listed miss
+       until the injection is repaired.
+     - Open. drift_slips_prbs31 passes on its present window and has no pending row.
+   * - E9
+     - The DAC cannot reach 625 MHz at ss, -40 C, 1.71 V on the drawn block. Code 31 gives
+       598.8 MHz (-4.2 %), inside the specification's operating range. At sf, -40 C and at ff,
+       105 C, 1.89 V one code is left to spare. The pending rows of the crossed corners still
+       quote schematic figures.
+     - high
+     - Open. E1 recovers the span (about 13 % more frequency at ss, -40 C at the same code), and
+       make crossed is run on the extracted block with every crossed corner's miss listed.
+     - Pending rows crossed_ss_cold and crossed_sf_cold, and make crossed on the extracted block
+       (outside CI).
+   * - E10
+     - The attempts behind the drawn block's misses were not recorded. The pushing attempts cited
+       from design note 34 were not in it, and the wide-range and PRBS7-range attempts were
+       partly absent.
+     - medium
+     - Every attempt whose deck, corner and figure the record holds is written into design notes
+       18, 25, 33 and 34, and the attempts that the record cannot show are not counted.
+     - The pending rows pushing, lock_range_wide, lock_range_narrow_prbs7_transistors and
+       lane_flagged_words, which cite only counted attempts. Pushing and the two lock ranges have
+       fewer than three (open).
+   * - E11
+     - The logic's word-clock sums cannot meet the flow. ring_counter subtracts, multiplies by
+       five, adds and saturates in one cycle, and prbs_check and word_monitor add a word's count
+       into 16-bit saturating sums. With the stock synthesis the worst setup slack at the slow
+       library is -9.96 ns against 5.82 ns, and a speed mapping without adder cells still leaves
+       -2.4 ns.
+     - high
+     - The sums are pipelined (a window ends every 2 us), each word's counts are registered before
+       they are added, and no adder cells are mapped.
+     - The flow rows flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast and
+       flow_hold_slack_fast.
+   * - E12
+     - The logic bench misses a stopped ring and unknown registers. With the count time-out and
+       both watchdogs removed all 23 cases pass. With the error count's reset removed the reset
+       case still reports no unknown output, because it samples 20 ns into reset and 125 ns after
+       release with addr at 0.
+     - medium
+     - New cases stop the ring and hold sack, and the reset test checks every output on every
+       refclk edge through a training run with addr stepping through all registers.
+     - Logic bench cases "wclk stopped in CAL and in TRACK" and "sack never returns", and the
+       rewritten reset test.
+   * - E13
+     - The PRBS generator can stick at zero. A change from PRBS31 to PRBS7 where history[6:0] is
+       zero (1.07 % of word boundaries, and the first words after reset) gives all-zero words
+       until reset.
+     - medium
+     - The generator reseeds on a change of select and on all-zero taps.
+     - Logic bench case "PRBS31 to PRBS7 at zero taps".
+   * - E14
+     - track is decoded from state and goes straight into bit_sync, so the change from CAL to ACQ
+       can glitch through the synchroniser.
+     - low
+     - track is registered.
+     - The rewritten reset test, which checks every output on every refclk edge. The glitch needs
+       gate delays, which the logic bench does not simulate.
+   * - E15
+     - The BER figure of -300 is the edge of a +-8 sigma grid. Integrated without truncation it is
+       -263 (tt) and -205 (ss) at the assumed 0.01 UI rms of jitter, and about -35 with the model's
+       own 2.7 to 2.9 % UI taken as random.
+     - low
+     - Open. The tails are integrated in log form, and both figures are printed.
+     - Open, with no pending row, since ber_estimate is met either way. A test against a
+       closed-form Gaussian tail is to come.
+   * - E16
+     - The PRBS7 lock range is off centre, so the locked phase sits late on the fast side. The
+       transistor range holds 2.5 to 3.1 % of slow data but only 1.25 to 1.88 % of fast data. At
+       ss, data 1.02 % slow flags no word in 28 while data 0.6 % fast flags 21, and at tt 0.6 %
+       fast flags 9 of 28. The ring frequency is convex in the split of the injected tails (design
+       note 17), so under PRBS7 the ring runs slow.
+     - high
+     - Open. An operating split at which the frequency does not move with the pulse density
+       (ring frequency at pulse duties of 0, 25 and 50 % within 0.3 %), and the ACQ trim of E5
+       for what remains.
+     - Pending rows lock_range_narrow_prbs7_transistors and lane_flagged_words. The PRBS7 range
+       within 0.5 % of symmetric and the detuned lane on both sides are to come.
+
+7. Review of the plan for the drawn block's repairs
+===================================================
+
+The plan's changes for E1 to E16 were read against the specification once more, with cases worked
+by hand and two short DC decks (a kit LVT PMOS load alone, and 50 uA into res_high_po). None of
+these fixes is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A swing set by iref and a poly resistor makes the DAC span too short. The frequency then
+       follows 1/(R x C), with swings of 0.337, 0.396 and 0.287 V at tt, ss (high resistance,
+       105 C) and ff (low resistance, -40 C). The resistor alone gives a ratio of 1.38, and about
+       1.75 with the junction capacitance, against 1.42 that a DAC with a 1.6 % first step covers
+       between codes 2 and 29. A span check on the crossed extremes (1.20) would have passed.
+     - high
+     - Open. The span is budgeted from the locked ss corner to the locked ff corner and the
+       crossed corners, with a swing reference that does not follow the resistor or a range that
+       CAL sets.
+     - Open. A one-stage bench with the spread figure, and range_spare_codes of the drawn block's
+       configuration at every corner.
+   * - F2
+     - A triode load holds its swing only at the replica's current, and wide mode as planned moves
+       the idle split. With a 9-unit replica and a 6-unit step the idle tails are 12 and 6 units,
+       and at ss, -40 C a gate set for 0.4 V at 9 units gives 0.675 and 0.23 V, which takes the
+       next stage's tail to 0.33 V. A triode load's delay follows R x C rather than the tail
+       current, so tail injection would lose most of its effect (from the stage's time constant,
+       not simulated).
+     - high
+     - Open. The stage is chosen on a one-stage bench that prints the tail margin, the delay's
+       sensitivity to its own tail current and the span, and the extra wide step is added to both
+       idle tails equally.
+     - Open. That bench at ss, 105 C and ss, -40 C, and the lock-range rows.
+   * - F3
+     - Lock judged in wide injection cannot see the calibration residual. CAL may leave 0.88 % and
+       0.3 % of shift, which in wide mode (PRBS7 range of at least 3.75 % at ss) is 0.05 UI,
+       under the flag threshold, so ACQ would stop without trimming. Narrow mode then sits 0.13 to
+       0.18 UI late and TRACK drops within 64 words.
+     - high
+     - Open. CAL searches code and trim by count (seven windows of 128 refclk periods, 7.2 us),
+       and lock is judged in narrow injection.
+     - Open. Logic cases at picks 1 % off on both sides with the transistor flag rates, and the
+       training_time row.
+   * - F4
+     - The flow under-constrains the word clock. The plan took 6.4 ns from the first ring, the
+       drawn block runs at 850.8 MHz at ff and code 31 (5.88 ns, 5.82 ns with trim), and a span
+       that meets F1 puts it near 950 MHz (5.3 ns).
+     - medium
+     - Open. wclk is constrained from the fastest ring that DAC and trim can set at ff, and follows
+       every change of the clock path.
+     - Pending row flow_word_clock_period (5.82 ns on the present block) and the flow rows.
+   * - F5
+     - edge_det's limiter has no headroom if it copies a stage whose common mode rises. The CTLE
+       output sits at 1.2 to 1.26 V at ss, about 0.25 V under a 1.5 V stage crossing, so the
+       limiter's tail drops to 0.30 to 0.36 V against 0.40 V.
+     - medium
+     - Open. A level shift into edge_det, with the limiter's tail margin printed beside the ring's.
+     - Open. The saturation-margin row of the model bench.
