@@ -186,7 +186,8 @@ deck of the model bench, narrow mode, percent, low and high side). The high side
      - 3.125, 1.875
      - 2.5, 1.875
      - 2.5, 1.25
-     - model bench of the clean-clone sign-off run of commit dbf16d5, extracted block
+     - model bench of the clean-clone sign-off run of commit dbf16d5 and of the sign-off run of
+       commit cb7e267, extracted block
 
 Only the first version was made for this row, so it is the one recorded attempt on it. The first
 ring held about 1 % at ss and slipped at +1.5 % (note 25, and the design review of the lane,
@@ -752,6 +753,12 @@ The change was not merged, because it meets neither corner and leaves the clock_
 0.005 UI at ff. The flags fall only with a wider PRBS7 range on the faster side, which is the
 row lock_range_narrow_prbs7_transistors.
 
+On the drawn block (note 34) the lane bench flagged 21 of 27, 22 of 28 and 0 of 28 words at tt, ss
+and ff, with no bit error and no slip, in the clean-clone sign-off run of commit dbf16d5 and again
+in the sign-off run of commit cb7e267 (extracted block). The three recorded attempts on the row
+lane_flagged_words are the first clock path (note 25), the clock path of note 28 and the earlier
+centre clock above.
+
 34. The drawn oscillator block
 ==============================
 
@@ -844,7 +851,9 @@ following table (model bench at ss, extracted block).
      - 4.01 %/100 mV
      - model bench of the clean-clone sign-off run of commit dbf16d5
 
-BASELINE_SENTENCE
+The sign-off run of commit cb7e267 gave the same figures on the same block, pushing of 1.18, 4.01
+and 1.18 %/100 mV and a wide range of 9, 6 and 9 % at tt, ss and ff (model bench, extracted
+block).
 
 Further trials quoted on the pending list while the block was drawn have no recorded deck or run,
 so they are not counted as attempts. These are the pushing of the square floorplan, ring tails and

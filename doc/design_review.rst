@@ -84,16 +84,20 @@ reason and attempts.
    * - DR9
      - The lane bench repeated the model bench and doubled the CI time.
      - medium
-     - The lane bench simulates only the DAC sweep, the front-end operating point and the lane.
-       It sets its own time limit.
-     - The model bench at ss took 12 min 25 s in ``signoff sim``. The lane bench at ss was timed
-       only inside a whole ``signoff run`` (41 min 41 s for both benches at three corners on 8
-       cores), not alone.
+     - The lane bench takes its code from the logic on the word-level model with five ring probes,
+       and simulates only those probes, the front end's operating point, the lane and the short
+       runs that give the model its parameters. It sets its own time limit (90 minutes).
+     - In the sign-off run of commit cb7e267 the lane bench took 15.8, 14.5 and 23.0 CPU-minutes at
+       tt, ss and ff, of which the lane deck took 13.3, 11.9 and 20.7, and the model bench took
+       13.6, 14.1 and 14.3 (cpu_seconds.txt of each run folder, extracted block and schematic of
+       the other blocks).
    * - DR10
      - A balanced ring starts only from solver error, about 60 ns into the run.
      - medium
      - The ring has a start-up device released by rstb.
-     - The typical lane run prints start_ns (under 10 ns) and compares at least 300 bits.
+     - The lane bench prints start_ns at every corner: 0.94, 1.18 and 0.69 ns at tt, ss and ff in
+       the sign-off run of commit cb7e267 (extracted block), against 10 ns. The lane then compared
+       270, 280 and 280 bits, which the prbs7_bits row holds at 254 or more.
 
 2. Second review
 ================
@@ -230,14 +234,17 @@ benches.
      - The lane bench preset the coupling at 1.2 V at every corner.
      - low
      - The coupling is preset from the front end's operating point at the corner.
-     - The lane bench (tests/test_lane.py holds the preset's arithmetic).
+     - The lane bench preset 1.20, 1.14 and 1.26 V at tt, ss and ff in the sign-off run of commit
+       cb7e267 (input_common_mode_v, schematic front end). tests/test_lane.py checks that the
+       deck's initial condition carries the common mode it is given and not 1.2 V.
    * - L8
      - The 'tool:' row on prbs7_errors passed only because nothing was drawn, and kept the tool
        from asking for its removal.
      - medium
-     - The row is removed. The drawn-block keys without a colon carry the extracted-ring condition
-       until the layout lands, and the README says the PRBS7 rows are met on the schematic.
-     - The pending list.
+     - The row was removed. The ring, DAC and pulse generator are now drawn, and their extracted
+       view stands in every bench, the code search and the lane (section 2, R2.4).
+     - The rows prbs7_errors and prbs7_bits, met at every corner on the extracted block in the
+       sign-off run of commit cb7e267 (0 errors in 270, 280 and 280 bits) with no pending row.
    * - L9
      - ngspice's default Sparse solver took 1.6 times the CPU time of KLU on the lane deck.
      - low
@@ -260,9 +267,14 @@ benches.
      - Every locked model row is a figure of the whole model bench, so faults and samples would
        grow CI to 200 to 260 CPU-minutes.
      - high
-     - KLU, a six-step code search in the lane, mismatch from DC runs, faults aimed at short rows,
-       and a budget of 180 CPU-minutes with a table per bench and corner.
-     - The CPU-time table of the README.
+     - KLU, a code search by the logic with five ring probes in the lane, mismatch from DC runs,
+       faults aimed at short rows, and a budget of 180 CPU-minutes with a table per bench and
+       corner.
+     - The CPU-time table of the README. The last clean-clone CI run it gives, of commit 66a570c,
+       took 23 min 36 s on 8 cores and 99.8 CPU-minutes. In the sign-off run of commit cb7e267 the
+       model bench took 42.0 CPU-minutes over three corners, the lane bench 53.3 and the mismatch
+       bench 5.3 (cpu_seconds.txt of each run folder). No fault and no flow has run yet, so the
+       budget is not yet shown.
    * - P2
      - The logic work could close with lock still failing at ss, because a miss is also a figure.
      - high
@@ -366,10 +378,15 @@ project's benches.
      - 254 bits are only 25 words, so the 64-word lock rule can't be judged in the transistor lane,
        and a 760-bit lane would take about 25 CPU-minutes a corner.
      - medium
-     - The lane keeps about 340 bits and must show no flagged word in the compared window, with
-       lock judged against the data edge grid. The 64-word rules are judged by the logic bench
-       on the model. The transistor PRBS7 lock bench uses few bisection steps.
-     - The rows lane_flagged_words and lane_clock_slips.
+     - The lane compares 270 to 280 bits (27 or 28 words), must show no flagged word and no slip in
+       the compared window, and judges lock against the data edge grid. It also prints its flag
+       rate scaled to 64 words and whether the logic's rules (lock under 4 flagged words in 64,
+       loss at 16) would hold at that rate.
+     - The rows lane_flagged_words (pending) and lane_clock_slips. In the sign-off run of commit
+       cb7e267 (extracted block, schematic of the other blocks) the lane flagged 21 of 27, 22 of
+       28 and 0 of 28 words at tt, ss and ff (49.8, 50.3 and 0 in 64), so the lock rule is met and
+       lock kept only at ff. No bit error and no slip were seen at any corner. This is finding E5
+       (section 6), still open.
 
 6. Review of the drawn block, the corners and the logic
 =======================================================
