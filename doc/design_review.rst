@@ -523,30 +523,33 @@ on the clock path and the model.
      - medium
      - New cases stop the ring and hold sack, and the reset test checks every output on every
        refclk edge through a training run with addr stepping through all registers.
-     - Logic bench cases "wclk stopped in CAL and in TRACK" and "sack never returns", and the
-       rewritten reset test.
+     - Logic bench cases wclk_stopped_in_cal, wclk_stopped_in_track, sack_never_returns and
+       outputs_known, and the planted faults fault_logic_timeouts and fault_logic_reset, which
+       they catch.
    * - E13
      - The PRBS generator can stick at zero. A change from PRBS31 to PRBS7 where history[6:0] is
        zero (1.07 % of word boundaries, and the first words after reset) gives all-zero words
        until reset.
      - medium
      - The generator reseeds on a change of select and on all-zero taps.
-     - Logic bench case "PRBS31 to PRBS7 at zero taps".
+     - Logic bench case prbs31_to_prbs7_at_zero_taps, which the generator of commit cb7e267
+       fails.
    * - E14
      - track is decoded from state and goes straight into bit_sync, so the change from CAL to ACQ
        can glitch through the synchroniser.
      - low
      - track is registered.
-     - The rewritten reset test, which checks every output on every refclk edge. The glitch needs
-       gate delays, which the logic bench does not simulate.
+     - No case. track is a flop in sequencer.sv, which the flow's synthesis keeps. A glitch of a
+       decoded level needs gate delays, which the zero-delay logic bench does not simulate.
    * - E15
      - The BER figure of -300 is the edge of a +-8 sigma grid. Integrated without truncation it is
        -263 (tt) and -205 (ss) at the assumed 0.01 UI rms of jitter, and about -35 with the model's
        own 2.7 to 2.9 % UI taken as random.
      - low
-     - Open. The tails are integrated in log form, and both figures are printed.
-     - Open, with no pending row, since ber_estimate is met either way. A test against a
-       closed-form Gaussian tail is to come.
+     - Open. The fix integrates the tails in log form and prints both figures, and is not built
+       yet.
+     - Open, with no pending row, since ber_estimate is met either way. No test against a
+       closed-form Gaussian tail exists yet.
    * - E16
      - The PRBS7 lock range is off centre, so the locked phase sits late on the fast side. The
        transistor range holds 2.5 to 3.1 % of slow data but only 1.25 to 1.88 % of fast data. At
