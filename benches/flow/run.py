@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run.py    stock ORFS flow of the logic and its routed timing
+# ============================================================================
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIB_DIR = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib")
+LIBRARIES = {
+    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+STAGE = Path("sky130hd/tuslock_logic/base")
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Report parsing
+# ----------------------------------------------------------------------------
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} was not written")
+    text = path.read_text()
+    if not text.strip():
+        raise FlowError(f"{path} is empty")
+    return text
+
+
+def one_match(pattern, text, what):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{what}: {len(found)} matches of {pattern!r}, expected one")
+    return float(found[0])
+
+
+def worst_slack(text):
+    """Slack from report_worst_slack, in ns."""
+    return one_match(rf"^worst slack (?:max |min )?{NUMBER}\s*$", text, "worst slack")
+
+
+def clock_period(text, clock):
+    """Period of one clock in an SDC written by OpenSTA."""
+    return one_match(rf"^create_clock -name {clock} -period {NUMBER}\b", text, f"{clock} period")
+
+
+def derate_pct(text):
+    """Smallest early and late derate on cells and nets in an SDC written by OpenSTA, in %.
+
+    Every one of the four (cell or net, early or late) must be set, early below 1 and
+    late above 1.
+    """
+    margins = {}
+    for line in text.splitlines():
+        if not line.startswith("set_timing_derate"):
+            continue
+        words = line.split()
+        try:
+            factor = float(words[-1])
+        except ValueError:
+            raise FlowError(f"unparsed derate: {line!r}") from None
+        late = "-late" in words
+        if late == ("-early" in words):
+            raise FlowError(f"derate neither early nor late: {line!r}")
+        margin = 100 * (factor - 1) if late else 100 * (1 - factor)
+        kinds = [kind for kind in ("cell", "net") if f"-{kind}_delay" in words] or ["cell", "net"]
+        for kind in kinds:
+            key = (kind, late)
+            margins[key] = min(margins.get(key, margin), margin)
+    missing = [f"{kind} {'late' if late else 'early'}"
+               for kind in ("cell", "net") for late in (False, True) if (kind, late) not in margins]
+    if missing:
+        raise FlowError(f"no derate on {', '.join(missing)}")
+    return min(margins.values())
+
+
+def route_violations(text):
+    """Violations left by the last iteration of detailed routing."""
+    found = re.findall(rf"Number of violations = {NUMBER}\.?\s*$", text, re.MULTILINE)
+    if not found:
+        raise FlowError("the route log reports no violation count")
+    return int(float(found[-1]))
+
+
+def design_area(text):
+    """Standard-cell area in um2 and utilisation from report_design_area."""
+    found = re.findall(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.\s*$", text,
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"design area: {len(found)} lines, expected one")
+    return float(found[0][0]), float(found[0][1])
+
+
+def cell_count(text):
+    """Instances in the routed design from report_cell_usage."""
+    return int(one_match(r"^\s*Total\s+(\d+)\s+[\d.]+\s*$", text, "cell count"))
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(command, log, cwd, env):
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"{' '.join(map(str, command))} exited {done.returncode}; see {log}")
+
+
+def flow(workdir, env):
+    # A stale results folder would let make skip steps.
+    for name in ("objects", "logs", "reports", "results"):
+        shutil.rmtree(workdir / name, ignore_errors=True)
+    run(["make", "-f", Path(env["FLOW_HOME"]) / "Makefile",
+         f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}"], workdir / "flow.log", workdir, env)
+
+
+def timing(workdir, env, corner):
+    reports = workdir / f"timing_{corner}"
+    shutil.rmtree(reports, ignore_errors=True)
+    reports.mkdir()
+    results = workdir / "results" / STAGE
+    env = dict(env,
+               FLOW_LIB=str(Path(env["PDK_ROOT"]) / LIB_DIR / LIBRARIES[corner]),
+               FLOW_NETLIST=str(results / "6_final.v"),
+               FLOW_SDC=str(ROOT / "flow/constraint.sdc"),
+               FLOW_SPEF=str(results / "6_final.spef"),
+               FLOW_REPORTS=str(reports))
+    run(["sta", "-no_init", "-no_splash", "-exit", ROOT / "flow/sta.tcl"],
+        reports / "sta.log", workdir, env)
+    return reports
+
+
+def figures(workdir):
+    logs = workdir / "logs" / STAGE
+    reports = workdir / "reports" / STAGE
+    values = {"route_violations": route_violations(read_report(logs / "5_2_route.log"))}
+    for corner in LIBRARIES:
+        timing_reports = workdir / f"timing_{corner}"
+        values[f"setup_slack_{corner}_ns"] = worst_slack(
+            read_report(timing_reports / "worst_setup.rpt"))
+        values[f"hold_slack_{corner}_ns"] = worst_slack(
+            read_report(timing_reports / "worst_hold.rpt"))
+    constraints = read_report(workdir / "timing_slow/constraints.sdc")
+    values["wclk_period_ns"] = clock_period(constraints, "wclk")
+    values["derate_pct"] = derate_pct(constraints)
+    finish = read_report(reports / "6_finish.rpt")
+    values["design_area_um2"], values["utilization_pct"] = design_area(finish)
+    values["cell_count"] = cell_count(finish)
+    return values
+
+
+def main():
+    env = dict(os.environ)
+    for key in ("FLOW_HOME", "PDK_ROOT"):
+        if not env.get(key):
+            print(f"${key} is not set", file=sys.stderr)
+            return 1
+    workdir = Path(env.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    env.update(PROJECT_ROOT=str(ROOT), NUM_CORES=str(len(os.sched_getaffinity(0))),
+               TMPDIR="/tmp")
+    try:
+        flow(workdir, env)
+        for corner in LIBRARIES:
+            timing(workdir, env, corner)
+        values = figures(workdir)
+    except FlowError as error:
+        print(f"flow failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
