@@ -30,21 +30,30 @@ module word_monitor #(
     logic [9:0]  transitions;
     logic        last_bit;
     logic        restart_seen;
+    logic [9:0]  changes;
     logic [3:0]  word_transitions;
+    logic [2:0]  flag_line;
     logic [11:0] drift_words;
-    logic signed [11:0] drift_sum;
-    logic signed [11:0] drift_next;
+    logic signed [4:0]  drift_sum;
+    logic        step_up;
+    logic        step_down;
+    logic        reach_up;
+    logic        reach_down;
 
     // transitions within the word and from the previous one
-    always_comb begin
-        logic previous;
-        word_transitions = '0;
-        previous = last_bit;
-        for (int i = 0; i < 10; i++) begin
-            word_transitions = word_transitions + 4'(word[i] ^ previous);
-            previous = word[i];
+    assign changes = word ^ {word[8:0], last_bit};
+
+    ones_count transition_count (.clk(wclk), .rst_n(rst_n), .bits(changes), .count(word_transitions));
+
+    // flags delayed to meet the transition count of the same word
+    always_ff @(posedge wclk or negedge rst_n)
+        if (!rst_n) begin
+            last_bit  <= 1'b0;
+            flag_line <= '0;
+        end else begin
+            last_bit  <= word[9];
+            flag_line <= {flag_line[1:0], early | late};
         end
-    end
 
     // 64-word windows
     always_ff @(posedge wclk or negedge rst_n)
@@ -52,12 +61,10 @@ module word_monitor #(
             window_words  <= '0;
             flagged       <= '0;
             transitions   <= '0;
-            last_bit      <= 1'b0;
             restart_seen  <= 1'b0;
             window_send   <= 1'b0;
             window_result <= '0;
         end else begin
-            last_bit    <= word[9];
             window_send <= 1'b0;
             if (restart != restart_seen) begin
                 restart_seen <= restart;
@@ -69,20 +76,27 @@ module word_monitor #(
                 flagged       <= '0;
                 transitions   <= '0;
                 window_send   <= !window_busy;
-                window_result <= {restart_seen, flagged + 7'(early | late), transitions + 10'(word_transitions)};
+                window_result <= {restart_seen, flagged + 7'(flag_line[2]), transitions + 10'(word_transitions)};
             end else begin
                 window_words <= window_words + 6'd1;
-                flagged      <= flagged + 7'(early | late);
+                flagged      <= flagged + 7'(flag_line[2]);
                 transitions  <= transitions + 10'(word_transitions);
             end
         end
 
     // drift sum, early counts up and late down
-    assign drift_next = drift_sum + 12'(early) - 12'(late);
+    assign step_up    = early && !late;
+    assign step_down  = late && !early;
+    assign reach_up   = drift_sum >= DRIFT_LIMIT + 1 || (drift_sum >= DRIFT_LIMIT && !step_down)
+                        || (drift_sum >= DRIFT_LIMIT - 1 && step_up);
+    assign reach_down = drift_sum <= -DRIFT_LIMIT - 1 || (drift_sum <= -DRIFT_LIMIT && !step_up)
+                        || (drift_sum <= 1 - DRIFT_LIMIT && step_down);
 
     // A step is taken as soon as the sum reaches the limit, so a lane that
     // enters TRACK with its calibration residual steps trim within the first
-    // 64-word window instead of losing lock before the block ends.
+    // 64-word window instead of losing lock before the block ends. The limit
+    // is compared with the registered sum less one step, so no add lies
+    // ahead of the compare. The sum holds at +-15 while a step is crossing.
     always_ff @(posedge wclk or negedge rst_n)
         if (!rst_n) begin
             drift_words <= '0;
@@ -94,17 +108,20 @@ module word_monitor #(
             if (!track || restart != restart_seen) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
-            end else if ((drift_next >= DRIFT_LIMIT || drift_next <= -DRIFT_LIMIT) && !drift_busy) begin
+            end else if ((reach_up || reach_down) && !drift_busy) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
                 drift_send  <= 1'b1;
-                drift_up    <= drift_next < 0;
+                drift_up    <= reach_down;
             end else if (drift_words == 12'(DRIFT_WORDS - 1)) begin
                 drift_words <= '0;
                 drift_sum   <= '0;
             end else begin
                 drift_words <= drift_words + 12'd1;
-                drift_sum   <= drift_next;
+                if (step_up && drift_sum != 5'sd15)
+                    drift_sum <= drift_sum + 5'sd1;
+                else if (step_down && drift_sum != -5'sd15)
+                    drift_sum <= drift_sum - 5'sd1;
             end
         end
 
