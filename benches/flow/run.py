@@ -2,6 +2,7 @@
 # ============================================================================
 # run.py    stock ORFS flow of the logic and its routed timing
 # ============================================================================
+import json
 import os
 import re
 import shutil
@@ -84,26 +85,17 @@ def derate_pct(text):
     return min(margins.values())
 
 
-def route_violations(text):
-    """Violations left by the last iteration of detailed routing."""
-    found = re.findall(rf"Number of violations = {NUMBER}\.?\s*$", text, re.MULTILINE)
-    if not found:
-        raise FlowError("the route log reports no violation count")
-    return int(float(found[-1]))
-
-
-def design_area(text):
-    """Standard-cell area in um2 and utilisation from report_design_area."""
-    found = re.findall(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.\s*$", text,
-                       re.MULTILINE)
-    if len(found) != 1:
-        raise FlowError(f"design area: {len(found)} lines, expected one")
-    return float(found[0][0]), float(found[0][1])
-
-
-def cell_count(text):
-    """Instances in the routed design from report_cell_usage."""
-    return int(one_match(r"^\s*Total\s+(\d+)\s+[\d.]+\s*$", text, "cell count"))
+def metric(text, key):
+    """One number from a metrics file that the flow writes (JSON)."""
+    try:
+        value = json.loads(text)[key]
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unparsed metrics: {error}") from None
+    except KeyError:
+        raise FlowError(f"the metrics lack {key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{key} is {value!r}, not a number")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -143,8 +135,8 @@ def timing(workdir, env, corner):
 
 def figures(workdir):
     logs = workdir / "logs" / STAGE
-    reports = workdir / "reports" / STAGE
-    values = {"route_violations": route_violations(read_report(logs / "5_2_route.log"))}
+    route = read_report(logs / "5_2_route.json")
+    values = {"route_violations": metric(route, "detailedroute__route__drc_errors")}
     for corner in LIBRARIES:
         timing_reports = workdir / f"timing_{corner}"
         values[f"setup_slack_{corner}_ns"] = worst_slack(
@@ -154,9 +146,10 @@ def figures(workdir):
     constraints = read_report(workdir / "timing_slow/constraints.sdc")
     values["wclk_period_ns"] = clock_period(constraints, "wclk")
     values["derate_pct"] = derate_pct(constraints)
-    finish = read_report(reports / "6_finish.rpt")
-    values["design_area_um2"], values["utilization_pct"] = design_area(finish)
-    values["cell_count"] = cell_count(finish)
+    finish = read_report(logs / "6_report.json")
+    values["core_area_um2"] = metric(finish, "finish__design__core__area")
+    values["cell_area_um2"] = metric(finish, "finish__design__instance__area__stdcell")
+    values["cell_count"] = metric(finish, "finish__design__instance__count__stdcell")
     return values
 
 

@@ -1,0 +1,135 @@
+# ============================================================================
+# test_flow.py    report parsing of the flow bench and the lane delays
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "flow"))
+
+import lane_delays  # noqa: E402
+import run  # noqa: E402
+from lane_delays import DelayError, output_delays  # noqa: E402
+from run import FlowError  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Lane delays
+# ----------------------------------------------------------------------------
+
+def square(t, edges, start=0.0):
+    """1.8 V level that toggles at each edge, starting at start."""
+    level = np.full(t.size, start)
+    for edge in edges:
+        level = np.where(t >= edge, 1.8 - level, level)
+    return level
+
+
+def lane_table(word_shift, sack_shift):
+    t = np.arange(0, 40e-9, 5e-12)
+    rises = np.arange(1e-9, 40e-9, 8e-9)
+    falls = rises + 4.8e-9
+    wclk = np.zeros(t.size)
+    for rise, fall in zip(rises, falls):
+        wclk[(t >= rise) & (t < fall)] = 1.8
+    table = {"time": t, "v(wclk)": wclk, "v(vdig)": np.full(t.size, 1.8)}
+    for pin in lane_delays.LANE_PINS:
+        table[f"v({pin})"] = np.zeros(t.size)
+    table["v(word0)"] = square(t, falls[2:] + word_shift)
+    table["v(sack)"] = square(t, falls[2:] + sack_shift)
+    return table
+
+
+@pytest.mark.parametrize("word_shift, sack_shift", [(-150e-12, 100e-12), (100e-12, -150e-12)])
+def test_lane_delays_known_answer_either_order(word_shift, sack_shift):
+    earliest, latest = output_delays(lane_table(word_shift, sack_shift))
+    assert earliest == pytest.approx(-150e-12, abs=6e-12)
+    assert latest == pytest.approx(100e-12, abs=6e-12)
+
+
+def test_lane_delays_skip_the_reset_fall():
+    table = lane_table(-150e-12, 100e-12)
+    t = table["time"]
+    table["v(word1)"] = square(t, [5.8e-9 + 1e-9])
+    earliest, latest = output_delays(table)
+    assert latest == pytest.approx(100e-12, abs=6e-12)
+
+
+def test_lane_delays_missing_pin_or_no_change_fails():
+    table = lane_table(-150e-12, 100e-12)
+    del table["v(sack)"]
+    with pytest.raises(DelayError):
+        output_delays(table)
+    quiet = lane_table(-150e-12, 100e-12)
+    quiet["v(word0)"] = quiet["v(sack)"] = np.zeros(quiet["time"].size)
+    with pytest.raises(DelayError):
+        output_delays(quiet)
+
+
+# ----------------------------------------------------------------------------
+# Flow reports
+# ----------------------------------------------------------------------------
+
+def case(name):
+    return run.read_report(CASES / name)
+
+
+def test_worst_slack_known_answer():
+    assert run.worst_slack(case("worst_setup.rpt")) == pytest.approx(-2.4567)
+    assert run.worst_slack(case("worst_hold.rpt")) == pytest.approx(0.3049)
+
+
+def test_clock_period_and_derate_known_answer():
+    text = case("constraints.sdc")
+    assert run.clock_period(text, "wclk") == pytest.approx(5.82)
+    assert run.clock_period(text, "refclk") == pytest.approx(8.0)
+    assert run.derate_pct(text) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("early, late, smallest", [(0.95, 1.02, 2.0), (0.98, 1.05, 2.0)])
+def test_derate_takes_the_smaller_side(early, late, smallest):
+    text = (f"set_timing_derate -early {early}\n"
+            f"set_timing_derate -late {late}\n")
+    assert run.derate_pct(text) == pytest.approx(smallest)
+
+
+def test_derate_needs_cells_and_nets_early_and_late():
+    with pytest.raises(FlowError):
+        run.derate_pct("set_timing_derate -early 0.95\n")
+    with pytest.raises(FlowError):
+        run.derate_pct("set_timing_derate -cell_delay -early 0.95\n"
+                       "set_timing_derate -cell_delay -late 1.05\n")
+    with pytest.raises(FlowError):
+        run.derate_pct("set_timing_derate -early -late 0.95\n")
+
+
+def test_metrics_known_answer():
+    assert run.metric(case("route.json"), "detailedroute__route__drc_errors") == 0
+    report = case("report.json")
+    assert run.metric(report, "finish__design__core__area") == pytest.approx(68465.7)
+    assert run.metric(report, "finish__design__instance__count__stdcell") == 4385
+
+
+@pytest.mark.parametrize("text", ['{"other": 1}', '{"finish__design__core__area": "NaN"}',
+                                  '{"finish__design__core__area": 1', ""])
+def test_missing_or_garbled_metric_fails(text):
+    with pytest.raises(FlowError):
+        run.metric(text, "finish__design__core__area")
+
+
+def test_missing_empty_or_garbled_reports_fail(tmp_path):
+    with pytest.raises(FlowError):
+        run.read_report(tmp_path / "absent.rpt")
+    (tmp_path / "empty.rpt").write_text("\n")
+    with pytest.raises(FlowError):
+        run.read_report(tmp_path / "empty.rpt")
+    for parse in (run.worst_slack, lambda text: run.clock_period(text, "wclk"), run.derate_pct):
+        with pytest.raises(FlowError):
+            parse("worst slack -\ncreate_clock -name wclk -period x\n")
+    with pytest.raises(FlowError):
+        run.worst_slack("worst slack max 0.1\nworst slack max 0.2\n")
