@@ -12,9 +12,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB_DIR = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib")
-LIBRARIES = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+RCX_DIR = Path("sky130A/libs.tech/openlane")
+# library and extraction rules of each corner
+CORNERS = {
+    "slow": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "rules.openrcx.sky130A.max.calibre"),
+    "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "rules.openrcx.sky130A.min.calibre"),
 }
 STAGE = Path("sky130hd/tuslock_logic/base")
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -121,14 +123,15 @@ def timing(workdir, env, corner):
     reports = workdir / f"timing_{corner}"
     shutil.rmtree(reports, ignore_errors=True)
     reports.mkdir()
-    results = workdir / "results" / STAGE
+    library, rules = CORNERS[corner]
+    kit = Path(env["PDK_ROOT"])
     env = dict(env,
-               FLOW_LIB=str(Path(env["PDK_ROOT"]) / LIB_DIR / LIBRARIES[corner]),
-               FLOW_NETLIST=str(results / "6_final.v"),
+               FLOW_LIB=str(kit / LIB_DIR / library),
+               FLOW_ODB=str(workdir / "results" / STAGE / "6_final.odb"),
+               FLOW_RCX_RULES=str(kit / RCX_DIR / rules),
                FLOW_SDC=str(ROOT / "flow/constraint.sdc"),
-               FLOW_SPEF=str(results / "6_final.spef"),
                FLOW_REPORTS=str(reports))
-    run(["sta", "-no_init", "-no_splash", "-exit", ROOT / "flow/sta.tcl"],
+    run(["openroad", "-no_init", "-no_splash", "-exit", ROOT / "flow/sta.tcl"],
         reports / "sta.log", workdir, env)
     return reports
 
@@ -137,7 +140,7 @@ def figures(workdir):
     logs = workdir / "logs" / STAGE
     route = read_report(logs / "5_2_route.json")
     values = {"route_violations": metric(route, "detailedroute__route__drc_errors")}
-    for corner in LIBRARIES:
+    for corner in CORNERS:
         timing_reports = workdir / f"timing_{corner}"
         values[f"setup_slack_{corner}_ns"] = worst_slack(
             read_report(timing_reports / "worst_setup.rpt"))
@@ -165,7 +168,7 @@ def main():
                TMPDIR="/tmp")
     try:
         flow(workdir, env)
-        for corner in LIBRARIES:
+        for corner in CORNERS:
             timing(workdir, env, corner)
         values = figures(workdir)
     except FlowError as error:
