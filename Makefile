@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model logic ilo crossed channel test pytest signoff pending clean
+.PHONY: setup layout lane model logic flow ilo crossed channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,10 @@ model: layout
 logic: setup
 	mkdir -p build
 	signoff sim $(CONFIG) logic | tee build/logic.txt
+
+flow: setup
+	mkdir -p build
+	signoff sim $(CONFIG) flow | tee build/flow.txt
 
 # Crossed corners, outside CI: the short block benches at each crossing
 CROSSED := ss_cold sf_cold ff_hot_low ff_hot_high ss_low_rc ff_high_rc

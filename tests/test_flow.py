@@ -1,6 +1,7 @@
 # ============================================================================
 # test_flow.py    report parsing of the flow bench and the lane delays
 # ============================================================================
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -9,13 +10,16 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
-sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "flow"))
 
 import lane_delays  # noqa: E402
-import run  # noqa: E402
 from lane_delays import DelayError, output_delays  # noqa: E402
-from run import FlowError  # noqa: E402
+
+# The logic bench's tests import a module named run as well.
+spec = importlib.util.spec_from_file_location("flow_run", BENCHES / "flow" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+FlowError = run.FlowError
 
 
 # ----------------------------------------------------------------------------
