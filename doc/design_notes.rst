@@ -823,3 +823,50 @@ select and on all-zero taps.
 benches/logic/run.py first failed with a relative --build-dir, because cocotb took the results
 path relative to the build folder once more and found no results. The bench now makes the
 folder absolute.
+
+36. Training logic in the stock flow
+====================================
+
+benches/flow/run.py takes rtl/ through the stock OpenROAD flow on sky130hd (flow/config.mk and
+flow/constraint.sdc), then extracts the routed design with the kit's OpenRCX rules and times it in
+OpenROAD, once at the ss_100C_1v60 library with the max rules and once at ff_n40C_1v95 with the
+min rules, each with the SDC's 5 % derate early and late. The flow repairs at both libraries
+(CORNERS slow fast) with a hold margin of 0.1 ns. Synthesis reads rtl/ with slang, gives ABC the
+word clock's 5.82 ns, and maps no adder cells (SYNTH_ARGS -noabc, ADDER_MAP_FILE empty).
+
+The first run missed setup at the slow library by 2.46 ns. The worst path ran from ring_counter's
+word count through the subtract, the multiply by five and the saturating add into its result, the
+one-cycle sum of E11. The pipelined RTL of the logic branch (commit 979eb08, merged) met every flow
+row with the same settings, so no flow setting was changed. The runs are given in the table below
+(slacks in ns, worst over every path group, cells without fill).
+
+========================== ======= ======= ======= ======= ========== ===== ==================
+Run                        Setup   Hold    Setup   Hold    Route      Cells Wall time
+                           slow    slow    fast    fast    violations
+========================== ======= ======= ======= ======= ========== ===== ==================
+1, RTL of commit cb7e267   -2.457  0.305   2.186   0.159   0          4385  17.1 min, 3 cores
+2, RTL of commit 979eb08   1.074   0.082   2.536   0.105   0          3223  6.3 min, 3 cores
+3, as run 2, min/max RC    1.007   0.085   2.535   0.100   0          3223  7.2 min, 2 cores
+========================== ======= ======= ======= ======= ========== ===== ==================
+
+Run 1 is the flow of commit 2abd4d1 run by hand with make, timed by that commit's flow/sta.tcl
+(OpenSTA on 6_final.v with the flow's own SPEF and its copy of the SDC, which held estimated lane
+delays of 0.30 and -0.20 ns). Run 2 is `signoff sim signoff/tuslockrx.toml flow` on commit
+80a4a3e, still with the flow's own SPEF, and run 3 the same command on commit 3af0f76 with the
+kit's rules. All three ran on a machine shared with other jobs. In run 3 the routed block holds
+3223 cells, tap cells included and fill left out, with 29353 um2 of cell area on a core of
+62167 um2, and the run took 11.8 CPU minutes.
+
+The lane's outputs were timed against wclk with the back-end bench's transient of vote, retimer
+and deser (transistor schematic, 625 MHz ring, 5 fF on each output and 20 fF on wclk), by
+`signoff sim benches/flow/lane_delays.toml lane_delays --corner X`. Every output changes before
+wclk falls at its pin, as the table below gives (ps after the fall, over every word, flag, div
+and sack edge). The SDC takes the latest and the earliest over the three corners.
+
+======= ========== ==========
+Corner  Earliest   Latest
+======= ========== ==========
+tt      -138.9     -67.8
+ss      -197.2     -90.6
+ff      -109.7     -36.0
+======= ========== ==========

@@ -14,6 +14,7 @@ export SYNTH_HDL_FRONTEND = slang
 # synthesis
 # ABC otherwise takes refclk's 8 ns, the first period in the SDC, for its target.
 export ABC_CLOCK_PERIOD_IN_PS = 5820
+# The stock adder mapping gives ripple chains of the library's adder cells, too slow at ss.
 export SYNTH_ARGS             = -noabc
 export ADDER_MAP_FILE        :=
 

@@ -60,8 +60,8 @@ def clock_period(text, clock):
 def derate_pct(text):
     """Smallest early and late derate on cells and nets in an SDC written by OpenSTA, in %.
 
-    Every one of the four (cell or net, early or late) must be set, early below 1 and
-    late above 1.
+    All four (cell or net, early or late) must be set. A derate the wrong way round
+    gives a negative figure.
     """
     margins = {}
     for line in text.splitlines():
@@ -164,6 +164,7 @@ def main():
             return 1
     workdir = Path(env.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    # Yosys's abc can hang under a long TMPDIR, so the flow gets a short one.
     env.update(PROJECT_ROOT=str(ROOT), NUM_CORES=str(len(os.sched_getaffinity(0))),
                TMPDIR="/tmp")
     try:
