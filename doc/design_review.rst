@@ -134,8 +134,9 @@ The cases below came from a second reading of the plan. Each is listed with what
      - The deser loads word, early and late on the ring edge at which wclk falls. The logic
        samples on the rising edge, half a word later.
      - The lane bench samples the word at the rising edge of wclk, and the logic samples word,
-       early, late, div and sack on that edge. Input delays of the logic's flow come with the
-       flow (pending).
+       early, late, div and sack on that edge. The flow's SDC launches them from wclk's falling
+       edge with the lane's measured delays (lane_delays bench at tt, ss and ff, design note 36),
+       and the flow rows are met.
    * - R2.4
      - The PRBS7 row at every corner could pass on the schematic ring, although wiring can move
        the DAC code by more than the reserve.
@@ -514,7 +515,8 @@ on the clock path and the model.
      - The sums are pipelined (a window ends every 2 us), each word's counts are registered before
        they are added, and no adder cells are mapped.
      - The flow rows flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast and
-       flow_hold_slack_fast.
+       flow_hold_slack_fast, met by the flow bench: setup slack at the slow library went from
+       -2.457 ns on the RTL of commit cb7e267 to +1.007 ns (design note 36).
    * - E12
      - The logic bench misses a stopped ring and unknown registers. With the count time-out and
        both watchdogs removed all 23 cases pass. With the error count's reset removed the reset
@@ -618,9 +620,10 @@ these fixes is built yet.
        drawn block runs at 850.8 MHz at ff and code 31 (5.88 ns, 5.82 ns with trim), and a span
        that meets F1 puts it near 950 MHz (5.3 ns).
      - medium
-     - Open. wclk is constrained from the fastest ring that DAC and trim can set at ff, and follows
-       every change of the clock path.
-     - Pending row flow_word_clock_period (5.82 ns on the present block) and the flow rows.
+     - wclk is constrained at 5.82 ns with its 3:2 waveform, from the fastest ring that DAC and trim
+       can set at ff on the drawn block, and the number follows every change of the clock path.
+     - Row flow_word_clock_period (5.82 ns in flow/constraint.sdc) and the flow rows, met by the
+       flow bench (design note 36). A clock path that meets F1 will need a shorter period.
    * - F5
      - edge_det's limiter has no headroom if it copies a stage whose common mode rises. The CTLE
        output sits at 1.2 to 1.26 V at ss, about 0.25 V under a 1.5 V stage crossing, so the
