@@ -51,7 +51,8 @@ signoff/pending, with their reasons.
 | training time, model (us) | 12.62 | 12.63 | 12.63 | at most 15 |
 | BER estimate, model (log10) | -300 | -300 | -300 | at most -12 |
 | logic bench, failed of 27 cases | 0 | | | 0 |
-FLOW_ROW
+| logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |
+| logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.100 | | | at least 0 |
 
 ## 3. Use
 
@@ -82,8 +83,9 @@ The folders of the project are listed below.
 | rtl/ | the training logic, one SystemVerilog module a file, and its document rtl/README.rst |
 | model/ | the bit-by-bit lane model, and the word-level lane model that the logic bench drives |
 | channel/ | the channel generator and the netlist it writes |
-| benches/ | the bench script and its measurement package, the mismatch bench, the logic bench and the crossed-corner configuration |
+| benches/ | the bench script and its measurement package, the mismatch bench, the logic bench, the flow bench and the crossed-corner configuration |
+| flow/ | the logic's flow settings, constraints and timing script |
 | layout/ | the script that draws the oscillator block, the finger merge of its extraction, and the configuration that `signoff extract` reads |
 | signoff/ | the two configurations (the lane, and the drawn oscillator block), their locked limits and the pending list |
-| doc/ | design review, design notes, the detuning budget and plots |
+| doc/ | datasheet, design review, design notes, the detuning budget and plots |
 | tests/ | the project's own tests, with the inputs they use in tests/cases/ |

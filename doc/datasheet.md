@@ -261,7 +261,7 @@ Icarus on the word-level lane model with the corner's DAC table.
 | trim steps in those runs, PRBS7 and PRBS31 | 0, 0 | 3, 6 | 0, 1 | |
 | vertical eye within 0.05 UI of the eye centre, PRBS7 (mV) | 275.7 | 264.9 | 294.1 | at least 40 |
 
-The vertical eye comes from the front-end bench (run R5). Its 40 mV limit is the margin that
+The vertical eye comes from the front-end bench. Its 40 mV limit is the margin that
 the stated 20 mV offset and 2 plus 2 mV rms of noise need at 1e-12. The model's PRBS7 range is
 wider than the transistors' on the high side, so the model is optimistic on PRBS7 pull. The BER
 row is judged with the 1 % residual error, inside both. The bathtub at tt is below.
@@ -282,7 +282,7 @@ slicer noise and the measured pushing, once in each injection mode. Source: mode
 
 The front end and the back end are schematic blocks. The CTLE boost is taken in an AC run with
 the six slicers and the edge detector as its load, in the worst slicer state. Source:
-schematic, run R1 (the eye of section 8.3 from run R5).
+schematic, run R1.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -324,14 +324,46 @@ The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, 
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
 with a derate of 5 % early and late. Source: run R1.
 
-FLOW_TABLE
+| Figure | Value | Limit |
+|---|---|---|
+| word clock period constrained, refclk period (ns) | 5.82, 8.0 | at most 6.4 |
+| derate, early and late (%) | 5 | at least 5 |
+| detailed-route violations | 0 | 0 |
+| worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +1.007 | at least 0 |
+| worst hold slack, slow library (ns) | +0.085 | at least 0 |
+| worst setup slack, fast library ff_n40C_1v95, minimum RC (ns) | +2.535 | at least 0 |
+| worst hold slack, fast library (ns) | +0.100 | at least 0 |
+| cells, including taps | 3223 | |
+| cell area, core area (um2) | 29353, 62167 | |
+
+wclk has its real waveform, high for three ring cycles and low for two. Its period is that of
+the fastest ring that the DAC and trim can set at ff (850.8 MHz at code 31, about 858 MHz with
+trim 3), and it must follow every change of the clock path. word, early, late, div and sack are
+launched from the falling edge of wclk with the lane's measured delays (they settle 36 to 197 ps
+before that edge at tt, ss and ff). The crossings between refclk and wclk are bounded at one word
+clock period, and rst_n is asynchronous.
 
 ## 10. Energy
 
 The lane's supply current is measured in the lane run of section 8.1 over the compared window,
 time-weighted, with each block's current metered apart. Source: extracted, run R1.
 
-ENERGY_TABLE
+| Block | Energy at tt (pJ/bit) | Budget (mA) |
+|---|---|---|
+| rx_term | 0.055 | |
+| ctle | 2.186 | 3.0 |
+| edge_det, pulse_gen | 2.337 | 2.0 |
+| ring, ring_dac, bias | 1.774 | 2.5 |
+| clkbuf | 3.286 | 3.0 |
+| slicers (six) | 0.802 | 1.5 |
+| vote, retimer, deser | 0.843 | 1.0 |
+| 50 uA reference | 0.071 | |
+| lane | 11.355 | 13.0 |
+
+Each block's energy is its mean signed supply current times the lane's vdd, so the charge that
+the DAC's capacitance to vdd hands back to the rippling rail is not counted twice. pulse_gen
+draws almost nothing from vdd, because its steered current flows through the ring's loads and is
+counted with the ring. The lane's limit is 26 pJ/bit at tt.
 
 ## 11. Area
 
@@ -344,7 +376,7 @@ the logic from the flow.
 | ring | 8309.5 | 89.1 x 93.2 |
 | ring_dac | 62211 | 228.7 x 272.0 |
 | pulse_gen | 1303.1 | 34.4 x 37.9 |
-LOGIC_AREA
+| training logic, core of the flow | 62167 | cells 29353 um2, placed at 40 % utilisation |
 
 The other blocks are not drawn.
 
@@ -399,4 +431,3 @@ and its recorded attempts, and no release is cut while one stands.
 | crossed corners | section 12 | DAC span, pushing and centre error at the cold corners and ff at 105 C |
 | BER estimate resolution | -300 at every corner | the figure is the edge of a +-8 sigma grid, not integrated in log form |
 | rms clock jitter, narrow (stretch) | 2.94 % UI at tt | gates nothing |
-OPEN_EXTRA
