@@ -430,4 +430,7 @@ and its recorded attempts, and no release is cut while one stands.
 | DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
 | crossed corners | section 12 | DAC span, pushing and centre error at the cold corners and ff at 105 C |
 | BER estimate resolution | -300 at every corner | the figure is the edge of a +-8 sigma grid, not integrated in log form |
+| PRBS31 drift run | 0 slips on a window without the 30- and 31-bit runs | the window from the all-ones start slipped in the review's runs |
+| model and transistors compared | margin agreement met | the model is compared at another narrow range and ripple than the lane's, and not yet on phase and flags |
+| PRBS7 range judgement | one start phase on transistors | the transistor and model figures are judged by different rules |
 | rms clock jitter, narrow (stretch) | 2.94 % UI at tt | gates nothing |
