@@ -49,10 +49,18 @@ signoff/pending, with their reasons.
 | energy per bit (pJ/bit) | 11.36 | 11.55 | 11.95 | at most 26 at tt |
 | margin agreement, model against transistors (%) | 2.2 | 18.2 | 16.3 | at most 20 |
 | training time, model (us) | 12.62 | 12.63 | 12.63 | at most 15 |
-| BER estimate, model (log10) | -300 | -300 | -300 | at most -12 |
+| BER estimate, model (log10), the edge of its integration grid | -300 | -300 | -300 | at most -12 |
 | logic bench, failed of 27 cases | 0 | | | 0 |
 | logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |
 | logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.100 | | | at least 0 |
+
+The lane decides every bit at every corner, but at tt and ss the late sample reaches the data
+crossings in most compared words. lock_rule_met is 1 when the lane's own early and late flags
+meet the training logic's lock rule (fewer than 4 flagged words in 64) and lock_kept is 1 when
+they stay under its loss-of-lock limit (16 in 64), so at tt and ss the logic would not accept
+this lock. At the crossed corners (datasheet section 12, `make crossed` on the extracted block of
+commit 7b46f26) no code reaches 625 MHz at ss, -40 C, 1.71 V (598.8 MHz at code 31), three
+corners keep one code to spare, and pushing misses at both cold corners.
 
 ## 3. Use
 
