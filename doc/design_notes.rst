@@ -1085,3 +1085,13 @@ Each group's energy is now the mean of its signed current times the lane's vdd, 
 the rail delivers to it. The lane's own current never reverses (1.87 to 13.66 mA over the window),
 so its figure is unchanged, and the groups sum to it within rounding. The rerun at commit 3e2073c
 gave identical waveforms and 1.774 pJ/bit for ring, ring_dac and bias, against 1.841 before.
+
+With a meter on every instance, the lane stopped at ff in its first time step (ngspice: timestep
+too small at 0.1 ps, trouble with node strobe) in the clean-clone CI run of commit 5b19ad0, while
+tt and ss ran through. The operating point had converged, and the same deck without the deser's
+own meter, or with one meter for vote, retimer and deser together, ran past its first 2 ns at ff
+(decks of that run cut to 2 ns, run by hand). The meter on the deser's supply alone tipped the first
+Newton step at that corner, which is a numerical hazard rather than a circuit fault. The bench now
+puts one meter on each energy group (seven in all), and the decks of that run cut to 3 ns with
+these meters started at tt, ss and ff. The group figures are what the datasheet gives, so nothing
+is lost.

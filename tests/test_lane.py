@@ -373,37 +373,37 @@ def test_energy_refuses_unequal_arrays():
 # ----------------------------------------------------------------------------
 # Supply meters
 # ----------------------------------------------------------------------------
-SMALL_TOP = """.subckt amp in out vdd vss
+SMALL_TOP = """.subckt vote in out vdd vss
 M1 out in vss vss nfet w=1
-.ends amp
+.ends vote
 .subckt lane in out bias vdd vss
 * stage
 X1 in mid vdd
-+ vss amp
-Xbuf mid out VDD vss amp
++ vss vote
+Xbuf mid out VDD vss vote
 Rload out vss 1k
 Xtie bias vss tie gain=2
 .ends lane
 """
 
 
-def test_metering_puts_each_instance_supply_behind_its_own_source():
+def test_metering_puts_each_group_supply_behind_one_source():
     text, cells = lane.metered_top(SMALL_TOP)
     lines = text.splitlines()
-    assert cells == {"x1": "amp", "xbuf": "amp"}
-    assert "Vmeter_x1 vdd vdd_x1 0" in lines
-    assert "X1 in mid vdd_x1 vss amp" in lines
-    assert "Vmeter_xbuf vdd vdd_xbuf 0" in lines
-    assert "Xbuf mid out vdd_xbuf vss amp" in lines
+    assert cells == {"x1": "vote", "xbuf": "vote"}
+    assert lines.count("Vmeter_backend vdd vdd_backend 0") == 1
+    assert "X1 in mid vdd_backend vss vote" in lines
+    assert "Xbuf mid out vdd_backend vss vote" in lines
     assert "Xtie bias vss tie gain=2" in lines
     assert "M1 out in vss vss nfet w=1" in lines
-    assert ".subckt amp in out vdd vss" in lines
+    assert ".subckt vote in out vdd vss" in lines
     assert not any(line.startswith("+") for line in lines)
 
 
 @pytest.mark.parametrize("edit", [
     ("Rload out vss 1k", "Rload out vdd 1k"),
-    ("Rload out vss 1k", "Rload vdd_x1 vss 1k"),
+    ("Rload out vss 1k", "Rload vdd_backend vss 1k"),
+    ("Xbuf mid out VDD vss vote", "Xbuf mid out VDD vss other"),
     (".subckt lane in out bias vdd vss", ".subckt lane in out bias vss"),
     (".subckt lane", ".subckt top"),
 ])
@@ -419,10 +419,17 @@ def test_every_instance_of_the_lane_top_falls_in_a_group():
         ["xsc0", "xsc1", "xse0", "xse1", "xsl0", "xsl1"]
 
 
+def add_meters(table, currents):
+    """Each group's meter carries the sum of its instances' currents."""
+    for group in lane.metered_groups(LANE_CELLS):
+        members = lane.BLOCK_GROUPS[group]
+        table[lane.meter_signal(group)] = sum(current for name, current in currents.items()
+                                              if LANE_CELLS[name] in members)
+
+
 def meter_table(currents, time, voltage=1.8):
     table = {"time": time, "v(vdd_lane)": np.full(time.size, voltage)}
-    for name, current in currents.items():
-        table[lane.meter_signal(name)] = current
+    add_meters(table, currents)
     return table
 
 
@@ -470,8 +477,8 @@ def test_block_energies_fail_without_a_current_or_a_group():
     time = np.linspace(0, 100e-9, 101)
     table = meter_table(meter_currents(time), time)
     total = (5e-3 + 50e-6) * 1.8 * 1e3
-    del table[lane.meter_signal("xsl1")]
-    with pytest.raises(MeasureError, match="xsl1"):
+    del table[lane.meter_signal("slicers")]
+    with pytest.raises(MeasureError, match="slicers"):
         lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total)
     table = meter_table(meter_currents(time), time)
     with pytest.raises(MeasureError, match="dummy"):
@@ -504,13 +511,13 @@ def test_deck_sends_data_on_the_detuned_grid_and_presets_the_coupling():
 
 
 def test_deck_saves_and_writes_the_meter_currents():
-    signals = lane.SIGNALS + [lane.meter_signal(name) for name in LANE_CELLS]
+    signals = lane.SIGNALS + [lane.meter_signal(group) for group in lane.metered_groups(LANE_CELLS)]
     plan = lane.LanePlan(code=3, input_common_mode=1.2, bits=20, wide_bits=5)
     body, _ = lane.deck_body(plan, 1.8, sources.prbs7(20), "lane.dat", signals)
     for command in ("save", "wrdata lane.dat"):
         line = next(line for line in body.splitlines() if line.startswith(command + " "))
-        assert line.split()[-17:] == signals[-17:]
-        assert "i(v.xlane.vmeter_xsl1)" in line
+        assert line.split()[-7:] == signals[-7:]
+        assert "i(v.xlane.vmeter_slicers)" in line
 
 
 def test_deck_refuses_a_code_or_common_mode_out_of_range():
@@ -578,8 +585,7 @@ def synthetic_run(plan, clock_error=0.0, swap=False, flags=(), vdd=1.8):
     table["v(xlane.p0)"], table["v(xlane.p4)"] = 0.9 + swing, 0.9 - swing
     table["v(vdd_lane)"] = np.full(time.size, vdd)
     table["i(vlane_supply)"] = np.full(time.size, -5e-3)
-    for name, current in meter_currents(time).items():
-        table[lane.meter_signal(name)] = current
+    add_meters(table, meter_currents(time))
     table["v(wide)"] = np.zeros_like(time)
     return table, stop
 

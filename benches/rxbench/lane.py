@@ -217,7 +217,7 @@ def deck_body(plan, vdd, bits, out_file, signals=SIGNALS):
 # Supply meters
 # ----------------------------------------------------------------------------
 def metered_top(text, top="lane", supply="vdd"):
-    """The top subcircuit with every instance's supply pin behind its own zero-volt source.
+    """The top subcircuit with the supply pins of each energy group behind one zero-volt source.
 
     Returns the netlist and, for each metered instance, its cell.
     """
@@ -242,7 +242,10 @@ def metered_top(text, top="lane", supply="vdd"):
     if not found:
         raise ValueError(f"no subcircuit {top} in the netlist")
 
-    out, cells = [], {}
+    # One meter a group, not one an instance: a meter on the deser's own supply
+    # stopped the ff lane at its first time step (design note 40).
+    group_of = {cell: group for group, members in BLOCK_GROUPS.items() for cell in members}
+    out, cells, metered = [], {}, set()
     for statement, element in marked:
         tokens = statement.split()
         if not element or supply not in (token.lower() for token in tokens[1:]):
@@ -251,17 +254,29 @@ def metered_top(text, top="lane", supply="vdd"):
         name = tokens[0].lower()
         if name[0] != "x":
             raise ValueError(f"{tokens[0]} on {supply} is not an instance, so it can't be metered")
-        node = f"{supply}_{name}"
+        cell = [token for token in tokens[1:] if "=" not in token][-1].lower()
+        if cell not in group_of:
+            raise ValueError(f"{tokens[0]} is a {cell}, which is in no energy group")
+        group = group_of[cell]
+        node = f"{supply}_{group}"
         if node in nets:
             raise ValueError(f"node {node} is already a net of {top}")
-        out.append(f"Vmeter_{name} {supply} {node} 0")
+        if group not in metered:
+            out.append(f"Vmeter_{group} {supply} {node} 0")
+            metered.add(group)
         out.append(" ".join(node if token.lower() == supply else token for token in tokens))
-        cells[name] = [token for token in tokens[1:] if "=" not in token][-1].lower()
+        cells[name] = cell
     return "\n".join(out) + "\n", cells
 
 
-def meter_signal(instance, top_instance="xlane"):
-    return f"i(v.{top_instance}.vmeter_{instance})"
+def meter_signal(group, top_instance="xlane"):
+    return f"i(v.{top_instance}.vmeter_{group})"
+
+
+def metered_groups(cells):
+    """Energy groups that hold a metered instance, in BLOCK_GROUPS order."""
+    used = set(cells.values())
+    return [group for group, members in BLOCK_GROUPS.items() if used & set(members)]
 
 
 def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT):
@@ -270,7 +285,7 @@ def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT)
     unknown = sorted({cell for cell in cells.values() if cell not in group_of})
     if unknown:
         raise MeasureError(f"cells {', '.join(unknown)} are in no energy group")
-    missing = [meter_signal(name) for name in cells if meter_signal(name) not in table]
+    missing = [meter_signal(group) for group in metered_groups(cells) if meter_signal(group) not in table]
     if missing:
         raise MeasureError(f"no supply current {', '.join(missing)}")
 
@@ -278,8 +293,8 @@ def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT)
     voltage = table["v(vdd_lane)"][window]
     energies = {}
     for group, members in BLOCK_GROUPS.items():
-        current = sum((table[meter_signal(name)][window] for name, cell in cells.items()
-                       if cell in members), np.zeros(time.size))
+        current = table[meter_signal(group)][window] if group in metered_groups(cells) \
+            else np.zeros(time.size)
         # Signed, because a block's capacitance to vdd hands charge back to the rippling rail
         # for part of each cycle, and the magnitude would count that charge as energy.
         energies[group] = energy_pj_per_bit(time, current, voltage, rate, signed=True)
@@ -504,7 +519,7 @@ def run(sim, vdd, plan, eye_png=None, record=None, context=None):
     metered = sim.workdir / "lane_metered.spice"
     metered.write_text(f"* {LANE.name} with a supply meter on each instance, "
                        "written by the lane bench\n" + top)
-    signals = SIGNALS + [meter_signal(name) for name in cells]
+    signals = SIGNALS + [meter_signal(group) for group in metered_groups(cells)]
     body, stop = deck_body(plan, vdd, bits, "lane.dat", signals)
     sim.run("lane", f".include {metered}\n.include {CHANNEL}\n" + body)
     table = sim.table("lane.dat")
