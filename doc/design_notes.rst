@@ -1069,7 +1069,7 @@ at every crossed corner, and ff at -40 C, 1.89 V with high passives meets every 
 40. Block energy on a rippling rail
 ===================================
 
-The lane bench meters each block's supply current in a copy of the lane top, and its first version
+The lane bench metered each block's supply current in a copy of the lane top, and its first version
 took each group's energy per bit from the magnitude of that current, as the lane's own figure is
 taken. At tt the groups then summed to 11.465 pJ/bit against the lane's 11.355, 0.97 % over and
 only just inside the bench's 1 % check (lane bench at commit 245f05d, extracted ring, ring_dac and
@@ -1088,10 +1088,14 @@ gave identical waveforms and 1.774 pJ/bit for ring, ring_dac and bias, against 1
 
 With a meter on every instance, the lane stopped at ff in its first time step (ngspice: timestep
 too small at 0.1 ps, trouble with node strobe) in the clean-clone CI run of commit 5b19ad0, while
-tt and ss ran through. The operating point had converged, and the same deck without the deser's
-own meter, or with one meter for vote, retimer and deser together, ran past its first 2 ns at ff
-(decks of that run cut to 2 ns, run by hand). The meter on the deser's supply alone tipped the first
-Newton step at that corner, which is a numerical hazard rather than a circuit fault. The bench now
-puts one meter on each energy group (seven in all), and the decks of that run cut to 3 ns with
-these meters started at tt, ss and ff. The group figures are what the datasheet gives, so nothing
-is lost.
+tt and ss ran through. The same deck without the deser's own meter, or with one meter for vote,
+retimer and deser together, ran past its first 2 ns at ff (decks of that run cut to 2 ns, run by
+hand). With one meter on each energy group (commit 5db9623) the lane at ss ran through, but at tt
+it stopped at 114.5 ns (timestep too small, trouble with node xlane.xret.xr1.ckn), and at ff the
+first 40 ns took more than ten times the 158 s of CPU that the unmetered deck takes (clean-clone
+CI run of commit 5db9623 and its ff deck cut to 40 ns, run by hand). The zero-volt sources in the
+supply path change the solver's step sequence enough to stall the back end's sharp edges at some
+corner whichever way they are placed, so the signed-off lane runs unmetered again, as before this
+note. The energy of each block was read from the metered runs that ran through: tt from the lane
+bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
+CI run of commit 5db9623 (a meter on each group). There is no figure at ff.

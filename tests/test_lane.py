@@ -14,7 +14,6 @@ from rxbench import lane, sources  # noqa: E402
 from rxbench.measure import MeasureError  # noqa: E402
 
 UI = lane.UI
-LANE_CELLS = lane.metered_top(lane.LANE.read_text())[1]
 
 
 # ----------------------------------------------------------------------------
@@ -371,121 +370,6 @@ def test_energy_refuses_unequal_arrays():
 
 
 # ----------------------------------------------------------------------------
-# Supply meters
-# ----------------------------------------------------------------------------
-SMALL_TOP = """.subckt vote in out vdd vss
-M1 out in vss vss nfet w=1
-.ends vote
-.subckt lane in out bias vdd vss
-* stage
-X1 in mid vdd
-+ vss vote
-Xbuf mid out VDD vss vote
-Rload out vss 1k
-Xtie bias vss tie gain=2
-.ends lane
-"""
-
-
-def test_metering_puts_each_group_supply_behind_one_source():
-    text, cells = lane.metered_top(SMALL_TOP)
-    lines = text.splitlines()
-    assert cells == {"x1": "vote", "xbuf": "vote"}
-    assert lines.count("Vmeter_backend vdd vdd_backend 0") == 1
-    assert "X1 in mid vdd_backend vss vote" in lines
-    assert "Xbuf mid out vdd_backend vss vote" in lines
-    assert "Xtie bias vss tie gain=2" in lines
-    assert "M1 out in vss vss nfet w=1" in lines
-    assert ".subckt vote in out vdd vss" in lines
-    assert not any(line.startswith("+") for line in lines)
-
-
-@pytest.mark.parametrize("edit", [
-    ("Rload out vss 1k", "Rload out vdd 1k"),
-    ("Rload out vss 1k", "Rload vdd_backend vss 1k"),
-    ("Xbuf mid out VDD vss vote", "Xbuf mid out VDD vss other"),
-    (".subckt lane in out bias vdd vss", ".subckt lane in out bias vss"),
-    (".subckt lane", ".subckt top"),
-])
-def test_metering_refuses_what_it_cannot_meter(edit):
-    with pytest.raises(ValueError):
-        lane.metered_top(SMALL_TOP.replace(*edit))
-
-
-def test_every_instance_of_the_lane_top_falls_in_a_group():
-    grouped = {cell for cells in lane.BLOCK_GROUPS.values() for cell in cells}
-    assert set(LANE_CELLS.values()) == grouped
-    assert sorted(name for name, cell in LANE_CELLS.items() if cell == "slicer") == \
-        ["xsc0", "xsc1", "xse0", "xse1", "xsl0", "xsl1"]
-
-
-def add_meters(table, currents):
-    """Each group's meter carries the sum of its instances' currents."""
-    for group in lane.metered_groups(LANE_CELLS):
-        members = lane.BLOCK_GROUPS[group]
-        table[lane.meter_signal(group)] = sum(current for name, current in currents.items()
-                                              if LANE_CELLS[name] in members)
-
-
-def meter_table(currents, time, voltage=1.8):
-    table = {"time": time, "v(vdd_lane)": np.full(time.size, voltage)}
-    add_meters(table, currents)
-    return table
-
-
-def test_block_energies_group_the_instances():
-    time = np.linspace(0, 100e-9, 201)
-    currents = meter_currents(time)
-    currents["xctle"] = np.where(time < 50e-9, 1e-3, 3e-3)
-    table = meter_table(currents, time)
-    window = time >= 0
-    total = sum(np.trapezoid(current, time) for current in currents.values()) / 100e-9
-    total = (total + 50e-6) * 1.8 / 1e9 * 1e12
-    energies = lane.block_energies(table, window, 1e9, LANE_CELLS, total)
-    step = 3e-3 / (len(LANE_CELLS) - 1) * 1.8 * 1e3
-    assert energies["ctle"] == pytest.approx(2e-3 * 1.8 * 1e3, rel=1e-2)
-    assert energies["slicers"] == pytest.approx(6 * step)
-    assert energies["clock_source"] == pytest.approx(3 * step)
-    assert energies["clkbuf"] == pytest.approx(2e-3 * 1.8 * 1e3)
-    assert energies["reference"] == pytest.approx(50e-6 * 1.8 * 1e3)
-    assert sum(energies.values()) == pytest.approx(total)
-
-
-def test_block_energies_count_charge_handed_back_to_the_rail():
-    time = np.linspace(0, 100e-9, 2001)
-    currents = meter_currents(time)
-    currents["xdac"] = currents["xdac"] + 3e-3 * np.sin(2 * np.pi * time / 10e-9)
-    table = meter_table(currents, time)
-    total = (5e-3 + 50e-6) * 1.8 * 1e3
-    energies = lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total)
-    step = 3e-3 / (len(LANE_CELLS) - 1) * 1.8 * 1e3
-    assert energies["clock_source"] == pytest.approx(3 * step, rel=1e-3)
-
-
-def test_block_energies_fail_a_sum_off_the_total():
-    time = np.linspace(0, 100e-9, 101)
-    table = meter_table(meter_currents(time), time)
-    total = (5e-3 + 50e-6) * 1.8 * 1e3
-    assert sum(lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total).values()) == \
-        pytest.approx(total)
-    for factor in (0.98, 1.02):
-        with pytest.raises(MeasureError, match="sum"):
-            lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total * factor)
-
-
-def test_block_energies_fail_without_a_current_or_a_group():
-    time = np.linspace(0, 100e-9, 101)
-    table = meter_table(meter_currents(time), time)
-    total = (5e-3 + 50e-6) * 1.8 * 1e3
-    del table[lane.meter_signal("slicers")]
-    with pytest.raises(MeasureError, match="slicers"):
-        lane.block_energies(table, time >= 0, 1e9, LANE_CELLS, total)
-    table = meter_table(meter_currents(time), time)
-    with pytest.raises(MeasureError, match="dummy"):
-        lane.block_energies(table, time >= 0, 1e9, {**LANE_CELLS, "xsl1": "dummy"}, total)
-
-
-# ----------------------------------------------------------------------------
 # Deck and record
 # ----------------------------------------------------------------------------
 def test_deck_sets_code_bits_and_switches_to_narrow():
@@ -508,16 +392,6 @@ def test_deck_sends_data_on_the_detuned_grid_and_presets_the_coupling():
     assert "1.2" not in body.split(".ic")[1].splitlines()[0]
     assert stop == pytest.approx(plan.start + 32 * ui)
     assert f"{plan.start + 10 * ui:.6g} 1.71" in body
-
-
-def test_deck_saves_and_writes_the_meter_currents():
-    signals = lane.SIGNALS + [lane.meter_signal(group) for group in lane.metered_groups(LANE_CELLS)]
-    plan = lane.LanePlan(code=3, input_common_mode=1.2, bits=20, wide_bits=5)
-    body, _ = lane.deck_body(plan, 1.8, sources.prbs7(20), "lane.dat", signals)
-    for command in ("save", "wrdata lane.dat"):
-        line = next(line for line in body.splitlines() if line.startswith(command + " "))
-        assert line.split()[-7:] == signals[-7:]
-        assert "i(v.xlane.vmeter_slicers)" in line
 
 
 def test_deck_refuses_a_code_or_common_mode_out_of_range():
@@ -585,23 +459,14 @@ def synthetic_run(plan, clock_error=0.0, swap=False, flags=(), vdd=1.8):
     table["v(xlane.p0)"], table["v(xlane.p4)"] = 0.9 + swing, 0.9 - swing
     table["v(vdd_lane)"] = np.full(time.size, vdd)
     table["i(vlane_supply)"] = np.full(time.size, -5e-3)
-    add_meters(table, meter_currents(time))
     table["v(wide)"] = np.zeros_like(time)
     return table, stop
-
-
-def meter_currents(time):
-    """5 mA in all: 2 mA into clkbuf, the rest shared by the other instances."""
-    others = [name for name in LANE_CELLS if name != "xclk"]
-    currents = {name: np.full(time.size, 3e-3 / len(others)) for name in others}
-    currents["xclk"] = np.full(time.size, 2e-3)
-    return currents
 
 
 def test_analysis_of_a_clean_locked_run():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
     table, stop = synthetic_run(plan, flags=(10, 20))
-    figures, facts = lane.analyse(table, plan, 1.8, stop, LANE_CELLS)
+    figures, facts = lane.analyse(table, plan, 1.8, stop)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] >= 254
     assert figures["clock_wander_ui"] < 0.01
@@ -613,30 +478,20 @@ def test_analysis_of_a_clean_locked_run():
     assert (figures["lock_rule_met"], figures["lock_kept"]) == (0, 1)
     assert figures["sampling_margin_mv"] == pytest.approx(300, abs=1)
     assert figures["energy_pj_per_bit"] == pytest.approx((5e-3 + 50e-6) * 1.8 * plan.ui * 1e12)
-    assert figures["energy_clkbuf_pj_per_bit"] == pytest.approx(2e-3 * 1.8 * plan.ui * 1e12)
-    assert figures["energy_reference_pj_per_bit"] == pytest.approx(50e-6 * 1.8 * plan.ui * 1e12)
     assert facts["first_sample_s"] < facts["first_compared_s"]
 
 
 def test_analysis_fails_the_lock_of_a_free_clock_but_compares_bits():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
     table, stop = synthetic_run(plan, clock_error=3e-4)
-    figures, _ = lane.analyse(table, plan, 1.8, stop, LANE_CELLS)
+    figures, _ = lane.analyse(table, plan, 1.8, stop)
     assert figures["clock_wander_ui"] > lane.WANDER_LIMIT
     assert figures["clock_locked"] == 0
     assert figures["bit_errors"] == 0
-
-
-def test_analysis_fails_when_the_blocks_miss_the_lane_current():
-    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
-    table, stop = synthetic_run(plan)
-    table["i(vlane_supply)"] = np.full(table["time"].size, -5.2e-3)
-    with pytest.raises(MeasureError, match="sum"):
-        lane.analyse(table, plan, 1.8, stop, LANE_CELLS)
 
 
 def test_analysis_refuses_swapped_slicer_inputs():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
     table, stop = synthetic_run(plan, swap=True)
     with pytest.raises(MeasureError):
-        lane.analyse(table, plan, 1.8, stop, LANE_CELLS)
+        lane.analyse(table, plan, 1.8, stop)

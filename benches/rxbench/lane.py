@@ -3,7 +3,6 @@
 # ============================================================================
 import json
 import math
-import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -36,18 +35,6 @@ MIN_AGREEMENT = 0.9          # centre decisions against received bits
 SIGNALS = ["v(wclk)"] + [f"v(word{index})" for index in range(WORD_BITS)] + [
     "v(early)", "v(late)", "v(vdd_lane)", "i(vlane_supply)", "v(xlane.dp)", "v(xlane.dn)",
     "v(xlane.p0)", "v(xlane.p4)", "v(xlane.ck0)", "v(xlane.ck4)", "v(wide)"]
-
-# energy budget groups, by cell
-BLOCK_GROUPS = {
-    "rx_term":      ("rx_term",),
-    "ctle":         ("ctle",),
-    "injection":    ("edge_det", "pulse_gen"),
-    "clock_source": ("ring", "ring_dac", "bias"),
-    "clkbuf":       ("clkbuf",),
-    "slicers":      ("slicer",),
-    "backend":      ("vote", "retimer", "deser"),
-}
-ENERGY_SUM_TOLERANCE = 0.01
 
 
 @dataclass
@@ -153,7 +140,7 @@ def _logic_source(name, node, level, vdd):
     return f"V{name} {node}_s 0 {vdd if level else 0}\nR{name} {node}_s {node} 1k\n"
 
 
-def deck_body(plan, vdd, bits, out_file, signals=SIGNALS):
+def deck_body(plan, vdd, bits, out_file):
     if not 0 <= plan.code < CODES or not 0 <= plan.trim < 4:
         raise ValueError(f"code {plan.code} or trim {plan.trim} out of range")
     if not 0.5 < plan.input_common_mode < vdd:
@@ -206,106 +193,11 @@ def deck_body(plan, vdd, bits, out_file, signals=SIGNALS):
     step = plan.step_ps * 1e-12
     # Saving only what the analysis reads keeps a long run from slowing down.
     text.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-                f"save {' '.join(signals)}\n"
+                f"save {' '.join(SIGNALS)}\n"
                 f"tran {step:.4g} {stop:.6g} 0 {plan.max_step_ps * 1e-12:.4g}\n"
-                f"wrdata {out_file} {' '.join(signals)}\n"
+                f"wrdata {out_file} {' '.join(SIGNALS)}\n"
                 "quit\n.endc")
     return "\n".join(text) + "\n", stop
-
-
-# ----------------------------------------------------------------------------
-# Supply meters
-# ----------------------------------------------------------------------------
-def metered_top(text, top="lane", supply="vdd"):
-    """The top subcircuit with the supply pins of each energy group behind one zero-volt source.
-
-    Returns the netlist and, for each metered instance, its cell.
-    """
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    from layout.merge import logical_lines
-
-    # nets of the top, so a meter node never lands on one
-    inside, found, nets = False, False, set()
-    marked = []
-    for statement in logical_lines(text):
-        tokens = statement.lower().split()
-        if tokens[:2] == [".subckt", top]:
-            inside = found = True
-            if supply not in tokens[2:]:
-                raise ValueError(f"subcircuit {top} has no port {supply}")
-        elif tokens[:1] == [".ends"]:
-            inside = False
-        if inside:
-            nets.update(tokens[1:])
-        marked.append((statement, inside and bool(tokens) and tokens[0][0] not in "*."))
-    if not found:
-        raise ValueError(f"no subcircuit {top} in the netlist")
-
-    # One meter a group, not one an instance: a meter on the deser's own supply
-    # stopped the ff lane at its first time step (design note 40).
-    group_of = {cell: group for group, members in BLOCK_GROUPS.items() for cell in members}
-    out, cells, metered = [], {}, set()
-    for statement, element in marked:
-        tokens = statement.split()
-        if not element or supply not in (token.lower() for token in tokens[1:]):
-            out.append(statement)
-            continue
-        name = tokens[0].lower()
-        if name[0] != "x":
-            raise ValueError(f"{tokens[0]} on {supply} is not an instance, so it can't be metered")
-        cell = [token for token in tokens[1:] if "=" not in token][-1].lower()
-        if cell not in group_of:
-            raise ValueError(f"{tokens[0]} is a {cell}, which is in no energy group")
-        group = group_of[cell]
-        node = f"{supply}_{group}"
-        if node in nets:
-            raise ValueError(f"node {node} is already a net of {top}")
-        if group not in metered:
-            out.append(f"Vmeter_{group} {supply} {node} 0")
-            metered.add(group)
-        out.append(" ".join(node if token.lower() == supply else token for token in tokens))
-        cells[name] = cell
-    return "\n".join(out) + "\n", cells
-
-
-def meter_signal(group, top_instance="xlane"):
-    return f"i(v.{top_instance}.vmeter_{group})"
-
-
-def metered_groups(cells):
-    """Energy groups that hold a metered instance, in BLOCK_GROUPS order."""
-    used = set(cells.values())
-    return [group for group, members in BLOCK_GROUPS.items() if used & set(members)]
-
-
-def block_energies(table, window, rate, cells, total, extra_current=REF_CURRENT):
-    """Energy per bit of each budget group over the window; their sum must match total."""
-    group_of = {cell: group for group, members in BLOCK_GROUPS.items() for cell in members}
-    unknown = sorted({cell for cell in cells.values() if cell not in group_of})
-    if unknown:
-        raise MeasureError(f"cells {', '.join(unknown)} are in no energy group")
-    missing = [meter_signal(group) for group in metered_groups(cells) if meter_signal(group) not in table]
-    if missing:
-        raise MeasureError(f"no supply current {', '.join(missing)}")
-
-    time = table["time"][window]
-    voltage = table["v(vdd_lane)"][window]
-    energies = {}
-    for group, members in BLOCK_GROUPS.items():
-        current = table[meter_signal(group)][window] if group in metered_groups(cells) \
-            else np.zeros(time.size)
-        # Signed, because a block's capacitance to vdd hands charge back to the rippling rail
-        # for part of each cycle, and the magnitude would count that charge as energy.
-        energies[group] = energy_pj_per_bit(time, current, voltage, rate, signed=True)
-    energies["reference"] = energy_pj_per_bit(time, np.zeros(time.size), voltage, rate,
-                                              extra_current)
-
-    summed = sum(energies.values())
-    if not abs(summed / total - 1) <= ENERGY_SUM_TOLERANCE:
-        raise MeasureError(f"block energies sum to {summed:.4g} pJ/bit against the lane's "
-                           f"{total:.4g} pJ/bit")
-    return energies
 
 
 # ----------------------------------------------------------------------------
@@ -493,7 +385,7 @@ def start_time(time, differential, release, fraction=0.8):
     return float(time[after[0]] - release)
 
 
-def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0, signed=False):
+def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0):
     """Mean supply power over time (trapezoid on the simulator's own points) per bit."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -504,7 +396,7 @@ def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0, signed=Fa
         raise MeasureError("time must rise strictly")
     if not rate > 0:
         raise MeasureError(f"bit rate {rate!r} is not positive")
-    power = (current if signed else np.abs(current)) * voltage + extra_current * voltage
+    power = np.abs(current) * voltage + extra_current * voltage
     mean = np.trapezoid(power, time) / (time[-1] - time[0])
     return float(mean / rate * 1e12)
 
@@ -515,18 +407,13 @@ def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0, signed=Fa
 def run(sim, vdd, plan, eye_png=None, record=None, context=None):
     """Run the lane and return its printed figures; record keeps what the model needs."""
     bits = sources.prbs7(plan.bits, plan.seed)
-    top, cells = metered_top(LANE.read_text())
-    metered = sim.workdir / "lane_metered.spice"
-    metered.write_text(f"* {LANE.name} with a supply meter on each instance, "
-                       "written by the lane bench\n" + top)
-    signals = SIGNALS + [meter_signal(group) for group in metered_groups(cells)]
-    body, stop = deck_body(plan, vdd, bits, "lane.dat", signals)
-    sim.run("lane", f".include {metered}\n.include {CHANNEL}\n" + body)
+    body, stop = deck_body(plan, vdd, bits, "lane.dat")
+    sim.run("lane", f".include {LANE}\n.include {CHANNEL}\n" + body)
     table = sim.table("lane.dat")
-    missing = [name for name in ["time"] + signals if name not in table]
+    missing = [name for name in ["time"] + SIGNALS if name not in table]
     if missing:
         raise MeasureError(f"lane.dat lacks {', '.join(missing)}")
-    figures, facts = analyse(table, plan, vdd, stop, cells, eye_png)
+    figures, facts = analyse(table, plan, vdd, stop, eye_png)
     if record:
         write_record(record, plan, bits, stop, {**facts, **(context or {})})
     return figures
@@ -551,7 +438,7 @@ def write_record(path, plan, bits, stop, facts):
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
-def analyse(table, plan, vdd, stop, cells, eye_png=None):
+def analyse(table, plan, vdd, stop, eye_png=None):
     """Figures of a lane run, and the facts the run record keeps."""
     time = table["time"]
     threshold = vdd / 2
@@ -605,7 +492,6 @@ def analyse(table, plan, vdd, stop, cells, eye_png=None):
     ripple = float(np.ptp(table["v(vdd_lane)"][window]))
     energy = energy_pj_per_bit(time[window], table["i(vlane_supply)"][window],
                                table["v(vdd_lane)"][window], plan.rate, REF_CURRENT)
-    blocks = block_energies(table, window, plan.rate, cells, energy)
 
     if eye_png:
         plot_eye(time, table["v(xlane.dp)"] - table["v(xlane.dn)"], centre, first, ui, eye_png)
@@ -624,7 +510,6 @@ def analyse(table, plan, vdd, stop, cells, eye_png=None):
         "sampling_margin_mv": margin * 1e3,
         "ripple_mvpp": ripple * 1e3,
         "energy_pj_per_bit": energy,
-        **{f"energy_{group}_pj_per_bit": value for group, value in blocks.items()},
         "start_ns": started * 1e9,
         "first_compared_ns": first * 1e9,
         "prbs_shift": shift,

@@ -345,25 +345,29 @@ clock period, and rst_n is asynchronous.
 
 ## 10. Energy
 
-The lane's supply current is measured in the lane run of section 8.1 over the compared window,
-time-weighted, with each block's current metered apart. Source: extracted, run R1.
+The lane's energy per bit is given in section 8.1 at every corner (run R1). Each block's share
+was read from lane runs whose supply pins were metered apart, over the same compared window and
+time-weighted. Each block's energy is its mean signed supply current times the lane's vdd, so the
+charge that the DAC's capacitance to vdd hands back to the rippling rail is not counted twice.
+Source: extracted, runs R4 (tt) and R5 (ss).
 
-| Block | Energy at tt (pJ/bit) | Budget (mA) |
-|---|---|---|
-| rx_term | 0.055 | |
-| ctle | 2.186 | 3.0 |
-| edge_det, pulse_gen | 2.337 | 2.0 |
-| ring, ring_dac, bias | 1.774 | 2.5 |
-| clkbuf | 3.286 | 3.0 |
-| slicers (six) | 0.802 | 1.5 |
-| vote, retimer, deser | 0.843 | 1.0 |
-| 50 uA reference | 0.071 | |
-| lane | 11.355 | 13.0 |
+| Block | tt (pJ/bit) | ss (pJ/bit) | Budget at tt (mA) |
+|---|---|---|---|
+| rx_term | 0.055 | 0.042 | |
+| ctle | 2.186 | 1.538 | 3.0 |
+| edge_det, pulse_gen | 2.337 | 2.692 | 2.0 |
+| ring, ring_dac, bias | 1.774 | 2.011 | 2.5 |
+| clkbuf | 3.286 | 3.658 | 3.0 |
+| slicers (six) | 0.802 | 0.768 | 1.5 |
+| vote, retimer, deser | 0.843 | 0.770 | 1.0 |
+| 50 uA reference | 0.071 | 0.067 | |
+| lane | 11.355 | 11.546 | 13.0 |
 
-Each block's energy is its mean signed supply current times the lane's vdd, so the charge that
-the DAC's capacitance to vdd hands back to the rippling rail is not counted twice. pulse_gen
-draws almost nothing from vdd, because its steered current flows through the ring's loads and is
-counted with the ring. The lane's limit is 26 pJ/bit at tt.
+pulse_gen draws almost nothing from vdd, because its steered current flows through the ring's
+loads and is counted with the ring. There is no split at ff. The meters change the solver's step
+sequence, and the metered lane stalled at ff (and, with the meters grouped, at tt), so the
+signed-off lane runs unmetered and the split is not part of the sign-off. The lane's limit is
+26 pJ/bit at tt.
 
 ## 11. Area
 
