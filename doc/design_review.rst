@@ -87,10 +87,10 @@ reason and attempts.
      - The lane bench takes its code from the logic on the word-level model with five ring probes,
        and simulates only those probes, the front end's operating point, the lane and the short
        runs that give the model its parameters. It sets its own time limit (90 minutes).
-     - In the sign-off run of commit cb7e267 the lane bench took 15.8, 14.5 and 23.0 CPU-minutes at
-       tt, ss and ff, of which the lane deck took 13.3, 11.9 and 20.7, and the model bench took
-       13.6, 14.1 and 14.3 (cpu_seconds.txt of each run folder, extracted block and schematic of
-       the other blocks).
+     - In the sign-off of the clean-clone CI run of commit a496d97 the lane bench took 13.5, 12.6
+       and 20.1 CPU-minutes at tt, ss and ff and the model bench 10.3, 10.7 and 10.6
+       (cpu_seconds.txt of each run folder, extracted block and schematic of the other blocks),
+       and the datasheet (section 13) gives every bench's time.
    * - DR10
      - A balanced ring starts only from solver error, about 60 ns into the run.
      - medium
@@ -271,11 +271,10 @@ benches.
      - KLU, a code search by the logic with five ring probes in the lane, mismatch from DC runs,
        faults aimed at short rows, and a budget of 180 CPU-minutes with a table per bench and
        corner.
-     - The CPU-time table of the README. The last clean-clone CI run it gives, of commit 66a570c,
-       took 23 min 36 s on 8 cores and 99.8 CPU-minutes. In the sign-off run of commit cb7e267 the
-       model bench took 42.0 CPU-minutes over three corners, the lane bench 53.3 and the mismatch
-       bench 5.3 (cpu_seconds.txt of each run folder). No fault and no flow has run yet, so the
-       budget is not yet shown.
+     - The CPU-time table of the datasheet (section 13). The clean-clone CI run of commit a496d97,
+       with the flow, the frontend bench and the five planted faults, took 25 min 44 s of wall
+       time on six cores and 109.2 CPU-minutes, within the 180 budgeted. On two cores the same
+       commit took TWO_CORE_TIME.
    * - P2
      - The logic work could close with lock still failing at ss, because a miss is also a figure.
      - high

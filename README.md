@@ -33,8 +33,9 @@ The datasheet, doc/datasheet.md, gives every figure at tt, ss and ff with the ru
 and its source (model, schematic or extracted layout), together with the pins, modes, registers,
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
-other block from its schematic. Figures in bold miss their limit and stand on the pending list,
-signoff/pending, with their reasons.
+other block from its schematic. The figures come from the whole sign-off in `.ci/run` on a clean
+clone of commit a496d97 (datasheet section 13). Figures in bold miss their limit and stand on the
+pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -48,7 +49,7 @@ signoff/pending, with their reasons.
 | CTLE boost at 625 MHz (dB) | 10.9 | 11.4 | 10.5 | at least 7 at ss |
 | energy per bit (pJ/bit) | 11.36 | 11.55 | 11.95 | at most 26 at tt |
 | margin agreement, model against transistors (%) | 2.2 | 18.2 | 16.3 | at most 20 |
-| training time, model (us) | 12.62 | 12.63 | 12.63 | at most 15 |
+| training time, model (us) | 12.70 | 12.72 | 12.70 | at most 15 |
 | BER estimate, model (log10), the edge of its integration grid | -300 | -300 | -300 | at most -12 |
 | logic bench, failed of 27 cases | 0 | | | 0 |
 | logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |

@@ -112,9 +112,9 @@ The injection has three settings, selected by inj_en and wide.
 | 1 | 0 | narrow injection, tracking | TRACK |
 
 A pulse swaps the two injected tails exactly, so the idle ring runs at the same frequency in
-all three settings (mode shift under 0.03 %, section 8.2). Register 0 can override code, trim,
-inj_en and wide while the sequencer runs on, and selects PRBS7 or PRBS31 for the generator and
-the checker.
+all three settings (mode shift under 0.03 %, section 8.2). Registers 0 and 1 can override code,
+trim, inj_en and wide while the sequencer runs on, and register 0 selects PRBS7 or PRBS31 for the
+generator and the checker.
 
 ## 6. Registers
 
@@ -247,7 +247,7 @@ Icarus on the word-level lane model with the corner's DAC table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time, reset to narrow lock (us) | 12.62 | 12.63 | 12.63 | at most 15 |
+| training time, reset to narrow lock (us) | 12.70 | 12.72 | 12.70 | at most 15 |
 | code picked on the model | 15 | 28 | 6 | |
 | BER estimate, PRBS7, 200 ppm and 1 % residual (log10) | -300 | -300 | -300 | at most -12 |
 | assumed slicer offset (mV) | 20 | 20 | 20 | |
@@ -418,7 +418,34 @@ and at ff, 105 C, 1.71 V.
 
 Every figure above comes from one of the runs below.
 
-RUN_TABLE
+| Run | What was run | Figures |
+|---|---|---|
+| R1 | `.ci/run` on a clean clone of commit a496d97 with an empty HOME and CI=true: the project's tests, then `signoff run signoff/tuslockrx.toml` whole (benches model, lane, frontend, mismatch, logic and flow, and the four planted faults), limited to six cores (taskset -c 2-7) | sections 8, 9, and the lane's total energy |
+| R2 | `make crossed` on commit 7b46f26, outside CI, the six crossed corners three at a time | section 12 |
+| R3 | `signoff run signoff/tuslockrx_ilo.toml` in the same `.ci/run` as R1: DRC, LVS, extraction and bench ilo of the drawn block, and the planted layout fault | section 11 |
+| R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, with a supply meter on each instance | section 10, tt |
+| R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, with a supply meter on each energy group | section 10, ss |
+
+Run R1 ended SIGNOFF OPEN, every failed item on the pending list, and R3 ended SIGNOFF PASS. The
+four planted faults of R1 (a slicer input device mis-sized, a CTLE degeneration capacitor a tenth
+of its value, the count time-out and watchdogs removed, and the PRBS error count without reset)
+were each caught, by slicer_offset_mismatch, eye_centre, logic_failures and logic_reset_unknowns,
+and the layout fault of R3 (a DAC copy array one unit short) by the LVS of ring_dac. The whole of
+`.ci/run` took 25 min 44 s of wall time on six cores and 109.2 CPU-minutes (user 6498 s and
+system 56 s, /usr/bin/time). The same commit limited to two cores (taskset -c 0,1) took
+TWO_CORE_TIME. The CPU time of each bench in R1 is given below, summed from the CPU seconds that
+each deck logs in its run folder.
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| model (blocks, model, training) | 10.3 | 10.7 | 10.6 | 31.6 |
+| lane (training, lane, model margin) | 13.5 | 12.6 | 20.1 | 46.2 |
+| frontend | 0.1 | 0.1 | 0.1 | 0.3 |
+| mismatch (eight samples at tt) | 4.0 | | | 4.0 |
+| logic (wall time) | 1.5 | | | 1.5 |
+| flow (on commit 699de82, /usr/bin/time) | 11.9 | | | 11.9 |
+
+The lane bench sets the wall time, and the planted faults add about 4 minutes at the end.
 
 ## 14. Open items
 
