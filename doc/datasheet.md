@@ -160,7 +160,7 @@ Each table names its run and its source. "Extracted" means the ring, its DAC and
 generator as extracted from their layout (Magic, capacitance only) with every other block from
 its schematic, with junction areas and estimated wire loads. "Schematic" means blocks from
 their schematics alone. "Model" means the bit-by-bit model with that corner's block figures.
-The runs are listed in section 13. Figures in bold miss their limit and stand in section 12.
+The runs are listed in section 13. Figures in bold miss their limit and stand in section 14.
 
 ### 8.1 Lane on transistors
 
