@@ -89,7 +89,7 @@ samples word, early, late, div and sack on the rising edge of wclk. Its other pi
 ## 4. Operating conditions
 
 Every figure of this datasheet is taken at one of the corners below unless its table says
-otherwise. The crossed corners of section 11 cover the rest of the operating range.
+otherwise. The crossed corners of section 12 cover the rest of the operating range.
 
 | Corner | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -242,8 +242,9 @@ the smaller side of the range, 60 mVpp of neighbour-lane ripple through the meas
 and the measured clock latency. The BER estimate integrates the Gaussian terms of the sampled
 margins with the noise and jitter stated in the table. It integrates each term over +-8 sigma
 only and prints -300 where every term lies beyond that grid, so -300 is the edge of the grid and
-not a resolved figure (section 14). Source: model, with that corner's block figures of run R1. The training time is the logic in
-Icarus on the word-level lane model with the corner's DAC table.
+not a resolved figure (section 14). Source: model, with that corner's block figures of run R1.
+The training time is the logic in Icarus on the word-level lane model with the corner's DAC
+table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
