@@ -274,7 +274,7 @@ benches.
      - The CPU-time table of the datasheet (section 13). The clean-clone CI run of commit a496d97,
        with the flow, the frontend bench and the five planted faults, took 25 min 44 s of wall
        time on six cores and 109.2 CPU-minutes, within the 180 budgeted. On two cores the same
-       commit took TWO_CORE_TIME.
+       commit took 54 min 26 s and 103.1 CPU-minutes, with every figure the same.
    * - P2
      - The logic work could close with lock still failing at ss, because a miss is also a figure.
      - high
