@@ -434,8 +434,9 @@ were each caught, by slicer_offset_mismatch, eye_centre, logic_failures and logi
 and the layout fault of R3 (a DAC copy array one unit short) by the LVS of ring_dac. The whole of
 `.ci/run` took 25 min 44 s of wall time on six cores and 109.2 CPU-minutes (user 6498 s and
 system 56 s, /usr/bin/time). The same commit limited to two cores (taskset -c 0,1) took
-54 min 26 s of wall time and 103.1 CPU-minutes, with every figure the same. The CPU time of each bench in R1 is given below, summed from the CPU seconds that
-each deck logs in its run folder.
+54 min 26 s of wall time and 103.1 CPU-minutes, with every figure the same. The CPU time of
+each bench in R1 is given below, summed from the CPU seconds that each deck logs in its run
+folder.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
