@@ -1021,7 +1021,7 @@ commit of this note).
 
 The short block bench (make crossed) was run at the six crossed corners on the extracted ring,
 ring DAC and pulse generator, with the schematic of every other block, on commit 7b46f26. Its
-figures are in the README (section 3.4). Against the schematic run of commit 8e0f6ff the drawn
+figures are in the datasheet (section 12). Against the schematic run of commit 8e0f6ff the drawn
 block misses more, as follows. Every figure below comes from these runs unless another is named.
 
 - DAC span. At ss, -40 C and 1.71 V no code reaches 625 MHz: code 31 runs at 598.8 MHz

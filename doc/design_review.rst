@@ -190,7 +190,7 @@ benches.
      - See section 5, R3.1.
      - The rows dac_spare_codes (code nearest 625 MHz between 2 and 29), dac_step and
        dac_monotonic at tt, ss and ff, and the DAC sweep at the crossed corners (make crossed,
-       outside CI; README section 3).
+       outside CI; datasheet section 12).
    * - L2
      - The ring, lock and clock decks fed ring_dac and pulse_gen from ideal 50 uA sources. With the
        bias block's PMOS mirror in the deck, tt code 15 ran at -1.15 % instead of -0.32 % and
@@ -250,7 +250,7 @@ benches.
      - ngspice's default Sparse solver took 1.6 times the CPU time of KLU on the lane deck.
      - low
      - KLU in every simulation, through the configuration's spice options. No deck runs .noise.
-     - The CPU-time table of the README.
+     - The CPU-time table of the datasheet (section 13).
 
 4. Review of the plan for logic, model, corners, layout and flow
 ================================================================
