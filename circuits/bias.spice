@@ -2,7 +2,7 @@
 * bias.spice    cascoded reference current mirrors for the lane
 * ============================================================================
 
-.subckt bias iref ibias_ctle ibias_pg ibias_dac vdd vss
+.subckt bias iref ibias_ctle ibias_ring ibias_dac vdd vss
 
 * ----------------------------------------------------------------------------
 * NMOS reference and copy
@@ -36,7 +36,7 @@ XMQ0  gp         vcp  sp0  vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 ad=11.6  
 XMP1  sp1        gp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=2   ad=23.2  as=23.2  pd=160.58 ps=160.58
 XMQ1  ibias_ctle vcp  sp1  vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
 XMP2  sp2        gp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=2   ad=23.2  as=23.2  pd=160.58 ps=160.58
-XMQ2  ibias_pg   vcp  sp2  vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMQ2  ibias_ring   vcp  sp2  vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
 XMP3  sp3        gp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=2   ad=23.2  as=23.2  pd=160.58 ps=160.58
 XMQ3  ibias_dac  vcp  sp3  vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
 

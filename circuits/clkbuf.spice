@@ -2,17 +2,17 @@
 * clkbuf.spice    ring phases to CMOS sampling clocks
 * ============================================================================
 
-.subckt clkbuf p0 p1 p2 p3 p4 p5 p6 p7 ictl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss
+.subckt clkbuf p0 p1 p2 p3 p4 p5 p6 p7 ictl vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss
 
 * ----------------------------------------------------------------------------
 * Replica ring cells
 * ----------------------------------------------------------------------------
 * One ring_stage for each phase pair on the replica bias, so the buffer's
 * first delay follows the ring's own stage delay over corners.
-Xrep0  p0 p4 rep0 rep4 tail0 ictl vdd vss ring_stage
-Xrep1  p1 p5 rep1 rep5 tail1 ictl vdd vss ring_stage
-Xrep2  p2 p6 rep2 rep6 tail2 ictl vdd vss ring_stage
-Xrep3  p3 p7 rep3 rep7 tail3 ictl vdd vss ring_stage
+Xrep0  p0 p4 rep0 rep4 tail0 ictl vbl vdd vss ring_stage
+Xrep1  p1 p5 rep1 rep5 tail1 ictl vbl vdd vss ring_stage
+Xrep2  p2 p6 rep2 rep6 tail2 ictl vbl vdd vss ring_stage
+Xrep3  p3 p7 rep3 rep7 tail3 ictl vbl vdd vss ring_stage
 
 * inputs
 * The ring and ring_dac are drawn (layout/ilo.py) and their wiring is

@@ -2,39 +2,21 @@
 * edge_det.spice    limiter, replica pulse delay and CMOS phase pairs
 * ============================================================================
 
-.subckt edge_det inp inn en wide ictl a ab b bb vdd vss
+.subckt edge_det inp inn en ictl vbl a ab b bb vdd vss
 
 * limiting stages
-* Ring-stage replicas are used as the limiter so their output levels match the
-* delay cell exactly and the two CML-to-CMOS converters see alike inputs.
-XL1 inp inn l1p l1n tl1 ictl vdd vss ring_stage
-XL2 l1p l1n up  un  tl2 ictl vdd vss ring_stage
+* Ring-stage replicas on the ring's vbl, so their levels match the delay cell
+* and the two converters see alike inputs. Their pair takes the CTLE output
+* (1.2 to 1.35 V) without a level shift, because the new stage leaves the tail
+* 0.4 V or more of margin there (model bench saturation margins).
+XL1 inp inn l1p l1n tl1 ictl vbl vdd vss ring_stage
+XL2 l1p l1n up  un  tl2 ictl vbl vdd vss ring_stage
 
-* pulse delay, one ring cell, two in wide mode
-XD1 up  un  dp  dn  td1 ictl vdd vss ring_stage
-XD2 dp  dn  d2p d2n td2 ictl vdd vss ring_stage
-
-* ----------------------------------------------------------------------------
-* Delay select
-* ----------------------------------------------------------------------------
-* A CML multiplexer on ring_stage loads takes one or two cells, so the
-* select adds a stage delay that follows the UI instead of a CMOS gate. Wide
-* mode doubles the pulse and keeps the step, so the idle split of the
-* injected tails and the idle frequency stay those of narrow mode.
-XMM1 mn  dp   tm1 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29   $ ring input pair
-XMM2 mp  dn   tm1 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XMM3 mn  d2p  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XMM4 mp  d2n  tm2 vss sky130_fd_pr__nfet_01v8_lvt    w=4    l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XMS1 tm1 wideb sm1 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ triode select switch
-XMS2 tm2 wide  sm2 vss sky130_fd_pr__nfet_01v8       w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1 sm1 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=9 mult=9 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ a ring_stage tail
-XMT2 sm2 ictl vss vss sky130_fd_pr__nfet_01v8        w=4    l=2 m=9 mult=9 ad=0.58 as=1.16 pd=4.29 ps=8.58
-XMD1 mn  mn   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ring_stage loads
-XMX1 mn  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=10   l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD2 mp  mp   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMX2 mp  mn   vdd vdd sky130_fd_pr__pfet_01v8_lvt    w=10   l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMI1 wideb wide vss vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI2 wideb wide vdd vdd sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pulse delay
+* Two ring cells make 0.5 UI in both modes, where the injection's component at
+* the edge rate is largest. Wide mode is a larger step in pulse_gen.
+XD1 up  un  dp  dn  td1 ictl vbl vdd vss ring_stage
+XD2 dp  dn  mp  mn  td2 ictl vbl vdd vss ring_stage
 
 * ----------------------------------------------------------------------------
 * CML to CMOS, undelayed, a = up
@@ -103,8 +85,6 @@ Cw_up   up   vss 25f $ wire estimate
 Cw_un   un   vss 25f $ wire estimate
 Cw_dp   dp   vss 25f $ wire estimate
 Cw_dn   dn   vss 25f $ wire estimate
-Cw_d2p  d2p  vss 25f $ wire estimate
-Cw_d2n  d2n  vss 25f $ wire estimate
 Cw_mp   mp   vss 25f $ wire estimate
 Cw_mn   mn   vss 25f $ wire estimate
 * the four pairs run about 40 um to pulse_gen, at 0.1 fF/um with a margin of 1.5

@@ -5,18 +5,15 @@
 * ----------------------------------------------------------------------------
 * Injected delay cell
 * ----------------------------------------------------------------------------
-* The two injected stages carry the steered current of pulse_gen on their
-* tail nodes, so their own tail is two thirds of a ring_stage tail. The two
-* tails then average a ring_stage tail. Everything else is a
-* copy of ring_stage, which stays the replica for edge_det and clkbuf.
-.subckt ring_stage_injected inp inn outp outn tail ictl vdd vss
-XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ copy of ring_stage
-XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 6 units; pulse_gen steers 6 more
-XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The two injected stages keep four of the six half units of a plain tail.
+* pulse_gen adds the other two to each on average (see there). Everything else
+* is a copy of ring_stage.
+.subckt ring_stage_injected inp inn outp outn tail ictl vbl vdd vss
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ copy of ring_stage
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=2 l=2    m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ four half units
+XML1 outn vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XML2 outp vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends ring_stage_injected
 
 * ----------------------------------------------------------------------------
@@ -27,11 +24,11 @@ XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 * and injn the tail of stage 1. Of the antiphase pairs this one puts the
 * centre clock nearest mid-eye (0.16 UI after the crossing with stages 0 and 2
 * on the first ring).
-.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd vss
-X0   p7 p3 p0 p4 tail0 ictl vdd vss ring_stage
-X1   p0 p4 p1 p5 injn ictl vdd vss ring_stage_injected
-X2   p1 p5 p2 p6 tail2 ictl vdd vss ring_stage
-X3   p2 p6 p3 p7 injp ictl vdd vss ring_stage_injected
+.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd vss
+X0   p7 p3 p0 p4 tail0 ictl vbl vdd vss ring_stage
+X1   p0 p4 p1 p5 injn ictl vbl vdd vss ring_stage_injected
+X2   p1 p5 p2 p6 tail2 ictl vbl vdd vss ring_stage
+X3   p2 p6 p3 p7 injp ictl vbl vdd vss ring_stage_injected
 
 * start-up
 * While rstb is low p0 is pulled towards vdd against stage 0. The imbalance is
@@ -52,6 +49,17 @@ XMS7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
-* The ring is drawn (layout/ilo.py); its wiring comes from the extracted
-* layout, so this schematic carries no wire estimate.
+* The phases carry the mean wiring of the previous drawn ring (25 fF each,
+* design note 34) and each injected tail its 35 fF, until the ring is drawn
+* again.
+Cw_p0 p0 vss 25f $ wire estimate
+Cw_p1 p1 vss 25f $ wire estimate
+Cw_p2 p2 vss 25f $ wire estimate
+Cw_p3 p3 vss 25f $ wire estimate
+Cw_p4 p4 vss 25f $ wire estimate
+Cw_p5 p5 vss 25f $ wire estimate
+Cw_p6 p6 vss 25f $ wire estimate
+Cw_p7 p7 vss 25f $ wire estimate
+Cw_injp injp vss 20f $ wire estimate
+Cw_injn injn vss 20f $ wire estimate
 .ends ring

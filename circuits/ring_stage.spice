@@ -2,33 +2,21 @@
 * ring_stage.spice    ring delay cell, also the replica cell
 * ============================================================================
 
-* The LVT PMOS diode sets the swing to about |Vgs| of the load at the tail
-* current, so the swing does not follow vdd. The diode is wide to keep its
-* overdrive small, which makes the frequency track the tail current closely.
-* The cross-coupled pair is kept weaker than the diode (5/8) so the cell never
-* latches at balance. The input pair is LVT because at ss -40 C the swing
-* reaches 0.85 V and a standard pair left the tail at 0.2 to 0.4 V, so the
-* tail fell out of saturation. The starved tail alone asked 25 % more DAC
-* current there.
-.subckt ring_stage inp inn outp outn tail ictl vdd vss
+* The loads are PMOS devices in triode whose gate vbl comes from swing_bias,
+* so the swing at the plain tail current is held near 0.4 V at every corner
+* and the output common mode sits about 0.2 V under vdd. That leaves the tail
+* 0.5 V or more above its saturation voltage at ss, where the diode-clamped
+* stage ran its tail in triode (design note 41).
+.subckt ring_stage inp inn outp outn tail ictl vbl vdd vss
+
 * input pair
-XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ LVT lifts the tail node, see above
-XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29   $ matches XM1
+XM1  outn inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ gm to switch fully on the 0.4 V swing
+XM2  outp inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, four and a half times the ring_dac output diode
-* Nine units: the drawn ring's phase wiring (about 25 fF a phase, extracted)
-* slowed the ring by a quarter on six, which left ss short of 625 MHz at the
-* top code; nine put the code nearest 625 MHz at 27, 15 and 5 at ss, tt and
-* ff on the drawn block alone (design note 34).
-* The pair shares one source diffusion and the tail fingers share drains in
-* pairs, so the tail node carries half the junction area of single fingers.
-* The tail junction capacitance shrinks as vdd lifts the node, and halving it
-* took pushing at ss, 56 uA, from 1.01 to 0.80 %/100 mV.
-XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2 m=9 mult=9 ad=0.58 as=1.16 pd=4.29 ps=8.58   $ L=2 takes tail pushing from 1.0 to 0.25 %/100 mV
+* tail
+XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=2 l=2    m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ six half units, 1.5 times the DAC output
 
-* loads
-XMD1 outn outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for low overdrive, swing 0.6 V at 130 uA
-XMX1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5/8 of diode, gain without latch
-XMD2 outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMD1
-XMX2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMX1
+* loads, about 0.7 V of gate overdrive so they stay in triode over the swing
+XML1 outn vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XML2 outp vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends ring_stage

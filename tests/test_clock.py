@@ -320,7 +320,7 @@ def test_latency_deck_wires_the_lane_bias(tmp_path):
     clock.clock_latency(sim, 16)
     lines = {line.split()[0]: line.split() for line in sim.bodies[0].splitlines()
              if line.startswith("X")}
-    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_ring", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
     assert lines["Xpulse"][1:8] == ["a", "ab", "b", "bb", "injp", "injn", "ictlr"]
     assert lines["Xedge"][3:10] == ["inj_en", "wide", "ictlr", "a", "ab", "b", "bb"]

@@ -133,10 +133,10 @@ def test_unusable_termination_inputs_fail(values):
 
 
 def test_worst_current_is_found_in_either_order():
-    low_first = {"ctle": 48e-6, "pg": 50.5e-6}
+    low_first = {"ctle": 48e-6, "ring": 50.5e-6}
     assert frontend.worst_current_error(low_first) == ("ctle", pytest.approx(-0.04))
-    high_first = {"pg": 53e-6, "ctle": 49e-6}
-    assert frontend.worst_current_error(high_first) == ("pg", pytest.approx(0.06))
+    high_first = {"ring": 53e-6, "ctle": 49e-6}
+    assert frontend.worst_current_error(high_first) == ("ring", pytest.approx(0.06))
 
 
 @pytest.mark.parametrize("currents", [{}, {"ctle": -50e-6}, {"ctle": float("nan")}, {"ctle": None}])
@@ -244,7 +244,7 @@ def test_boost_without_a_code_fails():
 # ----------------------------------------------------------------------------
 def test_load_has_six_slicers_and_the_edge_detector_on_the_ctle_output():
     text = frontend.netlist(code=15, clocks="sampling")
-    slicers = [line for line in text.splitlines() if line.startswith("Xs")]
+    slicers = [line for line in text.splitlines() if line.startswith("Xs") and line.endswith(" slicer")]
     assert len(slicers) == 6
     assert all(line.split()[1:3] == ["dp", "dn"] for line in slicers)
     assert all(line.split()[-1] == "slicer" for line in slicers)
@@ -311,7 +311,7 @@ def test_worst_boost_of_garbled_results_fails(results):
 
 
 def test_bias_compliance_reports_the_worst_output():
-    values = {f"bias_{port}_{label}": 49.5e-6 for port in ("ctle", "pg", "dac")
+    values = {f"bias_{port}_{label}": 49.5e-6 for port in ("ctle", "ring", "dac")
               for label in ("low", "high")}
     values["bias_dac_high"] = 47e-6
     result = frontend.bias_compliance(FakeSim(values))
@@ -321,7 +321,7 @@ def test_bias_compliance_reports_the_worst_output():
 
 def test_common_mode_from_the_operating_point():
     values = {"op_vcm": 1.2, "op_outp": 1.31, "op_outn": 1.29, "op_ictle": 2.3e-3,
-              "op_ibias_ctle": 49e-6, "op_ibias_pg": 49e-6, "op_ibias_dac": 49e-6,
+              "op_ibias_ctle": 49e-6, "op_ibias_ring": 49e-6, "op_ibias_dac": 49e-6,
               "op_ifront": 0.3e-3}
     assert frontend.ctle_common_mode(FakeSim(values)) == pytest.approx(1.30)
 

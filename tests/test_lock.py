@@ -159,17 +159,18 @@ def test_deck_loads_every_phase_pair_once():
     body = lock.deck(13, 0, 1, 1.25e9, 100e-9)
     loads = [line.split() for line in body.splitlines() if line.startswith("Xload")]
     assert [line[1:3] for line in loads] == [["p0", "p4"], ["p1", "p5"], ["p2", "p6"], ["p3", "p7"]]
-    assert all(line[6] == "ictlr" and line[-1] == "ring_stage" for line in loads)
+    assert all(line[6:8] == ["ictlr", "vbl"] and line[-1] == "ring_stage" for line in loads)
 
 
 
 def test_deck_wires_bias_and_copy_bias_as_the_lane():
     body = lock.deck(13, 0, 1, 1.25e9, 100e-9)
     lines = {line.split()[0]: line.split() for line in body.splitlines() if line.startswith("X")}
-    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_ring", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
-    assert lines["Xpulse"][1:8] == ["a", "ab", "b", "bb", "injp", "injn", "ictlr"]
-    assert lines["Xedge"][3:10] == ["inj_en", "wide", "ictlr", "a", "ab", "b", "bb"]
+    assert lines["Xpulse"][1:9] == ["a", "ab", "b", "bb", "wide", "injp", "injn", "ictlr"]
+    assert lines["Xedge"][3:10] == ["inj_en", "ictlr", "vbl", "a", "ab", "b", "bb"]
+    assert lines["Xswing"][1:4] == ["ib_ring", "ictlr", "vbl"]
     assert "Iref    vdd iref 5e-05" in body
 
 
@@ -340,7 +341,7 @@ def test_injection_current_reads_both_meters(tmp_path):
     assert edge == pytest.approx(7.3e-4)
     assert pulse == pytest.approx(1.1e-4)
     body = sim.bodies[-1]
-    assert "Xedge   dp dn inj_en wide ictlr a ab b bb vdd_edge 0 edge_det" in body
+    assert "Xedge   dp dn inj_en ictlr vbl a ab b bb vdd_edge 0 edge_det" in body
     assert "Xpulse  a ab b bb injp injn ictlr vdd vss_pulse pulse_gen" in body
 
 

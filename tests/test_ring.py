@@ -165,21 +165,22 @@ def test_out_of_range_codes_raise(code, trim):
 def test_bench_holds_pulse_gen_idle():
     text = ring.bench_circuit(1.8, code=5)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
-    assert lines["Xpulse"][1:8] == ["agree", "edge", "agree", "edge", "injp", "injn", "ictlr"]
+    assert lines["Xpulse"][1:9] == ["agree", "edge", "agree", "edge", "0", "injp", "injn", "ictlr"]
     assert lines["Vagree"][1:3] == ["agree_s", "0"] and float(lines["Vagree"][3]) == pytest.approx(1.8)
     assert lines["Xpulse"][-1] == "pulse_gen"
     assert lines["Vedge"][1:4] == ["edge_s", "0", "0"]
     assert lines["Redge"][1:3] == ["edge_s", "edge"] and float(lines["Redge"][3]) > 0.0
-    assert lines["Xring"][9:11] == ["injp", "injn"]
+    assert lines["Xring"][9:12] == ["injp", "injn", "ictl"]
+    assert lines["Xring"][12] == "vbl" and lines["Xswing"][1:4] == ["ib_ring", "ictlr", "vbl"]
 
 
 def test_bench_feeds_the_dac_from_the_bias_block():
     text = ring.bench_circuit(1.8, code=5)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
     assert lines["Xbias"][-1] == "bias"
-    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_pg", "ib_dac"]
+    assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_ring", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
-    assert lines["Xdac"][-4] == "ictlr" and lines["Xpulse"][7] == "ictlr"
+    assert lines["Xdac"][-4] == "ictlr" and lines["Xpulse"][8] == "ictlr"
     assert lines["Iref"][1:3] == ["vdd", "iref"] and float(lines["Iref"][3]) == pytest.approx(50e-6)
     # nothing else may inject current into the bias outputs
     sources = [words for name, words in lines.items() if name.startswith("I")]

@@ -218,11 +218,12 @@ def _clock_section(sim):
         f"Iref vdd iref {IREF}",
         f"Vrst rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         f"Rrst rstb_src rstb {CONTROL_RESISTANCE}",
-        "Xbias iref ib_ctle ib_pg ib_dac vdd 0 bias",
+        "Xbias iref ib_ctle ib_ring ib_dac vdd 0 bias",
+        "Xswing ib_ring ictlr vbl vdd 0 swing_bias",
         CTLE_BIAS_LOAD,
         "Xdac ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
-        "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring",
-        f"Xclk {LANE_PHASES} ictlr ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",
+        "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd 0 ring",
+        f"Xclk {LANE_PHASES} ictlr vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vddck 0 clkbuf",
         f"Cret ck2 0 {RETIMER_LOAD}",
     ]
     if slicers:
@@ -293,7 +294,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
         injection = [
             "Vedge edge 0 0",
             "Vagree agree 0 {vdd}",
-            "Xpulse agree edge agree edge injp injn ictlr vdd 0 pulse_gen",
+            "Xpulse agree edge agree edge 0 injp injn ictlr vdd 0 pulse_gen",
         ]
 
     probes = " ".join(f"v(ck{k})" for k in range(PHASES))
@@ -373,8 +374,8 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
             f"Cdn dn 0 {DATA_WIRE}",
             "Ven inj_en 0 {vdd}",
             f"Vwide wide 0 {{{wide}*vdd}}",
-            "Xedge dp dn inj_en wide ictlr a ab b bb vdd 0 edge_det",
-            "Xpulse a ab b bb injp injn ictlr vdd 0 pulse_gen",
+            "Xedge dp dn inj_en ictlr vbl a ab b bb vdd 0 edge_det",
+            "Xpulse a ab b bb wide injp injn ictlr vdd 0 pulse_gen",
             ".control",
             "set num_threads=1",
             f"tran 2p {stop} 0 10p",

@@ -30,11 +30,11 @@ Vddctle  vddctle  0 {{vdd}}
 Vddload  vddload  0 {{vdd}}
 Iref     vdd      iref {iref}
 
-Xbias    iref ibias_ctle ibias_pg ibias_dac vdd 0 bias
+Xbias    iref ibias_ctle ibias_ring ibias_dac vdd 0 bias
 Victle   ibias_ctle ictle_in 0
-Vipg     ibias_pg   ipg_in   0
+Viring   ibias_ring   iring_in   0
 Vidac    ibias_dac  idac_in  0
-XMpg     ipg_in  ipg_in  0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xswing   iring_in ictlr vbl vddload 0 swing_bias
 
 Vsp      sp  0   dc 0 ac 0.5
 Vsn      sn  0   dc 0 ac -0.5
@@ -74,7 +74,7 @@ def _load_lines(code, clocks):
         "Xdac     idac_in code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vddload 0 ring_dac",
         "",
         "* edge detector, enabled",
-        "Xedge    dp dn vddload 0 ictlr a ab b bb vddload 0 edge_det",
+        "Xedge    dp dn vddload ictlr vbl a ab b bb vddload 0 edge_det",
         "",
         "* slicers",
         f"Vclock   clock 0 {level}",
@@ -334,14 +334,14 @@ def operating_point(sim, name="frontend_op"):
         "let op_outn = v(dn)",
         "let op_ictle = -i(vddctle)",
         "let op_ibias_ctle = i(victle)",
-        "let op_ibias_pg = i(vipg)",
+        "let op_ibias_ring = i(viring)",
         "let op_ibias_dac = i(vidac)",
         "let op_ifront = -i(vdd)",
-        "print op_vcm op_outp op_outn op_ictle op_ibias_ctle op_ibias_pg op_ibias_dac op_ifront",
+        "print op_vcm op_outp op_outn op_ictle op_ibias_ctle op_ibias_ring op_ibias_dac op_ifront",
         "quit",
         ".endc",
     ])
-    keys = ["op_vcm", "op_outp", "op_outn", "op_ictle", "op_ibias_ctle", "op_ibias_pg",
+    keys = ["op_vcm", "op_outp", "op_outn", "op_ictle", "op_ibias_ctle", "op_ibias_ring",
             "op_ibias_dac", "op_ifront"]
     values = sim.run(name, body, expect=keys)
     return {
@@ -349,7 +349,7 @@ def operating_point(sim, name="frontend_op"):
         "ctle_common_mode": common_mode(values["op_outp"], values["op_outn"]),
         "ctle_current": values["op_ictle"],
         "ibias_ctle": values["op_ibias_ctle"],
-        "ibias_pg": values["op_ibias_pg"],
+        "ibias_ring": values["op_ibias_ring"],
         "ibias_dac": values["op_ibias_dac"],
         "term_and_bias_current": values["op_ifront"],
     }
@@ -358,15 +358,15 @@ def operating_point(sim, name="frontend_op"):
 def bias_compliance(sim, low=0.4, high=1.2, name="frontend_bias"):
     """Output currents of the bias block with every output held at low and high."""
     measures = []
-    for port in ("ctle", "pg", "dac"):
+    for port in ("ctle", "ring", "dac"):
         for label, level in (("low", low), ("high", high)):
             measures.append(f"meas dc bias_{port}_{label} find i(vm{port}) at={level:g}")
     body = "\n".join([
         "Vdd      vdd  0 {vdd}",
         f"Iref     vdd  iref {REFERENCE_CURRENT:.6g}",
-        "Xbias    iref octle opg odac vdd 0 bias",
+        "Xbias    iref octle oring odac vdd 0 bias",
         "Vmctle   octle vout 0",
-        "Vmpg     opg   vout 0",
+        "Vmring   oring vout 0",
         "Vmdac    odac  vout 0",
         "Vout     vout  0 0",
         ".control",
@@ -376,7 +376,7 @@ def bias_compliance(sim, low=0.4, high=1.2, name="frontend_bias"):
         "quit",
         ".endc",
     ])
-    keys = [f"bias_{port}_{label}" for port in ("ctle", "pg", "dac") for label in ("low", "high")]
+    keys = [f"bias_{port}_{label}" for port in ("ctle", "ring", "dac") for label in ("low", "high")]
     values = sim.run(name, body, expect=keys)
     currents = {key: values[key] for key in keys}
     label, error = worst_current_error(currents)

@@ -267,7 +267,7 @@ Vdatan  sn 0 {negative}
 Rdatap  sp dp {SOURCE_RES:g}
 Rdatan  sn dn {SOURCE_RES:g}
 Vmeter_edge vdd vdd_edge 0
-Xedge   dp dn inj_en wide ictlr a ab b bb vdd_edge 0 edge_det"""
+Xedge   dp dn inj_en ictlr vbl a ab b bb vdd_edge 0 edge_det"""
         probes = ("let data = v(dp) - v(dn)\nwrdata lock.txt ring data\n"
                   f"meas tran edge_supply avg i(Vmeter_edge) from={stop / 2:.6e} to={stop:.6e}\n"
                   f"meas tran pulse_supply avg i(Vmeter_pulse) from={stop / 2:.6e} to={stop:.6e}")
@@ -290,12 +290,13 @@ Vtrim1  trim1 0 0
 Vwide   wide  0 {{vdd*{int(wide)}}}
 Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
 {front}
-Xbias   iref ib_ctle ib_pg ib_dac vdd 0 bias
+Xbias   iref ib_ctle ib_ring ib_dac vdd 0 bias
+Xswing  ib_ring ictlr vbl vdd 0 swing_bias
 {CTLE_BIAS_LOAD}
 Vmeter_pulse vss_pulse 0 0
-Xpulse  a ab b bb injp injn ictlr vdd vss_pulse pulse_gen
+Xpulse  a ab b bb wide injp injn ictlr vdd vss_pulse pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac
-Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd 0 ring
+Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd 0 ring
 {loads}
 .control
 set num_threads=1

@@ -84,11 +84,12 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     if alone:
         lines += ["Vref   iref     ib_dac   0"]
     else:
-        lines += ["Xbias  iref ib_ctle ib_pg ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
+        lines += ["Xbias  iref ib_ctle ib_ring ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
     lines += [
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
-        "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
-        "Xpulse agree edge agree edge injp injn ictlr vdd vss_pulse pulse_gen",
+        "Xswing ib_ring ictlr vbl vdd_bias 0 swing_bias",
+        "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd_ring vss_ring ring",
+        "Xpulse agree edge agree edge 0 injp injn ictlr vdd vss_pulse pulse_gen",
     ]
 
     lines += phase_loads()
@@ -105,7 +106,7 @@ def phase_loads():
     """clkbuf's first stages as phase loads, with the run to them."""
     lines = []
     for k in range(4):
-        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vdd 0 ring_stage")
+        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vbl vdd 0 ring_stage")
     lines += [f"Crun{k} p{k} 0 {PHASE_RUN:g}" for k in range(8)]
     return lines
 
