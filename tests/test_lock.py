@@ -342,7 +342,7 @@ def test_injection_current_reads_both_meters(tmp_path):
     assert pulse == pytest.approx(1.1e-4)
     body = sim.bodies[-1]
     assert "Xedge   dp dn inj_en ictlr vbl a ab b bb vdd_edge 0 edge_det" in body
-    assert "Xpulse  a ab b bb injp injn ictlr vdd vss_pulse pulse_gen" in body
+    assert "Xpulse  a ab b bb wide injp injn ictlr vdd vss_pulse pulse_gen" in body
 
 
 def test_injection_current_without_meter_fails(tmp_path):
