@@ -323,7 +323,7 @@ def test_latency_deck_wires_the_lane_bias(tmp_path):
     assert lines["Xbias"][1:5] == ["iref", "ib_ctle", "ib_ring", "ib_dac"]
     assert lines["Xdac"][1] == "ib_dac"
     assert lines["Xpulse"][1:9] == ["a", "ab", "b", "bb", "wide", "injp", "injn", "ictlr"]
-    assert lines["Xedge"][3:10] == ["inj_en", "wide", "ictlr", "a", "ab", "b", "bb"]
+    assert lines["Xedge"][3:10] == ["inj_en", "ictlr", "vbl", "a", "ab", "b", "bb"]
     assert "Vwide wide 0 {0*vdd}" in sim.bodies[0]
 
 
