@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rxbench import clock, frontend, lane, lock, modelrun, ring, slicer  # noqa: E402
+from rxbench import clock, frontend, headroom, lane, lock, modelrun, ring, slicer  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,6 +39,7 @@ def model_bench(sim, vdd):
     emit("dac_step_min_pct", smallest)
     pushing = abs(ring.pushing(sim, code, vdd))
     emit("pushing_pct_per_100mv", pushing)
+    headroom_figures(sim, code)
 
     boost = frontend.ctle_boost(sim, code)
     emit("ctle_boost_db", boost["ctle_boost_db"])
@@ -96,6 +97,14 @@ def model_bench(sim, vdd):
     emit("train_time_us", training["train_time_us"])
     emit("train_code", training["code"])
     emit("cal_error_pct", modelrun.calibration_error_pct(frequencies, int(training["code"])))
+
+
+def headroom_figures(sim, code):
+    margins, step_error = headroom.measure(sim, code)
+    for path, margin in margins.items():
+        emit(f"tail_margin_{path.replace('.', '_')}_mv", margin * 1e3)
+    emit("tail_margin_min_mv", min(margins.values()) * 1e3)
+    emit("step_ratio_error_pct", abs(step_error))
 
 
 def shift_figures(sim, code):
@@ -293,7 +302,7 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
     parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
-                                          "latency", "ilo", "frontend"])
+                                          "latency", "ilo", "frontend", "headroom"])
     parser.add_argument("--code", type=int,
                         help="DAC code of the probe bench, or of the latency bench instead of calibrating")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
@@ -302,9 +311,11 @@ def main():
     if arguments.bench == "probe" and arguments.code is None:
         parser.error("the probe bench needs --code")
     try:
-        # The drawn block's bench loads its phases with clkbuf's first stage,
-        # which is not drawn, so it includes that schematic itself.
-        includes = [ROOT / "circuits" / "ring_stage.spice"] if arguments.bench == "ilo" else []
+        # The drawn block's bench loads its phases with clkbuf's first stage
+        # and takes vbl from swing_bias, neither of them drawn, so it includes
+        # those schematics itself.
+        drawn_aside = [ROOT / "circuits" / name for name in ("ring_stage.spice", "swing_bias.spice")]
+        includes = drawn_aside if arguments.bench == "ilo" else []
         sim = Sim.from_environment(includes)
         vdd = corner_vdd()
         if arguments.bench == "model":
@@ -327,6 +338,8 @@ def main():
             ilo_bench(sim, vdd)
         elif arguments.bench == "latency":
             latency_bench(sim, arguments.code)
+        elif arguments.bench == "headroom":
+            headroom_figures(sim, arguments.code if arguments.code is not None else lock.calibrate(sim)[0])
         else:
             lane_bench(sim, vdd, arguments.detuning_sign)
     except (SimError, ValueError) as error:

@@ -205,8 +205,8 @@ def _controls(code, trim):
     return lines
 
 
-# ring phases into clkbuf, one step early as in circuits/lane.spice
-LANE_PHASES = "p7 p0 p1 p2 p3 p4 p5 p6"
+# ring phases into clkbuf, as in circuits/lane.spice
+LANE_PHASES = "p0 p1 p2 p3 p4 p5 p6 p7"
 
 
 def _clock_section(sim):

@@ -82,7 +82,7 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
     if alone:
-        lines += ["Vref   iref     ib_dac   0"]
+        lines += ["Vref   iref     ib_dac   0", f"Iring  vdd      ib_ring  {REFERENCE_CURRENT:g}"]
     else:
         lines += ["Xbias  iref ib_ctle ib_ring ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
     lines += [
