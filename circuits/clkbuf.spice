@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Replica ring cells
 * ----------------------------------------------------------------------------
-* One ring_stage for each phase pair on the replica bias, so the buffer's
+* One stage_buffer for each phase pair on the replica bias, so the buffer's
 * first delay follows the ring's own stage delay over corners.
-Xrep0  p0 p4 rep0 rep4 tail0 ictl vbl vdd vss ring_stage
-Xrep1  p1 p5 rep1 rep5 tail1 ictl vbl vdd vss ring_stage
-Xrep2  p2 p6 rep2 rep6 tail2 ictl vbl vdd vss ring_stage
-Xrep3  p3 p7 rep3 rep7 tail3 ictl vbl vdd vss ring_stage
+Xrep0  p0 p4 rep0 rep4 tail0 ictl vbl vdd vss stage_buffer
+Xrep1  p1 p5 rep1 rep5 tail1 ictl vbl vdd vss stage_buffer
+Xrep2  p2 p6 rep2 rep6 tail2 ictl vbl vdd vss stage_buffer
+Xrep3  p3 p7 rep3 rep7 tail3 ictl vbl vdd vss stage_buffer
 
 * inputs
 * The ring and ring_dac are drawn (layout/ilo.py) and their wiring is

@@ -23,7 +23,7 @@ Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd vss ring
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd vss ring
 * The phases enter clkbuf in order. The diode-loaded ring needed them one step
 * early; the triode-loaded stages and their replicas are faster for the same
-* ring period, and in order the centre sample sits near mid-eye (design note 41).
+* ring period, and in order the centre sample sits near mid-eye (design note 44).
 Xclk    p0 p1 p2 p3 p4 p5 p6 p7 ictlr vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss clkbuf
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * so the swing at the plain tail current is held near 0.4 V at every corner
 * and the output common mode sits about 0.2 V under vdd. That leaves the tail
 * 0.5 V or more above its saturation voltage at ss, where the diode-clamped
-* stage ran its tail in triode (design note 41).
+* stage ran its tail in triode (design note 44).
 .subckt ring_stage inp inn outp outn tail ictl vbl vdd vss
 
 * input pair
@@ -20,3 +20,4 @@ XMT  tail ictl vss  vss sky130_fd_pr__nfet_01v8     w=2 l=2    m=6 mult=6 ad=0.5
 XML1 outn vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XML2 outp vbl  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends ring_stage
+

@@ -10,7 +10,8 @@ DATA_COMMON_MODE = 1.25
 
 # subcircuits whose tail sources are judged, and the port that biases them
 TAIL_CELLS = {"ring": "ictl", "ring_stage": "ictl", "ring_stage_injected": "ictl",
-              "swing_bias": "ictl", "pulse_gen": "ibias"}
+              "stage_buffer": "ictl", "swing_bias": "ictl", "pulse_gen": "ibias"}
+STAGES = ("ring_stage", "stage_buffer")
 # parents whose ring_stage replicas are judged, but not their own devices
 REPLICA_CELLS = ("edge_det", "clkbuf")
 NFET = re.compile(r"sky130_fd_pr__nfet_01v8\w*$", re.IGNORECASE)
@@ -91,7 +92,7 @@ def tail_sources(cells, top):
                                   "cell": cell})
                 continue
             child = words[-1]
-            if child in cells and (bias is not None or child == "ring_stage"):
+            if child in cells and (bias is not None or child in STAGES):
                 walk(child, f"{path}.{words[0]}")
 
     for instance, cell in top.items():
@@ -99,8 +100,8 @@ def tail_sources(cells, top):
             raise HeadroomError(f"the cell netlist has no subcircuit {cell}")
         if cell in REPLICA_CELLS:
             for words in cells[cell]["lines"]:
-                if words[-1] == "ring_stage":
-                    walk("ring_stage", f"{instance}.{words[0]}")
+                if words[-1] in STAGES:
+                    walk(words[-1], f"{instance}.{words[0]}")
         else:
             walk(cell, instance)
     if not found:
