@@ -16,7 +16,7 @@ Xbias   iref ib_ctle ib_ring ib_dac vdd vss          bias
 * ----------------------------------------------------------------------------
 * Injection-locked clock
 * ----------------------------------------------------------------------------
-Xswing  ib_ring ictlr vbl vdd vss                   swing_bias
+Xswing  ib_ring ictlr wide vbl vdd vss              swing_bias
 Xedge   dp dn inj_en ictlr vbl a ab b bb vdd vss    edge_det
 Xpulse  a ab b bb wide injp injn ictlr vdd vss       pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd vss ring_dac

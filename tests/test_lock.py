@@ -170,7 +170,7 @@ def test_deck_wires_bias_and_copy_bias_as_the_lane():
     assert lines["Xdac"][1] == "ib_dac"
     assert lines["Xpulse"][1:9] == ["a", "ab", "b", "bb", "wide", "injp", "injn", "ictlr"]
     assert lines["Xedge"][3:10] == ["inj_en", "ictlr", "vbl", "a", "ab", "b", "bb"]
-    assert lines["Xswing"][1:4] == ["ib_ring", "ictlr", "vbl"]
+    assert lines["Xswing"][1:5] == ["ib_ring", "ictlr", "wide", "vbl"]
     assert "Iref    vdd iref 5e-05" in body
 
 

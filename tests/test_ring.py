@@ -171,7 +171,7 @@ def test_bench_holds_pulse_gen_idle():
     assert lines["Vedge"][1:4] == ["edge_s", "0", "0"]
     assert lines["Redge"][1:3] == ["edge_s", "edge"] and float(lines["Redge"][3]) > 0.0
     assert lines["Xring"][9:12] == ["injp", "injn", "ictl"]
-    assert lines["Xring"][12] == "vbl" and lines["Xswing"][1:4] == ["ib_ring", "ictlr", "vbl"]
+    assert lines["Xring"][12] == "vbl" and lines["Xswing"][1:5] == ["ib_ring", "ictlr", "0", "vbl"]
 
 
 def test_bench_feeds_the_dac_from_the_bias_block():

@@ -219,7 +219,7 @@ def _clock_section(sim):
         f"Vrst rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         f"Rrst rstb_src rstb {CONTROL_RESISTANCE}",
         "Xbias iref ib_ctle ib_ring ib_dac vdd 0 bias",
-        "Xswing ib_ring ictlr vbl vdd 0 swing_bias",
+        "Xswing ib_ring ictlr wide vbl vdd 0 swing_bias",
         CTLE_BIAS_LOAD,
         "Xdac ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd 0 ring",
@@ -289,7 +289,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     section, slicers = _clock_section(sim)
 
     # idle pulse generator, phase pairs held agreeing as with inj_en low
-    injection = []
+    injection = ["Vwide wide 0 0"]
     if idle_injection:
         injection = [
             "Vedge edge 0 0",

@@ -34,7 +34,7 @@ Xbias    iref ibias_ctle ibias_ring ibias_dac vdd 0 bias
 Victle   ibias_ctle ictle_in 0
 Viring   ibias_ring   iring_in   0
 Vidac    ibias_dac  idac_in  0
-Xswing   iring_in ictlr vbl vddload 0 swing_bias
+Xswing   iring_in ictlr 0 vbl vddload 0 swing_bias
 
 Vsp      sp  0   dc 0 ac 0.5
 Vsn      sn  0   dc 0 ac -0.5

@@ -81,13 +81,16 @@ def tail_sources(cells, top):
     def walk(cell, path):
         if cell not in cells:
             raise HeadroomError(f"the cell netlist has no subcircuit {cell}")
-        ports = cells[cell]["ports"]
         bias = TAIL_CELLS.get(cell)
+        devices = [d for d in map(_device, cells[cell]["lines"]) if d is not None]
+        # outside pulse_gen a tail feeds the sources of an LVT input pair
+        pairs = {nets[2] for _, nets, model, _ in devices if model.endswith("_lvt")}
         for words in cells[cell]["lines"]:
             device = _device(words)
             if device is not None:
                 name, (drain, gate, source, _), model, params = device
-                if bias is not None and gate == bias and source == "vss" and drain != gate:
+                feeds = cell == "pulse_gen" or drain in pairs
+                if bias is not None and gate == bias and source == "vss" and drain != gate and feeds:
                     found.append({"path": f"{path}.{name}", "model": model, "params": params,
                                   "cell": cell})
                 continue
@@ -128,7 +131,7 @@ def deck(code, wide, agree, sources, copy):
     lines = ["Vdd vdd 0 {vdd}", f"Iref vdd iref {IREF:g}",
              "Xbias iref ib_ctle ib_ring ib_dac vdd 0 bias",
              "XMctle ib_ctle ib_ctle 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5",
-             "Xswing ib_ring ictlr vbl vdd 0 swing_bias",
+             "Xswing ib_ring ictlr wide vbl vdd 0 swing_bias",
              "Xdac ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
              "Xring p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd 0 ring",
              "Xclk p0 p1 p2 p3 p4 p5 p6 p7 ictlr vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 clkbuf",

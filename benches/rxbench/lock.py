@@ -291,7 +291,7 @@ Vwide   wide  0 {{vdd*{int(wide)}}}
 Vrstb   rstb  0 pwl(0 0 1n 0 1.1n {{vdd}})
 {front}
 Xbias   iref ib_ctle ib_ring ib_dac vdd 0 bias
-Xswing  ib_ring ictlr vbl vdd 0 swing_bias
+Xswing  ib_ring ictlr wide vbl vdd 0 swing_bias
 {CTLE_BIAS_LOAD}
 Vmeter_pulse vss_pulse 0 0
 Xpulse  a ab b bb wide injp injn ictlr vdd vss_pulse pulse_gen

@@ -127,7 +127,7 @@ def dac_circuit(vdd, code):
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in ring._controls(code, 0, vdd)]
     lines += [
         "Xbias  iref ib_ctle ib_ring ib_dac vdd 0 bias",
-        "Xswing ib_ring ictlr vbl vdd 0 swing_bias",
+        "Xswing ib_ring ictlr 0 vbl vdd 0 swing_bias",
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd 0 ring",
         "Xpulse agree edge agree edge 0 injp injn ictlr vdd 0 pulse_gen",

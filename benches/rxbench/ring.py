@@ -87,7 +87,7 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
         lines += ["Xbias  iref ib_ctle ib_ring ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
     lines += [
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
-        "Xswing ib_ring ictlr vbl vdd_bias 0 swing_bias",
+        "Xswing ib_ring ictlr 0 vbl vdd_bias 0 swing_bias",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd_ring vss_ring ring",
         "Xpulse agree edge agree edge 0 injp injn ictlr vdd vss_pulse pulse_gen",
     ]
