@@ -7,17 +7,16 @@
 * ----------------------------------------------------------------------------
 * Code to current
 * ----------------------------------------------------------------------------
-* Every code step is close to 2.4 % of the switched current. Bits 4, 3 and 2
-* each switch the ratio of one mirror stage (54/37, 76/63, 45/41), so their
+* Every code step is close to 1.5 % of the switched current. Bits 4, 3 and 2
+* each switch the ratio of one mirror stage (57/45, 72/64, 53/50), so their
 * steps multiply. Bits 1 and 0 and the trims add units to the last stage.
 * Bits 2 to 4 are sized on the simulated sums they follow, because their
-* stage gains fall up to 3 % short of the unit ratios.
+* stage gains fall short of the unit ratios.
 *
-* A fixed 5 uA from the reference adds to each output, about 14 % of the
-* current at code 0. It shrinks the relative steps at the low codes, where the ring's
-* frequency follows its current most steeply, so the frequency steps come out
-* nearly equal across the range (1.05 to 1.27 % at tt on the extracted block,
-* model bench of the clean-clone run of commit 033e195).
+* A fixed 5 uA from the reference adds to each output, about 13 % of the
+* current at code 0. The ring's frequency follows its tail current at about
+* 0.8 of the relative step, so the frequency steps come out at 1.04 to 1.11 %
+* at tt and 0.93 to 1.27 % over the corners (schematic, design note 42).
 *
 * Every multiplied device passes mult as well as m. The PDK divides the
 * mismatch of a device by sqrt(l*w*mult), so with m alone each array drew
@@ -29,38 +28,45 @@
 XNR   iref      iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=80  mult=80   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.625 uA a unit
 
 * bit 4 stage, 0.625 uA units, L=16 against pushing
-XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=37  mult=37   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 23.1 uA
-XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=17  mult=17   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 54/37
+XN4B  n4b       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=45  mult=45   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base 28.1 uA
+XN4S  n4s       iref    vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=12  mult=12   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 57/45
 XS4B  pa        vcn     n4b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=3   mult=3    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS4S  pa        on4     n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 4
 XD4S  vdd       off4    n4s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 3 stage
-* The base copies 63/76 of the bit 4 current, which keeps the bit 2 diode
-* near its old current density. At 1:1 the diode sat at 0.97 V at ss, the
+* The base copies 64/76 of the bit 4 current, which keeps the bit 2 diode
+* near 0.82 uA a unit at code 31. At 1:1 the diode sat at 0.97 V at ss, the
 * bit 3 cascodes kept only 0.19 V, and pushing at ss rose from 1.33 to
-* 1.49 %/100 mV.
+* 1.49 %/100 mV (design note 29).
 XPA   pa        pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=76  mult=76   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=63  mult=63   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, 63/76 of XPA
-XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=13  mult=13   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 76/63
+XP3B  p3b       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=64  mult=64   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, 64/76 of XPA
+XP3S  p3s       pa      vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    m=8   mult=8    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 72/64
 XS3B  nb        vcp     p3b       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=6   mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS3S  nb        on3     p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 3
 XD3S  vss       off3    p3s       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * bit 2 stage
+* The base is 50 units on the 41 of the diode, since a ratio near 1.06 needs
+* about 50 base units for 3 switched. A 33/34 copy on a 34-unit diode raised
+* the diode's current density by a fifth, deepened the bit 4 carry step at ss
+* and raised pushing there from 1.10 to 1.17 %/100 mV (design note 42).
 XNB   nb        nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=41  mult=41   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=41  mult=41   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, copy of XNB
-XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 45/41
+XN2B  n2b       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=50  mult=50   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base, 50/41 of XNB
+XN2S  n2s       nb      vss       vss sky130_fd_pr__nfet_01v8 w=1    l=16   m=3   mult=3    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ x 53/50
 XS2B  vbp       vcn     n2b       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 m=12  mult=12   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
 XS2S  vbp       on2     n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, on with bit 2
 XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15                 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump
 
 * last stage diode
-* The last stage keeps L=4 units. L=8 cut the spread of the bit 0 and bit 1
-* steps by a third, but doubled the gate load on vbp and slowed the DAC after
-* a code change. After a step from code 16 to 8 at tt, a count window opened
-* 64 ns later then read the tail current 1.8 % off on average, against 1.1 %.
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=97  mult=97   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of the output arrays; 97 puts the drawn block's range about its codes (design note 34)
+* The last stage is built of w=0.5 l=4 units, so that an LSB of 4 units on a
+* base of 270, with trims of 1 and 2 units, loads vbp with less gate area than
+* the earlier 165-unit base of w=1 l=4 (1560 against 1830 um2). w=1 l=2 units
+* of the same area spread the DAC current by 2 % more over the corners,
+* because the diode and the outputs sit at different drain voltages. L=8
+* units doubled the gate load and slowed the DAC after a code change (design
+* note 29).
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=211 mult=211  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit of the output arrays; 211 puts 625 MHz near code 19 at tt (design note 42)
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
@@ -119,11 +125,11 @@ XFNT1 offt1     invt1   vcp       vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15     
 XFPT1 offt1     invt1   vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15                 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring array, L=4 units
-XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=165 mult=165  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ base
-XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4                    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter LSB
-XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   mult=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half LSB
-XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LSB, 2.4 % of the base
-XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   mult=8    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 LSB
+XPB   rb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=270 mult=270  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ base
+XPT0  rt0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4                    ad=0.145 as=0.145 pd=1.58 ps=1.58  $ quarter LSB
+XPT1  rt1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=2   mult=2    ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half LSB
+XPC0  rc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=4   mult=4    ad=0.145 as=0.145 pd=1.58 ps=1.58  $ LSB, 1.5 % of the base
+XPC1  rc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=8   mult=8    ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 LSB
 
 * ring array cascode switches
 XSB   rb        vcp     iout      vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=16  mult=16   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, always on
@@ -137,11 +143,11 @@ XSDC0 vss       off0    rc0       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 
 XSDC1 vss       off1    rc1       vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35                 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy array, L=4 units
-XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=165 mult=165  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XPB
-XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4                    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=2   mult=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=4   mult=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=4    m=8   mult=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQB   cb        vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=270 mult=270  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of XPB
+XQT0  ct0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4                    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQT1  ct1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=2   mult=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQC0  cc0       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=4   mult=4    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XQC1  cc1       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=8   mult=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * copy array cascode switches
 XRB   cb        vcp     ictl_copy vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 m=16  mult=16   ad=0.58 as=0.58 pd=4.58 ps=4.58
