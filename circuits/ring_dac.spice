@@ -15,8 +15,8 @@
 *
 * A fixed 5 uA from the reference adds to each output, about 13 % of the
 * current at code 0. The ring's frequency follows its tail current at about
-* 0.8 of the relative step, so the frequency steps come out at 1.04 to 1.11 %
-* at tt and 0.93 to 1.27 % over the corners (schematic, design note 42).
+* 0.8 of the relative step, so the frequency steps come out at 1.04 to 1.10 %
+* at tt and 0.94 to 1.27 % over the corners (schematic, design note 42).
 *
 * Every multiplied device passes mult as well as m. The PDK divides the
 * mismatch of a device by sqrt(l*w*mult), so with m alone each array drew

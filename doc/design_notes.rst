@@ -1099,3 +1099,174 @@ corner whichever way they are placed, so the signed-off lane runs unmetered agai
 note. The energy of each block was read from the metered runs that ran through: tt from the lane
 bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
 CI run of commit 5db9623 (a meter on each group). There is no figure at ff.
+
+
+42. The DAC re-stepped for the new ring stage
+=============================================
+
+The ring stage of note 41 follows its tail current almost in proportion (d ln f / d ln I of 0.81
+to 0.91 over the corners, from the ring fit of the mismatch bench's DAC deck). The DAC of note 29
+steps its current by about 2.4 %, so on the new ring its frequency steps came to 1.61 to 1.80 %
+at tt and 1.79 to 2.03 % at sf, -40 C, over the 1.6 % limit, and one trim count moved the ring by
+0.42 to 0.45 % at tt, ss and ss, -40 C, over the 0.4 % of a quarter LSB (block decks below, on
+the circuits of commit 2a19ac4, schematic). The dac bench of the crossed configuration on the same
+circuits gave code 22 and steps of 1.70 to 1.94 % at ss, -40 C.
+
+The DAC now steps its switched current by about 1.5 %. The last stage has an LSB of 4 units on a
+base of 270, with trims of 1 and 2 units, and bits 2, 3 and 4 switch the ratios 53/50, 72/64 and
+57/45. The last stage is built of w=0.5 l=4 units, so its larger arrays put 1560 um2 of gate
+area on vbp, against 1830 um2 of w=1 l=4 units before. Its diode has 211 units, which puts
+625 MHz near code 19 at tt.
+
+The attempts were sized with a short driver, not kept, which ran two decks of the project's
+benches with nominal devices at the corner headers that signoff writes: the mismatch bench's DAC
+deck (ring transients at codes 0, 16 and 31, the tail current at every code, and the frequency of
+each code from the fit of ln f in ln I) and the 32-code sweep of the ring bench. On the DAC of
+note 29 the steps from the fit agreed with the sweep within 0.003 points at tt, ss and ff. The
+following table gives the attempts (schematic, codes nearest 625 MHz at ff, 105 C, 1.89 V, at tt
+and at ss, -40 C, and the largest step over tt, ss, ff, ss -40 C, sf -40 C and ff 105 C 1.89 V). The row of
+attempt 5 comes from the bench runs of the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 20 12 14 12
+
+   * - DAC
+     - Last stage (unit, diode, base)
+     - Ratios of bits 4, 3, 2
+     - Codes
+     - Steps at tt (%)
+     - Largest (%)
+   * - Note 29
+     - w=1 l=4, 97, 165
+     - 54/37, 76/63, 45/41
+     - 7, 17, 22
+     - 1.61 to 1.80
+     - 2.03
+   * - Attempt 1
+     - w=1 l=2, 152, 270
+     - 47/37, 71/63, 36/34
+     - 7, 23, 31
+     - 0.89 to 1.24
+     - 1.51
+   * - Attempt 2
+     - w=0.5 l=4, 160, 270
+     - 52/41, 72/64, 36/34
+     - 5, 20, 28
+     - 0.97 to 1.23
+     - 1.42
+   * - Attempt 3
+     - w=0.5 l=4, 166, 270
+     - 57/45, 72/64, 35/33
+     - 3, 18, 26
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 4
+     - w=0.5 l=4, 168, 270
+     - 57/45, 72/64, 35/33
+     - 4, 19, 27
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 5
+     - w=0.5 l=4, 211, 270
+     - 57/45, 72/64, 53/50
+     - 4, 19, 27
+     - 1.04 to 1.11
+     - 1.27
+
+Attempt 1 left 625 MHz out of reach at ss, -40 C (612 MHz at code 31). Its w=1 l=2 units also
+made the DAC output follow the corners more. At code 16 the output moved by -5.3 % to ss, -40 C
+and by +5.6 % to ff, 105 C, 1.89 V from tt, against -3.2 and +3.3 % for the DAC of note 29 and
+-3.4 and +3.1 % for the same counts in w=0.5 l=4 units (operating-point deck of the bias block
+and the DAC with its output diode behind a meter). The diode sits at its own gate voltage (0.30
+to 0.72 V over these corners) while the outputs sit below their cascodes, and the short channel
+turns that difference into current. Attempt 2 took w=0.5 l=4 units of the same gate area. Its
+carry steps at tt were 0.97 % (bit 2), 1.18 % (bit 3) and 1.23 % (bit 4) against 1.05 to 1.10 %
+for the unit steps, because each stage gain falls short of its unit ratio by its own amount.
+Attempt 3 moved each ratio by the error of its carry, and attempt 4 only moved the diode to put
+the worst corners at codes 4 and 27. In attempts 1 to 4 the bit 2 stage copied its base from a
+diode of 34 units, which ran that diode at 0.99 uA a unit at code 31 against 0.82 before. At ss
+the bit 4 carry step then fell to 0.85 % and pushing at code 27 was 1.17 %/100 mV. Attempt 5
+keeps the 41-unit diode and copies 50 units, which gave 0.93 % and 1.10 %/100 mV there.
+
+The model bench at tt, ss and ff and the ring bench of the crossed configuration gave the figures
+in the following table for attempt 5 (commit 53c89ce, schematic, code nearest 625 MHz, range,
+steps and trim step in percent, pushing in %/100 mV at that code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 20 16 12 12
+
+   * - Corner
+     - Code
+     - Range (MHz)
+     - Steps (%)
+     - Trim (%)
+     - Pushing
+   * - tt
+     - 19
+     - 512.2 to 712.7
+     - 1.04 to 1.10
+     - 0.26
+     - 0.75
+   * - ss
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+   * - ss, -40 C, 1.71 V, high passives
+     - 27
+     - 459.1 to 654.1
+     - 1.10 to 1.19
+     - 0.27 to 0.28
+     - 1.03
+   * - sf, -40 C, 1.71 V
+     - 26
+     - 458.1 to 663.2
+     - 1.16 to 1.27
+     - 0.29
+     - 0.62
+   * - ff, 105 C, 1.71 V, low passives
+     - 5
+     - 594.1 to 838.3
+     - 1.01 to 1.15
+     - 0.28
+     - 0.55
+   * - ff, 105 C, 1.89 V, low passives
+     - 4
+     - 599.0 to 846.6
+     - 1.05 to 1.16
+     - 0.28
+     - 0.48
+   * - ss, 105 C, 1.71 V, low passives
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff, -40 C, 1.89 V, high passives
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+
+Every corner keeps four codes or more to spare, and the worst corners sit at codes 4 and 27, so
+the drawn block can move by about two codes either way before dac_spare_codes fails. The mismatch
+bench at tt (commit 53c89ce) gave a largest step of 1.29, 1.10, 1.12, 1.14, 1.11, 1.20, 1.20 and
+1.13 % for samples 1 to 8, against 1.6 %.
+
+The DAC also settles faster. A settling deck, not kept, held the ring still with its inputs tied
+so that its tails load iout as in the lane, read the tail current through a ring_stage held at
+0.4 V, and stepped the code from 16 to 8. The tail current averaged over a 2.048 us window opened
+64 ns after the step was 0.53 % (tt) and 0.65 % (ss) off its final value, against 1.05 and 1.26 %
+for the DAC of note 29 on the same deck. By the unit ratios the bit 2 stage now hands the last
+diode 51 % more current at code 0 and 18 % more at code 31, while less gate area hangs on it. The DAC draws 219.8 uA at code 19 at tt against
+215.2 uA at code 17 before (operating point of the ring bench, block deck).
