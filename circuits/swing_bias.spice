@@ -9,9 +9,10 @@ XNI  ibias ibias vss vss sky130_fd_pr__nfet_01v8     w=2  l=2 m=10 mult=10 ad=0.
 
 * swing reference
 * A wide LVT PMOS diode at 5 uA sits near weak inversion. Its drop falls with
-* temperature about as fast as the ring's delay rises at a fixed swing, and it
-* follows neither the resistor corner nor vdd, so the ring's current at
-* 625 MHz spreads about 1.3 over the corners.
+* temperature (0.77 V at ss -40 C, 0.38 V at ff 105 C) about as fast as the
+* ring's delay at a fixed swing rises, and it follows neither the resistor
+* corner nor vdd. A drop of iref times a res_high_po resistor would have
+* spread the ring current by 1.8 over the corners instead of 1.3.
 XNR  vref  ibias vss vss sky130_fd_pr__nfet_01v8     w=2  l=2              ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR  vref  vref  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1              ad=2.9  as=2.9  pd=20.58 ps=20.58
 
