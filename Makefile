@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model frontend logic flow ilo crossed channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic flow ilo crossed stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -67,6 +67,16 @@ crossed: layout
 	for corner in $(CROSSED); do \
 	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner --out build/crossed/out_$$corner | tee build/crossed/$$corner.txt; \
 	done
+
+# Ring stage candidates, outside CI: the one-stage bench at every corner and
+# each candidate's current span
+STAGE_CORNERS := tt ss ff ss_cold ff_hot_low sf_cold
+stage: setup
+	mkdir -p build/stage
+	for corner in $(STAGE_CORNERS); do \
+	  signoff sim benches/stage/stage.toml stage --corner $$corner --out build/stage/out_$$corner | tee build/stage/$$corner.txt; \
+	done
+	$(PYTHON) benches/stage/run.py table $(STAGE_CORNERS:%=build/stage/%.txt) | tee build/stage/table.txt
 
 channel: setup
 	$(PYTHON) channel/gen_channel.py
