@@ -57,6 +57,13 @@ def test_phase_shift_sign_and_size():
     assert stage.phase_shift(reference, late, period, 10e-9) == pytest.approx(-18.0)
 
 
+def test_phase_shift_skips_the_extra_crossing_of_an_advanced_run():
+    period = 1.6e-9
+    reference = np.arange(20) * period
+    early = np.arange(21) * period - 0.1 * period
+    assert stage.phase_shift(reference, early, period, 10e-9) == pytest.approx(36.0)
+
+
 def test_phase_shift_needs_crossings_after_the_pulse():
     period = 1.6e-9
     reference = np.arange(10) * period
@@ -121,3 +128,15 @@ def test_read_figures():
 def test_read_figures_refuses_garbled_output(text):
     with pytest.raises(SimError):
         stage.read_figures(text)
+
+
+def test_missed_stage_reports_its_fastest_and_stopping_points(monkeypatch):
+    ring = stage.Stage(None, "b", 1.71)
+    monkeypatch.setattr(ring, "margin", lambda current, extra: 1e-3 * current * 1e6)
+    scan = [(5e-6, 150e6), (50e-6, 400e6), (100e-6, 350e6), (200e-6, None), (400e-6, None)]
+    figures = ring.missed(scan)
+    assert figures["fmax_mhz"] == pytest.approx(400.0)
+    assert figures["fmax_current_ua"] == pytest.approx(50.0)
+    assert figures["stop_current_ua"] == pytest.approx(200.0)
+    assert figures["stop_margin_mv"] == pytest.approx(200.0)
+    assert ring.missed([(5e-6, None), (50e-6, None)]) == {"reaches_625": 0, "scan_oscillates": 0}

@@ -87,8 +87,11 @@ def phase_shift(reference, pulsed, period, start):
     """Mean advance in degrees of the pulsed crossings over the reference ones after start."""
     reference = np.asarray(reference, dtype=float)
     pulsed = np.asarray(pulsed, dtype=float)
-    pulsed = pulsed[pulsed > start]
-    if pulsed.size < 2 or reference.size < 2:
+    if reference.size < 2:
+        raise MeasureError("too few reference crossings")
+    # an advanced run has one crossing more at its end, with no reference match
+    pulsed = pulsed[(pulsed > start) & (pulsed < reference[-1] + period / 2)]
+    if pulsed.size < 2:
         raise MeasureError("too few crossings after the pulse")
     nearest = reference[np.abs(reference[:, None] - pulsed[None, :]).argmin(axis=0)]
     shift = nearest - pulsed
@@ -206,26 +209,26 @@ class Stage:
         return table["time"][keep], table["vd"][keep]
 
     def frequency(self, current, extra=()):
-        """Frequency after the start-up, or None where the ring does not oscillate."""
+        """Frequency after the start-up; None where the ring stopped or runs
+        too slowly for three rising crossings in the window."""
         t, vd = self.wave(current, extra)
         if measure.peak_to_peak(t, vd, start=SETTLE) < MIN_SWING:
             return None
         try:
-            return measure.frequency(t, vd, start=SETTLE)
+            return measure.frequency(t, vd, start=SETTLE, min_cycles=2)
         except MeasureError:
             return None
 
     def current_for_target(self):
-        """Tail current for 625 MHz, and the fastest point of a coarse scan.
+        """Tail current for 625 MHz, and the coarse scan before it.
 
         The scan comes first because a stage can stop oscillating at high
         current, and the bisection then runs on the logarithm of the current
         inside the first step that crosses 625 MHz."""
         scan = [(current, self.frequency(current)) for current in np.geomspace(LOWEST, HIGHEST, SCAN)]
-        fastest = max(scan, key=lambda point: point[1] or 0.0)
         crossing = [index for index, (_, found) in enumerate(scan) if found is not None and found >= TARGET]
         if not crossing or crossing[0] == 0:
-            return None, fastest
+            return None, scan
         low, high = scan[crossing[0] - 1][0], scan[crossing[0]][0]
         for _ in range(HALVINGS):
             middle = math.sqrt(low * high)
@@ -234,7 +237,22 @@ class Stage:
                 low = middle
             else:
                 high = middle
-        return math.sqrt(low * high), fastest
+        return math.sqrt(low * high), scan
+
+    def missed(self, scan):
+        """Figures of a stage that never reaches 625 MHz: its fastest scan
+        point, and the first current above it at which the ring stopped."""
+        measured = [(found, current) for current, found in scan if found is not None]
+        if not measured:
+            return {"reaches_625": 0, "scan_oscillates": 0}
+        top, fastest = max(measured)
+        figures = {"reaches_625": 0, "scan_oscillates": 1, "fmax_mhz": top / 1e6, "fmax_current_ua": fastest * 1e6,
+                   "fmax_margin_mv": self.margin(fastest, 0.0) * 1e3}
+        stopped = [current for current, found in scan if current > fastest and found is None]
+        if stopped:
+            figures["stop_current_ua"] = stopped[0] * 1e6
+            figures["stop_margin_mv"] = self.margin(stopped[0], 0.0) * 1e3
+        return figures
 
     def margin(self, current, extra):
         self.count += 1
@@ -259,13 +277,9 @@ class Stage:
         return shifts
 
     def figures(self):
-        current, (fastest, top) = self.current_for_target()
+        current, scan = self.current_for_target()
         if current is None:
-            figures = {"reaches_625": 0, "fmax_current_ua": fastest * 1e6,
-                       "fmax_margin_mv": self.margin(fastest, 0.0) * 1e3}
-            if top is not None:
-                figures["fmax_mhz"] = top / 1e6
-            return figures
+            return self.missed(scan)
         base = self.frequency(current)
         one = self.frequency(current, [tail_source("one", "t1", f"{ONE_STAGE * current:g}", self.kind)])
         every = self.frequency(current * (1 + ALL_STAGES))
@@ -325,10 +339,7 @@ def table(paths):
             rows.append([name.upper(), corner] + cells)
             currents[corner] = figures[f"{name}_current_ua"] if reached else None
             if not reached:
-                fastest = figures.get(f"{name}_fmax_mhz")
-                top = "no oscillation" if fastest is None else f"at most {fastest:.0f} MHz"
-                notes.append(f"{name.upper()} at {corner}: {top}, fastest at {figures[f'{name}_fmax_current_ua']:.0f} uA "
-                             f"with {figures[f'{name}_fmax_margin_mv']:.0f} mV tail margin")
+                notes.append(f"{name.upper()} at {corner}: " + _missed(name, figures))
         spans.append((name.upper(), span(currents[corner] for corner in LOCKED), span(currents.values())))
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     for row in rows:
@@ -338,6 +349,17 @@ def table(paths):
         print(line)
     for name, locked, every in spans:
         print(f"{name} current span over {'/'.join(LOCKED)}: {_ratio(locked)}, over all corners: {_ratio(every)}")
+
+
+def _missed(name, figures):
+    if figures[f"{name}_scan_oscillates"] != 1:
+        return "no frequency measured at any scan current"
+    text = (f"at most {figures[f'{name}_fmax_mhz']:.0f} MHz over the scan, at {figures[f'{name}_fmax_current_ua']:.0f} uA "
+            f"with {figures[f'{name}_fmax_margin_mv']:.0f} mV tail margin")
+    if f"{name}_stop_current_ua" in figures:
+        text += (f", stopped at {figures[f'{name}_stop_current_ua']:.0f} uA "
+                 f"with {figures[f'{name}_stop_margin_mv']:.0f} mV")
+    return text
 
 
 def _ratio(value):
