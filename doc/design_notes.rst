@@ -1099,3 +1099,78 @@ corner whichever way they are placed, so the signed-off lane runs unmetered agai
 note. The energy of each block was read from the metered runs that ran through: tt from the lane
 bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
 CI run of commit 5db9623 (a meter on each group). There is no figure at ff.
+
+
+45. The ring stage chosen on a one-stage bench
+==============================================
+
+The ring stage is chosen on the one-stage bench (benches/stage/run.py, `make stage`), which runs
+each candidate as a ring of four stages on the schematic at the six corners of
+benches/stage/stage.toml. Every phase pair is loaded as in the lane by one more stage of the same
+candidate (clkbuf's first stage) and by 29.5 fF of estimated wiring (25 fF in the ring, 4.5 fF on
+the run to clkbuf). The start-up devices of the ring are left out. Each tail is biased from an
+ideal current into a copy of itself, and the chosen stage gets vbl from the real swing_bias loop on
+an ideal 50 uA reference, so its replica follows every tail current the bench sets.
+
+The bench finds the tail current for 625 MHz by a scan of eight currents from 5 uA to 1 mA and a
+bisection inside the first step that crosses 625 MHz. It then prints the following figures:
+
+- the tail's saturation margin (Vds less Vdsat) in one stage at balance, at that current and with
+  half as much again pushed through its pair by an ideal source, as a wide step does;
+- S1, the relative change of frequency per relative change of one stage's tail current (0.2 added
+  to stage 1), and Sall, the same with every tail and the replica raised by 0.1;
+- the phase advance that one pulse of the wide step (two thirds of a plain tail, 0.5 UI long) gives
+  at each of eight pulse phases over a cycle, as peak to peak and mean. Each injected stage gives
+  half the step from its own tail, so the idle tails are 7/6 and 5/6 of a plain one as in the lane.
+
+The candidates are the following three stages.
+
+===== =================================================================== ==============================
+Stage Circuit                                                             Source
+===== =================================================================== ==============================
+A     NMOS LVT pair, LVT PMOS diode and cross-coupled loads, 9-unit tail  ring_stage of commit 0cb16d8
+B     PMOS LVT pair under a PMOS tail, NMOS LVT diode and cross clamps    benches/stage/candidates.spice
+D     NMOS LVT pair, PMOS LVT triode loads on vbl from swing_bias         circuits/ring_stage.spice
+===== =================================================================== ==============================
+
+The table below gives the run of `make stage` on commit 8281e54 (output in build/stage/table.txt).
+The current is that of one tail at 625 MHz, margins are in mV and phases in degrees.
+
+===== ========== ========= ====== ======== ===== ==== ======== ======
+Stage Corner     I(625)    Margin Margin   S1    Sall Phase    Phase
+                 uA        at I   at 1.5 I            pp       mean
+===== ========== ========= ====== ======== ===== ==== ======== ======
+A     tt         226.5     192    106      0.14  0.59 55.7     -5.3
+A     ss         263.8     -18    -108     0.13  0.50 48.8     -4.0
+A     ff         192.2     410    338      0.16  0.63 61.0     -7.2
+A     ss_cold    280.2     -91    -147     0.14  0.43 44.6     -6.5
+A     ff_hot_low 179.6     387    295      0.12  0.50 48.4     -4.0
+A     sf_cold    273.3     -42    -103     0.17  0.61 62.5     -11.3
+D     tt         75.9      648    503      -0.06 0.80 70.4     -13.4
+D     ss         83.5      455    310      -0.02 0.80 65.4     -12.4
+D     ff         69.0      835    691      -0.09 0.83 74.9     -14.6
+D     ss_cold    79.3      520    354      -0.15 0.84 82.3     -16.5
+D     ff_hot_low 65.3      661    549      0.02  0.87 58.8     -10.9
+D     sf_cold    83.6      612    431      -0.17 0.89 86.9     -18.6
+===== ========== ========= ====== ======== ===== ==== ======== ======
+
+The current for 625 MHz spreads by 1.372 over the locked corners and 1.560 over all six for A,
+and by 1.210 and 1.280 for D.
+
+Stage D is chosen. Its tail keeps at least 455 mV of margin at 625 MHz and 310 mV with a wide step
+at every corner, where A's tail is in triode at ss (-18 mV), ss_cold (-91 mV) and sf_cold
+(-42 mV). Its current spreads less over the corners, which leaves the DAC more of its span. Its
+static S1 is near zero (-0.17 to +0.02), so a tail current held steady moves the delay little,
+yet one pulse moves its phase 1.21 to 1.85 times as far as A's at the same relative step. The
+pulse response therefore does not follow S1, and the bench does not split it between the swing
+and the delay of the injected stages. Every pulse also retards D by 10.9 to 18.6 degrees on
+average (A: 4.0 to 11.3), which the lock ranges must absorb as a frequency offset that follows
+the edge density. The lane benches judge that, not this bench.
+
+Stage B reaches 625 MHz at no corner. Its fastest scan points were 396 MHz (tt), 322 MHz (ss),
+258 MHz (ff), 385 MHz (ss_cold) and 516 MHz (sf_cold), and at ff_hot_low no frequency was measured
+at any scan current (the bench counts at least three rising crossings between 15 and 30 ns, so a
+ring under about 130 MHz is not measured). Above its fastest point the ring stopped at 220 uA at
+tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
+the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
+long), and B was not pursued.
