@@ -142,7 +142,7 @@ def bias_lines(candidate, vdd, current):
     return lines
 
 
-def ring_deck(candidate, vdd, current, extra=(), stop=STOP, wave="wave.txt"):
+def ring_deck(candidate, vdd, current, extra, stop, wave):
     """Four stages in a ring, each phase pair loaded by a fifth stage (clkbuf's
     first stage) and its wiring."""
     cell = CANDIDATES[candidate][0]
@@ -285,6 +285,8 @@ class Stage:
         every = self.frequency(current * (1 + ALL_STAGES))
         if None in (base, one, every):
             raise SimError(f"{self.candidate}: the ring stopped at {current:g} A")
+        if abs(base / TARGET - 1) > CLOSE:
+            raise SimError(f"{self.candidate}: the bisection ended at {base / 1e6:.1f} MHz")
         shifts = self.phase_response(current)
         return {
             "reaches_625": 1,
