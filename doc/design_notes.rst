@@ -1172,7 +1172,7 @@ Stage B reaches 625 MHz at no corner. Its fastest scan points were 396 MHz (tt),
 258 MHz (ff), 385 MHz (ss_cold) and 516 MHz (sf_cold), and at ff_hot_low no frequency was measured
 at any scan current. The bench counts at least three rising crossings between 15 and 30 ns, so a
 ring under about 130 MHz is not measured. The saved waves of that corner, read by a short script
-that is not kept, show B swinging at the four lowest scan currents (5 to 49 uA) with too few
+that is not kept, show B swinging at the four lowest scan currents (5 to 48.5 uA) with too few
 crossings and stopped from 103 uA. Above its fastest point the ring stopped at 220 uA at
 tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
 the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
