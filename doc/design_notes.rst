@@ -1116,12 +1116,14 @@ The bench finds the tail current for 625 MHz by a scan of eight currents from 5 
 bisection inside the first step that crosses 625 MHz. It then prints the following figures:
 
 - the tail's saturation margin (Vds less Vdsat) in one stage at balance, at that current and with
-  half as much again pushed through its pair by an ideal source, as a wide step does;
+  half as much again pushed through its pair by an ideal source, above the 4/3 of a plain tail
+  that an injected stage carries with the wide step;
 - S1, the relative change of frequency per relative change of one stage's tail current (0.2 added
   to stage 1), and Sall, the same with every tail and the replica raised by 0.1;
 - the phase advance that one pulse of the wide step (two thirds of a plain tail, 0.5 UI long) gives
   at each of eight pulse phases over a cycle, as peak to peak and mean. Each injected stage gives
-  half the step from its own tail, so the idle tails are 7/6 and 5/6 of a plain one as in the lane.
+  half the step from its own tail, so the idle tails are 4/3 and 2/3 of a plain one, as in the
+  lane's wide mode.
 
 The candidates are the following three stages.
 
