@@ -1272,12 +1272,14 @@ diode 51 % more current at code 0 and 18 % more at code 31, while less gate area
 215.2 uA at code 17 before (operating point of the ring bench, block deck).
 
 The same model bench runs met dac_step, dac_monotonic, dac_spare_codes and pushing at tt, ss and
-ff, and training_time at tt (12.72 us against 15.26 us with the DAC of note 29). They missed
-mode_shift, clock_centre and lock_range_narrow_prbs7_transistors at every corner, jitter_narrow
-at tt and ss, drift_slips_prbs31 at tt, and training_time (16.28 us), ber_estimate (-9.87) and
-both drift rows at ff. The model bench on the circuits of commit 2a19ac4, with the DAC of note 29,
-missed the same rows at tt and ss, and at ff its training ended in FAIL at code 12, so the bench
-stopped there. At ff it gave a centre error of -0.336 UI at a calibration residual of -0.43 %,
-and the new DAC -0.367 UI at -0.07 %. The centre error moves with the residual through the Adler
-phase, and this larger error takes the BER estimate from -20.3 to -9.87. These misses follow the
-clock centre of the new ring, which the DAC does not set.
+ff, and training_time at tt (12.72 us). They missed mode_shift, clock_centre and
+lock_range_narrow_prbs7_transistors at every corner, jitter_narrow at tt and ss,
+drift_slips_prbs31 at tt, and training_time (16.28 us), ber_estimate (-9.87) and both drift rows
+at ff. The model bench on the circuits of commit 2a19ac4, with the DAC of note 29, missed the same
+rows at tt and ss, and dac_step at both and training_time at tt (15.26 us) as well. At ff its
+training ended in FAIL at code 12 and the bench stopped. Before that it gave a centre error of
+-0.336 UI at a calibration residual of -0.43 % and a BER estimate of -20.3, where the new DAC gave
+-0.367 UI at -0.07 % and -9.87, with the BER margin down from 94.9 to 65.3 mV. The clock latency
+moved from 131.1 to 106.7 ps between the two calibrated codes, which may be the Adler phase of
+the different residual. This was not checked. The clock centre misses by far more than that
+change at every corner with either DAC, so these rows are left to the clock path of the new ring.
