@@ -1118,14 +1118,14 @@ base of 270, with trims of 1 and 2 units, and bits 2, 3 and 4 switch the ratios 
 area on vbp, against 1830 um2 of w=1 l=4 units before. Its diode has 211 units, which puts
 625 MHz near code 19 at tt.
 
-The attempts were sized with a short driver, not kept, which ran two decks of the project's
-benches with nominal devices at the corner headers that signoff writes: the mismatch bench's DAC
-deck (ring transients at codes 0, 16 and 31, the tail current at every code, and the frequency of
-each code from the fit of ln f in ln I) and the 32-code sweep of the ring bench. On the DAC of
-note 29 the steps from the fit agreed with the sweep within 0.003 points at tt, ss and ff. The
-following table gives the attempts (schematic, codes nearest 625 MHz at ff, 105 C, 1.89 V, at tt
-and at ss, -40 C, and the largest step over tt, ss, ff, ss -40 C, sf -40 C and ff 105 C 1.89 V). The row of
-attempt 5 comes from the bench runs of the second table.
+The attempts were sized with a short driver, not kept, which ran two decks of the project's benches
+with nominal devices at the corner headers that signoff writes: the mismatch bench's DAC deck (ring
+transients at codes 0, 16 and 31, the tail current at every code, and the frequency of each code
+from the fit of ln f in ln I) and the 32-code sweep of the ring bench. On the DAC of note 29 the
+steps from the fit agreed with the sweep within 0.003 points at tt, ss and ff. The following table
+gives the attempts (schematic, codes nearest 625 MHz at ff, 105 C, 1.89 V, at tt and at ss, -40 C,
+and the largest step over tt, ss, ff, ss -40 C, sf -40 C and ff 105 C 1.89 V). The row of attempt 5
+comes from the bench runs of the second table.
 
 .. list-table::
    :header-rows: 1
@@ -1263,13 +1263,14 @@ the drawn block can move by about two codes either way before dac_spare_codes fa
 bench at tt (commit 53c89ce) gave a largest step of 1.29, 1.10, 1.12, 1.14, 1.11, 1.20, 1.20 and
 1.13 % for samples 1 to 8, against 1.6 %.
 
-The DAC also settles faster. A settling deck, not kept, held the ring still with its inputs tied
-so that its tails load iout as in the lane, read the tail current through a ring_stage held at
-0.4 V, and stepped the code from 16 to 8. The tail current averaged over a 2.048 us window opened
-64 ns after the step was 0.53 % (tt) and 0.65 % (ss) off its final value, against 1.05 and 1.26 %
-for the DAC of note 29 on the same deck. By the unit ratios the bit 2 stage now hands the last
-diode 51 % more current at code 0 and 18 % more at code 31, while less gate area hangs on it. The DAC draws 219.8 uA at code 19 at tt against
-215.2 uA at code 17 before (operating point of the ring bench, block deck).
+The DAC also settles faster. A settling deck, not kept, held the ring still with its inputs tied so
+that its tails load iout as in the lane, read the tail current through a ring_stage held at 0.4 V,
+and stepped the code from 16 to 8. The tail current averaged over a 2.048 us window opened 64 ns
+after the step was 0.53 % (tt) and 0.65 % (ss) off its final value, against 1.05 and 1.26 % for the
+DAC of note 29 on the same deck. By the unit ratios the bit 2 stage now hands the last diode 51 %
+more current at code 0 and 18 % more at code 31, while less gate area hangs on it. The DAC draws
+219.8 uA at code 19 at tt against 215.2 uA at code 17 before (operating point of the ring bench,
+block deck).
 
 The same model bench runs met dac_step, dac_monotonic, dac_spare_codes and pushing at tt, ss and
 ff, and training_time at tt (12.72 us). They missed mode_shift, clock_centre and
