@@ -1285,6 +1285,71 @@ moved from 131.1 to 106.7 ps between the two calibrated codes, which may be the 
 the different residual. This was not checked. The clock centre misses by far more than that
 change at every corner with either DAC, so these rows are left to the clock path of the new ring.
 
+44. Ring stage with headroom, and injection by current
+====================================================
+
+The diode-clamped ring stage took 1.41 V (105 C) and 1.58 V (-40 C) of the 1.71 V rail at ss in
+its load and LVT pair, so its tails ran in triode, their current fell 8 to 29 % under the mirror
+ratio and the ring pushed 4.01 %/100 mV on the drawn block (design review, section 5, E1). The
+step source of pulse_gen sat under w=1 switches with 0.13 V left (E2), and wide mode doubled the
+pulse instead of the step (E3).
+
+The stage now has PMOS loads in triode whose common gate vbl comes from a new leaf block,
+swing_bias. Its amplifier holds a fully switched replica half stage (a plain tail, one side of the
+pair and one load) at the drop of a wide LVT PMOS diode at 5 uA. That drop follows neither vdd nor
+the resistor corner, and it falls with temperature (0.77 V at ss -40 C, 0.38 V at ff 105 C) about
+as fast as the stage's delay at a fixed swing rises, so the ring current at 625 MHz spreads 1.21
+over the locked corners and 1.28 over six (note 45). A drop of iref times a res_high_po resistor
+follows the resistor's 0.84 to 1.17 of its typical value and would have spread it by 1.8. The
+outputs stay within 0.45 V of vdd, and the tails keep 217 mV (ss), 321 mV (tt) and 423 mV (ff) or
+more over their saturation voltage at the model bench's operating points, the least of them the
+limiter's first stage on the CTLE output (model bench at commit 8ce48b1, schematic). Pushing is
+0.74, 1.02 and 0.77 %/100 mV at tt, ss and ff on the same runs, against 1.18, 4.01 and 1.18 on the
+drawn old block. edge_det takes the CTLE output into the new stage without a level shift.
+
+Tails and steps are counted in half units (w=2 l=2). A plain stage has six, 1.5 times the DAC's
+output diode. The injected stages keep three of their own, and pulse_gen adds a step of two half
+units steered between them and one half unit into each in narrow mode, or a step of four and no
+shares in wide mode. Each injected tail so averages six half units in both modes, and a pulse
+swaps the two tails exactly. edge_det's pulse is two ring cells, 0.5 UI, in both modes, and its
+mode multiplexer is gone. The switches of pulse_gen see full CMOS gate drive, and each source
+stays within 8.3 % of its ratio to the DAC copy diode (model bench, ss).
+
+Failures met on the way, each from a ring deck of bias, ring_dac, swing_bias, ring, an idle
+pulse_gen and four phase loads (not kept) unless a bench is named:
+
+- With loads of 2 x 5 um the load gates sat 0.24 V over threshold at tt, so the loads were near
+  saturation, and the ring ran 425 MHz at code 15. One 3.5 um load gives 0.5 V of overdrive and
+  804 MHz, and tails of six half units in place of four full units bring code 15 to 605 MHz (tt).
+- The ring's own swing is only about half the replica's drop, because a stage does not settle
+  within its delay. clkbuf's converters then switched slowly on the small swing, and the clock
+  latency no longer followed the UI: with the phases into clkbuf one step early, as the old ring
+  needed, the centre error was -0.223 UI at tt (model bench at commit 2a19ac4). In order they gave
+  +0.021, +0.101 and -0.090 UI at tt, ss and ff, and a stage_buffer cell with twice the ring tail
+  in front of each converter +0.012, +0.071 and -0.057 UI (latency bench of a scratch
+  configuration on the lane's cells). The same cell before edge_det's converters put tt at
+  -0.10 UI and the ring failed to lock at ss, and LVT converter pairs of 8 um stopped the clocks at
+  ff, so neither was kept. clock_centre stays open.
+- Wide mode moves the injected tails further apart, and the ring's frequency falls as the split
+  grows (six and six half units 621.7 MHz, seven and five 619.1, eight and four 611.7, ideal
+  sources at code 17, tt). The idle ring in wide mode so ran 1.96, 1.78 and 1.69 % slow against
+  narrow (mode_shift, model bench at commit 2a19ac4). Attempts: own tails of three half units in
+  wide mode (7 and 3) gave -1.38, -2.08 and -0.20 % at tt, ss and ff; cross-coupled PMOS beside
+  the loads (1 to 3 um) left the swing and the shift unchanged (-2.1 to -2.3 % at tt), since the
+  swing never turns them on; a sliver of replica current switched on in wide mode (w=1 l=11.5)
+  lowers the swing and gave -0.44, -0.52 and +0.15 % at tt, ss and ff and -0.80 and +0.40 % at ss
+  -40 C and ff 105 C. The sliver is kept, and mode_shift stays open.
+- A narrow step of three half units (shares of one and a half) raised the narrow range to 12.5 %
+  (tt) and 10 % (ss) and the wide range to 21 %, but the transistor PRBS7 range stayed at 0.625 %
+  (tt) and 1.875 % (ss) on the fast side, the mode shift rose to 4.19 % at ss, and the logic on the
+  model ended training in FAIL at tt and ss (model bench, uncommitted circuits on commit
+  26bdfb3's parents). It was not kept.
+
+Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 for the old stage
+(note 45), so the ring runs slow under PRBS7 and its transistor PRBS7 range is lopsided: 2.5 %
+on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
+two half units (model bench at commit 2a19ac4). lock_range_narrow_prbs7_transistors stays open.
+
 45. The ring stage chosen on a one-stage bench
 ==============================================
 
