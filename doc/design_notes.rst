@@ -1333,7 +1333,7 @@ pulse_gen and four phase loads (not kept) unless a bench is named:
 - Wide mode moves the injected tails further apart, and the ring's frequency falls as the split
   grows (six and six half units 621.7 MHz, seven and five 619.1, eight and four 611.7, ideal
   sources at code 17, tt). The idle ring in wide mode so ran 1.96, 1.78 and 1.69 % slow against
-  narrow (mode_shift, model bench at commit 2a19ac4). Attempts: own tails of three half units in
+  narrow (mode_shift, model bench at commit d0eb2d0). Attempts: own tails of three half units in
   wide mode (7 and 3) gave -1.38, -2.08 and -0.20 % at tt, ss and ff; cross-coupled PMOS beside
   the loads (1 to 3 um) left the swing and the shift unchanged (-2.1 to -2.3 % at tt), since the
   swing never turns them on; a sliver of replica current switched on in wide mode (w=1 l=11.5)
@@ -1348,7 +1348,7 @@ pulse_gen and four phase loads (not kept) unless a bench is named:
 Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 for the old stage
 (note 45), so the ring runs slow under PRBS7 and its transistor PRBS7 range is lopsided: 2.5 %
 on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
-two half units (model bench at commit 2a19ac4). lock_range_narrow_prbs7_transistors stays open.
+two half units (model bench at commit d0eb2d0). lock_range_narrow_prbs7_transistors stays open.
 
 45. The ring stage chosen on a one-stage bench
 ==============================================
