@@ -1342,8 +1342,8 @@ pulse_gen and four phase loads (not kept) unless a bench is named:
 - A narrow step of three half units (shares of one and a half) raised the narrow range to 12.5 %
   (tt) and 10 % (ss) and the wide range to 21 %, but the transistor PRBS7 range stayed at 0.625 %
   (tt) and 1.875 % (ss) on the fast side, the mode shift rose to 4.19 % at ss, and the logic on the
-  model ended training in FAIL at tt and ss (model bench, uncommitted circuits on commit
-  26bdfb3's parents). It was not kept.
+  model ended training in FAIL at tt and ss (model bench on commit d0eb2d0 with that
+  pulse_gen and ring, not committed). It was not kept.
 
 Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 for the old stage
 (note 45), so the ring runs slow under PRBS7 and its transistor PRBS7 range is lopsided: 2.5 %
