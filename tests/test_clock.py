@@ -333,3 +333,9 @@ def test_latency_in_wide_mode_on_request(tmp_path):
     assert "Vwide wide 0 {1*vdd}" in sim.bodies[0]
     with pytest.raises(ClockError):
         clock.clock_latency(sim, 16, wide=2)
+
+
+def test_free_deck_holds_the_mode_input_low(tmp_path):
+    sim = FakeSim(tmp_path, free_waves({}))
+    clock.phase_spacing(sim, 16)
+    assert "Vwide wide 0 0" in sim.bodies[0]

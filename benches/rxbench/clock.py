@@ -291,7 +291,7 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     # idle pulse generator, phase pairs held agreeing as with inj_en low
     injection = ["Vwide wide 0 0"]
     if idle_injection:
-        injection = [
+        injection += [
             "Vedge edge 0 0",
             "Vagree agree 0 {vdd}",
             "Xpulse agree edge agree edge 0 injp injn ictlr vdd 0 pulse_gen",
