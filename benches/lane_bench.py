@@ -314,7 +314,7 @@ def main():
         # The drawn block's bench loads its phases with clkbuf's first stage
         # and takes vbl from swing_bias, neither of them drawn, so it includes
         # those schematics itself.
-        drawn_aside = [ROOT / "circuits" / name for name in ("ring_stage.spice", "swing_bias.spice")]
+        drawn_aside = [ROOT / "circuits" / name for name in ("stage_buffer.spice", "swing_bias.spice")]
         includes = drawn_aside if arguments.bench == "ilo" else []
         sim = Sim.from_environment(includes)
         vdd = corner_vdd()

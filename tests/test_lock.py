@@ -159,7 +159,7 @@ def test_deck_loads_every_phase_pair_once():
     body = lock.deck(13, 0, 1, 1.25e9, 100e-9)
     loads = [line.split() for line in body.splitlines() if line.startswith("Xload")]
     assert [line[1:3] for line in loads] == [["p0", "p4"], ["p1", "p5"], ["p2", "p6"], ["p3", "p7"]]
-    assert all(line[6:8] == ["ictlr", "vbl"] and line[-1] == "ring_stage" for line in loads)
+    assert all(line[6:8] == ["ictlr", "vbl"] and line[-1] == "stage_buffer" for line in loads)
 
 
 

@@ -102,11 +102,18 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
 PHASE_RUN = 4.5e-15
 
 
+# clkbuf's replica outputs: wire estimate, trim capacitor and converter input.
+# A bare load stage with open outputs puts more Miller charge on the ring and
+# ran it 8 to 10 % slower than clkbuf does in the lane (design note 43).
+REPLICA_LOAD = 46e-15
+
+
 def phase_loads():
     """clkbuf's first stages as phase loads, with the run to them."""
     lines = []
     for k in range(4):
-        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vbl vdd 0 ring_stage")
+        lines.append(f"Xload{k} p{k} p{k + 4} load{k}p load{k}n load{k}t ictlr vbl vdd 0 stage_buffer")
+        lines += [f"Cload{k}{side} load{k}{side} 0 {REPLICA_LOAD:g}" for side in "pn"]
     lines += [f"Crun{k} p{k} 0 {PHASE_RUN:g}" for k in range(8)]
     return lines
 
