@@ -1308,7 +1308,7 @@ limiter's first stage on the CTLE output (model bench at commit 8ce48b1, schemat
 drawn old block. edge_det takes the CTLE output into the new stage without a level shift.
 
 Tails and steps are counted in half units (w=2 l=2). A plain stage has six, 1.5 times the DAC's
-output diode. The injected stages keep three of their own, and pulse_gen adds a step of two half
+output diode. The injected stages keep four of their own, and pulse_gen adds a step of two half
 units steered between them and one half unit into each in narrow mode, or a step of four and no
 shares in wide mode. Each injected tail so averages six half units in both modes, and a pulse
 swaps the two tails exactly. edge_det's pulse is two ring cells, 0.5 UI, in both modes, and its
