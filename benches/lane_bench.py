@@ -69,9 +69,13 @@ def model_bench(sim, vdd):
     emit("lock_wide_high_pct", wide[1])
     emit("lock_narrow_pct", min(abs(narrow[0]), abs(narrow[1])))
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
+    emit("lock_wide_to_narrow", min(abs(wide[0]), abs(wide[1])) / min(abs(narrow[0]), abs(narrow[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
     shift = shift_figures(sim, code)
-    prbs_figures(sim, code)
+    density_figures(sim, code, vdd)
+
+    # printed beside the model's range of the same name, below
+    prbs = lock.prbs_lock_edges(sim, code)
 
     # model and training on this corner's block figures
     trims = ring.trim_sweep(sim, vdd, code)
@@ -84,8 +88,14 @@ def model_bench(sim, vdd):
     params_path = modelrun.write(sim.workdir / "model_params.json", params)
     figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png")
     for name, value in figures.items():
+        if name.startswith("lock_narrow_prbs7"):
+            continue
         # the slicer offset the model assumes, apart from the one measured above
         emit("assumed_slicer_offset_mv" if name == "slicer_offset_mv" else name, value)
+    for side, transistors in (("low", prbs[0]), ("high", prbs[1]), ("", min(prbs))):
+        suffix = f"_{side}_pct" if side else "_pct"
+        emit(f"lock_narrow_prbs7_transistor{suffix}", transistors)
+        emit(f"lock_narrow_prbs7{suffix}", figures[f"lock_narrow_prbs7{suffix}"])
 
     idle_shift = [(shift["idle"][wide] / shift["calibrated"] - 1) * 100 for wide in (0, 1)]
     training_params = modelrun.training_params(
@@ -104,6 +114,16 @@ def shift_figures(sim, code):
     emit("ring_shift_wide_pct", shift["wide_pct"])
     emit("mode_shift_pct", shift["mode_pct"])
     return shift
+
+
+def density_figures(sim, code, vdd):
+    results = lock.pulse_density(sim, code, vdd)
+    for duty, result in results.items():
+        label = f"ring_duty{round(duty * 100):02d}"
+        emit(f"{label}_mhz", result["frequency"] / 1e6)
+        emit(f"{label}_error_pct", 100 * result["error"] / result["frequency"])
+        emit(f"{label}_drawn_pct", 100 * result["drawn"])
+    emit("ring_duty_shift_pct", lock.duty_shift_pct([result["frequency"] for result in results.values()]))
 
 
 def prbs_figures(sim, code):

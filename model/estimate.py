@@ -4,6 +4,9 @@
 import numpy as np
 from scipy.special import ndtri
 
+from benches.rxbench.lock import PRBS_OBSERVE, PRBS_PHASES, PRBS_SETTLE, pattern_check, prbs_bits, \
+    worst_phase
+
 from . import ber, lane
 from .params import Params
 from .patterns import PRBS7_PERIOD, prbs7, prbs31
@@ -16,7 +19,6 @@ RESIDUAL       = 0.01        # free-running error left by calibration
 
 BER_BITS       = 64 * PRBS7_PERIOD
 SETTLE_BITS    = 8 * PRBS7_PERIOD
-LOCK_BITS      = 48 * PRBS7_PERIOD
 BISECT_STEPS   = 12
 DRIFT_BITS     = 1_000_000
 DRIFT_RAMP_PCT = 1.0
@@ -48,34 +50,52 @@ def smaller_side(params, mode="narrow"):
 # ----------------------------------------------------------------------------
 # Lock range on PRBS7
 # ----------------------------------------------------------------------------
-def holds(params, bits, crossing, offset, mode="narrow"):
-    """True when the ring holds a fixed detuning without a slip after settling."""
-    k_low, k_high = lane.pull_strengths(params, mode)
+def prbs7_pattern(params, phase):
+    """(transitions, crossings) of the PRBS7 bits that a transistor trial sends from phase."""
+    bits = np.array(prbs_bits(phase, PRBS_SETTLE + PRBS_OBSERVE), dtype=np.int8)
     transition = np.r_[False, bits[1:] != bits[:-1]]
-    detuning = np.full(len(bits), offset)
-    _, phase, anchor, _ = lane.advance(0.0, detuning[:SETTLE_BITS], transition[:SETTLE_BITS],
-                                       crossing[:SETTLE_BITS], k_low, k_high, 0.0)
-    _, _, _, slips = lane.advance(phase, detuning[SETTLE_BITS:], transition[SETTLE_BITS:],
-                                  crossing[SETTLE_BITS:], k_low, k_high, anchor)
-    return slips == 0
+    return transition, np.nan_to_num(lane.crossings(pulse(params, RATE), bits))
+
+
+def prbs7_trial(pattern, offset, k_low, k_high):
+    """The lock bench's pattern_check on the model's ring edges at a fixed detuning.
+
+    Times are in UI. The ring's rising edges fall on every second UI, at the
+    UI plus the model's phase, and the data edges at their crossings.
+    """
+    transition, crossing = pattern
+    count = len(transition)
+    phases, _, _, _ = lane.advance(0.0, np.full(count, float(offset)), transition, crossing,
+                                   k_low, k_high, 0.0)
+    ring = (np.arange(count) + phases)[PRBS_SETTLE::2]
+    edges = np.nonzero(transition)[0]
+    edges = edges[edges >= PRBS_SETTLE]
+    return pattern_check(ring, edges + crossing[edges], 1.0)
 
 
 def lock_range_prbs7(params, mode="narrow"):
-    """(low, high) PRBS7 lock range in %, by bisection over fixed detunings."""
-    bits = prbs7(LOCK_BITS)
-    crossing = np.nan_to_num(lane.crossings(pulse(params, RATE), bits))
+    """(low, high) PRBS7 lock range in %, by bisection over fixed detunings.
+
+    Each detuning holds only if it holds from every start phase of the
+    transistor bench, judged as that bench judges it.
+    """
+    patterns = {phase: prbs7_pattern(params, phase) for phase in PRBS_PHASES}
     k_low, k_high = lane.pull_strengths(params, mode)
+
+    def holds(offset):
+        return worst_phase(lambda phase: prbs7_trial(patterns[phase], offset, k_low, k_high))[0]
+
+    if not holds(0.0):
+        raise EstimateError("the model does not hold zero detuning on PRBS7")
     sides = []
     for sign, strength in ((-1, k_low), (1, k_high)):
         inside, outside = 0.0, strength
-        if not holds(params, bits, crossing, 0.0, mode):
-            raise EstimateError("the model slips at zero detuning on PRBS7")
-        if holds(params, bits, crossing, sign * outside, mode):
+        if holds(sign * outside):
             raise EstimateError("PRBS7 holds at the 1010 range edge, which a pull per "
                                 "transition cannot do")
         for _ in range(BISECT_STEPS):
             middle = 0.5 * (inside + outside)
-            if holds(params, bits, crossing, sign * middle, mode):
+            if holds(sign * middle):
                 inside = middle
             else:
                 outside = middle

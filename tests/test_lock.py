@@ -129,6 +129,84 @@ def test_bisection_rejects_bad_bracket():
         lock.bisect_edge(lambda offset: True, 0.0, 0.1, steps=0)
 
 
+class FakeSearchSim:
+    def __init__(self, tmp_path):
+        self.workdir = tmp_path
+
+
+def fake_trials(monkeypatch, edge, free=625e6):
+    """Stand-ins for the 1010 and PRBS7 trials, locked below edge; returns the offsets asked."""
+    asked = []
+
+    def offset(rate):
+        return round(rate / (2 * free) - 1, 9)
+
+    def locked_at(sim, code, wide, rate, name):
+        asked.append(offset(rate))
+        return abs(asked[-1]) < edge, 0.01, 0, None, None
+
+    def prbs_locked_at(sim, code, rate, name, wide=0, phase=0):
+        asked.append(offset(rate))
+        return abs(asked[-1]) < edge, 0.1, 0, 0.0
+
+    monkeypatch.setattr(lock, "locked_at", locked_at)
+    monkeypatch.setattr(lock, "prbs_locked_at", prbs_locked_at)
+    return asked
+
+
+@pytest.mark.parametrize("search, limit", [("narrow", 0.04), ("wide", 0.08), ("prbs7", 0.025)])
+def test_each_search_tries_its_limit_first(tmp_path, monkeypatch, search, limit):
+    asked = fake_trials(monkeypatch, edge=0.5 * limit)
+    sim = FakeSearchSim(tmp_path)
+    if search == "prbs7":
+        lock.prbs_lock_edges(sim, 16, free=625e6)
+        per_offset = len(lock.PRBS_PHASES)
+    else:
+        lock.lock_edges(sim, 16, search == "wide", free=625e6)
+        per_offset = 1
+    low = [offset for offset in asked if offset < 0]
+    high = [offset for offset in asked if offset > 0]
+    assert low[0] == pytest.approx(-limit) and high[0] == pytest.approx(limit)
+    assert len(low) == len(high) >= 1 + per_offset
+
+
+@pytest.mark.parametrize("wide, limit", [(False, 0.04), (True, 0.08)])
+def test_a_failed_limit_gives_a_figure_below_it(tmp_path, monkeypatch, wide, limit):
+    asked = fake_trials(monkeypatch, edge=0.7 * limit)
+    low, high = lock.lock_edges(FakeSearchSim(tmp_path), 16, wide, free=625e6)
+    assert low == high == pytest.approx(100 * 0.625 * limit)
+    assert all(abs(offset) <= limit for offset in asked)
+
+
+def test_a_met_limit_gives_a_tested_figure_above_it(tmp_path, monkeypatch):
+    asked = fake_trials(monkeypatch, edge=0.13)
+    low, high = lock.lock_edges(FakeSearchSim(tmp_path), 16, False, free=625e6)
+    assert low == high == pytest.approx(12.0)
+    assert min(abs(offset) for offset in asked) == pytest.approx(0.04)
+
+
+def test_prbs_search_below_its_limit(tmp_path, monkeypatch):
+    fake_trials(monkeypatch, edge=0.02)
+    low, high = lock.prbs_lock_edges(FakeSearchSim(tmp_path), 16, free=625e6)
+    assert low == high == pytest.approx(1.875)
+
+
+def test_search_log_holds_every_offset_and_verdict(tmp_path, monkeypatch):
+    asked = fake_trials(monkeypatch, edge=0.05)
+    lock.lock_edges(FakeSearchSim(tmp_path), 16, False, free=625e6)
+    text = (tmp_path / "lock.txt").read_text()
+    assert text.count(" locked") + text.count(" unlocked") == len(asked)
+    for offset in asked:
+        assert f"{abs(offset) * 100:6.2f} %" in text
+
+
+def test_search_rejects_a_limit_outside_the_bracket():
+    with pytest.raises(LockError):
+        lock.search_edge(lambda offset: True, 0.3, 0.2)
+    with pytest.raises(LockError):
+        lock.search_edge(lambda offset: True, 0.0, 0.2)
+
+
 def test_smaller_side_in_both_orders():
     assert lock.smaller_side(3.5, 5.0) == ("low", 3.5)
     assert lock.smaller_side(5.0, 3.5) == ("high", 3.5)
@@ -310,6 +388,113 @@ def test_prbs_slip_fails():
 def test_prbs_window_shorter_than_a_period_raises():
     with pytest.raises(LockError):
         lock.pattern_check(ring_edges(count=50), prbs_edges(300), UI)
+
+
+@pytest.mark.parametrize("bad", [[], None, "edges", [1e-9, np.nan, 3e-9, 4e-9], np.zeros((3, 3))])
+def test_prbs_garbled_or_empty_input_raises(bad):
+    with pytest.raises(LockError):
+        lock.pattern_check(bad, prbs_edges(300), UI)
+    with pytest.raises(LockError):
+        lock.pattern_check(ring_edges(count=140), bad, UI)
+
+
+def test_start_phase_shifts_into_the_sequence():
+    from rxbench import sources
+    sequence = sources.prbs7(300)
+    assert lock.prbs_bits(32, 200) == sequence[32:232]
+    assert lock.prbs_bits(0, 10) == sequence[:10]
+    with pytest.raises(LockError):
+        lock.prbs_bits(-1, 10)
+
+
+def test_worst_phase_keeps_the_unlocked_one_and_stops():
+    verdicts = {0: (True, 0.1, 0, 0.0), 32: (False, 0.4, 0, 0.0), 64: (True, 0.1, 0, 0.0)}
+    asked = []
+
+    def trial(phase):
+        asked.append(phase)
+        return verdicts[phase]
+
+    locked, results = lock.worst_phase(trial, (0, 32, 64))
+    assert not locked and asked == [0, 32]
+    locked, results = lock.worst_phase(trial, (0, 64))
+    assert locked and set(results) == {0, 64}
+    with pytest.raises(LockError):
+        lock.worst_phase(trial, ())
+
+
+# ----------------------------------------------------------------------------
+# Pulse density
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("duty", [0.25, 0.5])
+def test_pulses_fill_their_duty_at_random_gaps(duty):
+    starts = lock.pulse_starts(duty, 10e-9, 10e-9 + 20e-6)
+    drawn = len(starts) * lock.DUTY_PULSE / 20e-6
+    assert drawn == pytest.approx(duty, rel=0.03)
+    gaps = np.diff(starts) - lock.DUTY_PULSE
+    assert gaps.min() >= lock.DUTY_GAP - 1e-15
+    # starts spread over the ring's cycle, not locked to it
+    cycle = np.mod(starts, 1.6e-9) / 1.6e-9
+    assert np.histogram(cycle, bins=4, range=(0, 1))[0].min() > 0.2 * len(starts)
+    assert np.array_equal(starts, lock.pulse_starts(duty, 10e-9, 10e-9 + 20e-6))
+
+
+@pytest.mark.parametrize("duty", [0.0, 0.9, -0.25])
+def test_pulses_reject_a_duty_out_of_reach(duty):
+    with pytest.raises(LockError):
+        lock.pulse_starts(duty, 0.0, 1e-6)
+
+
+def test_steer_pulls_b_low_and_bb_high_during_a_pulse():
+    b, bb = lock.steer_levels([1e-9], 1.8)
+    assert b.startswith("pwl(time, 0.0000000e+00, 1.8, 9.7500000e-10, 1.8, 1.0250000e-09, 0,")
+    assert "1.3750000e-09, 0, 1.4250000e-09, 1.8)" in b
+    assert bb.startswith("pwl(time, 0.0000000e+00, 0, 9.7500000e-10, 0, 1.0250000e-09, 1.8,")
+    assert "1.3750000e-09, 1.8, 1.4250000e-09, 0)" in bb
+    assert lock.steer_levels([], 1.8) == ("1.8000", "0")
+    with pytest.raises(LockError):
+        lock.steer_levels([1e-9, 1.3e-9], 1.8)
+
+
+def test_steer_keeps_sub_picosecond_times_on_long_runs():
+    b, _ = lock.steer_levels([399.1234e-9], 1.8)
+    assert "3.9914840e-07, 0, 3.9949840e-07, 0" in b
+
+
+def test_steered_bench_circuit_wires_b_and_bb_apart():
+    from rxbench import ring
+    text = ring.bench_circuit(1.8, code=5, steer=("pwl(time, 0, 1.8)", "0"))
+    line = next(line for line in text.splitlines() if line.startswith("Xpulse")).split()
+    assert line[1:5] == ["agree", "edge", "steer", "steerb"]
+    assert "Bsteer     steer_s  0        V=pwl(time, 0, 1.8)" in text
+    assert "Bsteerb    steerb_s 0        V=0" in text
+    assert ring.bench_circuit(1.8, code=5) == ring.bench_circuit(1.8, code=5, steer=None)
+
+
+def test_mean_and_error_known_answer():
+    mean, error = lock.mean_and_error([620e6, 622e6, 624e6, 626e6])
+    assert mean == pytest.approx(623e6)
+    assert error == pytest.approx(np.std([620e6, 622e6, 624e6, 626e6], ddof=1) / 2)
+    assert lock.mean_and_error([620e6]) == (620e6, 0.0)
+    doubled = lock.mean_and_error([620e6, 624e6, 628e6, 632e6])[1]
+    assert doubled == pytest.approx(2 * lock.mean_and_error([620e6, 622e6, 624e6, 626e6])[1])
+
+
+@pytest.mark.parametrize("bad", [[], [620e6, None], [620e6, float("nan")], [620e6, -1.0]])
+def test_mean_and_error_rejects_a_failed_run(bad):
+    with pytest.raises(LockError):
+        lock.mean_and_error(bad)
+
+
+def test_duty_shift_takes_the_largest_difference():
+    assert lock.duty_shift_pct([625e6, 623.75e6, 626.25e6]) == pytest.approx(0.4)
+    assert lock.duty_shift_pct([625e6, 626.25e6, 623.75e6]) == pytest.approx(0.4)
+    assert lock.duty_shift_pct([625e6, 625e6, 612.5e6]) == pytest.approx(2.0)
+    assert lock.duty_shift_pct([625e6, 625e6, 618.75e6]) == pytest.approx(1.0)
+    with pytest.raises(LockError):
+        lock.duty_shift_pct([625e6, None, 625e6])
+    with pytest.raises(LockError):
+        lock.duty_shift_pct([625e6])
 
 
 # ----------------------------------------------------------------------------

@@ -73,6 +73,27 @@ def test_prbs7_range_is_about_half_the_1010_range():
     assert 0.35 < low / (100 * k_low) < 0.6
 
 
+def test_prbs7_trial_judges_the_model_as_the_lock_bench():
+    p = params()
+    k_low, k_high = lane.pull_strengths(p, "narrow")
+    pattern = estimate.prbs7_pattern(p, 32)
+    locked, wander, slips, drift = estimate.prbs7_trial(pattern, 0.0, k_low, k_high)
+    assert locked and slips == 0 and wander < 0.1
+    locked, wander, slips, drift = estimate.prbs7_trial(pattern, 1.2 * k_high, k_low, k_high)
+    assert not locked and slips > 0
+
+
+def test_prbs7_range_edge_holds_from_every_start_phase():
+    p = params()
+    k_low, k_high = lane.pull_strengths(p, "narrow")
+    high = estimate.lock_range_prbs7(p, "narrow")[1] / 100
+    for phase in estimate.PRBS_PHASES:
+        assert estimate.prbs7_trial(estimate.prbs7_pattern(p, phase), high, k_low, k_high)[0]
+    beyond = [estimate.prbs7_trial(estimate.prbs7_pattern(p, phase), high + 0.001, k_low, k_high)[0]
+              for phase in estimate.PRBS_PHASES]
+    assert not all(beyond)
+
+
 def test_wide_prbs7_range_exceeds_narrow():
     # runs of up to seven bits drift unpulled, so PRBS7 gains less than the 1010 ratio
     p = params()

@@ -4,6 +4,7 @@
 import numpy as np
 
 from . import measure, sources
+from . import ring
 from .ring import CTLE_BIAS_LOAD, phase_loads
 from .spice import SimError
 
@@ -23,10 +24,11 @@ DATA_CM       = 1.275     # V, middle of the CTLE output range
 DATA_SWING    = 0.4       # V peak-to-peak differential
 IREF          = 50e-6     # A, into the bias block, as in the lane bench
 PHASE_LIMIT   = 0.05      # UI, largest phase wander over the window when locked
-# Three halvings of the bracket read each side to 2.5 % (narrow) and 3 % (wide),
-# well inside the 4 and 8 % rows, at half the CPU time of five.
-BISECT_STEPS  = 3
+# Each side is tried at its row's limit first. Three halvings then read a met
+# side to 2 % and a missed one to 0.5 % (narrow) or 1 % (wide).
+LIMIT         = {0: 0.04, 1: 0.08}   # the 1010 rows, by wide
 BRACKET       = {0: 0.2, 1: 0.24}    # outer end of each side's search, by wide
+BISECT_STEPS  = 3
 TARGET        = 625e6     # Hz, calibration target
 
 # PRBS7 runs
@@ -34,13 +36,18 @@ TARGET        = 625e6     # Hz, calibration target
 # wanders more than on 1010. A lock is judged by the wander, slips and the
 # drift between the mean phase over the first and the last full pattern
 # period, which hold the same bits and so cancel the pattern's own wander.
+# The wander after a short settle depends on where in the pattern the data
+# starts, so every trial settles one period and keeps the worst of
+# PRBS_PHASES. The model's PRBS7 range uses the same judgement and phases.
 PRBS_PERIOD   = 127
-PRBS_SETTLE   = 30        # bits
+PRBS_SETTLE   = 127       # bits
 PRBS_OBSERVE  = 190       # bits, 1.5 pattern periods
+PRBS_PHASES   = (0, 32, 64, 96)    # bits into the sequence at the first data bit
 PRBS_WANDER   = 0.25      # UI, keeps the centre sample within 1/8 UI of its mean
 PRBS_DRIFT    = 0.03      # UI, between the two period means
-PRBS_STEPS    = 3
-PRBS_BRACKET  = 0.05      # first test at 2.5 %, the narrow limit at ss
+PRBS_LIMIT    = 0.025     # the narrow PRBS7 row at ss
+PRBS_BRACKET  = 0.05
+PRBS_STEPS    = 2         # after the limit, reads each side to 0.625 %
 
 
 class LockError(ValueError):
@@ -125,6 +132,32 @@ def pattern_check(ring_edges, data_edges, ui, period_bits=PRBS_PERIOD,
     slips = int(np.floor(abs(phase[-1] - phase[0]) + 0.5))
     locked = wander < limit and slips == 0 and abs(drift) < drift_limit
     return locked, wander, slips, drift
+
+
+def prbs_bits(phase, count):
+    """count PRBS7 bits from phase bits into the sequence."""
+    if isinstance(phase, bool) or not isinstance(phase, (int, np.integer)) or phase < 0:
+        raise LockError(f"start phase {phase!r} is not a bit count")
+    return sources.prbs7(phase + count)[phase:]
+
+
+def worst_phase(trial, phases=PRBS_PHASES, log=None):
+    """(locked, results) of trial(phase) over the start phases, stopping at the first unlocked.
+
+    trial returns pattern_check's (locked, wander, slips, drift).
+    """
+    if not phases:
+        raise LockError("no start phase to try")
+    results = {}
+    for phase in phases:
+        results[phase] = trial(phase)
+        locked, wander, slips, drift = results[phase]
+        if log is not None:
+            log(f"  phase {phase:3d}  wander {wander:.3f} UI  drift {drift:+.3f} UI  slips {slips}  "
+                f"{'locked' if locked else 'unlocked'}")
+        if not locked:
+            return False, results
+    return True, results
 
 
 def eye_position(ring_edges, data_edges, ui=None):
@@ -213,6 +246,19 @@ def bisect_edge(is_locked, inside, outside, steps=BISECT_STEPS):
     return inside, outside
 
 
+def search_edge(is_locked, limit, outer, steps=BISECT_STEPS):
+    """Largest offset shown locked, trying limit first.
+
+    When the limit holds, the search halves upwards between it and outer,
+    otherwise downwards between zero and the limit.
+    """
+    if not 0 < limit < outer:
+        raise LockError(f"limit {limit!r} must lie between zero and the outer end {outer!r}")
+    if is_locked(limit):
+        return bisect_edge(is_locked, limit, outer, steps)
+    return bisect_edge(is_locked, 0.0, limit, steps)
+
+
 def smaller_side(low, high):
     """The narrower side of the lock range, with its name."""
     for name, value in (("low", low), ("high", high)):
@@ -268,7 +314,7 @@ Rdatap  sp dp {SOURCE_RES:g}
 Rdatan  sn dn {SOURCE_RES:g}
 Vmeter_edge vdd vdd_edge 0
 Xedge   dp dn inj_en wide ictlr a ab b bb vdd_edge 0 edge_det"""
-        probes = ("let data = v(dp) - v(dn)\nwrdata lock.txt ring data\n"
+        probes = ("let data = v(dp) - v(dn)\nwrdata lock_wave.txt ring data\n"
                   f"meas tran edge_supply avg i(Vmeter_edge) from={stop / 2:.6e} to={stop:.6e}\n"
                   f"meas tran pulse_supply avg i(Vmeter_pulse) from={stop / 2:.6e} to={stop:.6e}")
     else:
@@ -280,7 +326,7 @@ Ra      a_s  a  {EDGE_RES:g}
 Rab     ab_s ab {EDGE_RES:g}
 Rb      b_s  b  {EDGE_RES:g}
 Rbb     bb_s bb {EDGE_RES:g}"""
-        probes = "wrdata lock.txt ring"
+        probes = "wrdata lock_wave.txt ring"
     return f"""
 Vsupply vdd 0 {{vdd}}
 Iref    vdd iref {IREF:g}
@@ -311,14 +357,24 @@ quit
 """
 
 
+def search_log(sim):
+    """Writer of one line to the search log, lock.txt in the run folder."""
+    path = sim.workdir / "lock.txt"
+
+    def write(line):
+        with path.open("a") as handle:
+            handle.write(line + "\n")
+    return write
+
+
 def _run(sim, name, stop, **settings):
-    (sim.workdir / "lock.txt").unlink(missing_ok=True)
+    (sim.workdir / "lock_wave.txt").unlink(missing_ok=True)
     values = sim.run(name, deck(stop=stop, **settings), expect=["supply"])
-    table = sim.table("lock.txt")
+    table = sim.table("lock_wave.txt")
     wanted = ("time", "ring") if settings.get("edge") is not None else ("time", "ring", "data")
     for key in wanted:
         if key not in table:
-            raise SimError(f"{name}: lock.txt has no column {key}")
+            raise SimError(f"{name}: lock_wave.txt has no column {key}")
     table["supply"] = -values["supply"]
     for key in ("edge_supply", "pulse_supply"):
         if key in values:
@@ -382,28 +438,28 @@ def locked_at(sim, code, wide, rate, name):
 
 def lock_edges(sim, code, wide, log=None, free=None):
     """Lock range (low_pct, high_pct) about the inj_en-low frequency."""
+    log = search_log(sim) if log is None else log
     free = free_running(sim, code) if free is None else free
-    outer = BRACKET[int(bool(wide))]
+    mode = int(bool(wide))
+    log(f"1010 {'wide' if mode else 'narrow'}, code {code}, free-running {free / 1e6:.2f} MHz")
     sides = {}
     for side, sign in (("low", -1.0), ("high", 1.0)):
         def test(offset, side=side, sign=sign):
             rate = 2.0 * free * (1.0 + sign * offset)
             locked, wander, slips, _, _ = locked_at(
-                sim, code, wide, rate, f"lock_{int(bool(wide))}_{side}_{offset * 1e4:.0f}")
-            if log is not None:
-                log(f"{side:4s} {offset * 100:6.2f} %  wander {wander:.3f} UI  slips {slips}  "
-                    f"{'locked' if locked else 'unlocked'}")
+                sim, code, wide, rate, f"lock_{mode}_{side}_{offset * 1e4:.0f}")
+            log(f"{side:4s} {offset * 100:6.2f} %  wander {wander:.3f} UI  slips {slips}  "
+                f"{'locked' if locked else 'unlocked'}")
             return locked
-        inside, _ = bisect_edge(test, 0.0, outer)
+        inside, _ = search_edge(test, LIMIT[mode], BRACKET[mode])
         sides[side] = 100.0 * inside
-    if log is not None:
-        log(f"free-running {free / 1e6:.2f} MHz")
+        log(f"{side:4s} side {sides[side]:.2f} %")
     return sides["low"], sides["high"]
 
 
-def prbs_locked_at(sim, code, rate, name, wide=0):
+def prbs_locked_at(sim, code, rate, name, wide=0, phase=0):
     """(locked, wander, slips, drift) of a PRBS7 run at rate, over 1.5 pattern periods."""
-    bits = sources.prbs7(PRBS_SETTLE + PRBS_OBSERVE)
+    bits = prbs_bits(phase, PRBS_SETTLE + PRBS_OBSERVE)
     ui = 1.0 / rate
     settle = DATA_START + PRBS_SETTLE * ui
     stop = DATA_START + (PRBS_SETTLE + PRBS_OBSERVE) * ui
@@ -418,19 +474,22 @@ def prbs_locked_at(sim, code, rate, name, wide=0):
 
 def prbs_lock_edges(sim, code, log=None, free=None):
     """Narrow-mode PRBS7 lock range (low_pct, high_pct) about the inj_en-low frequency."""
+    log = search_log(sim) if log is None else log
     free = free_running(sim, code) if free is None else free
+    log(f"PRBS7 narrow, code {code}, free-running {free / 1e6:.2f} MHz")
     sides = {}
     for side, sign in (("low", -1.0), ("high", 1.0)):
         def test(offset, side=side, sign=sign):
             rate = 2.0 * free * (1.0 + sign * offset)
-            locked, wander, slips, drift = prbs_locked_at(
-                sim, code, rate, f"prbs_{side}_{offset * 1e4:.0f}")
-            if log is not None:
-                log(f"prbs {side:4s} {offset * 100:6.2f} %  wander {wander:.3f} UI  "
-                    f"drift {drift:+.3f} UI  slips {slips}  {'locked' if locked else 'unlocked'}")
+            log(f"{side:4s} {offset * 100:6.2f} %")
+            locked, _ = worst_phase(
+                lambda phase: prbs_locked_at(sim, code, rate, f"prbs_{side}_{offset * 1e4:.0f}_{phase}",
+                                             phase=phase), log=log)
+            log(f"{side:4s} {offset * 100:6.2f} %  {'locked' if locked else 'unlocked'}")
             return locked
-        inside, _ = bisect_edge(test, 0.0, PRBS_BRACKET, steps=PRBS_STEPS)
+        inside, _ = search_edge(test, PRBS_LIMIT, PRBS_BRACKET, steps=PRBS_STEPS)
         sides[side] = 100.0 * inside
+        log(f"{side:4s} side {sides[side]:.2f} %")
     return sides["low"], sides["high"]
 
 
@@ -452,3 +511,119 @@ def centre_phase(sim, code, wide=0):
     if not locked:
         raise LockError(f"no lock at zero detuning: wander {wander:.3f} UI, {slips} slips")
     return eye_position(ring, data)
+
+
+# ----------------------------------------------------------------------------
+# Pulse density
+# ----------------------------------------------------------------------------
+# Pulses start at random gaps, never shorter than DUTY_GAP, so that the ring
+# meets them at every phase. Each pulse kicks the ring's phase by a random
+# amount, so a duty's frequency is the mean of DUTY_RUNS runs with their own
+# seeds, and its standard error comes from their spread.
+# The steering sources are behavioural, because a PWL voltage source with
+# hundreds of pulses stopped ngspice with a time step too small at one of
+# its corners, at 0.27 to 0.77 us in about one run of two.
+DUTIES        = (0.0, 0.25, 0.5)
+DUTY_PULSE    = 400e-12   # s, about 0.5 UI, at the 50 % points
+DUTY_GAP      = 100e-12   # s, shortest gap between pulses
+DUTY_EDGE     = 50e-12    # s, 0 to 100 %
+DUTY_START    = 5e-9      # s, first pulse, after the ring has started
+DUTY_SETTLE   = 10e-9     # s, first ring edge counted
+DUTY_WINDOW   = 400e-9    # s, counted in each run
+DUTY_RUNS     = 24
+DUTY_SEED     = 16        # seed of the first run; each run adds one
+
+
+def pulse_starts(duty, start, stop, seed=DUTY_SEED):
+    """Start times of DUTY_PULSE pulses filling about duty of [start, stop)."""
+    if not 0 < duty < DUTY_PULSE / (DUTY_PULSE + DUTY_GAP):
+        raise LockError(f"duty {duty!r} is outside the pulses' reach")
+    mean_gap = DUTY_PULSE * (1 - duty) / duty
+    generator = np.random.default_rng(seed)
+    count = int(2 * (stop - start) / (DUTY_PULSE + mean_gap)) + 10
+    gaps = DUTY_GAP + generator.exponential(mean_gap - DUTY_GAP, count)
+    starts = start + np.cumsum(gaps + DUTY_PULSE) - DUTY_PULSE
+    if starts[-1] < stop:
+        raise LockError("too few pulses drawn for the window")
+    return starts[starts < stop - DUTY_PULSE]
+
+
+def _pwl_expression(points, pairs_per_line=6):
+    pairs = [f"{time:.7e}, {level:.4g}" for time, level in points]
+    rows = [", ".join(pairs[k:k + pairs_per_line]) for k in range(0, len(pairs), pairs_per_line)]
+    return "pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
+def steer_levels(starts, vdd):
+    """(b, bb) source expressions: b low and bb high during each pulse."""
+    if len(starts) == 0:
+        return f"{vdd:.4f}", "0"
+    if np.any(np.diff(starts) < DUTY_PULSE + DUTY_EDGE):
+        raise LockError("pulses overlap")
+    high, low = [(0.0, vdd)], [(0.0, 0.0)]
+    for start in starts:
+        for time, level in ((start - DUTY_EDGE / 2, 0), (start + DUTY_EDGE / 2, 1),
+                            (start + DUTY_PULSE - DUTY_EDGE / 2, 1),
+                            (start + DUTY_PULSE + DUTY_EDGE / 2, 0)):
+            high.append((time, vdd * (1 - level)))
+            low.append((time, vdd * level))
+    return _pwl_expression(high), _pwl_expression(low)
+
+
+def mean_and_error(frequencies):
+    """Mean of the runs' frequencies and its standard error (zero for one run)."""
+    values = [_frequency(value, f"run {index} frequency") for index, value in enumerate(frequencies)]
+    if not values:
+        raise LockError("no run to average")
+    if len(values) == 1:
+        return values[0], 0.0
+    return float(np.mean(values)), float(np.std(values, ddof=1) / np.sqrt(len(values)))
+
+
+def duty_shift_pct(frequencies):
+    """Largest frequency difference among the duties, in % of the first (duty 0)."""
+    values = [_frequency(value, f"duty {index} frequency") for index, value in enumerate(frequencies)]
+    if len(values) < 2:
+        raise LockError("the duty shift needs two frequencies or more")
+    return 100.0 * (max(values) - min(values)) / values[0]
+
+
+def steered_frequency(sim, code, vdd, name, starts):
+    """Ring frequency over the counted window with pulse_gen steered at starts."""
+    stop = DUTY_SETTLE + DUTY_WINDOW
+    body = ring.bench_circuit(vdd, code, steer=steer_levels(starts, vdd)) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save p0 p4
+tran 1p {stop:.6e} 0 {ring.MAX_STEP:.3e}
+let vd = v(p0) - v(p4)
+wrdata duty.txt vd
+quit
+.endc
+"""
+    (sim.workdir / "duty.txt").unlink(missing_ok=True)
+    sim.run(name, body)
+    table = sim.table("duty.txt")
+    for key in ("time", "vd"):
+        if key not in table:
+            raise SimError(f"{name}: duty.txt has no column {key}")
+    return measure.frequency(table["time"], table["vd"], start=DUTY_SETTLE)
+
+
+def pulse_density(sim, code, vdd):
+    """Ring frequency, its standard error and the pulsed share of the counted time at each duty."""
+    stop = DUTY_SETTLE + DUTY_WINDOW
+    results = {}
+    for duty in DUTIES:
+        frequencies, pulsed = [], 0
+        for run in range(DUTY_RUNS if duty else 1):
+            starts = pulse_starts(duty, DUTY_START, stop, DUTY_SEED + run) if duty else []
+            name = f"lock_duty_{round(duty * 100):02d}_{code}_{run:02d}"
+            frequencies.append(steered_frequency(sim, code, vdd, name, starts))
+            pulsed += sum(1 for start in starts if start >= DUTY_SETTLE)
+        frequency, error = mean_and_error(frequencies)
+        results[duty] = {"frequency": frequency, "error": error,
+                         "drawn": pulsed * DUTY_PULSE / (len(frequencies) * DUTY_WINDOW)}
+    return results

@@ -53,7 +53,7 @@ def _controls(code, trim, high):
     return list(zip(names, levels))
 
 
-def bench_circuit(vdd, code=0, trim=0, alone=False):
+def bench_circuit(vdd, code=0, trim=0, alone=False, steer=None):
     """Bias, ring, ring_dac and an idle pulse_gen, each phase pair loaded by a replica stage.
 
     The bias block feeds ring_dac as in the lane, from a 50 uA reference into
@@ -62,7 +62,9 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     resistors, as edge_det holds them in the lane's calibration condition.
     With alone, the drawn block stands by itself: the 50 uA that the bias
     block copies goes straight into the DAC's input, and there is no CTLE
-    bias load.
+    bias load. steer, a pair of behavioural source expressions for
+    pulse_gen's b and bb inputs, replaces their agreeing level, so that a
+    and b disagree while b is low and bb high.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -88,8 +90,17 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     lines += [
         "Xdac   ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd_dac 0 ring_dac",
         "Xring  p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl rstb vdd_ring vss_ring ring",
-        "Xpulse agree edge agree edge injp injn ictlr vdd vss_pulse pulse_gen",
     ]
+    if steer is None:
+        lines.append("Xpulse agree edge agree edge injp injn ictlr vdd vss_pulse pulse_gen")
+    else:
+        lines += [
+            f"Bsteer     steer_s  0        V={steer[0]}",
+            f"Rsteer     steer_s  steer    {EDGE_RES:g}",
+            f"Bsteerb    steerb_s 0        V={steer[1]}",
+            f"Rsteerb    steerb_s steerb   {EDGE_RES:g}",
+            "Xpulse agree edge steer steerb injp injn ictlr vdd vss_pulse pulse_gen",
+        ]
 
     lines += phase_loads()
     return "\n".join(lines)
