@@ -4,7 +4,7 @@ Design notes
 
 Each note records a design failure met while building the lane, with its cause and the fix. The
 figures in notes 1 to 33 come from the schematic unless a figure names the extracted layout of the
-drawn block, and note 34 says for each figure which of the two it comes from. Notes 35 to 40 say
+drawn block, and note 34 says for each figure which of the two it comes from. Notes 35 to 41 say
 the same of their own figures, and note 35 concerns the training logic, whose figures come from
 the RTL in Icarus and from a quick synthesis. Where a note names no bench of the project, the
 figures come from block decks run while the block was designed, which are not kept in the project.
@@ -1099,3 +1099,69 @@ corner whichever way they are placed, so the signed-off lane runs unmetered agai
 note. The energy of each block was read from the metered runs that ran through: tt from the lane
 bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
 CI run of commit 5db9623 (a meter on each group). There is no figure at ff.
+
+
+41. Pulse density and the tested lock ranges
+============================================
+
+The model bench of commit 555b948 tries every lock search at its row's limit first, settles each
+PRBS7 trial for one pattern period and keeps the worst of four start phases, and measures the
+free-running ring at pulse duties of 0, 25 and 50 %. Its runs at tt and ss (`signoff sim
+signoff/tuslockrx.toml model --corner tt --out build/bench_tt`, and the same for ss; extracted
+ring, DAC and pulse generator with the schematic of the other blocks) miss the two new rows and the
+transistor PRBS7 row on the circuits of that commit, as the design review expects (section 6, E3, E7 and E16). No circuit was
+changed for this note, so it records no attempt.
+
+The lock figures of those two runs are given in the following table, with the transistor and model
+PRBS7 ranges side by side. The model now judges its ring edges by the same function and start
+phases as the transistor bench.
+
+=================================== ============= =============
+Figure                              tt (code 15)  ss (code 28)
+=================================== ============= =============
+1010 narrow, low and high side      10 and 14 %   6 and 8 %
+1010 wide, low and high side        10 and 8 %    6 and 6 %
+wide over narrow (at least 1.5)     0.8           1.0
+PRBS7 transistors, low and high     2.5, 1.875 %  2.5, 1.875 %
+PRBS7 model, low and high           2.61, 2.80 %  2.02, 2.31 %
+=================================== ============= =============
+
+Wide mode is no wider than narrow because the injection at the edge rate scales with sin(pi x
+pulse/UI), which is about the same for the narrow and the wide pulse (E3). At tt the wide search
+held 8 % on the high side and slipped once at 10 %, so the wide row is met there by a tested
+offset. On PRBS7 the fast side misses at both corners by wander, not by slips: at 2.5 % the first
+start phase wandered 0.292 UI at tt and 0.321 UI at ss against 0.25 UI.
+
+The ring frequency moves with the density of the injection pulses. Pulses of 400 ps were driven
+into pulse_gen at random gaps (24 runs of 400 ns a duty, seeds 16 to 39), with the results given in
+the following table. The error is the standard error of the mean over the runs.
+
+======== ======================== ========================
+Duty     tt                       ss
+======== ======================== ========================
+0 %      620.961 MHz              624.322 MHz
+25 %     616.438 MHz (+-0.079 %)  622.367 MHz (+-0.042 %)
+50 %     627.027 MHz (+-0.103 %)  626.190 MHz (+-0.080 %)
+Shift    1.71 %                   0.61 %
+======== ======================== ========================
+
+The edge held high against held low moves the ring by only 0.007 % at tt and 0.003 % at ss, so the
+movement comes with the pulses' switching and not with the static split. A duty of 25 %, near that
+of PRBS7 (a transition in about half the bits) with pulses of about 0.5 UI, slows the ring, which
+agrees with the narrow PRBS7 range that is smaller on the fast side. The fix is the redesign of the
+ring stage and pulse_gen that E16 asks for.
+
+Each pulse moves the ring's phase by up to the pull of one transition (about 0.1 UI at tt) at a
+random point of its cycle, so at tt one run of 400 ns scatters by 0.3 to 0.4 % at 25 % and by 0.5
+to 0.6 % at 50 % (standard deviation over the runs of either set). A second set of 24 runs at tt
+(seeds 116 to 139, the same decks run by a short script that is not kept) gave 616.599 MHz
+(+-0.061 %) and 626.614 MHz (+-0.125 %), within the two errors. An error well under 0.1 % at 50 % needs
+about 100 runs a duty, about two CPU-hours a corner, against the 33 and 36 CPU-minutes that the 48
+pulsed runs took at tt and ss on a loaded machine (cpu_seconds.txt of the two runs).
+
+The first version drove pulse_gen's b and bb inputs from PWL voltage sources. Five of eight such
+runs at tt stopped with a time step too small (2.5e-23 s) at one of the sources' corners, between
+0.27 and 0.77 us, with edges of 30 or 50 ps, and a sixth with .options minbreak=1e-13 (code 15, the
+bench's decks run by the same script). The sources are now behavioural (a pwl of time), which set
+no breakpoints, and the 144 pulsed runs of the two bench runs and the second set all ran through.
+
