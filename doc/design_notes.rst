@@ -1109,8 +1109,8 @@ PRBS7 trial for one pattern period and keeps the worst of four start phases, and
 free-running ring at pulse duties of 0, 25 and 50 %. Its runs at tt and ss (`signoff sim
 signoff/tuslockrx.toml model --corner tt --out build/bench_tt`, and the same for ss; extracted
 ring, DAC and pulse generator with the schematic of the other blocks) miss the two new rows and the
-transistor PRBS7 row on the circuits of that commit, as the design review expects (section 6, E3, E7 and E16). No circuit was
-changed for this note, so it records no attempt.
+transistor PRBS7 row on the circuits of that commit, as the design review expects (section 6, E3,
+E7 and E16). No circuit was changed for this note, so it records no attempt.
 
 The lock figures of those two runs are given in the following table, with the transistor and model
 PRBS7 ranges side by side. The model now judges its ring edges by the same function and start
@@ -1155,9 +1155,9 @@ Each pulse moves the ring's phase by up to the pull of one transition (about 0.1
 random point of its cycle, so at tt one run of 400 ns scatters by 0.3 to 0.4 % at 25 % and by 0.5
 to 0.6 % at 50 % (standard deviation over the runs of either set). A second set of 24 runs at tt
 (seeds 116 to 139, the same decks run by a short script that is not kept) gave 616.599 MHz
-(+-0.061 %) and 626.614 MHz (+-0.125 %), within the two errors. An error well under 0.1 % at 50 % needs
-about 100 runs a duty, about two CPU-hours a corner, against the 33 and 36 CPU-minutes that the 48
-pulsed runs took at tt and ss on a loaded machine (cpu_seconds.txt of the two runs).
+(+-0.061 %) and 626.614 MHz (+-0.125 %), within the two errors. An error well under 0.1 % at 50 %
+needs about 100 runs a duty, about two CPU-hours a corner, against the 33 and 36 CPU-minutes that
+the 48 pulsed runs took at tt and ss on a loaded machine (cpu_seconds.txt of the two runs).
 
 The first version drove pulse_gen's b and bb inputs from PWL voltage sources. Five of eight such
 runs at tt stopped with a time step too small (2.5e-23 s) at one of the sources' corners, between
