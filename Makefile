@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model frontend logic flow ilo crossed stage channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic flow ilo crossed density stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -77,6 +77,12 @@ stage: setup
 	  signoff sim benches/stage/stage.toml stage --corner $$corner --out build/stage/out_$$corner | tee build/stage/$$corner.txt; \
 	done
 	$(PYTHON) benches/stage/run.py table $(STAGE_CORNERS:%=build/stage/%.txt) | tee build/stage/table.txt
+
+density: layout
+	mkdir -p build/density
+	for corner in tt ss ff; do \
+	  signoff sim benches/density/density.toml density --corner $$corner --out build/density/out_$$corner | tee build/density/$$corner.txt; \
+	done
 
 channel: setup
 	$(PYTHON) channel/gen_channel.py
