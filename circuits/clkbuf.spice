@@ -30,17 +30,17 @@ Cw_in6 p6 vss 4.5f $ wire estimate
 Cw_in7 p7 vss 4.5f $ wire estimate
 Cw_ictl ictl vss 45f $ wire estimate
 
-* replica outputs: the wiring of a drawn ring phase, 25 fF (the mean of the
-* eight phases of the extracted ring, design note 34), so the replica delay
+* replica outputs: the wiring of a drawn ring phase, 18 fF (the mean of the
+* eight phases of the extracted ring, design note 43), so the replica delay
 * follows the ring's stage delay over corners
-Cw_rep0 rep0 vss 25f $ wire estimate
-Cw_rep1 rep1 vss 25f $ wire estimate
-Cw_rep2 rep2 vss 25f $ wire estimate
-Cw_rep3 rep3 vss 25f $ wire estimate
-Cw_rep4 rep4 vss 25f $ wire estimate
-Cw_rep5 rep5 vss 25f $ wire estimate
-Cw_rep6 rep6 vss 25f $ wire estimate
-Cw_rep7 rep7 vss 25f $ wire estimate
+Cw_rep0 rep0 vss 18f $ wire estimate
+Cw_rep1 rep1 vss 18f $ wire estimate
+Cw_rep2 rep2 vss 18f $ wire estimate
+Cw_rep3 rep3 vss 18f $ wire estimate
+Cw_rep4 rep4 vss 18f $ wire estimate
+Cw_rep5 rep5 vss 18f $ wire estimate
+Cw_rep6 rep6 vss 18f $ wire estimate
+Cw_rep7 rep7 vss 18f $ wire estimate
 
 * replica delay trim
 * A MIM load on each replica output lengthens the replica's delay, which

@@ -76,17 +76,17 @@ XMK6 enb en   vdd vdd sky130_fd_pr__pfet_01v8        w=0.84 l=0.15 ad=0.2436 as=
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* Each replica output carries the wiring of a drawn ring phase, 25 fF (the
-* mean of the eight phases of the extracted ring, design note 34), so the
+* Each replica output carries the wiring of a drawn ring phase, 18 fF (the
+* mean of the eight phases of the extracted ring, design note 43), so the
 * replica delays keep the ring's stage delay over corners.
-Cw_l1p  l1p  vss 25f $ wire estimate
-Cw_l1n  l1n  vss 25f $ wire estimate
-Cw_up   up   vss 25f $ wire estimate
-Cw_un   un   vss 25f $ wire estimate
-Cw_dp   dp   vss 25f $ wire estimate
-Cw_dn   dn   vss 25f $ wire estimate
-Cw_mp   mp   vss 25f $ wire estimate
-Cw_mn   mn   vss 25f $ wire estimate
+Cw_l1p  l1p  vss 18f $ wire estimate
+Cw_l1n  l1n  vss 18f $ wire estimate
+Cw_up   up   vss 18f $ wire estimate
+Cw_un   un   vss 18f $ wire estimate
+Cw_dp   dp   vss 18f $ wire estimate
+Cw_dn   dn   vss 18f $ wire estimate
+Cw_mp   mp   vss 18f $ wire estimate
+Cw_mn   mn   vss 18f $ wire estimate
 * the four pairs run about 40 um to pulse_gen, at 0.1 fF/um with a margin of 1.5
 Cw_a    a    vss 6f   $ wire estimate
 Cw_ab   ab   vss 6f   $ wire estimate
