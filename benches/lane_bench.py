@@ -302,9 +302,11 @@ def main():
     if arguments.bench == "probe" and arguments.code is None:
         parser.error("the probe bench needs --code")
     try:
-        # The drawn block's bench loads its phases with clkbuf's first stage,
-        # which is not drawn, so it includes that schematic itself.
-        includes = [ROOT / "circuits" / "ring_stage.spice"] if arguments.bench == "ilo" else []
+        # The drawn block's bench loads its phases with clkbuf's first stage
+        # and biases its loads with swing_bias, neither of them drawn, so it
+        # includes those schematics itself.
+        includes = [ROOT / "circuits" / f"{cell}.spice" for cell in ("ring_stage", "swing_bias")
+                    if arguments.bench == "ilo"]
         sim = Sim.from_environment(includes)
         vdd = corner_vdd()
         if arguments.bench == "model":

@@ -35,8 +35,7 @@ XMB3  injp b    nb  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMB4  injn bb   nb  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wiring
-* pulse_gen abuts the ring's injected tails; the drawn block gave about 15 fF
-* on each (design note 34), estimated here until it is drawn again.
-Cw_injp injp vss 15f $ wire estimate
-Cw_injn injn vss 15f $ wire estimate
+* pulse_gen is drawn (layout/ilo.py) and abuts the ring's right edge, where
+* the ring's own injp and injn lines end; both come from the extracted
+* layout, so this schematic carries no wire estimate.
 .ends pulse_gen

@@ -49,17 +49,6 @@ XMS7 p7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
-* The phases carry the mean wiring of the previous drawn ring (25 fF each,
-* design note 34) and each injected tail its 35 fF, until the ring is drawn
-* again.
-Cw_p0 p0 vss 25f $ wire estimate
-Cw_p1 p1 vss 25f $ wire estimate
-Cw_p2 p2 vss 25f $ wire estimate
-Cw_p3 p3 vss 25f $ wire estimate
-Cw_p4 p4 vss 25f $ wire estimate
-Cw_p5 p5 vss 25f $ wire estimate
-Cw_p6 p6 vss 25f $ wire estimate
-Cw_p7 p7 vss 25f $ wire estimate
-Cw_injp injp vss 20f $ wire estimate
-Cw_injn injn vss 20f $ wire estimate
+* The ring is drawn (layout/ilo.py); its wiring comes from the extracted
+* layout, so this schematic carries no wire estimate.
 .ends ring

@@ -62,8 +62,8 @@ TRUNK_GAP = 0.40
 GRID = 0.005
 
 # Finger counts that follow the schematics (LVS holds the two together):
-# the ring_stage tail, the injected stage's tail, and pulse_gen's step source.
-TAIL, TAIL_INJ, STEP = 9, 6, 6
+# half-unit fingers of the ring_stage tail and of the injected stage's tail.
+TAIL, TAIL_INJ = 6, 4
 
 
 def snap(v):
@@ -209,15 +209,16 @@ class Segment:
 class Row:
     """One device row: tap at local y = 0, fingers above it, channel beyond.
 
-    kind is 'n' or 'p'; flip mirrors the row below its tap."""
+    kind is 'n' or 'p'; flip mirrors the row below its tap. Tracks follow
+    the nets in the order the segments name them, after those in first."""
 
-    def __init__(self, kind, segments, pitch=TRACK_PITCH):
+    def __init__(self, kind, segments, pitch=TRACK_PITCH, first=()):
         self.kind, self.segments, self.pitch = kind, segments, pitch
         self.body = "vss" if kind == "n" else "vdd"
         self.wmax = max(s.w for s in segments)
         self.yd = TAP_H / 2 + TAP_GAP
         self.yb = self.yd + self.wmax + BUS_GAP
-        nets = []
+        nets = list(first)
         for s in segments:
             for n in [s.gate] + s.cols:
                 if n is not None and n != self.body and n not in nets:
@@ -446,65 +447,82 @@ class Cell(Drawing):
 # ---------------------------------------------------------------------------
 # pulse_gen
 # ---------------------------------------------------------------------------
-HALF_NETS = ["ibias", "s1", "a", "na", "b", "bb", "injp", "injn", "vss"]
+HALF_NETS = ["ibias", "s1", "s2", "sx", "wide", "wideb", "a", "na", "b", "bb", "injp", "injn", "injx",
+             "vdd", "vss"]
 
 
-def draw_pulse_half():
-    """The a side of pulse_gen: half the step source, the first-level switch
-    on a, the two second-level switches from its drain na, and the gate load
-    of b. The ab side is this cell mirrored, with ab, nb and the roles of b
-    and bb exchanged, which is the symmetry of the circuit."""
-    assert STEP % 2 == 0, "each half holds half the step source"
-    c = Cell("pulse_half")
-    src = Row("n", [Segment("ibias", chain([("vss", "s1", STEP // 2)]), 4, 2)])
-    lvl1 = Row("n", [Segment("a", chain([("s1", "na", 2)]), 4, 0.15)])
+def draw_pulse_half(inverter, x_from=None, top=None):
+    """The a side of pulse_gen: a narrow and a wide step unit, the first-level
+    switch on a, the two second-level switches from its drain na, half of
+    the wide mode switch, and a narrow-mode unit on its own switch to injx.
+    The ab side is this cell mirrored, with ab, nb and the roles of b and bb
+    exchanged, which is the symmetry of the steering. injx is injp on the a
+    side and injn on the ab side, which is the symmetry of the narrow-mode
+    units. The wideb inverter stands on the a side only, above the rows that
+    the two sides share."""
+    c = Cell("pulse_half" + ("_inv" if inverter else ""))
+    src = Row("n", [Segment("ibias", ["s1", "vss", "s2", None, "vss", "sx"], 2, 2)])
+    lvl1 = Row("n", [Segment("a", chain([("s1", "na", 1)]), 4, 0.15),
+                     Segment("wide", chain([("s1", "s2", 1)]), 1, 0.15),
+                     Segment("wideb", chain([("sx", "injx", 1)]), 2, 0.15)])
     c.pair(src, lvl1)
-    lvl2 = Row("n", [Segment("bb", chain([("injp", "na", 1)]), 1, 0.15),
-                     Segment("b", chain([("na", "injn", 1)]), 1, 0.15)])
-    load = Row("n", [Segment("b", chain([("vss", "vss", 2)]), 3, 0.15)])
-    c.pair(lvl2, load)
-    c.trunks(HALF_NETS, keep=HALF_NETS, pack=False)
+    # injp beside bb and injn beside b, as the mirrored half has them
+    lvl2 = Row("n", [Segment("bb", chain([("injp", "na", 1)]), 2, 0.15),
+                     Segment("b", chain([("na", "injn", 1)]), 2, 0.15)], first=["injp"])
+    if inverter:
+        c.pair(lvl2, Row("n", [Segment("wide", chain([("wideb", "vss", 1)]), 0.42, 0.15)]))
+        c.pair(None, Row("p", [Segment("wide", chain([("wideb", "vdd", 1)]), 0.84, 0.15)]))
+    else:
+        c.pair(lvl2, None)
+    if top is not None:
+        c.top = top
+    c.trunks(HALF_NETS, keep=HALF_NETS, x_from=x_from, pack=False)
+    c.wells_draw()
     return c
 
 
 def draw_pulse_gen():
     """Two mirrored halves with their trunks facing each other.
 
-    The XOR steering is symmetric under exchanging a with ab, na with nb and
-    b with bb, and the drawing keeps that symmetry: the ab half is the a half
-    mirrored, and each net shared by the halves (the step source's gate and
-    drain, b and bb, injp, injn, vss) joins them on a metal4 strap that is
-    symmetric about the middle. So na and nb, and the paths to injp and
+    Each net shared by the halves joins them on a metal4 strap that is
+    symmetric about the middle, so na and nb, and the paths to injp and
     injn, carry the same wiring, and the ring runs at one frequency whichever
-    tail the step takes (the ring_shift rows)."""
-    h = draw_pulse_half()
+    tail the step takes (the ring_shift rows). The two injx trunks rise to
+    the same height, past the injp and injn straps, and each takes its own."""
+    right = draw_pulse_half(True).right
+    ha = draw_pulse_half(True, right)
+    hb = draw_pulse_half(False, right, ha.top)
     gap = 1.0
-    xm = 2 * h.width + gap            # the mirror origin
+    xm = 2 * ha.width + gap            # the mirror origin
     c = Cell("pulse_gen")
-    c.cell.add(gdstk.Reference(h.cell, (0, 0)))
-    c.cell.add(gdstk.Reference(h.cell, (xm, 0), rotation=np.pi, x_reflection=True))
-    left = {n: h.xs[n] for n in HALF_NETS}
-    right = {n: xm - h.xs[n] for n in HALF_NETS}
-    # nets of the mirrored half: a -> ab, na -> nb, b <-> bb
+    c.cell.add(gdstk.Reference(ha.cell, (0, 0)))
+    c.cell.add(gdstk.Reference(hb.cell, (xm, 0), rotation=np.pi, x_reflection=True))
+    left = {n: ha.xs[n] for n in HALF_NETS}
+    right = {n: xm - hb.xs[n] for n in HALF_NETS}
+
+    # nets of the mirrored half: a -> ab, na -> nb, b <-> bb, injx -> injn
     swap = {"b": "bb", "bb": "b"}
     # b and bb side by side, the two tails kept apart by vss, 2 um a strap
-    straps = ["b", "bb", "s1", "ibias", "injp", "vss", "injn"]
-    y = h.top + 1.0
+    straps = ["b", "bb", "s1", "ibias", "injp", "vss", "injn", "s2", "wide", "wideb", "vdd"]
+    ys = {}
+    y = ha.top + 1.0
     for net in straps:
         xa, xb = left[net], right[swap.get(net, net)]
         for x, src in ((xa, net), (xb, swap.get(net, net))):
             w = SUPPLY_W if src in ("vdd", "vss") else TRUNK_W
-            c.box(M3, x - w / 2, h.top, x + w / 2, y + 0.3)
+            c.box(M3, x - w / 2, ha.top, x + w / 2, y + 0.3)
             c.via3(x, y)
         c.box(M4, min(xa, xb) - 0.2, y - 0.25, max(xa, xb) + 0.2, y + 0.25)
         c.label(M4, net, xm / 2, y)
+        ys[net] = y
         y += 2.0
-    c.label(M3, "a", left["a"], h.top - 1.0)
-    c.label(M3, "ab", right["a"], h.top - 1.0)
-    # vdd is a port of the circuit that no device of pulse_gen uses
-    c.box(M4, xm / 2 - 1.0, y - 0.25, xm / 2 + 1.0, y + 0.25)
-    c.label(M4, "vdd", xm / 2, y)
-    c.top = y + 0.5
+    y_injx = max(ys["injp"], ys["injn"])
+    for x, net in ((left["injx"], "injp"), (right["injx"], "injn")):
+        c.box(M3, x - TRUNK_W / 2, ha.top, x + TRUNK_W / 2, y_injx + 0.3)
+        c.via3(x, ys[net])
+    c.label(M3, "a", left["a"], ha.top - 1.0)
+    c.label(M3, "ab", right["a"], ha.top - 1.0)
+    c.top = y - 1.5
     return c
 
 
@@ -614,51 +632,45 @@ def draw_ring_dac():
 # ---------------------------------------------------------------------------
 # ring
 # ---------------------------------------------------------------------------
-# Trunk columns of a stage in the bottom row of the ring (left to right),
-# and the columns that a top-row stage gives the same nets, so that each
-# vertical hop (stage 1 to 2, stage 3 to 0) is one straight metal3 trunk.
 # Trunk columns of a stage, left to right: each phase trunk has a quiet one
-# (the start-up gates, ictl) or a neighbouring phase of the same hop beside it.
-STAGE_NETS = ["tail", "gb", "inp", "ga", "outp", "ictl", "outn", "inn", "vdd", "vss"]
+# (the start-up gates, ictl, vbl) or a neighbouring phase of the same hop
+# beside it.
+STAGE_NETS = ["tail", "gb", "inp", "ga", "outp", "ictl", "outn", "vbl", "inn", "vdd", "vss"]
 STAGE_PITCH = 1.0   # metal2 tracks of a stage: 0.74 um apart, against the 0.24 of the DAC
 STAGE_GAP = 1.0     # metal3 trunks of a stage: 1 um apart
 
 
 def draw_stage(injected, x_from=None):
-    """One delay cell: input pair and tail on one tap, the p loads on a
-    second, the start-up devices on a third.
+    """One delay cell: the start-up devices and the triode loads on one tap,
+    the input pair and the tail on another.
 
     The phase nets are the ring's load, so the rows end flush at the trunks
-    and their tracks stay short: the loads stand in two rows (diode and cross
-    device of each gate net together), and the tracks and trunks of a stage
-    are spaced wider than the DAC's. Both kinds have the same outline: the
-    injected one has dummies in place of the tail fingers that pulse_gen's
-    step stands for, so all four stages load their phases alike."""
+    and the tracks and trunks of a stage are spaced wider than the DAC's.
+    Both kinds have the same outline: the injected one has dummies in place
+    of the tail fingers that pulse_gen's step stands for, so all four stages
+    load their phases alike."""
     c = Cell("ilo_stage" + ("_inj" if injected else ""))
     if injected:
         spare = TAIL - TAIL_INJ
-        tail = [Segment("ictl", chain([("vss", "tail", TAIL_INJ)]), 4, 2, dummies=True),
-                Segment("vss", ["vss"] * (spare + 1), 4, 2)]
+        tail = [Segment("ictl", chain([("vss", "tail", TAIL_INJ)]), 2, 2, dummies=True),
+                Segment("vss", ["vss"] * (spare + 1), 2, 2)]
     else:
-        tail = [Segment("ictl", chain([("vss", "tail", TAIL)]), 4, 2, dummies=True)]
-    pair = [Segment("inp", chain([("tail", "outn", 2)]), 2, 0.15, True),
-            Segment("inn", chain([("tail", "outp", 2)]), 2, 0.15, True)]
-    rows = [Row("n", tail, STAGE_PITCH), Row("n", pair, STAGE_PITCH)]
-    loadn = [Segment("outn", chain([("vdd", "outn", 4)]), 4, 0.35, True),
-             Segment("outn", chain([("vdd", "outp", 2)]), 5, 0.35, True)]
-    loadp = [Segment("outp", chain([("vdd", "outn", 2)]), 5, 0.35, True),
-             Segment("outp", chain([("vdd", "outp", 4)]), 4, 0.35, True)]
+        tail = [Segment("ictl", chain([("vss", "tail", TAIL)]), 2, 2, dummies=True)]
+    pair = [Segment("inp", chain([("tail", "outn", 2)]), 4, 0.15, True),
+            Segment("inn", chain([("tail", "outp", 2)]), 4, 0.15, True)]
+    loads = [Segment("vbl", chain([("outn", "vdd", 1), ("vdd", "outp", 1)]), 3.5, 0.35, True)]
     start = [Segment("ga", chain([("vdd", "outp", 1)]), 1, 0.15),
              Segment("gb", chain([("vdd", "outn", 1)]), 1, 0.15)]
-    rows += [Row("p", loadn, STAGE_PITCH), Row("p", loadp, STAGE_PITCH), Row("p", start, STAGE_PITCH)]
+    rows = [Row(kind, segs, STAGE_PITCH) for kind, segs in
+            [("p", start), ("p", loads), ("n", pair), ("n", tail)]]
     right = max(r.length for r in rows)
+
     # from the outer edge inwards: start-up, loads, input pair, tail; the
     # tail and the input gates face the middle band, so the injected tails
     # and the gate trunks stay short
-    c.pair(None, rows[4], right=right)
-    c.pair(rows[2], rows[3], right=right)
+    c.pair(rows[0], rows[1], right=right)
     c.space(1.0)
-    c.pair(rows[1], rows[0], right=right)
+    c.pair(rows[2], rows[3], right=right)
     c.trunks(STAGE_NETS, keep=STAGE_NETS, x_from=x_from, pack=False, gap=STAGE_GAP)
     c.wells_draw()
     return c
@@ -677,7 +689,7 @@ def draw_ring():
     longest. Stage k drives p_k and p_k+4; its tail is injn for stage 1 and
     injp for stage 3, which reach the right edge, where pulse_gen abuts, on
     metal4 lines of the same length in the middle band, kept 1.5 um or more
-    from the supply and ictl lines."""
+    from the supply and bias lines (ictl, vbl)."""
     right = max(draw_stage(inj).right for inj in (False, True))
     cells = {inj: draw_stage(inj, right) for inj in (False, True)}
     ws = max(c.width for c in cells.values())
@@ -695,8 +707,8 @@ def draw_ring():
               dict(inp="p1", inn="p5", outp="p2", outn="p6")),
              (True, (0.0, yt), False, True,
               dict(inp="p2", inn="p6", outp="p3", outn="p7", tail="injp"))]
-    lines = {"vss": (ymid - 5.0, 1.6), "injn": (ymid - 2.4, 0.5), "ictl": (ymid, 0.5),
-             "injp": (ymid + 2.4, 0.5), "vdd": (ymid + 5.0, 1.6)}
+    lines = {"vss": (ymid - 5.1, 1.6), "injn": (ymid - 2.5, 0.5), "ictl": (ymid - 0.4, 0.4),
+             "vbl": (ymid + 0.4, 0.4), "injp": (ymid + 2.5, 0.5), "vdd": (ymid + 5.1, 1.6)}
     for net, (y, w) in lines.items():
         if net in ("injn", "injp"):
             continue     # drawn below, from their tail trunks to the right edge
@@ -707,7 +719,8 @@ def draw_ring():
         st = cells[inj]
         c.cell.add(gdstk.Reference(st.cell, (x0, y0), rotation=np.pi if mx else 0.0, x_reflection=mx != my))
         for net in STAGE_NETS:
-            top = nets.get(net, {"ictl": "ictl", "vdd": "vdd", "vss": "vss", "gb": "vdd", "ga": "vdd"}.get(net))
+            top = nets.get(net, {"ictl": "ictl", "vbl": "vbl", "vdd": "vdd", "vss": "vss",
+                                 "gb": "vdd", "ga": "vdd"}.get(net))
             if top is None:
                 continue
             xt = x0 - st.xs[net] if mx else x0 + st.xs[net]
@@ -740,7 +753,7 @@ def draw_ring():
         c.label(M4, net, (xa + xb) / 2, y)
     # vertical hops: trunks into the middle band and a metal2 jog there; the
     # left ones are the right ones turned, at the turned heights
-    jogs = {"p1": ymid - 0.7, "p5": ymid + 0.7, "p3": ymid + 0.7, "p7": ymid - 0.7}
+    jogs = {"p1": ymid - 0.9, "p5": ymid + 0.9, "p3": ymid + 0.9, "p7": ymid - 0.9}
     spans = {net: abs(ends[net][0][0] - ends[net][1][0]) for net in jogs}
     longest = max(spans.values())
     for net, y in jogs.items():

@@ -61,8 +61,8 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     runs from the DAC copy bias, and its phase pairs are held agreeing through
     resistors, as edge_det holds them in the lane's calibration condition.
     With alone, the drawn block stands by itself: the 50 uA that the bias
-    block copies goes straight into the DAC's input, and there is no CTLE
-    bias load.
+    block copies goes straight into the DAC's input and into swing_bias, and
+    there is no CTLE bias load.
     """
     _check_code(code, trim)
     vdd = _check_vdd(vdd)
@@ -82,7 +82,8 @@ def bench_circuit(vdd, code=0, trim=0, alone=False):
     ]
     lines += [f"V{name:<9} {name:<8} 0        {level:.4f}" for name, level in _controls(code, trim, vdd)]
     if alone:
-        lines += ["Vref   iref     ib_dac   0"]
+        lines += ["Vref   iref     ib_dac   0",
+                  f"Iring  vdd      ib_ring  {REFERENCE_CURRENT:g}"]
     else:
         lines += ["Xbias  iref ib_ctle ib_ring ib_dac vdd_bias 0 bias", CTLE_BIAS_LOAD]
     lines += [
