@@ -447,7 +447,8 @@ class Cell(Drawing):
 # ---------------------------------------------------------------------------
 # pulse_gen
 # ---------------------------------------------------------------------------
-HALF_NETS = ["ibias", "s1", "s2", "sx", "wide", "wideb", "a", "na", "b", "bb", "injp", "injn", "injx",
+# Each tail trunk (injp, injn, injx) stands between two quiet ones.
+HALF_NETS = ["ibias", "s1", "sx", "a", "na", "b", "bb", "wide", "injp", "wideb", "injn", "s2", "injx",
              "vdd", "vss"]
 
 
@@ -466,9 +467,10 @@ def draw_pulse_half(inverter, x_from=None, top=None):
                      Segment("wide", chain([("s1", "s2", 1)]), 1, 0.15),
                      Segment("wideb", chain([("sx", "injx", 1)]), 2, 0.15)])
     c.pair(src, lvl1)
-    # injp beside bb and injn beside b, as the mirrored half has them
+    # the two tails on the outer tracks, which no other column crosses
     lvl2 = Row("n", [Segment("bb", chain([("injp", "na", 1)]), 2, 0.15),
-                     Segment("b", chain([("na", "injn", 1)]), 2, 0.15)], first=["injp"])
+                     Segment("b", chain([("na", "injn", 1)]), 2, 0.15)],
+               first=["bb", "na", "b", "injp", "injn"])
     if inverter:
         c.pair(lvl2, Row("n", [Segment("wide", chain([("wideb", "vss", 1)]), 0.42, 0.15)]))
         c.pair(None, Row("p", [Segment("wide", chain([("wideb", "vdd", 1)]), 0.84, 0.15)]))
