@@ -1099,3 +1099,120 @@ corner whichever way they are placed, so the signed-off lane runs unmetered agai
 note. The energy of each block was read from the metered runs that ran through: tt from the lane
 bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
 CI run of commit 5db9623 (a meter on each group). There is no figure at ff.
+
+43. The drawn block on the triode-load ring stage
+=================================================
+
+layout/ilo.py draws the ring stage with triode loads, its half-unit tails and the pulse generator
+with a wide mode. A stage now holds two row pairs: the start-up devices and the two loads (gate
+vbl) on one tap, and the input pair (two w=4 fingers a side) and the six w=2 l=2 tail fingers on
+the other. The injected stages draw four tail fingers and two shorted dummies in place of the
+other two, so all four stages keep one outline and one load on every phase. vbl runs on a metal4
+line in the middle band beside ictl. Each half of pulse_gen holds a narrow and a wide step unit,
+the first-level switch, the two second-level switches, half of the wide-mode switch (w=1) and a
+narrow-mode unit with its switch. Its drain injx joins injp on the a side and injn on the ab side,
+and the wideb inverter stands on the a side only.
+
+The failures met on the way, each with its fix:
+
+- Ports without labels. The first extraction of the stage15 drawing against the new schematics
+  stopped at LVS: vbl had no label in the ring and wide none in pulse_gen (`signoff extract
+  layout/extract.toml ring pulse_gen` at commit 2a19ac4). Both cells were redrawn as above.
+- Ideal elements. The redrawn ring and pulse_gen then failed LVS because their schematics still
+  held the wire estimates (Cw_p0 to Cw_p7, Cw_injp and Cw_injn), which can't be drawn (`signoff run
+  signoff/tuslockrx_ilo.toml --only drc,lvs,pex`, working tree before commit d745a1c). The
+  estimates were removed, and the extracted wiring stands in for them.
+- Bench ilo at tt. The first run stopped at its first deck with "unknown subckt: xswing"
+  (ngspice), because the bench includes the schematics of the blocks it does not draw and
+  swing_bias was not among them. Reading the deck showed that the block alone also left ib_ring
+  without a source. The bench now includes swing_bias and feeds it 50 uA, as it feeds the DAC.
+- Injected tails of unequal load in pulse_gen. The injp and injn wiring is summed from Magic's
+  extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen`, working tree, the
+  first three drawings not kept), as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 14 14 14
+
+   * - Drawing of pulse_gen
+     - injp (fF)
+     - injn (fF)
+     - injp to injn (fF)
+   * - First, injp trunk beside bb and injn
+     - 28.50
+     - 23.01
+     - 7.97
+   * - injp on the first track of the second-level row
+     - 26.69
+     - 22.96
+     - 7.83
+   * - Tails on the last two tracks, their straps side by side
+     - 28.24
+     - 22.94
+     - 10.91
+   * - Each tail trunk between two quiet ones, vss strap between the tail straps (commit d4d086d)
+     - 29.35
+     - 28.56
+     - 4.22
+
+The difference came from the metal3 trunks of the half, which run its whole height: the injp
+trunk stood beside bb and injn, and injn beside injx. Every tail trunk now stands between two
+static nets (wide, wideb, s2 or vdd).
+
+All three cells passed the KLayout deck and Magic's full rules at each redraw, and the planted
+DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of ring_dac
+(`signoff run signoff/tuslockrx_ilo.toml --only drc,lvs,pex` and `--only faults`, commit
+d4d086d). The extracted wiring of the final block is given in the following table (Magic,
+capacitance only, every capacitor that touches the net summed, `signoff extract` at commit
+d4d086d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Cell
+     - Wiring (fF)
+   * - p0 to p7
+     - ring
+     - 17.72, 17.36, 17.72, 19.03, 19.39, 20.25, 19.39, 18.41
+   * - injn, injp
+     - ring
+     - 19.46, 19.48
+   * - injn, injp
+     - pulse_gen
+     - 28.56, 29.35
+   * - ictl, vbl
+     - ring
+     - 60.20, 38.75
+   * - vbp
+     - ring_dac
+     - 977.90
+
+The block alone meets its range at every corner, as given in the following table (bench ilo,
+`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit d4d086d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Code (error)
+     - Codes to spare
+     - Code 0 (MHz)
+     - Code 31 (MHz)
+   * - tt
+     - 11 (-0.77 %)
+     - 11
+     - 516.56
+     - 866.99
+   * - ss
+     - 17 (-0.03 %)
+     - 14
+     - 471.86
+     - 790.62
+   * - ff
+     - 6 (-0.33 %)
+     - 6
+     - 562.35
+     - 954.05

@@ -41,6 +41,11 @@ def test_mirror_rows_spread_each_output_over_the_rows():
         assert abs(drains.count("a") - drains.count("b")) <= 1
 
 
+def test_row_tracks_put_first_nets_ahead():
+    segments = [ilo.Segment("bb", ["injp", "na"], 2, 0.15), ilo.Segment("b", ["na", "injn"], 2, 0.15)]
+    assert ilo.Row("n", segments).tracks == ["bb", "injp", "na", "b", "injn"]
+    assert ilo.Row("n", segments, first=["injp"]).tracks == ["injp", "bb", "na", "b", "injn"]
+
 def test_merge_sums_junctions_and_keeps_capacitors():
     text = "\n".join([
         ".subckt x d s g b",

@@ -189,6 +189,15 @@ def test_bench_feeds_the_dac_from_the_bias_block():
                if name.startswith("XM"))
 
 
+
+def test_alone_bench_feeds_the_dac_and_swing_bias_without_the_bias_block():
+    text = ring.bench_circuit(1.8, code=5, alone=True)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert "Xbias" not in lines
+    assert lines["Vref"][1:3] == ["iref", "ib_dac"]
+    assert lines["Iring"][1:3] == ["vdd", "ib_ring"] and float(lines["Iring"][3]) == pytest.approx(50e-6)
+    assert lines["Xswing"][1] == "ib_ring"
+
 # ----------------------------------------------------------------------------
 # Operating point from a stand-in simulator
 # ----------------------------------------------------------------------------
