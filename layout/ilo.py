@@ -378,11 +378,12 @@ class Cell(Drawing):
         self.top += dy
 
     # -- trunks -----------------------------------------------------------
-    def trunks(self, order, wide=("vdd", "vss"), x_from=None, keep=(), pack=True, gap=TRUNK_GAP):
+    def trunks(self, order, wide=("vdd", "vss"), x_from=None, keep=(), pack=True, gap=TRUNK_GAP, apart=()):
         """Vertical metal3 trunks right of the rows; every track and tap rail
         reaches its own. Nets whose spans in y do not meet share a column
         (left-edge packing, unless pack is false); those in keep run up to
-        the cell's top edge. Returns {net: x centre}."""
+        the cell's top edge, and those in apart keep 1 um more from their
+        neighbours. Returns {net: x centre}."""
         spans = {n: [] for n in order}
         for (net, y), _ in self.ends.items():
             if net not in spans:
@@ -408,9 +409,10 @@ class Cell(Drawing):
                     col[2] = hi
                     break
             else:
+                x += 1.0 if net in apart else 0.0
                 xs[net] = x + w / 2
                 columns.append([xs[net], w, hi])
-                x += w + gap
+                x += w + gap + (1.0 if net in apart else 0.0)
             self.box(M3, xs[net] - w / 2, lo, xs[net] + w / 2, hi)
         for (net, y), xlist in self.ends.items():
             self.box(M2, min(xlist) - 0.16, y - TRACK_W / 2, xs[net], y + TRACK_W / 2)
@@ -470,7 +472,7 @@ def draw_pulse_half(inverter, x_from=None, top=None):
     # the two tails on the outer tracks, which no other column crosses
     lvl2 = Row("n", [Segment("bb", chain([("injp", "na", 1)]), 2, 0.15),
                      Segment("b", chain([("na", "injn", 1)]), 2, 0.15)],
-               first=["bb", "na", "b", "injp", "injn"])
+               1.0, first=["bb", "na", "b", "injp", "injn"])
     if inverter:
         c.pair(lvl2, Row("n", [Segment("wide", chain([("wideb", "vss", 1)]), 0.42, 0.15)]))
         c.pair(None, Row("p", [Segment("wide", chain([("wideb", "vdd", 1)]), 0.84, 0.15)]))
@@ -478,7 +480,7 @@ def draw_pulse_half(inverter, x_from=None, top=None):
         c.pair(lvl2, None)
     if top is not None:
         c.top = top
-    c.trunks(HALF_NETS, keep=HALF_NETS, x_from=x_from, pack=False)
+    c.trunks(HALF_NETS, keep=HALF_NETS, x_from=x_from, pack=False, apart=("injp", "injn", "injx"))
     c.wells_draw()
     return c
 
@@ -504,8 +506,8 @@ def draw_pulse_gen():
 
     # nets of the mirrored half: a -> ab, na -> nb, b <-> bb, injx -> injn
     swap = {"b": "bb", "bb": "b"}
-    # b and bb side by side, the two tails kept apart by vss, 2 um a strap
-    straps = ["b", "bb", "s1", "ibias", "injp", "vss", "injn", "s2", "wide", "wideb", "vdd"]
+    # the two tails lowest, kept apart by vss, then b and bb side by side, 2 um a strap
+    straps = ["injp", "vss", "injn", "b", "bb", "s1", "ibias", "s2", "wide", "wideb", "vdd"]
     ys = {}
     y = ha.top + 1.0
     for net in straps:
@@ -514,6 +516,9 @@ def draw_pulse_gen():
             w = SUPPLY_W if src in ("vdd", "vss") else TRUNK_W
             c.box(M3, x - w / 2, ha.top, x + w / 2, y + 0.3)
             c.via3(x, y)
+        if net in ("injp", "injn"):
+            # both tail straps as long as the longer, so they cross the same trunks
+            xa, xb = min(left["injp"], left["injn"]), max(right["injp"], right["injn"])
         c.box(M4, min(xa, xb) - 0.2, y - 0.25, max(xa, xb) + 0.2, y + 0.25)
         c.label(M4, net, xm / 2, y)
         ys[net] = y
