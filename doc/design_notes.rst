@@ -1115,7 +1115,7 @@ and the wideb inverter stands on the a side only.
 
 The failures met on the way, each with its fix:
 
-- Ports without labels. The first extraction of the stage15 drawing against the new schematics
+- Ports without labels. The first extraction of the previous drawing against the new schematics
   stopped at LVS: vbl had no label in the ring and wide none in pulse_gen (`signoff extract
   layout/extract.toml ring pulse_gen` at commit 2a19ac4). Both cells were redrawn as above.
 - Ideal elements. The redrawn ring and pulse_gen then failed LVS because their schematics still
@@ -1127,8 +1127,8 @@ The failures met on the way, each with its fix:
   swing_bias was not among them. Reading the deck showed that the block alone also left ib_ring
   without a source. The bench now includes swing_bias and feeds it 50 uA, as it feeds the DAC.
 - Injected tails of unequal load in pulse_gen. The injp and injn wiring is summed from Magic's
-  extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen`, working tree, the
-  first three drawings not kept), as given in the following table.
+  extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen` on the working tree;
+  the drawings that name no commit were not kept), as given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1154,17 +1154,30 @@ The failures met on the way, each with its fix:
      - 29.35
      - 28.56
      - 4.22
+   * - Tail straps lowest, tail trunks 1 um further from their neighbours
+     - 21.71
+     - 19.87
+     - 4.90
+   * - Tail straps of equal length, second-level tracks 1 um apart (commit 8123ee7)
+     - 20.16
+     - 20.48
+     - 3.38
 
-The difference came from the metal3 trunks of the half, which run its whole height: the injp
-trunk stood beside bb and injn, and injn beside injx. Every tail trunk now stands between two
-static nets (wide, wideb, s2 or vdd).
+The difference came first from the metal3 trunks of the half, which run its whole height: the
+injp trunk stood beside bb and injn, and injn beside injx. Every tail trunk now stands between two
+static nets (wide, wideb, s2 or vdd), 1.4 um from each. With the tail straps lowest the trunks
+got shorter, but the injp strap, which ends on trunks farther out, crossed more trunks than the
+injn strap, and the injp track lay beside the b track. Both tail straps are now drawn to the
+longer one's length, and the second-level row has its tracks 1 um apart. The injected tails then
+carry 39.6 and 40.0 fF of wiring in the ring and pulse_gen together, against 34.7 fF on the
+previous block (note 34), because pulse_gen gained the two narrow-mode branches.
 
 All three cells passed the KLayout deck and Magic's full rules at each redraw, and the planted
 DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of ring_dac
-(`signoff run signoff/tuslockrx_ilo.toml --only drc,lvs,pex` and `--only faults`, commit
-d4d086d). The extracted wiring of the final block is given in the following table (Magic,
-capacitance only, every capacitor that touches the net summed, `signoff extract` at commit
-d4d086d).
+(`signoff run signoff/tuslockrx_ilo.toml --only drc,lvs,pex` and `--only faults`, commits
+d4d086d and 8123ee7). The extracted wiring of the final block is given in the following table
+(Magic, capacitance only, every capacitor that touches the net summed, `make layout` at commit
+8123ee7).
 
 .. list-table::
    :header-rows: 1
@@ -1181,7 +1194,7 @@ d4d086d).
      - 19.46, 19.48
    * - injn, injp
      - pulse_gen
-     - 28.56, 29.35
+     - 20.48, 20.16
    * - ictl, vbl
      - ring
      - 60.20, 38.75
@@ -1190,7 +1203,7 @@ d4d086d).
      - 977.90
 
 The block alone meets its range at every corner, as given in the following table (bench ilo,
-`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit d4d086d).
+`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit 8123ee7).
 
 .. list-table::
    :header-rows: 1
@@ -1202,17 +1215,17 @@ The block alone meets its range at every corner, as given in the following table
      - Code 0 (MHz)
      - Code 31 (MHz)
    * - tt
-     - 11 (-0.77 %)
+     - 11 (-0.21 %)
      - 11
-     - 516.56
-     - 866.99
+     - 519.48
+     - 871.89
    * - ss
-     - 17 (-0.03 %)
+     - 17 (+0.48 %)
      - 14
-     - 471.86
-     - 790.62
+     - 474.24
+     - 794.63
    * - ff
-     - 6 (-0.33 %)
+     - 6 (+0.23 %)
      - 6
-     - 562.35
-     - 954.05
+     - 565.49
+     - 959.30
