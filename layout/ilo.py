@@ -668,8 +668,10 @@ def draw_stage(injected, x_from=None):
     loads = [Segment("vbl", chain([("outn", "vdd", 1), ("vdd", "outp", 1)]), 3.5, 0.35, True)]
     start = [Segment("ga", chain([("vdd", "outp", 1)]), 1, 0.15),
              Segment("gb", chain([("vdd", "outn", 1)]), 1, 0.15)]
-    rows = [Row(kind, segs, STAGE_PITCH) for kind, segs in
-            [("p", start), ("p", loads), ("n", pair), ("n", tail)]]
+    # each phase track beside quiet ones or a phase nearly in step with it
+    rows = [Row(kind, segs, STAGE_PITCH, first) for kind, segs, first in
+            [("p", start, ["outp", "ga", "gb", "outn"]), ("p", loads, ["outn", "vbl", "outp"]),
+             ("n", pair, ["outp", "inp", "tail", "inn", "outn"]), ("n", tail, [])]]
     right = max(r.length for r in rows)
 
     # from the outer edge inwards: start-up, loads, input pair, tail; the
@@ -752,7 +754,7 @@ def draw_ring():
         c.box(M4, xr - length, y - w / 2, xr, y + w / 2)
         c.label(M4, net, xr - 1.0, y)
     # horizontal hops across the middle: 0 to 1 low, 2 to 3 its turned copy
-    for net, y in [("p0", hs - 6.0), ("p4", hs - 4.0), ("p2", yt - hs + 6.0), ("p6", yt - hs + 4.0)]:
+    for net, y in [("p0", hs - 7.0), ("p4", hs - 3.0), ("p2", yt - hs + 7.0), ("p6", yt - hs + 3.0)]:
         (xa, _, _), (xb, _, _) = ends[net]
         c.box(M4, min(xa, xb) - 0.2, y - 0.25, max(xa, xb) + 0.2, y + 0.25)
         c.via3(xa, y)
