@@ -1169,15 +1169,19 @@ static nets (wide, wideb, s2 or vdd), 1.4 um from each. With the tail straps low
 got shorter, but the injp strap, which ends on trunks farther out, crossed more trunks than the
 injn strap, and the injp track lay beside the b track. Both tail straps are now drawn to the
 longer one's length, and the second-level row has its tracks 1 um apart. The injected tails then
-carry 39.6 and 40.0 fF of wiring in the ring and pulse_gen together, against 34.7 fF on the
-previous block (note 34), because pulse_gen gained the two narrow-mode branches.
+carry 40.1 and 40.4 fF of wiring in the ring and pulse_gen together (injp, injn, commit 67b1669),
+against 34.7 fF on the previous block (note 34), because pulse_gen gained the two narrow-mode
+branches.
 
 All three cells passed the KLayout deck and Magic's full rules at each redraw, and the planted
 DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of ring_dac
 (`signoff run signoff/tuslockrx_ilo.toml --only drc,lvs,pex` and `--only faults`, commits
-d4d086d and 8123ee7). The extracted wiring of the final block is given in the following table
-(Magic, capacitance only, every capacitor that touches the net summed, `make layout` at commit
-8123ee7).
+d4d086d, 8123ee7 and 67b1669). In the ring each phase track now lies beside quiet nets or a
+phase nearly in step with it, and the two horizontal hops of a stage pair lie 4 um apart instead
+of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring about 2.5 % faster
+(bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit 67b1669). The
+extracted wiring of the final block is given in the following table (Magic, capacitance only,
+every capacitor that touches the net summed, `make layout` at commit 67b1669).
 
 .. list-table::
    :header-rows: 1
@@ -1188,22 +1192,22 @@ d4d086d and 8123ee7). The extracted wiring of the final block is given in the fo
      - Wiring (fF)
    * - p0 to p7
      - ring
-     - 17.72, 17.36, 17.72, 19.03, 19.39, 20.25, 19.39, 18.41
+     - 17.22, 17.23, 17.22, 18.41, 18.85, 19.95, 18.85, 18.62
    * - injn, injp
      - ring
-     - 19.46, 19.48
+     - 19.95, 19.97
    * - injn, injp
      - pulse_gen
      - 20.48, 20.16
    * - ictl, vbl
      - ring
-     - 60.20, 38.75
+     - 60.18, 39.21
    * - vbp
      - ring_dac
      - 977.90
 
 The block alone meets its range at every corner, as given in the following table (bench ilo,
-`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit 8123ee7).
+`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit 67b1669).
 
 .. list-table::
    :header-rows: 1
@@ -1215,17 +1219,17 @@ The block alone meets its range at every corner, as given in the following table
      - Code 0 (MHz)
      - Code 31 (MHz)
    * - tt
-     - 11 (-0.21 %)
-     - 11
-     - 519.48
-     - 871.89
+     - 10 (+0.60 %)
+     - 10
+     - 532.51
+     - 892.93
    * - ss
-     - 17 (+0.48 %)
-     - 14
-     - 474.24
-     - 794.63
+     - 15 (-0.47 %)
+     - 15
+     - 485.79
+     - 813.27
    * - ff
-     - 6 (+0.23 %)
-     - 6
-     - 565.49
-     - 959.30
+     - 4 (-0.70 %)
+     - 4
+     - 580.10
+     - 983.13
