@@ -6,8 +6,9 @@ on them. Fingers of one transistor (same model, width, length, gate, bulk and
 the same two source/drain nets) are written here as one device with m and
 mult set to their count, as the schematics write them; the kit scales a
 device's mismatch by its total area through mult. Junction areas and
-perimeters are the fingers' mean, so m times them is the fingers' sum. Every
-capacitor and every other line is kept as Magic wrote it.
+perimeters are the fingers' mean, so m times them is the fingers' sum. A device
+with one terminal on its bulk has that terminal as its source. Every capacitor
+and every other line is kept as Magic wrote it.
 
     python layout/merge.py build/extracted/ring_dac.spice build/merged/ring_dac.spice
 """
@@ -56,6 +57,10 @@ def merge(text):
         model, g, b, _, w, l = item
         fingers = groups[item]
         d0, s0, _ = fingers[0]
+        # Magic orients each finger at random; a terminal on the bulk is the
+        # source, which the benches that read a device's vds expect
+        if d0 == b and s0 != b:
+            d0, s0 = s0, d0
         area = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for d, s, params in fingers:
             same = d == d0

@@ -68,6 +68,21 @@ def test_merge_sums_junctions_and_keeps_capacitors():
     assert "C0 d s 1e-15" in lines
 
 
+def test_merge_puts_the_source_on_the_bulk():
+    text = "\n".join([
+        "X0 vss g tail vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=2",
+        "X1 tail g vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.6 ps=4.6 w=2 l=2",
+        "X2 out vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+    ])
+    out, _, _ = merge.merge(text)
+    nfet, pfet = [line.split() for line in out.splitlines() if line.startswith("X")]
+    assert nfet[1:5] == ["tail", "g", "vss", "vss"]
+    words = dict(w.split("=") for w in nfet[6:])
+    assert float(words["ad"]) == pytest.approx((0.58 + 0.3) / 2)
+    assert float(words["as"]) == pytest.approx((0.29 + 0.6) / 2)
+    assert float(words["ps"]) == pytest.approx((2.29 + 4.6) / 2)
+    assert pfet[1:5] == ["out", "vdd", "vdd", "vdd"]
+
 def test_merge_refuses_a_multiplied_device():
     with pytest.raises(ValueError):
         merge.merge("X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2\n")
