@@ -1126,6 +1126,13 @@ The failures met on the way, each with its fix:
   (ngspice), because the bench includes the schematics of the blocks it does not draw and
   swing_bias was not among them. Reading the deck showed that the block alone also left ib_ring
   without a source. The bench now includes swing_bias and feeds it 50 uA, as it feeds the DAC.
+- Tail sources the headroom bench did not see. Magic orients each finger at random, and
+  layout/merge.py took the merged device's drain and source from its first finger, so the
+  injected tails of the ring and two of the four step sources of pulse_gen came out with their
+  source on the tail net. The headroom bench takes a tail source by its source on vss, and its
+  reading of the merged netlists of commit 9270460 (headroom.tail_sources in Python on the cell
+  netlists, not kept) found 3 of the ring's 4 tails and 2 of pulse_gen's 4 sources. merge.py now
+  puts the terminal on the bulk at the source, and the same reading finds all eight.
 - Injected tails of unequal load in pulse_gen. The injp and injn wiring is summed from Magic's
   extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen` on the working tree;
   the drawings that name no commit were not kept), as given in the following table.
