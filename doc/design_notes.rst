@@ -1213,8 +1213,24 @@ every capacitor that touches the net summed, `make layout` at commit 67b1669).
      - ring_dac
      - 977.90
 
-The block alone meets its range at every corner, as given in the following table (bench ilo,
-`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`, extracted block of commit 67b1669).
+Not mended here: the model bench at tt on the drawn block of commit 59e975e stopped at its first
+lock deck ("ring not locked: ck0 period 1.5182e-09 s against 1.6e-09 s of data", `signoff sim
+signoff/tuslockrx.toml model --corner tt`, the DAC of that commit). Its DAC sweep put code 10 at
+630.15 MHz, but the clock deck of the same run ran free at 681.75 MHz on that code (ck0 read
+from its waveform by a short script, not kept). The decks
+differ in the load on the ring phases. The sweep and the lock decks load each phase pair with a
+bare ring_stage (phase_loads in benches/rxbench/ring.py), while clkbuf also loads each replica
+output with 25 fF of wire, its 24 fF trim capacitor and a converter input. With the triode loads
+the replica's output swing is not clamped, and its input capacitance follows that load. The
+sweep deck of that run at code 10, run by hand with 49 fF on each replica output, gave
+679.99 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in place of the drawn one
+the lock deck gave a ck0 period
+of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited
+and run by hand, not kept).
+
+The block alone meets its range at every corner with the bench's bare replica loads, as given in
+the following table (bench ilo, `signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
+extracted block of commit 67b1669).
 
 .. list-table::
    :header-rows: 1
