@@ -1226,7 +1226,8 @@ sweep deck of that run at code 10, run by hand with 49 fF on each replica output
 679.99 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in place of the drawn one
 the lock deck gave a ck0 period
 of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited
-and run by hand, not kept).
+and run by hand, not kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the
+same clock deck, run by hand with that clkbuf, ran free at 694.79 MHz on code 10.
 
 The block alone meets its range at every corner with the bench's bare replica loads, as given in
 the following table (bench ilo, `signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
