@@ -1223,7 +1223,8 @@ bare ring_stage (phase_loads in benches/rxbench/ring.py), while clkbuf also load
 output with 25 fF of wire, its 24 fF trim capacitor and a converter input. With the triode loads
 the replica's output swing is not clamped, and its input capacitance follows that load. The
 sweep deck of that run at code 10, run by hand with 49 fF on each replica output, gave
-679.99 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in place of the drawn one
+679.99 MHz, and the clock deck with bare ring_stage loads and the 4.5 fF runs in place of clkbuf
+gave 630.46 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in place of the drawn one
 the lock deck gave a ck0 period
 of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited
 and run by hand, not kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the
