@@ -1100,6 +1100,191 @@ note. The energy of each block was read from the metered runs that ran through: 
 bench at commit 3e2073c (a meter on each instance) and ss from the lane bench of the clean-clone
 CI run of commit 5db9623 (a meter on each group). There is no figure at ff.
 
+42. The DAC re-stepped for the new ring stage
+=============================================
+
+The ring stage of note 41 follows its tail current almost in proportion (d ln f / d ln I of 0.81
+to 0.91 over the corners, from the ring fit of the mismatch bench's DAC deck). The DAC of note 29
+steps its current by about 2.4 %, so on the new ring its frequency steps came to 1.61 to 1.80 %
+at tt and 1.79 to 2.03 % at sf, -40 C, over the 1.6 % limit, and one trim count moved the ring by
+0.42 to 0.45 % at tt, ss and ss, -40 C, over the 0.4 % of a quarter LSB (block decks below, on
+the circuits of commit 2a19ac4, schematic). The dac bench of the crossed configuration on the same
+circuits gave code 22 and steps of 1.70 to 1.94 % at ss, -40 C.
+
+The DAC now steps its switched current by about 1.5 %. The last stage has an LSB of 4 units on a
+base of 270, with trims of 1 and 2 units, and bits 2, 3 and 4 switch the ratios 53/50, 72/64 and
+57/45. The last stage is built of w=0.5 l=4 units, so its larger arrays put 1560 um2 of gate
+area on vbp, against 1830 um2 of w=1 l=4 units before. Its diode has 211 units, which puts
+625 MHz near code 19 at tt.
+
+The attempts were sized with a short driver, not kept, which ran two decks of the project's benches
+with nominal devices at the corner headers that signoff writes: the mismatch bench's DAC deck (ring
+transients at codes 0, 16 and 31, the tail current at every code, and the frequency of each code
+from the fit of ln f in ln I) and the 32-code sweep of the ring bench. On the DAC of note 29 the
+steps from the fit agreed with the sweep within 0.003 points at tt, ss and ff. The following table
+gives the attempts (schematic, codes nearest 625 MHz at ff, 105 C, 1.89 V, at tt and at ss, -40 C,
+and the largest step over tt, ss, ff, ss -40 C, sf -40 C and ff 105 C 1.89 V). The row of attempt 5
+comes from the bench runs of the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 20 12 14 12
+
+   * - DAC
+     - Last stage (unit, diode, base)
+     - Ratios of bits 4, 3, 2
+     - Codes
+     - Steps at tt (%)
+     - Largest (%)
+   * - Note 29
+     - w=1 l=4, 97, 165
+     - 54/37, 76/63, 45/41
+     - 7, 17, 22
+     - 1.61 to 1.80
+     - 2.03
+   * - Attempt 1
+     - w=1 l=2, 152, 270
+     - 47/37, 71/63, 36/34
+     - 7, 23, 31
+     - 0.89 to 1.24
+     - 1.51
+   * - Attempt 2
+     - w=0.5 l=4, 160, 270
+     - 52/41, 72/64, 36/34
+     - 5, 20, 28
+     - 0.97 to 1.23
+     - 1.42
+   * - Attempt 3
+     - w=0.5 l=4, 166, 270
+     - 57/45, 72/64, 35/33
+     - 3, 18, 26
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 4
+     - w=0.5 l=4, 168, 270
+     - 57/45, 72/64, 35/33
+     - 4, 19, 27
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 5
+     - w=0.5 l=4, 211, 270
+     - 57/45, 72/64, 53/50
+     - 4, 19, 27
+     - 1.04 to 1.11
+     - 1.27
+
+Attempt 1 left 625 MHz out of reach at ss, -40 C (612 MHz at code 31). Its w=1 l=2 units also
+made the DAC output follow the corners more. At code 16 the output moved by -5.3 % to ss, -40 C
+and by +5.6 % to ff, 105 C, 1.89 V from tt, against -3.2 and +3.3 % for the DAC of note 29 and
+-3.4 and +3.1 % for the same counts in w=0.5 l=4 units (operating-point deck of the bias block
+and the DAC with its output diode behind a meter). The diode sits at its own gate voltage (0.30
+to 0.72 V over these corners) while the outputs sit below their cascodes, and the short channel
+turns that difference into current. Attempt 2 took w=0.5 l=4 units of the same gate area. Its
+carry steps at tt were 0.97 % (bit 2), 1.18 % (bit 3) and 1.23 % (bit 4) against 1.05 to 1.10 %
+for the unit steps, because each stage gain falls short of its unit ratio by its own amount.
+Attempt 3 moved each ratio by the error of its carry, and attempt 4 only moved the diode to put
+the worst corners at codes 4 and 27. In attempts 1 to 4 the bit 2 stage copied its base from a
+diode of 34 units, which ran that diode at 0.99 uA a unit at code 31 against 0.82 before. At ss
+the bit 4 carry step then fell to 0.85 % and pushing at code 27 was 1.17 %/100 mV. Attempt 5
+keeps the 41-unit diode and copies 50 units, which gave 0.93 % and 1.10 %/100 mV there.
+
+The model bench at tt, ss and ff and the ring bench of the crossed configuration gave the figures
+in the following table for attempt 5 (commit 53c89ce, schematic, code nearest 625 MHz, range,
+steps and trim step in percent, pushing in %/100 mV at that code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 20 16 12 12
+
+   * - Corner
+     - Code
+     - Range (MHz)
+     - Steps (%)
+     - Trim (%)
+     - Pushing
+   * - tt
+     - 19
+     - 512.2 to 712.7
+     - 1.04 to 1.10
+     - 0.26
+     - 0.75
+   * - ss
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+   * - ss, -40 C, 1.71 V, high passives
+     - 27
+     - 459.1 to 654.1
+     - 1.10 to 1.19
+     - 0.27 to 0.28
+     - 1.03
+   * - sf, -40 C, 1.71 V
+     - 26
+     - 458.1 to 663.2
+     - 1.16 to 1.27
+     - 0.29
+     - 0.62
+   * - ff, 105 C, 1.71 V, low passives
+     - 5
+     - 594.1 to 838.3
+     - 1.01 to 1.15
+     - 0.28
+     - 0.55
+   * - ff, 105 C, 1.89 V, low passives
+     - 4
+     - 599.0 to 846.6
+     - 1.05 to 1.16
+     - 0.28
+     - 0.48
+   * - ss, 105 C, 1.71 V, low passives
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff, -40 C, 1.89 V, high passives
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+
+Every corner keeps four codes or more to spare, and the worst corners sit at codes 4 and 27, so
+the drawn block can move by about two codes either way before dac_spare_codes fails. The mismatch
+bench at tt (commit 53c89ce) gave a largest step of 1.29, 1.10, 1.12, 1.14, 1.11, 1.20, 1.20 and
+1.13 % for samples 1 to 8, against 1.6 %.
+
+The DAC also settles faster. A settling deck, not kept, held the ring still with its inputs tied so
+that its tails load iout as in the lane, read the tail current through a ring_stage held at 0.4 V,
+and stepped the code from 16 to 8. The tail current averaged over a 2.048 us window opened 64 ns
+after the step was 0.53 % (tt) and 0.65 % (ss) off its final value, against 1.05 and 1.26 % for the
+DAC of note 29 on the same deck. By the unit ratios the bit 2 stage now hands the last diode 51 %
+more current at code 0 and 18 % more at code 31, while less gate area hangs on it. The DAC draws
+219.8 uA at code 19 at tt against 215.2 uA at code 17 before (operating point of the ring bench,
+block deck).
+
+The same model bench runs met dac_step, dac_monotonic, dac_spare_codes and pushing at tt, ss and
+ff, and training_time at tt (12.72 us). They missed mode_shift, clock_centre and
+lock_range_narrow_prbs7_transistors at every corner, jitter_narrow at tt and ss,
+drift_slips_prbs31 at tt, and training_time (16.28 us), ber_estimate (-9.87) and both drift rows
+at ff. The model bench on the circuits of commit 2a19ac4, with the DAC of note 29, missed the same
+rows at tt and ss, and dac_step at both and training_time at tt (15.26 us) as well. At ff its
+training ended in FAIL at code 12 and the bench stopped. Before that it gave a centre error of
+-0.336 UI at a calibration residual of -0.43 % and a BER estimate of -20.3, where the new DAC gave
+-0.367 UI at -0.07 % and -9.87, with the BER margin down from 94.9 to 65.3 mV. The clock latency
+moved from 131.1 to 106.7 ps between the two calibrated codes, which may be the Adler phase of
+the different residual. This was not checked. The clock centre misses by far more than that
+change at every corner with either DAC, so these rows are left to the clock path of the new ring.
+
+
 43. The drawn block on the triode-load ring stage
 =================================================
 
@@ -1258,3 +1443,148 @@ extracted block of commit 67b1669).
      - 4
      - 580.10
      - 983.13
+
+
+44. Ring stage with headroom, and injection by current
+====================================================
+
+The diode-clamped ring stage took 1.41 V (105 C) and 1.58 V (-40 C) of the 1.71 V rail at ss in
+its load and LVT pair, so its tails ran in triode, their current fell 8 to 29 % under the mirror
+ratio and the ring pushed 4.01 %/100 mV on the drawn block (design review, section 5, E1). The
+step source of pulse_gen sat under w=1 switches with 0.13 V left (E2), and wide mode doubled the
+pulse instead of the step (E3).
+
+The stage now has PMOS loads in triode whose common gate vbl comes from a new leaf block,
+swing_bias. Its amplifier holds a fully switched replica half stage (a plain tail, one side of the
+pair and one load) at the drop of a wide LVT PMOS diode at 5 uA. That drop follows neither vdd nor
+the resistor corner, and it falls with temperature (0.77 V at ss -40 C, 0.38 V at ff 105 C) about
+as fast as the stage's delay at a fixed swing rises, so the ring current at 625 MHz spreads 1.21
+over the locked corners and 1.28 over six (note 45). A drop of iref times a res_high_po resistor
+follows the resistor's 0.84 to 1.17 of its typical value and would have spread it by 1.8. The
+outputs stay within 0.45 V of vdd, and the tails keep 217 mV (ss), 321 mV (tt) and 423 mV (ff) or
+more over their saturation voltage at the model bench's operating points, the least of them the
+limiter's first stage on the CTLE output (model bench at commit 8ce48b1, schematic). Pushing is
+0.74, 1.02 and 0.77 %/100 mV at tt, ss and ff on the same runs, against 1.18, 4.01 and 1.18 on the
+drawn old block. edge_det takes the CTLE output into the new stage without a level shift.
+
+Tails and steps are counted in half units (w=2 l=2). A plain stage has six, 1.5 times the DAC's
+output diode. The injected stages keep three of their own, and pulse_gen adds a step of two half
+units steered between them and one half unit into each in narrow mode, or a step of four and no
+shares in wide mode. Each injected tail so averages six half units in both modes, and a pulse
+swaps the two tails exactly. edge_det's pulse is two ring cells, 0.5 UI, in both modes, and its
+mode multiplexer is gone. The switches of pulse_gen see full CMOS gate drive, and each source
+stays within 8.3 % of its ratio to the DAC copy diode (model bench, ss).
+
+Failures met on the way, each from a ring deck of bias, ring_dac, swing_bias, ring, an idle
+pulse_gen and four phase loads (not kept) unless a bench is named:
+
+- With loads of 2 x 5 um the load gates sat 0.24 V over threshold at tt, so the loads were near
+  saturation, and the ring ran 425 MHz at code 15. One 3.5 um load gives 0.5 V of overdrive and
+  804 MHz, and tails of six half units in place of four full units bring code 15 to 605 MHz (tt).
+- The ring's own swing is only about half the replica's drop, because a stage does not settle
+  within its delay. clkbuf's converters then switched slowly on the small swing, and the clock
+  latency no longer followed the UI: with the phases into clkbuf one step early, as the old ring
+  needed, the centre error was -0.223 UI at tt (model bench at commit 2a19ac4). In order they gave
+  +0.021, +0.101 and -0.090 UI at tt, ss and ff, and a stage_buffer cell with twice the ring tail
+  in front of each converter +0.012, +0.071 and -0.057 UI (latency bench of a scratch
+  configuration on the lane's cells). The same cell before edge_det's converters put tt at
+  -0.10 UI and the ring failed to lock at ss, and LVT converter pairs of 8 um stopped the clocks at
+  ff, so neither was kept. clock_centre stays open.
+- Wide mode moves the injected tails further apart, and the ring's frequency falls as the split
+  grows (six and six half units 621.7 MHz, seven and five 619.1, eight and four 611.7, ideal
+  sources at code 17, tt). The idle ring in wide mode so ran 1.96, 1.78 and 1.69 % slow against
+  narrow (mode_shift, model bench at commit d0eb2d0). Attempts: own tails of three half units in
+  wide mode (7 and 3) gave -1.38, -2.08 and -0.20 % at tt, ss and ff; cross-coupled PMOS beside
+  the loads (1 to 3 um) left the swing and the shift unchanged (-2.1 to -2.3 % at tt), since the
+  swing never turns them on; a sliver of replica current switched on in wide mode (w=1 l=11.5)
+  lowers the swing and gave -0.44, -0.52 and +0.15 % at tt, ss and ff and -0.80 and +0.40 % at ss
+  -40 C and ff 105 C. The sliver is kept, and mode_shift stays open.
+- A narrow step of three half units (shares of one and a half) raised the narrow range to 12.5 %
+  (tt) and 10 % (ss) and the wide range to 21 %, but the transistor PRBS7 range stayed at 0.625 %
+  (tt) and 1.875 % (ss) on the fast side, the mode shift rose to 4.19 % at ss, and the logic on the
+  model ended training in FAIL at tt and ss (model bench on commit d0eb2d0 with that
+  pulse_gen and ring, not committed). It was not kept.
+
+Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 for the old stage
+(note 45), so the ring runs slow under PRBS7 and its transistor PRBS7 range is lopsided: 2.5 %
+on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
+two half units (model bench at commit d0eb2d0). lock_range_narrow_prbs7_transistors stays open.
+
+45. The ring stage chosen on a one-stage bench
+==============================================
+
+The ring stage is chosen on the one-stage bench (benches/stage/run.py, `make stage`), which runs
+each candidate as a ring of four stages on the schematic at the six corners of
+benches/stage/stage.toml. Every phase pair is loaded as in the lane by one more stage of the same
+candidate (clkbuf's first stage) and by 29.5 fF of estimated wiring (25 fF in the ring, 4.5 fF on
+the run to clkbuf). The start-up devices of the ring are left out. Each tail is biased from an
+ideal current into a copy of itself, and the chosen stage gets vbl from the real swing_bias loop on
+an ideal 50 uA reference, so its replica follows every tail current the bench sets.
+
+The bench finds the tail current for 625 MHz by a scan of eight currents from 5 uA to 1 mA and a
+bisection inside the first step that crosses 625 MHz. It then prints the following figures:
+
+- the tail's saturation margin (Vds less Vdsat) in one stage at balance, at that current and with
+  half as much again pushed through its pair by an ideal source, above the 4/3 of a plain tail
+  that an injected stage carries with the wide step;
+- S1, the relative change of frequency per relative change of one stage's tail current (0.2 added
+  to stage 1), and Sall, the same with every tail and the replica raised by 0.1;
+- the phase advance that one pulse of the wide step (two thirds of a plain tail, 0.5 UI long) gives
+  at each of eight pulse phases over a cycle, as peak to peak and mean. Each injected stage gives
+  half the step from its own tail, so the idle tails are 4/3 and 2/3 of a plain one, as in the
+  lane's wide mode.
+
+The candidates are the following three stages.
+
+===== =================================================================== ==============================
+Stage Circuit                                                             Source
+===== =================================================================== ==============================
+A     NMOS LVT pair, LVT PMOS diode and cross-coupled loads, 9-unit tail  ring_stage of commit 0cb16d8
+B     PMOS LVT pair under a PMOS tail, NMOS LVT diode and cross clamps    benches/stage/candidates.spice
+D     NMOS LVT pair, PMOS LVT triode loads on vbl from swing_bias         circuits/ring_stage.spice
+===== =================================================================== ==============================
+
+The table below gives the run of `make stage` on commit 380a576 (output in build/stage/table.txt),
+which repeated the figures of the run on commit 8281e54.
+The current is that of one tail at 625 MHz, margins are in mV and phases in degrees.
+
+===== ========== ========= ====== ======== ===== ==== ======== ======
+Stage Corner     I(625)    Margin Margin   S1    Sall Phase    Phase
+                 uA        at I   at 1.5 I            pp       mean
+===== ========== ========= ====== ======== ===== ==== ======== ======
+A     tt         226.5     192    106      0.14  0.59 55.7     -5.3
+A     ss         263.8     -18    -108     0.13  0.50 48.8     -4.0
+A     ff         192.2     410    338      0.16  0.63 61.0     -7.2
+A     ss_cold    280.2     -91    -147     0.14  0.43 44.6     -6.5
+A     ff_hot_low 179.6     387    295      0.12  0.50 48.4     -4.0
+A     sf_cold    273.3     -42    -103     0.17  0.61 62.5     -11.3
+D     tt         75.9      648    503      -0.06 0.80 70.4     -13.4
+D     ss         83.5      455    310      -0.02 0.80 65.4     -12.4
+D     ff         69.0      835    691      -0.09 0.83 74.9     -14.6
+D     ss_cold    79.3      520    354      -0.15 0.84 82.3     -16.5
+D     ff_hot_low 65.3      661    549      0.02  0.87 58.8     -10.9
+D     sf_cold    83.6      612    431      -0.17 0.89 86.9     -18.6
+===== ========== ========= ====== ======== ===== ==== ======== ======
+
+The current for 625 MHz spreads by 1.372 over the locked corners and 1.560 over all six for A,
+and by 1.210 and 1.280 for D.
+
+Stage D is chosen. Its tail keeps at least 455 mV of margin at 625 MHz and 310 mV with a wide step
+at every corner, where A's tail is in triode at ss (-18 mV), ss_cold (-91 mV) and sf_cold
+(-42 mV). Its current spreads less over the corners, which leaves the DAC more of its span. Its
+static S1 is near zero (-0.17 to +0.02), so a tail current held steady moves the delay little,
+yet one pulse moves its phase 1.21 to 1.85 times as far as A's at the same relative step. The
+pulse response therefore does not follow S1, and the bench does not split it between the swing
+and the delay of the injected stages. Every pulse also retards D by 10.9 to 18.6 degrees on
+average (A: 4.0 to 11.3), which the lock ranges must absorb as a frequency offset that follows
+the edge density. The lane benches judge that, not this bench.
+
+Stage B reaches 625 MHz at no corner. Its fastest scan points were 396 MHz (tt), 322 MHz (ss),
+258 MHz (ff), 385 MHz (ss_cold) and 516 MHz (sf_cold), and at ff_hot_low no frequency was measured
+at any scan current. The bench counts at least three rising crossings between 15 and 30 ns, so a
+ring under about 130 MHz is not measured. The saved waves of that corner, read by a short script
+that is not kept, show B swinging at the four lowest scan currents (5 to 48.5 uA) with too few
+crossings and stopped from 103 uA. Above its fastest point the ring stopped at 220 uA at
+tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
+the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
+long), and B was not pursued.
