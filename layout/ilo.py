@@ -586,8 +586,8 @@ def draw_ring_dac():
     row_len = 150.0
     n = "n"
     # n arrays, l=16 units on the reference and on the bit 2 diode
-    a = mirror_rows({"iref": 80, "n4b": 37, "n4s": 17, "vcp": 4, "vfp": 4}, "vss", "iref", 1, 16, False, 16)
-    b = mirror_rows({"nb": 41, "n2b": 41, "n2s": 4}, "vss", "nb", 1, 16, False, 10)
+    a = mirror_rows({"iref": 80, "n4b": 45, "n4s": 12, "vcp": 4, "vfp": 4}, "vss", "iref", 1, 16, False, 16)
+    b = mirror_rows({"nb": 41, "n2b": 50, "n2s": 3}, "vss", "nb", 1, 16, False, 12)
     b.append(Segment("vcn", ["vcn", "vss"], 1, 16, dummies=True))
     c.stack([Row(n, [s]) for s in a + b])
     # n switch and cascode rows
@@ -608,11 +608,11 @@ def draw_ring_dac():
                   (f"off{sw}", r, "vss", 1), (f"off{sw}", cc, "vss", 1)]
     prows = pack(by_gate(drvp, 1, 0.15), "p", row_len) + pack(by_gate(cascp, 2, 0.35, True), "p", row_len)
     # p arrays: l=8 stage mirror and biases, l=4 output arrays
-    pc = mirror_rows({"pa": 76, "p3b": 63, "p3s": 13}, "vdd", "pa", 1, 8, True, 10)
+    pc = mirror_rows({"pa": 76, "p3b": 64, "p3s": 8}, "vdd", "pa", 1, 8, True, 10)
     pc += [Segment("vcp", chain([("vdd", "vcp", 2), ("vdd", "vcn", 2)]), 1, 8, True, dummies=True)]
     pc += mirror_rows({"vfp": 8, "rf": 16, "cf": 16}, "vdd", "vfp", 1, 8, True, 2)
-    pd = mirror_rows({"vbp": 97, "rb": 165, "rt0": 1, "rt1": 2, "rc0": 4, "rc1": 8,
-                      "cb": 165, "ct0": 1, "ct1": 2, "cc0": 4, "cc1": 8}, "vdd", "vbp", 1, 4, True, 14)
+    pd = mirror_rows({"vbp": 211, "rb": 270, "rt0": 1, "rt1": 2, "rc0": 4, "rc1": 8,
+                      "cb": 270, "ct0": 1, "ct1": 2, "cc0": 4, "cc1": 8}, "vdd", "vbp", 0.5, 4, True, 20)
     c.stack(prows + [Row("p", [s]) for s in pc + pd])
     order = ["iref", "code0", "code1", "code2", "code3", "code4", "trim0", "trim1",
              "codeb2", "codeb4", "inv0", "inv1", "inv3", "invt0", "invt1",
