@@ -1371,9 +1371,16 @@ DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of 
 d4d086d, 8123ee7 and 67b1669). In the ring each phase track now lies beside quiet nets or a
 phase nearly in step with it, and the two horizontal hops of a stage pair lie 4 um apart instead
 of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring about 2.5 % faster
-(bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit 67b1669). The
-extracted wiring of the final block is given in the following table (Magic, capacitance only,
-every capacitor that touches the net summed, `make layout` at commit 67b1669).
+(bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit 67b1669).
+
+ring_dac is drawn from the re-stepped unit counts of note 42. Its l=4 output arrays are now 781
+fingers of w=0.5 in 20 rows (457 of w=1 in 14 rows before) and its bit 2 array 94 fingers in 12
+rows, so that no array row is longer than the reference array's. The cell grew from 228.7 x 272.0
+to 228.7 x 288.1 um, and the wiring on vbp from 977.9 to 1387.2 fF, because the output arrays hold
+70 % more fingers (`make layout` at commits 67b1669 and 75ef99d).
+
+The extracted wiring of the final block is given in the following table (Magic, capacitance only,
+every capacitor that touches the net summed, `make layout` at commit 75ef99d).
 
 .. list-table::
    :header-rows: 1
@@ -1396,7 +1403,7 @@ every capacitor that touches the net summed, `make layout` at commit 67b1669).
      - 60.18, 39.21
    * - vbp
      - ring_dac
-     - 977.90
+     - 1387.19
 
 Not mended here: the model bench at tt on the drawn block of commit 59e975e stopped at its first
 lock deck ("ring not locked: ck0 period 1.5182e-09 s against 1.6e-09 s of data", `signoff sim
@@ -1415,35 +1422,67 @@ of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of 
 and run by hand, not kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the
 same clock deck, run by hand with that clkbuf, ran free at 694.79 MHz on code 10.
 
-The block alone meets its range at every corner with the bench's bare replica loads, as given in
-the following table (bench ilo, `signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
-extracted block of commit 67b1669).
+Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench
+ilo gave the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner
+CORNER`, bare replica loads, extracted block). The DAC of note 42 was sized on the schematic ring,
+whose phases carried 25 fF of estimated wiring each, and the drawn ring, with 17 to 20 fF, runs
+faster.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 22 12 22 14 15 15
 
-   * - Corner
+   * - Block
+     - Corner
      - Code (error)
      - Codes to spare
      - Code 0 (MHz)
      - Code 31 (MHz)
-   * - tt
+   * - Previous DAC (commit 67b1669)
+     - tt
      - 10 (+0.60 %)
      - 10
      - 532.51
      - 892.93
-   * - ss
+   * -
+     - ss
      - 15 (-0.47 %)
      - 15
      - 485.79
      - 813.27
-   * - ff
+   * -
+     - ff
      - 4 (-0.70 %)
      - 4
      - 580.10
      - 983.13
+   * - Re-stepped DAC (commit 75ef99d)
+     - tt
+     - 7 (-0.16 %)
+     - 7
+     - 580.32
+     - 801.94
+   * -
+     - ss
+     - 16 (-0.36 %)
+     - 15
+     - 528.36
+     - 728.56
+   * -
+     - ff
+     - **0 (+1.52 %)**
+     - **0**
+     - 634.51
+     - 883.34
 
+Three trials on the last-stage diode of the DAC (XPR), not committed, show where the range would
+sit (bench ilo on the working tree of commit 75ef99d with XPR and the drawn count changed). At 221
+units the bench gave codes 10, 20 and 2 at tt, ss and ff. With phase_loads changed by hand to
+the lane's clkbuf (stage_buffer replicas, no separate run capacitance), the committed 211 units
+ran 640.89 MHz at code 0 at tt, 706.39 MHz at ff and gave code 8 at ss, 248 units gave code 9 at
+tt and code 0 at ff (629.61 MHz at code 0), and 260 units gave code 22 at ss and code 3 at ff.
+The last-stage count is the DAC's design, so the trials are left to it, together with the phase
+loads of the benches.
 
 44. Ring stage with headroom, and injection by current
 ====================================================
