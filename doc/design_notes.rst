@@ -1365,11 +1365,11 @@ carry 40.1 and 40.4 fF of wiring in the ring and pulse_gen together (injp, injn,
 against 34.7 fF on the previous block (note 34), because pulse_gen gained the two narrow-mode
 branches.
 
-All three cells passed the KLayout deck and Magic's full rules at each redraw, and the planted
-DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of ring_dac
-(`signoff run signoff/tuslockrx_ilo.toml --only drc,lvs,pex` and `--only faults`, commits
-d4d086d, 8123ee7 and 67b1669). In the ring each phase track now lies beside quiet nets or a
-phase nearly in step with it, and the two horizontal hops of a stage pair lie 4 um apart instead
+All three cells passed the KLayout deck and Magic's full rules at each redraw (`signoff run
+signoff/tuslockrx_ilo.toml --only drc,lvs,pex` at commits d4d086d, 8123ee7, 67b1669 and 75ef99d),
+and the planted DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of
+ring_dac (`--only faults` at commits d4d086d and 75ef99d). In the ring each phase track now lies
+beside quiet nets or a phase nearly in step with it, and the two horizontal hops of a stage pair lie 4 um apart instead
 of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring about 2.5 % faster
 (bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit 67b1669).
 
