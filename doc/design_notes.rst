@@ -1420,7 +1420,9 @@ gave 630.46 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in 
 the lock deck gave a ck0 period
 of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited
 and run by hand, not kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the
-same clock deck, run by hand with that clkbuf, ran free at 694.79 MHz on code 10.
+same clock deck, run by hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped DAC
+and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its sweep
+put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7.
 
 Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench
 ilo gave the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner
