@@ -1369,9 +1369,10 @@ All three cells passed the KLayout deck and Magic's full rules at each redraw (`
 signoff/tuslockrx_ilo.toml --only drc,lvs,pex` at commits d4d086d, 8123ee7, 67b1669 and 75ef99d),
 and the planted DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of
 ring_dac (`--only faults` at commits d4d086d and 75ef99d). In the ring each phase track now lies
-beside quiet nets or a phase nearly in step with it, and the two horizontal hops of a stage pair lie 4 um apart instead
-of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring about 2.5 % faster
-(bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit 67b1669).
+beside quiet nets or a phase nearly in step with it, and the two horizontal hops of a stage pair
+lie 4 um apart instead of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring
+about 2.5 % faster (bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit
+67b1669).
 
 ring_dac is drawn from the re-stepped unit counts of note 42. Its l=4 output arrays are now 781
 fingers of w=0.5 in 20 rows (457 of w=1 in 14 rows before) and its bit 2 array 94 fingers in 12
