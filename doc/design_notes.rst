@@ -1409,27 +1409,25 @@ every capacitor that touches the net summed, `make layout` at commit 75ef99d).
 Not mended here: the model bench at tt on the drawn block of commit 59e975e stopped at its first
 lock deck ("ring not locked: ck0 period 1.5182e-09 s against 1.6e-09 s of data", `signoff sim
 signoff/tuslockrx.toml model --corner tt`, the DAC of that commit). Its DAC sweep put code 10 at
-630.15 MHz, but the clock deck of the same run ran free at 681.75 MHz on that code (ck0 read
-from its waveform by a short script, not kept). The decks
-differ in the load on the ring phases. The sweep and the lock decks load each phase pair with a
-bare ring_stage (phase_loads in benches/rxbench/ring.py), while clkbuf also loads each replica
-output with 25 fF of wire, its 24 fF trim capacitor and a converter input. With the triode loads
-the replica's output swing is not clamped, and its input capacitance follows that load. The
-sweep deck of that run at code 10, run by hand with 49 fF on each replica output, gave
-679.99 MHz, and the clock deck with bare ring_stage loads and the 4.5 fF runs in place of clkbuf
-gave 630.46 MHz. With the schematic pulse_gen (and its 15 fF wire estimates) in place of the drawn one
-the lock deck gave a ck0 period
-of 1.531 ns against 1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited
-and run by hand, not kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the
-same clock deck, run by hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped DAC
-and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its sweep
-put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7.
+630.15 MHz, but the clock deck of the same run ran free at 681.75 MHz on that code (ck0 read from
+its waveform by a short script, not kept). The decks differ in the load on the ring phases. The
+sweep and the lock decks load each phase pair with a bare ring_stage (phase_loads in
+benches/rxbench/ring.py), while clkbuf also loads each replica output with 25 fF of wire, its 24 fF
+trim capacitor and a converter input. With the triode loads the replica's output swing is not
+clamped, and its input capacitance follows that load. The sweep deck of that run at code 10, run by
+hand with 49 fF on each replica output, gave 679.99 MHz, and the clock deck with bare ring_stage
+loads and the 4.5 fF runs in place of clkbuf gave 630.46 MHz. With the schematic pulse_gen (and its
+15 fF wire estimates) in place of the drawn one the lock deck gave a ck0 period of 1.531 ns against
+1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited and run by hand, not
+kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the same clock deck, run by
+hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped
+DAC and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its
+sweep put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7.
 
-Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench
-ilo gave the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner
-CORNER`, bare replica loads, extracted block). The DAC of note 42 was sized on the schematic ring,
-whose phases carried 25 fF of estimated wiring each, and the drawn ring, with 17 to 20 fF, runs
-faster.
+Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench ilo gave
+the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
+bare replica loads, extracted block). The DAC of note 42 was sized on the schematic ring, whose
+phases carried 25 fF of estimated wiring each, and the drawn ring, with 17 to 20 fF, runs faster.
 
 .. list-table::
    :header-rows: 1
@@ -1480,12 +1478,12 @@ faster.
 
 Three trials on the last-stage diode of the DAC (XPR), not committed, show where the range would
 sit (bench ilo on the working tree of commit 75ef99d with XPR and the drawn count changed). At 221
-units the bench gave codes 10, 20 and 2 at tt, ss and ff. With phase_loads changed by hand to
-the lane's clkbuf (stage_buffer replicas, no separate run capacitance), the committed 211 units
-ran 640.89 MHz at code 0 at tt, 706.39 MHz at ff and gave code 8 at ss, 248 units gave code 9 at
-tt and code 0 at ff (629.61 MHz at code 0), and 260 units gave code 22 at ss and code 3 at ff.
-The last-stage count is the DAC's design, so the trials are left to it, together with the phase
-loads of the benches.
+units the bench gave codes 10, 20 and 2 at tt, ss and ff. With phase_loads changed by hand to the
+lane's clkbuf (stage_buffer replicas, no separate run capacitance), the committed 211 units ran
+640.89 MHz at code 0 at tt, 706.39 MHz at ff and gave code 8 at ss, 248 units gave code 9 at tt and
+code 0 at ff (629.61 MHz at code 0), and 260 units gave code 22 at ss and code 3 at ff. The last-
+stage count is the DAC's design, so the trials are left to it, together with the phase loads of the
+benches.
 
 44. Ring stage with headroom, and injection by current
 ====================================================
