@@ -1422,7 +1422,8 @@ loads and the 4.5 fF runs in place of clkbuf gave 630.46 MHz. With the schematic
 kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the same clock deck, run by
 hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped
 DAC and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its
-sweep put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7.
+sweep put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7 (read the same
+way).
 
 Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench ilo gave
 the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
