@@ -1349,6 +1349,208 @@ moved from 131.1 to 106.7 ps between the two calibrated codes, which may be the 
 the different residual. This was not checked. The clock centre misses by far more than that
 change at every corner with either DAC, so these rows are left to the clock path of the new ring.
 
+
+43. The drawn block on the triode-load ring stage
+=================================================
+
+layout/ilo.py draws the ring stage with triode loads, its half-unit tails and the pulse generator
+with a wide mode. A stage now holds two row pairs: the start-up devices and the two loads (gate
+vbl) on one tap, and the input pair (two w=4 fingers a side) and the six w=2 l=2 tail fingers on
+the other. The injected stages draw four tail fingers and two shorted dummies in place of the
+other two, so all four stages keep one outline and one load on every phase. vbl runs on a metal4
+line in the middle band beside ictl. Each half of pulse_gen holds a narrow and a wide step unit,
+the first-level switch, the two second-level switches, half of the wide-mode switch (w=1) and a
+narrow-mode unit with its switch. Its drain injx joins injp on the a side and injn on the ab side,
+and the wideb inverter stands on the a side only.
+
+The failures met on the way, each with its fix:
+
+- Ports without labels. The first extraction of the previous drawing against the new schematics
+  stopped at LVS: vbl had no label in the ring and wide none in pulse_gen (`signoff extract
+  layout/extract.toml ring pulse_gen` at commit 2a19ac4). Both cells were redrawn as above.
+- Ideal elements. The redrawn ring and pulse_gen then failed LVS because their schematics still
+  held the wire estimates (Cw_p0 to Cw_p7, Cw_injp and Cw_injn), which can't be drawn (`signoff run
+  signoff/tuslockrx_ilo.toml --only drc,lvs,pex`, working tree before commit d745a1c). The
+  estimates were removed, and the extracted wiring stands in for them.
+- Bench ilo at tt. The first run stopped at its first deck with "unknown subckt: xswing"
+  (ngspice), because the bench includes the schematics of the blocks it does not draw and
+  swing_bias was not among them. Reading the deck showed that the block alone also left ib_ring
+  without a source. The bench now includes swing_bias and feeds it 50 uA, as it feeds the DAC.
+- Tail sources the headroom bench did not see. Magic orients each finger at random, and
+  layout/merge.py took the merged device's drain and source from its first finger, so the
+  injected tails of the ring and two of the four step sources of pulse_gen came out with their
+  source on the tail net. The headroom bench takes a tail source by its source on vss, and its
+  reading of the merged netlists of commit 9270460 (headroom.tail_sources in Python on the cell
+  netlists, not kept) found 3 of the ring's 4 tails and 2 of pulse_gen's 4 sources. merge.py now
+  puts the terminal on the bulk at the source, and the same reading finds all eight.
+- Injected tails of unequal load in pulse_gen. The injp and injn wiring is summed from Magic's
+  extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen` on the working tree;
+  the drawings that name no commit were not kept), as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 14 14 14
+
+   * - Drawing of pulse_gen
+     - injp (fF)
+     - injn (fF)
+     - injp to injn (fF)
+   * - First, injp trunk beside bb and injn
+     - 28.50
+     - 23.01
+     - 7.97
+   * - injp on the first track of the second-level row
+     - 26.69
+     - 22.96
+     - 7.83
+   * - Tails on the last two tracks, their straps side by side
+     - 28.24
+     - 22.94
+     - 10.91
+   * - Each tail trunk between two quiet ones, vss strap between the tail straps (commit d4d086d)
+     - 29.35
+     - 28.56
+     - 4.22
+   * - Tail straps lowest, tail trunks 1 um further from their neighbours
+     - 21.71
+     - 19.87
+     - 4.90
+   * - Tail straps of equal length, second-level tracks 1 um apart (commit 8123ee7)
+     - 20.16
+     - 20.48
+     - 3.38
+
+The difference came first from the metal3 trunks of the half, which run its whole height: the
+injp trunk stood beside bb and injn, and injn beside injx. Every tail trunk now stands between two
+static nets (wide, wideb, s2 or vdd), 1.4 um from each. With the tail straps lowest the trunks
+got shorter, but the injp strap, which ends on trunks farther out, crossed more trunks than the
+injn strap, and the injp track lay beside the b track. Both tail straps are now drawn to the
+longer one's length, and the second-level row has its tracks 1 um apart. The injected tails then
+carry 40.1 and 40.4 fF of wiring in the ring and pulse_gen together (injp, injn, commit 67b1669),
+against 34.7 fF on the previous block (note 34), because pulse_gen gained the two narrow-mode
+branches.
+
+All three cells passed the KLayout deck and Magic's full rules at each redraw (`signoff run
+signoff/tuslockrx_ilo.toml --only drc,lvs,pex` at commits d4d086d, 8123ee7, 67b1669 and 75ef99d),
+and the planted DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of
+ring_dac (`--only faults` at commits d4d086d and 75ef99d). In the ring each phase track now lies
+beside quiet nets or a phase nearly in step with it, and the two horizontal hops of a stage pair
+lie 4 um apart instead of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring
+about 2.5 % faster (bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit
+67b1669).
+
+ring_dac is drawn from the re-stepped unit counts of note 42. Its l=4 output arrays are now 781
+fingers of w=0.5 in 20 rows (457 of w=1 in 14 rows before) and its bit 2 array 94 fingers in 12
+rows, so that no array row is longer than the reference array's. The cell grew from 228.7 x 272.0
+to 228.7 x 288.1 um, and the wiring on vbp from 977.9 to 1387.2 fF, because the output arrays hold
+70 % more fingers (`make layout` at commits 67b1669 and 75ef99d).
+
+The extracted wiring of the final block is given in the following table (Magic, capacitance only,
+every capacitor that touches the net summed, `make layout` at commit 75ef99d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Cell
+     - Wiring (fF)
+   * - p0 to p7
+     - ring
+     - 17.22, 17.23, 17.22, 18.41, 18.85, 19.95, 18.85, 18.62
+   * - injn, injp
+     - ring
+     - 19.95, 19.97
+   * - injn, injp
+     - pulse_gen
+     - 20.48, 20.16
+   * - ictl, vbl
+     - ring
+     - 60.18, 39.21
+   * - vbp
+     - ring_dac
+     - 1387.19
+
+Not mended here: the model bench at tt on the drawn block of commit 59e975e stopped at its first
+lock deck ("ring not locked: ck0 period 1.5182e-09 s against 1.6e-09 s of data", `signoff sim
+signoff/tuslockrx.toml model --corner tt`, the DAC of that commit). Its DAC sweep put code 10 at
+630.15 MHz, but the clock deck of the same run ran free at 681.75 MHz on that code (ck0 read from
+its waveform by a short script, not kept). The decks differ in the load on the ring phases. The
+sweep and the lock decks load each phase pair with a bare ring_stage (phase_loads in
+benches/rxbench/ring.py), while clkbuf also loads each replica output with 25 fF of wire, its 24 fF
+trim capacitor and a converter input. With the triode loads the replica's output swing is not
+clamped, and its input capacitance follows that load. The sweep deck of that run at code 10, run by
+hand with 49 fF on each replica output, gave 679.99 MHz, and the clock deck with bare ring_stage
+loads and the 4.5 fF runs in place of clkbuf gave 630.46 MHz. With the schematic pulse_gen (and its
+15 fF wire estimates) in place of the drawn one the lock deck gave a ck0 period of 1.531 ns against
+1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited and run by hand, not
+kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the same clock deck, run by
+hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped
+DAC and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its
+sweep put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7 (read the same
+way).
+
+Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench ilo gave
+the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
+bare replica loads, extracted block). The DAC of note 42 was sized on the schematic ring, whose
+phases carried 25 fF of estimated wiring each, and the drawn ring, with 17 to 20 fF, runs faster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 14 15 15
+
+   * - Block
+     - Corner
+     - Code (error)
+     - Codes to spare
+     - Code 0 (MHz)
+     - Code 31 (MHz)
+   * - Previous DAC (commit 67b1669)
+     - tt
+     - 10 (+0.60 %)
+     - 10
+     - 532.51
+     - 892.93
+   * -
+     - ss
+     - 15 (-0.47 %)
+     - 15
+     - 485.79
+     - 813.27
+   * -
+     - ff
+     - 4 (-0.70 %)
+     - 4
+     - 580.10
+     - 983.13
+   * - Re-stepped DAC (commit 75ef99d)
+     - tt
+     - 7 (-0.16 %)
+     - 7
+     - 580.32
+     - 801.94
+   * -
+     - ss
+     - 16 (-0.36 %)
+     - 15
+     - 528.36
+     - 728.56
+   * -
+     - ff
+     - **0 (+1.52 %)**
+     - **0**
+     - 634.51
+     - 883.34
+
+Three trials on the last-stage diode of the DAC (XPR), not committed, show where the range would
+sit (bench ilo on the working tree of commit 75ef99d with XPR and the drawn count changed). At 221
+units the bench gave codes 10, 20 and 2 at tt, ss and ff. With phase_loads changed by hand to the
+lane's clkbuf (stage_buffer replicas, no separate run capacitance), the committed 211 units ran
+640.89 MHz at code 0 at tt, 706.39 MHz at ff and gave code 8 at ss, 248 units gave code 9 at tt and
+code 0 at ff (629.61 MHz at code 0), and 260 units gave code 22 at ss and code 3 at ff. The last-
+stage count is the DAC's design, so the trials are left to it, together with the phase loads of the
+benches.
+
 44. Ring stage with headroom, and injection by current
 ====================================================
 

@@ -41,6 +41,11 @@ def test_mirror_rows_spread_each_output_over_the_rows():
         assert abs(drains.count("a") - drains.count("b")) <= 1
 
 
+def test_row_tracks_put_first_nets_ahead():
+    segments = [ilo.Segment("bb", ["injp", "na"], 2, 0.15), ilo.Segment("b", ["na", "injn"], 2, 0.15)]
+    assert ilo.Row("n", segments).tracks == ["bb", "injp", "na", "b", "injn"]
+    assert ilo.Row("n", segments, first=["injp"]).tracks == ["injp", "bb", "na", "b", "injn"]
+
 def test_merge_sums_junctions_and_keeps_capacitors():
     text = "\n".join([
         ".subckt x d s g b",
@@ -62,6 +67,21 @@ def test_merge_sums_junctions_and_keeps_capacitors():
     assert 3 * float(words["as"]) == pytest.approx(0.145 + 0.145 + 0.145)
     assert "C0 d s 1e-15" in lines
 
+
+def test_merge_puts_the_source_on_the_bulk():
+    text = "\n".join([
+        "X0 vss g tail vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=2",
+        "X1 tail g vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.6 ps=4.6 w=2 l=2",
+        "X2 out vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15",
+    ])
+    out, _, _ = merge.merge(text)
+    nfet, pfet = [line.split() for line in out.splitlines() if line.startswith("X")]
+    assert nfet[1:5] == ["tail", "g", "vss", "vss"]
+    words = dict(w.split("=") for w in nfet[6:])
+    assert float(words["ad"]) == pytest.approx((0.58 + 0.3) / 2)
+    assert float(words["as"]) == pytest.approx((0.29 + 0.6) / 2)
+    assert float(words["ps"]) == pytest.approx((2.29 + 4.6) / 2)
+    assert pfet[1:5] == ["out", "vdd", "vdd", "vdd"]
 
 def test_merge_refuses_a_multiplied_device():
     with pytest.raises(ValueError):
