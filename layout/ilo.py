@@ -611,7 +611,7 @@ def draw_ring_dac():
     pc = mirror_rows({"pa": 76, "p3b": 64, "p3s": 8}, "vdd", "pa", 1, 8, True, 10)
     pc += [Segment("vcp", chain([("vdd", "vcp", 2), ("vdd", "vcn", 2)]), 1, 8, True, dummies=True)]
     pc += mirror_rows({"vfp": 8, "rf": 16, "cf": 16}, "vdd", "vfp", 1, 8, True, 2)
-    pd = mirror_rows({"vbp": 211, "rb": 270, "rt0": 1, "rt1": 2, "rc0": 4, "rc1": 8,
+    pd = mirror_rows({"vbp": 272, "rb": 270, "rt0": 1, "rt1": 2, "rc0": 4, "rc1": 8,
                       "cb": 270, "ct0": 1, "ct1": 2, "cc0": 4, "cc1": 8}, "vdd", "vbp", 0.5, 4, True, 20)
     c.stack(prows + [Row("p", [s]) for s in pc + pd])
     order = ["iref", "code0", "code1", "code2", "code3", "code4", "trim0", "trim1",
