@@ -1552,7 +1552,7 @@ stage count is the DAC's design, so the trials are left to it, together with the
 benches.
 
 44. Ring stage with headroom, and injection by current
-====================================================
+======================================================
 
 The diode-clamped ring stage took 1.41 V (105 C) and 1.58 V (-40 C) of the 1.71 V rail at ss in
 its load and LVT pair, so its tails ran in triode, their current fell 8 to 29 % under the mirror
