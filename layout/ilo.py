@@ -449,9 +449,12 @@ class Cell(Drawing):
 # ---------------------------------------------------------------------------
 # pulse_gen
 # ---------------------------------------------------------------------------
-# Each tail trunk (injp, injn, injx) stands between two quiet ones.
-HALF_NETS = ["ibias", "s1", "sx", "a", "na", "b", "bb", "wide", "injp", "wideb", "injn", "s2", "injx",
-             "vdd", "vss"]
+# Each tail trunk (injp, injn, injx) stands between two quiet ones. The copy
+# bias ibias also sets every replica tail, so its trunk is drawn at supply
+# width between vdd and vss, away from the step drains and switch nodes.
+HALF_NETS = ["s1", "sx", "a", "na", "b", "bb", "wide", "injp", "wideb", "injn", "s2", "injx",
+             "vdd", "ibias", "vss"]
+HALF_WIDE = ("vdd", "ibias", "vss")
 
 
 def draw_pulse_half(inverter, x_from=None, top=None):
@@ -464,7 +467,9 @@ def draw_pulse_half(inverter, x_from=None, top=None):
     units. The wideb inverter stands on the a side only, above the rows that
     the two sides share."""
     c = Cell("pulse_half" + ("_inv" if inverter else ""))
-    src = Row("n", [Segment("ibias", ["s1", "vss", "s2", None, "vss", "sx"], 2, 2)])
+    # ibias on the outer track, beside s2, which is still in narrow mode
+    src = Row("n", [Segment("ibias", ["s1", "vss", "s2", None, "vss", "sx"], 2, 2)],
+              1.0, first=["s1", "sx", "s2", "ibias"])
     lvl1 = Row("n", [Segment("a", chain([("s1", "na", 1)]), 4, 0.15),
                      Segment("wide", chain([("s1", "s2", 1)]), 1, 0.15),
                      Segment("wideb", chain([("sx", "injx", 1)]), 2, 0.15)])
@@ -480,7 +485,9 @@ def draw_pulse_half(inverter, x_from=None, top=None):
         c.pair(lvl2, None)
     if top is not None:
         c.top = top
-    c.trunks(HALF_NETS, keep=HALF_NETS, x_from=x_from, pack=False, apart=("injp", "injn", "injx"))
+    # na and sx stay inside the half, so their trunks stop at their last track
+    keep = [net for net in HALF_NETS if net not in ("na", "sx")]
+    c.trunks(HALF_NETS, wide=HALF_WIDE, keep=keep, x_from=x_from, pack=False, apart=("injp", "injn", "injx"))
     c.wells_draw()
     return c
 
@@ -507,13 +514,13 @@ def draw_pulse_gen():
     # nets of the mirrored half: a -> ab, na -> nb, b <-> bb, injx -> injn
     swap = {"b": "bb", "bb": "b"}
     # the two tails lowest, kept apart by vss, then b and bb side by side, 2 um a strap
-    straps = ["injp", "vss", "injn", "b", "bb", "s1", "ibias", "s2", "wide", "wideb", "vdd"]
+    straps = ["injp", "vss", "injn", "b", "bb", "s1", "s2", "wide", "wideb", "ibias", "vdd"]
     ys = {}
     y = ha.top + 1.0
     for net in straps:
         xa, xb = left[net], right[swap.get(net, net)]
         for x, src in ((xa, net), (xb, swap.get(net, net))):
-            w = SUPPLY_W if src in ("vdd", "vss") else TRUNK_W
+            w = SUPPLY_W if src in HALF_WIDE else TRUNK_W
             c.box(M3, x - w / 2, ha.top, x + w / 2, y + 0.3)
             c.via3(x, y)
         if net in ("injp", "injn"):
