@@ -1694,3 +1694,88 @@ crossings and stopped from 103 uA. Above its fastest point the ring stopped at 2
 tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
 the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
 long), and B was not pursued.
+
+46. Wiring of the step path in the drawn pulse_gen
+==================================================
+
+On the ring bench at tt the drawn block pushed 3.04 %/100 mV at code 16 with ring, ring_dac and
+pulse_gen extracted (`signoff sim build/pushing.toml ring --corner tt`, where build/pushing.toml is
+a scratch copy of benches/density/density.toml that runs `lane_bench.py ring`, commit b975871). The
+same bench gave 0.94 with pulse_gen from its schematic and 1.66 with every block from its
+schematic (runs of the same configuration edited to match, not repeated for this note). The extraction of pulse_gen held 11.39 fF between the copy bias ibias and s1, the drain
+of the narrow step source, which follows the injected tail through the on switches. The first
+hypothesis was that the tail's swing reached the copy bias through it.
+
+The hypothesis was checked before the redraw and does not hold. With that capacitor removed from a
+copy of the merged netlist the bench gave 2.94. In the pushing deck at 1.75 V the copy bias ictlr
+rippled by 0.32 mV peak to peak with no wiring in pulse_gen and by 0.35 mV with the wiring of the
+second drawing below. The excess follows the total wiring on the step path instead. The following
+table gives the pushing at code 16 and tt for pulse_gen built from the merged netlist of commit
+b975871 with part of its wiring, each run as a schematic on a scratch configuration whose bench
+calls the ring bench's pushing deck alone (not kept). Codes 12 and 20 gave 0.95 and 0.94 without
+wiring and 3.04 and 3.03 with all of it.
+
+=============================================== ==============
+Wiring of pulse_gen                             Pushing
+=============================================== ==============
+none (devices only)                             0.95
+all (extracted)                                 3.04
+only the capacitors on injp and injn            1.67
+those and the capacitors on ibias               1.91
+those on injp, injn, a, ab, b and bb            2.27
+all but those on a, ab, b and bb                2.71
+all but those on s1                             2.43
+all but those on ibias                          2.93
+none, and 20 fF from injn to vss                1.20
+none, and 20 fF from s1 to vss                  1.33
+none, and 20 fF from na to vss                  1.32
+none, and 20 fF from s3 to vss                  0.97
+=============================================== ==============
+
+In the bench's condition a and b agree, so the narrow step runs from s1 through na into injn, and
+20 fF on s1 or na moves the pushing half as much again as 20 fF on injn itself, while s3 (the injp
+share) hardly moves it. The wiring slows the ring at the low supply far more than at the high one
+(616.8 and 634.6 MHz at 1.75 and 1.85 V on the final drawing, against 629.6 and 635.6 MHz without
+wiring). The mean voltages of the tails, s1, na, s3, s4, ictlr and vbl in that deck differ by under
+3 mV between the second drawing and no wiring, so the wiring acts through the tails' swing at twice
+the ring frequency and not through the bias.
+
+The attempts on the drawing are given in the following table (extracted pulse_gen, pushing deck
+alone at code 16, tt, working tree, capacitance read from the merged netlist). Each row keeps the
+changes of the rows above it except the third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Drawing of pulse_gen
+     - ibias to s1 (fF)
+     - s1 total (fF)
+     - na total (fF)
+     - Pushing
+   * - Commit b975871
+     - 11.39
+     - 34.6
+     - 11.3
+     - 3.04
+   * - ibias trunk at supply width between vdd and vss, its strap between wideb and vdd, and
+       its track outermost in the source row at 1 um pitch
+     - 1.52
+     - 28.4
+     - 10.9
+     - 2.97
+   * - Trunks 1.2 um apart (not kept)
+     - not read
+     - 28.4
+     - 10.4
+     - 2.94
+   * - na and sx trunks ending at their last track (commit 6bd74bf)
+     - 1.52
+     - 27.2
+     - 8.5
+     - 2.84
+
+With the source row at the usual 0.5 um pitch ibias kept 1.67 fF to s1 and 4.07 fF to s2, which
+sits still in narrow mode. The wider trunk spacing moved the coupling onto vss and widened the cell
+for 0.1 %/100 mV, so it was not kept. s1 must join the two halves, so its trunks and its strap
+remain, and the step path keeps about 36 fF of wiring against none in the schematic.
