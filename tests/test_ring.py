@@ -243,6 +243,17 @@ def test_operating_point_sums_and_frequency():
     assert "Xbias" in sim.bodies[0] and "i(vbias_dd)" in sim.bodies[0]
 
 
+def test_pushing_moves_every_logic_level_with_the_supply():
+    sim = point_sim()
+    ring.pushing(sim, 0b10001, 1.8)
+    control = sim.bodies[0].split(".control")[1]
+    low, high = control.split("\ntran ")[:2]
+    for deck, supply in ((low, "1.7500"), (high, "1.8500")):
+        assert f"alter vsupply dc={supply}" in deck and f"alter vagree dc={supply}" in deck
+        assert f"alter vcode0 dc={supply}" in deck and f"alter vcode4 dc={supply}" in deck
+        assert "alter vcode1 dc=0.0000" in deck
+
+
 def test_operating_point_without_a_waveform_raises():
     with pytest.raises(MeasureError):
         ring.operating_point(point_sim({"time": np.arange(10.0)}), 12, 1.8)

@@ -262,8 +262,12 @@ def _run_codes(sim, name, vdd, settings, alone=False):
     lines = []
     for label, code, trim, supply in settings:
         _check_code(code, trim)
-        lines += _alter_lines(code, trim, vdd)
-        lines.append(f"alter vsupply dc={_check_vdd(supply):.4f}")
+        supply = _check_vdd(supply)
+        # Logic levels follow the supply, as the training logic and edge_det
+        # drive them in the lane. pulse_gen's switch gates held at the nominal
+        # level pushed the drawn block by 1.8 %/100 mV more (design note 46).
+        lines += _alter_lines(code, trim, supply)
+        lines += [f"alter vsupply dc={supply:.4f}", f"alter vagree dc={supply:.4f}"]
         lines += _transient(label)
     body = bench_circuit(vdd, first[1], first[2], alone) + "\n" + _control(lines)
     expect = []
