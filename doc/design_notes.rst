@@ -1695,16 +1695,17 @@ tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone
 the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
 long), and B was not pursued.
 
-46. Wiring of the step path in the drawn pulse_gen
-==================================================
+46. Pushing of the drawn pulse_gen and the deck's logic levels
+==============================================================
 
 On the ring bench at tt the drawn block pushed 3.04 %/100 mV at code 16 with ring, ring_dac and
 pulse_gen extracted (`signoff sim build/pushing.toml ring --corner tt`, where build/pushing.toml is
 a scratch copy of benches/density/density.toml that runs `lane_bench.py ring`, commit b975871). The
-same bench gave 0.94 with pulse_gen from its schematic and 1.66 with every block from its
-schematic (runs of the same configuration edited to match, not repeated for this note). The extraction of pulse_gen held 11.39 fF between the copy bias ibias and s1, the drain
-of the narrow step source, which follows the injected tail through the on switches. The first
-hypothesis was that the tail's swing reached the copy bias through it.
+same bench gave 0.94 with pulse_gen from its schematic and 1.66 with every block from its schematic
+(runs of the same configuration edited to match, not repeated for this note). The extraction of
+pulse_gen held 11.39 fF between the copy bias ibias and s1, the drain of the narrow step source,
+which follows the injected tail through the on switches. The first hypothesis was that the tail's
+swing reached the copy bias through it.
 
 The hypothesis was checked before the redraw and does not hold. With that capacitor removed from a
 copy of the merged netlist the bench gave 2.94. In the pushing deck at 1.75 V the copy bias ictlr
@@ -1779,3 +1780,31 @@ With the source row at the usual 0.5 um pitch ibias kept 1.67 fF to s1 and 4.07 
 sits still in narrow mode. The wider trunk spacing moved the coupling onto vss and widened the cell
 for 0.1 %/100 mV, so it was not kept. s1 must join the two halves, so its trunks and its strap
 remain, and the step path keeps about 36 fF of wiring against none in the schematic.
+
+The pushing deck held the agreeing input level of pulse_gen (the gates a and b of the on switches)
+and the code levels at the nominal supply while it moved the supply 50 mV either way. The on
+switches so had 50 mV more gate drive over the tail at 1.75 V and 50 mV less at 1.85 V. Without
+wiring in pulse_gen that hardly matters, but on the step path's wiring the switch resistance sets
+how far the ring slows. With the agreeing level moved with the supply (the pushing deck of the last
+drawing with two alter lines added, run with ngspice, not kept), the last drawing gave 1.01
+%/100 mV (623.2 and 629.5 MHz) and pulse_gen without wiring 0.93. In the lane edge_det drives a and
+b, and the training logic the code, from the same supply, so the deck now moves those levels with
+the supply (commit 541205a). The ring bench on the extracted block (`signoff sim build/pushing.toml
+ring --corner tt`, and the same for ss and ff) then gave the figures in the following table, in
+%/100 mV at the code nearest 625 MHz.
+
+=========================================== ========== ========== ==========
+Drawing and deck                            tt         ss         ff
+=========================================== ========== ========== ==========
+commit b975871, levels held                 3.04 (16)  2.81 (27)  not run
+commit 6bd74bf, levels held                 2.84 (16)  2.63 (26)  2.71 (6)
+commit b975871, levels with the supply      1.02 (16)  1.29 (27)  not run
+commit 541205a, levels with the supply      1.01 (16)  1.28 (26)  0.97 (6)
+pulse_gen schematic, levels with the supply 0.92 (15)  not run    not run
+=========================================== ========== ========== ==========
+
+With the levels following the supply, the redraw moves the pushing by 0.01 %/100 mV at tt and ss,
+so the excess of the finding came from the deck and not from the copy bias. The pushing row of the
+model bench uses the same deck, so its figures move as well. The model bench was not run for this
+note. The redraw is kept although the copy bias coupling did not cause the excess, because ictlr
+also sets every replica tail, edge_det, clkbuf and swing_bias.
