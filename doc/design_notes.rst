@@ -1710,11 +1710,11 @@ swing reached the copy bias through it.
 The hypothesis was checked before the redraw and does not hold. With that capacitor removed from a
 copy of the merged netlist the bench gave 2.94. In the pushing deck at 1.75 V the copy bias ictlr
 rippled by 0.32 mV peak to peak with no wiring in pulse_gen and by 0.35 mV with the wiring of the
-second drawing below. The excess follows the total wiring on the step path instead. The following
-table gives the pushing at code 16 and tt for pulse_gen built from the merged netlist of commit
-b975871 with part of its wiring, each run as a schematic on a scratch configuration whose bench
-calls the ring bench's pushing deck alone (not kept). Codes 12 and 20 gave 0.95 and 0.94 without
-wiring and 3.04 and 3.03 with all of it.
+second drawing below. With the deck as it then was, the excess follows the total wiring on the step
+path instead. The following table gives the pushing at code 16 and tt for pulse_gen built from the
+merged netlist of commit b975871 with part of its wiring, each run as a schematic on a scratch
+configuration whose bench calls the ring bench's pushing deck alone (not kept). Codes 12 and 20
+gave 0.95 and 0.94 without wiring and 3.04 and 3.03 with all of it.
 
 =============================================== ==============
 Wiring of pulse_gen                             Pushing
@@ -1736,10 +1736,10 @@ none, and 20 fF from s3 to vss                  0.97
 In the bench's condition a and b agree, so the narrow step runs from s1 through na into injn, and
 20 fF on s1 or na moves the pushing half as much again as 20 fF on injn itself, while s3 (the injp
 share) hardly moves it. The wiring slows the ring at the low supply far more than at the high one
-(616.8 and 634.6 MHz at 1.75 and 1.85 V on the final drawing, against 629.6 and 635.6 MHz without
-wiring). The mean voltages of the tails, s1, na, s3, s4, ictlr and vbl in that deck differ by under
-3 mV between the second drawing and no wiring, so the wiring acts through the tails' swing at twice
-the ring frequency and not through the bias.
+(616.7 and 634.5 MHz at 1.75 and 1.85 V on the drawing of commit 6bd74bf, against 629.5 and 635.6
+MHz without wiring). The mean voltages of the tails, s1, na, s3, s4, ictlr and vbl in that deck
+differ by under 3 mV between the second drawing and no wiring, so the wiring acts through the
+tails' swing at twice the ring frequency and not through the bias.
 
 The attempts on the drawing are given in the following table (extracted pulse_gen, pushing deck
 alone at code 16, tt, working tree, capacitance read from the merged netlist). Each row keeps the
@@ -1776,10 +1776,10 @@ changes of the rows above it except the third.
      - 8.5
      - 2.84
 
-With the source row at the usual 0.5 um pitch ibias kept 1.67 fF to s1 and 4.07 fF to s2, which
-sits still in narrow mode. The wider trunk spacing moved the coupling onto vss and widened the cell
-for 0.1 %/100 mV, so it was not kept. s1 must join the two halves, so its trunks and its strap
-remain, and the step path keeps about 36 fF of wiring against none in the schematic.
+With the source row at the usual 0.5 um pitch ibias kept 1.67 fF to s1 and 4.07 fF to s2, which is
+static in narrow mode. The wider trunk spacing gained only 0.03 %/100 mV and widened the cell, so
+it was not kept. s1 must join the two halves, so its trunks and its strap remain, and the step path
+keeps about 36 fF of wiring against none in the schematic.
 
 The pushing deck held the agreeing input level of pulse_gen (the gates a and b of the on switches)
 and the code levels at the nominal supply while it moved the supply 50 mV either way. The on
