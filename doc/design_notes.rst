@@ -1616,6 +1616,24 @@ Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 f
 on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
 two half units (model bench at commit d0eb2d0). lock_range_narrow_prbs7_transistors stays open.
 
+The new stage was then run on the drawn block (branch stage15, commit 44616e1: ring, DAC and
+pulse_gen redrawn as note 43 describes, the DAC's last diode at 272 units, the ring benches' phase
+loads made clkbuf's first stage with its output load). The lane decided every bit at tt and ss
+(0 errors in 270 bits each, no slip), but flagged 23 and 26 of the 27 compared words, against 21
+and 22 on the block before it (lane bench at commit 44616e1, extracted). The model bench showed
+three faults that the schematic did not have: pushing of 3.04, 2.81 and 2.85 %/100 mV at tt, ss
+and ff; a clock latency of 0.987 UI at tt and 0.889 UI at ff in the 1010 deck, so the model sampled
+near the crossings (BER estimate -0.81 at tt, and over 1e5 drift slips in its PRBS7 and PRBS31
+runs); and a transistor PRBS7 wander of 0.3 to 0.4 UI at 0.62 % and 1.25 %, so no PRBS7 offset was
+shown locked. The same ring bench with pulse_gen from its schematic and the other two cells
+extracted gave 0.94 %/100 mV at tt, against 3.04 with all three extracted (ring bench of a scratch
+configuration at commit 44616e1). Note 46 traces that to the pushing deck, which held pulse_gen's
+switch gates at the nominal supply, and with the levels moving with the supply the drawn block
+pushes 1.01, 1.28 and 0.97 %/100 mV. With the schematic pulse_gen the latency deck still gave
+0.813 UI at tt, so the clock-centre fault lies in the clock path's tracking on the drawn ring and
+not in pulse_gen. The stage is therefore not merged: the block before it stays in the lane, and
+the work stays on branch stage15.
+
 45. The ring stage chosen on a one-stage bench
 ==============================================
 
