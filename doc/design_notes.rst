@@ -1634,6 +1634,16 @@ pushes 1.01, 1.28 and 0.97 %/100 mV. With the schematic pulse_gen the latency de
 not in pulse_gen. The stage is therefore not merged: the block before it stays in the lane, and
 the work stays on branch stage15.
 
+Four latency decks at tt on commit eafc33e (the 1010 latency bench of a scratch configuration,
+not kept) narrow the clock-centre fault down: with every drawn cell extracted the latency is
+0.959 UI; with the edge_det and clkbuf replica outputs at 25 fF in place of 18 fF it is 1.050 UI;
+with the ring from its schematic carrying 18 fF on each phase and 20 fF on each injected tail it
+is 0.959 UI, as drawn; and with clkbuf's trim capacitors cut to 1 um it is 0.930 UI. The drawn
+ring and clkbuf's trim are therefore not the cause. The schematic run of commit a2aa1f9 gave
+0.508 UI with 25 fF on each ring phase and the DAC's last diode at 211 units, so the fault comes
+with the lighter ring and the lower ring current that the drawn block needs, most likely in the
+edge detector's path, which these decks do not split.
+
 45. The ring stage chosen on a one-stage bench
 ==============================================
 
