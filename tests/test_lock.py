@@ -449,12 +449,22 @@ def test_pulses_reject_a_duty_out_of_reach(duty):
 def test_steer_pulls_b_low_and_bb_high_during_a_pulse():
     b, bb = lock.steer_levels([1e-9], 1.8)
     assert b.startswith("pwl(time, 0.0000000e+00, 1.8, 9.7500000e-10, 1.8, 1.0250000e-09, 0,")
-    assert "1.3750000e-09, 0, 1.4250000e-09, 1.8)" in b
+    assert "1.3750000e-09, 0, 1.4250000e-09, 1.8, 1.0000000e+00, 1.8)" in b
     assert bb.startswith("pwl(time, 0.0000000e+00, 0, 9.7500000e-10, 0, 1.0250000e-09, 1.8,")
-    assert "1.3750000e-09, 1.8, 1.4250000e-09, 0)" in bb
+    assert "1.3750000e-09, 1.8, 1.4250000e-09, 0, 1.0000000e+00, 0)" in bb
     assert lock.steer_levels([], 1.8) == ("1.8000", "0")
     with pytest.raises(LockError):
         lock.steer_levels([1e-9, 1.3e-9], 1.8)
+
+
+def test_steer_levels_end_flat_past_any_run():
+    # ngspice's behavioural pwl() extends the last segment's slope, so the
+    # last pair must repeat the idle level at a time past every run.
+    for expression, idle in zip(lock.steer_levels([1e-9, 2e-9], 1.8), ("1.8", "0")):
+        numbers = [item.strip() for item in expression[len("pwl(time,"):-1].replace("\n+", "").split(",")]
+        times, levels = numbers[0::2], numbers[1::2]
+        assert float(times[-1]) >= 1e-3
+        assert levels[-1] == levels[-2] == idle
 
 
 def test_steer_keeps_sub_picosecond_times_on_long_runs():

@@ -532,6 +532,7 @@ DUTY_START    = 5e-9      # s, first pulse, after the ring has started
 DUTY_SETTLE   = 10e-9     # s, first ring edge counted
 DUTY_WINDOW   = 400e-9    # s, counted in each run
 DUTY_RUNS     = 24
+HOLD_UNTIL    = 1.0       # s, end of the steering levels' last flat segment
 DUTY_SEED     = 16        # seed of the first run; each run adds one
 
 
@@ -568,6 +569,12 @@ def steer_levels(starts, vdd):
                             (start + DUTY_PULSE + DUTY_EDGE / 2, 0)):
             high.append((time, vdd * (1 - level)))
             low.append((time, vdd * level))
+    # ngspice's behavioural pwl() carries its last segment's slope on past
+    # the last point, so each list ends with a flat segment to a time far
+    # past any run; without it the last pulse's rising edge ran on to
+    # hundreds of volts and stopped the ring (design note 47).
+    high.append((HOLD_UNTIL, vdd))
+    low.append((HOLD_UNTIL, 0.0))
     return _pwl_expression(high), _pwl_expression(low)
 
 
