@@ -57,7 +57,7 @@ def model_bench(sim, vdd):
     spacing = clock.phase_spacing(sim, code)
     emit("clock_spacing_error_ui", spacing["spacing_error"])
     emit("clock_duty_ck2_pct", spacing["duty_ck2"] * 100)
-    latency = clock.clock_latency(sim, code)
+    latency = clock.centre_latency(sim, code, free=spacing)
     emit("clock_latency_ps", latency["latency"] * 1e12)
     emit("clock_latency_ui", latency["latency_ui"])
     emit("centre_error_ui", latency["latency_ui"] - 0.5)
@@ -170,10 +170,11 @@ def lock_figures(sim, code):
 
 
 def latency_figures(sim, code):
-    latency = clock.clock_latency(sim, code)
+    spacing = clock.phase_spacing(sim, code)
+    latency = clock.centre_latency(sim, code, free=spacing)
     emit("clock_latency_ui", latency["latency_ui"])
     emit("centre_error_ui", latency["latency_ui"] - 0.5)
-    spacing = clock.phase_spacing(sim, code)
+    emit("free_running_mhz", spacing["frequency"] / 1e6)
     emit("clkbuf_current_ma", spacing["current"] * 1e3)
     for wide in (0, 1):
         edge, pulse = lock.injection_current(sim, code, wide)
@@ -259,7 +260,7 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     boost = frontend.ctle_boost(sim, code)
     ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
     pushing = abs(ring.pushing(sim, code, vdd))
-    latency = clock.clock_latency(sim, code)["latency_ui"]
+    latency = clock.centre_latency(sim, code)["latency_ui"]
     narrow = modelrun.lane_lock_bound(
         lambda offset: lock.locked_at(sim, code, 0, 2 * free * (1 + offset),
                                       f"lane_lock_{offset * 1e4:+.0f}")[0])
@@ -298,8 +299,9 @@ def blocks_bench(sim, vdd):
     emit("ctle_common_mode_v", frontend.operating_point(sim)["ctle_common_mode"])
     emit("ctle_boost_db", frontend.ctle_boost(sim, code)["ctle_boost_db"])
     emit("slicer_decision_ps", slicer.decision_time(sim) * 1e12)
-    emit("clock_spacing_error_ui", clock.phase_spacing(sim, code)["spacing_error"])
-    latency = clock.clock_latency(sim, code)
+    spacing = clock.phase_spacing(sim, code)
+    emit("clock_spacing_error_ui", spacing["spacing_error"])
+    latency = clock.centre_latency(sim, code, free=spacing)
     emit("clock_latency_ui", latency["latency_ui"])
     emit("centre_error_ui", latency["latency_ui"] - 0.5)
     shift_figures(sim, code)

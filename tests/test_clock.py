@@ -339,3 +339,30 @@ def test_free_deck_holds_the_mode_input_low(tmp_path):
     sim = FakeSim(tmp_path, free_waves({}))
     clock.phase_spacing(sim, 16)
     assert "Vwide wide 0 0" in sim.bodies[0]
+
+
+def test_centre_latency_runs_the_data_at_the_free_running_rate(monkeypatch):
+    seen = {}
+
+    def fake_latency(sim, code, trim=0, wide=0, bit_time=None, name=None, **_):
+        seen.update(code=code, trim=trim, bit_time=bit_time, name=name)
+        return {"latency": 0.5 * bit_time, "latency_ui": 0.5}
+
+    monkeypatch.setattr(clock, "clock_latency", fake_latency)
+    result = clock.centre_latency(None, 16, free={"frequency": 630e6})
+    assert seen["bit_time"] == pytest.approx(1 / 1.26e9)
+    assert seen["code"] == 16 and seen["name"] == "clock_lock_16_narrow_zero"
+    assert result["bit_time"] == pytest.approx(1 / 1.26e9)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1.0, float("nan")])
+def test_centre_latency_refuses_a_failed_free_run(monkeypatch, frequency):
+    monkeypatch.setattr(clock, "clock_latency", lambda *a, **k: pytest.fail("ran"))
+    with pytest.raises(ClockError):
+        clock.centre_latency(None, 16, free={"frequency": frequency})
+
+
+def test_lane_phases_match_the_lane_netlist():
+    lane = (Path(__file__).resolve().parents[1] / "circuits" / "lane.spice").read_text()
+    line = next(line for line in lane.splitlines() if line.startswith("Xclk"))
+    assert " ".join(line.split()[1:9]) == clock.LANE_PHASES

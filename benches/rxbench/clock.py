@@ -206,7 +206,7 @@ def _controls(code, trim):
 
 
 # ring phases into clkbuf, as in circuits/lane.spice
-LANE_PHASES = "p0 p1 p2 p3 p4 p5 p6 p7"
+LANE_PHASES = "p7 p0 p1 p2 p3 p4 p5 p6"
 
 
 def _clock_section(sim):
@@ -413,6 +413,25 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
         "frequency": 1 / period,
         "slicer_loads": slicers,
     }
+
+
+def centre_latency(sim, code, trim=0, free=None):
+    """clock_latency at zero detuning: 1010 data at the ring's free-running rate.
+
+    The calibrated code leaves the ring up to half a DAC step off 625 MHz,
+    and a locked ring's phase moves with that residual. The clock-centre
+    row is judged at zero detuning, so the bit time here is half the period
+    that phase_spacing measures at the same code in the lane's clock deck
+    (design note 47). free, that deck's result, is measured when not given.
+    """
+    free = free or phase_spacing(sim, code, trim)
+    frequency = free["frequency"]
+    if not frequency > 0:
+        raise ClockError(f"free-running frequency {frequency!r} is not a frequency")
+    result = clock_latency(sim, code, trim, bit_time=1 / (2 * frequency),
+                           name=f"clock_lock_{code}_narrow_zero")
+    result["bit_time"] = 1 / (2 * frequency)
+    return result
 
 
 # ----------------------------------------------------------------------------
