@@ -5,25 +5,40 @@
 .subckt edge_det inp inn en ictl vbl a ab b bb vdd vss
 
 * limiting stages
-* Ring-stage replicas on the ring's vbl, so their levels match the delay cell
-* and the two converters see alike inputs. Their pair takes the CTLE output
-* (1.2 to 1.35 V) without a level shift, because the new stage leaves the tail
-* 0.4 V or more of margin there (model bench saturation margins).
-XL1 inp inn l1p l1n tl1 ictl vbl vdd vss ring_stage
-XL2 l1p l1n up  un  tl2 ictl vbl vdd vss ring_stage
+* Each limiting stage is three ring stages in parallel on the ring's vbl: the
+* same swing and levels as a ring stage, a third of its load resistance. A
+* single ring stage does not settle within a bit (its time constant is about
+* 0.36 UI at 625 MHz), so an edge after a long run left the pair later than
+* one after a single bit: 0.19 UI of data-dependent delay at the converter
+* output, against 0.03 UI now (PRBS7 decks, design note 47). Their pair takes
+* the CTLE output (1.2 to 1.35 V) without a level shift, because the stage
+* leaves the tail 0.4 V or more of margin there (model bench saturation margins).
+XL1a inp inn l1p l1n tl1a ictl vbl vdd vss ring_stage
+XL1b inp inn l1p l1n tl1b ictl vbl vdd vss ring_stage
+XL1c inp inn l1p l1n tl1c ictl vbl vdd vss ring_stage
+XL2a l1p l1n up  un  tl2a ictl vbl vdd vss ring_stage
+XL2b l1p l1n up  un  tl2b ictl vbl vdd vss ring_stage
+XL2c l1p l1n up  un  tl2c ictl vbl vdd vss ring_stage
 
 * pulse delay
-* Two ring cells make 0.5 UI in both modes, where the injection's component at
-* the edge rate is largest. Wide mode is a larger step in pulse_gen.
-XD1 up  un  dp  dn  td1 ictl vbl vdd vss ring_stage
-XD2 dp  dn  mp  mn  td2 ictl vbl vdd vss ring_stage
+* Three stages of two ring stages in parallel make a pulse of about 0.45 UI in
+* both modes, near 0.5 UI where the injection's component at the edge rate is
+* largest, and their delay follows the ring's. Two single ring stages gave
+* 0.5 UI but added 0.09 UI of data-dependent delay to the pulse's end (design
+* note 47). Wide mode is a larger step in pulse_gen.
+XD1a up  un  d1p d1n td1a ictl vbl vdd vss ring_stage
+XD1b up  un  d1p d1n td1b ictl vbl vdd vss ring_stage
+XD2a d1p d1n d2p d2n td2a ictl vbl vdd vss ring_stage
+XD2b d1p d1n d2p d2n td2b ictl vbl vdd vss ring_stage
+XD3a d2p d2n mp  mn  td3a ictl vbl vdd vss ring_stage
+XD3b d2p d2n mp  mn  td3b ictl vbl vdd vss ring_stage
 
 * ----------------------------------------------------------------------------
 * CML to CMOS, undelayed, a = up
 * ----------------------------------------------------------------------------
 * Each converter drives both phases of its pair from mirror legs, so the
 * pair needs no inverter and both edges follow the converter current.
-XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about three ring_dac diode units (op at tt), for the edge rate into the switch gates
+XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about six ring_dac diode units (op at tt); three added 0.04 UI of data-dependent delay (design note 47)
 XMUE us  en   ust vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ enable, triode
 XMU1 ua  up   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fully switched by the ring swing
 XMU2 ub  un   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,7 +58,7 @@ XMKud ud  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as
 * ----------------------------------------------------------------------------
 * CML to CMOS, delayed, b = mp (copy of the undelayed converter)
 * ----------------------------------------------------------------------------
-XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMUT
 XMDE ds  en   dst vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 da  mp   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD4 db  mn   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,17 +91,18 @@ XMK6 enb en   vdd vdd sky130_fd_pr__pfet_01v8        w=0.84 l=0.15 ad=0.2436 as=
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* Each replica output carries the wiring of a drawn ring phase, 18 fF (the
-* mean of the eight phases of the extracted ring, design note 43), so the
-* replica delays keep the ring's stage delay over corners.
-Cw_l1p  l1p  vss 18f $ wire estimate
-Cw_l1n  l1n  vss 18f $ wire estimate
-Cw_up   up   vss 18f $ wire estimate
-Cw_un   un   vss 18f $ wire estimate
-Cw_dp   dp   vss 18f $ wire estimate
-Cw_dn   dn   vss 18f $ wire estimate
-Cw_mp   mp   vss 18f $ wire estimate
-Cw_mn   mn   vss 18f $ wire estimate
+* The stages sit side by side in the block, so each output runs about 40 um
+* to the next stage and its converter, at 0.1 fF/um with a margin of 1.5.
+Cw_l1p  l1p  vss 6f $ wire estimate
+Cw_l1n  l1n  vss 6f $ wire estimate
+Cw_up   up   vss 6f $ wire estimate
+Cw_un   un   vss 6f $ wire estimate
+Cw_d1p  d1p  vss 6f $ wire estimate
+Cw_d1n  d1n  vss 6f $ wire estimate
+Cw_d2p  d2p  vss 6f $ wire estimate
+Cw_d2n  d2n  vss 6f $ wire estimate
+Cw_mp   mp   vss 6f $ wire estimate
+Cw_mn   mn   vss 6f $ wire estimate
 * the four pairs run about 40 um to pulse_gen, at 0.1 fF/um with a margin of 1.5
 Cw_a    a    vss 6f   $ wire estimate
 Cw_ab   ab   vss 6f   $ wire estimate
