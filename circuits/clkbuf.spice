@@ -44,15 +44,17 @@ Cw_rep7 rep7 vss 18f $ wire estimate
 
 * replica delay trim
 * A MIM load on each replica output lengthens the replica's delay, which
-* follows the UI, and puts the centre clock mid-eye at every corner.
-Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
-Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ about 24 fF, centres ck0 in the eye
+* follows the UI, and puts the centre clock mid-eye at every corner: 24 fF
+* left it 0.10 to 0.15 UI early with the phases one step early, 98 fF puts it
+* at +0.009, +0.039 and -0.033 UI at tt, ss and ff (design note 47).
+Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct3   rep3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct4   rep4 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct5   rep5 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct6   rep6 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
+Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
 
 * ----------------------------------------------------------------------------
 * Clock paths

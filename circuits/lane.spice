@@ -21,10 +21,11 @@ Xedge   dp dn inj_en ictlr vbl a ab b bb vdd vss    edge_det
 Xpulse  a ab b bb wide injp injn ictlr vdd vss       pulse_gen
 Xdac    ib_dac code0 code1 code2 code3 code4 trim0 trim1 ictl ictlr vdd vss ring_dac
 Xring   p0 p1 p2 p3 p4 p5 p6 p7 injp injn ictl vbl rstb vdd vss ring
-* The phases enter clkbuf in order. The diode-loaded ring needed them one step
-* early; the triode-loaded stages and their replicas are faster for the same
-* ring period, and in order the centre sample sits near mid-eye (design note 44).
-Xclk    p0 p1 p2 p3 p4 p5 p6 p7 ictlr vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss clkbuf
+* The phases enter clkbuf one step early, so ck0 is ring phase 315 deg: with
+* the faster limiter of edge_det the ring locks earlier against the data, and
+* one step with clkbuf's trim puts the centre sample within 0.04 UI of mid-eye
+* at tt, ss and ff at zero detuning (design note 47).
+Xclk    p7 p0 p1 p2 p3 p4 p5 p6 ictlr vbl ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss clkbuf
 
 * ----------------------------------------------------------------------------
 * Slicers: even bits at 315, 0, 45 deg, odd bits at 135, 180, 225 deg
