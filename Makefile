@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model frontend logic flow ilo crossed channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic flow ilo crossed density channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -66,6 +66,12 @@ crossed: layout
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
 	  signoff sim benches/crossed/crossed.toml blocks --corner $$corner --out build/crossed/out_$$corner | tee build/crossed/$$corner.txt; \
+	done
+
+density: layout
+	mkdir -p build/density
+	for corner in tt ss ff; do \
+	  signoff sim benches/density/density.toml density --corner $$corner --out build/density/out_$$corner | tee build/density/$$corner.txt; \
 	done
 
 channel: setup

@@ -72,7 +72,6 @@ def model_bench(sim, vdd):
     emit("lock_wide_to_narrow", min(abs(wide[0]), abs(wide[1])) / min(abs(narrow[0]), abs(narrow[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
     shift = shift_figures(sim, code)
-    density_figures(sim, code, vdd)
 
     # printed beside the model's range of the same name, below
     prbs = lock.prbs_lock_edges(sim, code)
@@ -114,6 +113,11 @@ def shift_figures(sim, code):
     emit("ring_shift_wide_pct", shift["wide_pct"])
     emit("mode_shift_pct", shift["mode_pct"])
     return shift
+
+
+def density_bench(sim, vdd):
+    frequencies, code, _, _ = calibrate(sim, vdd)
+    density_figures(sim, code, vdd)
 
 
 def density_figures(sim, code, vdd):
@@ -313,7 +317,7 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
     parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
-                                          "latency", "ilo", "frontend"])
+                                          "latency", "ilo", "frontend", "density"])
     parser.add_argument("--code", type=int,
                         help="DAC code of the probe bench, or of the latency bench instead of calibrating")
     parser.add_argument("--detuning-sign", type=int, choices=[1, -1], default=lane.DETUNING_SIGN,
@@ -345,6 +349,8 @@ def main():
             inject_bench(sim, vdd)
         elif arguments.bench == "ilo":
             ilo_bench(sim, vdd)
+        elif arguments.bench == "density":
+            density_bench(sim, vdd)
         elif arguments.bench == "latency":
             latency_bench(sim, arguments.code)
         else:

@@ -1157,7 +1157,10 @@ to 0.6 % at 50 % (standard deviation over the runs of either set). A second set 
 (seeds 116 to 139, the same decks run by a short script that is not kept) gave 616.599 MHz
 (+-0.061 %) and 626.614 MHz (+-0.125 %), within the two errors. An error well under 0.1 % at 50 %
 needs about 100 runs a duty, about two CPU-hours a corner, against the 33 and 36 CPU-minutes that
-the 48 pulsed runs took at tt and ss on a loaded machine (cpu_seconds.txt of the two runs).
+the 48 pulsed runs took at tt and ss on a loaded machine (cpu_seconds.txt of the two runs). Three
+corners would have taken over half of CI's 180 CPU-minutes, so the pulse-density runs left the
+model bench for a make target of their own (make density, outside CI), and their row is listed on
+signoff/pending.
 
 The first version drove pulse_gen's b and bb inputs from PWL voltage sources. Five of eight such
 runs at tt stopped with a time step too small (2.5e-23 s) at one of the sources' corners, between
