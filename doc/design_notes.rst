@@ -7,7 +7,9 @@ figures in notes 1 to 33 come from the schematic unless a figure names the extra
 drawn block, and note 34 says for each figure which of the two it comes from. Notes 35 to 41 say
 the same of their own figures, and note 35 concerns the training logic, whose figures come from
 the RTL in Icarus and from a quick synthesis. Where a note names no bench of the project, the
-figures come from block decks run while the block was designed, which are not kept in the project.
+figures come from block decks run while the block was designed, which are not kept in the project. Notes 42
+to 45 concern the triode-load ring stage and its block, which stay on branch stage15 and are not
+in the lane yet, and each of their figures names the commit of that branch that made it.
 
 1. Ring stage latched at balance
 ================================
@@ -1168,3 +1170,549 @@ runs at tt stopped with a time step too small (2.5e-23 s) at one of the sources'
 bench's decks run by the same script). The sources are now behavioural (a pwl of time), which set
 no breakpoints, and the 144 pulsed runs of the two bench runs and the second set all ran through.
 
+42. The DAC re-stepped for the new ring stage
+=============================================
+
+The ring stage of note 41 follows its tail current almost in proportion (d ln f / d ln I of 0.81
+to 0.91 over the corners, from the ring fit of the mismatch bench's DAC deck). The DAC of note 29
+steps its current by about 2.4 %, so on the new ring its frequency steps came to 1.61 to 1.80 %
+at tt and 1.79 to 2.03 % at sf, -40 C, over the 1.6 % limit, and one trim count moved the ring by
+0.42 to 0.45 % at tt, ss and ss, -40 C, over the 0.4 % of a quarter LSB (block decks below, on
+the circuits of commit 2a19ac4, schematic). The dac bench of the crossed configuration on the same
+circuits gave code 22 and steps of 1.70 to 1.94 % at ss, -40 C.
+
+The DAC now steps its switched current by about 1.5 %. The last stage has an LSB of 4 units on a
+base of 270, with trims of 1 and 2 units, and bits 2, 3 and 4 switch the ratios 53/50, 72/64 and
+57/45. The last stage is built of w=0.5 l=4 units, so its larger arrays put 1560 um2 of gate
+area on vbp, against 1830 um2 of w=1 l=4 units before. Its diode has 211 units, which puts
+625 MHz near code 19 at tt.
+
+The attempts were sized with a short driver, not kept, which ran two decks of the project's benches
+with nominal devices at the corner headers that signoff writes: the mismatch bench's DAC deck (ring
+transients at codes 0, 16 and 31, the tail current at every code, and the frequency of each code
+from the fit of ln f in ln I) and the 32-code sweep of the ring bench. On the DAC of note 29 the
+steps from the fit agreed with the sweep within 0.003 points at tt, ss and ff. The following table
+gives the attempts (schematic, codes nearest 625 MHz at ff, 105 C, 1.89 V, at tt and at ss, -40 C,
+and the largest step over tt, ss, ff, ss -40 C, sf -40 C and ff 105 C 1.89 V). The row of attempt 5
+comes from the bench runs of the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 20 12 14 12
+
+   * - DAC
+     - Last stage (unit, diode, base)
+     - Ratios of bits 4, 3, 2
+     - Codes
+     - Steps at tt (%)
+     - Largest (%)
+   * - Note 29
+     - w=1 l=4, 97, 165
+     - 54/37, 76/63, 45/41
+     - 7, 17, 22
+     - 1.61 to 1.80
+     - 2.03
+   * - Attempt 1
+     - w=1 l=2, 152, 270
+     - 47/37, 71/63, 36/34
+     - 7, 23, 31
+     - 0.89 to 1.24
+     - 1.51
+   * - Attempt 2
+     - w=0.5 l=4, 160, 270
+     - 52/41, 72/64, 36/34
+     - 5, 20, 28
+     - 0.97 to 1.23
+     - 1.42
+   * - Attempt 3
+     - w=0.5 l=4, 166, 270
+     - 57/45, 72/64, 35/33
+     - 3, 18, 26
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 4
+     - w=0.5 l=4, 168, 270
+     - 57/45, 72/64, 35/33
+     - 4, 19, 27
+     - 0.98 to 1.10
+     - 1.27
+   * - Attempt 5
+     - w=0.5 l=4, 211, 270
+     - 57/45, 72/64, 53/50
+     - 4, 19, 27
+     - 1.04 to 1.11
+     - 1.27
+
+Attempt 1 left 625 MHz out of reach at ss, -40 C (612 MHz at code 31). Its w=1 l=2 units also
+made the DAC output follow the corners more. At code 16 the output moved by -5.3 % to ss, -40 C
+and by +5.6 % to ff, 105 C, 1.89 V from tt, against -3.2 and +3.3 % for the DAC of note 29 and
+-3.4 and +3.1 % for the same counts in w=0.5 l=4 units (operating-point deck of the bias block
+and the DAC with its output diode behind a meter). The diode sits at its own gate voltage (0.30
+to 0.72 V over these corners) while the outputs sit below their cascodes, and the short channel
+turns that difference into current. Attempt 2 took w=0.5 l=4 units of the same gate area. Its
+carry steps at tt were 0.97 % (bit 2), 1.18 % (bit 3) and 1.23 % (bit 4) against 1.05 to 1.10 %
+for the unit steps, because each stage gain falls short of its unit ratio by its own amount.
+Attempt 3 moved each ratio by the error of its carry, and attempt 4 only moved the diode to put
+the worst corners at codes 4 and 27. In attempts 1 to 4 the bit 2 stage copied its base from a
+diode of 34 units, which ran that diode at 0.99 uA a unit at code 31 against 0.82 before. At ss
+the bit 4 carry step then fell to 0.85 % and pushing at code 27 was 1.17 %/100 mV. Attempt 5
+keeps the 41-unit diode and copies 50 units, which gave 0.93 % and 1.10 %/100 mV there.
+
+The model bench at tt, ss and ff and the ring bench of the crossed configuration gave the figures
+in the following table for attempt 5 (commit 53c89ce, schematic, code nearest 625 MHz, range,
+steps and trim step in percent, pushing in %/100 mV at that code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 20 16 12 12
+
+   * - Corner
+     - Code
+     - Range (MHz)
+     - Steps (%)
+     - Trim (%)
+     - Pushing
+   * - tt
+     - 19
+     - 512.2 to 712.7
+     - 1.04 to 1.10
+     - 0.26
+     - 0.75
+   * - ss
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+   * - ss, -40 C, 1.71 V, high passives
+     - 27
+     - 459.1 to 654.1
+     - 1.10 to 1.19
+     - 0.27 to 0.28
+     - 1.03
+   * - sf, -40 C, 1.71 V
+     - 26
+     - 458.1 to 663.2
+     - 1.16 to 1.27
+     - 0.29
+     - 0.62
+   * - ff, 105 C, 1.71 V, low passives
+     - 5
+     - 594.1 to 838.3
+     - 1.01 to 1.15
+     - 0.28
+     - 0.55
+   * - ff, 105 C, 1.89 V, low passives
+     - 4
+     - 599.0 to 846.6
+     - 1.05 to 1.16
+     - 0.28
+     - 0.48
+   * - ss, 105 C, 1.71 V, low passives
+     - 27
+     - 470.9 to 652.5
+     - 0.94 to 1.10
+     - 0.26
+     - 1.10
+   * - ff, -40 C, 1.89 V, high passives
+     - 11
+     - 553.9 to 776.8
+     - 1.08 to 1.15
+     - 0.27
+     - 0.77
+
+Every corner keeps four codes or more to spare, and the worst corners sit at codes 4 and 27, so
+the drawn block can move by about two codes either way before dac_spare_codes fails. The mismatch
+bench at tt (commit 53c89ce) gave a largest step of 1.29, 1.10, 1.12, 1.14, 1.11, 1.20, 1.20 and
+1.13 % for samples 1 to 8, against 1.6 %.
+
+The DAC also settles faster. A settling deck, not kept, held the ring still with its inputs tied so
+that its tails load iout as in the lane, read the tail current through a ring_stage held at 0.4 V,
+and stepped the code from 16 to 8. The tail current averaged over a 2.048 us window opened 64 ns
+after the step was 0.53 % (tt) and 0.65 % (ss) off its final value, against 1.05 and 1.26 % for the
+DAC of note 29 on the same deck. By the unit ratios the bit 2 stage now hands the last diode 51 %
+more current at code 0 and 18 % more at code 31, while less gate area hangs on it. The DAC draws
+219.8 uA at code 19 at tt against 215.2 uA at code 17 before (operating point of the ring bench,
+block deck).
+
+The same model bench runs met dac_step, dac_monotonic, dac_spare_codes and pushing at tt, ss and
+ff, and training_time at tt (12.72 us). They missed mode_shift, clock_centre and
+lock_range_narrow_prbs7_transistors at every corner, jitter_narrow at tt and ss,
+drift_slips_prbs31 at tt, and training_time (16.28 us), ber_estimate (-9.87) and both drift rows
+at ff. The model bench on the circuits of commit 2a19ac4, with the DAC of note 29, missed the same
+rows at tt and ss, and dac_step at both and training_time at tt (15.26 us) as well. At ff its
+training ended in FAIL at code 12 and the bench stopped. Before that it gave a centre error of
+-0.336 UI at a calibration residual of -0.43 % and a BER estimate of -20.3, where the new DAC gave
+-0.367 UI at -0.07 % and -9.87, with the BER margin down from 94.9 to 65.3 mV. The clock latency
+moved from 131.1 to 106.7 ps between the two calibrated codes, which may be the Adler phase of
+the different residual. This was not checked. The clock centre misses by far more than that
+change at every corner with either DAC, so these rows are left to the clock path of the new ring.
+
+
+43. The drawn block on the triode-load ring stage
+=================================================
+
+layout/ilo.py draws the ring stage with triode loads, its half-unit tails and the pulse generator
+with a wide mode. A stage now holds two row pairs: the start-up devices and the two loads (gate
+vbl) on one tap, and the input pair (two w=4 fingers a side) and the six w=2 l=2 tail fingers on
+the other. The injected stages draw four tail fingers and two shorted dummies in place of the
+other two, so all four stages keep one outline and one load on every phase. vbl runs on a metal4
+line in the middle band beside ictl. Each half of pulse_gen holds a narrow and a wide step unit,
+the first-level switch, the two second-level switches, half of the wide-mode switch (w=1) and a
+narrow-mode unit with its switch. Its drain injx joins injp on the a side and injn on the ab side,
+and the wideb inverter stands on the a side only.
+
+The failures met on the way, each with its fix:
+
+- Ports without labels. The first extraction of the previous drawing against the new schematics
+  stopped at LVS: vbl had no label in the ring and wide none in pulse_gen (`signoff extract
+  layout/extract.toml ring pulse_gen` at commit 2a19ac4). Both cells were redrawn as above.
+- Ideal elements. The redrawn ring and pulse_gen then failed LVS because their schematics still
+  held the wire estimates (Cw_p0 to Cw_p7, Cw_injp and Cw_injn), which can't be drawn (`signoff run
+  signoff/tuslockrx_ilo.toml --only drc,lvs,pex`, working tree before commit d745a1c). The
+  estimates were removed, and the extracted wiring stands in for them.
+- Bench ilo at tt. The first run stopped at its first deck with "unknown subckt: xswing"
+  (ngspice), because the bench includes the schematics of the blocks it does not draw and
+  swing_bias was not among them. Reading the deck showed that the block alone also left ib_ring
+  without a source. The bench now includes swing_bias and feeds it 50 uA, as it feeds the DAC.
+- Tail sources the headroom bench did not see. Magic orients each finger at random, and
+  layout/merge.py took the merged device's drain and source from its first finger, so the
+  injected tails of the ring and two of the four step sources of pulse_gen came out with their
+  source on the tail net. The headroom bench takes a tail source by its source on vss, and its
+  reading of the merged netlists of commit 9270460 (headroom.tail_sources in Python on the cell
+  netlists, not kept) found 3 of the ring's 4 tails and 2 of pulse_gen's 4 sources. merge.py now
+  puts the terminal on the bulk at the source, and the same reading finds all eight.
+- Injected tails of unequal load in pulse_gen. The injp and injn wiring is summed from Magic's
+  extraction of pulse_gen (`signoff extract layout/extract.toml pulse_gen` on the working tree;
+  the drawings that name no commit were not kept), as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 14 14 14
+
+   * - Drawing of pulse_gen
+     - injp (fF)
+     - injn (fF)
+     - injp to injn (fF)
+   * - First, injp trunk beside bb and injn
+     - 28.50
+     - 23.01
+     - 7.97
+   * - injp on the first track of the second-level row
+     - 26.69
+     - 22.96
+     - 7.83
+   * - Tails on the last two tracks, their straps side by side
+     - 28.24
+     - 22.94
+     - 10.91
+   * - Each tail trunk between two quiet ones, vss strap between the tail straps (commit d4d086d)
+     - 29.35
+     - 28.56
+     - 4.22
+   * - Tail straps lowest, tail trunks 1 um further from their neighbours
+     - 21.71
+     - 19.87
+     - 4.90
+   * - Tail straps of equal length, second-level tracks 1 um apart (commit 8123ee7)
+     - 20.16
+     - 20.48
+     - 3.38
+
+The difference came first from the metal3 trunks of the half, which run its whole height: the
+injp trunk stood beside bb and injn, and injn beside injx. Every tail trunk now stands between two
+static nets (wide, wideb, s2 or vdd), 1.4 um from each. With the tail straps lowest the trunks
+got shorter, but the injp strap, which ends on trunks farther out, crossed more trunks than the
+injn strap, and the injp track lay beside the b track. Both tail straps are now drawn to the
+longer one's length, and the second-level row has its tracks 1 um apart. The injected tails then
+carry 40.1 and 40.4 fF of wiring in the ring and pulse_gen together (injp, injn, commit 67b1669),
+against 34.7 fF on the previous block (note 34), because pulse_gen gained the two narrow-mode
+branches.
+
+All three cells passed the KLayout deck and Magic's full rules at each redraw (`signoff run
+signoff/tuslockrx_ilo.toml --only drc,lvs,pex` at commits d4d086d, 8123ee7, 67b1669 and 75ef99d),
+and the planted DAC fault, its patch rebased onto the new line numbers, is caught by the LVS of
+ring_dac (`--only faults` at commits d4d086d and 75ef99d). In the ring each phase track now lies
+beside quiet nets or a phase nearly in step with it, and the two horizontal hops of a stage pair
+lie 4 um apart instead of 2, which took the coupling of p0 to p4 from 2.24 to 1.93 fF and the ring
+about 2.5 % faster (bench ilo at tt, code 0: 519.48 MHz at commit 8123ee7, 532.51 MHz at commit
+67b1669).
+
+ring_dac is drawn from the re-stepped unit counts of note 42. Its l=4 output arrays are now 781
+fingers of w=0.5 in 20 rows (457 of w=1 in 14 rows before) and its bit 2 array 94 fingers in 12
+rows, so that no array row is longer than the reference array's. The cell grew from 228.7 x 272.0
+to 228.7 x 288.1 um, and the wiring on vbp from 977.9 to 1387.2 fF, because the output arrays hold
+70 % more fingers (`make layout` at commits 67b1669 and 75ef99d).
+
+The extracted wiring of the final block is given in the following table (Magic, capacitance only,
+every capacitor that touches the net summed, `make layout` at commit 75ef99d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Cell
+     - Wiring (fF)
+   * - p0 to p7
+     - ring
+     - 17.22, 17.23, 17.22, 18.41, 18.85, 19.95, 18.85, 18.62
+   * - injn, injp
+     - ring
+     - 19.95, 19.97
+   * - injn, injp
+     - pulse_gen
+     - 20.48, 20.16
+   * - ictl, vbl
+     - ring
+     - 60.18, 39.21
+   * - vbp
+     - ring_dac
+     - 1387.19
+
+Not mended here: the model bench at tt on the drawn block of commit 59e975e stopped at its first
+lock deck ("ring not locked: ck0 period 1.5182e-09 s against 1.6e-09 s of data", `signoff sim
+signoff/tuslockrx.toml model --corner tt`, the DAC of that commit). Its DAC sweep put code 10 at
+630.15 MHz, but the clock deck of the same run ran free at 681.75 MHz on that code (ck0 read from
+its waveform by a short script, not kept). The decks differ in the load on the ring phases. The
+sweep and the lock decks load each phase pair with a bare ring_stage (phase_loads in
+benches/rxbench/ring.py), while clkbuf also loads each replica output with 25 fF of wire, its 24 fF
+trim capacitor and a converter input. With the triode loads the replica's output swing is not
+clamped, and its input capacitance follows that load. The sweep deck of that run at code 10, run by
+hand with 49 fF on each replica output, gave 679.99 MHz, and the clock deck with bare ring_stage
+loads and the 4.5 fF runs in place of clkbuf gave 630.46 MHz. With the schematic pulse_gen (and its
+15 fF wire estimates) in place of the drawn one the lock deck gave a ck0 period of 1.531 ns against
+1.528 ns, so the drawn pulse_gen is not the cause (decks of that run, edited and run by hand, not
+kept). With clkbuf's replicas made stage_buffer cells (commit d0eb2d0) the same clock deck, run by
+hand with that clkbuf, ran free at 694.79 MHz on code 10. On commit 30bc1c4, with the re-stepped
+DAC and that clkbuf, the model bench at tt stopped the same way (ck0 period 1.5315e-09 s): its
+sweep put code 7 at 625.40 MHz, and its clock deck ran free at 689.67 MHz on code 7 (read the same
+way).
+
+Also not mended: the block alone misses its range at ff with the re-stepped DAC. The bench ilo gave
+the figures in the following table (`signoff sim signoff/tuslockrx_ilo.toml ilo --corner CORNER`,
+bare replica loads, extracted block). The DAC of note 42 was sized on the schematic ring, whose
+phases carried 25 fF of estimated wiring each, and the drawn ring, with 17 to 20 fF, runs faster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 14 15 15
+
+   * - Block
+     - Corner
+     - Code (error)
+     - Codes to spare
+     - Code 0 (MHz)
+     - Code 31 (MHz)
+   * - Previous DAC (commit 67b1669)
+     - tt
+     - 10 (+0.60 %)
+     - 10
+     - 532.51
+     - 892.93
+   * -
+     - ss
+     - 15 (-0.47 %)
+     - 15
+     - 485.79
+     - 813.27
+   * -
+     - ff
+     - 4 (-0.70 %)
+     - 4
+     - 580.10
+     - 983.13
+   * - Re-stepped DAC (commit 75ef99d)
+     - tt
+     - 7 (-0.16 %)
+     - 7
+     - 580.32
+     - 801.94
+   * -
+     - ss
+     - 16 (-0.36 %)
+     - 15
+     - 528.36
+     - 728.56
+   * -
+     - ff
+     - **0 (+1.52 %)**
+     - **0**
+     - 634.51
+     - 883.34
+
+Three trials on the last-stage diode of the DAC (XPR), not committed, show where the range would
+sit (bench ilo on the working tree of commit 75ef99d with XPR and the drawn count changed). At 221
+units the bench gave codes 10, 20 and 2 at tt, ss and ff. With phase_loads changed by hand to the
+lane's clkbuf (stage_buffer replicas, no separate run capacitance), the committed 211 units ran
+640.89 MHz at code 0 at tt, 706.39 MHz at ff and gave code 8 at ss, 248 units gave code 9 at tt and
+code 0 at ff (629.61 MHz at code 0), and 260 units gave code 22 at ss and code 3 at ff. The last-
+stage count is the DAC's design, so the trials are left to it, together with the phase loads of the
+benches.
+
+44. Ring stage with headroom, and injection by current
+======================================================
+
+The diode-clamped ring stage took 1.41 V (105 C) and 1.58 V (-40 C) of the 1.71 V rail at ss in
+its load and LVT pair, so its tails ran in triode, their current fell 8 to 29 % under the mirror
+ratio and the ring pushed 4.01 %/100 mV on the drawn block (design review, section 5, E1). The
+step source of pulse_gen sat under w=1 switches with 0.13 V left (E2), and wide mode doubled the
+pulse instead of the step (E3).
+
+The stage now has PMOS loads in triode whose common gate vbl comes from a new leaf block,
+swing_bias. Its amplifier holds a fully switched replica half stage (a plain tail, one side of the
+pair and one load) at the drop of a wide LVT PMOS diode at 5 uA. That drop follows neither vdd nor
+the resistor corner, and it falls with temperature (0.77 V at ss -40 C, 0.38 V at ff 105 C) about
+as fast as the stage's delay at a fixed swing rises, so the ring current at 625 MHz spreads 1.21
+over the locked corners and 1.28 over six (note 45). A drop of iref times a res_high_po resistor
+follows the resistor's 0.84 to 1.17 of its typical value and would have spread it by 1.8. The
+outputs stay within 0.45 V of vdd, and the tails keep 217 mV (ss), 321 mV (tt) and 423 mV (ff) or
+more over their saturation voltage at the model bench's operating points, the least of them the
+limiter's first stage on the CTLE output (model bench at commit 8ce48b1, schematic). Pushing is
+0.74, 1.02 and 0.77 %/100 mV at tt, ss and ff on the same runs, against 1.18, 4.01 and 1.18 on the
+drawn old block. edge_det takes the CTLE output into the new stage without a level shift.
+
+Tails and steps are counted in half units (w=2 l=2). A plain stage has six, 1.5 times the DAC's
+output diode. The injected stages keep four of their own, and pulse_gen adds a step of two half
+units steered between them and one half unit into each in narrow mode, or a step of four and no
+shares in wide mode. Each injected tail so averages six half units in both modes, and a pulse
+swaps the two tails exactly. edge_det's pulse is two ring cells, 0.5 UI, in both modes, and its
+mode multiplexer is gone. The switches of pulse_gen see full CMOS gate drive, and each source
+stays within 8.3 % of its ratio to the DAC copy diode (model bench, ss).
+
+Failures met on the way, each from a ring deck of bias, ring_dac, swing_bias, ring, an idle
+pulse_gen and four phase loads (not kept) unless a bench is named:
+
+- With loads of 2 x 5 um the load gates sat 0.24 V over threshold at tt, so the loads were near
+  saturation, and the ring ran 425 MHz at code 15. One 3.5 um load gives 0.5 V of overdrive and
+  804 MHz, and tails of six half units in place of four full units bring code 15 to 605 MHz (tt).
+- The ring's own swing is only about half the replica's drop, because a stage does not settle
+  within its delay. clkbuf's converters then switched slowly on the small swing, and the clock
+  latency no longer followed the UI: with the phases into clkbuf one step early, as the old ring
+  needed, the centre error was -0.223 UI at tt (model bench at commit 2a19ac4). In order they gave
+  +0.021, +0.101 and -0.090 UI at tt, ss and ff, and a stage_buffer cell with twice the ring tail
+  in front of each converter +0.012, +0.071 and -0.057 UI (latency bench of a scratch
+  configuration on the lane's cells). The same cell before edge_det's converters put tt at
+  -0.10 UI and the ring failed to lock at ss, and LVT converter pairs of 8 um stopped the clocks at
+  ff, so neither was kept. clock_centre stays open.
+- Wide mode moves the injected tails further apart, and the ring's frequency falls as the split
+  grows (six and six half units 621.7 MHz, seven and five 619.1, eight and four 611.7, ideal
+  sources at code 17, tt). The idle ring in wide mode so ran 1.96, 1.78 and 1.69 % slow against
+  narrow (mode_shift, model bench at commit d0eb2d0). Attempts: own tails of three half units in
+  wide mode (7 and 3) gave -1.38, -2.08 and -0.20 % at tt, ss and ff; cross-coupled PMOS beside
+  the loads (1 to 3 um) left the swing and the shift unchanged (-2.1 to -2.3 % at tt), since the
+  swing never turns them on; a sliver of replica current switched on in wide mode (w=1 l=11.5)
+  lowers the swing and gave -0.44, -0.52 and +0.15 % at tt, ss and ff and -0.80 and +0.40 % at ss
+  -40 C and ff 105 C. The sliver is kept, and mode_shift stays open.
+- A narrow step of three half units (shares of one and a half) raised the narrow range to 12.5 %
+  (tt) and 10 % (ss) and the wide range to 21 %, but the transistor PRBS7 range stayed at 0.625 %
+  (tt) and 1.875 % (ss) on the fast side, the mode shift rose to 4.19 % at ss, and the logic on the
+  model ended training in FAIL at tt and ss (model bench on commit d0eb2d0 with that
+  pulse_gen and ring, not committed). It was not kept.
+
+Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 for the old stage
+(note 45), so the ring runs slow under PRBS7 and its transistor PRBS7 range is lopsided: 2.5 %
+on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
+two half units (model bench at commit d0eb2d0). lock_range_narrow_prbs7_transistors stays open.
+
+The new stage was then run on the drawn block (branch stage15, commit 44616e1: ring, DAC and
+pulse_gen redrawn as note 43 describes, the DAC's last diode at 272 units, the ring benches' phase
+loads made clkbuf's first stage with its output load). The lane decided every bit at tt and ss
+(0 errors in 270 bits each, no slip), but flagged 23 and 26 of the 27 compared words, against 21
+and 22 on the block before it (lane bench at commit 44616e1, extracted). The model bench showed
+three faults that the schematic did not have: pushing of 3.04, 2.81 and 2.85 %/100 mV at tt, ss
+and ff; a clock latency of 0.987 UI at tt and 0.889 UI at ff in the 1010 deck, so the model sampled
+near the crossings (BER estimate -0.81 at tt, and over 1e5 drift slips in its PRBS7 and PRBS31
+runs); and a transistor PRBS7 wander of 0.3 to 0.4 UI at 0.62 % and 1.25 %, so no PRBS7 offset was
+shown locked. The same ring bench with pulse_gen from its schematic and the other two cells
+extracted gave 0.94 %/100 mV at tt, against 3.04 with all three extracted, and the drawn pulse_gen
+couples 11.4 fF from the copy bias to the drain of its narrow step source, which the schematic
+does not have (ring bench of a scratch configuration at commit 44616e1). With the schematic
+pulse_gen the latency deck still gave 0.813 UI at tt, so the coupling is not the whole of the
+clock-centre fault. The stage is therefore not merged: the block before it stays in the lane,
+and the work stays on branch stage15 for the redrawn pulse_gen and the clock path's tracking.
+
+45. The ring stage chosen on a one-stage bench
+==============================================
+
+The ring stage is chosen on the one-stage bench (benches/stage/run.py, `make stage`), which runs
+each candidate as a ring of four stages on the schematic at the six corners of
+benches/stage/stage.toml. Every phase pair is loaded as in the lane by one more stage of the same
+candidate (clkbuf's first stage) and by 29.5 fF of estimated wiring (25 fF in the ring, 4.5 fF on
+the run to clkbuf). The start-up devices of the ring are left out. Each tail is biased from an
+ideal current into a copy of itself, and the chosen stage gets vbl from the real swing_bias loop on
+an ideal 50 uA reference, so its replica follows every tail current the bench sets.
+
+The bench finds the tail current for 625 MHz by a scan of eight currents from 5 uA to 1 mA and a
+bisection inside the first step that crosses 625 MHz. It then prints the following figures:
+
+- the tail's saturation margin (Vds less Vdsat) in one stage at balance, at that current and with
+  half as much again pushed through its pair by an ideal source, above the 4/3 of a plain tail
+  that an injected stage carries with the wide step;
+- S1, the relative change of frequency per relative change of one stage's tail current (0.2 added
+  to stage 1), and Sall, the same with every tail and the replica raised by 0.1;
+- the phase advance that one pulse of the wide step (two thirds of a plain tail, 0.5 UI long) gives
+  at each of eight pulse phases over a cycle, as peak to peak and mean. Each injected stage gives
+  half the step from its own tail, so the idle tails are 4/3 and 2/3 of a plain one, as in the
+  lane's wide mode.
+
+The candidates are the following three stages.
+
+===== =================================================================== ==============================
+Stage Circuit                                                             Source
+===== =================================================================== ==============================
+A     NMOS LVT pair, LVT PMOS diode and cross-coupled loads, 9-unit tail  ring_stage of commit 0cb16d8
+B     PMOS LVT pair under a PMOS tail, NMOS LVT diode and cross clamps    benches/stage/candidates.spice
+D     NMOS LVT pair, PMOS LVT triode loads on vbl from swing_bias         circuits/ring_stage.spice
+===== =================================================================== ==============================
+
+The table below gives the run of `make stage` on commit 380a576 (output in build/stage/table.txt),
+which repeated the figures of the run on commit 8281e54.
+The current is that of one tail at 625 MHz, margins are in mV and phases in degrees.
+
+===== ========== ========= ====== ======== ===== ==== ======== ======
+Stage Corner     I(625)    Margin Margin   S1    Sall Phase    Phase
+                 uA        at I   at 1.5 I            pp       mean
+===== ========== ========= ====== ======== ===== ==== ======== ======
+A     tt         226.5     192    106      0.14  0.59 55.7     -5.3
+A     ss         263.8     -18    -108     0.13  0.50 48.8     -4.0
+A     ff         192.2     410    338      0.16  0.63 61.0     -7.2
+A     ss_cold    280.2     -91    -147     0.14  0.43 44.6     -6.5
+A     ff_hot_low 179.6     387    295      0.12  0.50 48.4     -4.0
+A     sf_cold    273.3     -42    -103     0.17  0.61 62.5     -11.3
+D     tt         75.9      648    503      -0.06 0.80 70.4     -13.4
+D     ss         83.5      455    310      -0.02 0.80 65.4     -12.4
+D     ff         69.0      835    691      -0.09 0.83 74.9     -14.6
+D     ss_cold    79.3      520    354      -0.15 0.84 82.3     -16.5
+D     ff_hot_low 65.3      661    549      0.02  0.87 58.8     -10.9
+D     sf_cold    83.6      612    431      -0.17 0.89 86.9     -18.6
+===== ========== ========= ====== ======== ===== ==== ======== ======
+
+The current for 625 MHz spreads by 1.372 over the locked corners and 1.560 over all six for A,
+and by 1.210 and 1.280 for D.
+
+Stage D is chosen. Its tail keeps at least 455 mV of margin at 625 MHz and 310 mV with a wide step
+at every corner, where A's tail is in triode at ss (-18 mV), ss_cold (-91 mV) and sf_cold
+(-42 mV). Its current spreads less over the corners, which leaves the DAC more of its span. Its
+static S1 is near zero (-0.17 to +0.02), so a tail current held steady moves the delay little,
+yet one pulse moves its phase 1.21 to 1.85 times as far as A's at the same relative step. The
+pulse response therefore does not follow S1, and the bench does not split it between the swing
+and the delay of the injected stages. Every pulse also retards D by 10.9 to 18.6 degrees on
+average (A: 4.0 to 11.3), which the lock ranges must absorb as a frequency offset that follows
+the edge density. The lane benches judge that, not this bench.
+
+Stage B reaches 625 MHz at no corner. Its fastest scan points were 396 MHz (tt), 322 MHz (ss),
+258 MHz (ff), 385 MHz (ss_cold) and 516 MHz (sf_cold), and at ff_hot_low no frequency was measured
+at any scan current. The bench counts at least three rising crossings between 15 and 30 ns, so a
+ring under about 130 MHz is not measured. The saved waves of that corner, read by a short script
+that is not kept, show B swinging at the four lowest scan currents (5 to 48.5 uA) with too few
+crossings and stopped from 103 uA. Above its fastest point the ring stopped at 220 uA at
+tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
+the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
+long), and B was not pursued.
