@@ -8,7 +8,7 @@ drawn block, and note 34 says for each figure which of the two it comes from. No
 the same of their own figures, and note 35 concerns the training logic, whose figures come from
 the RTL in Icarus and from a quick synthesis. Where a note names no bench of the project, the
 figures come from block decks run while the block was designed, which are not kept in the project. Notes 42
-to 45 concern the triode-load ring stage and its block, which stay on branch stage15 and are not
+to 46 concern the triode-load ring stage and its block, which stay on branch stage15 and are not
 in the lane yet, and each of their figures names the commit of that branch that made it.
 
 1. Ring stage latched at balance
@@ -1631,12 +1631,13 @@ and ff; a clock latency of 0.987 UI at tt and 0.889 UI at ff in the 1010 deck, s
 near the crossings (BER estimate -0.81 at tt, and over 1e5 drift slips in its PRBS7 and PRBS31
 runs); and a transistor PRBS7 wander of 0.3 to 0.4 UI at 0.62 % and 1.25 %, so no PRBS7 offset was
 shown locked. The same ring bench with pulse_gen from its schematic and the other two cells
-extracted gave 0.94 %/100 mV at tt, against 3.04 with all three extracted, and the drawn pulse_gen
-couples 11.4 fF from the copy bias to the drain of its narrow step source, which the schematic
-does not have (ring bench of a scratch configuration at commit 44616e1). With the schematic
-pulse_gen the latency deck still gave 0.813 UI at tt, so the coupling is not the whole of the
-clock-centre fault. The stage is therefore not merged: the block before it stays in the lane,
-and the work stays on branch stage15 for the redrawn pulse_gen and the clock path's tracking.
+extracted gave 0.94 %/100 mV at tt, against 3.04 with all three extracted (ring bench of a scratch
+configuration at commit 44616e1). Note 46 traces that to the pushing deck, which held pulse_gen's
+switch gates at the nominal supply, and with the levels moving with the supply the drawn block
+pushes 1.01, 1.28 and 0.97 %/100 mV. With the schematic pulse_gen the latency deck still gave
+0.813 UI at tt, so the clock-centre fault lies in the clock path's tracking on the drawn ring and
+not in pulse_gen. The stage is therefore not merged: the block before it stays in the lane, and
+the work stays on branch stage15.
 
 45. The ring stage chosen on a one-stage bench
 ==============================================
@@ -1716,3 +1717,117 @@ crossings and stopped from 103 uA. Above its fastest point the ring stopped at 2
 tt, ss and ff, with tail margins of -129, -258 and +30 mV there, so triode alone does not explain
 the stop at ff. Only one sizing of B was run (pair and diodes 8 um, cross pair 5 um, all 0.35 um
 long), and B was not pursued.
+
+46. Pushing of the drawn pulse_gen and the deck's logic levels
+==============================================================
+
+On the ring bench at tt the drawn block pushed 3.04 %/100 mV at code 16 with ring, ring_dac and
+pulse_gen extracted (`signoff sim build/pushing.toml ring --corner tt`, where build/pushing.toml is
+a scratch copy of benches/density/density.toml that runs `lane_bench.py ring`, commit b975871). The
+same bench gave 0.94 with pulse_gen from its schematic and 1.66 with every block from its schematic
+(runs of the same configuration edited to match, not repeated for this note). The extraction of
+pulse_gen held 11.39 fF between the copy bias ibias and s1, the drain of the narrow step source,
+which follows the injected tail through the on switches. The first hypothesis was that the tail's
+swing reached the copy bias through it.
+
+The hypothesis was checked before the redraw and does not hold. With that capacitor removed from a
+copy of the merged netlist the bench gave 2.94. In the pushing deck at 1.75 V the copy bias ictlr
+rippled by 0.32 mV peak to peak with no wiring in pulse_gen and by 0.35 mV with the wiring of the
+second drawing below. With the deck as it then was, the excess follows the total wiring on the step
+path instead. The following table gives the pushing at code 16 and tt for pulse_gen built from the
+merged netlist of commit b975871 with part of its wiring, each run as a schematic on a scratch
+configuration whose bench calls the ring bench's pushing deck alone (not kept). Codes 12 and 20
+gave 0.95 and 0.94 without wiring and 3.04 and 3.03 with all of it.
+
+=============================================== ==============
+Wiring of pulse_gen                             Pushing
+=============================================== ==============
+none (devices only)                             0.95
+all (extracted)                                 3.04
+only the capacitors on injp and injn            1.67
+those and the capacitors on ibias               1.91
+those on injp, injn, a, ab, b and bb            2.27
+all but those on a, ab, b and bb                2.71
+all but those on s1                             2.43
+all but those on ibias                          2.93
+none, and 20 fF from injn to vss                1.20
+none, and 20 fF from s1 to vss                  1.33
+none, and 20 fF from na to vss                  1.32
+none, and 20 fF from s3 to vss                  0.97
+=============================================== ==============
+
+In the bench's condition a and b agree, so the narrow step runs from s1 through na into injn, and
+20 fF on s1 or na moves the pushing half as much again as 20 fF on injn itself, while s3 (the injp
+share) hardly moves it. The wiring slows the ring at the low supply far more than at the high one
+(616.7 and 634.5 MHz at 1.75 and 1.85 V on the drawing of commit 6bd74bf, against 629.5 and 635.6
+MHz without wiring). The mean voltages of the tails, s1, na, s3, s4, ictlr and vbl in that deck
+differ by under 3 mV between the second drawing and no wiring, so the wiring acts through the
+tails' swing at twice the ring frequency and not through the bias.
+
+The attempts on the drawing are given in the following table (extracted pulse_gen, pushing deck
+alone at code 16, tt, working tree, capacitance read from the merged netlist). Each row keeps the
+changes of the rows above it except the third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Drawing of pulse_gen
+     - ibias to s1 (fF)
+     - s1 total (fF)
+     - na total (fF)
+     - Pushing
+   * - Commit b975871
+     - 11.39
+     - 34.6
+     - 11.3
+     - 3.04
+   * - ibias trunk at supply width between vdd and vss, its strap between wideb and vdd, and
+       its track outermost in the source row at 1 um pitch
+     - 1.52
+     - 28.4
+     - 10.9
+     - 2.97
+   * - Trunks 1.2 um apart (not kept)
+     - not read
+     - 28.4
+     - 10.4
+     - 2.94
+   * - na and sx trunks ending at their last track (commit 6bd74bf)
+     - 1.52
+     - 27.2
+     - 8.5
+     - 2.84
+
+With the source row at the usual 0.5 um pitch ibias kept 1.67 fF to s1 and 4.07 fF to s2, which is
+static in narrow mode. The wider trunk spacing gained only 0.03 %/100 mV and widened the cell, so
+it was not kept. s1 must join the two halves, so its trunks and its strap remain, and the step path
+keeps about 36 fF of wiring against none in the schematic.
+
+The pushing deck held the agreeing input level of pulse_gen (the gates a and b of the on switches)
+and the code levels at the nominal supply while it moved the supply 50 mV either way. The on
+switches so had 50 mV more gate drive over the tail at 1.75 V and 50 mV less at 1.85 V. Without
+wiring in pulse_gen that hardly matters, but on the step path's wiring the switch resistance sets
+how far the ring slows. With the agreeing level moved with the supply (the pushing deck of the last
+drawing with two alter lines added, run with ngspice, not kept), the last drawing gave 1.01
+%/100 mV (623.2 and 629.5 MHz) and pulse_gen without wiring 0.93. In the lane edge_det drives a and
+b, and the training logic the code, from the same supply, so the deck now moves those levels with
+the supply (commit 541205a). The ring bench on the extracted block (`signoff sim build/pushing.toml
+ring --corner tt`, and the same for ss and ff) then gave the figures in the following table, in
+%/100 mV at the code nearest 625 MHz.
+
+=========================================== ========== ========== ==========
+Drawing and deck                            tt         ss         ff
+=========================================== ========== ========== ==========
+commit b975871, levels held                 3.04 (16)  2.81 (27)  not run
+commit 6bd74bf, levels held                 2.84 (16)  2.63 (26)  2.71 (6)
+commit b975871, levels with the supply      1.02 (16)  1.29 (27)  not run
+commit 541205a, levels with the supply      1.01 (16)  1.28 (26)  0.97 (6)
+pulse_gen schematic, levels with the supply 0.92 (15)  not run    not run
+=========================================== ========== ========== ==========
+
+With the levels following the supply, the redraw moves the pushing by 0.01 %/100 mV at tt and ss,
+so the excess of the finding came from the deck and not from the copy bias. The pushing row of the
+model bench uses the same deck, so its figures move as well. The model bench was not run for this
+note. The redraw is kept although the copy bias coupling did not cause the excess, because ictlr
+also sets every replica tail, edge_det, clkbuf and swing_bias.

@@ -87,10 +87,11 @@ reason and attempts.
      - The lane bench takes its code from the logic on the word-level model with five ring probes,
        and simulates only those probes, the front end's operating point, the lane and the short
        runs that give the model its parameters. It sets its own time limit (90 minutes).
-     - In the sign-off of the clean-clone CI run of commit a496d97 the lane bench took 13.5, 12.6
-       and 20.1 CPU-minutes at tt, ss and ff and the model bench 10.3, 10.7 and 10.6
-       (cpu_seconds.txt of each run folder, extracted block and schematic of the other blocks),
-       and the datasheet (section 13) gives every bench's time.
+     - In the sign-off of the clean-clone CI run of commit 1f88329 the lane bench took 17.1, 15.6
+       and 24.2 CPU-minutes at tt, ss and ff and the model bench 20.5, 21.5 and 20.0, twice its
+       earlier time since each lock search starts at its limit and each PRBS7 trial keeps four
+       start phases (cpu_seconds.txt of each run folder, on eight cores shared with two other
+       runs), and the datasheet (section 13) gives every bench's time.
    * - DR10
      - A balanced ring starts only from solver error, about 60 ns into the run.
      - medium
@@ -271,10 +272,11 @@ benches.
      - KLU, a code search by the logic with five ring probes in the lane, mismatch from DC runs,
        faults aimed at short rows, and a budget of 180 CPU-minutes with a table per bench and
        corner.
-     - The CPU-time table of the datasheet (section 13). The clean-clone CI run of commit a496d97,
-       with the flow, the frontend bench and the five planted faults, took 25 min 44 s of wall
-       time on six cores and 109.2 CPU-minutes, within the 180 budgeted. On two cores the same
-       commit took 54 min 26 s and 103.1 CPU-minutes, with every figure the same.
+     - The CPU-time table of the datasheet (section 13). The clean-clone CI run of commit 1f88329,
+       with the flow, the frontend bench and the five planted faults, took 33 min 39 s of wall
+       time on eight shared cores and 166.4 CPU-minutes, within the 180 budgeted. The run of
+       commit a496d97 before the longer lock searches took 109.2 CPU-minutes on six cores and
+       103.1 on two; no two-core run of the longer searches was made.
    * - P2
      - The logic work could close with lock still failing at ss, because a miss is also a figure.
      - high
@@ -416,8 +418,10 @@ on the clock path and the model.
      - Open. A stage whose swing is held near 0.4 V by a replica loop (PMOS triode load), which
        leaves about 0.6 V for the tail at both slow corners, with the DAC stepped again for the
        steeper slope.
-     - Pending rows pushing and crossed_ss_cold. Each tail's saturation margin is to be printed at
-       ss and at ss, -40 C.
+     - Pending rows pushing and crossed_ss_cold. The stage with triode loads held by a replica loop
+       keeps 455 mV of tail margin at ss and 520 mV at ss, -40 C (make stage, design note 45) and
+       pushes 0.75, 1.10 and 0.77 %/100 mV on the schematic, but 2.8 to 3.0 on its drawn block, and
+       is not merged (branch stage15, design note 44).
    * - E2
      - The injection step source is in deep triode at ss. Its w=1 switches drop 0.16 V and leave
        0.13 V on a source that needs 0.39 V, so the step is 51 % of its ratio at 105 C and 40 % at
@@ -425,22 +429,25 @@ on the clock path and the model.
      - high
      - Open. Switches with under 0.1 V of drop and a step source with at least 50 mV of saturation
        margin.
-     - Pending row lock_range_wide. The step current is to be printed against its mirror ratio at
-       every corner (within 10 %).
+     - Pending row lock_range_wide. On branch stage15 the model bench prints every step source
+       against its mirror ratio (7.7 to 8.3 %, own row step_current_ratio) and the wide range is
+       15 % at every corner on the schematic; not merged (design note 44).
    * - E3
      - Wide mode is no wider than narrow. It doubles the pulse from about 0.33 to 0.66 UI, and the
        injection at the edge rate scales with sin(pi x pulse/UI), which is 0.87 at both lengths.
      - high
      - Open. A pulse of about 0.5 UI in both modes and a larger step in wide mode, taken from the
        injected stages' own tail units so that the idle split does not move.
-     - Pending row lock_range_wide, and an own row to come (wide at least 1.5 times narrow).
+     - Pending rows lock_range_wide and lock_wide_to_narrow (0.8, 1.0 and 1.0 at tt, ss and ff,
+       design note 41).
    * - E4
      - The lock bisection never tries the limit. Three halvings of a 24 % bracket try offsets on a
        3 % grid, so 6 % at ss may be anything from 6 to 9 %, and no met lock row was tested at 8 %
        or 4 %.
      - high
      - Open. The first offset tried is the row's limit, then the bisection.
-     - Open, with no pending row. A test that each bisection tries its limit first is to come.
+     - Done. Each lock search tries its row's limit first (4, 8 and 2.5 %), and tests of
+       benches/rxbench/lock.py check it (design note 41).
    * - E5
      - At the residual the specification allows, the locked phase uses up the outer samples. The
        detuned lane puts ck0 0.64 UI (tt) and 0.66 UI (ss) after the mean crossing, the late
@@ -474,8 +481,9 @@ on the clock path and the model.
      - medium
      - Open. Settle one pattern period, keep the worst of several start phases, and judge both
        figures with one function.
-     - Pending row lock_range_narrow_prbs7_transistors, whose figure comes from one start phase.
-       Tests of the judging function on known trajectories are to come.
+     - Done for the bench. A PRBS7 trial settles one pattern period and keeps the worst of four
+       start phases, the model's range is judged by the same function, and tests cover that
+       function on known trajectories (design note 41). The row itself stays on the pending list.
    * - E8
      - The PRBS31 drift row avoids the long runs by its seed. The longest run in its window is 19
        bits, and the window from the all-ones start, which holds the 30- and 31-bit runs, slips
@@ -493,7 +501,9 @@ on the clock path and the model.
      - Open. E1 recovers the span (about 13 % more frequency at ss, -40 C at the same code), and
        make crossed is run on the extracted block with every crossed corner's miss listed.
      - Pending rows crossed_ss_cold and crossed_sf_cold, and make crossed on the extracted block
-       (outside CI).
+       (outside CI). On branch stage15 the drawn block of the triode-load stage reaches 625 MHz at
+       code 27 at ss, -40 C and at code 5 at ff, 105 C, 1.89 V (dac bench of the crossed
+       configuration at commit 44616e1), four codes or more to spare; not merged (design note 44).
    * - E10
      - The attempts behind the drawn block's misses were not recorded. The pushing attempts cited
        from design note 34 were not in it, and the wide-range and PRBS7-range attempts were
@@ -561,8 +571,10 @@ on the clock path and the model.
      - Open. An operating split at which the frequency does not move with the pulse density
        (ring frequency at pulse duties of 0, 25 and 50 % within 0.3 %), and the ACQ trim of E5
        for what remains.
-     - Pending rows lock_range_narrow_prbs7_transistors and lane_flagged_words. The PRBS7 range
-       within 0.5 % of symmetric and the detuned lane on both sides are to come.
+     - Pending rows lock_range_narrow_prbs7_transistors, lane_flagged_words and ring_duty_shift.
+       make density measures the ring at pulse duties of 0, 25 and 50 % (1.71 % at tt, 0.61 % at
+       ss, design note 41). The PRBS7 range within 0.5 % of symmetric and the detuned lane on both
+       sides are still to come.
 
 7. Review of the plan for the drawn block's repairs
 ===================================================

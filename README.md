@@ -34,7 +34,7 @@ and its source (model, schematic or extracted layout), together with the pins, m
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
 other block from its schematic. The figures come from the whole sign-off in `.ci/run` on a clean
-clone of commit a496d97 (datasheet section 13). Figures in bold miss their limit and stand on the
+clone of commit 1f88329 (datasheet section 13). Figures in bold miss their limit and stand on the
 pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
@@ -43,8 +43,9 @@ pending list, signoff/pending, with their reasons.
 | words flagged early or late in the detuned lane | **21 of 27** | **22 of 28** | 0 of 28 | 0 |
 | logic's lock rule met on the lane's flags, lock kept | **0, 0** | **0, 0** | 1, 1 | |
 | free-running error after training (%) | -0.43 | +0.17 | +0.07 | -1 to +1 |
-| lock range, narrow and wide, 1010, smaller side (%) | 10, 9 | 5, **6** | 10, 9 | at least 4 and 8 |
-| lock range, narrow, PRBS7, smaller side (%) | 1.875 | **1.875** | 1.25 | at least 2.5 at ss |
+| lock range, narrow and wide, 1010, smaller side, each search starting at the limit (%) | 10, 8 | 6, **6** | 10, 10 | at least 4 and 8 |
+| wide range over narrow range | **0.8** | **1.0** | **1.0** | at least 1.5 |
+| lock range, narrow, PRBS7, smaller side, worst of four start phases (%) | 1.875 | **1.875** | 1.25 | at least 2.5 at ss |
 | pushing (%/100 mV) | 1.18 | **4.01** | 1.18 | at most 1.5 |
 | CTLE boost at 625 MHz (dB) | 10.9 | 11.4 | 10.5 | at least 7 at ss |
 | energy per bit (pJ/bit) | 11.36 | 11.55 | 11.95 | at most 26 at tt |
@@ -62,6 +63,22 @@ they stay under its loss-of-lock limit (16 in 64), so at tt and ss the logic wou
 this lock. At the crossed corners (datasheet section 12, `make crossed` on the extracted block of
 commit 7b46f26) no code reaches 625 MHz at ss, -40 C, 1.71 V (598.8 MHz at code 31), three
 corners keep one code to spare, and pushing misses at both cold corners.
+
+A redesigned clock path is on branch stage15 and not yet in the lane: a ring stage with PMOS
+triode loads whose swing a replica loop holds, the injection set by a step current in both modes,
+and the ring, DAC and pulse generator drawn again (design notes 42 to 45). On the schematic it
+pushes 0.75, 1.10 and 0.77 %/100 mV, its wide range is 15 % at every corner, twice to three times
+the narrow one, and every tail keeps 217 mV or more over its saturation voltage. On its drawn
+block the lane decided every bit at tt and ss, with its flags beside those of the block in the lane
+in the table below, but its clock centre, PRBS7 wander and model figures miss by far, so it is
+not merged (design note 44).
+
+| Detuned lane, 1.02 % | tt | ss |
+|---|---|---|
+| words flagged, block in the lane (1f88329) | 21 of 27 | 22 of 28 |
+| words flagged, stage15 block (44616e1) | 23 of 27 | 26 of 27 |
+| lock_rule_met and lock_kept, block in the lane | 0, 0 | 0, 0 |
+| lock_rule_met and lock_kept, stage15 block | 0, 0 | 0, 0 |
 
 ## 3. Use
 

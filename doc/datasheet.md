@@ -208,9 +208,11 @@ error rate, and ngspice's devices are silent in a transient, so these runs estim
 
 The clock path is measured block by block with the bias block in every deck, as the lane has it.
 Lock ranges are the largest fixed offset shown locked in a settled 1010 transient with a slip
-check, found by three halvings of a 20 % (narrow) or 24 % (wide) bracket, so a range is a
-tested offset on a 2.5 % or 3 % grid. The PRBS7 range uses 220-bit transients in narrow
-injection judged on wander, slips and drift. Source: extracted, run R1.
+check. Each search tries the row's limit first (4 % narrow, 8 % wide, 2.5 % PRBS7) and then
+halves towards the outer bracket or towards zero, so a met row is a tested offset. A PRBS7 trial
+in narrow injection settles one pattern period and keeps the worst of four data start phases,
+judged on wander, slips and drift by the function that also judges the model's PRBS7 range.
+Source: extracted, run R1.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -221,9 +223,10 @@ injection judged on wander, slips and drift. Source: extracted, run R1.
 | trim step (%) | 0.29 | 0.21 | 0.30 | |
 | free-running error after training (%) | -0.43 | +0.17 | +0.07 | -1 to +1 |
 | pushing (%/100 mV) | 1.18 | **4.01** | 1.18 | at most 1.5 |
-| lock range, narrow, 1010, low and high side (%) | 10.0, 15.0 | 5.0, 7.5 | 10.0, 17.5 | at least 4 |
-| lock range, wide, 1010, low and high side (%) | 9.0, 9.0 | **6.0, 6.0** | 9.0, 12.0 | at least 8 |
-| lock range, narrow, PRBS7, low and high side (%) | 3.125, 1.875 | **2.5, 1.875** | 2.5, 1.25 | at least 2.5 at ss |
+| lock range, narrow, 1010, low and high side (%) | 10, 14 | 6, 8 | 10, 18 | at least 4 |
+| lock range, wide, 1010, low and high side (%) | 10, 8 | **6, 6** | 10, 12 | at least 8 |
+| wide range over narrow range, smaller sides | **0.8** | **1.0** | **1.0** | at least 1.5 |
+| lock range, narrow, PRBS7, low and high side (%) | 2.5, 1.875 | **2.5, 1.875** | 2.5, 1.25 | at least 2.5 at ss |
 | ring shift, edge held high against low, both modes (%) | 0.007 | 0.003 | 0.055 | under 0.3 |
 | idle shift between the injection settings (%) | 0.012 | 0.019 | 0.021 | under 0.3 |
 | centre clock after the data crossing, 1010 (UI) | 0.531 | 0.514 | 0.466 | |
@@ -233,7 +236,11 @@ injection judged on wander, slips and drift. Source: extracted, run R1.
 
 Pushing and the wide range miss at ss because the nine-unit ring tails run near triode at
 1.71 V and 105 C, and the injected tails carry about 35 fF of drawn wiring. Wide mode lengthens
-the pulse instead of raising the step, so it is no wider than narrow at any corner.
+the pulse instead of raising the step, so it is no wider than narrow at any corner. The ring also
+moves with the density of the injection pulses, by 1.71, 0.61 and 2.10 % between pulse duties of
+0, 25 and 50 % at tt, ss and ff (make density's bench as it ran in the model bench of commit
+555b948, extracted, design note 41), and under PRBS7 it runs slow, so the PRBS7 range is short on
+the fast side.
 
 ### 8.3 Model and training
 
@@ -254,12 +261,12 @@ table.
 | assumed slicer offset (mV) | 20 | 20 | 20 | |
 | assumed slicer noise and white rail noise (mV rms each) | 2 | 2 | 2 | |
 | assumed random clock jitter (UI rms) | 0.01 | 0.01 | 0.01 | |
-| smallest sampled margin of that run (mV) | 266.3 | 203.3 | 295.5 | |
+| smallest sampled margin of that run (mV) | 265.8 | 208.4 | 295.5 | |
 | bits of the BER run, of which settling | 8128, 1016 | 8128, 1016 | 8128, 1016 | |
-| lock range, narrow, PRBS7, model, low and high side (%) | 3.45, 3.61 | 2.11, 2.41 | 3.43, 4.13 | |
+| lock range, narrow, PRBS7, model, low and high side (%) | 2.61, 2.80 | 2.02, 2.31 | 2.82, 3.12 | |
 | slips in 1e6 PRBS7 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
 | slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
-| trim steps in those runs, PRBS7 and PRBS31 | 0, 0 | 3, 6 | 0, 1 | |
+| trim steps in those runs, PRBS7 and PRBS31 | 0, 0 | 2, 5 | 0, 1 | |
 | vertical eye within 0.05 UI of the eye centre, PRBS7 (mV) | 275.7 | 264.9 | 294.1 | at least 40 |
 
 The vertical eye comes from the front-end bench. Its 40 mV limit is the margin that
@@ -276,8 +283,8 @@ slicer noise and the measured pushing, once in each injection mode. Source: mode
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rms clock jitter, narrow (% UI) | **2.94** | **2.68** | 1.93 | at most 2 (stretch) |
-| rms clock jitter, wide (% UI) | 2.16 | 2.54 | 1.56 | |
+| rms clock jitter, narrow (% UI) | **2.83** | **2.77** | 1.95 | at most 2 (stretch) |
+| rms clock jitter, wide (% UI) | 2.12 | 2.54 | 1.62 | |
 
 ### 8.5 Front end and back end
 
@@ -421,9 +428,10 @@ Every figure above comes from one of the runs below.
 
 | Run | What was run | Figures |
 |---|---|---|
-| R1 | `.ci/run` on a clean clone of commit a496d97 with an empty HOME and CI=true: the project's tests, then `signoff run signoff/tuslockrx.toml` whole (benches model, lane, frontend, mismatch, logic and flow, and the four planted faults), limited to six cores (taskset -c 2-7) | sections 8, 9, and the lane's total energy |
+| R1 | `.ci/run` on a clean clone of commit 1f88329 with an empty HOME and CI=true: the project's tests, then `signoff run signoff/tuslockrx.toml` whole (benches model, lane, frontend, mismatch, logic and flow, and the four planted faults), on eight cores shared with two other runs | sections 8, 9, and the lane's total energy |
 | R2 | `make crossed` on commit 7b46f26, outside CI, the six crossed corners three at a time | section 12 |
 | R3 | `signoff run signoff/tuslockrx_ilo.toml` in the same `.ci/run` as R1: DRC, LVS, extraction and bench ilo of the drawn block, and the planted layout fault | section 11 |
+| R6 | the pulse-density bench inside the model bench of commit 555b948 (`signoff sim signoff/tuslockrx.toml model --corner C`), before it moved to make density | the ring against pulse density, sections 8.2 and 14 |
 | R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, with a supply meter on each instance | section 10, tt |
 | R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, with a supply meter on each energy group | section 10, ss |
 
@@ -432,19 +440,21 @@ four planted faults of R1 (a slicer input device mis-sized, a CTLE degeneration 
 of its value, the count time-out and watchdogs removed, and the PRBS error count without reset)
 were each caught, by slicer_offset_mismatch, eye_centre, logic_failures and logic_reset_unknowns,
 and the layout fault of R3 (a DAC copy array one unit short) by the LVS of ring_dac. The whole of
-`.ci/run` took 25 min 44 s of wall time on six cores and 109.2 CPU-minutes (user 6498 s and
-system 56 s, /usr/bin/time). The same commit limited to two cores (taskset -c 0,1) took
-54 min 26 s of wall time and 103.1 CPU-minutes, with every figure the same. The CPU time of
-each bench in R1 is given below, summed from the CPU seconds that each deck logs in its run
-folder.
+`.ci/run` took 33 min 39 s of wall time and 166.4 CPU-minutes (user 9907 s and system 75 s,
+/usr/bin/time), on eight cores that two other simulation runs shared. The lane's figures equal
+those of the run of commit a496d97 before it. The lock ranges, the PRBS7 ranges and the model's
+figures that use them changed, because every lock search now starts at its limit and every PRBS7
+trial keeps the worst of four start phases (design note 41), which also doubled the model
+bench's CPU time. The CPU time of each bench in R1 is given below, summed from the CPU seconds
+that each deck logs in its run folder.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| model (blocks, model, training) | 10.3 | 10.7 | 10.6 | 31.6 |
-| lane (training, lane, model margin) | 13.5 | 12.6 | 20.1 | 46.2 |
-| frontend | 0.1 | 0.1 | 0.1 | 0.3 |
-| mismatch (eight samples at tt) | 4.0 | | | 4.0 |
-| logic (wall time) | 1.5 | | | 1.5 |
+| model (blocks, model, training) | 20.5 | 21.5 | 20.0 | 62.0 |
+| lane (training, lane, model margin) | 17.1 | 15.6 | 24.2 | 56.9 |
+| frontend | 0.1 | 0.1 | 0.2 | 0.4 |
+| mismatch (eight samples at tt) | 5.6 | | | 5.6 |
+| logic (wall time, run of commit a496d97) | 1.5 | | | 1.5 |
 | flow (on commit 699de82, /usr/bin/time) | 11.9 | | | 11.9 |
 
 The lane bench sets the wall time, and the planted faults add about 4 minutes at the end.
@@ -458,6 +468,8 @@ and its recorded attempts, and no release is cut while one stands.
 |---|---|---|
 | pushing | 4.01 %/100 mV at ss | ring tails near triode at 1.71 V and 105 C |
 | lock range, wide | 6 % at ss | wide mode lengthens the pulse instead of raising the step, and the step source runs in triode at ss |
+| wide range over narrow range | 0.8, 1.0 and 1.0 | the same cause as the wide range |
+| ring against pulse density | 1.71, 0.61 and 2.10 % | measured outside CI (make density); the pulses' switching slows the ring |
 | lock range, narrow, PRBS7 | 1.875 % at ss (high side) | the ring runs slow under PRBS7 pulse density, so the range is off centre |
 | flagged words in the detuned lane | 21 and 22 words at tt and ss | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
@@ -465,5 +477,4 @@ and its recorded attempts, and no release is cut while one stands.
 | BER estimate resolution | -300 at every corner | the figure is the edge of a +-8 sigma grid, not integrated in log form |
 | PRBS31 drift run | 0 slips on a window without the 30- and 31-bit runs | the window from the all-ones start slipped in the review's runs |
 | model and transistors compared | margin agreement met | the model is compared at another narrow range and ripple than the lane's, and not yet on phase and flags |
-| PRBS7 range judgement | one start phase on transistors | the transistor and model figures are judged by different rules |
-| rms clock jitter, narrow (stretch) | 2.94 % UI at tt | gates nothing |
+| rms clock jitter, narrow (stretch) | 2.83 % UI at tt | gates nothing |
