@@ -1621,6 +1621,17 @@ Each pulse retards the new ring by 11 to 19 degrees on average against 4 to 11 f
 on the slow side and 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) on the fast side with the step of
 two half units (model bench at commit d0eb2d0). lock_range_narrow_prbs7_transistors stays open.
 
+With the re-stepped DAC of note 42 and the wide-mode sliver, the model bench on the schematic
+(commit a2aa1f9 of branch stage15, every block from its schematic) put 625 MHz at codes 19, 27
+and 11 at tt, ss and ff, with steps of 1.04 to 1.15 %. Pushing was 0.75, 1.10 and 0.77 %/100 mV,
+every clock-path tail kept 217 mV or more over its saturation voltage, and each step source stayed
+within 8.3 % of its ratio. The narrow 1010 range was 7.5, 5 and 7.5 % and the wide one 15 % at every
+corner, two to three times the narrow one, the ring shifts with a held edge stayed under 0.003 %,
+and the mode shift was 0.41, 0.50 and 0.17 %. The clock centre sat +0.008, +0.075 and -0.069 UI
+from the eye centre, the transistor PRBS7 range was 2.5 and 1.25 % (tt), 2.5 and 1.875 % (ss) and
+1.875 and 0.625 % (ff) on the slow and fast sides, the model's 2.88, 2.10 and 2.89 %, training
+took 12.72, 12.73 and 12.70 us, and the PRBS31 drift run slipped once at tt.
+
 The new stage was then run on the drawn block (branch stage15, commit 44616e1: ring, DAC and
 pulse_gen redrawn as note 43 describes, the DAC's last diode at 272 units, the ring benches' phase
 loads made clkbuf's first stage with its output load). The lane decided every bit at tt and ss
