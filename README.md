@@ -66,9 +66,10 @@ corners keep one code to spare, and pushing misses at both cold corners.
 
 A redesigned clock path is on branch stage15 and not yet in the lane: a ring stage with PMOS
 triode loads whose swing a replica loop holds, the injection set by a step current in both modes,
-and the ring, DAC and pulse generator drawn again (design notes 42 to 45). On the schematic it
-pushes 0.75, 1.10 and 0.77 %/100 mV, its wide range is 15 % at every corner, twice to three times
-the narrow one, and every tail keeps 217 mV or more over its saturation voltage. On its drawn
+and the ring, DAC and pulse generator drawn again (design notes 42 to 46). On the schematic it
+pushes 0.75, 1.10 and 0.77 %/100 mV (1.01, 1.28 and 0.97 on its drawn block with a pushing deck
+that moves its logic levels with the supply), its wide range is 15 % at every corner, twice to
+three times the narrow one, and every tail keeps 217 mV or more over its saturation voltage. On its drawn
 block the lane decided every bit at tt and ss, with its flags beside those of the block in the lane
 in the table below, but its clock centre, PRBS7 wander and model figures miss by far, so it is
 not merged (design note 44).
