@@ -274,7 +274,8 @@ benches.
        corner.
      - The CPU-time table of the datasheet (section 13). The clean-clone CI run of commit 1f88329,
        with the flow, the frontend bench and the five planted faults, took 33 min 39 s of wall
-       time on eight shared cores and 166.4 CPU-minutes, within the 180 budgeted. The run of
+       time on eight shared cores and 166.4 CPU-minutes, and the run of commit 6c6b2bc 26 min 23 s
+       and 139.8 CPU-minutes on eight unshared cores, within the 180 budgeted. The run of
        commit a496d97 before the longer lock searches took 109.2 CPU-minutes on six cores and
        103.1 on two; no two-core run of the longer searches was made.
    * - P2

@@ -441,19 +441,21 @@ of its value, the count time-out and watchdogs removed, and the PRBS error count
 were each caught, by slicer_offset_mismatch, eye_centre, logic_failures and logic_reset_unknowns,
 and the layout fault of R3 (a DAC copy array one unit short) by the LVS of ring_dac. The whole of
 `.ci/run` took 33 min 39 s of wall time and 166.4 CPU-minutes (user 9907 s and system 75 s,
-/usr/bin/time), on eight cores that two other simulation runs shared. The lane's figures equal
-those of the run of commit a496d97 before it. The lock ranges, the PRBS7 ranges and the model's
+/usr/bin/time), on eight cores that two other simulation runs shared. `.ci/run` on a clean clone
+of commit 6c6b2bc, which differs from 1f88329 only in documents and pending reasons, gave every
+figure the same on eight unshared cores in 26 min 23 s of wall time and 139.8 CPU-minutes (user
+8320 s and system 68 s). The lane's figures equal those of the run of commit a496d97 before it. The lock ranges, the PRBS7 ranges and the model's
 figures that use them changed, because every lock search now starts at its limit and every PRBS7
 trial keeps the worst of four start phases (design note 41), which also doubled the model
-bench's CPU time. The CPU time of each bench in R1 is given below, summed from the CPU seconds
-that each deck logs in its run folder.
+bench's CPU time. The CPU time of each bench in the run of commit 6c6b2bc is given below, summed
+from the CPU seconds that each deck logs in its run folder.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| model (blocks, model, training) | 20.5 | 21.5 | 20.0 | 62.0 |
-| lane (training, lane, model margin) | 17.1 | 15.6 | 24.2 | 56.9 |
-| frontend | 0.1 | 0.1 | 0.2 | 0.4 |
-| mismatch (eight samples at tt) | 5.6 | | | 5.6 |
+| model (blocks, model, training) | 17.8 | 18.4 | 16.7 | 52.9 |
+| lane (training, lane, model margin) | 14.6 | 13.3 | 21.3 | 49.2 |
+| frontend | 0.1 | 0.1 | 0.1 | 0.3 |
+| mismatch (eight samples at tt) | 4.7 | | | 4.7 |
 | logic (wall time, run of commit a496d97) | 1.5 | | | 1.5 |
 | flow (on commit 699de82, /usr/bin/time) | 11.9 | | | 11.9 |
 
