@@ -44,9 +44,9 @@ Cw_rep7 rep7 vss 18f $ wire estimate
 
 * replica delay trim
 * A MIM load on each replica output lengthens the replica's delay, which
-* follows the UI, and puts the centre clock mid-eye at every corner: 24 fF
-* left it 0.10 to 0.15 UI early with the phases one step early, 98 fF puts it
-* at +0.009, +0.039 and -0.033 UI at tt, ss and ff (design note 47).
+* follows the UI, and puts the centre clock mid-eye at every corner: with the
+* phases one step early, 98 fF puts it at +0.012, +0.030 and -0.031 UI at tt,
+* ss and ff, and 50 fF at -0.028, -0.017 and -0.070 UI (design note 47).
 Xct0   rep0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
 Xct1   rep1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
 Xct2   rep2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in the eye
@@ -65,12 +65,15 @@ Xct7   rep7 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 98 fF, centres ck0 in
 * do not set the duty cycle. A leaker holds each pull-down diode while its
 * side carries no current, because the floating diode kept the lane's decks
 * from starting under KLU.
-* All eight paths are the same, so their delays track over corners. ck2's
+* The converter tails are twice the first sizing: their delay does not follow
+* the UI, and halving it cut the centre clock's spread over tt, ss and ff
+* (design note 47). All eight paths are the same, so their delays track over
+* corners. ck2's
 * longer wire and the retimer and deser clock pins come to about the load
 * of a slicer clock.
 
 * ck0, slicer
-XMt0    t0     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt0    t0     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi0p   ia0    rep0   t0   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi0n   ib0    rep4   t0   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl0p   ia0    ia0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -87,7 +90,7 @@ XMc0p   ck0    drv0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck0  ck0 vss 10f $ wire estimate
 
 * ck1, slicer
-XMt1    t1     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt1    t1     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi1p   ia1    rep1   t1   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi1n   ib1    rep5   t1   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl1p   ia1    ia1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -104,7 +107,7 @@ XMc1p   ck1    drv1   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck1  ck1 vss 10f $ wire estimate
 
 * ck2, retimer and deser
-XMt2    t2     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt2    t2     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi2p   ia2    rep2   t2   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi2n   ib2    rep6   t2   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl2p   ia2    ia2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -121,7 +124,7 @@ XMc2p   ck2    drv2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck2  ck2 vss 20f $ wire estimate
 
 * ck3, slicer
-XMt3    t3     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt3    t3     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi3p   ia3    rep3   t3   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi3n   ib3    rep7   t3   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl3p   ia3    ia3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -138,7 +141,7 @@ XMc3p   ck3    drv3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck3  ck3 vss 10f $ wire estimate
 
 * ck4, slicer
-XMt4    t4     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt4    t4     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi4p   ia4    rep4   t4   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi4n   ib4    rep0   t4   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl4p   ia4    ia4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -155,7 +158,7 @@ XMc4p   ck4    drv4   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck4  ck4 vss 10f $ wire estimate
 
 * ck5, slicer
-XMt5    t5     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt5    t5     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi5p   ia5    rep5   t5   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi5n   ib5    rep1   t5   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl5p   ia5    ia5    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -172,7 +175,7 @@ XMc5p   ck5    drv5   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck5  ck5 vss 10f $ wire estimate
 
 * ck6, dummy
-XMt6    t6     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt6    t6     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi6p   ia6    rep6   t6   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi6n   ib6    rep2   t6   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl6p   ia6    ia6    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes
@@ -189,7 +192,7 @@ XMc6p   ck6    drv6   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74  as
 Cw_ck6  ck6 vss 20f $ wire estimate
 
 * ck7, slicer
-XMt7    t7     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 2.3 ring_dac diode units (op at tt)
+XMt7    t7     ictl   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ converter tail, about 4.6 ring_dac diode units (op at tt)
 XMi7p   ia7    rep7   t7   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMi7n   ib7    rep3   t7   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMl7p   ia7    ia7    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ load diodes

@@ -10,7 +10,7 @@
 * single ring stage does not settle within a bit (its time constant is about
 * 0.36 UI at 625 MHz), so an edge after a long run left the pair later than
 * one after a single bit: 0.19 UI of data-dependent delay at the converter
-* output, against 0.03 UI now (PRBS7 decks, design note 47). Their pair takes
+* output, against 0.04 UI now (PRBS7 decks, design note 47). Their pair takes
 * the CTLE output (1.2 to 1.35 V) without a level shift, because the stage
 * leaves the tail 0.4 V or more of margin there (model bench saturation margins).
 XL1a inp inn l1p l1n tl1a ictl vbl vdd vss ring_stage
@@ -38,7 +38,7 @@ XD3b d2p d2n mp  mn  td3b ictl vbl vdd vss ring_stage
 * ----------------------------------------------------------------------------
 * Each converter drives both phases of its pair from mirror legs, so the
 * pair needs no inverter and both edges follow the converter current.
-XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about six ring_dac diode units (op at tt); three added 0.04 UI of data-dependent delay (design note 47)
+XMUT ust ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about four ring_dac diode units (op at tt); at six the outputs stopped 50 mV short of the rails and the enabled ring ran 0.8 % fast (design note 47)
 XMUE us  en   ust vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ enable, triode
 XMU1 ua  up   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fully switched by the ring swing
 XMU2 ub  un   us  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,7 +58,7 @@ XMKud ud  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as
 * ----------------------------------------------------------------------------
 * CML to CMOS, delayed, b = mp (copy of the undelayed converter)
 * ----------------------------------------------------------------------------
-XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMUT
+XMDT dst ictl vss vss sky130_fd_pr__nfet_01v8        w=2    l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMUT
 XMDE ds  en   dst vss sky130_fd_pr__nfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 da  mp   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD4 db  mn   ds  vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
