@@ -48,12 +48,12 @@ XMU5 a   ua   vdd vdd sky130_fd_pr__pfet_01v8        w=8    l=0.15 ad=2.32 as=2.
 XMU6 uc  ub   vdd vdd sky130_fd_pr__pfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU7 uc  uc   vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU8 a   uc   vss vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMKuc uc  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/40 unit
+XMKuc uc  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/10 unit: at 1/40 the idle ring ran 0.25 % fast at ss with the tails of five units (design note 47)
 XMU9 ab  ub   vdd vdd sky130_fd_pr__pfet_01v8        w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMU10 ud ua   vdd vdd sky130_fd_pr__pfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU11 ud ud   vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU12 ab ud   vss vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMKud ud  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/40 unit
+XMKud ud  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/10 unit: at 1/40 the idle ring ran 0.25 % fast at ss with the tails of five units (design note 47)
 
 * ----------------------------------------------------------------------------
 * CML to CMOS, delayed, b = mp (copy of the undelayed converter)
@@ -68,12 +68,12 @@ XMD7 b   da   vdd vdd sky130_fd_pr__pfet_01v8        w=8    l=0.15 ad=2.32 as=2.
 XMD8 dc  db   vdd vdd sky130_fd_pr__pfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD9 dc  dc   vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD10 b  dc   vss vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMKdc dc  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/40 unit
+XMKdc dc  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/10 unit: at 1/40 the idle ring ran 0.25 % fast at ss with the tails of five units (design note 47)
 XMD11 bb db   vdd vdd sky130_fd_pr__pfet_01v8        w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD12 dd da   vdd vdd sky130_fd_pr__pfet_01v8        w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD13 dd dd   vss vss sky130_fd_pr__nfet_01v8        w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD14 bb dd   vss vss sky130_fd_pr__nfet_01v8        w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMKdd dd  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/40 unit
+XMKdd dd  ictl vss vss sky130_fd_pr__nfet_01v8        w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ leaker, about 1/10 unit: at 1/40 the idle ring ran 0.25 % fast at ss with the tails of five units (design note 47)
 
 * ----------------------------------------------------------------------------
 * Enable
