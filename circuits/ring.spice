@@ -32,9 +32,9 @@ X3   p2 p6 p3 p7 injp ictl vbl vdd vss ring_stage_injected
 
 * start-up
 * While rstb is low p0 is pulled towards vdd against stage 0. The imbalance is
-* small, yet the lane bench saw the ring start within 0.94, 1.18 and 0.69 ns
-* of release at tt, ss and ff on the extracted block (clean-clone run of
-* commit 033e195; on the schematic ring 0.7 ns at tt and 1.1 ns at ss -40 C).
+* small, yet the lane bench saw the ring start within 2.04, 1.92 and 1.31 ns
+* of release at tt, ss and ff on the extracted block (lane bench of commit
+* 437d3f2; 0.94, 1.18 and 0.69 ns for the diode-loaded ring before it).
 XMS0 p0 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ minimum size, a small kick is enough
 
 * start-up dummies, equal load on every phase

@@ -5,8 +5,8 @@
 * The loads are PMOS devices in triode whose gate vbl comes from swing_bias.
 * A fully switched stage drops 0.38 to 0.77 V over the corners, and the ring
 * swings about half of that because a stage does not settle within its delay,
-* so the outputs stay within 0.45 V of vdd. The tail keeps 0.5 V or more over
-* its saturation voltage at ss, where the diode-clamped stage ran its tail in
+* so the outputs stay within 0.45 V of vdd. The tail keeps 0.45 V or more over
+* its saturation voltage at ss (453 mV, model bench), where the diode-clamped stage ran its tail in
 * triode (design note 44).
 .subckt ring_stage inp inn outp outn tail ictl vbl vdd vss
 

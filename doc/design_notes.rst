@@ -8,8 +8,8 @@ drawn block, and note 34 says for each figure which of the two it comes from. No
 the same of their own figures, and note 35 concerns the training logic, whose figures come from
 the RTL in Icarus and from a quick synthesis. Where a note names no bench of the project, the
 figures come from block decks run while the block was designed, which are not kept in the project. Notes 42
-to 46 concern the triode-load ring stage and its block, which stay on branch stage15 and are not
-in the lane yet, and each of their figures names the commit of that branch that made it.
+to 47 concern the triode-load ring stage and its block, built on branch stage15 and merged into the
+lane with note 47, and each of their figures names the commit that made it.
 
 1. Ring stage latched at balance
 ================================
@@ -1852,3 +1852,212 @@ so the excess of the finding came from the deck and not from the copy bias. The 
 model bench uses the same deck, so its figures move as well. The model bench was not run for this
 note. The redraw is kept although the copy bias coupling did not cause the excess, because ictlr
 also sets every replica tail, edge_det, clkbuf and swing_bias.
+
+47. Clock centre, data-dependent delay in the edge detector, and the density bench's source
+============================================================================================
+
+Figures in this note come from the drawn block extracted (ring, ring_dac and pulse_gen) with the
+other cells from their schematics, at tt unless a corner is named, from the working tree on top
+of commit ea00bab of branch stage15. The latency decks are the latency bench of a scratch
+configuration with the lane's cells and the drawn block, as benches/density/density.toml has them
+(`signoff sim build/l_all.toml latency --corner tt`, not kept); the PRBS7 decks are the model
+bench's PRBS7 trial (start phase 0) rerun by a short script on edited copies of the cell netlist
+(not kept).
+
+The steering source of the density bench. A deck that sends one steering pulse into pulse_gen and
+compares the ring's phase with an unpulsed run found the ring stopped about 2 ns after the pulse:
+the b input stood at 633 V at the end of the run. ngspice's behavioural pwl() carries its last
+segment's slope on past its last point, and the steering levels ended on the pulse's rising edge.
+Every pulsed run of the density bench so ended on a ramp after its last pulse, which falls within
+the last pulse length and gap of the 400 ns window, so the frequencies of notes 41 and 45 counted
+a ring that stopped near the end of each run. The levels now end on a flat segment at 1 s (commit
+b78aec0, with a test). With the fixed source, one pulse of 0.5 UI moves the ring by +24 to -22
+degrees with the pulse's phase, zero near 5 and 83 degrees after the p0 rising edge, and by -1.9
+degrees on average over twelve phases (code 16).
+
+The clock centre. The schematic run of commit a2aa1f9 that put the 1010 clock latency at 0.508 UI
+ran the lane's clock deck at code 19, where the ring ran free at 677 MHz: 8.3 % from the data, near
+the edge of the narrow lock range, so its phase sat far from where it locks at the calibrated code.
+Before commit bae44c7 the ring benches loaded the phases unlike the lane, and the code they found
+was not the lane's. On the drawn block the ring runs free within 1 % of 625 MHz at the calibrated
+code, and there the phases in order put ck0 0.96 UI after the data crossing, near the next
+crossing. The centre bench also ran its data at 800 ps while the calibrated code leaves the ring
+up to half a DAC step off, and the locked phase moves with that residual (+0.95, +0.66 and -0.30 %
+moved the centre by -0.025, -0.020 and +0.007 UI); the clock-centre row is judged at zero
+detuning, so the bench now runs the 1010 data at the ring's free-running rate measured at the same
+code (commit c71745d, with tests). The latency at tt, ss and ff:
+
+================================================================ ======= ======= =======
+Deck                                                             tt      ss      ff
+================================================================ ======= ======= =======
+phases in order, data at 800 ps                                  0.959   not run 0.889
+two steps early, data at 800 ps                                  0.475   0.505   0.371
+two steps early, zero detuning                                   0.500   0.525   0.364
+and edge_det's converter tails doubled (not kept)                0.361   not run 0.243
+and clkbuf's converter tails doubled (not kept)                  0.414   not run 0.293
+new edge_det (below), two steps early                            0.147   0.169   0.102
+new edge_det, one step early, 40 fF MIM on edge_det's up and un  0.381   0.432   0.286
+new edge_det, one step early, clkbuf's trim 98 fF                0.509   0.539   0.467
+converter tails of edge_det at four units (below), trim 98 fF    0.668   0.692   0.576
+the same, trim 50 fF                                             0.624   0.639   0.534
+edge_det tails at five units, trim 50 fF                         0.567   0.580   0.509
+and clkbuf's converter tails doubled, trim 50 fF                 0.472   0.483   0.430
+and clkbuf's converter tails doubled, trim 98 fF (kept)          0.512   0.530   0.469
+================================================================ ======= ======= =======
+
+Two steps early left ff 0.136 UI early, because the converters of edge_det and clkbuf and clkbuf's
+inverters take a delay that does not follow the UI: with the swing reference's drop larger at
+-40 C the ring's stage is slower for its current and those delays are a smaller share of the UI.
+Doubling either converter's tail alone shortened its delay but left the spread between ss and ff
+at 0.12 UI. The faster edge detector below takes most of the limiter's delay out of the injection
+path, and with it the spread fell to 0.067 UI. One step early then leaves the clock about 0.1 UI
+early, and a larger trim capacitor on clkbuf's replica outputs (whose delay follows the UI) moves
+it later at every corner alike; the same delay on edge_det's outputs moved ff less than tt and ss.
+
+The edge detector's converter tails were first doubled to eight units (six ring_dac diode units).
+With inj_en high on steady data their outputs then stood 50 mV short of the rails (a at 1.749 V,
+ab at 0.024 V at tt), and the ring ran 631.3 MHz against 626.3 MHz with inj_en low: the step's
+switches in pulse_gen set the ring's frequency through the step path's wiring (note 46), and
+mode_shift read 0.79, 1.10 and 0.62 % at tt, ss and ff (model bench of commit b7c4e8c, extracted).
+At four, five and six units the idle deck gave 626.31, 626.64 and 628.01 MHz (a at 1.800, 1.797
+and 1.786 V). Five units keep the rails, and clkbuf's converter tails, doubled to six units,
+bring the spread back to 0.061 UI (commit 8864417). At ss five units still left the enabled idle
+ring 0.25 % fast (mode_shift 0.305 %, model bench of commit 8864417), because the off side of the
+converter pair carried more than its leakers take, and that current opened the pull-down mirrors;
+leakers of a tenth unit in place of a fortieth took the idle deck at ss to 0.096 % (commit
+437d3f2).
+
+Data-dependent delay in the edge detector. Under PRBS7 the ring's phase wandered 0.275 UI against
+the data grid at zero offset (tt), against 0.000 UI on 1010, so no PRBS7 offset above 1.25 % was
+shown locked. The edge detector's stages are ring-stage replicas whose time constant (about 0.36
+UI at 625 MHz) does not settle within a bit, so an edge after a long run left later than one
+after a single bit. The converter's output a crossed 0.694 UI after a data crossing that followed
+a single bit and 0.884 UI after one that followed seven: 0.062 UI of that came from the first
+limiting stage, 0.137 UI after the second, 0.19 UI at the converter, and the two delay cells added
+0.09 UI more to the pulse's end. A limiting stage of three ring stages in parallel has the same
+swing and levels and a third of the load resistance; the delay is three stages of two in parallel
+(0.45 UI, spread 0.438 to 0.465 UI over the pattern), and the converter tails are five units
+against four (commits f6ec0fa and 8864417). The data-dependent delay at a is now 0.04 UI and at
+the pulse's end 0.06 UI (0.02 and 0.04 UI with converter tails of eight units). The PRBS7 wander
+at tt (start phase 0, code 16, offsets against the 626.28 MHz the model bench measured, 626.00 MHz
+for the row of four units; U marks a trial judged unlocked):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 37 9 9 9 9 9 9 9
+
+   * - edge_det
+     - -2.5 %
+     - -1.88 %
+     - -1.25 %
+     - 0
+     - +1.25 %
+     - +1.88 %
+     - +2.5 %
+   * - before (two single limiting stages, commit ea00bab)
+     - not run
+     - not run
+     - 0.204
+     - 0.275 U
+     - 0.382 U
+     - not run
+     - not run
+   * - limiting stages of three
+     - 2.007 U
+     - 0.229
+     - 0.157
+     - 0.196
+     - 0.285 U
+     - not run
+     - not run
+   * - and converter tails of eight units
+     - 1.998 U
+     - 1.987 U
+     - 0.243
+     - 0.135
+     - 0.222
+     - 0.267 U
+     - 0.326 U
+   * - and the paired delay, 18 fF kept on up and mp
+     - 1.974 U
+     - 0.347 U
+     - 0.195
+     - 0.112
+     - 0.159
+     - 0.208
+     - 0.265 U
+   * - and 6 fF on each stage output (commit f6ec0fa)
+     - 1.975 U
+     - 0.347 U
+     - 0.193
+     - 0.089
+     - 0.122
+     - 0.179
+     - not run
+   * - the same with converter tails of four units
+     - 1.965 U
+     - 0.201
+     - 0.139
+     - not run
+     - 0.208
+     - 0.264 U
+     - 0.316 U
+   * - the same with converter tails of five units (commit 8864417)
+     - not run
+     - not run
+     - 0.136
+     - not run
+     - 0.186
+     - not run
+     - not run
+   * - ideal edge detector (behavioural, 0.5 UI, no delay)
+     - 0.292 U
+     - not run
+     - 0.134
+     - 0.037
+     - 0.127
+     - not run
+     - 0.247
+
+The ideal edge detector shows what the ring and pulse_gen reach alone: the wander grows about 0.1
+UI for each per cent of offset, because the ring runs on at its own rate through the pattern's runs
+of up to seven bits (0.175 UI at 2.5 %), and at 2.5 % it reaches 0.247 UI on one side and 0.292 UI
+on the other against the bench's 0.25 UI. A half unit of current added to injn (idle split eight
+and five half units, pulsed six and seven) moved the kept window to the low side without widening
+it (wander 0.151 at -2.5 % and 0.325 U at +0.62 % against the unpulsed rate of the unchanged ring),
+and was not kept.
+
+The block as merged (commit 437d3f2: the triode-load ring stage, swing_bias, the injection by step
+current, the drawn ring, DAC and pulse generator of notes 42 to 46, and the edge detector, phase
+order, clkbuf trim and converter tails of this note) gave the following on the model and lane
+benches (`signoff sim signoff/tuslockrx.toml model --corner C` and the same for lane, extracted
+block with every other cell from its schematic). 625 MHz sits at codes 16, 26 and 6 at tt, ss and
+ff with DAC steps of 0.88 to 1.09 %. Pushing is 1.01, 1.28 and 0.97 %/100 mV. The 1010 lock ranges,
+each search starting at the row's limit, are 8 and 12 % (narrow, low and high side), 6 and 10 %,
+and 10 and 12 %, and 18 and 22 % (wide), 14 and 22 %, and 22 and 22 %, so wide over narrow is 2.25,
+2.33 and 2.2. The centre clock sits +0.012, +0.029 and -0.024 UI from the eye centre at zero
+detuning, the mode shift is 0.035, 0.156 and 0.240 %, every clock-path tail keeps 267 mV or more
+over its saturation voltage, and training takes 12.73, 12.73 and 12.70 us. The transistor PRBS7
+range is 1.875 and 1.25 % (tt), 1.875 and 1.875 % (ss) and 1.875 and 0.625 % (ff) on the low and
+high side, so its row at ss misses. The detuned lane decides all 270 compared bits at every
+corner with no slip, and flags 22, 22 and 14 of 27 words; its transistor sampling margin is 139.5,
+155.8 and 172.4 mV against the model's 225.3, 189.7 and 277.9 mV, so margin_agreement, met with
+the block before, now misses: the model places the clock at the 1010 centre, while in the lane at
+1.02 % detuning ck0 sits 0.63 UI after the mean crossing and moves over 0.32 UI (tt). Both rows
+stand on signoff/pending.
+
+The pulse-density bench with the fixed steering source (make density's bench on the same block)
+gave 626.66, 623.13 and 630.44 MHz at pulse duties of 0, 25 and 50 % at tt (shift 1.17 %), 622.82,
+621.31 and 627.65 MHz at ss (1.02 %) and 623.35, 619.30 and 625.07 MHz at ff (0.92 %), each with
+a standard error of 0.05 to 0.10 % from 24 runs, against the 0.3 % that the review asks for. No
+operating split of the injected tails was tried on this block, so ring_duty_shift stays open with
+its figures.
+
+make crossed's bench on the same block (`signoff sim benches/crossed/crossed.toml blocks --corner
+C` for the six crossed corners) gave 625 MHz with five codes or more to spare at every crossed
+corner but sf, -40 C, 1.71 V, where the range tops out at 610.7 MHz (code 31, -2.28 %), and ss,
+-40 C, 1.71 V now reaches 625 MHz at code 26 against none on the block before. Pushing is 1.65
+%/100 mV and the centre clock +0.087 UI at ss, -40 C, and the idle ring in the injection settings
+moves 0.75 % there and 0.33 and 0.32 % at ff, 105 C; at sf, -40 C the free-running clock deck at
+code 31 ran past the bench's 30-minute limit, so its clock figures are missing. These stand on
+signoff/pending with the crossed corners.

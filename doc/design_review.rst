@@ -416,37 +416,41 @@ on the clock path and the model.
        saturation voltage of 0.39 V, and at 0.14 to 0.16 V against 0.26 V. The tail current falls
        8 to 12 % and 23 to 29 % below the mirror ratio, and pushing misses at ss.
      - high
-     - Open. A stage whose swing is held near 0.4 V by a replica loop (PMOS triode load), which
+     - Built. A stage whose swing is held near 0.4 V by a replica loop (PMOS triode load), which
        leaves about 0.6 V for the tail at both slow corners, with the DAC stepped again for the
        steeper slope.
-     - Pending rows pushing and crossed_ss_cold. The stage with triode loads held by a replica loop
-       keeps 455 mV of tail margin at ss and 520 mV at ss, -40 C (make stage, design note 45) and
-       pushes 0.75, 1.10 and 0.77 %/100 mV on the schematic, but 2.8 to 3.0 on its drawn block, and
-       is not merged (branch stage15, design note 44).
+     - Done in the lane. The stage with PMOS triode loads held by swing_bias (design notes 44 and
+       45) is merged: every clock-path tail keeps 267 mV or more over its saturation voltage at the
+       model bench's operating points (own row tail_saturation_margin, at least 50 mV), and pushing
+       is 1.01, 1.28 and 0.97 %/100 mV on the drawn block (row pushing, model bench of commit
+       437d3f2, design note 47). At ss, -40 C it pushes 1.65 (pending row crossed_ss_cold).
    * - E2
      - The injection step source is in deep triode at ss. Its w=1 switches drop 0.16 V and leave
        0.13 V on a source that needs 0.39 V, so the step is 51 % of its ratio at 105 C and 40 % at
        -40 C, and every ss lock range is half to two thirds of the tt one.
      - high
-     - Open. Switches with under 0.1 V of drop and a step source with at least 50 mV of saturation
+     - Built. Switches with under 0.1 V of drop and a step source with at least 50 mV of saturation
        margin.
-     - Pending row lock_range_wide. On branch stage15 the model bench prints every step source
-       against its mirror ratio (7.7 to 8.3 %, own row step_current_ratio) and the wide range is
-       15 % at every corner on the schematic; not merged (design note 44).
+     - Done in the lane. The model bench prints every step source against its mirror ratio (7.7
+       to 8.1 %, own row step_current_ratio, at most 10 %), and the wide 1010 range is 18, 14 and
+       22 % at tt, ss and ff on the drawn block, a tested search from 8 % (row lock_range_wide,
+       model bench of commit 437d3f2, design note 47).
    * - E3
      - Wide mode is no wider than narrow. It doubles the pulse from about 0.33 to 0.66 UI, and the
        injection at the edge rate scales with sin(pi x pulse/UI), which is 0.87 at both lengths.
      - high
-     - Open. A pulse of about 0.5 UI in both modes and a larger step in wide mode, taken from the
+     - Built. A pulse of about 0.5 UI in both modes and a larger step in wide mode, taken from the
        injected stages' own tail units so that the idle split does not move.
-     - Pending rows lock_range_wide and lock_wide_to_narrow (0.8, 1.0 and 1.0 at tt, ss and ff,
-       design note 41).
+     - Done in the lane. The pulse is two paired delay stages of edge_det, 0.45 UI, in both modes,
+       and wide mode steers a step of four half units in place of two plus shares: wide over
+       narrow is 2.25, 2.33 and 2.2 (own row lock_wide_to_narrow, model bench of commit 437d3f2,
+       design note 47).
    * - E4
      - The lock bisection never tries the limit. Three halvings of a 24 % bracket try offsets on a
        3 % grid, so 6 % at ss may be anything from 6 to 9 %, and no met lock row was tested at 8 %
        or 4 %.
      - high
-     - Open. The first offset tried is the row's limit, then the bisection.
+     - Built. The first offset tried is the row's limit, then the bisection.
      - Done. Each lock search tries its row's limit first (4, 8 and 2.5 %), and tests of
        benches/rxbench/lock.py check it (design note 41).
    * - E5
@@ -480,11 +484,12 @@ on the clock path and the model.
        phases (0.24 UI at all of them after 127 settle bits). The model's figure of the same name
        counts slips only.
      - medium
-     - Open. Settle one pattern period, keep the worst of several start phases, and judge both
+     - Built. Settle one pattern period, keep the worst of several start phases, and judge both
        figures with one function.
      - Done for the bench. A PRBS7 trial settles one pattern period and keeps the worst of four
        start phases, the model's range is judged by the same function, and tests cover that
-       function on known trajectories (design note 41). The row itself stays on the pending list.
+       function on known trajectories (design note 41). The row itself stays on the pending list
+       (1.875 % at ss on the merged block, design note 47).
    * - E8
      - The PRBS31 drift row avoids the long runs by its seed. The longest run in its window is 19
        bits, and the window from the all-ones start, which holds the 30- and 31-bit runs, slips
@@ -499,12 +504,12 @@ on the clock path and the model.
        105 C, 1.89 V one code is left to spare. The pending rows of the crossed corners still
        quote schematic figures.
      - high
-     - Open. E1 recovers the span (about 13 % more frequency at ss, -40 C at the same code), and
+     - Built. E1 recovers the span (about 13 % more frequency at ss, -40 C at the same code), and
        make crossed is run on the extracted block with every crossed corner's miss listed.
-     - Pending rows crossed_ss_cold and crossed_sf_cold, and make crossed on the extracted block
-       (outside CI). On branch stage15 the drawn block of the triode-load stage reaches 625 MHz at
-       code 27 at ss, -40 C and at code 5 at ff, 105 C, 1.89 V (dac bench of the crossed
-       configuration at commit 44616e1), four codes or more to spare; not merged (design note 44).
+     - make crossed on the merged drawn block (commit 437d3f2, outside CI, datasheet section 12):
+       ss, -40 C reaches 625 MHz at code 26 with five codes to spare and both ff corners at 105 C
+       at code 5 with five, but sf, -40 C, 1.71 V now tops out at 610.7 MHz (code 31), listed in
+       the pending row crossed_sf_cold with the other crossed misses.
    * - E10
      - The attempts behind the drawn block's misses were not recorded. The pushing attempts cited
        from design note 34 were not in it, and the wide-range and PRBS7-range attempts were
@@ -573,9 +578,12 @@ on the clock path and the model.
        (ring frequency at pulse duties of 0, 25 and 50 % within 0.3 %), and the ACQ trim of E5
        for what remains.
      - Pending rows lock_range_narrow_prbs7_transistors, lane_flagged_words and ring_duty_shift.
-       make density measures the ring at pulse duties of 0, 25 and 50 % (1.71 % at tt, 0.61 % at
-       ss, design note 41). The PRBS7 range within 0.5 % of symmetric and the detuned lane on both
-       sides are still to come.
+       On the merged block the transistor PRBS7 range is 1.875 and 1.25 % (tt), 1.875 and 1.875 %
+       (ss) and 1.875 and 0.625 % (ff) on the low and high side, after the edge detector's
+       data-dependent delay was cut from 0.19 to 0.04 UI, and make density gives 1.17, 1.02 and
+       0.92 % at tt, ss and ff with the steering source mended (design note 47). An ideal edge
+       detector leaves the wander at 0.247 and 0.292 UI at +-2.5 % on this ring, and no operating
+       split has been tried, so the fix of this item is not built.
 
 7. Review of the plan for the drawn block's repairs
 ===================================================

@@ -2,7 +2,7 @@
 
 tuslockrx is one receive lane of a network switch port, 1.25 Gb/s NRZ from the pad to a 10-bit
 word, on SKY130 at 1.8 V. Its clock is recovered by a four-stage differential ring at 625 MHz that
-data edges pull into lock. An edge detector presents the data and a copy delayed by one ring cell
+data edges pull into lock. An edge detector presents the data and a copy delayed by about 0.45 UI
 as current-mode pairs, and the pulse generator's two switch levels form their XOR, so every data
 transition steers a constant current between the tails of ring stages 3 and 1 for a pulse. These
 tails move in antiphase at twice the ring frequency, so the steered current locks the ring to the
@@ -33,53 +33,54 @@ The datasheet, doc/datasheet.md, gives every figure at tt, ss and ff with the ru
 and its source (model, schematic or extracted layout), together with the pins, modes, registers,
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
-other block from its schematic. The figures come from the whole sign-off in `.ci/run` on a clean
-clone of commit 1f88329 (datasheet section 13). Figures in bold miss their limit and stand on the
-pending list, signoff/pending, with their reasons.
+other block from its schematic. They come from the model and lane benches on commit 437d3f2
+(datasheet section 13, run R1), and the logic rows from the clean-clone CI run of commit 1f88329,
+whose logic is unchanged. Figures in bold miss their limit and stand on the pending list,
+signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors through channel, pads and rail ripple, bits compared | 0 of 270 | 0 of 280 | 0 of 280 | 0, at least 254 |
-| words flagged early or late in the detuned lane | **21 of 27** | **22 of 28** | 0 of 28 | 0 |
-| logic's lock rule met on the lane's flags, lock kept | **0, 0** | **0, 0** | 1, 1 | |
-| free-running error after training (%) | -0.43 | +0.17 | +0.07 | -1 to +1 |
-| lock range, narrow and wide, 1010, smaller side, each search starting at the limit (%) | 10, 8 | 6, **6** | 10, 10 | at least 4 and 8 |
-| wide range over narrow range | **0.8** | **1.0** | **1.0** | at least 1.5 |
-| lock range, narrow, PRBS7, smaller side, worst of four start phases (%) | 1.875 | **1.875** | 1.25 | at least 2.5 at ss |
-| pushing (%/100 mV) | 1.18 | **4.01** | 1.18 | at most 1.5 |
-| CTLE boost at 625 MHz (dB) | 10.9 | 11.4 | 10.5 | at least 7 at ss |
-| energy per bit (pJ/bit) | 11.36 | 11.55 | 11.95 | at most 26 at tt |
-| margin agreement, model against transistors (%) | 2.2 | 18.2 | 16.3 | at most 20 |
-| training time, model (us) | 12.70 | 12.72 | 12.70 | at most 15 |
+| PRBS7 bit errors through channel, pads and rail ripple, bits compared | 0 of 270 | 0 of 270 | 0 of 270 | 0, at least 254 |
+| words flagged early or late in the detuned lane | **22 of 27** | **22 of 27** | **14 of 27** | 0 |
+| logic's lock rule met on the lane's flags, lock kept | **0, 0** | **0, 0** | **0, 0** | |
+| free-running error after training (%) | +0.23 | -0.38 | -0.30 | -1 to +1 |
+| lock range, narrow and wide, 1010, smaller side, each search starting at the limit (%) | 8, 18 | 6, 14 | 10, 22 | at least 4 and 8 |
+| wide range over narrow range | 2.25 | 2.33 | 2.2 | at least 1.5 |
+| lock range, narrow, PRBS7, smaller side, worst of four start phases (%) | 1.25 | **1.875** | 0.625 | at least 2.5 at ss |
+| pushing (%/100 mV) | 1.01 | 1.28 | 0.97 | at most 1.5 |
+| centre clock from the eye centre at zero detuning (UI) | +0.012 | +0.029 | -0.024 | within 0.05 |
+| smallest tail margin over saturation in the clock path (mV) | 365 | 267 | 458 | at least 50 |
+| CTLE boost at 625 MHz (dB) | 10.5 | 10.9 | 10.2 | at least 7 at ss |
+| energy per bit (pJ/bit) | 10.12 | 9.51 | 11.22 | at most 26 at tt |
+| margin agreement, model against transistors (%) | **61.5** | **21.7** | **61.2** | at most 20 |
+| training time, model (us) | 12.73 | 12.73 | 12.70 | at most 15 |
 | BER estimate, model (log10), the edge of its integration grid | -300 | -300 | -300 | at most -12 |
 | logic bench, failed of 27 cases | 0 | | | 0 |
 | logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |
 | logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.100 | | | at least 0 |
 
-The lane decides every bit at every corner, but at tt and ss the late sample reaches the data
-crossings in most compared words. lock_rule_met is 1 when the lane's own early and late flags
-meet the training logic's lock rule (fewer than 4 flagged words in 64) and lock_kept is 1 when
-they stay under its loss-of-lock limit (16 in 64), so at tt and ss the logic would not accept
-this lock. At the crossed corners (datasheet section 12, `make crossed` on the extracted block of
-commit 7b46f26) no code reaches 625 MHz at ss, -40 C, 1.71 V (598.8 MHz at code 31), three
-corners keep one code to spare, and pushing misses at both cold corners.
+The clock path is the triode-load ring stage with its swing held by a replica loop (swing_bias),
+the injection set by a step current in both modes, an edge detector whose limiting stages settle
+within a bit, and the ring, DAC and pulse generator drawn again (design notes 42 to 47). It fixes
+pushing, the wide range and its ratio to the narrow one at every corner, and keeps every tail in
+saturation at ss. The lane decides every bit at every corner, but the late sample still reaches
+the data crossings in most compared words, because the lane's data is sent 1.02 % fast, on the
+side where the transistor PRBS7 range is shortest. lock_rule_met is 1 when the lane's own early
+and late flags meet the training logic's lock rule (fewer than 4 flagged words in 64) and
+lock_kept is 1 when they stay under its loss-of-lock limit (16 in 64). The model still places the
+clock at its 1010 centre, so its sampling margin agrees with the transistors' at no corner. At
+the crossed corners (datasheet section 12) every corner but sf, -40 C, 1.71 V reaches 625 MHz
+with five codes or more to spare; pushing and the centre clock miss at ss, -40 C.
 
-A redesigned clock path is on branch stage15 and not yet in the lane: a ring stage with PMOS
-triode loads whose swing a replica loop holds, the injection set by a step current in both modes,
-and the ring, DAC and pulse generator drawn again (design notes 42 to 46). On the schematic it
-pushes 0.75, 1.10 and 0.77 %/100 mV (1.01, 1.28 and 0.97 on its drawn block with a pushing deck
-that moves its logic levels with the supply), its wide range is 15 % at every corner, twice to
-three times the narrow one, and every tail keeps 217 mV or more over its saturation voltage. On its drawn
-block the lane decided every bit at tt and ss, with its flags beside those of the block in the lane
-in the table below, but its clock centre, PRBS7 wander and model figures miss by far, so it is
-not merged (design note 44).
+The detuned lane, 1.02 % fast, on the block before this one and on this one:
 
-| Detuned lane, 1.02 % | tt | ss |
-|---|---|---|
-| words flagged, block in the lane (1f88329) | 21 of 27 | 22 of 28 |
-| words flagged, stage15 block (44616e1) | 23 of 27 | 26 of 27 |
-| lock_rule_met and lock_kept, block in the lane | 0, 0 | 0, 0 |
-| lock_rule_met and lock_kept, stage15 block | 0, 0 | 0, 0 |
+| Detuned lane, 1.02 % | tt | ss | ff |
+|---|---|---|---|
+| words flagged, previous block (1f88329) | 21 of 27 | 22 of 28 | 0 of 28 |
+| words flagged, this block (437d3f2) | 22 of 27 | 22 of 27 | 14 of 27 |
+| lock_rule_met and lock_kept, previous block | 0, 0 | 0, 0 | 1, 1 |
+| lock_rule_met and lock_kept, this block | 0, 0 | 0, 0 | 0, 0 |
+| bit errors, previous block and this block | 0, 0 | 0, 0 | 0, 0 |
 
 ## 3. Use
 
@@ -97,8 +98,9 @@ The two commands below do all the set-up on a fresh machine.
 | `make lane CORNER=tt` | runs the lane on transistors at one corner and writes its eye to doc/eye_CORNER.png |
 
 The Makefile also runs single benches at one corner (`make model`, `make ilo`, `make frontend`,
-`make logic`, `make flow`), the crossed corners outside CI (`make crossed`), the drawing and
-extraction (`make layout`) and the channel generator (`make channel`).
+`make logic`, `make flow`), the crossed corners, the pulse-density bench and the one-stage bench
+outside CI (`make crossed`, `make density`, `make stage`), the drawing and extraction (`make
+layout`) and the channel generator (`make channel`).
 
 ## 4. Contents
 

@@ -37,9 +37,10 @@ The blocks are listed below with their job.
 |---|---|
 | rx_term | 100 ohm differential termination in res_high_po, centre tap at two thirds of vdd |
 | ctle | one source-degenerated stage, tail current from a V/R replica so the load drop tracks the load |
-| edge_det | data and a copy delayed by one replica ring cell, presented as current-mode pairs |
+| edge_det | limiting stages of three ring stages in parallel, and the data and a copy delayed by about 0.45 UI in three paired ring stages, presented as current-mode pairs |
 | pulse_gen | XOR of the two pairs in two switch levels, steering a step current between two ring tails |
-| ring | four differential current-starved stages, eight phases 45 degrees apart, start-up device |
+| ring | four differential stages with PMOS triode loads, eight phases 45 degrees apart, start-up device |
+| swing_bias | replica loop that sets the loads' gate vbl so a stage's swing equals the drop of a wide LVT PMOS diode at 5 uA |
 | ring_dac | 5-bit DAC of nearly equal frequency steps and two trim bits of a quarter step |
 | clkbuf | ring phases to CMOS clocks through current-mode converters, replica trim of the mean latency |
 | slicer | StrongARM with NAND SR latch, six in all |
@@ -112,7 +113,7 @@ The injection has three settings, selected by inj_en and wide.
 | 1 | 0 | narrow injection, tracking | TRACK |
 
 A pulse swaps the two injected tails exactly, so the idle ring runs at the same frequency in
-all three settings (mode shift under 0.03 %, section 8.2). Registers 0 and 1 can override code,
+all three settings (mode shift under 0.25 %, section 8.2). Registers 0 and 1 can override code,
 trim, inj_en and wide while the sequencer runs on, and register 0 selects PRBS7 or PRBS31 for the
 generator and the checker.
 
@@ -173,34 +174,35 @@ run R1.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DAC code picked by the logic on the model | 15 | 28 | 6 | |
-| free-running error at that code (%) | -0.43 | +0.17 | +0.07 | -1 to +1 |
-| data rate sent (Mb/s) | 1257.4 | 1264.9 | 1263.6 | |
-| bits sent, of which in wide injection | 340, 40 | 340, 40 | 340, 40 | |
-| PRBS7 bits compared after lock | 270 | 280 | 280 | at least 254 |
+| DAC code picked by the logic on the model | 16 | 26 | 6 | |
+| free-running error at that code (%) | +0.23 | -0.38 | -0.30 | -1 to +1 |
+| data rate sent (Mb/s) | 1265.7 | 1257.9 | 1259.0 | |
+| PRBS7 bits compared after lock | 270 | 270 | 270 | at least 254 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| centre-clock wander against the data grid (UI) | 0.010 | 0.011 | 0.010 | |
+| centre-clock wander against the data grid (UI) | 0.042 | 0.029 | 0.060 | |
 | slips against the data grid | 0 | 0 | 0 | 0 |
-| words flagged early or late, of the compared words | **21 of 27** | **22 of 28** | 0 of 28 | 0 |
-| flagged words, scaled to 64 | 49.8 | 50.3 | 0 | |
-| logic's lock rule met on the lane's flags (fewer than 4 in 64) | **0** | **0** | 1 | |
-| lock kept by the logic's rule (fewer than 16 in 64) | **0** | **0** | 1 | |
-| sampling margin, transistors (mV) | 214.0 | 165.5 | 244.9 | |
-| sampling margin, model on the same bits (mV) | 218.7 | 195.5 | 284.9 | |
-| margin agreement (%) | 2.2 | 18.2 | 16.3 | at most 20 |
-| rail ripple at the lane's vdd (mVpp) | 154.6 | 146.9 | 155.4 | at least 60 |
-| energy per bit, all blocks and the 50 uA reference (pJ/bit) | 11.36 | 11.55 | 11.95 | at most 26 at tt |
-| ring start after rstb (ns) | 0.94 | 1.18 | 0.69 | under 10 |
-| clock locked to the data grid after rstb (ns) | 18.7 | 3.6 | 5.3 | |
+| words flagged early or late, of the compared words | **22 of 27** | **22 of 27** | **14 of 27** | 0 |
+| flagged words, scaled to 64 | 52.1 | 52.1 | 33.2 | |
+| logic's lock rule met on the lane's flags (fewer than 4 in 64) | **0** | **0** | **0** | |
+| lock kept by the logic's rule (fewer than 16 in 64) | **0** | **0** | **0** | |
+| sampling margin, transistors (mV) | 139.5 | 155.8 | 172.4 | |
+| sampling margin, model on the same bits (mV) | 225.3 | 189.7 | 277.9 | |
+| margin agreement (%) | **61.5** | **21.7** | **61.2** | at most 20 |
+| rail ripple at the lane's vdd (mVpp) | 171.9 | 160.8 | 153.2 | at least 60 |
+| energy per bit, all blocks and the 50 uA reference (pJ/bit) | 10.12 | 9.51 | 11.22 | at most 26 at tt |
+| ring start after rstb (ns) | 2.04 | 1.92 | 1.31 | under 10 |
+| clock locked to the data grid after rstb (ns) | 6.0 | 15.6 | 13.9 | |
 | termination (ohm) | 99.9 | 116.2 | 84.7 | 84 to 117 |
 | CTLE output common mode (V) | 1.282 | 1.260 | 1.303 | 1.2 to 1.35 |
 
-Every bit is decided at every corner, but at tt and ss the late sample reaches the crossings in
-most words. The lock rule of the logic (section 7) would then not accept the lock, and a lane at
-this residual would not leave ACQ. The cause is the Adler phase of the 1.02 % detuning on the
-side where the transistor PRBS7 range is only 1.875 % (section 8.2). The eye at the slicer input
-at tt, folded on the recovered centre clocks, is below. A run of a few hundred bits proves no low
-error rate, and ngspice's devices are silent in a transient, so these runs estimate no rate.
+Every bit is decided at every corner, but the late sample reaches the crossings in most words.
+The lock rule of the logic (section 7) would then not accept the lock, and a lane at this
+residual would not leave ACQ. The data is sent 1.02 % fast, on the side where the transistor
+PRBS7 range is 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) (section 8.2), and ck0 sits 0.63 UI
+(tt) and 0.60 UI (ss) after the mean crossing at the slicer input, moving over about 0.3 UI in
+the run. The model places the clock at its 1010 centre, so the margins disagree. The eye at the
+slicer input at tt, folded on the recovered centre clocks, is below (run R1). A run of a few hundred bits proves no low error rate, and ngspice's
+devices are silent in a transient, so these runs estimate no rate.
 
 ![Eye at the slicer input, tt](eye_tt.png)
 
@@ -211,36 +213,38 @@ Lock ranges are the largest fixed offset shown locked in a settled 1010 transien
 check. Each search tries the row's limit first (4 % narrow, 8 % wide, 2.5 % PRBS7) and then
 halves towards the outer bracket or towards zero, so a met row is a tested offset. A PRBS7 trial
 in narrow injection settles one pattern period and keeps the worst of four data start phases,
-judged on wander, slips and drift by the function that also judges the model's PRBS7 range.
-Source: extracted, run R1.
+judged on wander, slips and drift by the function that also judges the model's PRBS7 range. The
+centre clock is measured on 1010 sent at the ring's own free-running rate at the calibrated code
+(zero detuning). Source: extracted, run R1.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DAC range, injection idle (MHz) | 519.5 to 745.0 | 472.0 to 640.9 | 579.7 to 850.8 | covers 625 |
-| code nearest 625 MHz | 15 | 28 | 6 | 2 to 29 |
-| largest DAC step (%) | 1.27 | 1.18 | 1.32 | at most 1.6 |
-| smallest DAC step (%) | 1.05 | 0.71 | 1.15 | at least 0.1 |
-| trim step (%) | 0.29 | 0.21 | 0.30 | |
-| free-running error after training (%) | -0.43 | +0.17 | +0.07 | -1 to +1 |
-| pushing (%/100 mV) | 1.18 | **4.01** | 1.18 | at most 1.5 |
-| lock range, narrow, 1010, low and high side (%) | 10, 14 | 6, 8 | 10, 18 | at least 4 |
-| lock range, wide, 1010, low and high side (%) | 10, 8 | **6, 6** | 10, 12 | at least 8 |
-| wide range over narrow range, smaller sides | **0.8** | **1.0** | **1.0** | at least 1.5 |
-| lock range, narrow, PRBS7, low and high side (%) | 2.5, 1.875 | **2.5, 1.875** | 2.5, 1.25 | at least 2.5 at ss |
-| ring shift, edge held high against low, both modes (%) | 0.007 | 0.003 | 0.055 | under 0.3 |
-| idle shift between the injection settings (%) | 0.012 | 0.019 | 0.021 | under 0.3 |
-| centre clock after the data crossing, 1010 (UI) | 0.531 | 0.514 | 0.466 | |
-| centre clock from the eye centre (UI) | +0.031 | +0.014 | -0.034 | within 0.05 |
-| clock phase spacing error (UI) | -0.029 | -0.025 | -0.030 | under 0.04 |
+| DAC range, injection idle (MHz) | 533.9 to 728.4 | 481.8 to 654.6 | 585.7 to 807.2 | covers 625 |
+| code nearest 625 MHz | 16 | 26 | 6 | 2 to 29 |
+| largest DAC step (%) | 1.04 | 1.03 | 1.09 | at most 1.6 |
+| smallest DAC step (%) | 0.98 | 0.88 | 1.02 | at least 0.1 |
+| trim step (%) | 0.26 | 0.25 | 0.26 | |
+| free-running error after training (%) | +0.23 | -0.38 | -0.30 | -1 to +1 |
+| pushing (%/100 mV) | 1.01 | 1.28 | 0.97 | at most 1.5 |
+| smallest tail margin over saturation, ring, replicas, limiter and swing loop (mV) | 365 | 267 | 458 | at least 50 |
+| step sources against their mirror ratio (%) | 7.7 | 8.1 | 7.7 | at most 10 |
+| lock range, narrow, 1010, low and high side (%) | 8, 12 | 6, 10 | 10, 12 | at least 4 |
+| lock range, wide, 1010, low and high side (%) | 18, 22 | 14, 22 | 22, 22 | at least 8 |
+| wide range over narrow range, smaller sides | 2.25 | 2.33 | 2.2 | at least 1.5 |
+| lock range, narrow, PRBS7, low and high side (%) | 1.875, 1.25 | **1.875, 1.875** | 1.875, 0.625 | at least 2.5 at ss |
+| ring shift, edge held high against low, narrow and wide (%) | 0.009, 0.201 | 0.022, 0.142 | 0.013, 0.262 | under 0.3 |
+| idle shift between the injection settings (%) | 0.035 | 0.156 | 0.240 | under 0.3 |
+| centre clock after the data crossing, 1010 at zero detuning (UI) | 0.512 | 0.529 | 0.476 | |
+| centre clock from the eye centre (UI) | +0.012 | +0.029 | -0.024 | within 0.05 |
+| clock phase spacing error (UI) | 0.029 | 0.028 | 0.028 | under 0.04 |
 | count strobe, div latched wrong or changing | 0 | 0 | 0 | 0 |
 
-Pushing and the wide range miss at ss because the nine-unit ring tails run near triode at
-1.71 V and 105 C, and the injected tails carry about 35 fF of drawn wiring. Wide mode lengthens
-the pulse instead of raising the step, so it is no wider than narrow at any corner. The ring also
-moves with the density of the injection pulses, by 1.71, 0.61 and 2.10 % between pulse duties of
-0, 25 and 50 % at tt, ss and ff (make density's bench as it ran in the model bench of commit
-555b948, extracted, design note 41), and under PRBS7 it runs slow, so the PRBS7 range is short on
-the fast side.
+The PRBS7 range misses at ss. The edge detector's data-dependent delay was cut from 0.19 to 0.04
+UI, but the ring runs on at its own rate through the pattern's runs of seven bits, and with an
+ideal edge detector the wander at +-2.5 % still reaches 0.247 and 0.292 UI against the bench's
+0.25 UI (design note 47). The ring also moves with the density of the injection pulses: 626.66,
+623.13 and 630.44 MHz at pulse duties of 0, 25 and 50 % at tt (1.17 %), 1.02 % at ss and 0.92 %
+at ff (make density, run R6), against 0.3 %.
 
 ### 8.3 Model and training
 
@@ -255,24 +259,21 @@ table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time, reset to narrow lock (us) | 12.70 | 12.72 | 12.70 | at most 15 |
-| code picked on the model | 15 | 28 | 6 | |
+| training time, reset to narrow lock (us) | 12.73 | 12.73 | 12.70 | at most 15 |
+| code picked on the model | 16 | 26 | 6 | |
 | BER estimate, PRBS7, 200 ppm and 1 % residual (log10) | -300 | -300 | -300 | at most -12 |
 | assumed slicer offset (mV) | 20 | 20 | 20 | |
 | assumed slicer noise and white rail noise (mV rms each) | 2 | 2 | 2 | |
 | assumed random clock jitter (UI rms) | 0.01 | 0.01 | 0.01 | |
-| smallest sampled margin of that run (mV) | 265.8 | 208.4 | 295.5 | |
-| bits of the BER run, of which settling | 8128, 1016 | 8128, 1016 | 8128, 1016 | |
-| lock range, narrow, PRBS7, model, low and high side (%) | 2.61, 2.80 | 2.02, 2.31 | 2.82, 3.12 | |
+| smallest sampled margin of that run (mV) | 268.2 | 233.3 | 293.7 | |
+| lock range, narrow, PRBS7, model, low and high side (%) | 2.54, 2.78 | 2.03, 2.56 | 2.82, 2.86 | |
 | slips in 1e6 PRBS7 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
 | slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
-| trim steps in those runs, PRBS7 and PRBS31 | 0, 0 | 2, 5 | 0, 1 | |
-| vertical eye within 0.05 UI of the eye centre, PRBS7 (mV) | 275.7 | 264.9 | 294.1 | at least 40 |
+| trim steps in those runs, PRBS7 and PRBS31 | 0, 2 | 1, 4 | 0, 2 | |
 
-The vertical eye comes from the front-end bench. Its 40 mV limit is the margin that
-the stated 20 mV offset and 2 plus 2 mV rms of noise need at 1e-12. The model's PRBS7 range is
-wider than the transistors' on the high side, so the model is optimistic on PRBS7 pull. The BER
-row is judged with the 1 % residual error, inside both. The bathtub at tt is below.
+The model's PRBS7 range is wider than the transistors' (1.25 to 1.875 % on the smaller side), so
+the model is optimistic on PRBS7 pull. The BER row is judged with the 1 % residual error. The
+bathtub at tt is below (run R1).
 
 ![Bathtub at tt](bathtub_tt.png)
 
@@ -283,8 +284,8 @@ slicer noise and the measured pushing, once in each injection mode. Source: mode
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rms clock jitter, narrow (% UI) | **2.83** | **2.77** | 1.95 | at most 2 (stretch) |
-| rms clock jitter, wide (% UI) | 2.12 | 2.54 | 1.62 | |
+| rms clock jitter, narrow (% UI) | **2.32** | **2.68** | 1.54 | at most 2 (stretch) |
+| rms clock jitter, wide (% UI) | 4.79 | 5.49 | 3.13 | |
 
 ### 8.5 Front end and back end
 
@@ -294,7 +295,7 @@ schematic, run R1.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| CTLE boost at 625 MHz over DC (dB) | 10.9 | 11.4 | 10.5 | at least 7 at ss |
+| CTLE boost at 625 MHz over DC (dB) | 10.5 | 10.9 | 10.2 | at least 7 at ss |
 | slicer decision time for 20 mV (ps) | 222 | 287 | 167 | at most 300 |
 | vote, retimer and deser word and flag errors | 0 | 0 | 0 | 0 |
 | setup time of the word to the next rising edge of wclk (ns) | 3.32 | 3.35 | 3.29 | |
@@ -304,7 +305,7 @@ schematic, run R1.
 
 Eight fixed-seed mismatch samples are run at tt with the PDK's mismatch models. The DAC step is
 taken from DC tail currents and the ring's fitted slope, and each slicer's offset by bisection.
-Source: extracted DAC and ring, schematic slicers, run R1.
+Source: extracted DAC and ring of the block before this one, schematic slicers, run R7.
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
@@ -317,7 +318,7 @@ Source: extracted DAC and ring, schematic slicers, run R1.
 
 The logic bench runs the RTL in Icarus Verilog 13 with cocotb 2.0.1, closed around the
 word-level lane model, with fixed seeds. Its cases are listed in rtl/README.rst section 10.
-Source: run R1.
+Source: run R7.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -330,7 +331,7 @@ Source: run R1.
 
 The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, and timed with
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
-with a derate of 5 % early and late. Source: run R1.
+with a derate of 5 % early and late. Source: run R7.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -345,15 +346,17 @@ with a derate of 5 % early and late. Source: run R1.
 | cell area, core area (um2) | 29353, 62167 | |
 
 wclk has its real waveform, high for three ring cycles and low for two. Its period is that of
-the fastest ring that the DAC and trim can set at ff (850.8 MHz at code 31, about 858 MHz with
-trim 3), and it must follow every change of the clock path. word, early, late, div and sack are
+the fastest ring that the DAC and trim could set at ff on the block before this one (850.8 MHz at
+code 31, about 858 MHz with trim 3; this block tops out at 825.5 MHz at ff, 105 C, 1.89 V), and it must follow every change of the clock path. word, early, late, div and sack are
 launched from the falling edge of wclk with the lane's measured delays (they settle 36 to 197 ps
 before that edge at tt, ss and ff). The crossings between refclk and wclk are bounded at one word
 clock period, and rst_n is asynchronous.
 
 ## 10. Energy
 
-The lane's energy per bit is given in section 8.1 at every corner (run R1). Each block's share
+The lane's energy per bit is given in section 8.1 at every corner (run R1). The split by block
+below was measured on the block before the triode-load ring stage and is not rerun on this one:
+the lane now takes 10.12 pJ/bit at tt against the 11.36 of that table. Each block's share
 was read from lane runs whose supply pins were metered apart, over the same compared window and
 time-weighted. Each block's energy is its mean signed supply current times the lane's vdd, so the
 charge that the DAC's capacitance to vdd hands back to the rippling rail is not counted twice.
@@ -380,47 +383,49 @@ signed-off lane runs unmetered and the split is not part of the sign-off. The la
 ## 11. Area
 
 The ring, its DAC and the pulse generator are drawn by layout/ilo.py and pass the PDK's KLayout
-deck, Magic's full rule deck and the LVS match (run R3). Their areas are below, with the area of
+deck, Magic's full rule deck and the LVS match (run R3), and the DAC leaves 15, 4 and 7 codes to spare at tt, ss and ff on the block alone (bench ilo of run R3). Their areas are below, with the area of
 the logic from the flow.
 
 | Part | Area (um2) | Size (um) |
 |---|---|---|
-| ring | 8309.5 | 89.1 x 93.2 |
-| ring_dac | 62211 | 228.7 x 272.0 |
-| pulse_gen | 1303.1 | 34.4 x 37.9 |
+| ring | 5872.9 | 78.2 x 75.1 |
+| ring_dac | 66433.6 | 230.6 x 288.1 |
+| pulse_gen | 3129.3 | 59.8 x 52.3 |
 | training logic, core of the flow | 62167 | cells 29353 um2, placed at 40 % utilisation |
 
 The other blocks are not drawn.
 
 ## 12. Crossed corners
 
-The short block bench was run at the six crossed corners below, outside CI (`make crossed`,
-run R2). Source: extracted. The first table gives the clock figures and the second the other
-blocks.
+The short block bench was run at the six crossed corners below, outside CI (`make crossed`'s
+bench, run R2). Source: extracted. The first table gives the clock figures and the second the
+other blocks. The centre clock is measured at zero detuning, as in section 8.2.
 
-| Corner | Code (error) | Codes to spare | DAC range (MHz) | DAC step max, min (%) | Pushing (%/100 mV) | Centre error (UI) |
-|---|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V | **31 (-4.19 %)** | **0** | 416.6 to 598.8 | 1.40, 0.96 | **7.79** | **+0.074** |
-| sf, -40 C, 1.71 V | 30 (+0.16 %) | **1** | 423.8 to 633.1 | 1.45, 1.02 | **5.21** | **-0.086** |
-| ff, 105 C, 1.71 V | 1 (-0.43 %) | **1** | 616.0 to 827.7 | 1.03, 0.85 | 0.58 | **+0.087** |
-| ff, 105 C, 1.89 V | 1 (+0.38 %) | **1** | 620.9 to 840.8 | 1.04, 0.89 | 0.46 | +0.048 |
-| ss, 105 C, 1.71 V, low passives | 28 (+0.17 %) | 3 | 472.0 to 640.8 | 1.18, 0.71 | **4.01** | +0.001 |
-| ff, -40 C, 1.89 V, high passives | 6 (+0.08 %) | 6 | 579.8 to 850.9 | 1.32, 1.15 | 1.18 | -0.020 |
-| Limit | reaches 625 MHz | at least 2 | | max at most 1.6 | at most 1.5 | within 0.05 |
+| Corner | Code (error) | Codes to spare | DAC range (MHz) | DAC step max, min (%) | Pushing (%/100 mV) | Centre error (UI) | Idle shift (%) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 26 (-0.31 %) | 5 | 463.2 to 658.8 | 1.19, 1.10 | **1.65** | **+0.087** | **0.75** |
+| sf, -40 C, 1.71 V | **31 (-2.28 %)** | **0** | 418.6 to 610.7 | 1.29, 1.19 | 1.34 | not measured | not measured |
+| ff, 105 C, 1.71 V | 5 (-0.50 %) | 5 | 590.8 to 817.1 | 1.10, 0.95 | 0.57 | -0.021 | **0.33** |
+| ff, 105 C, 1.89 V | 5 (+0.43 %) | 5 | 596.3 to 825.5 | 1.10, 0.99 | 0.47 | -0.014 | **0.32** |
+| ss, 105 C, 1.71 V, low passives | 26 (-0.38 %) | 5 | 481.8 to 654.6 | 1.03, 0.88 | 1.28 | +0.010 | 0.16 |
+| ff, -40 C, 1.89 V, high passives | 6 (-0.30 %) | 6 | 585.7 to 807.2 | 1.09, 1.02 | 0.97 | -0.016 | 0.24 |
+| Limit | reaches 625 MHz | at least 2 | | max at most 1.6 | at most 1.5 | within 0.05 | under 0.3 |
 
 | Corner | Termination (ohm) | CTLE boost (dB) | CTLE common mode (V) | Slicer decision (ps) | Clock spacing error (UI) |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.71 V | 111.0 | 11.85 | 1.286 | 274.3 | -0.033 |
-| sf, -40 C, 1.71 V | 98.1 | 11.26 | 1.244 | 240.6 | -0.033 |
-| ff, 105 C, 1.71 V | 88.6 | 9.37 | 1.223 | 214.9 | -0.022 |
-| ff, 105 C, 1.89 V | 88.6 | 9.63 | 1.287 | 188.6 | -0.021 |
-| ss, 105 C, 1.71 V, low passives | 88.3 | 9.71 | 1.248 | 286.6 | -0.025 |
-| ff, -40 C, 1.89 V, high passives | 111.4 | 12.56 | 1.322 | 167.3 | -0.030 |
+| ss, -40 C, 1.71 V | 111.0 | 11.33 | 1.286 | 274.3 | **0.045** |
+| sf, -40 C, 1.71 V | 98.1 | 10.80 | 1.244 | 240.5 | not measured |
+| ff, 105 C, 1.71 V | 88.6 | 9.08 | 1.223 | 214.9 | 0.014 |
+| ff, 105 C, 1.89 V | 88.6 | 9.35 | 1.287 | 188.6 | 0.012 |
+| ss, 105 C, 1.71 V, low passives | 88.3 | 9.37 | 1.248 | 286.6 | 0.027 |
+| ff, -40 C, 1.89 V, high passives | 111.4 | 12.11 | 1.322 | 167.3 | 0.030 |
 
-At ss and -40 C no code reaches 625 MHz, and three corners keep only one code to spare, so the
-DAC span falls short at both ends. Pushing misses at both cold corners and at ss with low
-passives, and the centre clock lies more than 0.05 UI from the eye centre at both cold corners
-and at ff, 105 C, 1.71 V.
+ss at -40 C now reaches 625 MHz with five codes to spare (598.8 MHz at code 31 on the block
+before), and both ff corners at 105 C keep five. At sf and -40 C no code reaches 625 MHz: the
+range tops out at 610.7 MHz, and there the free-running clock deck at code 31 ran past the
+bench's 30-minute limit, so that corner's clock figures are not measured. Pushing, the centre
+clock and the idle shift between the injection settings miss at ss and -40 C, and the idle shift
+also at ff and 105 C. Each miss stands on the pending list.
 
 ## 13. Runs
 
@@ -428,38 +433,19 @@ Every figure above comes from one of the runs below.
 
 | Run | What was run | Figures |
 |---|---|---|
-| R1 | `.ci/run` on a clean clone of commit 1f88329 with an empty HOME and CI=true: the project's tests, then `signoff run signoff/tuslockrx.toml` whole (benches model, lane, frontend, mismatch, logic and flow, and the four planted faults), on eight cores shared with two other runs | sections 8, 9, and the lane's total energy |
-| R2 | `make crossed` on commit 7b46f26, outside CI, the six crossed corners three at a time | section 12 |
-| R3 | `signoff run signoff/tuslockrx_ilo.toml` in the same `.ci/run` as R1: DRC, LVS, extraction and bench ilo of the drawn block, and the planted layout fault | section 11 |
-| R6 | the pulse-density bench inside the model bench of commit 555b948 (`signoff sim signoff/tuslockrx.toml model --corner C`), before it moved to make density | the ring against pulse density, sections 8.2 and 14 |
-| R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, with a supply meter on each instance | section 10, tt |
-| R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, with a supply meter on each energy group | section 10, ss |
+| R1 | `signoff sim signoff/tuslockrx.toml model --corner C` and the same for the lane bench, on commit 437d3f2 at tt, ss and ff, six runs side by side on eight cores | sections 8.1 to 8.5, and the lane's total energy |
+| R2 | `make crossed`'s bench (`signoff sim benches/crossed/crossed.toml blocks --corner C`) on commit 437d3f2, the six crossed corners side by side | section 12 |
+| R3 | `signoff run signoff/tuslockrx_ilo.toml` on the drawn block of commit 437d3f2 (unchanged since commit 6bd74bf): DRC, LVS, extraction and bench ilo of the drawn block, and the planted layout fault | section 11 |
+| R6 | make density's bench (`signoff sim benches/density/density.toml density --corner C`) on the ring and pulse generator of commit 437d3f2, with the steering levels ending flat | the ring against pulse density, sections 8.2 and 14 |
+| R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | section 10, tt |
+| R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
+| R7 | `.ci/run` on a clean clone of commit 1f88329 with an empty HOME and CI=true, the block before this one: the logic, flow and mismatch benches | sections 8.6 and 9 |
 
-Run R1 ended SIGNOFF OPEN, every failed item on the pending list, and R3 ended SIGNOFF PASS. The
-four planted faults of R1 (a slicer input device mis-sized, a CTLE degeneration capacitor a tenth
-of its value, the count time-out and watchdogs removed, and the PRBS error count without reset)
-were each caught, by slicer_offset_mismatch, eye_centre, logic_failures and logic_reset_unknowns,
-and the layout fault of R3 (a DAC copy array one unit short) by the LVS of ring_dac. The whole of
-`.ci/run` took 33 min 39 s of wall time and 166.4 CPU-minutes (user 9907 s and system 75 s,
-/usr/bin/time), on eight cores that two other simulation runs shared. `.ci/run` on a clean clone
-of commit 6c6b2bc, which differs from 1f88329 only in documents and pending reasons, gave every
-figure the same on eight unshared cores in 26 min 23 s of wall time and 139.8 CPU-minutes (user
-8320 s and system 68 s). The lane's figures equal those of the run of commit a496d97 before it. The lock ranges, the PRBS7 ranges and the model's
-figures that use them changed, because every lock search now starts at its limit and every PRBS7
-trial keeps the worst of four start phases (design note 41), which also doubled the model
-bench's CPU time. The CPU time of each bench in the run of commit 6c6b2bc is given below, summed
-from the CPU seconds that each deck logs in its run folder.
-
-| Bench | tt | ss | ff | Sum |
-|---|---|---|---|---|
-| model (blocks, model, training) | 17.8 | 18.4 | 16.7 | 52.9 |
-| lane (training, lane, model margin) | 14.6 | 13.3 | 21.3 | 49.2 |
-| frontend | 0.1 | 0.1 | 0.1 | 0.3 |
-| mismatch (eight samples at tt) | 4.7 | | | 4.7 |
-| logic (wall time, run of commit a496d97) | 1.5 | | | 1.5 |
-| flow (on commit 699de82, /usr/bin/time) | 11.9 | | | 11.9 |
-
-The lane bench sets the wall time, and the planted faults add about 4 minutes at the end.
+R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
+LVS of ring_dac. The training logic, the flow and their planted faults did not change with the
+clock path, so sections 9.1 and 9.2 keep the figures of R7. Section 8.6 gives the mismatch bench
+of R7, on the DAC before its re-stepping. The final `.ci/run` of the submitted head is stated in
+the README's results and in the closing record of the work.
 
 ## 14. Open items
 
@@ -468,15 +454,14 @@ and its recorded attempts, and no release is cut while one stands.
 
 | Item | Figure | Reason |
 |---|---|---|
-| pushing | 4.01 %/100 mV at ss | ring tails near triode at 1.71 V and 105 C |
-| lock range, wide | 6 % at ss | wide mode lengthens the pulse instead of raising the step, and the step source runs in triode at ss |
-| wide range over narrow range | 0.8, 1.0 and 1.0 | the same cause as the wide range |
-| ring against pulse density | 1.71, 0.61 and 2.10 % | measured outside CI (make density); the pulses' switching slows the ring |
-| lock range, narrow, PRBS7 | 1.875 % at ss (high side) | the ring runs slow under PRBS7 pulse density, so the range is off centre |
-| flagged words in the detuned lane | 21 and 22 words at tt and ss | Adler phase at 1 % detuning on the short side of the PRBS7 range |
+| lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
+| ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); no operating split tried on this block |
+| flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
+| margin agreement | 61.5, 21.7 and 61.2 % | the model places the clock at its 1010 centre, not at the lane's detuned PRBS7 phase |
 | DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
-| crossed corners | section 12 | DAC span, pushing and centre error at the cold corners and ff at 105 C |
+| crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C |
 | BER estimate resolution | -300 at every corner | the figure is the edge of a +-8 sigma grid, not integrated in log form |
 | PRBS31 drift run | 0 slips on a window without the 30- and 31-bit runs | the window from the all-ones start slipped in the review's runs |
-| model and transistors compared | margin agreement met | the model is compared at another narrow range and ripple than the lane's, and not yet on phase and flags |
-| rms clock jitter, narrow (stretch) | 2.83 % UI at tt | gates nothing |
+| model and transistors compared | at the row's +-4 % range and 60 mVpp of ripple | the model is compared at another narrow range and ripple than the lane's, and not yet on phase and flags |
+| energy by block at ff, and on this block | section 10 | the metered lane stalled at ff; the split is of the block before |
+| rms clock jitter, narrow (stretch) | 2.32 and 2.68 % UI at tt and ss | gates nothing |
