@@ -2049,9 +2049,27 @@ stand on signoff/pending.
 The pulse-density bench with the fixed steering source (make density's bench on the same block)
 gave 626.66, 623.13 and 630.44 MHz at pulse duties of 0, 25 and 50 % at tt (shift 1.17 %), 622.82,
 621.31 and 627.65 MHz at ss (1.02 %) and 623.35, 619.30 and 625.07 MHz at ff (0.92 %), each with
-a standard error of 0.05 to 0.10 % from 24 runs, against the 0.3 % that the review asks for. No
-operating split of the injected tails was tried on this block, so ring_duty_shift stays open with
-its figures.
+a standard error of 0.05 to 0.10 % from 24 runs, against the 0.3 % that the review asks for. A
+fit through the three tt figures gives -35.8 MHz per unit of duty and +86.7 MHz per unit of duty
+squared, so pulses at 25 % slow the ring and pulses at 50 % speed it up. An operating split moves
+only the linear term: a share that idles in injp makes the pulsed state more split than the idle
+one, so each pulse slows the ring by a fixed amount, and the best such term leaves about 0.86 %.
+Three splits were run on the same bench at tt, each a fixed share of the DAC copy bias into injp
+added to copies of pulse_gen's schematic and extracted netlist (build/dens_A1 to A3, not kept):
+
+=========================================== ========== ========== ========== ========
+Share into injp                             duty 0     duty 25 %  duty 50 %  shift
+=========================================== ========== ========== ========== ========
+none (the block as merged)                  626.66     623.13     630.44     1.17 %
+half a half unit (w=1 l=2)                  627.15     623.16     629.80     1.06 %
+one half unit (w=2 l=2)                     626.99     622.66     627.32     0.74 %
+one and a half half units (w=3 l=2)         625.93     621.33     623.74     0.74 %
+=========================================== ========== ========== ========== ========
+
+(MHz at code 16, 24 runs a duty, standard error 0.05 % at 25 % and 0.09 % at 50 %.) The dip at
+25 % stays about 0.7 % in every split, so a split alone does not reach 0.3 %, as the fit says.
+None was kept: each also moves the idle split and so the lock ranges and the mode shift, which
+were not rerun. ring_duty_shift stays open with these three attempts.
 
 make crossed's bench on the same block (`signoff sim benches/crossed/crossed.toml blocks --corner
 C` for the six crossed corners) gave 625 MHz with five codes or more to spare at every crossed

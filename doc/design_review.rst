@@ -582,8 +582,9 @@ on the clock path and the model.
        (ss) and 1.875 and 0.625 % (ff) on the low and high side, after the edge detector's
        data-dependent delay was cut from 0.19 to 0.04 UI, and make density gives 1.17, 1.02 and
        0.92 % at tt, ss and ff with the steering source mended (design note 47). An ideal edge
-       detector leaves the wander at 0.247 and 0.292 UI at +-2.5 % on this ring, and no operating
-       split has been tried, so the fix of this item is not built.
+       detector leaves the wander at 0.247 and 0.292 UI at +-2.5 % on this ring, and three
+       operating splits left the density shift at 0.74 to 1.06 % at tt, so the fix of this item
+       is not built.
 
 7. Review of the plan for the drawn block's repairs
 ===================================================

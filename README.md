@@ -34,9 +34,12 @@ and its source (model, schematic or extracted layout), together with the pins, m
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
 other block from its schematic. They come from the model and lane benches on commit 437d3f2
-(datasheet section 13, run R1), and the logic rows from the clean-clone CI run of commit 1f88329,
-whose logic is unchanged. Figures in bold miss their limit and stand on the pending list,
-signoff/pending, with their reasons.
+(datasheet section 13, run R1), and the logic rows from `.ci/run` on a clean clone of commit
+94012d6 (run R8), which printed every model and lane figure of R1 again unchanged and ended
+SIGNOFF OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the drawn
+block, with all five planted faults caught, in 28 min 30 s of wall time and 143.2 CPU-minutes on
+eight cores shared with three other runs. Figures in bold miss their limit and stand on the
+pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

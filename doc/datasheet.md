@@ -305,11 +305,11 @@ schematic, run R1.
 
 Eight fixed-seed mismatch samples are run at tt with the PDK's mismatch models. The DAC step is
 taken from DC tail currents and the ring's fitted slope, and each slicer's offset by bisection.
-Source: extracted DAC and ring of the block before this one, schematic slicers, run R7.
+Source: extracted DAC and ring, schematic slicers, run R8.
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
-| largest DAC frequency step (%) | 1.25 | 1.32 | at most 1.6 |
+| largest DAC frequency step (%) | 1.05 | 1.19 | at most 1.6 |
 | worst slicer offset of the six (mV) | 4.7 | 17.2 | at most 20 |
 
 ## 9. Training logic
@@ -318,7 +318,7 @@ Source: extracted DAC and ring of the block before this one, schematic slicers, 
 
 The logic bench runs the RTL in Icarus Verilog 13 with cocotb 2.0.1, closed around the
 word-level lane model, with fixed seeds. Its cases are listed in rtl/README.rst section 10.
-Source: run R7.
+Source: run R8.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -331,7 +331,7 @@ Source: run R7.
 
 The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, and timed with
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
-with a derate of 5 % early and late. Source: run R7.
+with a derate of 5 % early and late. Source: run R8.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -439,13 +439,17 @@ Every figure above comes from one of the runs below.
 | R6 | make density's bench (`signoff sim benches/density/density.toml density --corner C`) on the ring and pulse generator of commit 437d3f2, with the steering levels ending flat | the ring against pulse density, sections 8.2 and 14 |
 | R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | section 10, tt |
 | R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
-| R7 | `.ci/run` on a clean clone of commit 1f88329 with an empty HOME and CI=true, the block before this one: the logic, flow and mismatch benches | sections 8.6 and 9 |
+| R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
-LVS of ring_dac. The training logic, the flow and their planted faults did not change with the
-clock path, so sections 9.1 and 9.2 keep the figures of R7. Section 8.6 gives the mismatch bench
-of R7, on the DAC before its re-stepping. The final `.ci/run` of the submitted head is stated in
-the README's results and in the closing record of the work.
+LVS of ring_dac. R8 ended SIGNOFF OPEN on the lane, every failed item on the pending list, and
+SIGNOFF PASS on the drawn block; 626 tests passed, and the four planted faults of the lane (a
+slicer input device mis-sized, a CTLE degeneration capacitor a tenth of its value, the count
+time-out and watchdogs removed, and the PRBS error count without reset) and the layout fault were
+each caught. Every figure that R8 printed for the model and lane benches equals that of R1 (456
+figures compared, CPU times aside). The whole of `.ci/run` took 28 min 30 s of wall time and
+143.2 CPU-minutes (user 8527 s and system 68 s, /usr/bin/time) on eight cores that three
+pulse-density runs shared for most of it. No run limited to two cores was made.
 
 ## 14. Open items
 
@@ -455,7 +459,7 @@ and its recorded attempts, and no release is cut while one stands.
 | Item | Figure | Reason |
 |---|---|---|
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
-| ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); no operating split tried on this block |
+| ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); three operating splits left 0.74 to 1.06 % at tt, since the ring slows at 25 % and speeds up at 50 % |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | margin agreement | 61.5, 21.7 and 61.2 % | the model places the clock at its 1010 centre, not at the lane's detuned PRBS7 phase |
 | DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
