@@ -2079,3 +2079,13 @@ corner but sf, -40 C, 1.71 V, where the range tops out at 610.7 MHz (code 31, -2
 moves 0.75 % there and 0.33 and 0.32 % at ff, 105 C; at sf, -40 C the free-running clock deck at
 code 31 ran past the bench's 30-minute limit, so its clock figures are missing. These stand on
 signoff/pending with the crossed corners.
+
+The tail-margin bench (headroom.py) found a tail by the LVT pair whose source is its drain. Magic
+writes a device's two diffusion terminals in either order, and the drawn ring lists some pair
+devices with the output first, so on the extracted block only one of the ring's four tails (tail0)
+was judged, and the two injected tails and tail2 were skipped without a word. The bench now takes
+both diffusion terminals of each pair device and refuses a bias-gated device written with vss as
+its drain (commit of this paragraph, with tests). With all four ring tails judged the least
+margin is unchanged, since the limiter's first stage sets it: the injected tails keep 692, 501 and
+874 mV and the plain ones 642, 453 and 823 mV at tt, ss and ff (headroom bench at codes 16, 26 and
+6 on a scratch configuration with the drawn block extracted, not kept).

@@ -67,3 +67,27 @@ def test_step_error_against_the_ratio_and_off_sources_skipped():
     assert errors == [pytest.approx(10.0)]
     with pytest.raises(headroom.HeadroomError):
         headroom.step_errors(results[1:], 40e-6, 8.0)
+
+
+EXTRACTED = """
+.subckt ring p0 p4 p2 p6 injp ictl vbl vdd vss
+X0 p4 p2 tail0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X1 tail0 p6 p0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X2 injp p0 p2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X3 tail0 ictl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6
+X4 injp ictl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
+X5 p0 vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35
+.ends ring
+"""
+
+
+def test_extracted_pair_with_either_terminal_first_keeps_every_tail():
+    # the drawn ring's extraction lists some pair devices source first
+    found = headroom.tail_sources(headroom.subcircuits(EXTRACTED), {"xring": "ring"})
+    assert sorted(item["path"] for item in found) == ["xring.x3", "xring.x4"]
+
+
+def test_tail_written_source_first_is_refused():
+    text = EXTRACTED.replace("X4 injp ictl vss vss", "X4 vss ictl injp vss")
+    with pytest.raises(headroom.HeadroomError):
+        headroom.tail_sources(headroom.subcircuits(text), {"xring": "ring"})

@@ -83,12 +83,18 @@ def tail_sources(cells, top):
             raise HeadroomError(f"the cell netlist has no subcircuit {cell}")
         bias = TAIL_CELLS.get(cell)
         devices = [d for d in map(_device, cells[cell]["lines"]) if d is not None]
-        # outside pulse_gen a tail feeds the sources of an LVT input pair
-        pairs = {nets[2] for _, nets, model, _ in devices if model.endswith("_lvt")}
+        # Outside pulse_gen a tail feeds an LVT input pair. Magic's extraction
+        # writes a device's two diffusion terminals in either order, so both
+        # of each pair device's are taken (the drawn ring listed a pair's
+        # source first, and only one of its four tails was found).
+        pairs = {net for _, nets, model, _ in devices if model.endswith("_lvt") for net in (nets[0], nets[2])}
         for words in cells[cell]["lines"]:
             device = _device(words)
             if device is not None:
                 name, (drain, gate, source, _), model, params = device
+                if bias is not None and gate == bias and drain == "vss" and source != "vss":
+                    raise HeadroomError(f"{path}.{name}: a bias-gated device with vss as its drain; "
+                                        f"its margin would be read with the wrong sign")
                 feeds = cell == "pulse_gen" or drain in pairs
                 if bias is not None and gate == bias and source == "vss" and drain != gate and feeds:
                     found.append({"path": f"{path}.{name}", "model": model, "params": params,
