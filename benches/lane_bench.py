@@ -9,11 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rxbench import clock, frontend, headroom, lane, lock, modelrun, ring, slicer  # noqa: E402
+from rxbench import clock, frontend, headroom, lane, lock, modelrun, phase, ring, slicer  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
+from model import replay  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 625e6
+SUPPLY_STEP = 0.05       # V, each side of the corner's supply for the clock path's delay per volt
+LANE_DETUNING = 0.0102   # the lane's stress detuning, 1 % plus 200 ppm
 
 
 def emit(name, value):
@@ -24,43 +27,93 @@ def calibrate(sim, vdd):
     frequencies = ring.dac_sweep(sim, vdd)
     code = ring.nearest_code(frequencies, TARGET)
     largest, smallest = ring.dac_steps(frequencies)
+    code_figures(frequencies, code)
+    return frequencies, code, largest, smallest
+
+
+def code_figures(frequencies, code):
     emit("ring_code", code)
     emit("ring_error_at_code_pct", (frequencies[code] / TARGET - 1) * 100)
     emit("ring_fmin_mhz", min(frequencies) / 1e6)
     emit("ring_fmax_mhz", max(frequencies) / 1e6)
-    return frequencies, code, largest, smallest
+
+
+def corner_block(sim, vdd):
+    """The block runs of a corner that its model parameters come from."""
+    frequencies = ring.dac_sweep(sim, vdd)
+    code = ring.nearest_code(frequencies, TARGET)
+    trims = ring.trim_sweep(sim, vdd, code)
+    boost = frontend.ctle_boost(sim, code)
+    spacing = clock.phase_spacing(sim, code)
+    delays = [clock.phase_spacing(sim, code, supply=vdd + sign * SUPPLY_STEP,
+                                  name=f"clock_free_{code}_{label}")["path_delay"]
+              for sign, label in ((-1, "low"), (1, "high"))]
+    latency = clock.centre_latency(sim, code, free=spacing)
+    return {
+        "frequencies": frequencies,
+        "code": code,
+        "trims": trims,
+        "trim_step_pct": modelrun.trim_step_pct(trims),
+        "pushing": ring.pushing(sim, code, vdd),
+        "boost": boost,
+        "ctle": sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat"),
+        "thresholds": slicer.thresholds(sim),
+        "spacing": spacing,
+        "latency": latency,
+        "latency_per_volt_ui": (delays[1] - delays[0]) / (2 * SUPPLY_STEP) / latency["bit_time"],
+        "shift": lock.ring_shift(sim, code),
+        "phase": {mode: phase.response(sim, code, wide, 1 / spacing["frequency"])
+                  for mode, wide in (("narrow", 0), ("wide", 1))},
+    }
+
+
+def corner_params(sim, vdd, block):
+    """The corner's one parameter file, written from its block runs; returns its path."""
+    block = dict(block, slicer_offset_mv=slicer.centre(block["thresholds"]) * 1e3)
+    data = modelrun.params(modelrun.corner_name(), vdd, block, phase.RUNS)
+    return modelrun.write(sim.workdir / "model_params.json", data)
+
+
+def train_on(sim, params_path, trace=None):
+    """The training logic on the word model that the corner's parameter file gives."""
+    words = modelrun.write(sim.workdir / "training_params.json", modelrun.training_params(params_path))
+    return modelrun.train(words, sim.workdir, trace=trace)
 
 
 def model_bench(sim, vdd):
-    frequencies, code, largest, smallest = calibrate(sim, vdd)
+    block = corner_block(sim, vdd)
+    frequencies, code = block["frequencies"], block["code"]
+    largest, smallest = ring.dac_steps(frequencies)
+    code_figures(frequencies, code)
     for index, frequency in enumerate(frequencies):
         emit(f"ring_code{index:02d}_mhz", frequency / 1e6)
     emit("dac_step_max_pct", largest)
     emit("dac_step_min_pct", smallest)
-    pushing = abs(ring.pushing(sim, code, vdd))
-    emit("pushing_pct_per_100mv", pushing)
+    emit("pushing_pct_per_100mv", abs(block["pushing"]))
+    emit("pushing_signed_pct_per_100mv", block["pushing"])
     headroom_figures(sim, code)
 
-    boost = frontend.ctle_boost(sim, code)
+    boost = block["boost"]
     emit("ctle_boost_db", boost["ctle_boost_db"])
     emit("ctle_boost_sampling_db", boost["ctle_boost_sampling_db"])
     emit("ctle_boost_reset_db", boost["ctle_boost_reset_db"])
 
     decision = slicer.decision_time(sim)
     emit("slicer_decision_ps", decision * 1e12)
-    thresholds = slicer.thresholds(sim)
+    thresholds = block["thresholds"]
     emit("slicer_offset_mv", slicer.centre(thresholds) * 1e3)
     emit("slicer_hysteresis_mv", slicer.hysteresis(thresholds) * 1e3)
     for name, value in slicer.backend_check(sim, decision).items():
         emit(name, value)
 
-    spacing = clock.phase_spacing(sim, code)
+    spacing, latency = block["spacing"], block["latency"]
     emit("clock_spacing_error_ui", spacing["spacing_error"])
     emit("clock_duty_ck2_pct", spacing["duty_ck2"] * 100)
-    latency = clock.centre_latency(sim, code, free=spacing)
     emit("clock_latency_ps", latency["latency"] * 1e12)
     emit("clock_latency_ui", latency["latency_ui"])
     emit("centre_error_ui", latency["latency_ui"] - 0.5)
+    emit("clock_path_delay_ps", spacing["path_delay"] * 1e12)
+    emit("latency_per_volt_ui", block["latency_per_volt_ui"])
 
     narrow = lock.lock_edges(sim, code, wide=False)
     wide = lock.lock_edges(sim, code, wide=True)
@@ -72,40 +125,69 @@ def model_bench(sim, vdd):
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
     emit("lock_wide_to_narrow", min(abs(wide[0]), abs(wide[1])) / min(abs(narrow[0]), abs(narrow[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
-    shift = shift_figures(sim, code)
+    shift = block["shift"]
+    emit("ring_shift_narrow_pct", shift["narrow_pct"])
+    emit("ring_shift_wide_pct", shift["wide_pct"])
+    emit("mode_shift_pct", shift["mode_pct"])
+    phase_figures(block["phase"])
 
-    # printed beside the model's range of the same name, below
+    # printed beside the model's range and phase of the same name, below
     prbs = lock.prbs_lock_edges(sim, code)
+    free = lock.free_running(sim, code)
+    prbs_phase = {name: lock.prbs_mean_phase(sim, code, 2 * free * (1 + sign * LANE_DETUNING),
+                                             f"prbs_phase_{name}")
+                  for sign, name in ((1, "fast"), (-1, "slow"))}
 
-    # model and training on this corner's block figures
-    trims = ring.trim_sweep(sim, vdd, code)
-    emit("trim_step_pct", modelrun.trim_step_pct(trims))
-    ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
-    params = modelrun.params(modelrun.corner_name(), vdd, frequencies, modelrun.trim_step_pct(trims),
-                             pushing, (-abs(narrow[0]), abs(narrow[1])),
-                             (-abs(wide[0]), abs(wide[1])), latency["latency_ui"],
-                             ctle["fhz"], ctle["gain"])
-    params_path = modelrun.write(sim.workdir / "model_params.json", params)
+    # model and training on this corner's one parameter file
+    emit("trim_step_pct", block["trim_step_pct"])
+    params_path = corner_params(sim, vdd, block)
     figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png")
     for name, value in figures.items():
-        if name.startswith("lock_narrow_prbs7"):
+        if name.startswith(("lock_narrow_prbs7", "lock_narrow_", "lock_wide_", "prbs7_phase_")):
             continue
         # the slicer offset the model assumes, apart from the one measured above
         emit("assumed_slicer_offset_mv" if name == "slicer_offset_mv" else name, value)
-    for side, transistors in (("low", prbs[0]), ("high", prbs[1]), ("", min(prbs))):
-        suffix = f"_{side}_pct" if side else "_pct"
-        emit(f"lock_narrow_prbs7_transistor{suffix}", transistors)
-        emit(f"lock_narrow_prbs7{suffix}", figures[f"lock_narrow_prbs7{suffix}"])
+    compare_model(figures, narrow, wide, prbs, prbs_phase)
 
-    idle_shift = [(shift["idle"][wide] / shift["calibrated"] - 1) * 100 for wide in (0, 1)]
-    training_params = modelrun.training_params(
-        params, (figures["lock_narrow_prbs7_low_pct"], figures["lock_narrow_prbs7_high_pct"]),
-        idle_shift)
-    training_path = modelrun.write(sim.workdir / "training_params.json", training_params)
-    training = modelrun.train(training_path, sim.workdir, trace=sim.workdir / "training.csv")
+    training = train_on(sim, params_path, trace=sim.workdir / "training.csv")
     emit("train_time_us", training["train_time_us"])
     emit("train_code", training["code"])
     emit("cal_error_pct", modelrun.calibration_error_pct(frequencies, int(training["code"])))
+
+
+def compare_model(figures, narrow, wide, prbs, prbs_phase):
+    """The model's ranges and PRBS7 phase beside the transistors', and how far apart."""
+    steps = []
+    for mode, transistors in (("narrow", narrow), ("wide", wide)):
+        for side, measured in zip(("low", "high"), transistors):
+            model = figures[f"lock_{mode}_{side}_pct"]
+            emit(f"model_lock_{mode}_{side}_pct", model)
+            steps.append(abs(model - abs(measured)) / lock.search_step(abs(measured), int(mode == "wide")))
+    emit("model_lock_1010_steps", max(steps))
+
+    errors = []
+    for side, transistors in (("low", prbs[0]), ("high", prbs[1])):
+        model = figures[f"lock_narrow_prbs7_{side}_pct"]
+        emit(f"lock_narrow_prbs7_transistor_{side}_pct", transistors)
+        emit(f"lock_narrow_prbs7_{side}_pct", model)
+        errors.append(abs(model - transistors))
+    emit("lock_narrow_prbs7_transistor_pct", min(prbs))
+    emit("lock_narrow_prbs7_pct", figures["lock_narrow_prbs7_pct"])
+    emit("model_prbs7_range_error_pct", max(errors))
+
+    errors = []
+    for name, (locked, measured) in prbs_phase.items():
+        model = figures[f"prbs7_phase_{name}_ui"]
+        model_locked = bool(figures[f"prbs7_locked_{name}"])
+        emit(f"prbs7_phase_{name}_transistor_ui", measured)
+        emit(f"prbs7_phase_{name}_locked", int(locked))
+        emit(f"prbs7_phase_{name}_model_ui", model)
+        emit(f"prbs7_phase_{name}_model_locked", int(model_locked))
+        if locked and model_locked:
+            errors.append(abs(replay.phase_difference(model, measured)))
+        elif locked != model_locked:
+            errors.append(0.5)
+    emit("model_prbs7_phase_error_ui", max(errors) if errors else 0.0)
 
 
 def headroom_figures(sim, code):
@@ -227,16 +309,15 @@ def ring_bench(sim, vdd):
 
 
 def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
-    # code from the training logic on the model, ring frequencies from probes
-    params = modelrun.write(sim.workdir / "lane_training.json", modelrun.lane_training_params())
-    training = modelrun.train(params, sim.workdir, probe=modelrun.probe_command(),
-                              trace=sim.workdir / "lane_training.csv")
+    # the corner's parameter file from this bench's own block runs, and the code
+    # that the training logic finds on it
+    block = corner_block(sim, vdd)
+    params_path = corner_params(sim, vdd, block)
+    training = train_on(sim, params_path, trace=sim.workdir / "lane_training.csv")
     code = int(training["code"])
     free = lane.probe_frequency(sim, vdd, code)
-    visited = {code: free}
     ui = lane.data_ui(free, sign=sign)
     emit("code", code)
-    emit("codes_probed", training["probes"])
     emit("train_time_us", training["train_time_us"])
     emit("calibration_error_pct", (free / TARGET - 1) * 100)
     emit("free_running_mhz", free / 1e6)
@@ -249,28 +330,27 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     emit("input_common_mode_v", point["vcm"])
 
     plan = lane.LanePlan(code=code, input_common_mode=point["vcm"], ui=ui)
-    context = {"code": code, "free_running_hz": free, "probed_hz": visited,
-               "detuning": lane.DETUNING * sign}
-    figures = lane.run(sim, vdd, plan, eye_png=sim.workdir / "eye.png",
-                       record=sim.workdir / "lane_run.json", context=context)
+    context = {"code": code, "free_running_hz": free, "detuning": lane.DETUNING * sign}
+    record = sim.workdir / "lane_run.json"
+    figures = lane.run(sim, vdd, plan, eye_png=sim.workdir / "eye.png", record=record,
+                       context=context)
     for name, value in figures.items():
         emit(name, value)
 
-    # the model's sampling margin on the same bits, from this bench's own block runs
-    boost = frontend.ctle_boost(sim, code)
-    ctle = sim.table(f"frontend_ac_{boost['ctle_worst_state']}.dat")
-    pushing = abs(ring.pushing(sim, code, vdd))
-    latency = clock.centre_latency(sim, code)["latency_ui"]
-    narrow = modelrun.lane_lock_bound(
-        lambda offset: lock.locked_at(sim, code, 0, 2 * free * (1 + offset),
-                                      f"lane_lock_{offset * 1e4:+.0f}")[0])
-    params = modelrun.lane_params(modelrun.corner_name(), vdd, free, pushing, narrow, latency,
-                                  ctle["fhz"], ctle["gain"])
-    params_path = modelrun.write(sim.workdir / "lane_model_params.json", params)
-    model_mv = modelrun.lane_margin(params_path, sim.workdir / "lane_run.json",
-                                    figures["first_compared_ns"] * 1e-9)
-    emit("model_sampling_margin_mv", model_mv)
-    emit("margin_agreement_pct", modelrun.agreement_pct(model_mv, figures["sampling_margin_mv"]))
+    # the model replays the lane's own record on the same parameter file
+    model = modelrun.replay_figures(params_path, record)
+    for name in ("centre_phase_ui", "early_margin_mv", "late_margin_mv", "sampling_margin_mv",
+                 "flagged_words", "slips"):
+        emit(f"model_{name}", model[name])
+    emit("phase_agreement_ui", abs(replay.phase_difference(model["centre_phase_ui"],
+                                                           figures["centre_phase_ui"])))
+    emit("outer_margin_agreement_pct", max(
+        modelrun.agreement_pct(model[name], figures[name], signed=True)
+        for name in ("early_margin_mv", "late_margin_mv")))
+    emit("flagged_words_difference", abs(model["flagged_words"] - figures["flagged_words"]))
+    emit("model_sampling_margin_mv", model["sampling_margin_mv"])
+    emit("margin_agreement_pct", modelrun.agreement_pct(model["sampling_margin_mv"],
+                                                        figures["sampling_margin_mv"]))
     emit("cpu_min", cpu_seconds() / 60)
 
 
@@ -313,6 +393,24 @@ def code_bench(sim, vdd):
     emit("code", training["code"])
     emit("codes_probed", training["probes"])
     emit("train_time_us", training["train_time_us"])
+
+
+def phase_figures(results):
+    """The phase response of both modes, summarised."""
+    for mode, result in results.items():
+        for run in phase.RUNS:
+            for rising, edge in ((True, "rise"), (False, "fall")):
+                values = result["table"][(run, rising)]
+                label = f"phase_{mode}_r{run}_{edge}"
+                emit(f"{label}_max_ui", float(values.max()))
+                emit(f"{label}_min_ui", float(values.min()))
+                emit(f"{label}_mean_ui", float(values.mean()))
+                emit(f"{label}_fit_rms_ui", result["rms"][(run, rising)])
+            emit(f"edge_delay_{mode}_r{run}_ui", result["delay"][run])
+            emit(f"pulse_width_{mode}_r{run}_ui", result["width"][run])
+        emit(f"phase_{mode}_idle_mhz", result["idle_hz"] / 1e6)
+        emit(f"phase_{mode}_aim_error_ui", result["aim_error_ui"])
+        emit(f"phase_{mode}_fit_residual_ui", result["fit_residual_ui"])
 
 
 def probe_bench(sim, vdd, code):

@@ -1,15 +1,15 @@
 # ============================================================================
 # estimate.py    model figures of one corner
 # ============================================================================
+import math
+
 import numpy as np
 from scipy.special import ndtri
 
-from benches.rxbench.lock import PRBS_OBSERVE, PRBS_PHASES, PRBS_SETTLE, pattern_check, prbs_bits, \
-    worst_phase
-
-from . import ber, lane
+from . import ber, judge, lane
+from . import phase as core
 from .params import Params
-from .patterns import PRBS7_PERIOD, prbs7, prbs31
+from .patterns import PRBS7_PERIOD, clock_pattern, prbs7, prbs31
 from .signal import ctle_of, pulse
 
 RATE           = 1.25e9
@@ -19,7 +19,6 @@ RESIDUAL       = 0.01        # free-running error left by calibration
 
 BER_BITS       = 64 * PRBS7_PERIOD
 SETTLE_BITS    = 8 * PRBS7_PERIOD
-BISECT_STEPS   = 12
 DRIFT_BITS     = 1_000_000
 DRIFT_RAMP_PCT = 1.0
 PRBS31_SEED    = 0x6A09E667  # a seed away from the long zero runs of the all-ones start
@@ -27,6 +26,10 @@ PRBS31_SEED    = 0x6A09E667  # a seed away from the long zero runs of the all-on
 BER_TARGET     = 1e-12
 EYE_WINDOW_UI  = 0.05        # the clock_centre row's tolerance about the eye centre
 EYE_POSITIONS  = 11
+
+LANE_DETUNING  = 0.0102      # the lane's stress detuning, for the PRBS7 mean phase
+DUTY_PULSE_UI  = 0.5         # the pulse-density bench's 400 ps pulses
+DUTIES         = (0.0, 0.25, 0.5)
 
 
 class EstimateError(RuntimeError):
@@ -41,66 +44,106 @@ def residual_condition(sign):
     return RATE * (1 + sign * PPM_OFFSET), RING * (1 - sign * RESIDUAL)
 
 
-def smaller_side(params, mode="narrow"):
-    """+1 when the high side of the 1010 range is the smaller one, else -1."""
-    low, high = params.lock_range(mode)
-    return 1 if high <= -low else -1
+def smaller_side(low_pct, high_pct):
+    """+1 when the high side of a range is the smaller one, else -1."""
+    return 1 if abs(high_pct) <= abs(low_pct) else -1
 
 
 # ----------------------------------------------------------------------------
-# Lock range on PRBS7
+# Trials as the transistor benches run them
 # ----------------------------------------------------------------------------
-def prbs7_pattern(params, phase):
-    """(transitions, crossings) of the PRBS7 bits that a transistor trial sends from phase."""
-    bits = np.array(prbs_bits(phase, PRBS_SETTLE + PRBS_OBSERVE), dtype=np.int8)
-    transition = np.r_[False, bits[1:] != bits[:-1]]
-    return transition, np.nan_to_num(lane.crossings(pulse(params, RATE), bits))
+# The lock benches drive the edge detector directly with clean edges, so the
+# model's crossings are all at zero there. Rates are twice the inj_en-low
+# ring times one plus the offset; times are in UI of the data.
+def trial_phases(params, bits, offset, mode, phase0=0.0):
+    """Ring phases of a fixed-detuning trial from its first data bit."""
+    bits = np.asarray(bits, dtype=np.int8)
+    count = len(bits)
+    detuning = np.full(count, (1.0 + offset) / params.idle_factor(mode) - 1.0)
+    phases, _, _, _ = core.advance(phase0, detuning, core.run_lengths(bits), np.zeros(count),
+                                   bits, params.response(mode), math.floor(phase0 + 0.5))
+    return phases
 
 
-def prbs7_trial(pattern, offset, k_low, k_high):
-    """The lock bench's pattern_check on the model's ring edges at a fixed detuning.
+def data_edges(bits):
+    bits = np.asarray(bits)
+    return np.nonzero(bits[1:] != bits[:-1])[0] + 1.0
 
-    Times are in UI. The ring's rising edges fall on every second UI, at the
-    UI plus the model's phase, and the data edges at their crossings.
-    """
-    transition, crossing = pattern
-    count = len(transition)
-    phases, _, _, _ = lane.advance(0.0, np.full(count, float(offset)), transition, crossing,
-                                   k_low, k_high, 0.0)
-    ring = (np.arange(count) + phases)[PRBS_SETTLE::2]
-    edges = np.nonzero(transition)[0]
-    edges = edges[edges >= PRBS_SETTLE]
-    return pattern_check(ring, edges + crossing[edges], 1.0)
+
+def clock_trial(params, offset, mode):
+    """The 1010 lock bench's judgement of the model at one offset: locked or not."""
+    rate = 2.0 * RING * (1.0 + offset)
+    settle = (judge.SETTLE - judge.DATA_START) * rate
+    stop = (judge.SETTLE + judge.OBSERVE - judge.DATA_START) * rate
+    count = int(math.ceil(stop)) + 2
+    bits = clock_pattern(count)
+    phases = trial_phases(params, bits, offset, mode)
+    ring = core.ring_edges(phases)
+    ring = ring[(ring >= settle) & (ring <= stop)]
+    data = data_edges(bits)
+    data = data[(data >= settle) & (data <= stop)]
+    return judge.slip_check(ring, data)[0]
+
+
+def lock_range_1010(params, mode, log=None):
+    """(low, high) 1010 lock range in %, searched as the transistor bench searches it."""
+    wide = int(mode == "wide")
+    sides = []
+    for sign in (-1.0, 1.0):
+        def test(offset, sign=sign):
+            locked = clock_trial(params, sign * offset, mode)
+            if log is not None:
+                log(f"model 1010 {mode} {sign * offset * 100:+.2f} % {'locked' if locked else 'unlocked'}")
+            return locked
+        inside, _ = judge.search_edge(test, judge.LIMIT[wide], judge.BRACKET[wide])
+        sides.append(100.0 * inside)
+    return sides[0], sides[1]
+
+
+def prbs7_trial(params, offset, start_phase, mode="narrow"):
+    """pattern_check of the model's ring edges at a fixed detuning from a start phase."""
+    bits = np.array(judge.prbs_bits(start_phase, judge.PRBS_SETTLE + judge.PRBS_OBSERVE),
+                    dtype=np.int8)
+    phases = trial_phases(params, bits, offset, mode)
+    ring = core.ring_edges(phases)
+    ring = ring[ring >= judge.PRBS_SETTLE]
+    edges = data_edges(bits)
+    edges = edges[edges >= judge.PRBS_SETTLE]
+    return ring, edges
 
 
 def lock_range_prbs7(params, mode="narrow"):
-    """(low, high) PRBS7 lock range in %, by bisection over fixed detunings.
+    """(low, high) PRBS7 lock range in %, searched and judged as the transistor bench does.
 
-    Each detuning holds only if it holds from every start phase of the
-    transistor bench, judged as that bench judges it.
+    Each offset holds only if it holds from every start phase of that bench.
     """
-    patterns = {phase: prbs7_pattern(params, phase) for phase in PRBS_PHASES}
-    k_low, k_high = lane.pull_strengths(params, mode)
-
     def holds(offset):
-        return worst_phase(lambda phase: prbs7_trial(patterns[phase], offset, k_low, k_high))[0]
+        return judge.worst_phase(
+            lambda start: judge.pattern_check(*prbs7_trial(params, offset, start, mode), 1.0))[0]
 
-    if not holds(0.0):
-        raise EstimateError("the model does not hold zero detuning on PRBS7")
     sides = []
-    for sign, strength in ((-1, k_low), (1, k_high)):
-        inside, outside = 0.0, strength
-        if holds(sign * outside):
-            raise EstimateError("PRBS7 holds at the 1010 range edge, which a pull per "
-                                "transition cannot do")
-        for _ in range(BISECT_STEPS):
-            middle = 0.5 * (inside + outside)
-            if holds(sign * middle):
-                inside = middle
-            else:
-                outside = middle
+    for sign in (-1.0, 1.0):
+        inside, _ = judge.search_edge(lambda offset, sign=sign: holds(sign * offset),
+                                      judge.PRBS_LIMIT, judge.PRBS_BRACKET, steps=judge.PRBS_STEPS)
         sides.append(100.0 * inside)
-    return -sides[0], sides[1]
+    return sides[0], sides[1]
+
+
+def prbs7_mean_phase(params, offset, start_phase=0, mode="narrow"):
+    """(locked, mean position in UI of the ring's rising edges after the data crossings)."""
+    ring, edges = prbs7_trial(params, offset, start_phase, mode)
+    return judge.pattern_check(ring, edges, 1.0)[0], judge.eye_position(ring, edges, 1.0)
+
+
+def duty_shifts(params, duties=DUTIES, mode="narrow"):
+    """Ring frequency change (%) at each pulse duty, pulses of half a UI meeting the ring anywhere.
+
+    Each pulse moves the ring's edges later by the mean of P over its phase,
+    so a duty of D with pulses of half a UI slows the ring by 2 D times that
+    mean per UI.
+    """
+    mean = params.response(mode).mean_pull()
+    return [100.0 * (1.0 / (1.0 + duty / DUTY_PULSE_UI * mean) - 1.0) for duty in duties]
 
 
 # ----------------------------------------------------------------------------
@@ -143,18 +186,27 @@ def jitter_pct_ui(result, start=SETTLE_BITS):
 
 
 def residual_run(params, bits, sign, seed):
-    """Narrow PRBS7 run at the residual condition of one sign, and its figures."""
+    """Narrow PRBS7 run at the residual condition of one sign, and its figures.
+
+    The error rates are log10 per bit, at the assumed clock jitter and at
+    the run's own rms phase wander taken as random jitter.
+    """
     rate, ring = residual_condition(sign)
     result = lane.simulate(params, bits, rate, ring, "narrow", seed=seed)
-    vote, centre = ber.vote_ber(pulse(params, rate), result, SETTLE_BITS,
-                                params.slicer_offset_mv, params.slicer_noise_mv,
-                                params.clock_jitter_ui)
+    shape = pulse(params, rate)
+    own = float(np.std(result.phase_ui[SETTLE_BITS:]))
+    rates = {}
+    for name, jitter in (("", params.clock_jitter_ui), ("_own", own)):
+        vote, centre = ber.vote_log10(shape, result, SETTLE_BITS, params.slicer_offset_mv,
+                                      params.slicer_noise_mv, jitter)
+        rates[f"vote{name}"], rates[f"centre{name}"] = vote, centre
 
     # A slip drops or repeats a bit, which the tails do not see because every
     # decision is checked against the bit under its own sample.
-    floor = result.slips / (len(bits) - SETTLE_BITS)
-    return {"vote": max(vote, floor), "centre": max(centre, floor), "slips": result.slips,
-            "jitter": jitter_pct_ui(result),
+    if result.slips:
+        floor = np.log10(result.slips / (len(bits) - SETTLE_BITS))
+        rates = {key: max(value, floor) for key, value in rates.items()}
+    return {**rates, "slips": result.slips, "jitter": 100.0 * own,
             "margin": float(np.min(np.abs(result.slicer_mv[SETTLE_BITS:, 1]))),
             "errors": result.errors}
 
@@ -165,12 +217,35 @@ def figures(params, seed=1):
     figures = {}
     ctle = ctle_of(params)
     figures["ctle_fit_error_db"] = ctle.error_db
+    figures["latency_fit_ui"] = lane.latency(params)
+
+    # lock ranges of the table, searched as on transistors
+    ranges = {}
+    for mode in ("narrow", "wide"):
+        low, high = lock_range_1010(params, mode)
+        ranges[mode] = (low, high)
+        figures[f"lock_{mode}_low_pct"] = low
+        figures[f"lock_{mode}_high_pct"] = high
+    low, high = lock_range_prbs7(params, "narrow")
+    figures["lock_narrow_prbs7_low_pct"] = low
+    figures["lock_narrow_prbs7_high_pct"] = high
+    figures["lock_narrow_prbs7_pct"] = min(low, high)
+    for sign, name in ((1, "fast"), (-1, "slow")):
+        locked, position = prbs7_mean_phase(params, sign * LANE_DETUNING)
+        figures[f"prbs7_phase_{name}_ui"] = position
+        figures[f"prbs7_locked_{name}"] = int(locked)
+    for duty, shift in zip(DUTIES, duty_shifts(params)):
+        figures[f"ring_duty{round(duty * 100):02d}_shift_pct"] = shift
+    shifts = duty_shifts(params)
+    figures["ring_duty_shift_pct"] = max(shifts) - min(shifts)
 
     # BER at 1 % residual and 200 ppm, the worse sign
     bits = prbs7(BER_BITS)
     runs = [residual_run(params, bits, sign, seed) for sign in (1, -1)]
-    figures["ber_log10"] = ber.rate_log10(max(run["vote"] for run in runs))
-    figures["ber_centre_log10"] = ber.rate_log10(max(run["centre"] for run in runs))
+    for name in ("", "_own"):
+        figures[f"ber{name}_log10"] = max(run[f"vote{name}"] for run in runs)
+        figures[f"ber{name}_centre_log10"] = max(run[f"centre{name}"] for run in runs)
+    figures["own_jitter_ui"] = max(run["jitter"] for run in runs) / 100.0
     figures["assumed_noise_mv"] = params.slicer_noise_mv
     figures["assumed_jitter_ui"] = params.clock_jitter_ui
     figures["assumed_supply_noise_mv"] = params.supply_noise_mv
@@ -180,19 +255,13 @@ def figures(params, seed=1):
     figures["ber_run_slips"] = sum(run["slips"] for run in runs)
     figures["jitter_narrow_residual_pct_ui"] = max(run["jitter"] for run in runs)
 
-    # lock range on PRBS7
-    low, high = lock_range_prbs7(params, "narrow")
-    figures["lock_narrow_prbs7_low_pct"] = low
-    figures["lock_narrow_prbs7_high_pct"] = high
-    figures["lock_narrow_prbs7_pct"] = min(-low, high)
-
     # jitter at the calibrated frequency
     for mode in ("narrow", "wide"):
         result = lane.simulate(params, bits, RATE * (1 + PPM_OFFSET), RING, mode, seed=seed)
         figures[f"jitter_{mode}_pct_ui"] = jitter_pct_ui(result)
 
-    # drift in TRACK, towards the smaller side of the range
-    sign = smaller_side(params)
+    # drift in TRACK, towards the smaller side of the PRBS7 range
+    sign = smaller_side(figures["lock_narrow_prbs7_low_pct"], figures["lock_narrow_prbs7_high_pct"])
     rate, ring = residual_condition(sign)
     for name, pattern in (("prbs7", prbs7(DRIFT_BITS)), ("prbs31", prbs31(DRIFT_BITS, PRBS31_SEED))):
         result = lane.simulate(params, pattern, rate, ring, "narrow", seed=seed,

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import phase as core
 from .params import CODES, Params
 from .ripple import rail_ripple
 from .signal import pulse
@@ -26,7 +27,7 @@ class LaneError(ValueError):
 @dataclass
 class Result:
     bits: np.ndarray             # sent bits
-    phase_ui: np.ndarray         # ring edge after its zero-detuning position, unwrapped, per UI
+    phase_ui: np.ndarray         # ring's rising edge after the grid point, unwrapped, per UI
     detuning: np.ndarray         # data rate over twice the ring frequency, minus one, per UI
     crossing_ui: np.ndarray      # data crossing after its grid point, NaN without a transition
     offsets_ui: np.ndarray       # early, centre and late sampling instants after the crossing
@@ -55,42 +56,6 @@ class Result:
 # ----------------------------------------------------------------------------
 # Phase
 # ----------------------------------------------------------------------------
-def pull_strengths(params, mode):
-    """Adler pull per transition (UI) on each side, from the 1010 lock range.
-
-    On 1010 every UI carries a transition, so the largest per-transition
-    pull K sin(2 pi x) must equal the detuning at the range edge.
-    """
-    low, high = params.lock_range(mode)
-    return -low, high
-
-
-def advance(phase, detuning, transition, crossing, k_low, k_high, anchor):
-    """Run the phase over the UIs given; returns phases, phase, anchor, slips.
-
-    Each UI adds the detuning, and a UI with a transition adds Adler's pull
-    towards the crossing. The sine takes the strength of the side it is on,
-    so the range edges are those measured on 1010.
-    """
-    phases = np.empty(len(detuning))
-    slips = 0
-    two_pi = 2.0 * math.pi
-    for n, (step, edge, position) in enumerate(zip(detuning.tolist(), transition.tolist(),
-                                                   crossing.tolist())):
-        if edge:
-            x = phase - position
-            x -= math.floor(x + 0.5)
-            s = math.sin(two_pi * x)
-            step -= (k_high if s > 0 else k_low) * s
-        phase += step
-        if abs(phase - anchor) > SLIP_HYSTERESIS:
-            shift = math.floor(phase - anchor + 0.5)
-            anchor += shift
-            slips += abs(shift)
-        phases[n] = phase
-    return phases, phase, anchor, slips
-
-
 def crossings(shape, bits):
     """Crossing of each transition after its grid point (UI), NaN elsewhere."""
     bits = np.asarray(bits)
@@ -129,14 +94,18 @@ def _check(params, bits, data_rate_hz, ring_hz, mode):
 
 
 def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noise=True,
-             ramp_pct=0.0, drift_loop=False, wide_bits=0, phase0=0.0, rail_mv=None):
-    """Run the lane over bits sent at data_rate_hz to a ring free-running at ring_hz.
+             ramp_pct=0.0, drift_loop=False, wide_bits=0, phase0=0.0, rail_mv=None,
+             crossing=None, offset_mv=None):
+    """Run the lane over bits sent at data_rate_hz to a ring free-running at ring_hz (inj_en low).
 
     ramp_pct moves the ring linearly by that much over the record. With
     drift_loop the trim follows the early and late words word by word as in
     TRACK, and steps the code when it wraps. The first wide_bits run in wide
     mode, with the loop held.
     rail_mv, one value per UI, replaces the neighbours' ripple on the rail.
+    crossing, one value per UI, replaces the crossings of the channel (a
+    bench that drives the edge detector directly has them all at zero).
+    offset_mv replaces the slicer offset of the parameters.
     """
     bits = _check(params, bits, data_rate_hz, ring_hz, mode)
     count = len(bits)
@@ -157,12 +126,22 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
         rail = rail + generator.normal(0.0, params.supply_noise_mv, count)
     push = 1.0 + params.pushing_pct_per_100mv / 100.0 * rail / 100.0
     ramp = 1.0 + ramp_pct / 100.0 * np.arange(count) / count
-    base = ring_hz * push * ramp
+    idle = np.full(count, params.idle_factor(mode))
+    idle[:max(min(wide_bits, count), 0)] = params.idle_factor("wide")
+    base = ring_hz * push * ramp * idle
 
     transition = np.r_[False, bits[1:] != bits[:-1]]
-    crossing = np.nan_to_num(crossings(shape, bits))
-    narrow = pull_strengths(params, mode)
-    wide = pull_strengths(params, "wide")
+    runs = core.run_lengths(bits)
+    if crossing is None:
+        crossing = np.nan_to_num(crossings(shape, bits))
+    else:
+        crossing = np.asarray(crossing, dtype=float)
+        if crossing.shape != (count,) or not np.all(np.isfinite(crossing)):
+            raise LaneError("crossing must hold one finite value per bit")
+    narrow = params.response(mode)
+    wide = params.response("wide")
+    delay = params.latency_per_volt_ui * rail / 1000.0
+    offset = params.slicer_offset_mv if offset_mv is None else float(offset_mv)
 
     code = params.nearest_code(ring_hz)
     first_code, trim, trims = code, 0, []
@@ -189,18 +168,18 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
         factor = rings[code] / rings[first_code] * (1 + trim * step)
         detuning[start:stop] = data_rate_hz / (2.0 * base[start:stop] * factor) - 1.0
         state = (phase, anchor)
-        phase, anchor, count_slips = _run_phase(phases, detuning, transition, crossing,
+        phase, anchor, count_slips = _run_phase(phases, detuning, runs, crossing, bits,
                                                 start, stop, wide_bits, wide, narrow, *state)
 
         # samples
         span = np.arange(start, stop)
-        centre = params.clock_latency_ui + phases[start:stop]
+        centre = latency(params) + phases[start:stop] + delay[start:stop]
         for column, offset in enumerate(SAMPLE_OFFSETS):
             offsets[start:stop, column] = centre + offset
             slicer[start:stop, column] = 1e3 * record.sample(span, centre + offset)
         index = span + np.floor(centre).astype(int)
         sampled[start:stop] = np.where((index >= 0) & (index < count), index, -1)
-        decisions[start:stop] = _decide(params, slicer[start:stop], generator, noise)
+        decisions[start:stop] = _decide(params, slicer[start:stop], generator, noise, offset)
 
         # drift loop, word by word as in the logic
         if loop is not None:
@@ -218,7 +197,7 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
 
             # rerun the phase up to the step, the samples already taken stand
             if cut < stop:
-                phase, anchor, count_slips = _run_phase(phases, detuning, transition, crossing,
+                phase, anchor, count_slips = _run_phase(phases, detuning, runs, crossing, bits,
                                                         start, cut, wide_bits, wide, narrow,
                                                         *state)
                 stop = cut
@@ -237,19 +216,49 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
                   late=decisions[:, 2] != decisions[:, 1], slips=int(slips), trims=trims)
 
 
-def _run_phase(phases, detuning, transition, crossing, start, stop, wide_bits, wide, narrow,
+def _run_phase(phases, detuning, runs, crossing, bits, start, stop, wide_bits, wide, narrow,
                phase, anchor):
     """Advance the phase over start to stop, wide then narrow; returns phase, anchor, slips."""
     slips = 0
     split = min(max(wide_bits - start, 0), stop - start)
-    for first, last, (k_low, k_high) in ((start, start + split, wide),
-                                         (start + split, stop, narrow)):
+    for first, last, response in ((start, start + split, wide), (start + split, stop, narrow)):
         if last > first:
-            phases[first:last], phase, anchor, count = advance(
-                phase, detuning[first:last], transition[first:last], crossing[first:last],
-                k_low, k_high, anchor)
+            phases[first:last], phase, anchor, count = core.advance(
+                phase, detuning[first:last], runs[first:last], crossing[first:last],
+                bits[first:last], response, anchor, first=first, hysteresis=SLIP_HYSTERESIS)
             slips += count
     return phase, anchor, slips
+
+
+# ----------------------------------------------------------------------------
+# Latency
+# ----------------------------------------------------------------------------
+FIT_BITS = 600           # 1010 bits of the latency fit
+FIT_TAIL = 200           # last bits averaged
+
+
+def settled_phase(params, mode="narrow", bits=FIT_BITS, tail=FIT_TAIL):
+    """Mean ring phase (UI, modulo one) on 1010 at zero detuning, driven with clean edges.
+
+    Zero detuning is 1010 at twice the inj_en-low ring, as the centre
+    clock bench sends it.
+    """
+    pattern = (np.arange(bits) % 2 == 0).astype(np.int8)
+    runs = core.run_lengths(pattern)
+    detuning = np.full(bits, 1.0 / params.idle_factor(mode) - 1.0)
+    phases, _, _, slips = core.advance(0.0, detuning, runs, np.zeros(bits), pattern,
+                                       params.response(mode), 0.0)
+    if slips:
+        raise LaneError(f"the model slips {slips} times on 1010 at zero detuning")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * phases[-tail:]))) / (2 * np.pi)) % 1.0
+
+
+def latency(params):
+    """L, fitted so that 1010 at zero detuning puts the centre sample at the measured latency."""
+    cache = params.__dict__.setdefault("_latency", [])
+    if not cache:
+        cache.append((params.clock_latency_ui - settled_phase(params)) % 1.0)
+    return cache[0]
 
 
 class DriftLoop:
@@ -284,8 +293,8 @@ class DriftLoop:
         return 0
 
 
-def _decide(params, slicer_mv, generator, noise):
-    level = slicer_mv - params.slicer_offset_mv
+def _decide(params, slicer_mv, generator, noise, offset_mv):
+    level = slicer_mv - offset_mv
     if noise and params.slicer_noise_mv > 0:
         level = level + generator.normal(0.0, params.slicer_noise_mv, slicer_mv.shape)
     return level > 0

@@ -37,3 +37,14 @@ def agreement_pct(model_mv, lane_mv):
     if lane_mv <= 0:
         raise MarginError(f"the lane margin is {lane_mv!r} mV; a closed eye has no agreement")
     return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+def signed_agreement_pct(model_mv, lane_mv):
+    """Model against the lane on a signed margin, in % of the lane's magnitude."""
+    for name, value in (("model_mv", model_mv), ("lane_mv", lane_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise MarginError(f"{name} must be a finite number, not {value!r}")
+    if lane_mv == 0:
+        raise MarginError("the lane's margin is zero; no agreement can be taken on it")
+    return 100.0 * abs(model_mv - lane_mv) / abs(lane_mv)

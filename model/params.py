@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CODES = 32
+RUNS = (1, 2, 4, 7)
+PHASES = 16
 
 
 class ParamsError(ValueError):
@@ -49,11 +51,39 @@ def _numbers(key, value, length=None):
     return values
 
 
-def _lock_range(key, value):
-    low, high = _numbers(key, value, 2)
-    if not low < 0 < high:
-        raise ParamsError(f"{key} must be [low, high] with low < 0 < high (%), not {value!r}")
-    return low, high
+def _pair(key, value):
+    first, second = _numbers(key, value, 2)
+    return first, second
+
+
+def _table(key, rows):
+    if isinstance(rows, (str, bytes)) or not hasattr(rows, "__iter__") or len(rows) != len(RUNS):
+        raise ParamsError(f"{key} needs one row for each of the runs {list(RUNS)}")
+    table = tuple(tuple(_numbers(f"{key}[{index}]", row, PHASES)) for index, row in enumerate(rows))
+    if any(abs(item) >= 1 for row in table for item in row):
+        raise ParamsError(f"{key} holds a pull of a UI or more")
+    return table
+
+
+def _response(key, value):
+    """One mode's phase response: run lengths, a table for each edge polarity, delays."""
+    names = ("runs", "rising_ui", "falling_ui", "delay_ui")
+    if not isinstance(value, dict):
+        raise ParamsError(f"{key} must be a mapping, not {value!r}")
+    missing = [name for name in names if name not in value]
+    if missing:
+        raise ParamsError(f"{key} lacks {', '.join(missing)}")
+    unknown = sorted(set(value) - set(names))
+    if unknown:
+        raise ParamsError(f"{key} has unknown entries: {', '.join(unknown)}")
+    runs = _numbers(f"{key}.runs", value["runs"], len(RUNS))
+    if tuple(int(run) for run in runs) != RUNS or any(run != int(run) for run in runs):
+        raise ParamsError(f"{key}.runs must be {list(RUNS)}, not {value['runs']!r}")
+    delays = tuple(_numbers(f"{key}.delay_ui", value["delay_ui"], len(RUNS)))
+    if any(not 0 <= item < 2 for item in delays):
+        raise ParamsError(f"{key}.delay_ui must lie in [0, 2) UI")
+    return {"runs": RUNS, "rising_ui": _table(f"{key}.rising_ui", value["rising_ui"]),
+            "falling_ui": _table(f"{key}.falling_ui", value["falling_ui"]), "delay_ui": delays}
 
 
 # ----------------------------------------------------------------------------
@@ -61,26 +91,34 @@ def _lock_range(key, value):
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Params:
-    ring_frequencies_hz: tuple        # free-running ring at each DAC code, trim 0
+    ring_frequencies_hz: tuple        # free-running ring at each DAC code, trim 0, inj_en low
     trim_step_pct: float              # ring step of one trim count
-    pushing_pct_per_100mv: float      # ring frequency against vdd
-    lock_narrow_pct: tuple            # 1010 lock range (low, high), narrow injection
-    lock_wide_pct: tuple              # 1010 lock range (low, high), wide injection
-    clock_latency_ui: float           # centre clock after the data crossing, zero detuning
+    pushing_pct_per_100mv: float      # ring frequency against vdd, signed
+    phase_narrow: dict                # phase response per pulse, narrow injection
+    phase_wide: dict                  # phase response per pulse, wide injection
+    idle_shift_pct: tuple             # idle ring with inj_en high against inj_en low (narrow, wide)
+    clock_latency_ui: float           # centre clock after the data crossing, 1010 at zero detuning
+    latency_per_volt_ui: float        # change of that latency per volt of supply
     ctle_frequency_hz: tuple          # CTLE AC sweep
     ctle_gain_db: tuple
-    slicer_offset_mv: float
+    slicer_offset_mv: float           # assumed, the mismatch limit, for the BER estimate
     slicer_noise_mv: float            # assumed, input-referred rms
+    slicer_offset_nominal_mv: float   # measured on the nominal slicer
     vdd: float
     corner: str
     ripple_mvpp: float = 60.0
     supply_noise_mv: float = 2.0      # assumed, white rail noise rms per UI
     clock_jitter_ui: float = 0.01     # assumed, random clock-path jitter rms
 
-    REQUIRED = ("ring_frequencies_hz", "trim_step_pct", "pushing_pct_per_100mv",
-                "lock_narrow_pct", "lock_wide_pct", "clock_latency_ui", "ctle_frequency_hz",
-                "ctle_gain_db", "slicer_offset_mv", "slicer_noise_mv", "vdd", "corner")
+    REQUIRED = ("ring_frequencies_hz", "trim_step_pct", "pushing_pct_per_100mv", "phase_narrow",
+                "phase_wide", "idle_shift_pct", "clock_latency_ui", "latency_per_volt_ui",
+                "ctle_frequency_hz", "ctle_gain_db", "slicer_offset_mv", "slicer_noise_mv",
+                "slicer_offset_nominal_mv", "vdd", "corner")
     OPTIONAL = ("ripple_mvpp", "supply_noise_mv", "clock_jitter_ui")
+
+    def __hash__(self):
+        return hash((self.corner, self.vdd, self.ring_frequencies_hz, self.clock_latency_ui,
+                     self.phase_narrow["rising_ui"], self.phase_wide["rising_ui"]))
 
     @classmethod
     def from_dict(cls, data):
@@ -109,6 +147,9 @@ class Params:
         latency = _number("clock_latency_ui", data["clock_latency_ui"])
         if not 0 <= latency < 1:
             raise ParamsError(f"clock_latency_ui must lie in [0, 1), not {latency!r}")
+        shift = _pair("idle_shift_pct", data["idle_shift_pct"])
+        if any(abs(value) >= 20 for value in shift):
+            raise ParamsError(f"idle_shift_pct must lie within 20 %, not {data['idle_shift_pct']!r}")
 
         corner = data["corner"]
         if not isinstance(corner, str) or not corner:
@@ -123,13 +164,17 @@ class Params:
             ring_frequencies_hz=tuple(rings),
             trim_step_pct=_positive("trim_step_pct", data["trim_step_pct"]),
             pushing_pct_per_100mv=_number("pushing_pct_per_100mv", data["pushing_pct_per_100mv"]),
-            lock_narrow_pct=_lock_range("lock_narrow_pct", data["lock_narrow_pct"]),
-            lock_wide_pct=_lock_range("lock_wide_pct", data["lock_wide_pct"]),
+            phase_narrow=_response("phase_narrow", data["phase_narrow"]),
+            phase_wide=_response("phase_wide", data["phase_wide"]),
+            idle_shift_pct=shift,
             clock_latency_ui=latency,
+            latency_per_volt_ui=_number("latency_per_volt_ui", data["latency_per_volt_ui"]),
             ctle_frequency_hz=tuple(frequency),
             ctle_gain_db=tuple(gain),
             slicer_offset_mv=_number("slicer_offset_mv", data["slicer_offset_mv"]),
             slicer_noise_mv=_not_negative("slicer_noise_mv", data["slicer_noise_mv"]),
+            slicer_offset_nominal_mv=_number("slicer_offset_nominal_mv",
+                                             data["slicer_offset_nominal_mv"]),
             vdd=_positive("vdd", data["vdd"]),
             corner=corner,
             **optional,
@@ -148,15 +193,23 @@ class Params:
             raise ParamsError(f"{path} is not JSON: {error}") from None
         return cls.from_dict(data)
 
-    def lock_range(self, mode):
-        """(low, high) 1010 lock range of a mode as fractions, low negative."""
-        if mode == "narrow":
-            low, high = self.lock_narrow_pct
-        elif mode == "wide":
-            low, high = self.lock_wide_pct
-        else:
+    def response(self, mode):
+        """The phase response of a mode (narrow or wide), built once."""
+        if mode not in ("narrow", "wide"):
             raise ParamsError(f"mode must be 'narrow' or 'wide', not {mode!r}")
-        return low / 100.0, high / 100.0
+        cache = self.__dict__.setdefault("_responses", {})
+        if mode not in cache:
+            from .phase import Response
+            data = self.phase_narrow if mode == "narrow" else self.phase_wide
+            cache[mode] = Response(data["runs"], data["rising_ui"], data["falling_ui"],
+                                   data["delay_ui"])
+        return cache[mode]
+
+    def idle_factor(self, mode):
+        """Idle ring in a mode over the inj_en-low ring."""
+        if mode not in ("narrow", "wide"):
+            raise ParamsError(f"mode must be 'narrow' or 'wide', not {mode!r}")
+        return 1.0 + self.idle_shift_pct[0 if mode == "narrow" else 1] / 100.0
 
     def nearest_code(self, target_hz):
         rings = self.ring_frequencies_hz

@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from benches.rxbench.sources import prbs7 as _prbs7_bits
+from .sources import prbs7 as _prbs7_bits
 
 PRBS7_PERIOD = 127
 

@@ -41,7 +41,7 @@ def bathtub_curves(params, seed=1, points=BATHTUB_POINTS):
         rates = ber.bathtub(pulse(params, rate), result, SETTLE_BITS, positions,
                             params.slicer_offset_mv, params.slicer_noise_mv,
                             params.clock_jitter_ui)
-        centre = params.clock_latency_ui + float(np.mean(result.phase_ui[SETTLE_BITS:]))
+        centre = lane.latency(params) + float(np.mean(result.phase_ui[SETTLE_BITS:]))
         curves.append((label, rates, centre))
     return positions, curves
 

@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from benches.rxbench.sources import PACKAGE_L, PACKAGE_R, neighbour_currents
+from .sources import PACKAGE_L, PACKAGE_R, neighbour_currents
 
 SCALE_UIS = 10_000       # UIs over which the peak-to-peak is set
 

@@ -209,9 +209,14 @@ def _controls(code, trim):
 LANE_PHASES = "p7 p0 p1 p2 p3 p4 p5 p6"
 
 
-def _clock_section(sim):
-    """Ring, DAC, clock buffer and their loads, shared by both decks."""
-    slicers = "slicer" in netlist_cells(sim)
+def _clock_section(sim, slicers=None):
+    """Ring, DAC, clock buffer and their loads, shared by both decks.
+
+    The slicers load the clocks where the netlist has them, unless slicers
+    is False, which puts their input capacitance in their place.
+    """
+    if slicers is None or slicers:
+        slicers = "slicer" in netlist_cells(sim)
     lines = [
         "Vdd vdd 0 {vdd}",
         "Vck vddck 0 {vdd}",
@@ -271,13 +276,14 @@ def _check_settled(edges, label):
 # Free-running phase spacing
 # ----------------------------------------------------------------------------
 def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window=FREE_WINDOW,
-                  name=None):
+                  name=None, supply=None):
     """Phase spacing of ck0..ck7 with the ring running free at a DAC code.
 
     With idle_injection (the default when the netlist has pulse_gen) the
     pulse generator sits idle on the tails of stages 1 and 3, as it does
-    in the lane during calibration. Returns spacing error (UI, signed,
-    worst clock), ck2 duty cycle, frequency and clock buffer current.
+    in the lane during calibration. supply replaces the corner's vdd.
+    Returns spacing error (UI, signed, worst clock), ck2 duty cycle,
+    frequency, clock buffer current and the delay from the ring's p0 to ck0.
     """
     require_cells(sim, ("ring", "ring_dac", "clkbuf", "ring_stage"))
     if idle_injection is None:
@@ -302,12 +308,13 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
         section + _controls(code, trim) + injection + [
             ".control",
             "set num_threads=1",
+            *supply_lines(supply),
             f"tran 2p {stop} 0 10p",
             f"meas tran iclk avg i(vck) from={start} to={stop}",
             "set wr_singlescale",
             "set wr_vecnames",
             "linearize",
-            f"wrdata {name}.dat v(vdd) {probes}",
+            f"wrdata {name}.dat v(vdd) {probes} v(p0) v(p4)",
             "quit",
             ".endc",
         ])
@@ -316,6 +323,10 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
     supply, level = _level(table)
 
     rises = [_edges(table, f"v(ck{k})", level, start) for k in range(PHASES)]
+    try:
+        ring = crossings(table["time"], table["v(p0)"] - table["v(p4)"], 0.0, "rise")
+    except KeyError:
+        raise SimError("waveform table has no v(p0) or v(p4)") from None
     _check_settled(rises[0], "ck0")
     period = clock_period(rises[0], "ck0 edges")
     error, worst = spacing_error(rises, period)
@@ -328,7 +339,28 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
         "current": -values["iclk"],
         "slicer_loads": slicers,
         "idle_injection": bool(idle_injection),
+        "path_delay": path_delay(ring, rises[0]),
     }
+
+
+def supply_lines(supply):
+    """Control lines that run a deck at another supply than the corner's."""
+    if supply is None:
+        return []
+    if not isinstance(supply, (int, float)) or not 1.0 < supply < 2.2:
+        raise ClockError(f"supply {supply!r} is not a supply voltage in volts")
+    return [f"alterparam vdd={supply:.4f}", "reset"]
+
+
+def path_delay(ring_edges, clock_edges):
+    """Mean delay from each clock edge's last preceding ring edge, in seconds."""
+    ring = _times(ring_edges, "ring edges")
+    clock = _times(clock_edges, "clock edges")
+    index = np.searchsorted(ring, clock, side="right") - 1
+    valid = index >= 0
+    if not np.any(valid):
+        raise ClockError("no clock edge follows a ring edge")
+    return float(np.mean(clock[valid] - ring[index[valid]]))
 
 
 # ----------------------------------------------------------------------------

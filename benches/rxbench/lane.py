@@ -34,7 +34,10 @@ MIN_AGREEMENT = 0.9          # centre decisions against received bits
 
 SIGNALS = ["v(wclk)"] + [f"v(word{index})" for index in range(WORD_BITS)] + [
     "v(early)", "v(late)", "v(vdd_lane)", "i(vlane_supply)", "v(xlane.dp)", "v(xlane.dn)",
-    "v(xlane.p0)", "v(xlane.p4)", "v(xlane.ck0)", "v(xlane.ck4)", "v(wide)"]
+    "v(xlane.p0)", "v(xlane.p4)", "v(xlane.ck0)", "v(xlane.ck4)", "v(wide)",
+    "v(xlane.ck7)", "v(xlane.ck1)", "v(xlane.ck3)", "v(xlane.ck5)"]
+# early, centre and late clocks of the even and the odd slicers
+OUTER_CLOCKS = {"even": ("v(xlane.ck7)", "v(xlane.ck1)"), "odd": ("v(xlane.ck3)", "v(xlane.ck5)")}
 
 
 @dataclass
@@ -369,6 +372,102 @@ def lock_rule(per_64):
 
 
 # ----------------------------------------------------------------------------
+# What the model replays and is compared on
+# ----------------------------------------------------------------------------
+def bit_grid(crossing_times, bits, ui, start):
+    """Time of sent bit 0's grid point at the slicer input, and the grid's rms error in UI.
+
+    The grid is fitted through the crossings given, so it runs through
+    their mean; each crossing is numbered by the sent transition it
+    carries, taking the numbering that puts bit 0 within one pattern
+    period after the data's start.
+    """
+    crossing_times = np.asarray(crossing_times, dtype=float)
+    if crossing_times.ndim != 1 or crossing_times.size < 8:
+        raise MeasureError("too few data crossings to fit the bit grid")
+    bits = np.asarray(bits)
+    steps = np.round(np.diff(crossing_times) / ui).astype(int)
+    if np.any(steps < 1):
+        raise MeasureError("data crossings closer than one bit")
+    relative = np.r_[0, np.cumsum(steps)]
+    transitions = set((np.nonzero(bits[1:] != bits[:-1])[0] + 1).tolist())
+    best = None
+    for first in sorted(transitions):
+        index = relative + first
+        if index[-1] >= bits.size or not all(int(k) in transitions for k in index):
+            continue
+        origin = float(np.mean(crossing_times - index * ui))
+        if not 0 <= origin - start < PATTERN_BITS * ui:
+            continue
+        error = float(np.sqrt(np.mean((crossing_times - origin - index * ui) ** 2)) / ui)
+        if best is None or error < best[1]:
+            best = (origin, error)
+    if best is None:
+        raise MeasureError("the data crossings match no run of sent transitions")
+    return best
+
+
+def per_bit_mean(time, values, origin, ui, count):
+    """Mean of values over each bit interval origin + [n, n + 1) ui, n below count."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = origin + np.arange(count + 1) * ui
+    edges = np.clip(edges, time[0], time[-1])
+    integral = np.r_[0.0, np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))]
+    at = np.interp(edges, time, integral)
+    width = np.diff(edges)
+    result = np.full(count, np.nan)
+    valid = width > 0
+    result[valid] = np.diff(at)[valid] / width[valid]
+    last = np.nonzero(valid)[0]
+    if last.size == 0:
+        raise MeasureError("no bit interval lies inside the run")
+    result[last[-1] + 1:] = result[last[-1]]
+    result[:last[0]] = result[last[0]]
+    return result
+
+
+def circular_mean(positions):
+    """Mean of positions modulo one, taken on the circle, in [0, 1)."""
+    positions = np.asarray(positions, dtype=float)
+    if positions.size == 0 or not np.all(np.isfinite(positions)):
+        raise MeasureError("no finite position to average")
+    return float(np.mod(np.angle(np.mean(np.exp(2j * np.pi * positions))) / (2 * np.pi), 1.0))
+
+
+def outer_values(time, differential, centre, even, clocks, threshold):
+    """Slicer input at the early and late sample of each centre sample.
+
+    Each centre edge takes its own slicers' early clock edge just before it
+    and late clock edge just after it.
+    """
+    values = np.empty((centre.size, 2))
+    for side in (0, 1):
+        for parity, mask in (("even", even), ("odd", ~even)):
+            edges = crossings(time, clocks[parity][side], threshold, "rise")
+            if edges.size == 0:
+                raise MeasureError(f"the {parity} {'early' if side == 0 else 'late'} clock never rises")
+            chosen = centre[mask]
+            if side == 0:
+                index = np.searchsorted(edges, chosen) - 1
+            else:
+                index = np.searchsorted(edges, chosen)
+            if np.any(index < 0) or np.any(index >= edges.size):
+                raise MeasureError("an outer clock edge is missing around a centre sample")
+            values[mask, side] = np.interp(edges[index], time, differential)
+    return values
+
+
+def signed_margins(centre_values, outer):
+    """Smallest early and late slicer input towards the centre's decision (mV)."""
+    sign = np.sign(np.asarray(centre_values, dtype=float))
+    if np.any(sign == 0):
+        raise MeasureError("a centre sample sits exactly at zero")
+    signed = sign[:, None] * np.asarray(outer, dtype=float)
+    return float(signed[:, 0].min() * 1e3), float(signed[:, 1].min() * 1e3)
+
+
+# ----------------------------------------------------------------------------
 # Start, energy
 # ----------------------------------------------------------------------------
 def start_time(time, differential, release, fraction=0.8):
@@ -413,7 +512,7 @@ def run(sim, vdd, plan, eye_png=None, record=None, context=None):
     missing = [name for name in ["time"] + SIGNALS if name not in table]
     if missing:
         raise MeasureError(f"lane.dat lacks {', '.join(missing)}")
-    figures, facts = analyse(table, plan, vdd, stop, eye_png)
+    figures, facts = analyse(table, plan, vdd, stop, eye_png, bits)
     if record:
         write_record(record, plan, bits, stop, {**facts, **(context or {})})
     return figures
@@ -438,8 +537,10 @@ def write_record(path, plan, bits, stop, facts):
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
-def analyse(table, plan, vdd, stop, eye_png=None):
+def analyse(table, plan, vdd, stop, eye_png=None, bits=None):
     """Figures of a lane run, and the facts the run record keeps."""
+    if bits is None:
+        bits = sources.prbs7(plan.bits, plan.seed)
     time = table["time"]
     threshold = vdd / 2
     ui = plan.ui
@@ -496,6 +597,21 @@ def analyse(table, plan, vdd, stop, eye_png=None):
     if eye_png:
         plot_eye(time, table["v(xlane.dp)"] - table["v(xlane.dn)"], centre, first, ui, eye_png)
 
+    # the bit grid at the slicer input, and what the model replays
+    differential = table["v(xlane.dp)"] - table["v(xlane.dn)"]
+    data = crossings(time, differential, 0.0, "both")
+    origin, grid_error = bit_grid(data[data >= first - WORD_BITS * ui], bits, ui, plan.start)
+    rail = (per_bit_mean(time, table["v(vdd_lane)"], origin, ui, len(bits)) - vdd) * 1e3
+    ring_edges = crossings(time, ring_swing, 0.0, "rise")
+    nearest = ring_edges[np.argmin(np.abs(ring_edges - origin))]
+    phase0 = float((nearest - origin) / ui + 1.0) % 2.0 - 1.0
+    sampled = centre[index]
+    compared = np.floor((sampled - origin) / ui).astype(int)
+    clocks = {parity: [table[name] for name in names] for parity, names in OUTER_CLOCKS.items()}
+    outer = outer_values(time, differential, sampled.ravel(), is_even[index].ravel(), clocks,
+                         threshold)
+    early_margin, late_margin = signed_margins(slicer_input[index].ravel(), outer)
+
     figures = {
         "bit_errors": errors,
         "bits_compared": int(received.size),
@@ -513,6 +629,10 @@ def analyse(table, plan, vdd, stop, eye_png=None):
         "start_ns": started * 1e9,
         "first_compared_ns": first * 1e9,
         "prbs_shift": shift,
+        "centre_phase_ui": circular_mean((sampled - origin) / ui),
+        "early_margin_mv": early_margin,
+        "late_margin_mv": late_margin,
+        "grid_error_ui": grid_error,
     }
     if locked is not None:
         figures["lock_ns"] = (locked - release) * 1e9
@@ -520,6 +640,14 @@ def analyse(table, plan, vdd, stop, eye_png=None):
         "first_compared_s": first,
         "first_sample_s": float(centre[index[0, 0]]),
         "prbs_shift": shift,
+        "grid_origin_s": origin,
+        "rail_mv": [float(value) for value in rail],
+        "ring_phase0_ui": phase0,
+        "wide_until_ui": float((narrow_from - origin) / ui),
+        "compared_bits": compared.tolist(),
+        "flagged": [int(value) for value in flagged],
+        "lane": {name: figures[name] for name in ("centre_phase_ui", "early_margin_mv",
+                                                   "late_margin_mv", "sampling_margin_mv")},
     }
     return figures, facts
 

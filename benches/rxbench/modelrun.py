@@ -35,22 +35,41 @@ def parse_figures(text, source):
     return values
 
 
-def params(corner, vdd, frequencies, trim_step_pct, pushing, narrow, wide, latency_ui,
-           ctle_frequency, ctle_gain):
-    """The model's parameters of one corner, every one from this bench's own runs."""
+def response_entry(result, runs):
+    """One mode's phase response as the parameter file holds it."""
+    return {
+        "runs": list(runs),
+        "rising_ui": [[float(value) for value in result["table"][(run, True)]] for run in runs],
+        "falling_ui": [[float(value) for value in result["table"][(run, False)]] for run in runs],
+        "delay_ui": [float(result["delay"][run]) for run in runs],
+    }
+
+
+def params(corner, vdd, block, runs):
+    """The model's parameters of one corner, every one from that corner's block runs.
+
+    block holds the runs' results: the DAC sweep, trim step, signed
+    pushing, phase response of each mode, the idle ring against inj_en low,
+    the centre latency and the clock path's delay per volt, the CTLE sweep
+    and the nominal slicer's offset.
+    """
+    shift = block["shift"]
     return {
         "corner": corner,
         "vdd": float(vdd),
-        "ring_frequencies_hz": [float(value) for value in frequencies],
-        "trim_step_pct": float(trim_step_pct),
-        "pushing_pct_per_100mv": float(pushing),
-        "lock_narrow_pct": [float(narrow[0]), float(narrow[1])],
-        "lock_wide_pct": [float(wide[0]), float(wide[1])],
-        "clock_latency_ui": float(latency_ui),
-        "ctle_frequency_hz": [float(value) for value in ctle_frequency],
-        "ctle_gain_db": [float(value) for value in ctle_gain],
+        "ring_frequencies_hz": [float(value) for value in block["frequencies"]],
+        "trim_step_pct": float(block["trim_step_pct"]),
+        "pushing_pct_per_100mv": float(block["pushing"]),
+        "phase_narrow": response_entry(block["phase"]["narrow"], runs),
+        "phase_wide": response_entry(block["phase"]["wide"], runs),
+        "idle_shift_pct": [100.0 * (shift["idle"][wide] / shift["calibrated"] - 1) for wide in (0, 1)],
+        "clock_latency_ui": float(block["latency"]["latency_ui"]),
+        "latency_per_volt_ui": float(block["latency_per_volt_ui"]),
+        "ctle_frequency_hz": [float(value) for value in block["ctle"]["fhz"]],
+        "ctle_gain_db": [float(value) for value in block["ctle"]["gain"]],
         "slicer_offset_mv": SLICER_OFFSET_MV,
         "slicer_noise_mv": SLICER_NOISE_MV,
+        "slicer_offset_nominal_mv": float(block["slicer_offset_mv"]),
     }
 
 
@@ -112,17 +131,6 @@ def probe_command(code_field="{code}"):
     return f"{sys.executable} {ROOT / 'benches' / 'lane_bench.py'} probe --code {code_field}"
 
 
-def lane_training_params():
-    """Training parameters of the lane bench, which measures no lock range.
-
-    The code search reads only the ring frequencies, which the probes give. The
-    lock ranges and the trim step take the specification's limits, which bear
-    only on ACQ and TRACK of the word model.
-    """
-    return {"trim_step_pct": 0.4, "lock_narrow_pct": [4.0, 4.0], "lock_wide_pct": [8.0, 8.0],
-            "pattern": "prbs7", "seed": 1}
-
-
 def calibration_error_pct(frequencies, code, target=TARGET):
     if not 0 <= code < len(frequencies) or code != int(code):
         raise ValueError(f"code {code!r} is not one of the {len(frequencies)} measured codes")
@@ -140,21 +148,31 @@ def trim_step_pct(trim_frequencies):
     return sum(steps) / len(steps)
 
 
-def training_params(model_params, prbs7_range=None, mode_shift=None):
-    """The word model's parameters, from the model's own (magnitudes of each side)."""
-    data = {
-        "ring_frequencies_hz": model_params["ring_frequencies_hz"],
-        "trim_step_pct": model_params["trim_step_pct"],
-        "lock_narrow_pct": [abs(value) for value in model_params["lock_narrow_pct"]],
-        "lock_wide_pct": [abs(value) for value in model_params["lock_wide_pct"]],
+def training_params(params_path):
+    """The word model's inputs, derived by the model from the corner's parameter file.
+
+    The ranges are the model's own, searched on its phase response as the
+    transistor benches search theirs, and the idle shifts are the file's.
+    """
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model import estimate
+    from model.params import Params
+
+    model = Params.from_json(params_path)
+    narrow = estimate.lock_range_1010(model, "narrow")
+    wide = estimate.lock_range_1010(model, "wide")
+    prbs7 = estimate.lock_range_prbs7(model)
+    return {
+        "ring_frequencies_hz": list(model.ring_frequencies_hz),
+        "trim_step_pct": model.trim_step_pct,
+        "lock_narrow_pct": [float(value) for value in narrow],
+        "lock_wide_pct": [float(value) for value in wide],
+        "lock_narrow_prbs7_pct": [float(value) for value in prbs7],
+        "mode_shift_pct": [float(value) for value in model.idle_shift_pct],
         "pattern": "prbs7",
         "seed": 1,
     }
-    if prbs7_range is not None:
-        data["lock_narrow_prbs7_pct"] = [abs(value) for value in prbs7_range]
-    if mode_shift is not None:
-        data["mode_shift_pct"] = [float(value) for value in mode_shift]
-    return data
 
 
 def corner_name():
@@ -165,57 +183,17 @@ def corner_name():
 
 
 # ----------------------------------------------------------------------------
-# Lane bench: the model's margin on the lane's own bits
+# Lane bench: the model on the lane's own record
 # ----------------------------------------------------------------------------
-LANE_LOCK_BOUND = 0.04   # the narrow row's own limit, tried on each side
-
-
-def lane_lock_bound(locked_at_offset, bound=LANE_LOCK_BOUND):
-    """(low, high) narrow 1010 range in %, as a bound shown locked on each side.
-
-    The model's margin run needs only the pull near a 1 % detuning, so one
-    transient a side at the row's limit stands in for the bisection. A side that
-    does not hold at the bound fails the bench, because the lock row misses too.
-    """
-    sides = []
-    for sign in (-1.0, 1.0):
-        if not locked_at_offset(sign * bound):
-            raise SimError(f"narrow injection does not hold {sign * bound * 100:+.1f} % on 1010")
-        sides.append(sign * bound * 100)
-    return tuple(sides)
-
-
-def lane_params(corner, vdd, ring_hz, pushing, narrow, latency_ui, ctle_frequency, ctle_gain):
-    """Model parameters for the margin run of the lane bench.
-
-    The compared bits all run in narrow injection, and the run starts in
-    narrow (no wide bits), so the wide range takes the narrow bound. The ring
-    table holds the lane's own free-running frequency at every code (rising by
-    1 ppm a code only because the parameters must rise), since the margin run
-    has no drift loop and never leaves the code. The trim step
-    (0.25 %) is likewise never used there. Neither is a measured figure, and
-    neither is printed.
-    """
-    return params(corner, vdd, [ring_hz * (1 + 1e-6 * code) for code in range(32)], 0.25,
-                  pushing, narrow, narrow, latency_ui, ctle_frequency, ctle_gain)
-
-
-def lane_margin(params_path, record_path, first_compared_s):
-    """The model's sampling margin (mV) on the bits, rate and ring of a lane run."""
+def replay_figures(params_path, record_path):
+    """The model's figures on a lane run's record, from the corner's parameter file."""
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    from model.margin import sampling_margin
     from model.params import Params
+    from model.replay import replay
 
     record = json.loads(Path(record_path).read_text())
-    bits = record["bits"]
-    ui = float(record["ui_s"])
-    skip = int(round((first_compared_s - record["first_bit_s"]) / ui))
-    if not 0 <= skip < len(bits):
-        raise SimError(f"first compared bit {skip} lies outside the {len(bits)} bits sent")
-    params = Params.from_json(params_path)
-    return sampling_margin(params, bits, 1.0 / ui, float(record["free_running_hz"]), "narrow",
-                           skip=skip)
+    return replay(Params.from_json(params_path), record)
 
 
 # ----------------------------------------------------------------------------
@@ -239,8 +217,8 @@ def eye_figures(ctle_frequency, ctle_gain):
     }
 
 
-def agreement_pct(model_mv, lane_mv):
+def agreement_pct(model_mv, lane_mv, signed=False):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    from model.margin import agreement_pct as agreement
-    return agreement(model_mv, lane_mv)
+    from model.margin import agreement_pct as agreement, signed_agreement_pct
+    return (signed_agreement_pct if signed else agreement)(model_mv, lane_mv)
