@@ -61,7 +61,6 @@ def corner_block(sim, vdd):
         "spacing": spacing,
         "latency": latency,
         "latency_per_volt_ui": (delays[1] - delays[0]) / (2 * SUPPLY_STEP) / latency["bit_time"],
-        "shift": lock.ring_shift(sim, code),
         "phase": {mode: phase.response(sim, code, wide, 1 / spacing["frequency"])
                   for mode, wide in (("narrow", 0), ("wide", 1))},
     }
@@ -125,10 +124,7 @@ def model_bench(sim, vdd):
     emit("lock_wide_pct", min(abs(wide[0]), abs(wide[1])))
     emit("lock_wide_to_narrow", min(abs(wide[0]), abs(wide[1])) / min(abs(narrow[0]), abs(narrow[1])))
     emit("centre_phase_ui", lock.centre_phase(sim, code))
-    shift = block["shift"]
-    emit("ring_shift_narrow_pct", shift["narrow_pct"])
-    emit("ring_shift_wide_pct", shift["wide_pct"])
-    emit("mode_shift_pct", shift["mode_pct"])
+    shift_figures(sim, code)
     phase_figures(block["phase"])
 
     # printed beside the model's range and phase of the same name, below
@@ -387,32 +383,6 @@ def blocks_bench(sim, vdd):
     shift_figures(sim, code)
 
 
-def code_bench(sim, vdd):
-    params = modelrun.write(sim.workdir / "lane_training.json", modelrun.lane_training_params())
-    training = modelrun.train(params, sim.workdir, probe=modelrun.probe_command())
-    emit("code", training["code"])
-    emit("codes_probed", training["probes"])
-    emit("train_time_us", training["train_time_us"])
-
-
-def phase_figures(results):
-    """The phase response of both modes, summarised."""
-    for mode, result in results.items():
-        for run in phase.RUNS:
-            for rising, edge in ((True, "rise"), (False, "fall")):
-                values = result["table"][(run, rising)]
-                label = f"phase_{mode}_r{run}_{edge}"
-                emit(f"{label}_max_ui", float(values.max()))
-                emit(f"{label}_min_ui", float(values.min()))
-                emit(f"{label}_mean_ui", float(values.mean()))
-                emit(f"{label}_fit_rms_ui", result["rms"][(run, rising)])
-            emit(f"edge_delay_{mode}_r{run}_ui", result["delay"][run])
-            emit(f"pulse_width_{mode}_r{run}_ui", result["width"][run])
-        emit(f"phase_{mode}_idle_mhz", result["idle_hz"] / 1e6)
-        emit(f"phase_{mode}_aim_error_ui", result["aim_error_ui"])
-        emit(f"phase_{mode}_fit_residual_ui", result["fit_residual_ui"])
-
-
 def probe_bench(sim, vdd, code):
     emit("frequency_hz", lane.probe_frequency(sim, vdd, code))
 
@@ -425,7 +395,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="tuslockrx benches")
-    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "code", "ring", "inject", "blocks",
+    parser.add_argument("bench", choices=["model", "lane", "dac", "probe", "ring", "inject", "blocks",
                                           "latency", "ilo", "frontend", "headroom", "density"])
     parser.add_argument("--code", type=int,
                         help="DAC code of the probe bench, or of the latency bench instead of calibrating")
@@ -450,8 +420,6 @@ def main():
             blocks_bench(sim, vdd)
         elif arguments.bench == "frontend":
             frontend_bench(sim, vdd)
-        elif arguments.bench == "code":
-            code_bench(sim, vdd)
         elif arguments.bench == "probe":
             probe_bench(sim, vdd, arguments.code)
         elif arguments.bench == "ring":

@@ -194,11 +194,21 @@ def residual_run(params, bits, sign, seed):
     rate, ring = residual_condition(sign)
     result = lane.simulate(params, bits, rate, ring, "narrow", seed=seed)
     shape = pulse(params, rate)
-    own = float(np.std(result.phase_ui[SETTLE_BITS:]))
+    # wander about the mean phase, taken modulo a UI so that a slip adds no whole UI
+    phase = result.phase_ui[SETTLE_BITS:]
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    own = float(np.std((phase - centre + 0.5) % 1.0 - 0.5))
     rates = {}
     for name, jitter in (("", params.clock_jitter_ui), ("_own", own)):
-        vote, centre = ber.vote_log10(shape, result, SETTLE_BITS, params.slicer_offset_mv,
-                                      params.slicer_noise_mv, jitter)
+        try:
+            vote, centre = ber.vote_log10(shape, result, SETTLE_BITS, params.slicer_offset_mv,
+                                          params.slicer_noise_mv, jitter)
+        except ber.BerError:
+            # A run that slips samples on the crossings, where the integral
+            # runs past its grid; such a lane is taken as deciding at random.
+            if not result.slips:
+                raise
+            vote = centre = math.log10(0.5)
         rates[f"vote{name}"], rates[f"centre{name}"] = vote, centre
 
     # A slip drops or repeats a bit, which the tails do not see because every

@@ -174,9 +174,9 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
         # samples
         span = np.arange(start, stop)
         centre = latency(params) + phases[start:stop] + delay[start:stop]
-        for column, offset in enumerate(SAMPLE_OFFSETS):
-            offsets[start:stop, column] = centre + offset
-            slicer[start:stop, column] = 1e3 * record.sample(span, centre + offset)
+        for column, position in enumerate(SAMPLE_OFFSETS):
+            offsets[start:stop, column] = centre + position
+            slicer[start:stop, column] = 1e3 * record.sample(span, centre + position)
         index = span + np.floor(centre).astype(int)
         sampled[start:stop] = np.where((index >= 0) & (index < count), index, -1)
         decisions[start:stop] = _decide(params, slicer[start:stop], generator, noise, offset)
@@ -233,8 +233,10 @@ def _run_phase(phases, detuning, runs, crossing, bits, start, stop, wide_bits, w
 # ----------------------------------------------------------------------------
 # Latency
 # ----------------------------------------------------------------------------
-FIT_BITS = 600           # 1010 bits of the latency fit
-FIT_TAIL = 200           # last bits averaged
+FIT_BITS  = 600          # 1010 bits of the latency fit
+FIT_TAIL  = 200          # last bits averaged
+FIT_START = 0.1234       # UI, a start off every round phase, so never on an unstable point
+FIT_SPREAD = 0.01        # UI, largest phase spread over the averaged bits
 
 
 def settled_phase(params, mode="narrow", bits=FIT_BITS, tail=FIT_TAIL):
@@ -246,11 +248,16 @@ def settled_phase(params, mode="narrow", bits=FIT_BITS, tail=FIT_TAIL):
     pattern = (np.arange(bits) % 2 == 0).astype(np.int8)
     runs = core.run_lengths(pattern)
     detuning = np.full(bits, 1.0 / params.idle_factor(mode) - 1.0)
-    phases, _, _, slips = core.advance(0.0, detuning, runs, np.zeros(bits), pattern,
-                                       params.response(mode), 0.0)
-    if slips:
-        raise LaneError(f"the model slips {slips} times on 1010 at zero detuning")
-    return float(np.angle(np.mean(np.exp(2j * np.pi * phases[-tail:]))) / (2 * np.pi)) % 1.0
+
+    # The ring may pull in by more than the slip hysteresis from its start,
+    # so no slip is counted here; the settled tail is checked instead.
+    phases, _, _, _ = core.advance(FIT_START, detuning, runs, np.zeros(bits), pattern,
+                                   params.response(mode), FIT_START, hysteresis=float(bits))
+    settled = phases[-tail:]
+    if np.ptp(settled) > FIT_SPREAD:
+        raise LaneError(f"the model does not settle on 1010 at zero detuning: its phase moves "
+                        f"{np.ptp(settled):.3f} UI over the last {tail} bits")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * settled))) / (2 * np.pi)) % 1.0
 
 
 def latency(params):

@@ -23,8 +23,9 @@ def trig_interpolate(table, points=FINE):
     if not np.all(np.isfinite(table)):
         raise PhaseError("a phase table holds a value that is not finite")
     spectrum = np.fft.rfft(table)
-    # the Nyquist term is split evenly between its two halves
-    spectrum[-1] *= 0.5
+    # on a finer grid the Nyquist term is split evenly between its two halves
+    if points > count:
+        spectrum[-1] *= 0.5
     padded = np.zeros(points // 2 + 1, dtype=complex)
     padded[:spectrum.size] = spectrum
     return np.fft.irfft(padded, n=points) * points / count

@@ -172,8 +172,50 @@ def test_latency_garbled_raises(data, edges, message):
 
 
 # ----------------------------------------------------------------------------
+# Ring to clock delay
+# ----------------------------------------------------------------------------
+def test_path_delay_from_the_last_ring_edge_before_each_clock_edge():
+    ring = [0.0, 1.6e-9, 3.2e-9]
+    assert clock.path_delay(ring, [0.14e-9, 1.74e-9, 3.34e-9]) == pytest.approx(0.14e-9)
+    assert clock.path_delay(ring, [1.46e-9, 3.06e-9, 4.66e-9]) == pytest.approx(1.46e-9)
+
+
+def test_path_delay_skips_clock_edges_before_the_first_ring_edge():
+    ring = [0.14e-9, 1.74e-9, 3.34e-9]
+    assert clock.path_delay(ring, [0.0, 1.6e-9, 3.2e-9]) == pytest.approx(1.46e-9)
+
+
+def test_path_delay_takes_the_last_ring_edge_not_the_nearest():
+    assert clock.path_delay([0.0, 0.5e-9, 1.1e-9], [1.0e-9]) == pytest.approx(0.5e-9)
+    assert clock.path_delay([0.0, 0.9e-9, 1.6e-9], [1.0e-9]) == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("ring, edges, message", [
+    ([2e-9, 3e-9], [1e-9, 1.5e-9], "no clock edge follows"),
+    ([], [1e-9], "no clock edge follows"),
+    ([1e-9, np.nan], [2e-9], "NaN"),
+    ([2e-9, 1e-9], [3e-9], "rise strictly"),
+    ([1e-9], [[2e-9, 3e-9]], "1-D"),
+])
+def test_path_delay_refuses_garbled_edges(ring, edges, message):
+    with pytest.raises(ClockError, match=message):
+        clock.path_delay(ring, edges)
+
+
+# ----------------------------------------------------------------------------
 # Deck inputs
 # ----------------------------------------------------------------------------
+def test_supply_lines_alter_the_corner_vdd():
+    assert clock.supply_lines(None) == []
+    assert clock.supply_lines(1.62) == ["alterparam vdd=1.6200", "reset"]
+    assert clock.supply_lines(2) == ["alterparam vdd=2.0000", "reset"]
+
+
+@pytest.mark.parametrize("supply", [0.9, 2.5, float("nan"), "1.8", True])
+def test_supply_lines_refuse_a_supply_out_of_range(supply):
+    with pytest.raises(ClockError, match="not a supply voltage"):
+        clock.supply_lines(supply)
+
 def test_code_bits_lsb_first():
     assert clock.code_bits(5) == [1, 0, 1, 0, 0]
     assert clock.code_bits(16) == [0, 0, 0, 0, 1]
@@ -246,12 +288,16 @@ class FakeSim:
         return self.waves
 
 
-def free_waves(offsets, period=PERIOD, duty=0.5):
+def free_waves(offsets, period=PERIOD, duty=0.5, ring_lead=140 * PS):
+    """Free-running clocks, with the ring's p0 rising ring_lead before each ck0 edge."""
     time = np.arange(0, clock.FREE_STOP, 1e-12)
     waves = {"time": time, "v(vdd)": np.full(time.size, 1.8)}
     for k in range(8):
         waves[f"v(ck{k})"] = square(time, 0.3e-9 + k * period / 8 + offsets.get(k, 0.0),
                                     period, duty * period)
+    ring = 0.3e-9 - ring_lead
+    waves["v(p0)"] = square(time, ring, period, period / 2)
+    waves["v(p4)"] = square(time, ring + period / 2, period, period / 2)
     return waves
 
 
@@ -264,7 +310,32 @@ def test_phase_spacing_on_synthetic_clocks(tmp_path):
     assert result["frequency"] == pytest.approx(625e6, rel=1e-4)
     assert result["current"] == pytest.approx(1.5e-3)
     assert result["idle_injection"] is True
+    assert result["path_delay"] == pytest.approx(140 * PS, abs=0.5 * PS)
     assert "pulse_gen" in sim.bodies[0] and "Vcode4 code4 0 {1*vdd}" in sim.bodies[0]
+    assert "v(p0) v(p4)" in sim.bodies[0].split("wrdata")[1].splitlines()[0]
+    assert "alterparam" not in sim.bodies[0]
+
+
+@pytest.mark.parametrize("lead", [140 * PS, 1.3e-9])
+def test_path_delay_follows_the_ring_lead(tmp_path, lead):
+    sim = FakeSim(tmp_path, free_waves({}, ring_lead=lead))
+    assert clock.phase_spacing(sim, 16)["path_delay"] == pytest.approx(lead, abs=0.5 * PS)
+
+
+def test_phase_spacing_runs_at_the_supply_given(tmp_path):
+    sim = FakeSim(tmp_path, free_waves({}))
+    clock.phase_spacing(sim, 16, supply=1.62)
+    lines = sim.bodies[0].splitlines()
+    assert lines.index("alterparam vdd=1.6200") + 1 == lines.index("reset")
+    assert lines.index("reset") < next(index for index, line in enumerate(lines)
+                                       if line.startswith("tran"))
+
+
+def test_phase_spacing_needs_the_ring_phases(tmp_path):
+    waves = free_waves({})
+    del waves["v(p4)"]
+    with pytest.raises(SimError, match=r"v\(p0\) or v\(p4\)"):
+        clock.phase_spacing(FakeSim(tmp_path, waves), 16)
 
 
 def lock_waves(latency, period=PERIOD, drift=0.0):
@@ -333,6 +404,22 @@ def test_latency_in_wide_mode_on_request(tmp_path):
     assert "Vwide wide 0 {1*vdd}" in sim.bodies[0]
     with pytest.raises(ClockError):
         clock.clock_latency(sim, 16, wide=2)
+
+
+def test_clock_section_leaves_the_slicers_out_on_request(tmp_path):
+    sim = FakeSim(tmp_path, None)
+    sim.netlist.write_text(CELLS + ".subckt slicer a b\n.ends\n")
+    lines, slicers = clock._clock_section(sim)
+    assert slicers is True
+    assert [line.split()[0] for line in lines if line.startswith("Xsl")] == \
+        [f"Xsl{k}" for k in clock.SLICER_CLOCKS]
+    lines, slicers = clock._clock_section(sim, slicers=False)
+    assert slicers is False
+    assert not any(line.startswith("Xsl") for line in lines)
+    assert [line for line in lines if line.startswith("Csl")] == \
+        [f"Csl{k} ck{k} 0 {clock.SLICER_LOAD}" for k in clock.SLICER_CLOCKS]
+    sim.netlist.write_text(CELLS)
+    assert clock._clock_section(sim, slicers=True)[1] is False
 
 
 def test_free_deck_holds_the_mode_input_low(tmp_path):

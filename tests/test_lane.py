@@ -416,36 +416,157 @@ def test_record_keeps_bits_rate_and_schedule(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Bit grid, rail and outer samples
+# ----------------------------------------------------------------------------
+def test_bit_grid_numbers_the_crossings_by_the_sent_transitions():
+    bits = np.array(sources.prbs7(300))
+    transitions = np.nonzero(np.diff(bits))[0] + 1
+    origin = 4e-9 + 2.7 * UI
+    kept = transitions[transitions >= 150]
+    found, error = lane.bit_grid(origin + kept * UI, bits, UI, 4e-9)
+    assert found == pytest.approx(origin, abs=1e-16)
+    assert error < 1e-9
+
+
+def test_bit_grid_keeps_bit_zero_within_one_pattern_period():
+    bits = np.array(sources.prbs7(400))
+    transitions = np.nonzero(np.diff(bits))[0] + 1
+    origin = 4e-9 + 2.7 * UI
+    kept = transitions[transitions >= 200]
+    assert lane.bit_grid(origin + kept * UI, bits, UI, 4e-9)[0] == pytest.approx(origin, abs=1e-16)
+    later = lane.bit_grid(origin + 127 * UI + kept[:-20] * UI, bits, UI, 4e-9 + 100 * UI)[0]
+    assert later == pytest.approx(origin + 127 * UI, abs=1e-16)
+
+
+def test_bit_grid_error_in_ui():
+    bits = np.array(sources.prbs7(300))
+    transitions = np.nonzero(np.diff(bits))[0] + 1
+    kept = transitions[transitions >= 150]
+    jitter = np.where(np.arange(kept.size) % 2 == 0, 0.02, -0.02) * UI
+    _, error = lane.bit_grid(4e-9 + kept * UI + jitter, bits, UI, 4e-9)
+    assert error == pytest.approx(0.02, rel=0.05)
+
+
+def test_bit_grid_refuses_crossings_that_fit_no_sent_run():
+    bits = np.array(sources.prbs7(300))
+    with pytest.raises(MeasureError, match="too few"):
+        lane.bit_grid(4e-9 + UI * np.arange(7), bits, UI, 4e-9)
+    with pytest.raises(MeasureError, match="closer than one bit"):
+        lane.bit_grid(4e-9 + UI * np.r_[np.arange(8), 7.3], bits, UI, 4e-9)
+    with pytest.raises(MeasureError, match="no run"):
+        lane.bit_grid(4e-9 + UI * np.arange(12), bits, UI, 4e-9)
+
+
+def test_per_bit_mean_of_a_ramp():
+    time = np.linspace(0.0, 10 * UI, 1001)
+    means = lane.per_bit_mean(time, 1.8 - 1e-3 * time / UI, 2 * UI, UI, 12)
+    assert means[:8] == pytest.approx(1.8 - 1e-3 * (np.arange(8) + 2.5), abs=1e-12)
+    assert means[8:] == pytest.approx([means[7]] * 4, abs=1e-12)
+
+
+def test_circular_mean_across_the_wrap():
+    mean = lane.circular_mean([0.95, 0.09, 0.97, 0.07])
+    assert 0.0 <= mean < 1.0
+    assert mean == pytest.approx(0.02, abs=1e-12)
+    assert lane.circular_mean([0.55, 0.65]) == pytest.approx(0.6)
+    assert lane.circular_mean([2.55, -0.35]) == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        lane.circular_mean([])
+    with pytest.raises(MeasureError):
+        lane.circular_mean([0.5, float("nan")])
+
+
+@pytest.mark.parametrize("centre, outer, expected", [
+    ([0.3, -0.4], [[0.25, 0.10], [-0.20, -0.35]], (200.0, 100.0)),
+    ([-0.4, 0.3], [[-0.20, -0.35], [0.25, 0.10]], (200.0, 100.0)),
+    ([0.3, -0.4], [[-0.05, 0.10], [-0.20, 0.02]], (-50.0, -20.0)),
+])
+def test_signed_margins_keep_the_smallest_towards_the_decision(centre, outer, expected):
+    assert lane.signed_margins(centre, outer) == pytest.approx(expected)
+
+
+def test_signed_margins_refuse_a_centre_at_zero():
+    with pytest.raises(MeasureError):
+        lane.signed_margins([0.3, 0.0], [[0.1, 0.1], [0.1, 0.1]])
+
+
+def test_outer_values_take_the_edge_before_and_after_each_centre():
+    time = np.linspace(0.0, 10e-9, 10001)
+    differential = time / 1e-9
+    rises = {name: digital(time, edges, [1, 0] * (len(edges) // 2))
+             for name, edges in (("early", [1.0e-9, 1.5e-9, 5.0e-9, 5.5e-9]),
+                                 ("late", [2.2e-9, 2.7e-9, 6.4e-9, 6.9e-9]),
+                                 ("odd_early", [3.0e-9, 3.5e-9]),
+                                 ("odd_late", [4.3e-9, 4.8e-9]))}
+    clocks = {"even": (rises["early"], rises["late"]),
+              "odd":  (rises["odd_early"], rises["odd_late"])}
+    values = lane.outer_values(time, differential, np.array([2.0e-9, 4.0e-9, 6.0e-9]),
+                               np.array([True, False, True]), clocks, 0.9)
+    assert values == pytest.approx(np.array([[1.0, 2.2], [3.0, 4.3], [5.0, 6.4]]), abs=1e-3)
+    with pytest.raises(MeasureError, match="missing"):
+        lane.outer_values(time, differential, np.array([0.5e-9]), np.array([True]), clocks, 0.9)
+
+
+# ----------------------------------------------------------------------------
 # Whole analysis on a synthetic run
 # ----------------------------------------------------------------------------
+DELAY      = 3.3      # UI, sent bit 0 to its grid point at the slicer input
+LATE       = 0.05     # UI, centre clocks after mid-bit
+EDGE_SLOPE = 0.8      # V per UI through each slicer input crossing
+RING_PHASE = -0.4     # UI, a rising ring edge from the grid point of bit 0
+RAIL       = 20e-3    # V, rail wobble amplitude, one period every two bits
+CLOCK_EDGE = 40e-12   # s, 0 to 100 % edge of the synthetic clocks
+
+
+def grid_clock(time, origin, clock_ui, rise_ui, vdd):
+    """Clock rising at origin + (rise_ui + 2j) clock_ui and high for one clock_ui."""
+    position = np.mod((time - origin) / clock_ui - rise_ui + 0.5, 2.0) - 0.5
+    ramp = CLOCK_EDGE / clock_ui
+    return vdd * np.clip(0.5 + np.minimum(position, 1.0 - position) / ramp, 0.0, 1.0)
+
+
 def synthetic_run(plan, clock_error=0.0, swap=False, flags=(), vdd=1.8):
-    """Lane waveforms with a known slicer input, clock, words and flags."""
+    """Lane waveforms with a known slicer input, clocks, words, rail and flags.
+
+    The slicer input holds 0.3 V to 0.5 V by bit and passes each transition
+    at EDGE_SLOPE through zero exactly on the bit grid, so early and late
+    samples near a transition read the slope and not the level.
+    """
     ui, start = plan.ui, plan.start
     bits = np.array(sources.prbs7(plan.bits, plan.seed))
     stop = start + (bits.size + 2) * ui
     time = np.arange(0.0, stop, 10e-12)
-    delay = 3.3 * ui
+    origin = start + DELAY * ui
 
-    # slicer input, 0.3 V to 0.5 V by bit
-    index = np.floor((time - start - delay) / ui).astype(int)
-    inside = (index >= 0) & (index < bits.size)
-    level = np.where(inside, bits[np.clip(index, 0, bits.size - 1)], 0)
+    # slicer input, tapered through each transition
+    index = np.floor((time - origin) / ui).astype(int)
+    padded = np.r_[0, bits, 0]
+    level = padded[np.clip(index + 1, 0, bits.size + 1)]
+    before = padded[np.clip(index, 0, bits.size + 1)]
+    after = padded[np.clip(index + 2, 0, bits.size + 1)]
     amplitude = 0.3 + 0.1 * (np.clip(index, 0, None) % 3)
-    differential = np.where(level == 1, amplitude, -amplitude)
+    since = (time - origin) / ui - index
+    magnitude = np.minimum.reduce([
+        amplitude,
+        np.where(before != level, EDGE_SLOPE * since, np.inf),
+        np.where(after != level, EDGE_SLOPE * (1.0 - since), np.inf)])
+    differential = np.where(level == 1, magnitude, -magnitude)
 
-    # centre clocks in mid-bit, ck4 one UI after ck0
+    # centre clocks LATE after mid-bit, ck4 one UI after ck0, outer clocks a quarter UI out
     clock_ui = ui / (1 + clock_error)
-    cycle = np.mod((time - start - delay) / (2 * clock_ui) - 0.25, 1.0)
-    ck0 = np.where(cycle < 0.5, vdd, 0.0)
-    ck4 = np.where(np.mod(cycle + 0.5, 1.0) < 0.5, vdd, 0.0)
+    centre = 0.5 + LATE
+    table = {"time": time}
+    for name, rise in (("ck0", centre), ("ck4", centre + 1), ("ck7", centre - 0.25),
+                       ("ck1", centre + 0.25), ("ck3", centre + 0.75), ("ck5", centre + 1.25)):
+        table[f"v(xlane.{name})"] = grid_clock(time, origin, clock_ui, rise, vdd)
 
     # word j holds bits 10j to 10j + 9, latched 13 UI after its first bit
     word_count = bits.size // WORD
-    latch = start + delay + (WORD * np.arange(word_count) + 13) * ui
+    latch = origin + (WORD * np.arange(word_count) + 13) * ui
     wclk = np.where(np.mod((time - latch[0]) / (WORD * ui), 1.0) < 0.5, vdd, 0.0)
     wclk[time < latch[0] - 2 * ui] = 0.0
     slot = np.clip(np.searchsorted(latch - 2 * ui, time, side="right") - 1, -1, word_count - 1)
-    table = {"time": time, "v(wclk)": wclk, "v(xlane.ck0)": ck0, "v(xlane.ck4)": ck4}
+    table["v(wclk)"] = wclk
     for bit in range(WORD):
         values = np.where(slot >= 0, bits[np.clip(slot, 0, None) * WORD + bit], 0)
         table[f"v(word{bit})"] = values * vdd
@@ -455,17 +576,19 @@ def synthetic_run(plan, clock_error=0.0, swap=False, flags=(), vdd=1.8):
 
     dp, dn = 1.0 + differential / 2, 1.0 - differential / 2
     table["v(xlane.dp)"], table["v(xlane.dn)"] = (dn, dp) if swap else (dp, dn)
-    swing = 0.25 * np.sin(np.pi * time / ui) * (time > plan.rstb_ns * 1e-9)
+    swing = 0.25 * np.sin(np.pi * ((time - origin) / ui - RING_PHASE)) \
+        * (time > plan.rstb_ns * 1e-9)
     table["v(xlane.p0)"], table["v(xlane.p4)"] = 0.9 + swing, 0.9 - swing
-    table["v(vdd_lane)"] = np.full(time.size, vdd)
+    table["v(vdd_lane)"] = vdd + RAIL * np.sin(np.pi * (time - origin) / ui)
     table["i(vlane_supply)"] = np.full(time.size, -5e-3)
     table["v(wide)"] = np.zeros_like(time)
-    return table, stop
+    assert set(table) == {"time", *lane.SIGNALS}
+    return table, stop, latch
 
 
 def test_analysis_of_a_clean_locked_run():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
-    table, stop = synthetic_run(plan, flags=(10, 20))
+    table, stop, _ = synthetic_run(plan, flags=(10, 20))
     figures, facts = lane.analyse(table, plan, 1.8, stop)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] >= 254
@@ -477,13 +600,56 @@ def test_analysis_of_a_clean_locked_run():
     assert figures["flagged_per_64"] == pytest.approx(2 * 64 / 27)
     assert (figures["lock_rule_met"], figures["lock_kept"]) == (0, 1)
     assert figures["sampling_margin_mv"] == pytest.approx(300, abs=1)
-    assert figures["energy_pj_per_bit"] == pytest.approx((5e-3 + 50e-6) * 1.8 * plan.ui * 1e12)
+    assert figures["ripple_mvpp"] == pytest.approx(2 * RAIL * 1e3, abs=0.05)
+    # the rail wobble spans whole periods of the narrow-mode window
+    assert figures["energy_pj_per_bit"] == pytest.approx((5e-3 + 50e-6) * 1.8 * plan.ui * 1e12,
+                                                         rel=1e-5)
     assert facts["first_sample_s"] < facts["first_compared_s"]
+
+
+def test_analysis_reads_the_grid_centre_phase_and_outer_margins():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop, _ = synthetic_run(plan)
+    figures, facts = lane.analyse(table, plan, 1.8, stop)
+    ui = plan.ui
+    assert facts["grid_origin_s"] == pytest.approx(plan.start + DELAY * ui, abs=1e-15)
+    assert figures["grid_error_ui"] < 1e-6
+    assert figures["centre_phase_ui"] == pytest.approx(0.5 + LATE, abs=1e-6)
+    # early samples sit 0.3 UI into the bit, late ones 0.2 UI before its end
+    assert figures["early_margin_mv"] == pytest.approx(1e3 * EDGE_SLOPE * (0.25 + LATE), abs=0.1)
+    assert figures["late_margin_mv"] == pytest.approx(1e3 * EDGE_SLOPE * (0.25 - LATE), abs=0.1)
+    assert facts["ring_phase0_ui"] == pytest.approx(RING_PHASE, abs=1e-6)
+    assert facts["wide_until_ui"] == pytest.approx(plan.wide_bits - DELAY, abs=1e-6)
+    assert facts["lane"] == {name: figures[name] for name in (
+        "centre_phase_ui", "early_margin_mv", "late_margin_mv", "sampling_margin_mv")}
+
+
+def test_analysis_keeps_the_rail_per_bit():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop, _ = synthetic_run(plan)
+    _, facts = lane.analyse(table, plan, 1.8, stop)
+    rail = np.array(facts["rail_mv"])
+    assert rail.size == plan.bits
+    # bit 0 holds the positive half of the wobble
+    expected = 1e3 * RAIL * 2 / np.pi * np.where(np.arange(330) % 2 == 0, 1.0, -1.0)
+    assert rail[:330] == pytest.approx(expected, abs=0.01)
+
+
+def test_analysis_keeps_the_compared_bits_and_flags_by_word():
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop, latch = synthetic_run(plan, flags=(10, 20))
+    figures, facts = lane.analyse(table, plan, 1.8, stop)
+    first_word = int(np.nonzero(latch >= facts["first_compared_s"])[0][0])
+    assert facts["compared_bits"] == [list(range(WORD * word, WORD * word + WORD))
+                                      for word in range(first_word, first_word + 27)]
+    assert len(facts["flagged"]) == figures["words_compared"]
+    assert [index for index, flag in enumerate(facts["flagged"]) if flag] == \
+        [10 - first_word, 20 - first_word]
 
 
 def test_analysis_fails_the_lock_of_a_free_clock_but_compares_bits():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
-    table, stop = synthetic_run(plan, clock_error=3e-4)
+    table, stop, _ = synthetic_run(plan, clock_error=3e-4)
     figures, _ = lane.analyse(table, plan, 1.8, stop)
     assert figures["clock_wander_ui"] > lane.WANDER_LIMIT
     assert figures["clock_locked"] == 0
@@ -492,6 +658,15 @@ def test_analysis_fails_the_lock_of_a_free_clock_but_compares_bits():
 
 def test_analysis_refuses_swapped_slicer_inputs():
     plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
-    table, stop = synthetic_run(plan, swap=True)
+    table, stop, _ = synthetic_run(plan, swap=True)
     with pytest.raises(MeasureError):
+        lane.analyse(table, plan, 1.8, stop)
+
+
+@pytest.mark.parametrize("name", ["v(xlane.ck7)", "v(xlane.ck5)"])
+def test_analysis_needs_the_outer_clocks(name):
+    plan = lane.LanePlan(code=15, input_common_mode=1.2, ui=lane.data_ui(623e6))
+    table, stop, _ = synthetic_run(plan)
+    del table[name]
+    with pytest.raises(KeyError):
         lane.analyse(table, plan, 1.8, stop)

@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
+from model import judge  # noqa: E402
 from rxbench import lock  # noqa: E402
 from rxbench.lock import LockError  # noqa: E402
 from rxbench.spice import SimError  # noqa: E402
@@ -207,6 +210,44 @@ def test_search_rejects_a_limit_outside_the_bracket():
         lock.search_edge(lambda offset: True, 0.0, 0.2)
 
 
+@pytest.mark.parametrize("found, wide, step", [
+    (12.0, 0, 2.0), (4.0, 0, 2.0), (3.5, 0, 0.5), (0.0, 0, 0.5),
+    (14.0, 1, 2.0), (8.0, 1, 2.0), (7.0, 1, 1.0), (2.0, 1, 1.0),
+])
+def test_search_step_is_the_last_bracket_of_the_search(found, wide, step):
+    assert lock.search_step(found, wide) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("wide, edge", [(0, 0.13), (0, 0.028), (1, 0.19), (1, 0.05), (0, 0.04)])
+def test_search_step_brackets_the_edge_the_search_found(tmp_path, monkeypatch, wide, edge):
+    fake_trials(monkeypatch, edge=edge)
+    low, high = lock.lock_edges(FakeSearchSim(tmp_path), 16, wide, free=625e6)
+    assert low == high
+    assert low <= 100 * edge <= low + lock.search_step(low, wide)
+
+
+@pytest.mark.parametrize("found", [float("nan"), -1.0, 30.0])
+def test_search_step_refuses_a_figure_no_search_gives(found):
+    with pytest.raises(LockError):
+        lock.search_step(found, 0)
+
+
+def test_search_step_refuses_a_missing_figure_or_mode():
+    with pytest.raises(TypeError):
+        lock.search_step(None, 0)
+    with pytest.raises(KeyError):
+        lock.search_step(4.0, 2)
+
+
+def test_lock_judges_with_the_model_judge():
+    for name in ("data_grid", "ring_phase", "slip_check", "pattern_check", "prbs_bits",
+                 "worst_phase", "eye_position", "search_edge", "bisect_edge", "LockError"):
+        assert getattr(lock, name) is getattr(judge, name), name
+    for name in ("LIMIT", "BRACKET", "BISECT_STEPS", "PHASE_LIMIT", "PRBS_PHASES", "PRBS_LIMIT",
+                 "PRBS_BRACKET", "PRBS_STEPS", "SETTLE", "OBSERVE", "DATA_START"):
+        assert getattr(lock, name) == getattr(judge, name), name
+
+
 def test_smaller_side_in_both_orders():
     assert lock.smaller_side(3.5, 5.0) == ("low", 3.5)
     assert lock.smaller_side(5.0, 3.5) == ("high", 3.5)
@@ -238,7 +279,6 @@ def test_deck_loads_every_phase_pair_once():
     loads = [line.split() for line in body.splitlines() if line.startswith("Xload")]
     assert [line[1:3] for line in loads] == [["p0", "p4"], ["p1", "p5"], ["p2", "p6"], ["p3", "p7"]]
     assert all(line[6:8] == ["ictlr", "vbl"] and line[-1] == "stage_buffer" for line in loads)
-
 
 
 def test_deck_wires_bias_and_copy_bias_as_the_lane():

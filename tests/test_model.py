@@ -17,8 +17,10 @@ from model import ber, patterns, signal  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 from model.signal import SignalError  # noqa: E402
 
-# The example holds the first lane's typical block figures (schematic); its
-# CTLE sweep is a pole-zero guess with 11.3 dB of boost at 625 MHz.
+# The example holds the first lane's typical block figures (schematic), but its
+# phase tables are all K cos(2 pi u), K 0.05 UI narrow and 0.10 UI wide, so
+# that the lock figures have answers by hand. Its CTLE sweep is a pole-zero
+# guess with 11.3 dB of boost at 625 MHz.
 CASE = ROOT / "tests" / "cases" / "params_tt.json"
 
 
@@ -32,10 +34,21 @@ def case_dict():
 def test_example_loads():
     params = Params.from_json(CASE)
     assert params.corner == "tt"
-    assert params.lock_range("narrow") == pytest.approx((-0.064, 0.053))
-    assert params.lock_range("wide") == pytest.approx((-0.135, 0.098))
     assert params.ripple_mvpp == 60.0
     assert params.nearest_code(625e6) == 17
+    assert params.idle_shift_pct == (0.0, 0.0)
+    assert params.clock_latency_ui == 0.44
+    assert params.latency_per_volt_ui == 0.0
+    assert params.slicer_offset_nominal_mv == 0.0
+    for mode, strength in (("narrow", 0.05), ("wide", 0.10)):
+        response = params.response(mode)
+        for run in (1, 2, 4, 7):
+            for rising in (True, False):
+                assert response.pull(0.0, run, rising) == pytest.approx(strength, abs=1e-9)
+                assert response.pull(0.5, run, rising) == pytest.approx(-strength, abs=1e-9)
+                assert response.pull(1.25, run, rising) == pytest.approx(0.0, abs=1e-9)
+            assert response.delay(run) == 0.5
+    assert params.response("narrow") is params.response("narrow")
 
 
 @pytest.mark.parametrize("key", Params.REQUIRED)
@@ -47,25 +60,96 @@ def test_missing_parameter_raises(key):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("ring_frequencies_hz", [625e6] * 31),
-    ("ring_frequencies_hz", list(np.linspace(700e6, 520e6, 32))),
-    ("ring_frequencies_hz", ["fast"] * 32),
-    ("lock_narrow_pct", [6.4, 5.3]),
-    ("lock_wide_pct", [-13.5]),
-    ("pushing_pct_per_100mv", "0.78"),
-    ("clock_latency_ui", 1.2),
-    ("clock_latency_ui", float("nan")),
-    ("ctle_gain_db", [0.0, 1.0]),
-    ("trim_step_pct", 0),
-    ("slicer_noise_mv", -1.0),
-    ("corner", ""),
-    ("vdd", True),
+    ("ring_frequencies_hz",      [625e6] * 31),
+    ("ring_frequencies_hz",      list(np.linspace(700e6, 520e6, 32))),
+    ("ring_frequencies_hz",      ["fast"] * 32),
+    ("lock_narrow_pct",          [6.4, 5.3]),
+    ("lock_wide_pct",            [-13.5]),
+    ("pushing_pct_per_100mv",    "0.78"),
+    ("clock_latency_ui",         1.2),
+    ("clock_latency_ui",         -0.1),
+    ("clock_latency_ui",         float("nan")),
+    ("latency_per_volt_ui",      "0.1"),
+    ("idle_shift_pct",           [25.0, 0.0]),
+    ("idle_shift_pct",           [1.0]),
+    ("idle_shift_pct",           [1.0, float("inf")]),
+    ("slicer_offset_nominal_mv", None),
+    ("phase_narrow",             [0.05] * 16),
+    ("phase_wide",               "table"),
+    ("ctle_gain_db",             [0.0, 1.0]),
+    ("trim_step_pct",            0),
+    ("slicer_noise_mv",          -1.0),
+    ("corner",                   ""),
+    ("vdd",                      True),
 ])
 def test_garbled_parameter_raises(key, value):
     data = case_dict()
     data[key] = value
     with pytest.raises(ParamsError):
         Params.from_dict(data)
+
+
+def wrong_shape(entry):
+    entry["rising_ui"] = entry["rising_ui"][:3]
+
+
+def short_row(entry):
+    entry["falling_ui"][2] = entry["falling_ui"][2][:15]
+
+
+def nan_in_table(entry):
+    entry["rising_ui"][1][7] = float("nan")
+
+
+def whole_ui_pull(entry):
+    entry["falling_ui"][0][0] = 1.0
+
+
+def wrong_runs(entry):
+    entry["runs"] = [1, 2, 3, 7]
+
+
+def fractional_runs(entry):
+    entry["runs"] = [1, 2, 4.5, 7]
+
+
+def long_delay(entry):
+    entry["delay_ui"] = [0.5, 0.5, 0.5, 2.0]
+
+
+def negative_delay(entry):
+    entry["delay_ui"] = [-0.1, 0.5, 0.5, 0.5]
+
+
+def three_delays(entry):
+    entry["delay_ui"] = [0.5, 0.5, 0.5]
+
+
+def no_delays(entry):
+    del entry["delay_ui"]
+
+
+def extra_entry(entry):
+    entry["width_ui"] = [0.5] * 4
+
+
+@pytest.mark.parametrize("mode", ["phase_narrow", "phase_wide"])
+@pytest.mark.parametrize("garble", [wrong_shape, short_row, nan_in_table, whole_ui_pull, wrong_runs,
+                                    fractional_runs, long_delay, negative_delay, three_delays,
+                                    no_delays, extra_entry])
+def test_garbled_phase_response_raises(mode, garble):
+    data = case_dict()
+    garble(data[mode])
+    with pytest.raises(ParamsError, match=mode):
+        Params.from_dict(data)
+
+
+def test_unknown_mode_raises():
+    params = Params.from_json(CASE)
+    with pytest.raises(ParamsError):
+        params.response("medium")
+    with pytest.raises(ParamsError):
+        params.idle_factor("medium")
 
 
 def test_unknown_parameter_raises():

@@ -14,14 +14,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import ber, estimate, lane, margin, patterns, plots, signal  # noqa: E402
+from model import ber, estimate, judge, lane, margin, patterns, plots, signal  # noqa: E402
 from model.lane import LaneError  # noqa: E402
 from model.margin import MarginError  # noqa: E402
 from model.params import Params  # noqa: E402
 from model.plots import PlotError  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
-RING = 625e6
+CASES    = ROOT / "tests" / "cases"
+RING     = 625e6
+STRENGTH = {"narrow": 0.05, "wide": 0.10}   # UI, pull of the example's tables
+GRID     = 2.0 * np.arange(16) / 16         # table phases over the ring period, UI
 
 
 def params(**changes):
@@ -30,33 +32,52 @@ def params(**changes):
     return Params.from_dict(data)
 
 
+def cosine_mode(strength, delay=0.5):
+    """One mode whose every table is strength cos(2 pi u), as in the example."""
+    rows = [list(strength * np.cos(2 * np.pi * GRID))] * 4
+    return {"runs": [1, 2, 4, 7], "rising_ui": rows, "falling_ui": rows, "delay_ui": [delay] * 4}
+
+
 def quiet(p, bits, offset, mode="narrow", **options):
     """Run at a fixed detuning with no ripple and no noise."""
     return lane.simulate(p, bits, 2 * RING * (1 + offset), RING, mode, ripple=False, noise=False,
                          **options)
 
 
+def clean(p, bits, offset, mode="narrow", **options):
+    """A quiet run on edges at the grid points, from the zero-detuning lock point."""
+    return quiet(p, bits, offset, mode, crossing=np.zeros(len(bits)),
+                 phase0=lane.settled_phase(p, mode) - 1.0, **options)
+
+
 # ----------------------------------------------------------------------------
-# Adler pull against the 1010 range
+# Pull of the phase table on 1010
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("mode, side", [("narrow", 1), ("narrow", 0), ("wide", 1), ("wide", 0)])
-def test_pull_holds_inside_and_slips_outside_the_1010_range(mode, side):
+@pytest.mark.parametrize("mode", ["narrow", "wide"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pull_holds_inside_and_slips_outside_the_1010_range(mode, sign):
+    # one pulse a UI holds a detuning up to the table's amplitude
     p = params()
-    edge = p.lock_range(mode)[side]
     bits = patterns.clock_pattern(3000)
-    assert quiet(p, bits, 0.98 * edge, mode).slips == 0
-    assert quiet(p, bits, 1.02 * edge, mode).slips > 5
+    assert clean(p, bits, sign * 0.98 * STRENGTH[mode], mode).slips == 0
+    assert clean(p, bits, sign * 1.02 * STRENGTH[mode], mode).slips > 5
 
 
-def test_pull_settles_at_the_adler_phase():
+@pytest.mark.parametrize("mode", ["narrow", "wide"])
+@pytest.mark.parametrize("fraction", [0.5, -0.5, 0.9, -0.3])
+def test_pull_settles_where_one_pulse_cancels_the_detuning(mode, fraction):
+    # K cos(2 pi x) = -d puts the ring asin(d / K) / 2 pi from 0.75
     p = params()
-    high = p.lock_range("narrow")[1]
-    result = quiet(p, patterns.clock_pattern(2000), 0.5 * high)
-    # K sin(2 pi x) = K / 2 at x = 1/12
-    assert result.phase_ui[-1] == pytest.approx(1 / 12, abs=0.003)
-    low = p.lock_range("narrow")[0]
-    result = quiet(p, patterns.clock_pattern(2000), 0.5 * low)
-    assert result.phase_ui[-1] == pytest.approx(-1 / 12, abs=0.003)
+    result = clean(p, patterns.clock_pattern(2000), fraction * STRENGTH[mode], mode)
+    detuning = result.detuning[-1]
+    expected = 0.75 + math.asin(detuning / STRENGTH[mode]) / (2 * math.pi)
+    assert result.phase_ui[-1] % 1 == pytest.approx(expected, abs=1e-4)
+
+
+def test_channel_crossings_move_the_lock_point_little_on_1010():
+    p = params()
+    result = quiet(p, patterns.clock_pattern(2000), 0.025, phase0=-0.25)
+    assert result.phase_ui[-1] % 1 == pytest.approx(0.75 + 1 / 12, abs=0.003)
 
 
 def test_no_transition_runs_free():
@@ -66,46 +87,50 @@ def test_no_transition_runs_free():
 
 
 def test_prbs7_range_is_about_half_the_1010_range():
+    # 64 pulses in 127 UI hold at most 64 / 127 of the pull, read on the bench's grid
     p = params()
-    low, high = estimate.lock_range_prbs7(p, "narrow")
-    k_low, k_high = p.lock_range("narrow")
-    assert 0.35 < high / (100 * k_high) < 0.6
-    assert 0.35 < low / (100 * k_low) < 0.6
+    for side in estimate.lock_range_prbs7(p, "narrow"):
+        assert side == pytest.approx(1.875)
+        assert 0.35 < side / (100 * STRENGTH["narrow"]) < 64 / 127
+
+
+def prbs7_judged(p, offset, start):
+    return judge.pattern_check(*estimate.prbs7_trial(p, offset, start), 1.0)
 
 
 def test_prbs7_trial_judges_the_model_as_the_lock_bench():
     p = params()
-    k_low, k_high = lane.pull_strengths(p, "narrow")
-    pattern = estimate.prbs7_pattern(p, 32)
-    locked, wander, slips, drift = estimate.prbs7_trial(pattern, 0.0, k_low, k_high)
+    locked, wander, slips, drift = prbs7_judged(p, 0.0, 32)
     assert locked and slips == 0 and wander < 0.1
-    locked, wander, slips, drift = estimate.prbs7_trial(pattern, 1.2 * k_high, k_low, k_high)
+    beyond = 1.2 * 64 / 127 * STRENGTH["narrow"]
+    locked, wander, slips, drift = prbs7_judged(p, beyond, 32)
     assert not locked and slips > 0
 
 
-def test_prbs7_range_edge_holds_from_every_start_phase():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_prbs7_range_edge_holds_from_every_start_phase(sign):
     p = params()
-    k_low, k_high = lane.pull_strengths(p, "narrow")
-    high = estimate.lock_range_prbs7(p, "narrow")[1] / 100
-    for phase in estimate.PRBS_PHASES:
-        assert estimate.prbs7_trial(estimate.prbs7_pattern(p, phase), high, k_low, k_high)[0]
-    beyond = [estimate.prbs7_trial(estimate.prbs7_pattern(p, phase), high + 0.001, k_low, k_high)[0]
-              for phase in estimate.PRBS_PHASES]
+    edge = estimate.lock_range_prbs7(p, "narrow")[int(sign > 0)] / 100
+    for phase in judge.PRBS_PHASES:
+        assert prbs7_judged(p, sign * edge, phase)[0]
+    step = judge.PRBS_BRACKET / 2 ** (judge.PRBS_STEPS + 1)
+    beyond = [prbs7_judged(p, sign * (edge + step), phase)[0] for phase in judge.PRBS_PHASES]
     assert not all(beyond)
 
 
 def test_wide_prbs7_range_exceeds_narrow():
-    # runs of up to seven bits drift unpulled, so PRBS7 gains less than the 1010 ratio
+    # runs of up to seven bits drift unpulled, so PRBS7 gains less than the 1010 ratio of two
     p = params()
     wide = estimate.lock_range_prbs7(p, "wide")
     narrow = estimate.lock_range_prbs7(p, "narrow")
-    assert wide[1] > 1.2 * narrow[1]
-    assert wide[0] < 1.2 * narrow[0]
+    for side in (0, 1):
+        assert 1.2 * narrow[side] < wide[side] < 2 * narrow[side]
 
 
 def test_smaller_side_in_both_orders():
-    assert estimate.smaller_side(params(lock_narrow_pct=[-6.4, 5.3])) == 1
-    assert estimate.smaller_side(params(lock_narrow_pct=[-5.3, 6.4])) == -1
+    assert estimate.smaller_side(6.4, 5.3) == 1
+    assert estimate.smaller_side(5.3, 6.4) == -1
+    assert estimate.smaller_side(-6.4, 5.3) == 1
 
 
 def test_residual_condition_signs():
@@ -128,6 +153,59 @@ def test_pushing_step_moves_the_ring():
     assert result.detuning[:200] == pytest.approx(np.zeros(200), abs=1e-12)
     assert result.detuning[200:] == pytest.approx(np.full(200, 1 / 1.01 - 1), rel=1e-9)
     assert result.phase_ui[-1] - result.phase_ui[199] == pytest.approx(200 * (1 / 1.01 - 1))
+
+
+def test_rail_moves_the_sample_by_the_latency_per_volt():
+    # 0.4 UI a volt on a 50 mV step: the centre clock 0.02 UI later, the ring unmoved
+    p = params(pushing_pct_per_100mv=0.0, latency_per_volt_ui=0.4)
+    rail = np.r_[np.zeros(300), np.full(300, 50.0)]
+    result = clean(p, patterns.clock_pattern(600), 0.0, rail_mv=rail)
+    centre = result.offsets_ui[:, 1]
+    assert result.phase_ui[200:] == pytest.approx(np.full(400, -0.25), abs=1e-6)
+    assert centre[200:300] % 1 == pytest.approx(np.full(100, 0.44), abs=1e-6)
+    assert centre[300:] % 1 == pytest.approx(np.full(300, 0.46), abs=1e-6)
+    assert result.offsets_ui[-1] - centre[-1] == pytest.approx(lane.SAMPLE_OFFSETS)
+
+
+@pytest.mark.parametrize("latency", [0.44, 0.2])
+def test_centre_sample_sits_at_the_measured_latency_on_1010(latency):
+    result = clean(params(clock_latency_ui=latency), patterns.clock_pattern(400), 0.0)
+    assert result.offsets_ui[100:, 1] % 1 == pytest.approx(np.full(300, latency), abs=1e-6)
+
+
+def test_wide_bits_take_the_wide_idle_shift_and_table():
+    # idle ring 1 % fast narrow, 2 % slow wide; 1010 at 7 % holds wide only
+    p = params(idle_shift_pct=[1.0, -2.0])
+    result = quiet(p, np.zeros(400, dtype=np.int8), 0.0, wide_bits=150)
+    assert result.detuning[:150] == pytest.approx(np.full(150, 1 / 0.98 - 1), abs=1e-12)
+    assert result.detuning[150:] == pytest.approx(np.full(250, 1 / 1.01 - 1), abs=1e-12)
+
+    p = params()
+    bits = patterns.clock_pattern(2000)
+    assert clean(p, bits, 0.07, wide_bits=2000).slips == 0
+    assert clean(p, bits, 0.07, wide_bits=1000).slips > 5
+    held = clean(p, bits, 0.025, wide_bits=1000).phase_ui
+    assert held[999] % 1 == pytest.approx(0.75 + math.asin(0.25) / (2 * math.pi), abs=1e-4)
+    assert held[-1] % 1 == pytest.approx(0.75 + 1 / 12, abs=1e-4)
+
+
+def test_given_crossings_replace_the_channel():
+    # a pulse that meets the ring 0.1 UI later moves the lock point 0.1 UI later
+    p = params()
+    count = 600
+    result = quiet(p, patterns.clock_pattern(count), 0.0, crossing=np.full(count, 0.1),
+                   phase0=-0.15)
+    assert result.phase_ui[-1] % 1 == pytest.approx(0.85, abs=1e-6)
+    assert np.isnan(result.crossing_ui[0])
+    assert result.crossing_ui[1:] == pytest.approx(np.full(count - 1, 0.1))
+
+
+def test_slicer_offset_reaches_the_decisions():
+    p = params()
+    bits = patterns.prbs7(300)
+    assert not quiet(p, bits, 0.0, offset_mv=1e4).decisions.any()
+    assert quiet(p, bits, 0.0, offset_mv=-1e4).decisions.all()
+    assert not quiet(params(slicer_offset_mv=1e4), bits, 0.0).decisions.any()
 
 
 def test_ripple_has_its_peak_to_peak():
@@ -211,7 +289,8 @@ def test_drift_loop_rejects_bad_settings():
 # ----------------------------------------------------------------------------
 def test_early_clock_sets_early_flags_only():
     p = params(clock_latency_ui=0.05)
-    result = quiet(p, patterns.prbs7(1270), 0.0)
+    result = quiet(p, patterns.prbs7(1270), 0.0, phase0=lane.settled_phase(p) - 1.0,
+                   offset_mv=0.0)
     early, late = result.word_flags()
     assert early[20:].mean() > 0.5
     assert not late.any()
@@ -219,7 +298,7 @@ def test_early_clock_sets_early_flags_only():
 
 def test_late_clock_sets_late_flags_only():
     p = params(clock_latency_ui=0.9)
-    result = quiet(p, patterns.prbs7(1270), 0.0)
+    result = quiet(p, patterns.prbs7(1270), 0.0, phase0=lane.settled_phase(p) - 1.0)
     early, late = result.word_flags()
     assert late[20:].mean() > 0.5
     assert not early.any()
@@ -244,6 +323,12 @@ def test_bad_inputs_raise():
         lane.simulate(p, [0, 1, 0], 0, RING, "narrow")
     with pytest.raises(LaneError):
         lane.simulate(p, [0, 1, 0], 1.25e9, RING, "narrow", rail_mv=[0.0, 1.0])
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 1.25e9, RING, "narrow", rail_mv=[0.0, np.nan, 0.0])
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 1.25e9, RING, "narrow", crossing=[0.0, 0.1])
+    with pytest.raises(LaneError):
+        lane.simulate(p, [0, 1, 0], 1.25e9, RING, "narrow", crossing=[0.0, np.nan, 0.0])
 
 
 # ----------------------------------------------------------------------------
@@ -316,22 +401,39 @@ def test_margin_needs_compared_bits():
 # ----------------------------------------------------------------------------
 # Figures, command line and plots
 # ----------------------------------------------------------------------------
-def test_command_prints_figures():
-    run = subprocess.run([sys.executable, "-m", "model", "figures", "--params",
-                          str(CASES / "params_tt.json")], cwd=ROOT, capture_output=True,
-                         text=True, timeout=300)
-    assert run.returncode == 0, run.stderr
+SHORT_RUN = {"DRIFT_BITS": 20_000, "BER_BITS": 16 * patterns.PRBS7_PERIOD}
+
+
+def test_command_prints_figures(monkeypatch, capsys):
+    # Run the command in this process with short drift and BER runs, since the million-bit
+    # drift runs are too slow for the test set.
+    for name, value in SHORT_RUN.items():
+        monkeypatch.setattr(estimate, name, value)
+    from model.__main__ import main
+    assert main(["figures", "--params", str(CASES / "params_tt.json")]) == 0
     figures = {}
-    for line in run.stdout.splitlines():
+    for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    for name in ("ber_log10", "assumed_noise_mv", "assumed_jitter_ui", "lock_narrow_prbs7_pct",
-                 "jitter_narrow_pct_ui", "jitter_wide_pct_ui", "drift_slips_prbs7",
-                 "drift_slips_prbs31"):
-        assert math.isfinite(figures[name]), name
+    for name, value in figures.items():
+        assert math.isfinite(value), name
+
+    # table figures of the example
+    assert figures["latency_fit_ui"] == pytest.approx(0.69, abs=1e-6)
+    for name, value in (("lock_narrow_low_pct", 4.0), ("lock_narrow_high_pct", 4.0),
+                        ("lock_wide_low_pct", 10.0), ("lock_wide_high_pct", 10.0),
+                        ("lock_narrow_prbs7_low_pct", 1.875), ("lock_narrow_prbs7_high_pct", 1.875),
+                        ("lock_narrow_prbs7_pct", 1.875), ("ring_duty_shift_pct", 0.0)):
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert figures["prbs7_locked_fast"] == figures["prbs7_locked_slow"] == 1
+    assert figures["prbs7_phase_slow_ui"] < 0.75 < figures["prbs7_phase_fast_ui"]
+
+    # error rates and drift
     assert figures["ber_log10"] < -12
+    assert figures["ber_log10"] <= figures["ber_own_log10"] < -12
+    assert figures["own_jitter_ui"] > figures["assumed_jitter_ui"] == 0.01
     assert figures["assumed_noise_mv"] == 2.0
-    assert 1.5 < figures["lock_narrow_prbs7_pct"] < 3.2
+    assert figures["ber_run_slips"] == figures["ber_run_errors"] == 0
     assert figures["drift_slips_prbs7"] == 0
     assert figures["drift_slips_prbs31"] == 0
 
@@ -368,12 +470,28 @@ def test_training_trace_rejects_garbled_files(tmp_path, text):
         plots.training_trace(path, tmp_path / "out.png")
 
 
+def test_residual_run_rates_at_assumed_and_own_jitter():
+    p = params()
+    bits = patterns.prbs7(2 * estimate.SETTLE_BITS)
+    run = estimate.residual_run(p, bits, 1, seed=1)
+    rate, ring = estimate.residual_condition(1)
+    result = lane.simulate(p, bits, rate, ring, "narrow", seed=1)
+    assert run["jitter"] == pytest.approx(100 * np.std(result.phase_ui[estimate.SETTLE_BITS:]))
+    assert run["jitter"] > 100 * p.clock_jitter_ui
+    assert run["slips"] == run["errors"] == 0
+    assert run["vote"] < run["vote_own"] < -12
+    assert run["vote"] <= run["centre"] and run["vote_own"] <= run["centre_own"]
+
+
 def test_slips_set_a_floor_under_the_rate():
-    p = params(lock_narrow_pct=[-1.0, 0.8])
-    run = estimate.residual_run(p, patterns.prbs7(estimate.BER_BITS), 1, seed=1)
+    p = params(phase_narrow=cosine_mode(0.005))
+    bits = patterns.prbs7(2 * estimate.SETTLE_BITS)
+    run = estimate.residual_run(p, bits, 1, seed=1)
     assert run["slips"] > 0
-    assert run["vote"] >= run["slips"] / (estimate.BER_BITS - estimate.SETTLE_BITS)
-    assert ber.rate_log10(run["vote"]) > -4
+    floor = math.log10(run["slips"] / (len(bits) - estimate.SETTLE_BITS))
+    for name in ("vote", "centre", "vote_own", "centre_own"):
+        assert run[name] >= floor, name
+    assert run["vote"] > -4
 
 
 # ----------------------------------------------------------------------------

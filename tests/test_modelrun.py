@@ -2,6 +2,8 @@
 # test_modelrun.py    model and training runs from the benches
 # ============================================================================
 import json
+import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -12,9 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from model import signal  # noqa: E402
+from model import estimate, patterns, replay, signal  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
 from rxbench import modelrun  # noqa: E402
 from rxbench.spice import SimError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "params_tt.json"
 
 
 def test_figures_are_read_by_name():
@@ -35,12 +40,31 @@ def test_calibration_error_is_signed_against_625_mhz():
         modelrun.calibration_error_pct(frequencies, 2)
 
 
-def test_model_runs_on_the_example_parameters(tmp_path):
-    data = json.loads((ROOT / "tests" / "cases" / "params_tt.json").read_text())
+def short_interpreter(tmp_path):
+    """A stand-in interpreter that drops '-m model' and runs the model with short runs."""
+    code = ("import sys; from model import estimate; "
+            "estimate.DRIFT_BITS = 20000; estimate.BER_BITS = 16 * 127; "
+            "from model.__main__ import main; sys.exit(main())")
+    command = f"exec {shlex.quote(sys.executable)} -c {shlex.quote(code)} \"$@\""
+    path = tmp_path / "python"
+    path.write_text(f"#!/bin/sh\nshift 2\n{command}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_model_runs_on_the_example_parameters(tmp_path, monkeypatch):
+    # Run the command through a stand-in interpreter, since the million-bit drift runs are
+    # too slow for the test set.
+    monkeypatch.setattr(sys, "executable", short_interpreter(tmp_path))
+    data = json.loads(CASE.read_text())
     path = modelrun.write(tmp_path / "params.json", data)
     figures = modelrun.model_figures(path, tmp_path)
     assert figures["ber_log10"] < -12
-    assert 0 < figures["lock_narrow_prbs7_pct"] < min(abs(v) for v in data["lock_narrow_pct"])
+    narrow = min(figures["lock_narrow_low_pct"], figures["lock_narrow_high_pct"])
+    assert 0 < figures["lock_narrow_prbs7_pct"] < narrow
+    assert figures["drift_slips_prbs7"] == 0
+    assert (tmp_path / "model.log").read_text().startswith("ctle_fit_error_db = ")
+    assert (tmp_path / "cpu_seconds.txt").read_text().startswith("model ")
 
 
 def test_garbled_parameters_fail_the_model_run(tmp_path):
@@ -49,35 +73,62 @@ def test_garbled_parameters_fail_the_model_run(tmp_path):
         modelrun.model_figures(path, tmp_path)
 
 
-def test_lane_lock_bound_tries_both_sides_at_the_row_limit():
-    tried = []
-
-    def locked(offset):
-        tried.append(offset)
-        return True
-
-    assert modelrun.lane_lock_bound(locked) == (-4.0, 4.0)
-    assert tried == [-0.04, 0.04]
+def lopsided(tmp_path):
+    """The example with idle rings 1 % fast narrow and 2 % slow wide."""
+    data = json.loads(CASE.read_text())
+    data["idle_shift_pct"] = [1.0, -2.0]
+    return modelrun.write(tmp_path / "params.json", data)
 
 
-@pytest.mark.parametrize("side", [-0.04, 0.04])
-def test_lane_lock_bound_fails_when_a_side_slips(side):
-    with pytest.raises(SimError):
-        modelrun.lane_lock_bound(lambda offset: offset != side)
+def test_training_params_take_the_model_ranges_of_each_mode(tmp_path):
+    # the idle shifts move the 1010 ranges to (4, 6) % narrow and (10, 7) % wide
+    path = lopsided(tmp_path)
+    words = modelrun.training_params(path)
+    assert words["lock_narrow_pct"] == pytest.approx([4.0, 6.0])
+    assert words["lock_wide_pct"] == pytest.approx([10.0, 7.0])
+    prbs7 = estimate.lock_range_prbs7(Params.from_json(path))
+    assert words["lock_narrow_prbs7_pct"] == pytest.approx(list(prbs7))
+    assert words["mode_shift_pct"] == [1.0, -2.0]
+    assert words["trim_step_pct"] == 0.243
+    assert len(words["ring_frequencies_hz"]) == 32
+    json.dumps(words)
 
 
-def test_lane_params_hold_the_lane_ring_and_the_narrow_bound():
-    data = modelrun.lane_params("tt", 1.8, 620e6, 0.6, (-4.0, 4.0), 0.45, [1e6, 1e8, 1e9],
-                                [0.0, 1.0, 10.0])
-    assert data["ring_frequencies_hz"][0] == pytest.approx(620e6)
-    assert len(data["ring_frequencies_hz"]) == 32
-    assert data["lock_wide_pct"] == data["lock_narrow_pct"] == [-4.0, 4.0]
-    assert data["clock_latency_ui"] == 0.45
+def test_training_params_fail_on_a_garbled_file(tmp_path):
+    path = modelrun.write(tmp_path / "params.json", {"corner": "tt"})
+    with pytest.raises(ParamsError):
+        modelrun.training_params(path)
+
+
+def test_replay_figures_read_both_files(tmp_path):
+    bits = patterns.prbs7(400)
+    record = {"bits": bits.tolist(), "ui_s": 800e-12, "free_running_hz": 625e6,
+              "rail_mv": [0.0] * 400, "ring_phase0_ui": -0.25, "wide_until_ui": 0.0,
+              "compared_bits": np.arange(100, 400).reshape(30, 10).tolist(), "flagged": [0] * 30}
+    record_path = modelrun.write(tmp_path / "record.json", record)
+    figures = modelrun.replay_figures(CASE, record_path)
+    assert figures == replay.replay(Params.from_json(CASE), record)
+    assert figures["centre_phase_ui"] == pytest.approx(0.44, abs=0.005)
+    del record["rail_mv"]
+    modelrun.write(record_path, record)
+    with pytest.raises(replay.ReplayError):
+        modelrun.replay_figures(CASE, record_path)
+
+
+def test_lane_bench_calls_only_what_modelrun_holds():
+    source = (ROOT / "benches" / "lane_bench.py").read_text()
+    missing = sorted({name for name in re.findall(r"modelrun\.(\w+)", source)
+                      if not hasattr(modelrun, name)})
+    assert missing == []
 
 
 def test_agreement_is_relative_to_the_lane():
     assert modelrun.agreement_pct(180.0, 200.0) == pytest.approx(10.0)
     assert modelrun.agreement_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert modelrun.agreement_pct(-90.0, -100.0, signed=True) == pytest.approx(10.0)
+    assert modelrun.agreement_pct(90.0, -100.0, signed=True) == pytest.approx(190.0)
+    with pytest.raises(ValueError):
+        modelrun.agreement_pct(-90.0, -100.0)
 
 
 def ctle_sweep(zero_hz):

@@ -9,8 +9,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.rxbench import sources  # noqa: E402
 from benches.rxbench.sources import (  # noqa: E402
     neighbour_currents, nrz_pwl, prbs7, pwl_text, rail_netlist)
+from model import sources as model_sources  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -185,3 +187,10 @@ def test_rail_netlist_rejects_bad_input():
         rail_netlist(neighbour_currents(50e-9, seed=1), lane_vdd="rail")
     with pytest.raises(ValueError):
         rail_netlist(neighbour_currents(50e-9, seed=1), package_l=0)
+
+
+def test_bench_sources_are_the_model_sources():
+    assert prbs7 is model_sources.prbs7
+    assert neighbour_currents is model_sources.neighbour_currents
+    assert (sources.PACKAGE_R, sources.PACKAGE_L) == (model_sources.PACKAGE_R,
+                                                      model_sources.PACKAGE_L)

@@ -321,6 +321,9 @@ def search_step(found_pct, wide):
     otherwise from zero to the limit.
     """
     limit, outer = 100.0 * LIMIT[wide], 100.0 * BRACKET[wide]
+    if not 0.0 <= found_pct < outer:
+        raise LockError(f"no search of the {'wide' if wide else 'narrow'} range ends at "
+                        f"{found_pct!r} %")
     span = outer - limit if found_pct >= limit else limit
     return span / 2 ** BISECT_STEPS
 

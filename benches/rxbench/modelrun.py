@@ -51,9 +51,11 @@ def params(corner, vdd, block, runs):
     block holds the runs' results: the DAC sweep, trim step, signed
     pushing, phase response of each mode, the idle ring against inj_en low,
     the centre latency and the clock path's delay per volt, the CTLE sweep
-    and the nominal slicer's offset.
+    and the nominal slicer's offset. The idle rings come from the phase
+    response's own decks, before their first pulse, against the free ring
+    of the clock deck (idle pulse generator, phase pairs agreeing).
     """
-    shift = block["shift"]
+    free = block["spacing"]["frequency"]
     return {
         "corner": corner,
         "vdd": float(vdd),
@@ -62,7 +64,8 @@ def params(corner, vdd, block, runs):
         "pushing_pct_per_100mv": float(block["pushing"]),
         "phase_narrow": response_entry(block["phase"]["narrow"], runs),
         "phase_wide": response_entry(block["phase"]["wide"], runs),
-        "idle_shift_pct": [100.0 * (shift["idle"][wide] / shift["calibrated"] - 1) for wide in (0, 1)],
+        "idle_shift_pct": [100.0 * (block["phase"][mode]["idle_hz"] / free - 1)
+                           for mode in ("narrow", "wide")],
         "clock_latency_ui": float(block["latency"]["latency_ui"]),
         "latency_per_volt_ui": float(block["latency_per_volt_ui"]),
         "ctle_frequency_hz": [float(value) for value in block["ctle"]["fhz"]],

@@ -17,8 +17,12 @@ from .spice import SimError
 RUNS          = (1, 2, 4, 7)     # bits before the edge; 7 stands for seven or more
 PHASES        = 16               # table points over two UI of ring phase
 HARMONICS     = 2                # Fourier terms fitted over one UI
-WIDEST_GAP    = 0.35             # UI, widest stretch of ring phase without a sample
-ROUNDS        = 10               # groups of each kind in each of the two decks
+WIDEST_GAP    = 0.45             # UI, widest stretch of ring phase without a sample
+ROUNDS        = 10               # groups of each kind in the first deck
+AIMED_DECKS   = 5                # short decks aimed from the fits so far
+AIMED_ROUNDS  = 2                # groups of each kind in each aimed deck
+CORRECTION    = 1                # Fourier terms of a pair's correction to the lone response
+CORRECTION_GAP = 0.75            # UI, widest stretch without a sample in a correction's fit
 SETTLE_PERIODS = 2.0             # ring periods after a group's last edge before its phase is read
 READ_PERIODS  = 1.5              # ring periods read at least before the next group
 GOLDEN        = (5 ** 0.5 - 1) / 2
@@ -87,8 +91,11 @@ def ring_offsets(edges, windows, falling=None):
     residual in half periods.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 4 or np.any(np.diff(edges) <= 0):
-        raise PhaseError("the ring edges must be a rising list of four or more times")
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) \
+            or np.any(np.diff(edges) <= 0):
+        raise PhaseError("the ring edges must be a rising list of four or more finite times")
+    if not windows:
+        raise PhaseError("no window to read the ring's phase in")
     if falling is not None:
         falling = np.asarray(falling, dtype=bool)
         if falling.shape != edges.shape:
@@ -96,9 +103,10 @@ def ring_offsets(edges, windows, falling=None):
     rows, counts = [], []
     for index, (start, stop) in enumerate(windows):
         inside = np.nonzero((edges >= start) & (edges < stop))[0]
-        if inside.size < 2:
+        least = 2 if falling is None else 3
+        if inside.size < least:
             raise PhaseError(f"window {index} ({start * 1e9:.2f} to {stop * 1e9:.2f} ns) "
-                             f"holds {inside.size} ring edges, fewer than 2")
+                             f"holds {inside.size} ring edges, fewer than {least}")
         rows += [index] * inside.size
         counts += inside.tolist()
     rows, counts = np.array(rows), np.array(counts)
@@ -195,39 +203,55 @@ def pair_points(deck, lone):
     return points
 
 
-def fits(decks, harmonics=HARMONICS, widest=WIDEST_GAP):
-    """Fourier fits of P over one UI by (run, rising), with each fit's rms residual.
+def fits(decks, harmonics=HARMONICS, widest=WIDEST_GAP, correction=CORRECTION,
+         correction_gap=CORRECTION_GAP):
+    """Fits of P over one UI by (run, rising), each with its rms residual.
 
     The ring's two half periods respond alike, so each fit runs over one UI;
-    rising and falling data edges do not, so each has its own fit.
+    rising and falling data edges do not, so each has its own fit. A lone
+    edge's response is fitted directly. A pair's second edge is fitted as
+    the lone response of its polarity plus a correction of fewer terms,
+    because a strong first pulse pulls the ring towards its lock point and
+    the second edge then meets only part of the ring's phase. Returns, by
+    key, (lone coefficients, correction coefficients or None), the rms
+    residuals and the points.
     """
-    coefficients, rms = {}, {}
+    models, rms = {}, {}
     lone = [point for deck in decks for point in lone_points(deck)]
     for rising in (True, False):
         chosen = [(phase, shift) for edge, phase, shift in lone if edge == rising]
         if not chosen:
             raise PhaseError(f"no lone {'rising' if rising else 'falling'} edge")
         key = (RUNS[-1], rising)
-        coefficients[key], rms[key] = fourier_fit(*zip(*chosen), harmonics=harmonics,
-                                                  widest=widest)
-    lone_fit = {rising: coefficients[(RUNS[-1], rising)] for rising in (True, False)}
+        coefficients, rms[key] = fourier_fit(*zip(*chosen), harmonics=harmonics, widest=widest)
+        models[key] = (coefficients, None)
+    lone_fit = {rising: models[(RUNS[-1], rising)][0] for rising in (True, False)}
     pairs = [point for deck in decks for point in pair_points(deck, lone_fit)]
     for kind in RUNS[:-1]:
         for rising in (True, False):
-            chosen = [(phase, pull) for run, edge, phase, pull in pairs
-                      if run == kind and edge == rising]
+            chosen = [(phase, pull - float(fourier_value(lone_fit[rising], phase)[0]))
+                      for run, edge, phase, pull in pairs if run == kind and edge == rising]
             if not chosen:
                 raise PhaseError(f"no pair {kind} bits apart ends on a "
                                  f"{'rising' if rising else 'falling'} edge")
-            coefficients[(kind, rising)], rms[(kind, rising)] = fourier_fit(
-                *zip(*chosen), harmonics=harmonics, widest=widest)
-    return coefficients, rms, {"lone": lone, "pairs": pairs}
+            terms = min(correction, (len(chosen) - 1) // 2)
+            coefficients, rms[(kind, rising)] = fourier_fit(*zip(*chosen), harmonics=terms,
+                                                            widest=correction_gap)
+            models[(kind, rising)] = (lone_fit[rising], coefficients)
+    return models, rms, {"lone": lone, "pairs": pairs}
 
 
-def tables(coefficients, phases=PHASES):
+def model_value(models, key, phase):
+    """P (UI) of one key's fit at the phases given."""
+    lone, correction = models[key]
+    value = fourier_value(lone, phase)
+    return value if correction is None else value + fourier_value(correction, phase)
+
+
+def tables(models, phases=PHASES):
     """P on the table's phases over two UI, by (run, rising)."""
     grid = 2.0 * np.arange(phases) / phases
-    return {key: fourier_value(value, grid) for key, value in coefficients.items()}
+    return {key: model_value(models, key, grid) for key in models}
 
 
 def arrival_lags(deck):
@@ -237,16 +261,46 @@ def arrival_lags(deck):
         lags[RUNS[-1]].append(arrivals[0] - times[0])
         if kind != RUNS[-1]:
             lags[kind].append(arrivals[1] - times[1])
+    missing = [kind for kind, values in lags.items() if not values]
+    if missing:
+        raise PhaseError(f"the deck sent no group of run {missing[0]}")
     return {kind: float(np.mean(values)) for kind, values in lags.items()}
 
 
-def targeted_schedule(deck, coefficients, period, rounds=ROUNDS, first=FIRST_GROUP):
+def first_phase_for(pull, wanted, points=256):
+    """Phase x of a pair's first edge with x + pull(x) = wanted, modulo two UI.
+
+    x + pull(x) gains two UI over two UI of x whatever the pull, so a root
+    always lies between two grid points where the difference changes sign;
+    the one nearest wanted is refined by bisection.
+    """
+    grid = wanted + np.linspace(-1.0, 1.0, points + 1)
+    error = np.array([value + pull(value) - wanted for value in grid])
+    crossings_ = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
+    if crossings_.size == 0:
+        raise PhaseError("no first-edge phase reaches the aimed phase")
+    index = crossings_[np.argmin(np.abs(grid[crossings_] - wanted))]
+    low, high = grid[index], grid[index + 1]
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if np.sign(middle + pull(middle) - wanted) == np.sign(error[index]):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def targeted_schedule(deck, models, period, rounds=AIMED_ROUNDS, first=FIRST_GROUP, done=0,
+                      total=AIMED_DECKS * AIMED_ROUNDS):
     """(kind, edge times) of groups aimed at even phases, from a first deck's fits.
 
     The first deck's ring starts alike, so its phase before the first group
     and its half period place the ring; each group's predicted shift then
     moves it on. The m-th group of each run and polarity aims at phase
-    (m + 1/2) / count of a UI, on alternate halves of the ring period.
+    (m + 1/2) / count of a UI, on alternate halves of the ring period, and
+    the runs of one round are staggered by a quarter UI so that the
+    prediction's errors at one phase do not add up round after round.
+    done counts the rounds aimed in earlier decks, of total.
     """
     half, parity = deck["half"], deck["parity"]
     lag = arrival_lags(deck)
@@ -255,26 +309,25 @@ def targeted_schedule(deck, coefficients, period, rounds=ROUNDS, first=FIRST_GRO
     level = False
     free = first
     counts = {}
-    per_key = rounds / 2
+    per_key = total / 2
     groups = []
 
     def pull(key, phase):
-        return float(fourier_value(coefficients[key], phase)[0])
+        return float(model_value(models, key, phase)[0])
 
-    for kind in group_kinds(rounds):
+    for slot, kind in enumerate(group_kinds(rounds)):
         rising = not level
         last = rising if kind == RUNS[-1] else not rising
-        index = counts.get((kind, last), 0)
+        index = counts.get((kind, last), done // 2)
         counts[(kind, last)] = index + 1
-        target = (index + 0.5) / per_key % 1.0 + index % 2
+        target = aim(index, per_key, slot % len(RUNS))
         if kind == RUNS[-1]:
             phase = target
         else:
             # the first edge's phase that puts the second at the target
-            phase = target
-            for _ in range(6):
-                moved = pull((RUNS[-1], rising), phase)
-                phase = target + (kind * ui + lag[kind] - lag[RUNS[-1]]) / half - moved
+            spacing = (kind * ui + lag[kind] - lag[RUNS[-1]]) / half
+            phase = first_phase_for(lambda value: pull((RUNS[-1], rising), value),
+                                    target + spacing)
         rising_edge = offset + parity * half
         start = rising_edge - phase % 2.0 * half - lag[RUNS[-1]]
         start += np.ceil((free - start) / (2 * half)) * 2 * half
@@ -361,6 +414,8 @@ def measure(table, groups, stop, period):
     rising = crossings(time, table["ring"], 0.0, "rise")
     data = crossings(time, table["data"], 0.0, "both")
     rises = crossings(time, table["data"], 0.0, "rise")
+    if rises.size == 0:
+        raise PhaseError("the data never rises")
     a_edges = crossings(time, table["apair"], 0.0, "both")
     b_edges = crossings(time, table["bpair"], 0.0, "both")
 
@@ -373,7 +428,9 @@ def measure(table, groups, stop, period):
     half, offsets, residual = ring_offsets(counted, windows, falling)
     if residual > FIT_TOLERANCE:
         raise PhaseError(f"ring edges stray {residual:.4f} UI from their fit in a quiet stretch")
+    quiet, _, _ = ring_offsets(counted, windows[:1], falling)
     kinds = [kind for kind, _ in groups]
+    pulses = sum(len(times) for times in crossings_of)
     delays, widths = run_delays(kinds, crossings_of, a_edges, b_edges, half)
     return {
         "kinds": kinds,
@@ -387,6 +444,8 @@ def measure(table, groups, stop, period):
         "delays": delays,
         "widths": widths,
         "residual": residual,
+        "quiet_half": quiet,
+        "pulses_per_ui": pulses * half / (stop - crossings_of[0][0]),
     }
 
 
@@ -401,8 +460,7 @@ def deck(sim, code, wide, groups, stop, name, supply=None):
     negative = [(time, 2 * clock.DATA_COMMON_MODE - level) for time, level in positive]
     pwl = lambda points: " ".join(f"{time:.7e} {level:.4f}" for time, level in points)  # noqa: E731
     control = ["set num_threads=1"]
-    if supply is not None:
-        control += [f"alterparam vdd={supply:.4f}", "reset"]
+    control += clock.supply_lines(supply)
     control += [
         "save p0 p4 dp dn a ab b bb ck0",
         f"tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
@@ -449,40 +507,64 @@ def _run(sim, code, wide, groups, period, name):
 def response(sim, code, wide, period):
     """Phase response of one injection mode at a code, the ring near period (s).
 
-    A first deck spreads its groups over the ring's phase blindly; a second
-    aims its groups at even phases from the first deck's rough fits, so
-    that every run and polarity is sampled all round.
+    A first deck spreads its groups over the ring's phase blindly. Short
+    decks then aim their groups at even phases from the fits so far; each
+    starts the ring afresh, so the prediction's error never runs on for
+    more than a few groups.
     """
     clock.require_cells(sim, ("ring", "ring_dac", "clkbuf", "ring_stage", "edge_det", "pulse_gen"))
     mode = "wide" if wide else "narrow"
     first = _run(sim, code, wide, schedule(period), period, f"phase_{code}_{mode}_spread")
-    rough, _, _ = fits([first], harmonics=1, widest=1.0)
-    second = _run(sim, code, wide, targeted_schedule(first, rough, period), period,
-                  f"phase_{code}_{mode}_aimed")
-    coefficients, rms, points = fits([first, second])
-    decks = (first, second)
+    decks = [first]
+    for part in range(AIMED_DECKS):
+        samples = min(len(points) for points in _samples_by_key(decks).values())
+        rough, _, _ = fits(decks, harmonics=2 if samples >= 8 else 1, widest=1.0,
+                           correction_gap=1.0)
+        groups = targeted_schedule(first, rough, period, done=part * AIMED_ROUNDS)
+        decks.append(_run(sim, code, wide, groups, period, f"phase_{code}_{mode}_aimed{part}"))
+    models, rms, points = fits(decks)
+
+    # The ring between groups runs a little slower than before the first
+    # group, because each pulse also disturbs slow bias nodes. Each pulse
+    # is charged its share of that, so the table's mean carries it.
+    quiet = float(np.mean([deck["quiet_half"] for deck in decks]))
+    background = float(np.mean([deck["half"] for deck in decks]))
+    rate = float(np.mean([deck["pulses_per_ui"] for deck in decks]))
+    extra = (background / quiet - 1.0) / rate
     return {
-        "table": tables(coefficients),
+        "table": {key: values + extra for key, values in tables(models).items()},
+        "background_ui": extra,
         "rms": rms,
         "points": points,
         "delay": {kind: float(np.mean(sum((deck["delays"][kind] for deck in decks), [])))
                   for kind in RUNS},
         "width": {kind: float(np.mean(sum((deck["widths"][kind] for deck in decks), [])))
                   for kind in RUNS},
-        "idle_hz": 1 / (first["half"] + second["half"]),
+        "idle_hz": 1 / (2 * quiet),
         "fit_residual_ui": max(deck["residual"] for deck in decks),
-        "aim_error_ui": aim_error(second, rough),
+        "aim_error_ui": max(aim_error(deck, part * AIMED_ROUNDS)
+                            for part, deck in enumerate(decks[1:])),
     }
 
 
-def aim_error(deck, coefficients):
+def _samples_by_key(decks):
+    lone = [point for deck in decks for point in lone_points(deck)]
+    return {rising: [point for point in lone if point[0] == rising] for rising in (True, False)}
+
+
+def aim(index, per_key, slot):
+    """Target phase (UI, 0 to 2) of the index-th aimed group of a run and polarity."""
+    return ((index + 0.5) / per_key + slot / len(RUNS)) % 1.0 + index % 2
+
+
+def aim_error(deck, done=0, total=AIMED_DECKS * AIMED_ROUNDS):
     """Largest distance (UI, modulo one) of an aimed lone edge from its target."""
     errors = []
     counts = {}
-    per_key = len(deck["kinds"]) / len(RUNS) / 2
+    per_key = total / 2
     for rising, phase, _ in lone_points(deck):
-        index = counts.get(rising, 0)
+        index = counts.get(rising, done // 2)
         counts[rising] = index + 1
-        target = (index + 0.5) / per_key % 1.0
+        target = aim(index, per_key, 0)
         errors.append(abs((phase - target + 0.5) % 1.0 - 0.5))
     return max(errors)
