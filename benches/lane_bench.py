@@ -344,7 +344,6 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
         modelrun.agreement_pct(model[name], figures[name], signed=True)
         for name in ("early_margin_mv", "late_margin_mv")))
     emit("flagged_words_difference", abs(model["flagged_words"] - figures["flagged_words"]))
-    emit("model_sampling_margin_mv", model["sampling_margin_mv"])
     emit("margin_agreement_pct", modelrun.agreement_pct(model["sampling_margin_mv"],
                                                         figures["sampling_margin_mv"]))
     emit("cpu_min", cpu_seconds() / 60)

@@ -227,7 +227,10 @@ def figures(params, seed=1):
     figures = {}
     ctle = ctle_of(params)
     figures["ctle_fit_error_db"] = ctle.error_db
-    figures["latency_fit_ui"] = lane.latency(params)
+    figures["sample_after_ring_ui"] = lane.latency(params)
+    settled = lane.settled_phase(params)
+    figures["ring_1010_phase_ui"] = settled
+    figures["ring_1010_phase_error_ui"] = abs((settled - params.ring_latency_ui + 0.5) % 1.0 - 0.5)
 
     # lock ranges of the table, searched as on transistors
     ranges = {}

@@ -253,19 +253,26 @@ def settled_phase(params, mode="narrow", bits=FIT_BITS, tail=FIT_TAIL):
     # so no slip is counted here; the settled tail is checked instead.
     phases, _, _, _ = core.advance(FIT_START, detuning, runs, np.zeros(bits), pattern,
                                    params.response(mode), FIT_START, hysteresis=float(bits))
+    # rising and falling edges pull unequally, so the phase repeats every
+    # ring period; its mean over each period must hold still
     settled = phases[-tail:]
-    if np.ptp(settled) > FIT_SPREAD:
+    periods = settled.reshape(-1, 2).mean(axis=1)
+    if np.ptp(periods) > FIT_SPREAD:
         raise LaneError(f"the model does not settle on 1010 at zero detuning: its phase moves "
-                        f"{np.ptp(settled):.3f} UI over the last {tail} bits")
+                        f"{np.ptp(periods):.3f} UI over the last {tail} bits")
     return float(np.angle(np.mean(np.exp(2j * np.pi * settled))) / (2 * np.pi)) % 1.0
 
 
 def latency(params):
-    """L, fitted so that 1010 at zero detuning puts the centre sample at the measured latency."""
-    cache = params.__dict__.setdefault("_latency", [])
-    if not cache:
-        cache.append((params.clock_latency_ui - settled_phase(params)) % 1.0)
-    return cache[0]
+    """L, the centre sample after the ring's rising edge, from 1010 at zero detuning.
+
+    The centre-clock run measures both the clock and the ring against the
+    data crossings, so L is their difference. The model's own ring phase on
+    1010 (settled_phase) is a check on the table, and its error is printed
+    beside it, since fitting L to it would carry that error into every
+    sample.
+    """
+    return (params.clock_latency_ui - params.ring_latency_ui) % 1.0
 
 
 class DriftLoop:

@@ -98,6 +98,7 @@ class Params:
     phase_wide: dict                  # phase response per pulse, wide injection
     idle_shift_pct: tuple             # idle ring with inj_en high against inj_en low (narrow, wide)
     clock_latency_ui: float           # centre clock after the data crossing, 1010 at zero detuning
+    ring_latency_ui: float            # the ring's rising edge after the crossing in the same run
     latency_per_volt_ui: float        # change of that latency per volt of supply
     ctle_frequency_hz: tuple          # CTLE AC sweep
     ctle_gain_db: tuple
@@ -111,7 +112,8 @@ class Params:
     clock_jitter_ui: float = 0.01     # assumed, random clock-path jitter rms
 
     REQUIRED = ("ring_frequencies_hz", "trim_step_pct", "pushing_pct_per_100mv", "phase_narrow",
-                "phase_wide", "idle_shift_pct", "clock_latency_ui", "latency_per_volt_ui",
+                "phase_wide", "idle_shift_pct", "clock_latency_ui", "ring_latency_ui",
+                "latency_per_volt_ui",
                 "ctle_frequency_hz", "ctle_gain_db", "slicer_offset_mv", "slicer_noise_mv",
                 "slicer_offset_nominal_mv", "vdd", "corner")
     OPTIONAL = ("ripple_mvpp", "supply_noise_mv", "clock_jitter_ui")
@@ -147,6 +149,9 @@ class Params:
         latency = _number("clock_latency_ui", data["clock_latency_ui"])
         if not 0 <= latency < 1:
             raise ParamsError(f"clock_latency_ui must lie in [0, 1), not {latency!r}")
+        ring_latency = _number("ring_latency_ui", data["ring_latency_ui"])
+        if not 0 <= ring_latency < 1:
+            raise ParamsError(f"ring_latency_ui must lie in [0, 1), not {ring_latency!r}")
         shift = _pair("idle_shift_pct", data["idle_shift_pct"])
         if any(abs(value) >= 20 for value in shift):
             raise ParamsError(f"idle_shift_pct must lie within 20 %, not {data['idle_shift_pct']!r}")
@@ -168,6 +173,7 @@ class Params:
             phase_wide=_response("phase_wide", data["phase_wide"]),
             idle_shift_pct=shift,
             clock_latency_ui=latency,
+            ring_latency_ui=ring_latency,
             latency_per_volt_ui=_number("latency_per_volt_ui", data["latency_per_volt_ui"]),
             ctle_frequency_hz=tuple(frequency),
             ctle_gain_db=tuple(gain),

@@ -338,7 +338,7 @@ def test_phase_spacing_needs_the_ring_phases(tmp_path):
         clock.phase_spacing(FakeSim(tmp_path, waves), 16)
 
 
-def lock_waves(latency, period=PERIOD, drift=0.0):
+def lock_waves(latency, period=PERIOD, drift=0.0, ring=100 * PS):
     time = np.arange(0, clock.LOCK_STOP, 1e-12)
     waves = {"time": time, "v(vdd)": np.full(time.size, 1.8)}
     points = clock.data_source(clock.LOCK_STOP)
@@ -349,6 +349,10 @@ def lock_waves(latency, period=PERIOD, drift=0.0):
     if drift:
         clock_wave = square(time * (1 + drift), UI + latency, period, period / 2)
     waves["v(ck0)"] = clock_wave
+
+    # the ring's p0 a fixed time after the crossings, p4 its complement
+    waves["v(p0)"] = square(time, UI + ring, period, period / 2)
+    waves["v(p4)"] = 1.8 - waves["v(p0)"]
     return waves
 
 
@@ -357,6 +361,21 @@ def test_clock_latency_on_synthetic_lock(tmp_path):
     result = clock.clock_latency(sim, 16)
     assert result["latency"] == pytest.approx(300 * PS, abs=1 * PS)
     assert result["latency_ui"] == pytest.approx(0.375, abs=2e-3)
+    assert result["ring_latency_ui"] == pytest.approx(0.125, abs=2e-3)
+
+
+def test_ring_latency_is_its_own_edge_not_the_clock(tmp_path):
+    sim = FakeSim(tmp_path, lock_waves(300 * PS, ring=500 * PS))
+    result = clock.clock_latency(sim, 16)
+    assert result["ring_latency_ui"] == pytest.approx(0.625, abs=2e-3)
+    assert result["latency_ui"] == pytest.approx(0.375, abs=2e-3)
+
+
+def test_clock_latency_needs_the_ring(tmp_path):
+    waves = lock_waves(300 * PS)
+    del waves["v(p4)"]
+    with pytest.raises(SimError, match="p4"):
+        clock.clock_latency(FakeSim(tmp_path, waves), 16)
 
 
 def test_clock_latency_wraps_past_the_next_crossing(tmp_path):

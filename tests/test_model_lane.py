@@ -419,7 +419,9 @@ def test_command_prints_figures(monkeypatch, capsys):
         assert math.isfinite(value), name
 
     # table figures of the example
-    assert figures["latency_fit_ui"] == pytest.approx(0.69, abs=1e-6)
+    assert figures["sample_after_ring_ui"] == pytest.approx(0.69, abs=1e-6)
+    assert figures["ring_1010_phase_ui"] == pytest.approx(0.75, abs=1e-6)
+    assert figures["ring_1010_phase_error_ui"] == pytest.approx(0.0, abs=1e-6)
     for name, value in (("lock_narrow_low_pct", 4.0), ("lock_narrow_high_pct", 4.0),
                         ("lock_wide_low_pct", 10.0), ("lock_wide_high_pct", 10.0),
                         ("lock_narrow_prbs7_low_pct", 1.875), ("lock_narrow_prbs7_high_pct", 1.875),

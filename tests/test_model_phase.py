@@ -287,6 +287,7 @@ def test_case_settles_at_three_quarters_and_fits_its_latency():
     assert lane.settled_phase(p, "wide") == pytest.approx(0.75, abs=1e-6)
     assert lane.latency(p) == pytest.approx(0.69, abs=1e-6)
     assert lane.latency(params(clock_latency_ui=0.1)) == pytest.approx(0.35, abs=1e-6)
+    assert lane.latency(params(ring_latency_ui=0.25)) == pytest.approx(0.19, abs=1e-6)
 
 
 def test_idle_shift_of_each_mode_moves_its_settled_phase():
@@ -297,7 +298,8 @@ def test_idle_shift_of_each_mode_moves_its_settled_phase():
         wide = adler(1 / (1 + shift[1] / 100) - 1, 0.10)
         assert lane.settled_phase(p, "narrow") == pytest.approx(narrow, abs=1e-4)
         assert lane.settled_phase(p, "wide") == pytest.approx(wide, abs=1e-4)
-        assert lane.latency(p) == pytest.approx((0.44 - narrow) % 1, abs=1e-4)
+        # L is the measured clock after the measured ring, whatever the table gives
+        assert lane.latency(p) == pytest.approx((0.44 - 0.75) % 1, abs=1e-9)
 
 
 @pytest.mark.parametrize("delays, settled", [
@@ -681,7 +683,7 @@ def block():
         "phase":               {"narrow": bench_result(0.005, 630e6),
                                 "wide":   bench_result(0.01, 612.5e6)},
         "spacing":             {"frequency": 625e6},
-        "latency":             {"latency_ui": 0.47},
+        "latency":             {"latency_ui": 0.47, "ring_latency_ui": 0.2},
         "latency_per_volt_ui": 0.12,
         "ctle":                {"fhz": [1e6, 1e8, 1e9], "gain": [0.0, 1.0, 10.0]},
         "slicer_offset_mv":    1.5,
@@ -695,6 +697,7 @@ def test_block_runs_make_a_parameter_file(tmp_path):
     assert (p.corner, p.vdd) == ("ss", 1.62)
     assert p.idle_shift_pct == pytest.approx((0.8, -2.0))
     assert p.clock_latency_ui == 0.47 and p.latency_per_volt_ui == 0.12
+    assert p.ring_latency_ui == 0.2
     assert p.slicer_offset_nominal_mv == 1.5
     assert p.slicer_offset_mv == modelrun.SLICER_OFFSET_MV
     assert p.pushing_pct_per_100mv == -0.6

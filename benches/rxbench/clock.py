@@ -414,7 +414,7 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
             "set wr_singlescale",
             "set wr_vecnames",
             "linearize",
-            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0) v(a) v(b) v(p3) v(p7)",
+            f"wrdata {name}.dat v(vdd) v(dp) v(dn) v(ck0) v(a) v(b) v(p3) v(p7) v(p0) v(p4)",
             "quit",
             ".endc",
         ])
@@ -438,9 +438,15 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
     if np.ptp(delays) > LOCK_DRIFT * bit_time:
         raise ClockError(f"ring not locked: latency moves by {np.ptp(delays) / bit_time:.3f} UI "
                          f"over the window")
+    try:
+        ring = crossings(table["time"], table["v(p0)"] - table["v(p4)"], 0.0, "rise")
+    except KeyError:
+        raise SimError("waveform table has no v(p0) or v(p4)") from None
+    ring_delays = latencies(data[data >= start - 2 * bit_time], ring[ring >= start])
     return {
         "latency": float(np.mean(delays)),
         "latency_ui": float(np.mean(delays) / bit_time),
+        "ring_latency_ui": float(np.mean(ring_delays) / bit_time),
         "latency_spread": float(np.ptp(delays)),
         "frequency": 1 / period,
         "slicer_loads": slicers,

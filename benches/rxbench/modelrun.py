@@ -67,6 +67,7 @@ def params(corner, vdd, block, runs):
         "idle_shift_pct": [100.0 * (block["phase"][mode]["idle_hz"] / free - 1)
                            for mode in ("narrow", "wide")],
         "clock_latency_ui": float(block["latency"]["latency_ui"]),
+        "ring_latency_ui": float(block["latency"]["ring_latency_ui"]),
         "latency_per_volt_ui": float(block["latency_per_volt_ui"]),
         "ctle_frequency_hz": [float(value) for value in block["ctle"]["fhz"]],
         "ctle_gain_db": [float(value) for value in block["ctle"]["gain"]],
