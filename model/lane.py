@@ -174,9 +174,11 @@ def simulate(params, bits, data_rate_hz, ring_hz, mode, seed=1, ripple=True, noi
         # samples
         span = np.arange(start, stop)
         centre = latency(params) + phases[start:stop] + delay[start:stop]
-        for column, position in enumerate(SAMPLE_OFFSETS):
-            offsets[start:stop, column] = centre + position
-            slicer[start:stop, column] = 1e3 * record.sample(span, centre + position)
+        outer = np.asarray(params.sample_offsets_ui)[span % 2]
+        for column in range(3):
+            position = centre + (outer[:, column // 2] if column != 1 else 0.0)
+            offsets[start:stop, column] = position
+            slicer[start:stop, column] = 1e3 * record.sample(span, position)
         index = span + np.floor(centre).astype(int)
         sampled[start:stop] = np.where((index >= 0) & (index < count), index, -1)
         decisions[start:stop] = _decide(params, slicer[start:stop], generator, noise, offset)

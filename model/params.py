@@ -56,6 +56,18 @@ def _pair(key, value):
     return first, second
 
 
+def _offsets(value):
+    """((early, late) of the even bits, (early, late) of the odd bits), in UI."""
+    if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__") or len(value) != 2:
+        raise ParamsError("sample_offsets_ui needs an (early, late) pair for even and odd bits")
+    pairs = tuple(tuple(_numbers(f"sample_offsets_ui[{index}]", pair, 2))
+                  for index, pair in enumerate(value))
+    if any(not -0.5 < early < 0 < late < 0.5 for early, late in pairs):
+        raise ParamsError(f"sample_offsets_ui must put early before and late after the centre "
+                          f"within half a UI, not {value!r}")
+    return pairs
+
+
 def _table(key, rows):
     if isinstance(rows, (str, bytes)) or not hasattr(rows, "__iter__") or len(rows) != len(RUNS):
         raise ParamsError(f"{key} needs one row for each of the runs {list(RUNS)}")
@@ -100,6 +112,7 @@ class Params:
     clock_latency_ui: float           # centre clock after the data crossing, 1010 at zero detuning
     ring_latency_ui: float            # the ring's rising edge after the crossing in the same run
     latency_per_volt_ui: float        # change of that latency per volt of supply
+    sample_offsets_ui: tuple          # early and late clock from the centre, even and odd bits
     ctle_frequency_hz: tuple          # CTLE AC sweep
     ctle_gain_db: tuple
     slicer_offset_mv: float           # assumed, the mismatch limit, for the BER estimate
@@ -113,7 +126,7 @@ class Params:
 
     REQUIRED = ("ring_frequencies_hz", "trim_step_pct", "pushing_pct_per_100mv", "phase_narrow",
                 "phase_wide", "idle_shift_pct", "clock_latency_ui", "ring_latency_ui",
-                "latency_per_volt_ui",
+                "latency_per_volt_ui", "sample_offsets_ui",
                 "ctle_frequency_hz", "ctle_gain_db", "slicer_offset_mv", "slicer_noise_mv",
                 "slicer_offset_nominal_mv", "vdd", "corner")
     OPTIONAL = ("ripple_mvpp", "supply_noise_mv", "clock_jitter_ui")
@@ -175,6 +188,7 @@ class Params:
             clock_latency_ui=latency,
             ring_latency_ui=ring_latency,
             latency_per_volt_ui=_number("latency_per_volt_ui", data["latency_per_volt_ui"]),
+            sample_offsets_ui=_offsets(data["sample_offsets_ui"]),
             ctle_frequency_hz=tuple(frequency),
             ctle_gain_db=tuple(gain),
             slicer_offset_mv=_number("slicer_offset_mv", data["slicer_offset_mv"]),

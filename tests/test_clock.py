@@ -301,6 +301,14 @@ def free_waves(offsets, period=PERIOD, duty=0.5, ring_lead=140 * PS):
     return waves
 
 
+def test_outer_clocks_are_read_against_their_own_centre(tmp_path):
+    # ck1 late by 10 ps and ck3 early by 20 ps: even late and odd early move, by those amounts
+    sim = FakeSim(tmp_path, free_waves({1: 10 * PS, 3: -20 * PS}))
+    result = clock.phase_spacing(sim, 16)
+    assert result["outer_offsets_ui"][0] == pytest.approx((-0.25, 0.25 + 10 / 800), abs=2e-3)
+    assert result["outer_offsets_ui"][1] == pytest.approx((-0.25 - 20 / 800, 0.25), abs=2e-3)
+
+
 def test_phase_spacing_on_synthetic_clocks(tmp_path):
     sim = FakeSim(tmp_path, free_waves({6: -20 * PS}, duty=0.45))
     result = clock.phase_spacing(sim, 16)
@@ -311,6 +319,8 @@ def test_phase_spacing_on_synthetic_clocks(tmp_path):
     assert result["current"] == pytest.approx(1.5e-3)
     assert result["idle_injection"] is True
     assert result["path_delay"] == pytest.approx(140 * PS, abs=0.5 * PS)
+    assert result["outer_offsets_ui"][0] == pytest.approx((-0.25, 0.25), abs=2e-3)
+    assert result["outer_offsets_ui"][1] == pytest.approx((-0.25, 0.25), abs=2e-3)
     assert "pulse_gen" in sim.bodies[0] and "Vcode4 code4 0 {1*vdd}" in sim.bodies[0]
     assert "v(p0) v(p4)" in sim.bodies[0].split("wrdata")[1].splitlines()[0]
     assert "alterparam" not in sim.bodies[0]

@@ -682,7 +682,8 @@ def block():
         "pushing":             -0.6,
         "phase":               {"narrow": bench_result(0.005, 630e6),
                                 "wide":   bench_result(0.01, 612.5e6)},
-        "spacing":             {"frequency": 625e6},
+        "spacing":             {"frequency": 625e6,
+                                "outer_offsets_ui": [(-0.26, 0.24), (-0.23, 0.255)]},
         "latency":             {"latency_ui": 0.47, "ring_latency_ui": 0.2},
         "latency_per_volt_ui": 0.12,
         "ctle":                {"fhz": [1e6, 1e8, 1e9], "gain": [0.0, 1.0, 10.0]},
@@ -698,6 +699,7 @@ def test_block_runs_make_a_parameter_file(tmp_path):
     assert p.idle_shift_pct == pytest.approx((0.8, -2.0))
     assert p.clock_latency_ui == 0.47 and p.latency_per_volt_ui == 0.12
     assert p.ring_latency_ui == 0.2
+    assert p.sample_offsets_ui == ((-0.26, 0.24), (-0.23, 0.255))
     assert p.slicer_offset_nominal_mv == 1.5
     assert p.slicer_offset_mv == modelrun.SLICER_OFFSET_MV
     assert p.pushing_pct_per_100mv == -0.6

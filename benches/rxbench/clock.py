@@ -340,7 +340,26 @@ def phase_spacing(sim, code, trim=0, idle_injection=None, stop=FREE_STOP, window
         "slicer_loads": slicers,
         "idle_injection": bool(idle_injection),
         "path_delay": path_delay(ring, rises[0]),
+        "outer_offsets_ui": [outer_offsets(rises[centre], rises[early], rises[late], period / 2)
+                             for centre, early, late in ((0, 7, 1), (4, 3, 5))],
     }
+
+
+def outer_offsets(centre, early, late, ui):
+    """Mean (early, late) clock edge from each centre edge, in UI."""
+    centre = _times(centre, "centre clock edges")
+    result = []
+    for edges, name in ((early, "early"), (late, "late")):
+        edges = _times(edges, f"{name} clock edges")
+        if edges.size == 0 or centre.size == 0:
+            raise ClockError(f"no {name} or centre clock edge")
+        nearest = edges[np.argmin(np.abs(edges[None, :] - centre[:, None]), axis=1)]
+        # a window's first or last edge may pair across a period (two UI)
+        offsets = ((nearest - centre) / ui + 1.0) % 2.0 - 1.0
+        if np.any(np.abs(offsets) > 0.5):
+            raise ClockError(f"the {name} clock sits {np.max(np.abs(offsets)):.2f} UI from the centre")
+        result.append(float(np.mean(offsets)))
+    return tuple(result)
 
 
 def supply_lines(supply):

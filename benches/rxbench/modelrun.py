@@ -69,6 +69,8 @@ def params(corner, vdd, block, runs):
         "clock_latency_ui": float(block["latency"]["latency_ui"]),
         "ring_latency_ui": float(block["latency"]["ring_latency_ui"]),
         "latency_per_volt_ui": float(block["latency_per_volt_ui"]),
+        "sample_offsets_ui": [[float(value) for value in pair]
+                              for pair in block["spacing"]["outer_offsets_ui"]],
         "ctle_frequency_hz": [float(value) for value in block["ctle"]["fhz"]],
         "ctle_gain_db": [float(value) for value in block["ctle"]["gain"]],
         "slicer_offset_mv": SLICER_OFFSET_MV,
