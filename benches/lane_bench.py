@@ -137,7 +137,8 @@ def model_bench(sim, vdd):
     # model and training on this corner's one parameter file
     emit("trim_step_pct", block["trim_step_pct"])
     params_path = corner_params(sim, vdd, block)
-    figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png")
+    figures = modelrun.model_figures(params_path, sim.workdir, bathtub=sim.workdir / "bathtub.png",
+                                     phase_plot=sim.workdir / "phase_response.png")
     for name, value in figures.items():
         if name.startswith(("lock_narrow_prbs7", "lock_narrow_", "lock_wide_", "prbs7_phase_")):
             continue

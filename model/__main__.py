@@ -15,6 +15,7 @@ def main(argv=None):
     run.add_argument("--params", required=True, help="parameter file (JSON)")
     run.add_argument("--seed", type=int, default=1)
     run.add_argument("--bathtub", help="also write the bathtub plot to this PNG")
+    run.add_argument("--phase-plot", help="also write the phase-response plot to this PNG")
     plot = commands.add_parser("training", help="plot a training trace")
     plot.add_argument("csv")
     plot.add_argument("png")
@@ -28,6 +29,9 @@ def main(argv=None):
             if args.bathtub:
                 from .plots import bathtub
                 bathtub(params, args.bathtub, seed=args.seed)
+            if args.phase_plot:
+                from .plots import phase_response
+                phase_response(params, args.phase_plot)
         else:
             from .plots import training_trace
             training_trace(args.csv, args.png)

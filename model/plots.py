@@ -69,6 +69,35 @@ def bathtub(params, path, seed=1):
 
 
 # ----------------------------------------------------------------------------
+# Phase response
+# ----------------------------------------------------------------------------
+def phase_response(params, path, runs=(1, 7), points=200):
+    """P against the ring's phase for each mode, edge polarity and the runs given."""
+    phase = np.linspace(0.0, 2.0, points)
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=90, sharey=True)
+    for axis, mode in zip(axes, ("narrow", "wide")):
+        response = params.response(mode)
+        for rising, colour in ((True, "tab:red"), (False, "tab:blue")):
+            for run, style in zip(runs, ("-", "--")):
+                values = [response.pull(value, run, rising) for value in phase]
+                axis.plot(phase, values, color=colour, ls=style,
+                          label=f"{'rising' if rising else 'falling'}, run {run}{'+' if run == 7 else ''}")
+        axis.axhline(0, color="grey", lw=0.6)
+        axis.set_title(f"{mode}", fontsize=9)
+        axis.set_xlabel("ring edge after the pulse's arrival (UI)")
+        axis.set_xlim(0, 2)
+        axis.grid(True, alpha=0.4)
+    axes[0].set_ylabel("ring edges later by (UI)")
+    axes[1].legend(loc="best", fontsize=7)
+    figure.suptitle(f"Phase response per pulse, extracted ring, DAC and pulse generator, "
+                    f"{params.corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return Path(path)
+
+
+# ----------------------------------------------------------------------------
 # Training trace
 # ----------------------------------------------------------------------------
 def read_trace(csv_path):

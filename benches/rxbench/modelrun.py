@@ -108,10 +108,12 @@ def _run(command, source, workdir, timeout):
     return parse_figures(result.stdout, source)
 
 
-def model_figures(params_path, workdir, bathtub=None, timeout=1800):
+def model_figures(params_path, workdir, bathtub=None, phase_plot=None, timeout=1800):
     command = [sys.executable, "-m", "model", "figures", "--params", str(params_path)]
     if bathtub:
         command += ["--bathtub", str(bathtub)]
+    if phase_plot:
+        command += ["--phase-plot", str(phase_plot)]
     return _run(command, "model", workdir, timeout)
 
 
