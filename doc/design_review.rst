@@ -590,8 +590,9 @@ on the clock path and the model.
 ===================================================
 
 The plan's changes for E1 to E16 were read against the specification once more, with cases worked
-by hand and two short DC decks (a kit LVT PMOS load alone, and 50 uA into res_high_po). None of
-these fixes is built yet.
+by hand and two short DC decks (a kit LVT PMOS load alone, and 50 uA into res_high_po). F1, F2
+and F5 are built with the triode-load clock path, and their rows below are written from the model
+bench of commit 437d3f2 (run R1 of the datasheet); F3 belongs to the training work and is open.
 
 .. list-table::
    :header-rows: 1
@@ -609,11 +610,11 @@ these fixes is built yet.
        1.75 with the junction capacitance, against 1.42 that a DAC with a 1.6 % first step covers
        between codes 2 and 29. A span check on the crossed extremes (1.20) would have passed.
      - high
-     - Open. The span is budgeted from the locked ss corner to the locked ff corner and the
-       crossed corners, with a swing reference that does not follow the resistor or a range that
-       CAL sets.
-     - Open. A one-stage bench with the spread figure, and range_spare_codes of the drawn block's
-       configuration at every corner.
+     - The triode-load stage holds its swing with the replica loop of swing_bias, and the DAC was
+       re-stepped for its slope (design notes 42 and 45).
+     - Row dac_spare_codes, met with codes 16, 26 and 6 at tt, ss and ff, and the drawn block's
+       spare codes 15, 4 and 7 (spare_codes of its configuration, run R3 of the datasheet). At
+       sf, -40 C, 1.71 V no code reaches 625 MHz (pending row crossed_sf_cold, make crossed).
    * - F2
      - A triode load holds its swing only at the replica's current, and wide mode as planned moves
        the idle split. With a 9-unit replica and a 6-unit step the idle tails are 12 and 6 units,
@@ -622,10 +623,10 @@ these fixes is built yet.
        current, so tail injection would lose most of its effect (from the stage's time constant,
        not simulated).
      - high
-     - Open. The stage is chosen on a one-stage bench that prints the tail margin, the delay's
-       sensitivity to its own tail current and the span, and the extra wide step is added to both
-       idle tails equally.
-     - Open. That bench at ss, 105 C and ss, -40 C, and the lock-range rows.
+     - The stage was chosen on the one-stage bench (make stage, design note 45), and the wide
+       step is added to both injected tails equally (design note 44).
+     - Rows tail_saturation_margin (least margin 365, 267 and 458 mV), lock_range_wide and
+       lock_wide_to_narrow (2.25, 2.33 and 2.2), met at tt, ss and ff on the model bench.
    * - F3
      - Lock judged in wide injection cannot see the calibration residual. CAL may leave 0.88 % and
        0.3 % of shift, which in wide mode (PRBS7 range of at least 3.75 % at ss) is 0.05 UI,
@@ -650,5 +651,7 @@ these fixes is built yet.
        output sits at 1.2 to 1.26 V at ss, about 0.25 V under a 1.5 V stage crossing, so the
        limiter's tail drops to 0.30 to 0.36 V against 0.40 V.
      - medium
-     - Open. A level shift into edge_det, with the limiter's tail margin printed beside the ring's.
-     - Open. The saturation-margin row of the model bench.
+     - No level shift was needed: the triode-load stage leaves the limiter's tail 0.4 V or more
+       at the CTLE's output common mode (design note 47).
+     - Row tail_saturation_margin, where the limiter's first stage sets the least margin (365,
+       267 and 458 mV at tt, ss and ff).

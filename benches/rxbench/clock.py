@@ -461,11 +461,13 @@ def clock_latency(sim, code, trim=0, wide=0, stop=LOCK_STOP, window=LOCK_WINDOW,
         ring = crossings(table["time"], table["v(p0)"] - table["v(p4)"], 0.0, "rise")
     except KeyError:
         raise SimError("waveform table has no v(p0) or v(p4)") from None
-    ring_delays = latencies(data[data >= start - 2 * bit_time], ring[ring >= start])
+    # the ring's edge sits near a crossing, so its delay is averaged on the circle
+    ring_delays = latencies(data[data >= start - 2 * bit_time], ring[ring >= start]) / bit_time
+    ring_latency = float(np.angle(np.mean(np.exp(2j * np.pi * ring_delays))) / (2 * np.pi)) % 1.0
     return {
         "latency": float(np.mean(delays)),
         "latency_ui": float(np.mean(delays) / bit_time),
-        "ring_latency_ui": float(np.mean(ring_delays) / bit_time),
+        "ring_latency_ui": ring_latency,
         "latency_spread": float(np.ptp(delays)),
         "frequency": 1 / period,
         "slicer_loads": slicers,
