@@ -44,6 +44,11 @@ def residual_condition(sign):
     return RATE * (1 + sign * PPM_OFFSET), RING * (1 - sign * RESIDUAL)
 
 
+def wrapped(difference):
+    """Magnitude of a phase difference modulo one UI."""
+    return abs((difference + 0.5) % 1.0 - 0.5)
+
+
 def smaller_side(low_pct, high_pct):
     """+1 when the high side of a range is the smaller one, else -1."""
     return 1 if abs(high_pct) <= abs(low_pct) else -1
@@ -230,7 +235,10 @@ def figures(params, seed=1):
     figures["sample_after_ring_ui"] = lane.latency(params)
     settled = lane.settled_phase(params)
     figures["ring_1010_phase_ui"] = settled
-    figures["ring_1010_phase_error_ui"] = abs((settled - params.ring_latency_ui + 0.5) % 1.0 - 0.5)
+    figures["ring_1010_phase_error_ui"] = wrapped(settled - params.ring_latency_ui)
+    figures["centre_1010_ui"] = (settled + lane.latency(params)) % 1.0
+    figures["centre_1010_error_ui"] = wrapped(settled + lane.latency(params)
+                                              - params.clock_latency_ui)
 
     # lock ranges of the table, searched as on transistors
     ranges = {}

@@ -266,15 +266,16 @@ def settled_phase(params, mode="narrow", bits=FIT_BITS, tail=FIT_TAIL):
 
 
 def latency(params):
-    """L, the centre sample after the ring's rising edge, from 1010 at zero detuning.
+    """L, the centre sample after the ring's rising edge: the clock path's delay.
 
-    The centre-clock run measures both the clock and the ring against the
-    data crossings, so L is their difference. The model's own ring phase on
-    1010 (settled_phase) is a check on the table, and its error is printed
-    beside it, since fitting L to it would carry that error into every
-    sample.
+    It is the delay from the ring to ck0 with the ring running free. Under
+    1010 injection the same path reads a little shorter (clock_latency_ui
+    less ring_latency_ui), because the pulses bend the ring's edges; in the
+    lane, with its sparser PRBS pulses, it reads as free running (design
+    note 48). The model's centre on 1010, settled_phase plus L, is printed
+    against the measured clock_latency_ui as a check.
     """
-    return (params.clock_latency_ui - params.ring_latency_ui) % 1.0
+    return params.ring_to_clock_ui
 
 
 class DriftLoop:

@@ -56,6 +56,13 @@ def _pair(key, value):
     return first, second
 
 
+def _fraction(key, value):
+    value = _number(key, value)
+    if not 0 <= value < 1:
+        raise ParamsError(f"{key} must lie in [0, 1), not {value!r}")
+    return value
+
+
 def _offsets(value):
     """((early, late) of the even bits, (early, late) of the odd bits), in UI."""
     if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__") or len(value) != 2:
@@ -111,7 +118,8 @@ class Params:
     idle_shift_pct: tuple             # idle ring with inj_en high against inj_en low (narrow, wide)
     clock_latency_ui: float           # centre clock after the data crossing, 1010 at zero detuning
     ring_latency_ui: float            # the ring's rising edge after the crossing in the same run
-    latency_per_volt_ui: float        # change of that latency per volt of supply
+    ring_to_clock_ui: float           # centre clock after the ring's rising edge, ring running free
+    latency_per_volt_ui: float        # change of that delay per volt of supply
     sample_offsets_ui: tuple          # early and late clock from the centre, even and odd bits
     ctle_frequency_hz: tuple          # CTLE AC sweep
     ctle_gain_db: tuple
@@ -126,7 +134,7 @@ class Params:
 
     REQUIRED = ("ring_frequencies_hz", "trim_step_pct", "pushing_pct_per_100mv", "phase_narrow",
                 "phase_wide", "idle_shift_pct", "clock_latency_ui", "ring_latency_ui",
-                "latency_per_volt_ui", "sample_offsets_ui",
+                "ring_to_clock_ui", "latency_per_volt_ui", "sample_offsets_ui",
                 "ctle_frequency_hz", "ctle_gain_db", "slicer_offset_mv", "slicer_noise_mv",
                 "slicer_offset_nominal_mv", "vdd", "corner")
     OPTIONAL = ("ripple_mvpp", "supply_noise_mv", "clock_jitter_ui")
@@ -187,6 +195,7 @@ class Params:
             idle_shift_pct=shift,
             clock_latency_ui=latency,
             ring_latency_ui=ring_latency,
+            ring_to_clock_ui=_fraction("ring_to_clock_ui", data["ring_to_clock_ui"]),
             latency_per_volt_ui=_number("latency_per_volt_ui", data["latency_per_volt_ui"]),
             sample_offsets_ui=_offsets(data["sample_offsets_ui"]),
             ctle_frequency_hz=tuple(frequency),

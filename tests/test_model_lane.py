@@ -32,6 +32,11 @@ def params(**changes):
     return Params.from_dict(data)
 
 
+def centred(latency, **changes):
+    """The example with its centre sample latency UI after the crossings on 1010."""
+    return params(clock_latency_ui=latency, ring_to_clock_ui=(latency - 0.75) % 1.0, **changes)
+
+
 def cosine_mode(strength, delay=0.5):
     """One mode whose every table is strength cos(2 pi u), as in the example."""
     rows = [list(strength * np.cos(2 * np.pi * GRID))] * 4
@@ -169,7 +174,7 @@ def test_rail_moves_the_sample_by_the_latency_per_volt():
 
 @pytest.mark.parametrize("latency", [0.44, 0.2])
 def test_centre_sample_sits_at_the_measured_latency_on_1010(latency):
-    result = clean(params(clock_latency_ui=latency), patterns.clock_pattern(400), 0.0)
+    result = clean(centred(latency), patterns.clock_pattern(400), 0.0)
     assert result.offsets_ui[100:, 1] % 1 == pytest.approx(np.full(300, latency), abs=1e-6)
 
 
@@ -288,7 +293,7 @@ def test_drift_loop_rejects_bad_settings():
 # Samples, vote and flags
 # ----------------------------------------------------------------------------
 def test_early_clock_sets_early_flags_only():
-    p = params(clock_latency_ui=0.05)
+    p = centred(0.05)
     result = quiet(p, patterns.prbs7(1270), 0.0, phase0=lane.settled_phase(p) - 1.0,
                    offset_mv=0.0)
     early, late = result.word_flags()
@@ -297,7 +302,7 @@ def test_early_clock_sets_early_flags_only():
 
 
 def test_late_clock_sets_late_flags_only():
-    p = params(clock_latency_ui=0.9)
+    p = centred(0.9)
     result = quiet(p, patterns.prbs7(1270), 0.0, phase0=lane.settled_phase(p) - 1.0)
     early, late = result.word_flags()
     assert late[20:].mean() > 0.5
@@ -357,7 +362,7 @@ def test_clean_eye_margin_is_its_level(monkeypatch):
 
 def test_clock_on_the_crossing_closes_the_margin(monkeypatch):
     monkeypatch.setattr(lane, "pulse", lambda *args: trapezoid())
-    p = params(clock_latency_ui=0.0)
+    p = centred(0.0)
     bits = patterns.prbs7(400)
     value = margin.sampling_margin(p, bits, 1.25e9, RING, "narrow", ripple=False, noise=False)
     assert value < 10.0

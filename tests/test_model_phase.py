@@ -52,6 +52,11 @@ def params(narrow=None, wide=None, **changes):
     return Params.from_dict(data)
 
 
+def centred(latency, **changes):
+    """The example with its centre sample latency UI after the crossings on 1010."""
+    return params(clock_latency_ui=latency, ring_to_clock_ui=(latency - 0.75) % 1.0, **changes)
+
+
 def adler(detuning, strength):
     """Settled phase on 1010 of a one-UI cosine table, delays 0.5 UI, clean edges."""
     return 0.75 + math.asin(detuning / strength) / (2 * math.pi)
@@ -286,8 +291,10 @@ def test_case_settles_at_three_quarters_and_fits_its_latency():
     assert lane.settled_phase(p) == pytest.approx(0.75, abs=1e-6)
     assert lane.settled_phase(p, "wide") == pytest.approx(0.75, abs=1e-6)
     assert lane.latency(p) == pytest.approx(0.69, abs=1e-6)
-    assert lane.latency(params(clock_latency_ui=0.1)) == pytest.approx(0.35, abs=1e-6)
-    assert lane.latency(params(ring_latency_ui=0.25)) == pytest.approx(0.19, abs=1e-6)
+    assert lane.latency(centred(0.1)) == pytest.approx(0.35, abs=1e-6)
+    # the measured 1010 figures are checks, the free ring's delay is L
+    assert lane.latency(params(ring_latency_ui=0.25)) == pytest.approx(0.69, abs=1e-6)
+    assert lane.latency(params(ring_to_clock_ui=0.52)) == pytest.approx(0.52, abs=1e-6)
 
 
 def test_idle_shift_of_each_mode_moves_its_settled_phase():
@@ -298,8 +305,8 @@ def test_idle_shift_of_each_mode_moves_its_settled_phase():
         wide = adler(1 / (1 + shift[1] / 100) - 1, 0.10)
         assert lane.settled_phase(p, "narrow") == pytest.approx(narrow, abs=1e-4)
         assert lane.settled_phase(p, "wide") == pytest.approx(wide, abs=1e-4)
-        # L is the measured clock after the measured ring, whatever the table gives
-        assert lane.latency(p) == pytest.approx((0.44 - 0.75) % 1, abs=1e-9)
+        # L is the free ring's measured delay to the clock, whatever the table gives
+        assert lane.latency(p) == pytest.approx(0.69, abs=1e-9)
 
 
 @pytest.mark.parametrize("delays, settled", [
@@ -571,21 +578,21 @@ def lane_record(**changes):
 @pytest.mark.parametrize("latency", [0.44, 0.30])
 def test_replay_centres_at_the_measured_latency(latency):
     # zero detuning from the settled phase: the centre sample stays at clock_latency_ui
-    figures = replay.replay(params(clock_latency_ui=latency), lane_record())
+    figures = replay.replay(centred(latency), lane_record())
     assert figures["centre_phase_ui"] == pytest.approx(latency, abs=0.005)
     assert figures["flagged_words"] == 0 and figures["slips"] == 0
     assert figures["sampling_margin_mv"] > 100
 
 
 def test_replay_flags_every_word_of_an_early_clock():
-    figures = replay.replay(params(clock_latency_ui=0.05), lane_record())
+    figures = replay.replay(centred(0.05), lane_record())
     assert figures["flagged_words"] == 40
     assert figures["early_margin_mv"] < -100 < figures["late_margin_mv"]
 
 
 def test_replay_slicers_take_the_nominal_offset():
     # an offset above every input makes all three decisions alike, so nothing is flagged
-    figures = replay.replay(params(clock_latency_ui=0.05, slicer_offset_nominal_mv=1e4),
+    figures = replay.replay(centred(0.05, slicer_offset_nominal_mv=1e4),
                             lane_record())
     assert figures["flagged_words"] == 0
 
@@ -682,7 +689,7 @@ def block():
         "pushing":             -0.6,
         "phase":               {"narrow": bench_result(0.005, 630e6),
                                 "wide":   bench_result(0.01, 612.5e6)},
-        "spacing":             {"frequency": 625e6,
+        "spacing":             {"frequency": 625e6, "path_delay": 0.4e-9,
                                 "outer_offsets_ui": [(-0.26, 0.24), (-0.23, 0.255)]},
         "latency":             {"latency_ui": 0.47, "ring_latency_ui": 0.2},
         "latency_per_volt_ui": 0.12,
@@ -699,6 +706,7 @@ def test_block_runs_make_a_parameter_file(tmp_path):
     assert p.idle_shift_pct == pytest.approx((0.8, -2.0))
     assert p.clock_latency_ui == 0.47 and p.latency_per_volt_ui == 0.12
     assert p.ring_latency_ui == 0.2
+    assert p.ring_to_clock_ui == pytest.approx(0.5)
     assert p.sample_offsets_ui == ((-0.26, 0.24), (-0.23, 0.255))
     assert p.slicer_offset_nominal_mv == 1.5
     assert p.slicer_offset_mv == modelrun.SLICER_OFFSET_MV

@@ -68,6 +68,8 @@ def params(corner, vdd, block, runs):
                            for mode in ("narrow", "wide")],
         "clock_latency_ui": float(block["latency"]["latency_ui"]),
         "ring_latency_ui": float(block["latency"]["ring_latency_ui"]),
+        "ring_to_clock_ui": float(block["spacing"]["path_delay"] * 2 * block["spacing"]["frequency"])
+        % 1.0,
         "latency_per_volt_ui": float(block["latency_per_volt_ui"]),
         "sample_offsets_ui": [[float(value) for value in pair]
                               for pair in block["spacing"]["outer_offsets_ui"]],
