@@ -383,6 +383,25 @@ def blocks_bench(sim, vdd):
     shift_figures(sim, code)
 
 
+def phase_figures(results):
+    """The phase response of both modes, summarised."""
+    for mode, result in results.items():
+        for run in phase.RUNS:
+            for rising, edge in ((True, "rise"), (False, "fall")):
+                values = result["table"][(run, rising)]
+                label = f"phase_{mode}_r{run}_{edge}"
+                emit(f"{label}_max_ui", float(values.max()))
+                emit(f"{label}_min_ui", float(values.min()))
+                emit(f"{label}_mean_ui", float(values.mean()))
+                emit(f"{label}_fit_rms_ui", result["rms"][(run, rising)])
+            emit(f"edge_delay_{mode}_r{run}_ui", result["delay"][run])
+            emit(f"pulse_width_{mode}_r{run}_ui", result["width"][run])
+        emit(f"phase_{mode}_idle_mhz", result["idle_hz"] / 1e6)
+        emit(f"phase_{mode}_background_ui", result["background_ui"])
+        emit(f"phase_{mode}_aim_error_ui", result["aim_error_ui"])
+        emit(f"phase_{mode}_fit_residual_ui", result["fit_residual_ui"])
+
+
 def probe_bench(sim, vdd, code):
     emit("frequency_hz", lane.probe_frequency(sim, vdd, code))
 

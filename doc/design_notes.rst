@@ -2089,3 +2089,88 @@ its drain (commit of this paragraph, with tests). With all four ring tails judge
 margin is unchanged, since the limiter's first stage sets it: the injected tails keep 692, 501 and
 874 mV and the plain ones 642, 453 and 823 mV at tt, ss and ff (headroom bench at codes 16, 26 and
 6 on a scratch configuration with the drawn block extracted, not kept).
+
+48. The model on a measured phase response
+==========================================
+
+The model's ring was pulled by K sin 2 pi (x - c) at each transition, with K each side's 1010
+lock range. It therefore held 2.54 and 2.78 % of PRBS7 at tt where the transistors hold 1.875 and
+1.25 %, it had no pulse-density shift, and in the detuned lane it put the centre clock at its 1010
+centre while ck0 sat 0.63 UI after the crossings, so margin_agreement missed by 61.5, 21.7 and
+61.2 % (design review section 8, G1 to G4). The model now steps the ring by a measured phase
+response per pulse, and every model figure of a corner reads one parameter file written from
+that corner's block runs. Figures below come from the extracted ring, DAC and pulse generator
+with every other cell from its schematic, each with its run.
+
+The phase-response bench (benches/rxbench/phase.py) drives edge_det, pulse_gen, the ring and
+clkbuf from the bias block as the lane has them, with the slicers' input capacitance on the
+clocks. The ring runs idle with inj_en high and meets groups of data edges: a lone edge after a
+long run, or a pair 1, 2 or 4 bits apart. Between groups the ring runs quiet for 1.5 periods or
+more, from 2.5 periods after the group's last edge, and its edges there fit one half period for
+the whole deck and one phase offset for each stretch (within 0.01 UI). A group's shift is the
+step of that offset; the phase a pulse meets is where the ring's rising edge lies after the
+pulse's arrival at pulse_gen, the a pair's crossing; a pair's second edge is charged the pair's
+shift less the lone response at its first edge. The first deck spreads 40 groups over the ring's
+phase by a golden-ratio delay; a periodic schedule locked the ring to itself and met it at four
+phases only. Five short decks of 8 groups then aim their edges at even phases from the fits so
+far; one long aimed deck ran 0.2 to 0.4 UI off its targets at tt as the prediction's error ran
+on, so each aimed deck restarts the ring.
+
+The bench found two things the Adler model had no place for, at tt (working-tree runs of the
+bench before commit eda1fab). Rising and falling data edges pull the ring unequally: a lone
+rising edge in narrow injection moves it by +0.078 to -0.109 UI with its phase and a falling
+edge by +0.014 to -0.054 UI, so the table has a row for each polarity. The ring's two half
+periods respond alike within about 0.01 UI, so each fit runs over one UI (a constant and two
+harmonics) and the table of 16 phases over two UI repeats it. In wide injection a strong first
+pulse pulls the ring towards its lock point, so a pair's second edge meets only part of the
+ring's phase; a pair's row is the lone row of its polarity plus a correction of one harmonic.
+The ring between groups also runs 0.04 % (narrow) and 0.07 % (wide) slower than before the first
+group, which each pulse is charged as a small extra delay. The edge detector's delay to a is
+0.463, 0.492, 0.508 and 0.525 UI after runs of 1, 2, 4 and 7 or more bits, and its pulse is 0.42
+to 0.44 UI wide. With wide selected the idle ring in this deck runs 0.56 % slower than with
+narrow (624.4 against 628.0 MHz at code 16, tt, inj_en high or low alike), where the lock bench's
+mode shift (replica loads in place of clkbuf) reads 0.035 %; the cause is not found. Each deck
+of 640 ns takes about 60 s and each aimed deck about 18 s, about 5 CPU-minutes a corner for both
+modes.
+
+The model (model/phase.py, model/lane.py) advances x(n + 1) = x(n) + d(n) + P(x(n) - n - c - tau(r),
+r, polarity) for a transition in UI n, where x is the ring's rising edge after the grid point,
+d(n) the detuning against the idle ring of the mode (the inj_en-low ring times the mode's idle
+shift, moved by the lane's rail through the signed pushing), c the crossing with its ISI and
+tau(r) the edge detector's delay. Run lengths of 3, 5 and 6 interpolate between the rows. The
+samples fall at x + L + lambda v(n), early and late at the outer clocks' offsets from the centre
+clock measured in the free-running clock deck (-0.259 and +0.256 UI for the even bits and -0.235
+and +0.253 UI for the odd ones at tt), where lambda is the ring-to-ck0 delay's change per volt
+from the same deck at vdd - 50 mV and vdd + 50 mV (-0.099 UI/V at tt).
+
+L was tried three ways on the lane bench at tt (`signoff sim signoff/tuslockrx.toml lane --corner
+tt`, the detuned lane of 270 compared bits, model replaying its record):
+
+=================================================== ========== ======== ========= ===========
+L, the centre sample after the ring's rising edge   phase (UI) margin   outer     flagged
+=================================================== ========== ======== ========= ===========
+fitted so the model's 1010 centre is the measured    0.056      46.9 %   80.6 %    2 of 22
+the clock after the ring in the 1010 centre run      0.016      26.6 %   36.9 %    5 of 22
+the clock path's delay with the ring running free    0.003      14.5 %   14.0 %    20 of 22
+=================================================== ========== ======== ========= ===========
+
+(phase: model against lane centre phase against the data grid; margin: margin_agreement; outer:
+the worse signed outer margin; flagged: the model's flagged words against the lane's. Runs: the
+lane bench at the bench code of commit eda1fab, the lane bench of commit 516347d, and a replay of
+the first run's record with the third L and the measured outer offsets, by a scratch script.)
+The model's own ring phase on 1010 sits 0.04 to 0.06 UI off the measured one (0.031 against
+0.991 UI at tt), so the first way carried that error into every sample. Under 1010 injection the
+clock path reads 0.520 UI against 0.541 UI running free, because the pulses bend the ring's
+edges; the lane's own ck0 sits 0.544 UI after its p0, close to free running, and the model now
+takes the free-running delay. The model's 1010 ring phase and centre are printed against the
+centre-clock run as checks (ring_1010_phase_error_ui, centre_1010_error_ui).
+
+The lane replay (model/replay.py) starts where the lane's ring stands at its first bit at the
+slicer input, runs the lane's bits, rate, free-running ring and rail per bit, switches from wide
+to narrow where the lane does, takes the nominal slicer's measured offset and no random noise,
+and is judged on the lane's own compared words: its bit grid is fitted through the lane's
+crossings at the slicer input, and each compared word's ten centre samples name their bits. The
+BER estimate integrates the whole Gaussian in log form (model/ber.py vote_log10, tested against a
+closed-form tail) and is printed at the assumed 0.01 UI of jitter and again at the run's own rms
+phase wander. The PRBS7 judge, the pattern source and the neighbour currents moved into model/
+(judge.py, sources.py), and the benches take them from there.

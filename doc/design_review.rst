@@ -655,3 +655,116 @@ bench of commit 437d3f2 (run R1 of the datasheet); F3 belongs to the training wo
        at the CTLE's output common mode (design note 47).
      - Row tail_saturation_margin, where the limiter's first stage sets the least margin (365,
        267 and 458 mV at tt, ss and ff).
+
+8. Review of the triode-load clock path, the logic and the model
+================================================================
+
+The lane with the triode-load stage, the step-current injection and the redrawn block was
+reviewed by running its sign-off again on a clean clone, by transistor lanes at detunings, sides
+and seeds chosen for the review, by five mutants of the logic run against its bench, and by
+reading the model against the transistor records. G1 to G4 are built into the model (design note
+48); G5 to G12 and G14 belong to the training work and are open; G13 is mended in the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model's pull per transition is sized from the 1010 lock range, so its PRBS7 range was
+       2.54 and 2.78 % at tt where the transistors give 1.875 and 1.25 %, and at data 1.02 % fast
+       it put the clock 0.013 UI late against the transistors' 0.118 UI.
+     - high
+     - The model steps the ring by a measured phase response per pulse, P(phase, run length),
+       tabulated for rising and falling edges in each mode by the phase-response bench
+       (benches/rxbench/phase.py) through the real edge detector, pulse generator, ring and clock
+       buffer on the extracted block (design note 48).
+     - Rows model_lock_1010_agreement, model_prbs7_range_agreement and
+       model_prbs7_phase_agreement of the model bench at every corner.
+   * - G2
+     - The model has no pattern- or supply-dependent term: no pulse-density shift, no run-length
+       delay of the edge detector, no clock-path delay against the supply, and a latency measured
+       on 1010 with the ring 0.6 % fast.
+     - high
+     - The table's mean carries the density shift, the edge detector's delay tau(r) is measured
+       for each run length, the clock path's delay per volt comes from two supplies, and the
+       centre sample follows the ring by the clock path's measured delay (design note 48).
+     - The model's ring at pulse duties of 0, 25 and 50 % printed by the model bench beside make
+       density's figures (datasheet section 8.3), and the lane rows below.
+   * - G3
+     - margin_agreement compared different instants, starts and rails, on a figure that barely
+       sees phase.
+     - high
+     - The model replays the lane's own record: its bits, rate, ring, rail per bit, the ring's
+       phase at the first bit, 40 wide bits as the lane switches, and the lane's compared words
+       (model/replay.py).
+     - Rows lane_phase_agreement, lane_outer_margin_agreement, lane_flag_agreement and the locked
+       margin_agreement of the lane bench at every corner.
+   * - G4
+     - One corner used four parameter sets.
+     - high
+     - One parameter file a corner, written by one function from the corner's block runs
+       (corner_block and corner_params in benches/lane_bench.py) and read by every model figure,
+       the training on the model and the lane replay. The model bench and the lane bench each
+       run the same block runs and write the same file, since benches share no results.
+     - tests/test_model_phase.py and tests/test_modelrun.py (the file is written from the block
+       runs; the training's word-model inputs and the replay come from that file).
+   * - G5
+     - The logic bench is closed around a word model whose phase law is twice the bit model's.
+     - high
+     - Open; the training work moves the logic bench onto the bit-by-bit model.
+     - Open.
+   * - G6
+     - A lane whose narrow lock slips after one window cycles between ACQ and TRACK for ever.
+     - high
+     - Open; training work.
+     - Open.
+   * - G7
+     - locked is raised while narrow injection never meets the lock rule.
+     - high
+     - Open; training work.
+     - Open.
+   * - G8
+     - The bench does not pin the failing case at its boundary (a count tolerance of 2.5 %
+       passes).
+     - medium
+     - Open; training work.
+     - Open.
+   * - G9
+     - The bench cannot tell the lock threshold of 4 from 16.
+     - medium
+     - Open; training work.
+     - Open.
+   * - G10
+     - The mode override can swap wide and inj_en unseen.
+     - medium
+     - Open; training work.
+     - Open.
+   * - G11
+     - The plan's count window of 128 refclk periods departed from the specification's 256.
+     - high
+     - Open; training work (code searched over 256-period windows, trim set from the early and
+       late balance).
+     - Open.
+   * - G12
+     - On transistors the lock rule holds only near a balance point on the slow side of the idle
+       calibration.
+     - high
+     - Open; training work (trained lane at the code and trim that the logic finds on the model).
+     - Pending row lane_flagged_words.
+   * - G13
+     - The record is stale: section 7 called F1, F2 and F5 open after the stage was rebuilt, and
+       flow/constraint.sdc cites the block before for its word-clock period.
+     - low
+     - Section 7's rows F1, F2 and F5 are rewritten from the model bench of commit 437d3f2. The
+       constraint's citation follows with the flow's rerun in the training work.
+     - Reading of section 7; flow/constraint.sdc open.
+   * - G14
+     - `make lane CORNER=tt` stops before its eye when a row misses.
+     - medium
+     - Open; training work.
+     - Open.
