@@ -2174,3 +2174,31 @@ BER estimate integrates the whole Gaussian in log form (model/ber.py vote_log10,
 closed-form tail) and is printed at the assumed 0.01 UI of jitter and again at the run's own rms
 phase wander. The PRBS7 judge, the pattern source and the neighbour currents moved into model/
 (judge.py, sources.py), and the benches take them from there.
+
+The model and lane benches of commit 2e54926 at tt, ss and ff (`signoff sim
+signoff/tuslockrx.toml model --corner C` and the same for lane, the lane benches on commit
+7154f8a, whose lane path is the same) gave the following. The transistor figures equal those of
+commit 437d3f2. margin_agreement is met at every corner (13.4, 7.9 and 4.4 %), where it missed by
+61.5, 21.7 and 61.2 %. The replay's centre phase lies 0.005, 0.001 and 0.046 UI from the lane's,
+its worse signed outer margin 14.1, 32.2 and 38.6 % from the lane's, and it flags 19, 19 and 19
+words against the lane's 22, 22 and 14. The model's PRBS7 range is 1.25 and 1.875 % (low and
+high side) at every corner against the transistors' 1.875 and 1.25 %, 1.875 and 1.875 % and
+1.875 and 0.625 %, and its PRBS7 ring phase with the data 1.02 % fast and slow lies 0.028 and
+0.000, 0.009 and 0.008 UI from the transistors' at tt and ss; at ff the transistors do not lock
+with the data 1.02 % fast while the model does. The 1010 ranges miss: 6 and 6 % narrow and 18
+and 8 % wide at tt against 8 and 12 % and 18 and 22 %, with ss and ff alike, so the model's
+ranges sit towards slow data where the transistors' sit towards fast data. Refitting the same
+decks with two harmonics in each pair's correction (a scratch script) gave 6 and 8 % and 16 and
+10 % at tt, 17 and 20 flagged words at tt and ss, and outer margins 12.1 and 22.8 % apart. The
+rows for a run of one bit come from pairs, where the second pulse meets a ring that recovered
+from the first for a bit; in a 1010 train every pulse follows another, and the density bench
+shows the ring's response to such trains turning from slow to fast between duties of 25 and 50 %
+(model: +0.28 and +0.56 % at tt, a linear density term; make density's bench: -0.56 and +0.60
+%). Rows measured on trains of edges are the fix still to build, and the rows that miss stand on
+signoff/pending with these attempts. The PRBS31 drift run of the model now slips 4, 2 and 2 times,
+towards the model's slow PRBS7 side, which is 0.625 % short of the transistors'. The BER estimate
+is -82.1, -77.5 and -80.6 at the assumed jitter and -22.9, -18.5 and -12.2 at the model's own rms
+wander (0.028, 0.040 and 0.031 UI). Training takes 12.73, 12.73 and 12.70 us at codes 16, 26 and
+6. The model bench took 27 to 28 CPU-minutes a corner and the lane bench 17.6, 18.7 and 25.2
+(tt, ss, ff), about 7 and 9 more than before for the phase-response decks and the block runs that
+the lane bench now repeats to write its own parameter file.

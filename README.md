@@ -33,13 +33,10 @@ The datasheet, doc/datasheet.md, gives every figure at tt, ss and ff with the ru
 and its source (model, schematic or extracted layout), together with the pins, modes, registers,
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
-other block from its schematic. They come from the model and lane benches on commit 437d3f2
-(datasheet section 13, run R1), and the logic rows from `.ci/run` on a clean clone of commit
-94012d6 (run R8), which printed every model and lane figure of R1 again unchanged and ended
-SIGNOFF OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the drawn
-block, with all five planted faults caught, in 28 min 30 s of wall time and 143.2 CPU-minutes on
-eight cores shared with three other runs. Figures in bold miss their limit and stand on the
-pending list, signoff/pending, with their reasons.
+other block from its schematic. They come from the model and lane benches on commit 2e54926
+(datasheet section 13, run R9), whose transistor figures equal those of commit 437d3f2 (run
+R1), and the logic rows from `.ci/run` on a clean clone of commit 94012d6 (run R8). Figures in
+bold miss their limit and stand on the pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -55,12 +52,27 @@ pending list, signoff/pending, with their reasons.
 | smallest tail margin over saturation in the clock path (mV) | 365 | 267 | 458 | at least 50 |
 | CTLE boost at 625 MHz (dB) | 10.5 | 10.9 | 10.2 | at least 7 at ss |
 | energy per bit (pJ/bit) | 10.12 | 9.51 | 11.22 | at most 26 at tt |
-| margin agreement, model against transistors (%) | **61.5** | **21.7** | **61.2** | at most 20 |
+| margin agreement, model replaying the lane's record against transistors (%) | 13.4 | 7.9 | 4.4 | at most 20 |
+| centre phase, model against transistors in the detuned lane (UI) | 0.005 | 0.001 | **0.046** | within 0.03 |
+| signed outer margins, model against transistors, worse side (%) | 14.1 | **32.2** | **38.6** | at most 20 |
+| flagged words, model against transistors | **19, 22** | **19, 22** | **19, 14** | within 2 |
+| model's 1010 range against the transistors', worst side (bisection steps) | **7** | **6** | **7** | at most 1 |
+| model's PRBS7 range against the transistors', worse side (%) | 0.625 | 0.625 | **1.25** | at most 0.625 |
+| model's PRBS7 ring phase, 1.02 % fast and slow, against the transistors' (UI) | 0.028 | 0.009 | **0.5** (fast side unlocked on transistors) | within 0.03 |
 | training time, model (us) | 12.73 | 12.73 | 12.70 | at most 15 |
-| BER estimate, model (log10), the edge of its integration grid | -300 | -300 | -300 | at most -12 |
+| BER estimate, model (log10), at the assumed 0.01 UI and at the model's own jitter | -82.1, -22.9 | -77.5, -18.5 | -80.6, -12.2 | at most -12 |
 | logic bench, failed of 27 cases | 0 | | | 0 |
 | logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |
 | logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.100 | | | at least 0 |
+
+The model steps the ring by a phase response per pulse, measured on the extracted block through
+the real edge detector, pulse generator, ring and clock buffer for rising and falling edges,
+four run lengths and both injection modes, and every model figure of a corner reads one
+parameter file written from that corner's block runs (design note 48). Replaying the detuned
+lane's own record it meets the locked margin agreement at every corner and the centre phase at
+tt and ss. Its 1010 ranges miss the transistors' on the fast side, because the rows for a run of
+one bit come from pairs of edges, not from trains, and at ff its PRBS7 range and phase miss for
+the same reason; these rows stand on the pending list with their attempts.
 
 The clock path is the triode-load ring stage with its swing held by a replica loop (swing_bias),
 the injection set by a step current in both modes, an edge detector whose limiting stages settle
@@ -70,8 +82,7 @@ saturation at ss. The lane decides every bit at every corner, but the late sampl
 the data crossings in most compared words, because the lane's data is sent 1.02 % fast, on the
 side where the transistor PRBS7 range is shortest. lock_rule_met is 1 when the lane's own early
 and late flags meet the training logic's lock rule (fewer than 4 flagged words in 64) and
-lock_kept is 1 when they stay under its loss-of-lock limit (16 in 64). The model still places the
-clock at its 1010 centre, so its sampling margin agrees with the transistors' at no corner. At
+lock_kept is 1 when they stay under its loss-of-lock limit (16 in 64). At
 the crossed corners (datasheet section 12) every corner but sf, -40 C, 1.71 V reaches 625 MHz
 with five codes or more to spare; pushing and the centre clock miss at ss, -40 C.
 

@@ -167,7 +167,7 @@ The runs are listed in section 13. Figures in bold miss their limit and stand in
 
 The whole lane runs PRBS7 from the far end through the channel, the pads and a rail shared with
 three neighbour lanes, at the DAC code that the training logic picked on the model with the
-ring frequencies of five transistor probes. The data is sent 1 % plus 200 ppm faster than twice
+ring frequencies of the corner's DAC sweep. The data is sent 1 % plus 200 ppm faster than twice
 the ring's probed free-running frequency. About 40 bits run in wide injection, then narrow. Lock
 is judged against the grid of the data sent over the whole compared window. Source: extracted,
 run R1.
@@ -186,8 +186,8 @@ run R1.
 | logic's lock rule met on the lane's flags (fewer than 4 in 64) | **0** | **0** | **0** | |
 | lock kept by the logic's rule (fewer than 16 in 64) | **0** | **0** | **0** | |
 | sampling margin, transistors (mV) | 139.5 | 155.8 | 172.4 | |
-| sampling margin, model on the same bits (mV) | 225.3 | 189.7 | 277.9 | |
-| margin agreement (%) | **61.5** | **21.7** | **61.2** | at most 20 |
+| sampling margin, model replaying the same run (mV) | 158.1 | 168.1 | 164.7 | |
+| margin agreement (%) | 13.4 | 7.9 | 4.4 | at most 20 |
 | rail ripple at the lane's vdd (mVpp) | 171.9 | 160.8 | 153.2 | at least 60 |
 | energy per bit, all blocks and the 50 uA reference (pJ/bit) | 10.12 | 9.51 | 11.22 | at most 26 at tt |
 | ring start after rstb (ns) | 2.04 | 1.92 | 1.31 | under 10 |
@@ -195,13 +195,14 @@ run R1.
 | termination (ohm) | 99.9 | 116.2 | 84.7 | 84 to 117 |
 | CTLE output common mode (V) | 1.282 | 1.260 | 1.303 | 1.2 to 1.35 |
 
-Every bit is decided at every corner, but the late sample reaches the crossings in most words.
+The lane figures of run R9 equal those of run R1, and the model's figures in this table come from
+run R9. Every bit is decided at every corner, but the late sample reaches the crossings in most words.
 The lock rule of the logic (section 7) would then not accept the lock, and a lane at this
 residual would not leave ACQ. The data is sent 1.02 % fast, on the side where the transistor
 PRBS7 range is 1.25 % (tt), 1.875 % (ss) and 0.625 % (ff) (section 8.2), and ck0 sits 0.63 UI
 (tt) and 0.60 UI (ss) after the mean crossing at the slicer input, moving over about 0.3 UI in
-the run. The model places the clock at its 1010 centre, so the margins disagree. The eye at the
-slicer input at tt, folded on the recovered centre clocks, is below (run R1). A run of a few hundred bits proves no low error rate, and ngspice's
+the run. The model replays each run on its own record (section 8.3). The eye at the slicer input
+at tt, folded on the recovered centre clocks, is below (run R1). A run of a few hundred bits proves no low error rate, and ngspice's
 devices are silent in a transient, so these runs estimate no rate.
 
 ![Eye at the slicer input, tt](eye_tt.png)
@@ -248,44 +249,84 @@ at ff (make density, run R6), against 0.3 %.
 
 ### 8.3 Model and training
 
+The model steps the ring's phase by a phase response per pulse, P(phase, run length), measured
+through the edge detector, pulse generator, ring and clock buffer for rising and falling data
+edges in each injection mode (design note 48), and every model figure of a corner reads one
+parameter file written from that corner's block runs. The plot below shows the table at tt for
+runs of one bit and of seven or more (run R9).
+
+![Phase response per pulse at tt](phase_response_tt.png)
+
+The phase-response bench gives the figures below. Source: extracted, run R9.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lone rising edge, narrow, largest and smallest pull (UI) | 0.080, -0.106 | 0.073, -0.079 | 0.093, -0.086 |
+| edge detector delay after runs of 1, 2, 4, 7 bits (UI) | 0.463, 0.492, 0.508, 0.527 | 0.479, 0.495, 0.500, 0.500 | 0.420, 0.463, 0.481, 0.501 |
+| clock path delay, ring to ck0, ring running free (UI) | 0.542 | 0.589 | 0.478 |
+| its change with the supply (UI/V) | -0.099 | -0.171 | -0.086 |
+| idle ring with inj_en high against low, narrow and wide (%) | +0.014, -0.559 | +0.135, -0.229 | +0.018, -0.397 |
+
+The model is checked against the transistors on the table's own consequences and on each lane
+run replayed from its record. The ranges are searched and judged by the transistor benches' own
+functions, and the PRBS7 ring phase is taken with the data 1.02 % fast and slow. Source: model
+against extracted, run R9.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| 1010 range, narrow, low and high side, model (transistors) (%) | 6, 6 (8, 12) | 4, 6 (6, 10) | 6, 6 (10, 12) | |
+| 1010 range, wide, low and high side, model (transistors) (%) | 18, 8 (18, 22) | 16, 10 (14, 22) | 14, 8 (22, 22) | |
+| 1010 range, worst side apart (bisection steps) | **7** | **6** | **7** | at most 1 |
+| PRBS7 range, narrow, low and high side, model (transistors) (%) | 1.25, 1.875 (1.875, 1.25) | 1.25, 1.875 (1.875, 1.875) | 1.25, 1.875 (1.875, 0.625) | |
+| PRBS7 range, worse side apart (%) | 0.625 | 0.625 | **1.25** | at most 0.625 |
+| PRBS7 ring phase apart, 1.02 % fast and slow (UI) | 0.028, 0.000 | 0.009, 0.008 | **unlocked on transistors**, 0.034 | within 0.03 |
+| model's 1010 ring phase from the centre-clock run's (UI) | 0.041 | 0.023 | 0.106 | |
+| ring at pulse duties of 25 and 50 %, model (%) | +0.28, +0.56 | +0.34, +0.69 | -0.15, -0.29 | |
+| the same, make density's bench (%, run R6) | -0.56, +0.60 | -0.24, +0.78 | -0.65, +0.28 | |
+| lane replay, centre phase apart (UI) | 0.005 | 0.001 | **0.046** | within 0.03 |
+| lane replay, signed early and late margins, model (transistors) (mV) | 257.5, -81.4 (239.8, -94.8) | 235.3, -75.7 (267.1, -111.6) | 277.1, -83.8 (214.5, -60.5) | |
+| lane replay, worse outer margin apart (%) | 14.1 | **32.2** | **38.6** | at most 20 |
+| lane replay, flagged words, model (transistors) | **19 (22)** | **19 (22)** | **19 (14)** | within 2 |
+
+The model's 1010 ranges miss on the fast side, and its PRBS7 range and phase at ff, because the
+rows for a run of one bit come from pairs of edges while a 1010 train pulls the ring differently;
+these rows stand on the pending list with their attempts.
+
 The model runs PRBS7 in narrow injection with the 1 % residual error and 200 ppm offset towards
-the smaller side of the range, 60 mVpp of neighbour-lane ripple through the measured pushing,
-and the measured clock latency. The BER estimate integrates the Gaussian terms of the sampled
-margins with the noise and jitter stated in the table. It integrates each term over +-8 sigma
-only and prints -300 where every term lies beyond that grid, so -300 is the edge of the grid and
-not a resolved figure (section 14). Source: model, with that corner's block figures of run R1.
-The training time is the logic in Icarus on the word-level lane model with the corner's DAC
-table.
+the smaller side of the model's PRBS7 range, 60 mVpp of neighbour-lane ripple through the signed
+pushing, and the clock path's measured delay. The BER estimate integrates the whole Gaussian of
+the timing jitter in log form over the sampled margins, with the noise and jitter stated in the
+table, once at the assumed random jitter and once at the run's own rms phase wander taken as
+random. Source: model, run R9. The training time is the logic in Icarus on the word-level lane
+model, whose inputs the model derives from the corner's parameter file.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | training time, reset to narrow lock (us) | 12.73 | 12.73 | 12.70 | at most 15 |
 | code picked on the model | 16 | 26 | 6 | |
-| BER estimate, PRBS7, 200 ppm and 1 % residual (log10) | -300 | -300 | -300 | at most -12 |
+| BER estimate, PRBS7, 200 ppm and 1 % residual, assumed jitter (log10) | -82.1 | -77.5 | -80.6 | at most -12 |
+| the same at the model's own rms wander (log10) | -22.9 | -18.5 | -12.2 | |
+| the model's own rms wander in that run (UI) | 0.028 | 0.040 | 0.031 | |
 | assumed slicer offset (mV) | 20 | 20 | 20 | |
 | assumed slicer noise and white rail noise (mV rms each) | 2 | 2 | 2 | |
 | assumed random clock jitter (UI rms) | 0.01 | 0.01 | 0.01 | |
-| smallest sampled margin of that run (mV) | 268.2 | 233.3 | 293.7 | |
-| lock range, narrow, PRBS7, model, low and high side (%) | 2.54, 2.78 | 2.03, 2.56 | 2.82, 2.86 | |
+| smallest sampled margin of that run (mV) | 160.9 | 170.0 | 166.4 | |
 | slips in 1e6 PRBS7 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
-| slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
-| trim steps in those runs, PRBS7 and PRBS31 | 0, 2 | 1, 4 | 0, 2 | |
+| slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | **4** | **2** | **2** | 0 |
 
-The model's PRBS7 range is wider than the transistors' (1.25 to 1.875 % on the smaller side), so
-the model is optimistic on PRBS7 pull. The BER row is judged with the 1 % residual error. The
-bathtub at tt is below (run R1).
+The bathtub at tt is below (run R9).
 
 ![Bathtub at tt](bathtub_tt.png)
 
 ### 8.4 Jitter of each injection mode
 
 The rms jitter of the recovered centre clock is taken from the model's PRBS7 run with ripple,
-slicer noise and the measured pushing, once in each injection mode. Source: model, run R1.
+slicer noise and the measured pushing, once in each injection mode. Source: model, run R9.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rms clock jitter, narrow (% UI) | **2.32** | **2.68** | 1.54 | at most 2 (stretch) |
-| rms clock jitter, wide (% UI) | 4.79 | 5.49 | 3.13 | |
+| rms clock jitter, narrow (% UI) | 1.12 | **2.17** | 1.91 | at most 2 (stretch) |
+| rms clock jitter, wide (% UI) | 1.46 | 3.25 | 3.39 | |
 
 ### 8.5 Front end and back end
 
@@ -439,6 +480,7 @@ Every figure above comes from one of the runs below.
 | R6 | make density's bench (`signoff sim benches/density/density.toml density --corner C`) on the ring and pulse generator of commit 437d3f2, with the steering levels ending flat | the ring against pulse density, sections 8.2 and 14 |
 | R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | section 10, tt |
 | R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
+| R9 | `signoff sim signoff/tuslockrx.toml model --corner C` and the same for lane, on commit 2e54926 at tt, ss and ff (the lane benches on commit 7154f8a, whose lane bench differs only in printing no phase-response summary), six runs side by side on eight cores | section 8.3, the model's figures of section 8.1; its transistor figures equal those of R1 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -461,11 +503,12 @@ and its recorded attempts, and no release is cut while one stands.
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
 | ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); three operating splits left 0.74 to 1.06 % at tt, since the ring slows at 25 % and speeds up at 50 % |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
-| margin agreement | 61.5, 21.7 and 61.2 % | the model places the clock at its 1010 centre, not at the lane's detuned PRBS7 phase |
+| the model's 1010 ranges against the transistors' | 7, 6 and 7 bisection steps | the rows for a run of one bit come from pairs of edges, not from trains |
+| the model's PRBS7 range and ring phase at ff | 1.25 % apart; unlocked on transistors at 1.02 % fast | as above; the transistors' fast side is 0.625 % |
+| the lane replay: centre phase at ff, outer margins at ss and ff, flagged words | 0.046 UI; 32.2 and 38.6 %; 3, 3 and 5 words apart | the phase at ff follows the PRBS7 range; the late margin's difference is not resolved |
+| PRBS31 drift run on the model | 4, 2 and 2 slips | the model's slow PRBS7 side is 0.625 % short of the transistors' |
 | DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
 | crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C |
-| BER estimate resolution | -300 at every corner | the figure is the edge of a +-8 sigma grid, not integrated in log form |
-| PRBS31 drift run | 0 slips on a window without the 30- and 31-bit runs | the window from the all-ones start slipped in the review's runs |
-| model and transistors compared | at the row's +-4 % range and 60 mVpp of ripple | the model is compared at another narrow range and ripple than the lane's, and not yet on phase and flags |
+| PRBS31 drift run through the longest runs | not run | the row's window holds runs of up to 19 bits; the window from the all-ones start slipped in the review's runs |
 | energy by block at ff, and on this block | section 10 | the metered lane stalled at ff; the split is of the block before |
-| rms clock jitter, narrow (stretch) | 2.32 and 2.68 % UI at tt and ss | gates nothing |
+| rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
