@@ -2199,6 +2199,7 @@ signoff/pending with these attempts. The PRBS31 drift run of the model now slips
 towards the model's slow PRBS7 side, which is 0.625 % short of the transistors'. The BER estimate
 is -82.1, -77.5 and -80.6 at the assumed jitter and -22.9, -18.5 and -12.2 at the model's own rms
 wander (0.028, 0.040 and 0.031 UI). Training takes 12.73, 12.73 and 12.70 us at codes 16, 26 and
-6. The model bench took 27 to 28 CPU-minutes a corner and the lane bench 17.6, 18.7 and 25.2
-(tt, ss, ff), about 7 and 9 more than before for the phase-response decks and the block runs that
-the lane bench now repeats to write its own parameter file.
+6. Its decks took 22.3, 23.9 and 23.2 CPU-minutes in the model bench (the sum of the bench's
+cpu_seconds.txt) and 18.7, 17.6 and 25.2 in the lane bench (its cpu_min) at tt, ss and ff, where
+the lane bench took 9.5 at tt before, because it now runs the block runs of the parameter file
+itself.
