@@ -474,10 +474,13 @@ on the clock path and the model.
        has 150 mVpp (seed 7) and a 12 mV drop. Both parameter sets flag 0 of 27 words where the
        transistors flag 21.
      - high
-     - Open. One parameter set for every model figure, the lane's rail in the replay, and
-       agreement also on the mean centre phase, the signed outer margins and the flagged words.
-     - Open, with no pending row, since margin_agreement is met. Own rows on phase agreement
-       (within 0.03 UI) and flagged-word agreement are to come.
+     - One parameter file a corner read by every model figure, and the model replaying the lane's
+       own record (its rail per bit, start, wide bits and compared words), compared on the centre
+       phase, the signed outer margins and the flagged words as well as the centre margin
+       (design note 48).
+     - Rows margin_agreement (met, 13.4, 7.9 and 4.4 %), lane_phase_agreement,
+       lane_outer_margin_agreement and lane_flag_agreement (the last three pending at some
+       corners), lane bench of run R9.
    * - E7
      - The transistor PRBS7 bench depends on the start phase. Its 30 settle bits hold 10
        transitions, and at +2.5 % at ss the wander ranges from 0.24 to 0.85 UI over 16 start
@@ -563,10 +566,10 @@ on the clock path and the model.
        -263 (tt) and -205 (ss) at the assumed 0.01 UI rms of jitter, and about -35 with the model's
        own 2.7 to 2.9 % UI taken as random.
      - low
-     - Open. The fix integrates the tails in log form and prints both figures, and is not built
-       yet.
-     - Open, with no pending row, since ber_estimate is met either way. No test against a
-       closed-form Gaussian tail exists yet.
+     - The estimate integrates the whole Gaussian of the timing jitter in log form (model/ber.py,
+       vote_log10) and prints it at the assumed jitter and at the run's own rms wander.
+     - tests/test_ber_log.py against a closed-form tail; row ber_estimate at -82.1, -77.5 and
+       -80.6 (and -22.9, -18.5 and -12.2 at the model's own wander), model bench of run R9.
    * - E16
      - The PRBS7 lock range is off centre, so the locked phase sits late on the fast side. The
        transistor range holds 2.5 to 3.1 % of slow data but only 1.25 to 1.88 % of fast data. At
