@@ -2129,9 +2129,9 @@ group, which each pulse is charged as a small extra delay. The edge detector's d
 0.463, 0.492, 0.508 and 0.525 UI after runs of 1, 2, 4 and 7 or more bits, and its pulse is 0.42
 to 0.44 UI wide. With wide selected the idle ring in this deck runs 0.56 % slower than with
 narrow (624.4 against 628.0 MHz at code 16, tt, inj_en high or low alike), where the lock bench's
-mode shift (replica loads in place of clkbuf) reads 0.035 %; the cause is not found. Each deck
-of 640 ns takes about 60 s and each aimed deck about 18 s, about 5 CPU-minutes a corner for both
-modes.
+mode shift (replica loads in place of clkbuf) reads 0.035 %; the cause is not found. Each spread
+deck of 640 ns takes about 60 s and each aimed deck about 18 s; the phase-response decks of both
+modes took 5.5, 5.4 and 5.8 CPU-minutes at tt, ss and ff (model bench of commit 2e54926).
 
 The model (model/phase.py, model/lane.py) advances x(n + 1) = x(n) + d(n) + P(x(n) - n - c - tau(r),
 r, polarity) for a transition in UI n, where x is the ring's rising edge after the grid point,
