@@ -35,8 +35,12 @@ training sequence, energy by block, area and crossed corners. The table below gi
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
 other block from its schematic. They come from the model and lane benches on commit 2e54926
 (datasheet section 13, run R9), whose transistor figures equal those of commit 437d3f2 (run
-R1), and the logic rows from `.ci/run` on a clean clone of commit 94012d6 (run R8). Figures in
-bold miss their limit and stand on the pending list, signoff/pending, with their reasons.
+R1), and the logic rows from `.ci/run` on a clean clone of commit 94012d6 (run R8). `.ci/run` on
+a clean clone of commit 46475a3 (run R10) printed every model and lane figure of R9 again
+unchanged and ended SIGNOFF OPEN on the lane (every failed item on the pending list) and SIGNOFF
+PASS on the drawn block, with all five planted faults caught, in 27 min 29 s of wall time and
+155.5 CPU-minutes on eight cores. Figures in bold miss their limit and stand on the pending
+list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

@@ -481,6 +481,7 @@ Every figure above comes from one of the runs below.
 | R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | section 10, tt |
 | R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
 | R9 | `signoff sim signoff/tuslockrx.toml model --corner C` and the same for lane, on commit 2e54926 at tt, ss and ff (the lane benches on commit 7154f8a, whose lane bench differs only in printing no phase-response summary), six runs side by side on eight cores | section 8.3, the model's figures of section 8.1; its transistor figures equal those of R1 |
+| R10 | `.ci/run` on a clean clone of commit 46475a3 with an empty HOME and CI=true: the project's tests (995), then `signoff run` whole on both configurations | the same figures as R9 (855 compared, CPU times aside), and the CI time below |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -491,7 +492,10 @@ time-out and watchdogs removed, and the PRBS error count without reset) and the 
 each caught. Every figure that R8 printed for the model and lane benches equals that of R1 (456
 figures compared, CPU times aside). The whole of `.ci/run` took 28 min 30 s of wall time and
 143.2 CPU-minutes (user 8527 s and system 68 s, /usr/bin/time) on eight cores that three
-pulse-density runs shared for most of it. No run limited to two cores was made.
+pulse-density runs shared for most of it. R10 ended SIGNOFF OPEN on the lane, every failed item
+on the pending list, and SIGNOFF PASS on the drawn block, with the same five faults caught; it
+took 27 min 29 s of wall time and 155.5 CPU-minutes (user 9208 s and system 124 s) on eight
+cores with nothing else running.
 
 ## 14. Open items
 
