@@ -201,8 +201,8 @@ def residual_run(params, bits, sign, seed):
     shape = pulse(params, rate)
     # wander about the mean phase, taken modulo a UI so that a slip adds no whole UI
     phase = result.phase_ui[SETTLE_BITS:]
-    centre = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
-    own = float(np.std((phase - centre + 0.5) % 1.0 - 0.5))
+    middle = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    own = float(np.std((phase - middle + 0.5) % 1.0 - 0.5))
     rates = {}
     for name, jitter in (("", params.clock_jitter_ui), ("_own", own)):
         try:

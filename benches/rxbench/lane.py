@@ -422,6 +422,8 @@ def per_bit_mean(time, values, origin, ui, count):
     last = np.nonzero(valid)[0]
     if last.size == 0:
         raise MeasureError("no bit interval lies inside the run")
+    # The last bits sent reach the slicer input after the run ends (the
+    # channel's delay), past every compared word; they keep the last value.
     result[last[-1] + 1:] = result[last[-1]]
     result[:last[0]] = result[last[0]]
     return result
