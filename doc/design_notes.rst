@@ -2187,9 +2187,13 @@ high side) at every corner against the transistors' 1.875 and 1.25 %, 1.875 and 
 0.000, 0.009 and 0.008 UI from the transistors' at tt and ss; at ff the transistors do not lock
 with the data 1.02 % fast while the model does. The 1010 ranges miss: 6 and 6 % narrow and 18
 and 8 % wide at tt against 8 and 12 % and 18 and 22 %, with ss and ff alike, so the model's
-ranges sit towards slow data where the transistors' sit towards fast data. Refitting the same
+ranges sit towards slow data where the transistors' sit towards fast data. The first run of the
+table, with the idle shifts taken from the lock bench's idle runs instead of the phase-response
+decks (the model's figures on the lane bench's parameters at the bench code of commit eda1fab,
+tt), gave the same 6 and 6 % and 18 and 8 %. Refitting the R9
 decks with two harmonics in each pair's correction (a scratch script) gave 6 and 8 % and 16 and
-10 % at tt, 17 and 20 flagged words at tt and ss, and outer margins 12.1 and 22.8 % apart. The
+10 % at tt and 6 and 6 % and 12 and 8 % at ff, with the PRBS7 range still 1.25 and 1.875 % at
+both and the model locked at ff with the data 1.02 % fast, 17 and 20 flagged words at tt and ss, and outer margins 12.1 and 22.8 % apart. The
 rows for a run of one bit come from pairs, where the second pulse meets a ring that recovered
 from the first for a bit; in a 1010 train every pulse follows another, and the density bench
 shows the ring's response to such trains turning from slow to fast between duties of 25 and 50 %
