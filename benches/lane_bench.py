@@ -184,7 +184,11 @@ def compare_model(figures, narrow, wide, prbs, prbs_phase):
             errors.append(abs(replay.phase_difference(model, measured)))
         elif locked != model_locked:
             errors.append(0.5)
-    emit("model_prbs7_phase_error_ui", max(errors) if errors else 0.0)
+    # a side unlocked in both agrees on the lock, but some side must compare a phase
+    if not errors:
+        raise SimError("neither side locks in both the transistors and the model at "
+                       f"{LANE_DETUNING * 100:.2f} %, so no PRBS7 phase can be compared")
+    emit("model_prbs7_phase_error_ui", max(errors))
 
 
 def headroom_figures(sim, code):

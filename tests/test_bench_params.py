@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import lane_bench  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 from rxbench import clock, frontend, headroom, lane, lock, modelrun, phase, ring, slicer  # noqa: E402
+from rxbench.spice import SimError  # noqa: E402
 
 CORNER       = "ss"
 VDD          = 1.62
@@ -347,3 +348,43 @@ def test_a_changed_block_changes_the_file_every_run_reads(runs, bench):
 # ----------------------------------------------------------------------------
 def test_model_bench_defines_phase_figures():
     assert callable(getattr(lane_bench, "phase_figures", None))
+
+
+# ----------------------------------------------------------------------------
+# The model's PRBS7 phase beside the transistors'
+# ----------------------------------------------------------------------------
+def model_side_figures(fast_locked, slow_locked):
+    figures = {f"lock_{mode}_{side}_pct": 8.0 for mode in ("narrow", "wide")
+               for side in ("low", "high")}
+    figures.update({"lock_narrow_prbs7_low_pct": 1.875, "lock_narrow_prbs7_high_pct": 1.875,
+                    "lock_narrow_prbs7_pct": 1.875,
+                    "prbs7_phase_fast_ui": 0.10, "prbs7_locked_fast": int(fast_locked),
+                    "prbs7_phase_slow_ui": 0.95, "prbs7_locked_slow": int(slow_locked)})
+    return figures
+
+
+def phase_error(capsys, figures, transistors):
+    lane_bench.compare_model(figures, (8.0, 12.0), (16.0, 22.0), (1.875, 1.875), transistors)
+    for line in capsys.readouterr().out.splitlines():
+        if line.startswith("model_prbs7_phase_error_ui = "):
+            return float(line.split(" = ")[1])
+    raise AssertionError("no phase error printed")
+
+
+def test_prbs7_phase_error_takes_the_worse_side_across_the_wrap(capsys):
+    figures = model_side_figures(True, True)
+    assert phase_error(capsys, figures, {"fast": (True, 0.13), "slow": (True, 0.02)}) \
+        == pytest.approx(0.07)
+    assert phase_error(capsys, figures, {"fast": (True, 0.08), "slow": (True, 0.94)}) \
+        == pytest.approx(0.02)
+
+
+def test_prbs7_phase_error_counts_a_lock_on_one_side_only_as_half_a_ui(capsys):
+    figures = model_side_figures(True, True)
+    assert phase_error(capsys, figures, {"fast": (False, 0.3), "slow": (True, 0.95)}) == 0.5
+
+
+def test_prbs7_phase_error_needs_a_phase_to_compare(capsys):
+    figures = model_side_figures(False, False)
+    with pytest.raises(SimError, match="no PRBS7 phase"):
+        phase_error(capsys, figures, {"fast": (False, 0.3), "slow": (False, 0.5)})
