@@ -9,7 +9,7 @@ from scipy.special import ndtri
 from . import ber, judge, lane
 from . import phase as core
 from .params import Params
-from .patterns import PRBS7_PERIOD, clock_pattern, prbs7, prbs31
+from .patterns import PRBS7_PERIOD, clock_pattern, longest_run, prbs7, prbs31
 from .signal import ctle_of, pulse
 
 RATE           = 1.25e9
@@ -17,19 +17,20 @@ RING           = 625e6
 PPM_OFFSET     = 200e-6
 RESIDUAL       = 0.01        # free-running error left by calibration
 
-BER_BITS       = 64 * PRBS7_PERIOD
-SETTLE_BITS    = 8 * PRBS7_PERIOD
-DRIFT_BITS     = 1_000_000
-DRIFT_RAMP_PCT = 1.0
-PRBS31_SEED    = 0x6A09E667  # a seed away from the long zero runs of the all-ones start
+BER_BITS          = 64 * PRBS7_PERIOD
+SETTLE_BITS       = 8 * PRBS7_PERIOD
+DRIFT_BITS        = 1_000_000
+DRIFT_RAMP_PCT    = 1.0
+DRIFT_LEAD_BITS   = 64          # judged PRBS31 bits ahead of the all-ones state
+DRIFT_SETTLE_BITS = lane.DRIFT_WORDS * lane.WORD_BITS
 
-BER_TARGET     = 1e-12
-EYE_WINDOW_UI  = 0.05        # the clock_centre row's tolerance about the eye centre
-EYE_POSITIONS  = 11
+BER_TARGET        = 1e-12
+EYE_WINDOW_UI     = 0.05        # the clock_centre row's tolerance about the eye centre
+EYE_POSITIONS     = 11
 
-LANE_DETUNING  = 0.0102      # the lane's stress detuning, for the PRBS7 mean phase
-DUTY_PULSE_UI  = 0.5         # the pulse-density bench's 400 ps pulses
-DUTIES         = (0.0, 0.25, 0.5)
+LANE_DETUNING     = 0.0102      # the lane's stress detuning, for the PRBS7 mean phase
+DUTY_PULSE_UI     = 0.5         # the pulse-density bench's 400 ps pulses
+DUTIES            = (0.0, 0.25, 0.5)
 
 
 class EstimateError(RuntimeError):
@@ -226,6 +227,62 @@ def residual_run(params, bits, sign, seed):
             "errors": result.errors}
 
 
+def drift_pattern_prbs31():
+    """(bits, first judged bit) of the PRBS31 drift run.
+
+    The judged DRIFT_BITS open DRIFT_LEAD_BITS before the all-ones state, so
+    they hold the 31-bit run of ones and the zero ahead of it, and the
+    30-bit run of zeros 262112 bits after that state. The settle ahead of
+    them is the same sequence, generated backwards.
+    """
+    settle = DRIFT_SETTLE_BITS
+    return prbs31(settle + DRIFT_BITS, lead=settle + DRIFT_LEAD_BITS), settle
+
+
+def slips_from(result, first, phase0=0.0):
+    """Slips of a lane run at bit first or later.
+
+    The lane counts slips over the whole run only, so its anchor is replayed
+    here over the recorded phases, from the same start phase. The replay
+    must give the lane's own total over the run.
+    """
+    phases = result.phase_ui
+    if isinstance(first, bool) or not isinstance(first, (int, np.integer)) \
+            or not 0 <= first < len(phases):
+        raise EstimateError(f"first must be a bit of the run, not {first!r}")
+    anchor = float(math.floor(phase0 + 0.5))
+    before = after = 0
+    for index, phase in enumerate(phases.tolist()):
+        if abs(phase - anchor) > lane.SLIP_HYSTERESIS:
+            shift = math.floor(phase - anchor + 0.5)
+            anchor += shift
+            if index < first:
+                before += abs(shift)
+            else:
+                after += abs(shift)
+    if before + after != result.slips:
+        raise EstimateError(f"the replayed anchor slips {before + after} times where the lane "
+                            f"counted {result.slips}")
+    return after
+
+
+def drift_prbs31(params, sign, seed=1):
+    """Drift figures of the PRBS31 run in TRACK, the detuning ramping towards the side of sign."""
+    rate, ring = residual_condition(sign)
+
+    # The run settles for one drift-loop block before the judged bits, so the phase
+    # has pulled in and the loop has summed a whole block when judging starts.
+    # Slips and trim steps of the settle are not counted. The ramp keeps its slope
+    # over the settle, so the judged bits still see exactly DRIFT_RAMP_PCT.
+    pattern, first = drift_pattern_prbs31()
+    ramp_pct = DRIFT_RAMP_PCT * len(pattern) / DRIFT_BITS
+    result = lane.simulate(params, pattern, rate, ring, "narrow", seed=seed,
+                           ramp_pct=-sign * ramp_pct, drift_loop=True)
+    return {"drift_slips_prbs31": slips_from(result, first),
+            "drift_trim_steps_prbs31": sum(1 for bit, _, _ in result.trims if bit >= first),
+            "drift_longest_run_prbs31": longest_run(pattern[first:])}
+
+
 def figures(params, seed=1):
     if not isinstance(params, Params):
         raise EstimateError("figures needs a Params")
@@ -284,9 +341,9 @@ def figures(params, seed=1):
     # drift in TRACK, towards the smaller side of the PRBS7 range
     sign = smaller_side(figures["lock_narrow_prbs7_low_pct"], figures["lock_narrow_prbs7_high_pct"])
     rate, ring = residual_condition(sign)
-    for name, pattern in (("prbs7", prbs7(DRIFT_BITS)), ("prbs31", prbs31(DRIFT_BITS, PRBS31_SEED))):
-        result = lane.simulate(params, pattern, rate, ring, "narrow", seed=seed,
-                               ramp_pct=-sign * DRIFT_RAMP_PCT, drift_loop=True)
-        figures[f"drift_slips_{name}"] = result.slips
-        figures[f"drift_trim_steps_{name}"] = len(result.trims)
+    result = lane.simulate(params, prbs7(DRIFT_BITS), rate, ring, "narrow", seed=seed,
+                           ramp_pct=-sign * DRIFT_RAMP_PCT, drift_loop=True)
+    figures["drift_slips_prbs7"] = result.slips
+    figures["drift_trim_steps_prbs7"] = len(result.trims)
+    figures.update(drift_prbs31(params, sign, seed))
     return figures

@@ -259,6 +259,55 @@ def test_prbs31_recursion_and_balance():
     assert not patterns.prbs31(28).any()
 
 
+def test_prbs31_lead_runs_back_into_the_all_ones_state():
+    bits = patterns.prbs31(100_000, lead=60_000)
+    n = np.arange(31, len(bits))
+    assert np.array_equal(bits[n], bits[n - 28] ^ bits[n - 31])
+    assert np.array_equal(bits[60_000:], patterns.prbs31(40_000))
+    assert np.array_equal(bits[60_000 - 32:60_000 + 29], np.r_[0, np.ones(31), np.zeros(28), 1])
+
+    # its first 31 bits, taken as the seed, give the rest
+    seed = int("".join(str(bit) for bit in bits[:31]), 2)
+    assert np.array_equal(patterns.prbs31(len(bits) - 31, seed), bits[31:])
+
+
+@pytest.mark.parametrize("lead", [0, 5, 31])
+def test_prbs31_short_lead_starts_inside_the_seed(lead):
+    seed = 0x6A09E667
+    history = [(seed >> (30 - k)) & 1 for k in range(31)]
+    bits = patterns.prbs31(100, seed, lead=lead)
+    assert list(bits[:lead]) == history[31 - lead:]
+    assert np.array_equal(bits[lead:], patterns.prbs31(100 - lead, seed))
+
+
+@pytest.mark.parametrize("lead", [-1, 2.5, True, "40"])
+def test_prbs31_rejects_a_bad_lead(lead):
+    with pytest.raises(ValueError):
+        patterns.prbs31(100, lead=lead)
+
+
+def test_longest_run():
+    assert patterns.longest_run([0, 1, 1, 1, 0, 0, 1]) == 3
+    assert patterns.longest_run([0, 1, 1, 1, 0, 0, 1], 0) == 2
+    assert patterns.longest_run([1, 1], 0) == 0
+
+    # from all ones the first 30-bit run of zeros starts at 262112
+    bits = patterns.prbs31(300_000)
+    assert patterns.longest_run(bits[:262_112]) == 28
+    assert patterns.longest_run(bits, 0) == 30
+
+
+@pytest.mark.parametrize("bits, value", [
+    ([], None),
+    ([0, 2, 1], None),
+    ([[0, 1], [1, 0]], None),
+    ([0, 1, 1], 2),
+])
+def test_longest_run_rejects_garbled_input(bits, value):
+    with pytest.raises(ValueError):
+        patterns.longest_run(bits, value)
+
+
 def test_prbs7_density():
     assert patterns.transition_density(patterns.prbs7(127 * 10 + 1)) == pytest.approx(64 / 127,
                                                                                         abs=1e-3)

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -442,7 +443,12 @@ def test_command_prints_figures(monkeypatch, capsys):
     assert figures["assumed_noise_mv"] == 2.0
     assert figures["ber_run_slips"] == figures["ber_run_errors"] == 0
     assert figures["drift_slips_prbs7"] == 0
-    assert figures["drift_slips_prbs31"] == 0
+
+    # The short run ramps 50 times as fast through the runs of the all-ones start, so
+    # its PRBS31 slips are counted but not judged.
+    assert figures["drift_slips_prbs31"] >= 0
+    assert figures["drift_slips_prbs31"] == int(figures["drift_slips_prbs31"])
+    assert figures["drift_longest_run_prbs31"] == 31
 
 
 def test_command_fails_on_a_bad_file(tmp_path):
@@ -475,6 +481,63 @@ def test_training_trace_rejects_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(PlotError):
         plots.training_trace(path, tmp_path / "out.png")
+
+
+def test_prbs31_drift_window_holds_the_longest_runs():
+    bits, first = estimate.drift_pattern_prbs31()
+    window = bits[first:]
+    assert first == estimate.DRIFT_SETTLE_BITS == lane.DRIFT_WORDS * lane.WORD_BITS
+    assert len(window) == estimate.DRIFT_BITS
+    assert patterns.longest_run(window, 1) == 31
+    assert patterns.longest_run(window, 0) == 30
+
+    # the settle runs on into the window, which opens ahead of the all-ones state
+    n = np.arange(31, len(bits))
+    assert np.array_equal(bits[n], bits[n - 28] ^ bits[n - 31])
+    lead = estimate.DRIFT_LEAD_BITS
+    assert np.array_equal(window[lead - 32:lead], np.r_[0, np.ones(31)])
+    assert np.array_equal(window[lead:], patterns.prbs31(estimate.DRIFT_BITS - lead))
+
+
+def falling(slips):
+    """A record whose phase falls a quarter UI a bit, past the hysteresis at bits 3, 7 and 11."""
+    return SimpleNamespace(phase_ui=-0.25 * np.arange(1, 13), slips=slips)
+
+
+@pytest.mark.parametrize("first, slips", [(0, 3), (3, 3), (4, 2), (8, 1), (11, 1)])
+def test_slips_from_counts_the_judged_bits_only(first, slips):
+    assert estimate.slips_from(falling(3), first) == slips
+
+
+@pytest.mark.parametrize("first", [-1, 12, 2.0, True])
+def test_slips_from_rejects_a_bit_off_the_run(first):
+    with pytest.raises(estimate.EstimateError):
+        estimate.slips_from(falling(3), first)
+
+
+def test_slips_from_fails_when_the_replay_disagrees():
+    with pytest.raises(estimate.EstimateError, match="counted 2"):
+        estimate.slips_from(falling(2), 0)
+
+
+def test_prbs31_drift_leaves_out_the_settle(monkeypatch):
+    # a weak table slips in the settle as well, which the figure must leave out
+    monkeypatch.setattr(estimate, "DRIFT_BITS", 4000)
+    monkeypatch.setattr(estimate, "DRIFT_SETTLE_BITS", 4000)
+    runs = []
+    simulate = lane.simulate
+
+    def recorded(*args, **options):
+        runs.append(simulate(*args, **options))
+        return runs[-1]
+
+    monkeypatch.setattr(lane, "simulate", recorded)
+    p = params(phase_narrow=cosine_mode(0.005))
+    figures = estimate.drift_prbs31(p, 1)
+    result, = runs
+    assert figures["drift_slips_prbs31"] == estimate.slips_from(result, 4000) < result.slips
+    assert figures["drift_trim_steps_prbs31"] == sum(bit >= 4000 for bit, _, _ in result.trims)
+    assert figures["drift_longest_run_prbs31"] == 31
 
 
 def test_residual_run_rates_at_assumed_and_own_jitter():
