@@ -9,12 +9,16 @@ module sequencer #(
     parameter int COUNT_TARGET    = 1280,
     parameter int COUNT_TOLERANCE = 12,
     parameter int PULLIN_CYCLES   = 16,
+    parameter int TRIM_MIDDLE     = 1,
+    parameter int BALANCE_MARGIN  = 0,
+    parameter int BALANCE_STEPS   = 6,
     parameter int ACQ_WINDOWS     = 8,
     parameter int ACQ_ATTEMPTS    = 4,
     parameter int WATCHDOG_CYCLES = 256,
     parameter int LOCK_FLAGS      = 4,
     parameter int LOSS_FLAGS      = 16,
-    parameter int MIN_TRANSITIONS = 128
+    parameter int MIN_TRANSITIONS = 128,
+    parameter int HOLD_WINDOWS    = 64
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -27,6 +31,10 @@ module sequencer #(
     // window results: {restart tag, flagged words, transitions}
     input  logic        window_valid,
     input  logic [17:0] window_data,
+
+    // balance results: {restart tag, early words, late words}
+    input  logic        balance_valid,
+    input  logic [10:0] balance_data,
 
     // drift steps
     input  logic        drift_valid,
@@ -66,6 +74,7 @@ module sequencer #(
     localparam logic [2:0] P_PULLIN = 3'd4;
     localparam logic [2:0] P_WAIT   = 3'd5;
     localparam logic [2:0] P_JUDGE  = 3'd6;
+    localparam logic [2:0] P_TRIM   = 3'd7;
 
     logic [2:0]  step;
     logic [8:0]  timer;
@@ -75,6 +84,9 @@ module sequencer #(
     logic [4:0]  best_code;
     logic [15:0] best_error;
     logic [3:0]  windows;
+    logic [2:0]  balance_steps;
+    logic        balance_down;
+    logic [6:0]  held;
 
     logic [15:0] count;
     logic [15:0] count_error;
@@ -83,6 +95,14 @@ module sequencer #(
     logic        window_ours;
     logic        window_locks;
     logic        window_loses;
+    logic [4:0]  early_words;
+    logic [4:0]  late_words;
+    logic        balance_ours;
+    logic        wants_down;
+    logic        wants_up;
+    logic        balance_done;
+    logic        step_request;
+    logic        step_down;
 
     // count and window decode
     assign count       = count_data[15:0];
@@ -91,6 +111,21 @@ module sequencer #(
     assign window_ours  = window_valid && window_data[17] == restart;
     assign window_locks = flagged < 7'(LOCK_FLAGS) && transitions >= 10'(MIN_TRANSITIONS);
     assign window_loses = flagged >= 7'(LOSS_FLAGS) || transitions < 10'(MIN_TRANSITIONS);
+
+    // balance decode: more early words than late means the clock is ahead
+    assign early_words  = balance_data[9:5];
+    assign late_words   = balance_data[4:0];
+    assign balance_ours = balance_valid && balance_data[10] == restart;
+    assign wants_down   = early_words > late_words + 5'(BALANCE_MARGIN);
+    assign wants_up     = late_words > early_words + 5'(BALANCE_MARGIN);
+    assign balance_done = !(wants_down || wants_up)
+                          || balance_steps == 3'(BALANCE_STEPS)
+                          || (balance_steps != 3'd0 && wants_down != balance_down);
+
+    // trim steps of ACQ's balance and TRACK's drift loop
+    assign step_request = (state == S_ACQ && step == P_TRIM && balance_ours && !balance_done)
+                          || (state == S_TRACK && drift_valid);
+    assign step_down    = state == S_ACQ ? wants_down : !drift_up;
 
     // track enters a synchroniser, so it comes from a flop
     always_ff @(posedge refclk or negedge rst_n)
@@ -111,8 +146,11 @@ module sequencer #(
             best_error   <= '1;
             count_error  <= '0;
             windows      <= '0;
+            balance_steps <= '0;
+            balance_down <= 1'b0;
+            held         <= '0;
             code         <= 5'd16;
-            trim         <= '0;
+            trim         <= 2'(TRIM_MIDDLE);
             inj_en       <= 1'b0;
             wide         <= 1'b0;
             rstb         <= 1'b0;
@@ -143,7 +181,7 @@ module sequencer #(
                 rstb   <= 1'b0;
                 strobe <= 1'b0;
                 code   <= 5'd16;
-                trim   <= '0;
+                trim   <= 2'(TRIM_MIDDLE);
                 if (timer == 9'(BIAS_CYCLES - 1)) begin
                     state        <= S_CAL;
                     step         <= P_SETTLE;
@@ -231,45 +269,88 @@ module sequencer #(
             end
 
             // ----------------------------------------------------------------
-            // wide injection until a clean window
+            // pull-in in wide injection, balance trim and lock rule in narrow
             // ----------------------------------------------------------------
             S_ACQ: begin
                 inj_en <= 1'b1;
-                wide   <= 1'b1;
-                if (step == P_PULLIN) begin
+                case (step)
+                P_PULLIN: begin
+                    wide <= 1'b1;
                     if (timer == 9'(PULLIN_CYCLES - 1)) begin
-                        restart <= ~restart;
-                        step    <= P_WAIT;
-                        timer   <= '0;
-                    end
-                end else if (window_ours && window_locks) begin
-                    state   <= S_TRACK;
-                    restart <= ~restart;
-                    timer   <= '0;
-                    wide    <= 1'b0;
-                end else if (window_ours || timer == 9'(WATCHDOG_CYCLES - 1)) begin
-                    timer   <= '0;
-                    windows <= windows + 4'd1;
-                    if (windows == 4'(ACQ_WINDOWS - 1)) begin
-                        windows <= '0;
-                        step    <= P_PULLIN;
-                        if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
-                            state        <= S_FAIL;
-                            lock_timeout <= 1'b1;
-                        end else
-                            attempts <= attempts + 2'd1;
+                        wide          <= 1'b0;
+                        restart       <= ~restart;
+                        step          <= P_TRIM;
+                        timer         <= '0;
+                        balance_steps <= '0;
                     end
                 end
+
+                // one trim step a block until the balance is met, its sign
+                // turns or the steps are spent; every step restarts the block
+                P_TRIM: begin
+                    wide <= 1'b0;
+                    if (balance_ours) begin
+                        restart <= ~restart;
+                        timer   <= '0;
+                        if (balance_done)
+                            step <= P_WAIT;
+                        else begin
+                            balance_steps <= balance_steps + 3'd1;
+                            balance_down  <= wants_down;
+                        end
+                    end else if (timer == 9'(WATCHDOG_CYCLES - 1)) begin
+                        timer   <= '0;
+                        windows <= windows + 4'd1;
+                        restart <= ~restart;
+                        balance_steps <= '0;
+                        if (windows == 4'(ACQ_WINDOWS - 1)) begin
+                            windows <= '0;
+                            step    <= P_PULLIN;
+                            if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
+                                state        <= S_FAIL;
+                                lock_timeout <= 1'b1;
+                            end else
+                                attempts <= attempts + 2'd1;
+                        end
+                    end
+                end
+
+                default: begin
+                    wide <= 1'b0;
+                    if (window_ours && window_locks) begin
+                        state   <= S_TRACK;
+                        restart <= ~restart;
+                        timer   <= '0;
+                        held    <= '0;
+                        locked  <= 1'b1;
+                    end else if (window_ours || timer == 9'(WATCHDOG_CYCLES - 1)) begin
+                        timer         <= '0;
+                        windows       <= windows + 4'd1;
+                        restart       <= ~restart;
+                        step          <= P_TRIM;
+                        balance_steps <= '0;
+                        if (windows == 4'(ACQ_WINDOWS - 1)) begin
+                            windows <= '0;
+                            step    <= P_PULLIN;
+                            if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
+                                state        <= S_FAIL;
+                                lock_timeout <= 1'b1;
+                            end else
+                                attempts <= attempts + 2'd1;
+                        end
+                    end
+                end
+                endcase
             end
 
             // ----------------------------------------------------------------
-            // narrow injection, drift loop, loss of lock
+            // narrow injection, drift loop, lock kept window by window
             // ----------------------------------------------------------------
             S_TRACK: begin
                 inj_en <= 1'b1;
                 wide   <= 1'b0;
-                // A lane that loses lock in its first TRACK window has not
-                // acquired, so that counts as a failed acquisition too.
+                // A lock that drops before it has held a drift block counts
+                // as a failed acquisition, so lock and loss can never cycle.
                 if ((window_ours && window_loses) || timer == 9'(WATCHDOG_CYCLES - 1)) begin
                     state   <= S_ACQ;
                     step    <= P_PULLIN;
@@ -277,29 +358,20 @@ module sequencer #(
                     windows <= '0;
                     locked  <= 1'b0;
                     wide    <= 1'b1;
-                    if (!locked) begin
+                    if (held != 7'(HOLD_WINDOWS)) begin
                         if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
                             state        <= S_FAIL;
                             lock_timeout <= 1'b1;
                         end else
                             attempts <= attempts + 2'd1;
                     end
-                end else begin
-                    if (window_ours) begin
-                        locked   <= 1'b1;
-                        attempts <= '0;
-                        timer    <= '0;
-                    end
-                    if (drift_valid) begin
-                        if (drift_up && !(code == 5'd31 && trim == 2'd3)) begin
-                            trim <= trim + 2'd1;
-                            if (trim == 2'd3)
-                                code <= code + 5'd1;
-                        end else if (!drift_up && !(code == 5'd0 && trim == 2'd0)) begin
-                            trim <= trim - 2'd1;
-                            if (trim == 2'd0)
-                                code <= code - 5'd1;
-                        end
+                end else if (window_ours) begin
+                    locked <= window_locks;
+                    timer  <= '0;
+                    if (held != 7'(HOLD_WINDOWS)) begin
+                        held <= held + 7'd1;
+                        if (held == 7'(HOLD_WINDOWS - 1))
+                            attempts <= '0;
                     end
                 end
             end
@@ -315,6 +387,19 @@ module sequencer #(
             end
 
             endcase
+
+            // trim steps, wrapping into the code, dropped at either end
+            if (step_request) begin
+                if (step_down && !(code == 5'd0 && trim == 2'd0)) begin
+                    trim <= trim - 2'd1;
+                    if (trim == 2'd0)
+                        code <= code - 5'd1;
+                end else if (!step_down && !(code == 5'd31 && trim == 2'd3)) begin
+                    trim <= trim + 2'd1;
+                    if (trim == 2'd3)
+                        code <= code + 5'd1;
+                end
+            end
         end
 
 endmodule

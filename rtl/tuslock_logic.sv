@@ -79,6 +79,12 @@ module tuslock_logic (
     logic        window_valid;
     logic [17:0] window_data;
 
+    logic        balance_send;
+    logic [10:0] balance_result;
+    logic        balance_busy;
+    logic        balance_valid;
+    logic [10:0] balance_data;
+
     logic        drift_send;
     logic        drift_up;
     logic        drift_busy;
@@ -139,6 +145,7 @@ module tuslock_logic (
         .refclk(refclk), .rst_n(ref_rst_n), .enable(enable),
         .count_valid(count_valid), .count_data(count_data),
         .window_valid(window_valid), .window_data(window_data),
+        .balance_valid(balance_valid), .balance_data(balance_data),
         .drift_valid(drift_valid), .drift_up(drift_data),
         .code(run_code), .trim(run_trim), .inj_en(run_inj_en), .wide(run_wide),
         .rstb(rstb), .strobe(strobe), .restart(restart), .track(track),
@@ -192,6 +199,12 @@ module tuslock_logic (
         .dst_clk(refclk), .dst_rst_n(ref_rst_n), .dst_valid(window_valid), .dst_data(window_data)
     );
 
+    bus_sync #(.WIDTH(11)) balance_cross (
+        .src_clk(wclk), .src_rst_n(word_rst_n), .src_send(balance_send),
+        .src_data(balance_result), .src_busy(balance_busy),
+        .dst_clk(refclk), .dst_rst_n(ref_rst_n), .dst_valid(balance_valid), .dst_data(balance_data)
+    );
+
     bus_sync #(.WIDTH(1)) drift_cross (
         .src_clk(wclk), .src_rst_n(word_rst_n), .src_send(drift_send),
         .src_data(drift_up), .src_busy(drift_busy),
@@ -216,6 +229,7 @@ module tuslock_logic (
         .wclk(wclk), .rst_n(word_rst_n), .word(word_q), .early(early_q), .late(late_q),
         .restart(restart_word), .track(track_word),
         .window_send(window_send), .window_result(window_result), .window_busy(window_busy),
+        .balance_send(balance_send), .balance_result(balance_result), .balance_busy(balance_busy),
         .drift_send(drift_send), .drift_up(drift_up), .drift_busy(drift_busy)
     );
 

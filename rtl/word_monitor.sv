@@ -2,9 +2,10 @@
 // word_monitor.sv    flagged words, transitions and drift sum
 // ============================================================================
 module word_monitor #(
-    parameter int WINDOW_WORDS = 64,
-    parameter int DRIFT_WORDS  = 4096,
-    parameter int DRIFT_LIMIT  = 2
+    parameter int WINDOW_WORDS  = 64,
+    parameter int BALANCE_WORDS = 16,
+    parameter int DRIFT_WORDS   = 4096,
+    parameter int DRIFT_LIMIT   = 2
 ) (
     input  logic        wclk,
     input  logic        rst_n,
@@ -18,6 +19,11 @@ module word_monitor #(
     output logic        window_send,
     output logic [17:0] window_result,
     input  logic        window_busy,
+
+    // balance block result: {restart tag, early words, late words}
+    output logic        balance_send,
+    output logic [10:0] balance_result,
+    input  logic        balance_busy,
 
     // drift step: 1 = trim up, 0 = trim down
     output logic        drift_send,
@@ -33,6 +39,9 @@ module word_monitor #(
     logic [9:0]  changes;
     logic [3:0]  word_transitions;
     logic [2:0]  flag_line;
+    logic [3:0]  balance_words;
+    logic [4:0]  early_words;
+    logic [4:0]  late_words;
     logic [11:0] drift_words;
     logic signed [4:0]  drift_sum;
     logic        step_up;
@@ -81,6 +90,33 @@ module word_monitor #(
                 window_words <= window_words + 6'd1;
                 flagged      <= flagged + 7'(flag_line[2]);
                 transitions  <= transitions + 10'(word_transitions);
+            end
+        end
+
+    // 16-word balance blocks, restarted with the windows
+    always_ff @(posedge wclk or negedge rst_n)
+        if (!rst_n) begin
+            balance_words  <= '0;
+            early_words    <= '0;
+            late_words     <= '0;
+            balance_send   <= 1'b0;
+            balance_result <= '0;
+        end else begin
+            balance_send <= 1'b0;
+            if (restart != restart_seen) begin
+                balance_words <= '0;
+                early_words   <= '0;
+                late_words    <= '0;
+            end else if (balance_words == 4'(BALANCE_WORDS - 1)) begin
+                balance_words  <= '0;
+                early_words    <= '0;
+                late_words     <= '0;
+                balance_send   <= !balance_busy;
+                balance_result <= {restart_seen, early_words + 5'(early), late_words + 5'(late)};
+            end else begin
+                balance_words <= balance_words + 4'd1;
+                early_words   <= early_words + 5'(early);
+                late_words    <= late_words + 5'(late);
             end
         end
 

@@ -4,6 +4,9 @@
 import json
 import os
 import random
+from dataclasses import replace
+from functools import lru_cache
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -12,13 +15,17 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from lane_driver import (OUTPUTS, LaneDriver, now_s, read_register, state, wait_for,
                          watch_states, write_register)
 from model import words
+from model.params import Params
+from model.stream import LaneStream
 
 RESET, CAL, ACQ, TRACK, FAIL = range(5)
 TARGET_HZ = 625e6
 STEP_PCT = 1.6
-TRIM_STEP_PCT = 0.4
-NOMINAL_TRIM_STEP_PCT = 0.25
+TRIM_MIDDLE = 1
 TRAIN_LIMIT_US = 15.0
+PICK_OFFSET = 0.01
+CORNERS = ("tt", "ss", "ff")
+CORNER_FILES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "corners"
 
 A_CONTROL, A_DAC, A_STATUS, A_CODE, A_COUNT, A_FLAGGED, A_TRANSITIONS, A_ERRORS = range(8)
 
@@ -44,17 +51,42 @@ def record(name, value):
 # Set-up
 # ----------------------------------------------------------------------------
 
-def table_with(code, offset_pct, step_pct=STEP_PCT):
-    """Constant-step table with code at offset_pct from 625 MHz."""
-    return words.geometric_table(TARGET_HZ * (1 + offset_pct / 100), code, step_pct)
+@lru_cache(maxsize=None)
+def corner(name="tt"):
+    """A corner's parameter file, as the model bench writes it."""
+    return Params.from_json(os.environ.get("LOGIC_PARAMS") if name == "run"
+                            else CORNER_FILES / f"{name}.json")
+
+
+def counted_hz(params, code, trim=TRIM_MIDDLE):
+    """Free-running ring at a code and trim, inj_en low."""
+    return params.ring_frequencies_hz[code] * (1 + trim * params.trim_step_pct / 100)
+
+
+def table_with(code, offset_pct, step_pct=STEP_PCT, params=None):
+    """Corner parameters with a constant-step table that counts code at offset_pct.
+
+    The offset is the one that CAL counts, with trim at its middle.
+    """
+    params = params or corner()
+    trim = 1 + TRIM_MIDDLE * params.trim_step_pct / 100
+    table = words.geometric_table(TARGET_HZ * (1 + offset_pct / 100) / trim, code, step_pct)
+    return replace(params, ring_frequencies_hz=tuple(table))
+
+
+def weak_narrow(params, scale):
+    """Corner parameters with the narrow pull scaled."""
+    data = dict(params.phase_narrow)
+    for key in ("rising_ui", "falling_ui"):
+        data[key] = tuple(tuple(value * scale for value in row) for row in data[key])
+    return replace(params, phase_narrow=data)
 
 
 _running = {}
 
 
-async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
-                   start_delay=None, frequency=None, threshold_ui=words.FLAG_THRESHOLD_UI,
-                   jitter_ui=words.JITTER_UI, mode_shift_pct=(0.0, 0.0)):
+async def bring_up(dut, params=None, data=None, seed=1, trace=False, start_delay=None,
+                   ripple=True):
     """Fresh lane model and reset; a second call in one case replaces the first."""
     clock = _running.get("clock")
     if clock is None or clock.done():
@@ -67,15 +99,9 @@ async def bring_up(dut, table=None, data=None, ranges=None, seed=1, trace=False,
     dut.write.value = 0
     await Timer(40, unit="ns")
 
-    # the linear table steps about 1 % a code, so its trim step is a quarter of that
-    trim_step = TRIM_STEP_PCT if table else NOMINAL_TRIM_STEP_PCT
-    frequency = frequency or words.RingFrequency(table or words.linear_table(), trim_step)
     data = data or words.DataSource("prbs7")
     data.origin_s = now_s()
-    model = words.LaneModel(frequency, data,
-                            ranges or words.LockRanges(), seed=seed,
-                            threshold_ui=threshold_ui, jitter_ui=jitter_ui,
-                            mode_shift_pct=mode_shift_pct)
+    model = LaneStream(params or corner(), data, seed=seed, ripple=ripple)
     driver = LaneDriver(dut, model, seed=seed, trace=trace)
     driver.start_delay = start_delay
     driver.start()
@@ -175,12 +201,12 @@ async def cal_sweep_one_step(dut):
     for index in range(33):
         offset = -index * 0.05
         table = table_with(15, offset)
-        driver = await bring_up(dut, table=table, seed=rng.randrange(1 << 30),
-                                start_delay=rng.uniform(2e-9, 10e-9))
+        driver = await bring_up(dut, params=table, seed=rng.randrange(1 << 30),
+                                start_delay=rng.uniform(2e-9, 10e-9), ripple=False)
         pairs = await collect_windows(dut, driver)
         await Timer(40, unit="ns")
         code = int(dut.code.value)
-        error_pct = (table[code] / TARGET_HZ - 1) * 100
+        error_pct = (counted_hz(table, code) / TARGET_HZ - 1) * 100
         if abs(error_pct) > 1.0 or state(dut) != ACQ:
             misses.append((round(offset, 2), code, round(error_pct, 3), state(dut)))
         wrong_counts += check_counts(pairs)
@@ -199,7 +225,8 @@ async def strobe_ring_phases(dut):
     rng = random.Random(5)
     for index in range(15):
         delay = 2e-9 + index * 1.6e-9 / 3 + rng.uniform(0, 0.1e-9)
-        driver = await bring_up(dut, table=table, seed=index + 1, start_delay=delay)
+        driver = await bring_up(dut, params=table, seed=index + 1, start_delay=delay,
+                                ripple=False)
         pairs = await collect_windows(dut, driver)
         wrong += check_counts(pairs)
         starts |= {start % 5 for start, _, _ in pairs}
@@ -215,7 +242,8 @@ async def window_on_div_wrap(dut):
     table = table_with(15, -0.3)
     for index in range(40):
         delay = 2e-9 + index * 0.2e-9
-        driver = await bring_up(dut, table=table, seed=index + 1, start_delay=delay)
+        driver = await bring_up(dut, params=table, seed=index + 1, start_delay=delay,
+                                ripple=False)
         pairs = await collect_windows(dut, driver)
         on_wrap = [(start, end, count) for start, end, count in pairs if end % 5 == 0]
         if on_wrap:
@@ -228,7 +256,7 @@ async def window_on_div_wrap(dut):
 @cocotb.test()
 async def range_misses_low(dut):
     """Every code below 625 MHz by more than 1 %: cal_timeout and FAIL (DR2)."""
-    await bring_up(dut, table=table_with(31, -3.0))
+    await bring_up(dut, params=table_with(31, -3.0), ripple=False)
     final = await calibrate(dut)
     ok = final == FAIL and int(dut.cal_timeout.value) == 1 and int(dut.code.value) == 31
     record("miss_low_timeout", int(ok))
@@ -238,7 +266,7 @@ async def range_misses_low(dut):
 @cocotb.test()
 async def range_misses_high(dut):
     """Every code above 625 MHz by more than 1 %: sixth window, cal_timeout, FAIL (DR2)."""
-    driver = await bring_up(dut, table=table_with(0, 3.0))
+    driver = await bring_up(dut, params=table_with(0, 3.0), ripple=False)
     final = await calibrate(dut)
     windows = len(driver.latches) // 2
     ok = final == FAIL and int(dut.cal_timeout.value) == 1 and int(dut.code.value) == 0
@@ -248,9 +276,29 @@ async def range_misses_high(dut):
 
 
 @cocotb.test()
+async def range_misses_near_low(dut):
+    """Code 31 counted 1.2 % below 625 MHz, just past the tolerance: cal_timeout and FAIL."""
+    await bring_up(dut, params=table_with(31, -1.2), ripple=False)
+    final = await calibrate(dut)
+    ok = final == FAIL and int(dut.cal_timeout.value) == 1 and int(dut.code.value) == 31
+    record("miss_near_low_timeout", int(ok))
+    assert ok, f"state {final}, cal_timeout {dut.cal_timeout.value}, code {dut.code.value}"
+
+
+@cocotb.test()
+async def range_misses_near_high(dut):
+    """Code 0 counted 1.2 % above 625 MHz: sixth window, cal_timeout and FAIL."""
+    await bring_up(dut, params=table_with(0, 1.2), ripple=False)
+    final = await calibrate(dut)
+    ok = final == FAIL and int(dut.cal_timeout.value) == 1 and int(dut.code.value) == 0
+    record("miss_near_high_timeout", int(ok))
+    assert ok, f"state {final}, cal_timeout {dut.cal_timeout.value}, code {dut.code.value}"
+
+
+@cocotb.test()
 async def between_codes_0_and_1(dut):
     """625 MHz between codes 0 and 1, nearer 0: the sixth window picks code 0."""
-    driver = await bring_up(dut, table=table_with(0, -0.6))
+    driver = await bring_up(dut, params=table_with(0, -0.6), ripple=False)
     final = await calibrate(dut)
     assert final == ACQ and int(dut.code.value) == 0, f"state {final}, code {dut.code.value}"
     assert len(driver.latches) // 2 == 6
@@ -259,7 +307,7 @@ async def between_codes_0_and_1(dut):
 @cocotb.test()
 async def end_code_31_low_passes(dut):
     """Code 31 at -0.5 % is kept and training goes on."""
-    await bring_up(dut, table=table_with(31, -0.5))
+    await bring_up(dut, params=table_with(31, -0.5), ripple=False)
     final = await calibrate(dut)
     assert final == ACQ and int(dut.code.value) == 31, f"state {final}, code {dut.code.value}"
     assert int(dut.cal_timeout.value) == 0
@@ -268,7 +316,7 @@ async def end_code_31_low_passes(dut):
 @cocotb.test()
 async def end_code_0_high_passes(dut):
     """Code 0 at +0.5 % is kept after the sixth window, and training ends in time."""
-    driver = await bring_up(dut, table=table_with(0, 0.5))
+    driver = await bring_up(dut, params=table_with(0, 0.5), ripple=False)
     final = await calibrate(dut)
     assert final == ACQ and int(dut.code.value) == 0, f"state {final}, code {dut.code.value}"
     assert int(dut.cal_timeout.value) == 0
@@ -290,9 +338,23 @@ async def train(dut, driver, limit_us=TRAIN_LIMIT_US + 5):
     return (locked - driver.released) * 1e6
 
 
+def setting(dut):
+    return 4 * int(dut.code.value) + int(dut.trim.value)
+
+
+def periodic_flags(flagged, start):
+    """Flag rule: flagged words in every 64 from word start, early and late in turn."""
+    def rule(word):
+        if word < start:
+            return None
+        index = (word - start) % 64
+        return (index % 2 == 0, index % 2 == 1) if index < flagged else (False, False)
+    return rule
+
+
 @cocotb.test()
 async def train_nominal(dut):
-    """Nominal table (520 to 710 MHz linear): TRACK within 15 us."""
+    """Typical corner, data at 1.25 Gb/s: narrow lock within 15 us."""
     driver = await bring_up(dut)
     time_us = await train(dut, driver)
     record("train_time_us", time_us if time_us is not None else -1)
@@ -301,21 +363,38 @@ async def train_nominal(dut):
 
 
 @cocotb.test()
-async def train_at_worst_pick(dut):
-    """ACQ and TRACK hold on PRBS7 with the code 0.8 % below and above 625 MHz."""
-    worst = 0.0
-    for offset in (0.8, 0.78):
-        table = table_with(15, offset)
-        driver = await bring_up(dut, table=table, seed=3)
-        time_us = await train(dut, driver)
-        picked = (table[int(dut.code.value)] / TARGET_HZ - 1) * 100
-        assert abs(picked) > 0.75, f"picked {picked:.2f} %"
-        assert time_us is not None and time_us < TRAIN_LIMIT_US, \
-            f"no lock within 15 us at {picked:.2f} %, state {state(dut)}"
-        seen = await watch_states(dut, 10)
-        assert seen == [TRACK], f"states after lock at {picked:.2f} %: {seen}"
-        worst = max(worst, time_us)
+async def train_picks_one_percent_off(dut):
+    """At every corner's parameters, the ring that CAL keeps 1 % off the data on each side.
+
+    The data rate is set when ACQ begins, from the code that CAL kept, so
+    the ring enters ACQ exactly 1 % off. ACQ must trim towards the data
+    before the lock rule is judged in narrow injection, lock within 15 us
+    and hold TRACK.
+    """
+    misses, worst = [], 0.0
+    for name in CORNERS:
+        params = corner(name)
+        for sign, side in ((1, "fast"), (-1, "slow")):
+            data = words.DataSource("prbs7")
+            driver = await bring_up(dut, params=params, data=data, seed=3)
+            await wait_for(dut, lambda: state(dut) == ACQ, TRAIN_LIMIT_US, step_ns=8)
+            data.rate_hz = 2 * counted_hz(params, int(dut.code.value)) * (1 + sign * PICK_OFFSET)
+            entered = setting(dut)
+            time_us = await train(dut, driver)
+            moved = setting(dut) - entered
+            seen = await watch_states(dut, 10) if time_us is not None else [state(dut)]
+            label = f"{name} {side}: trim moved {moved:+d}"
+            record(f"train_time_{name}_{side}_us", time_us if time_us is not None else -1)
+            if time_us is None or time_us >= TRAIN_LIMIT_US:
+                misses.append(f"{label}, no narrow lock within 15 us ({time_us})")
+            elif seen != [TRACK] or not int(dut.locked.value):
+                misses.append(f"{label}, states after lock {seen}, locked {dut.locked.value}")
+            elif moved * sign < 0:
+                misses.append(f"{label}, trim moved away from the data")
+            else:
+                worst = max(worst, time_us)
     record("train_time_worst_pick_us", worst)
+    assert not misses, "; ".join(misses)
 
 
 @cocotb.test()
@@ -338,18 +417,20 @@ async def lock_prbs31(dut):
 
 @cocotb.test()
 async def wide_to_narrow(dut):
-    """CAL runs with injection off, ACQ wide, TRACK narrow, lock kept across."""
+    """CAL with injection off, ACQ wide then narrow before lock, TRACK narrow."""
     await bring_up(dut)
     await wait_for(dut, lambda: state(dut) == CAL, 2)
     assert int(dut.inj_en.value) == 0
-    await wait_for(dut, lambda: state(dut) == ACQ, 15)
+    await wait_for(dut, lambda: state(dut) == ACQ, 15, step_ns=8)
     await Timer(16, unit="ns")
     assert int(dut.inj_en.value) == 1 and int(dut.wide.value) == 1
+    narrow = await wait_for(dut, lambda: int(dut.wide.value) == 0, 2, step_ns=8)
+    assert narrow is not None and state(dut) == ACQ and int(dut.locked.value) == 0
     await wait_for(dut, lambda: state(dut) == TRACK, 5, step_ns=8)
-    await Timer(16, unit="ns")
-    assert int(dut.inj_en.value) == 1 and int(dut.wide.value) == 0
+    assert int(dut.wide.value) == 0 and int(dut.locked.value) == 1
     seen = await watch_states(dut, 5)
     assert seen == [TRACK] and int(dut.locked.value) == 1, f"states {seen}"
+    assert int(dut.inj_en.value) == 1 and int(dut.wide.value) == 0
 
 
 @cocotb.test()
@@ -357,7 +438,7 @@ async def silence_after_cal(dut):
     """Silent input: never locks, four acquisitions, lock_timeout (DR3)."""
     await bring_up(dut, data=words.DataSource("silence"))
     await wait_for(dut, lambda: state(dut) == ACQ, 15)
-    seen = await watch_states(dut, 30)
+    seen = await watch_states(dut, 50)
     assert TRACK not in seen, f"states {seen}"
     assert state(dut) == FAIL and int(dut.lock_timeout.value) == 1, f"states {seen}"
 
@@ -368,7 +449,7 @@ async def input_stopped_in_track(dut):
     data = words.DataSource("prbs7", stop_us=16.0)
     driver = await bring_up(dut, data=data)
     assert await train(dut, driver) is not None
-    seen = await watch_states(dut, 45)
+    seen = await watch_states(dut, 60)
     assert seen[:3] == [TRACK, ACQ, FAIL], f"states {seen}"
     assert int(dut.lock_timeout.value) == 1
 
@@ -409,15 +490,71 @@ async def sack_never_returns(dut):
 
 
 @cocotb.test()
-async def track_never_holds(dut):
-    """A narrow range too small to hold: four tries, then FAIL with lock_timeout."""
-    ranges = words.LockRanges(narrow=(0.2, 0.2))
-    await bring_up(dut, table=table_with(15, 0.5), ranges=ranges, seed=4)
-    await wait_for(dut, lambda: state(dut) == ACQ, 15)
-    seen = await watch_states(dut, 30, step_ns=8)
-    assert TRACK in seen, f"states {seen}"
+async def narrow_never_locks(dut):
+    """Narrow injection that does not pull: wide locks, narrow never does, lock_timeout."""
+    params = weak_narrow(corner(), 0.0)
+    data = words.DataSource("prbs7")
+    await bring_up(dut, params=params, data=data, seed=4)
+    await wait_for(dut, lambda: state(dut) == ACQ, 15, step_ns=8)
+    data.rate_hz = 2 * counted_hz(params, int(dut.code.value)) * 1.01
+    seen = await watch_states(dut, 60, step_ns=8)
+    assert TRACK not in seen, f"states {seen}"
     assert state(dut) == FAIL and int(dut.lock_timeout.value) == 1, f"states {seen}"
     assert int(dut.locked.value) == 0
+
+
+@cocotb.test()
+async def lock_drops_after_one_window(dut):
+    """Lock holds one window in TRACK, then drops, again and again: lock_timeout (G6)."""
+    driver = await bring_up(dut)
+    entries, entered_at = 0, None
+
+    def rule(word):
+        if state(dut) != TRACK:
+            return None
+        return (word % 2 == 0, word % 2 == 1) if word - entered_at >= 100 else None
+
+    driver.flag_rule = None
+    end = now_s() + 90e-6
+    while now_s() < end and state(dut) != FAIL:
+        await Timer(8, unit="ns")
+        if state(dut) == TRACK and entered_at is None:
+            entries += 1
+            entered_at = driver.words
+            driver.flag_rule = rule
+        elif state(dut) != TRACK:
+            entered_at = None
+    record("lock_drop_entries", entries)
+    assert state(dut) == FAIL and int(dut.lock_timeout.value) == 1, \
+        f"state {state(dut)} after {entries} entries into TRACK"
+    assert entries == 4, f"{entries} entries into TRACK before lock_timeout"
+
+
+@cocotb.test()
+async def flag_counts_in_acq(dut):
+    """3 flagged words in 64 in narrow ACQ lock, 4 never do (G7, G9)."""
+    results = {}
+    for flagged in (3, 4):
+        driver = await bring_up(dut)
+        driver.flag_rule = periodic_flags(flagged, 0)
+        await wait_for(dut, lambda: state(dut) == ACQ, TRAIN_LIMIT_US)
+        reached = await wait_for(dut, lambda: state(dut) == TRACK, 8, step_ns=8)
+        results[flagged] = reached is not None
+    assert results == {3: True, 4: False}, f"TRACK reached: {results}"
+
+
+@cocotb.test()
+async def flag_counts_in_track(dut):
+    """In TRACK, 3 flagged words in 64 keep locked, 4 and 15 clear it, 16 leave (G7, G9)."""
+    results = {}
+    for flagged in (3, 4, 15, 16):
+        driver = await bring_up(dut)
+        assert await train(dut, driver) is not None, f"no lock before {flagged} flags"
+        driver.flag_rule = periodic_flags(flagged, driver.words + 2)
+        seen = await watch_states(dut, 2.5, step_ns=8)
+        results[flagged] = (seen[-1], int(dut.locked.value))
+    expected = {3: (TRACK, 1), 4: (TRACK, 0), 15: (TRACK, 0), 16: (ACQ, 0)}
+    assert results == expected, f"(state, locked): {results}"
 
 
 @cocotb.test()
@@ -425,18 +562,18 @@ async def track_100us(dut):
     """100 us of TRACK with no change of state (DR3), and trim within one step."""
     driver = await bring_up(dut, seed=3)
     assert await train(dut, driver) is not None
-    setting = 4 * int(dut.code.value) + int(dut.trim.value)
+    start = setting(dut)
     seen = await watch_states(dut, 100, step_ns=80)
     assert seen == [TRACK] and int(dut.locked.value) == 1, f"states {seen}"
-    after = 4 * int(dut.code.value) + int(dut.trim.value)
-    assert abs(after - setting) <= 1, f"trim wandered from {setting} to {after}"
+    after = setting(dut)
+    assert abs(after - start) <= 1, f"trim wandered from {start} to {after}"
 
 
 @cocotb.test()
 async def drift_steps_trim_then_code(dut):
     """Slow rise of the data rate in TRACK: trim steps, then the code (DR6, R2.1)."""
     data = words.DataSource("prbs7", ramp_ppm_per_us=100)
-    driver = await bring_up(dut, table=table_with(15, -0.2), data=data, seed=5)
+    driver = await bring_up(dut, params=table_with(15, -0.2), data=data, seed=5)
     assert await train(dut, driver) is not None
     code, trim = int(dut.code.value), int(dut.trim.value)
     settings = [(code, trim)]
@@ -460,26 +597,27 @@ async def drift_steps_on_sparse_flags(dut):
     """Two flagged words in one 4096-word block step trim once, in either direction."""
     driver = await bring_up(dut, seed=3)
     assert await train(dut, driver) is not None
+    driver.flag_rule = lambda word: (False, False)
     await Timer(2, unit="us")
-    setting = 4 * int(dut.code.value) + int(dut.trim.value)
+    start = setting(dut)
 
     async def flag_and_wait(flags, words_after):
         for gap, early, late in flags:
             driver.forced_flags[driver.words + gap] = (early, late)
         await Timer(8 * (max(gap for gap, _, _ in flags) + words_after), unit="ns")
-        return 4 * int(dut.code.value) + int(dut.trim.value)
+        return setting(dut)
 
     # early words close together, the block restarts at the step
     after = await flag_and_wait([(10, True, False), (20, True, False)], 40)
-    assert after == setting - 1, f"setting {setting} went to {after}"
+    assert after == start - 1, f"setting {start} went to {after}"
 
     # late words 2000 apart, one block
     after = await flag_and_wait([(10, False, True), (2010, False, True)], 40)
-    assert after == setting, f"no step up, {after}"
+    assert after == start, f"no step up, {after}"
 
     # late words 4200 apart, two blocks
     after = await flag_and_wait([(10, False, True), (4210, False, True)], 40)
-    assert after == setting, f"a step across a block end, {after}"
+    assert after == start, f"a step across a block end, {after}"
     assert state(dut) == TRACK and int(dut.locked.value) == 1
 
 
@@ -489,25 +627,36 @@ async def drift_steps_on_sparse_flags(dut):
 
 @cocotb.test()
 async def register_overrides(dut):
-    """Enable, DAC and mode overrides and status reads."""
-    await bring_up(dut)
+    """Enable, DAC and mode overrides, each bit alone and checked on the pins (G10)."""
+    await bring_up(dut, ripple=False)
     assert await read_register(dut, A_CONTROL) == 0x0001
 
     await write_register(dut, A_CONTROL, 0x0000)
     await Timer(40, unit="ns")
     assert state(dut) == RESET and int(dut.rstb.value) == 0
 
-    await write_register(dut, A_DAC, (2 << 5) | 7)
-    await write_register(dut, A_CONTROL, 0x0010 | 0x0002 | 0x0004 | 0x0008)
-    await Timer(16, unit="ns")
-    assert int(dut.code.value) == 7 and int(dut.trim.value) == 2
-    assert int(dut.inj_en.value) == 1 and int(dut.wide.value) == 1
-    assert await read_register(dut, A_DAC) == (2 << 5) | 7
-    assert await read_register(dut, A_CONTROL) == 0x001E
+    # mode override, inj_en and wide alone, then both, then neither
+    for control, inj_en, wide in ((0x0006, 1, 0), (0x000A, 0, 1), (0x000E, 1, 1), (0x0002, 0, 0)):
+        await write_register(dut, A_CONTROL, control)
+        await Timer(16, unit="ns")
+        pins = (int(dut.inj_en.value), int(dut.wide.value))
+        assert pins == (inj_en, wide), f"control {control:#06x}: inj_en, wide {pins}"
+        assert await read_register(dut, A_CONTROL) == control
 
+    # DAC override with distinct code and trim values
+    for code, trim in ((7, 2), (22, 1), (9, 3)):
+        await write_register(dut, A_DAC, (trim << 5) | code)
+        await write_register(dut, A_CONTROL, 0x0010)
+        await Timer(16, unit="ns")
+        pins = (int(dut.code.value), int(dut.trim.value))
+        assert pins == (code, trim), f"override ({code}, {trim}): pins {pins}"
+        assert await read_register(dut, A_DAC) == (trim << 5) | code
+
+    # the override holds through training
+    await write_register(dut, A_DAC, (2 << 5) | 7)
     await write_register(dut, A_CONTROL, 0x0001 | 0x0010)
     await wait_for(dut, lambda: state(dut) == ACQ, 15)
-    assert int(dut.code.value) == 7, "DAC override lost in training"
+    assert (int(dut.code.value), int(dut.trim.value)) == (7, 2), "DAC override lost in training"
     status = await read_register(dut, A_STATUS)
     assert status & 0x7 == ACQ
 
@@ -516,7 +665,7 @@ async def register_overrides(dut):
     code = await read_register(dut, A_CODE)
     assert code & 0x1F == int(dut.control.code.value)
     count = await read_register(dut, A_COUNT)
-    expected = words.linear_table()[7] * (1 + 2 * NOMINAL_TRIM_STEP_PCT / 100) * 2.048e-6
+    expected = counted_hz(corner(), 7, 2) * 2.048e-6
     assert abs(count - expected) <= 1, f"last count {count}, {expected:.1f} expected"
 
 
@@ -536,8 +685,9 @@ async def prbs_planted_errors(dut):
         assert await read_register(dut, A_ERRORS) == 0, f"{pattern} errors before planting"
 
         planted = 37
-        first = int(driver.model.ring - driver.model.psi) + 400
+        first = driver.model.ring + 400
         data.plant(first, planted, spacing=53)
+        driver.model.replant()
         await Timer(planted * 53 * 0.8 + 800, unit="ns")
         errors = await read_register(dut, A_ERRORS)
         assert errors == planted, f"{pattern}: {errors} errors counted, {planted} planted"

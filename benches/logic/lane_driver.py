@@ -1,5 +1,5 @@
 # ============================================================================
-# lane_driver.py    word model of the lane driving the logic
+# lane_driver.py    bit-by-bit lane model driving the logic
 # ============================================================================
 import random
 import sys
@@ -11,7 +11,6 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import words  # noqa: E402
 
 REFCLK_NS = 8
 OUTPUTS = ["rdata", "code", "trim", "wide", "inj_en", "rstb", "strobe", "pattern",
@@ -28,7 +27,7 @@ async def wait_until(time_s):
 
 
 class LaneDriver:
-    """Runs a words.LaneModel against the logic, one word a wclk period.
+    """Runs a stream.LaneStream against the logic, one word a wclk period.
 
     The ring starts a random 2 to 10 ns after rstb rises, so every start
     gives the count windows a new phase against refclk.
@@ -43,6 +42,7 @@ class LaneDriver:
         self.latches = []
         self.start_delay = None
         self.forced_flags = {}       # word count: (early, late) in place of the model's
+        self.flag_rule = None        # word count -> (early, late) in place of the model's, or None
         self.halt_s = None           # the ring stops here, wclk held at halt_level
         self.halt_level = 0
         self.sack_limit = None       # sack toggles passed before sack freezes
@@ -101,7 +101,10 @@ class LaneDriver:
                 self.latches.append(model.latched_cycle)
             dut.wclk.value = 0
             dut.word.value = sum(bit << i for i, bit in enumerate(word.bits))
-            early, late = self.forced_flags.pop(self.words, (word.early, word.late))
+            forced = self.forced_flags.pop(self.words, None)
+            if forced is None and self.flag_rule is not None:
+                forced = self.flag_rule(self.words)
+            early, late = forced if forced is not None else (word.early, word.late)
             dut.early.value = early
             dut.late.value = late
             dut.div.value = word.div

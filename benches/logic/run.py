@@ -41,8 +41,8 @@ def summary(cases, figures, full):
     """The name = number lines, checked for a run that must have measured them."""
     failed = [name for name, passed in cases if not passed]
     lines = [f"failures = {len(failed)}", f"cases = {len(cases)}"]
-    dac_miss = int(figures.get("miss_low_timeout", 0) == 1
-                   and figures.get("miss_high_timeout", 0) == 1)
+    dac_miss = int(all(figures.get(name, 0) == 1 for name in (
+        "miss_low_timeout", "miss_high_timeout", "miss_near_low_timeout", "miss_near_high_timeout")))
     lines.append(f"dac_miss_timeout = {dac_miss}")
     if "unknown_outputs" in figures:
         lines.append(f"unknown_outputs = {figures['unknown_outputs']}")

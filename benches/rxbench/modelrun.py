@@ -119,14 +119,15 @@ def model_figures(params_path, workdir, bathtub=None, phase_plot=None, timeout=1
     return _run(command, "model", workdir, timeout)
 
 
-def train(params_path, workdir, probe=None, trace=None, timeout=3600):
-    """Run the training logic on the model; returns code, trim and training time."""
+def train(params_path, workdir, ppm=0.0, trace=None, timeout=3600):
+    """Run the training logic on the bit model of the corner's parameter file.
+
+    Returns code, trim and training time; the data runs ppm off 1.25 Gb/s.
+    """
     if not TRAIN.is_file():
         raise SimError(f"{TRAIN} is missing")
-    command = [sys.executable, str(TRAIN), "--params", str(params_path),
+    command = [sys.executable, str(TRAIN), "--params", str(params_path), "--ppm", repr(ppm),
                "--build-dir", str(Path(workdir) / "logic_train")]
-    if probe:
-        command += ["--probe", probe]
     if trace:
         command += ["--trace", str(trace)]
     figures = _run(command, "train", workdir, timeout)
@@ -134,11 +135,6 @@ def train(params_path, workdir, probe=None, trace=None, timeout=3600):
         if key not in figures:
             raise SimError(f"training printed no {key}")
     return figures
-
-
-def probe_command(code_field="{code}"):
-    """The command that the training runs at each code it visits: a short ring run."""
-    return f"{sys.executable} {ROOT / 'benches' / 'lane_bench.py'} probe --code {code_field}"
 
 
 def calibration_error_pct(frequencies, code, target=TARGET):
@@ -156,33 +152,6 @@ def trim_step_pct(trim_frequencies):
     if not steps or any(step <= 0 for step in steps):
         raise SimError(f"the ring does not rise with trim: {trim_frequencies}")
     return sum(steps) / len(steps)
-
-
-def training_params(params_path):
-    """The word model's inputs, derived by the model from the corner's parameter file.
-
-    The ranges are the model's own, searched on its phase response as the
-    transistor benches search theirs, and the idle shifts are the file's.
-    """
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    from model import estimate
-    from model.params import Params
-
-    model = Params.from_json(params_path)
-    narrow = estimate.lock_range_1010(model, "narrow")
-    wide = estimate.lock_range_1010(model, "wide")
-    prbs7 = estimate.lock_range_prbs7(model)
-    return {
-        "ring_frequencies_hz": list(model.ring_frequencies_hz),
-        "trim_step_pct": model.trim_step_pct,
-        "lock_narrow_pct": [float(value) for value in narrow],
-        "lock_wide_pct": [float(value) for value in wide],
-        "lock_narrow_prbs7_pct": [float(value) for value in prbs7],
-        "mode_shift_pct": [float(value) for value in model.idle_shift_pct],
-        "pattern": "prbs7",
-        "seed": 1,
-    }
 
 
 def corner_name():
