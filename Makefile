@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model frontend logic flow ilo crossed density stage channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -36,10 +36,12 @@ layout: setup
 # ----------------------------------------------------------------------------
 # Main job: the typical lane on transistors
 # ----------------------------------------------------------------------------
+# The eye is copied whatever the rows say, and the recipe still fails when one misses.
 lane: layout
 	mkdir -p build
-	signoff sim $(CONFIG) lane --corner $(CORNER) | tee build/lane_$(CORNER).txt
-	cp build/signoff/tuslockrx.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+	status=0; signoff sim $(CONFIG) lane --corner $(CORNER) | tee build/lane_$(CORNER).txt || status=$$?; \
+	cp build/signoff/tuslockrx.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png; \
+	exit $$status
 
 ilo: layout
 	signoff sim $(ILO_CONFIG) ilo --corner $(CORNER) | tee build/ilo_$(CORNER).txt
@@ -55,6 +57,11 @@ frontend: layout
 logic: setup
 	mkdir -p build
 	signoff sim $(CONFIG) logic | tee build/logic.txt
+
+# Planted logic bugs, outside CI: every one must fail the logic bench
+mutants: setup
+	mkdir -p build
+	$(PYTHON) benches/logic/mutants.py | tee build/mutants.txt
 
 flow: setup
 	mkdir -p build

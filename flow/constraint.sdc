@@ -4,9 +4,11 @@
 current_design tuslock_logic
 
 set refclk_period 8.0
-# The fastest ring that code 31 and trim 3 can set at ff, about 858.4 MHz (850.8 MHz at
-# code 31 and a 0.298 % trim step, model bench of the clean-clone run of commit dbf16d5),
-# gives five ring cycles of 1.164 ns. This number follows the next clock-path change.
+# The fastest ring on record is the drawn block at ff, 105 C, 1.89 V: 825.5 MHz at code 31
+# and trim 0 (make crossed on commit 437d3f2). Trim 3 (0.257 % a step at ff, model bench of
+# the clean-clone CI run of commit 94f077d) and the idle shift with injection on (0.32 % at
+# that crossing) take it to about 834.6 MHz, five cycles of 5.99 ns. 5.82 ns (859 MHz) keeps
+# 3 % above that for the pulse-density shift. This number follows every clock-path change.
 set wclk_period   5.82
 set ring_period   [expr {$wclk_period / 5.0}]
 

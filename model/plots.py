@@ -159,7 +159,7 @@ def training_trace(csv_path, path):
     for axis in axes:
         axis.grid(True, alpha=0.4)
     axes[3].set_xlim(time[0], time[-1])
-    axes[0].set_title("Training: logic in Icarus on the word-level lane model", fontsize=9)
+    axes[0].set_title("Training: logic in Icarus on the bit-by-bit lane model", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

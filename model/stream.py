@@ -17,6 +17,7 @@ HISTORY     = 256        # earlier bits kept under each block, for the channel's
 AHEAD       = 32         # later bits under each block, for the precursor and the samples
 RAIL_BITS   = 1 << 19    # rail record, repeated beyond its end
 WORD_BITS   = 10
+RESHAPE     = 1e-4       # rate change at which the channel's pulse is laid again
 WRAP_UI     = 1.5        # |x| at which n moves two bits, half a ring period past any lock point
 
 
@@ -45,6 +46,7 @@ class LaneStream:
         self.rng = np.random.default_rng(seed)
         self.noise = noise
         self.shape = pulse(params, DATA_RATE_HZ)
+        self.shape_rate = DATA_RATE_HZ
         self.responses = {False: params.response("narrow"), True: params.response("wide")}
         self.latency = lane.latency(params)
         self.offsets = np.asarray(params.sample_offsets_ui)
@@ -128,6 +130,12 @@ class LaneStream:
         time = self.data_time(self.n)
         self.reference_bit, self.reference_time = self.n, time
         self.rate = self.data.rate(time)
+
+        # the channel's pulse follows the data rate in steps of RESHAPE
+        if abs(self.rate / self.shape_rate - 1) > RESHAPE:
+            self.shape = pulse(self.params, self.rate)
+            self.shape_rate = self.rate
+            self.blocks = {}
 
     # ------------------------------------------------------------------------
     # Start and stop

@@ -14,12 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from model import estimate, patterns, replay, signal  # noqa: E402
-from model.params import Params, ParamsError  # noqa: E402
+from model import patterns, replay, signal  # noqa: E402
+from model.params import Params  # noqa: E402
 from rxbench import modelrun  # noqa: E402
 from rxbench.spice import SimError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "params_tt.json"
+CORNERS = ROOT / "tests" / "cases" / "corners"
 
 
 def test_figures_are_read_by_name():
@@ -73,31 +74,72 @@ def test_garbled_parameters_fail_the_model_run(tmp_path):
         modelrun.model_figures(path, tmp_path)
 
 
-def lopsided(tmp_path):
-    """The example with idle rings 1 % fast narrow and 2 % slow wide."""
-    data = json.loads(CASE.read_text())
-    data["idle_shift_pct"] = [1.0, -2.0]
-    return modelrun.write(tmp_path / "params.json", data)
+def stand_in_training(tmp_path, monkeypatch, printed, code=0):
+    """train.py replaced by a script that keeps its arguments and prints the lines given."""
+    script = tmp_path / "train.py"
+    script.write_text("import json, sys\n"
+                      "from pathlib import Path\n"
+                      "Path(__file__).with_name('argv.json').write_text(json.dumps(sys.argv[1:]))\n"
+                      f"print({printed!r})\n"
+                      f"sys.exit({code})\n")
+    monkeypatch.setattr(modelrun, "TRAIN", script)
+    return tmp_path / "argv.json"
 
 
-def test_training_params_take_the_model_ranges_of_each_mode(tmp_path):
-    # the idle shifts move the 1010 ranges to (4, 6) % narrow and (10, 7) % wide
-    path = lopsided(tmp_path)
-    words = modelrun.training_params(path)
-    assert words["lock_narrow_pct"] == pytest.approx([4.0, 6.0])
-    assert words["lock_wide_pct"] == pytest.approx([10.0, 7.0])
-    prbs7 = estimate.lock_range_prbs7(Params.from_json(path))
-    assert words["lock_narrow_prbs7_pct"] == pytest.approx(list(prbs7))
-    assert words["mode_shift_pct"] == [1.0, -2.0]
-    assert words["trim_step_pct"] == 0.243
-    assert len(words["ring_frequencies_hz"]) == 32
-    json.dumps(words)
+def options(arguments):
+    return dict(zip(arguments[::2], arguments[1::2]))
 
 
-def test_training_params_fail_on_a_garbled_file(tmp_path):
+def test_training_runs_on_the_corner_file_itself(tmp_path, monkeypatch):
+    argv = stand_in_training(tmp_path, monkeypatch,
+                             "train_time_us = 12.3\ncode = 16\ntrim = 1\nfinal_state = 3")
+    workdir = tmp_path / "work"
+    workdir.mkdir()
+    trace = workdir / "training.csv"
+    figures = modelrun.train(CORNERS / "tt.json", workdir, ppm=200.0, trace=trace)
+    assert figures == {"train_time_us": 12.3, "code": 16.0, "trim": 1.0, "final_state": 3.0}
+
+    given = options(json.loads(argv.read_text()))
+    assert given["--params"] == str(CORNERS / "tt.json")
+    assert float(given["--ppm"]) == 200.0
+    assert given["--trace"] == str(trace)
+    assert given["--build-dir"] == str(workdir / "logic_train")
+    assert (workdir / "train.log").read_text().startswith("train_time_us = ")
+    assert (workdir / "cpu_seconds.txt").read_text().startswith("train ")
+
+
+def test_training_without_trace_leaves_it_out(tmp_path, monkeypatch):
+    argv = stand_in_training(tmp_path, monkeypatch, "train_time_us = 9\ncode = 5\ntrim = 0")
+    modelrun.train(CASE, tmp_path)
+    given = options(json.loads(argv.read_text()))
+    assert "--trace" not in given and float(given["--ppm"]) == 0.0
+
+
+@pytest.mark.parametrize("printed, code", [
+    ("train_time_us = 12.3\ntrim = 1", 0),
+    ("train_time_us = 12.3\ncode = 16", 0),
+    ("code = 16\ntrim = 1", 0),
+    ("train_time_us = nan\ncode = 16\ntrim = 1\nfinal_state = 2", 1),
+    ("bad parameters: missing parameters: corner", 2),
+])
+def test_training_that_fails_or_prints_too_little_raises(tmp_path, monkeypatch, printed, code):
+    stand_in_training(tmp_path, monkeypatch, printed, code)
+    with pytest.raises(SimError):
+        modelrun.train(CASE, tmp_path)
+
+
+def test_training_fails_without_its_script(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelrun, "TRAIN", tmp_path / "missing.py")
+    with pytest.raises(SimError, match="missing"):
+        modelrun.train(CASE, tmp_path)
+
+
+def test_training_on_a_garbled_file_fails_before_any_build(tmp_path):
     path = modelrun.write(tmp_path / "params.json", {"corner": "tt"})
-    with pytest.raises(ParamsError):
-        modelrun.training_params(path)
+    with pytest.raises(SimError, match="exited 2"):
+        modelrun.train(path, tmp_path)
+    assert "bad parameters" in (tmp_path / "train.log").read_text()
+    assert not (tmp_path / "logic_train").exists()
 
 
 def test_replay_figures_read_both_files(tmp_path):
