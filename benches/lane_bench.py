@@ -3,6 +3,7 @@
 # lane_bench.py    block and lane benches run by signoff
 # ============================================================================
 import argparse
+import dataclasses
 import resource
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGET = 625e6
 SUPPLY_STEP = 0.05       # V, each side of the corner's supply for the clock path's delay per volt
 LANE_DETUNING = 0.0102   # the lane's stress detuning, 1 % plus 200 ppm
+TRAINED_OFFSET = 200e-6  # the trained run's data above 1.25 Gb/s, the reference offset
+TRAINED_BITS = 250       # the trained run's length, its first wide_bits in wide injection
 
 
 def emit(name, value):
@@ -74,9 +77,8 @@ def corner_params(sim, vdd, block):
 
 
 def train_on(sim, params_path, trace=None):
-    """The training logic on the word model that the corner's parameter file gives."""
-    words = modelrun.write(sim.workdir / "training_params.json", modelrun.training_params(params_path))
-    return modelrun.train(words, sim.workdir, trace=trace)
+    """The training logic on the bit model of the corner's parameter file, data 200 ppm fast."""
+    return modelrun.train(params_path, sim.workdir, ppm=TRAINED_OFFSET * 1e6, trace=trace)
 
 
 def model_bench(sim, vdd):
@@ -351,7 +353,60 @@ def lane_bench(sim, vdd, sign=lane.DETUNING_SIGN):
     emit("flagged_words_difference", abs(model["flagged_words"] - figures["flagged_words"]))
     emit("margin_agreement_pct", modelrun.agreement_pct(model["sampling_margin_mv"],
                                                         figures["sampling_margin_mv"]))
+
+    trained_lane(sim, vdd, block, params_path, trained_plan(plan, training), free)
     emit("cpu_min", cpu_seconds() / 60)
+
+
+def trained_plan(stress, training):
+    """The stress run's plan at the training's code and trim, data at 1.25 Gb/s plus 200 ppm."""
+    code, trim = (int(training[key]) for key in ("code", "trim"))
+    if (code, trim) != (training["code"], training["trim"]):
+        raise ValueError(f"training returned code {training['code']!r} and trim "
+                         f"{training['trim']!r}, not whole numbers")
+    return dataclasses.replace(stress, code=code, trim=trim, ui=lane.UI / (1 + TRAINED_OFFSET),
+                               bits=TRAINED_BITS)
+
+
+def trained_free_running(sim, vdd, block, plan, free):
+    """Free-running frequency at the trained code and trim, from a run already made where one fits."""
+    if plan.trim == 0:
+        return free
+    if plan.code == block["code"]:
+        return block["trims"][plan.trim]
+    return lane.probe_frequency(sim, vdd, plan.code, plan.trim)
+
+
+def trained_figures(plan, free, figures, model):
+    """The trained run's printed figures, named apart from the stress run's."""
+    summary = {
+        "code": plan.code,
+        "trim": plan.trim,
+        "free_running_mhz": free / 1e6,
+        "data_rate_mbps": plan.rate / 1e6,
+        "detuning_pct": (plan.rate / (2 * free) - 1) * 100,
+        **figures,
+    }
+    printed = {f"trained_{name}": value for name, value in summary.items()}
+    for name in ("flagged_words", "centre_phase_ui"):
+        printed[f"model_trained_{name}"] = model[name]
+    return printed
+
+
+def trained_lane(sim, vdd, block, params_path, plan, stress_free):
+    """The short lane run at what the training found, replayed by the model on the same file."""
+    free = trained_free_running(sim, vdd, block, plan, stress_free)
+    context = {"code": plan.code, "trim": plan.trim, "free_running_hz": free,
+               "detuning": plan.rate / (2 * free) - 1}
+    record = sim.workdir / "lane_trained.json"
+
+    # About 18 words are compared, fewer than the 26 that one pattern period
+    # of wander needs, so slips are counted over the window alone.
+    figures = lane.run(sim, vdd, plan, eye_png=sim.workdir / "eye_trained.png", record=record,
+                       context=context, name="lane_trained", measure_wander=False)
+    model = modelrun.replay_figures(params_path, record)
+    for name, value in trained_figures(plan, free, figures, model).items():
+        emit(name, value)
 
 
 def frontend_bench(sim, vdd):

@@ -28,6 +28,7 @@ FREE         = 625e6
 PATH_DELAY   = 0.4e-9
 DELAY_SLOPE  = 0.1e-9        # s/V of the clock path
 CTLE         = {"fhz": np.array([1e6, 1e8, 1e9]), "gain": np.array([0.0, 1.0, 10.0])}
+TRAIN_PPM    = 200.0         # the training's data above 1.25 Gb/s
 
 REAL_CORNER_PARAMS = lane_bench.corner_params
 
@@ -88,7 +89,8 @@ class Runs:
         self.trim_step = TRIM_STEP
         self.written   = []      # paths from corner_params
         self.reads     = []      # (run, path, Params read there)
-        self.trained   = []      # (path, words read there)
+        self.trained   = []      # (path, ppm, trace) of each training
+        self.lane_runs = []      # (plan, options) of each transistor lane run
 
     def read(self, run, path):
         params = Params.from_json(path)
@@ -104,21 +106,9 @@ class Runs:
         self.read("model_figures", params_path)
         return dict(MODEL_FIGURES)
 
-    def training_params(self, params_path):
-        params = self.read("training_params", params_path)
-        return {
-            "ring_frequencies_hz":   list(params.ring_frequencies_hz),
-            "trim_step_pct":         params.trim_step_pct,
-            "lock_narrow_pct":       [5.5, 6.5],
-            "lock_wide_pct":         [12.5, 13.5],
-            "lock_narrow_prbs7_pct": [2.1, 2.4],
-            "mode_shift_pct":        list(params.idle_shift_pct),
-            "pattern":               "prbs7",
-            "seed":                  1,
-        }
-
-    def train(self, params_path, workdir, probe=None, trace=None, timeout=3600):
-        self.trained.append((Path(params_path), json.loads(Path(params_path).read_text())))
+    def train(self, params_path, workdir, ppm=0.0, trace=None, timeout=3600):
+        self.read("train", params_path)
+        self.trained.append((Path(params_path), ppm, trace))
         return {"train_time_us": 12.5, "code": float(CODE), "trim": 1.0}
 
     def replay_figures(self, params_path, record_path):
@@ -132,6 +122,12 @@ class Runs:
 
     def ring_pushing(self, sim, code, vdd):
         return self.pushing
+
+    # a second, trained lane run names its own deck and record
+    def lane_run(self, sim, vdd, plan, eye_png=None, record=None, context=None, **options):
+        self.lane_runs.append((plan, options))
+        Path(record).write_text(json.dumps({"plan": asdict(plan), **(context or {})}) + "\n")
+        return dict(LANE_FIGURES)
 
 
 def ctle_boost(sim, code, name="frontend_ac"):
@@ -203,11 +199,6 @@ def operating_point(sim, name="frontend_op"):
     return {"vcm": 0.9, "ctle_common_mode": 1.25, "ctle_current": 1.1e-3}
 
 
-def lane_run(sim, vdd, plan, eye_png=None, record=None, context=None):
-    Path(record).write_text(json.dumps({"plan": asdict(plan), **(context or {})}) + "\n")
-    return dict(LANE_FIGURES)
-
-
 @pytest.fixture
 def runs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
@@ -236,14 +227,13 @@ def runs(tmp_path, monkeypatch):
         (lock, "prbs_mean_phase"):      lambda sim, code, rate, name, phase=0: (True, 0.5),
 
         # lane bench's transistor runs
-        (lane, "probe_frequency"):      lambda sim, vdd, code: 626e6,
-        (lane, "run"):                  lane_run,
+        (lane, "probe_frequency"):      lambda sim, vdd, code, trim=0: 626e6,
+        (lane, "run"):                  runs.lane_run,
         (frontend, "operating_point"):  operating_point,
         (frontend, "termination"):      lambda sim, **options: 100.2,
 
         # model runs
         (modelrun, "model_figures"):    runs.model_figures,
-        (modelrun, "training_params"):  runs.training_params,
         (modelrun, "train"):            runs.train,
         (modelrun, "replay_figures"):   runs.replay_figures,
         (lane_bench, "corner_params"):  runs.corner_params,
@@ -252,6 +242,11 @@ def runs(tmp_path, monkeypatch):
         monkeypatch.setattr(module, name, stub)
 
     return runs
+
+
+def lane_names(lane_runs):
+    """The lane bench's model runs: one training, and a replay of every transistor lane run."""
+    return ["train"] + ["replay_figures"] * lane_runs
 
 
 def parameter_files(workdir):
@@ -281,11 +276,11 @@ def check_one_file(runs, names, reads=None):
     for _, _, read in reads:
         assert read == params
 
-    # training on the words that this file gave
-    words, trained = runs.trained[-1]
-    assert words == runs.sim.workdir / "training_params.json"
-    assert trained["trim_step_pct"] == pytest.approx(runs.trim_step)
-    assert trained["ring_frequencies_hz"] == list(params.ring_frequencies_hz)
+    # training on the file itself, not on a file derived from it
+    trained, ppm, trace = runs.trained[-1]
+    assert trained == path
+    assert ppm == pytest.approx(TRAIN_PPM)
+    assert Path(trace).parent == runs.sim.workdir
 
     # no other parameter file beside it
     assert parameter_files(runs.sim.workdir) == ["model_params.json"]
@@ -298,7 +293,7 @@ def test_model_bench_runs_the_model_and_training_on_one_file(runs, capsys):
     lane_bench.model_bench(runs.sim, VDD)
     assert len(runs.written) == 1
     assert len(runs.trained) == 1
-    check_one_file(runs, ["model_figures", "training_params"])
+    check_one_file(runs, ["model_figures", "train"])
 
     printed = capsys.readouterr().out
     assert "phase_narrow_idle_mhz = 630\n" in printed and "phase_wide_idle_mhz = 612.5\n" in printed
@@ -311,7 +306,8 @@ def test_lane_bench_trains_and_replays_on_one_file(runs, capsys):
     lane_bench.lane_bench(runs.sim, VDD)
     assert len(runs.written) == 1
     assert len(runs.trained) == 1
-    check_one_file(runs, ["training_params", "replay_figures"])
+    assert len(runs.lane_runs) == 2
+    check_one_file(runs, lane_names(2))
 
     printed = capsys.readouterr().out
     assert f"code = {CODE}\n" in printed
@@ -322,8 +318,9 @@ def test_lane_bench_trains_and_replays_on_one_file(runs, capsys):
 # A changed block reaches every run
 # ----------------------------------------------------------------------------
 BENCHES = {
-    "model": (lambda sim: lane_bench.model_bench(sim, VDD), ["model_figures", "training_params"]),
-    "lane":  (lambda sim: lane_bench.lane_bench(sim, VDD), ["training_params", "replay_figures"]),
+    "model": (lambda sim: lane_bench.model_bench(sim, VDD),
+              lambda lane_runs: ["model_figures", "train"]),
+    "lane":  (lambda sim: lane_bench.lane_bench(sim, VDD), lane_names),
 }
 
 
@@ -335,12 +332,12 @@ def test_a_changed_block_changes_the_file_every_run_reads(runs, bench):
 
     # the same work directory, so a run on a stale file would see the first block
     runs.pushing, runs.trim_step = 0.9, 0.4
-    done = len(runs.reads)
+    done, lanes_done = len(runs.reads), len(runs.lane_runs)
     run(runs.sim)
-    assert len(runs.written) == 2
+    assert len(runs.written) == 2 and len(runs.trained) == 2
     assert runs.written[0] == runs.written[1]
     assert runs.written[1].read_text() != first
-    check_one_file(runs, names, runs.reads[done:])
+    check_one_file(runs, names(len(runs.lane_runs) - lanes_done), runs.reads[done:])
 
 
 # ----------------------------------------------------------------------------

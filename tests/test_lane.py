@@ -9,7 +9,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import lane_bench  # noqa: E402
 from rxbench import lane, sources  # noqa: E402
 from rxbench.measure import MeasureError  # noqa: E402
 
@@ -670,3 +672,129 @@ def test_analysis_needs_the_outer_clocks(name):
     del table[name]
     with pytest.raises(KeyError):
         lane.analyse(table, plan, 1.8, stop)
+
+
+# ----------------------------------------------------------------------------
+# Trained run
+# ----------------------------------------------------------------------------
+STRESS = lane.LanePlan(code=16, input_common_mode=1.2, ui=lane.data_ui(626.44e6))
+
+
+def test_trained_plan_sends_the_nominal_rate_plus_200_ppm():
+    plan = lane_bench.trained_plan(STRESS, {"code": 17.0, "trim": 2.0, "train_time_us": 12.5})
+    assert plan.ui == pytest.approx(800e-12 / (1 + 200e-6), rel=1e-12)
+    assert plan.rate == pytest.approx(1.25e9 * (1 + 200e-6), rel=1e-12)
+    assert (plan.code, plan.trim) == (17, 2)
+    assert isinstance(plan.code, int) and isinstance(plan.trim, int)
+    assert (plan.bits, plan.wide_bits) == (250, 40)
+
+
+def test_trained_plan_keeps_the_stress_run_otherwise():
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 1})
+    changed = {"code", "trim", "ui", "bits"}
+    for name, value in vars(STRESS).items():
+        if name not in changed:
+            assert getattr(plan, name) == value, name
+    assert STRESS.trim == 0 and STRESS.bits == 340
+
+
+@pytest.mark.parametrize("training", [{"code": 16, "trim": 1.5}, {"code": 16.5, "trim": 0}])
+def test_trained_plan_refuses_a_fractional_setting(training):
+    with pytest.raises(ValueError):
+        lane_bench.trained_plan(STRESS, training)
+
+
+def test_trained_deck_drives_the_trim_pins():
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 2})
+    body, _ = lane.deck_body(plan, 1.8, sources.prbs7(plan.bits), "lane_trained.dat")
+    assert "Vtrim0 trim0_s 0 0\n" in body
+    assert "Vtrim1 trim1_s 0 1.8\n" in body
+    assert " trim0 trim1 wide " in body
+
+
+def test_trained_free_running_reuses_runs_already_made(monkeypatch):
+    block = {"code": 16, "trims": [626e6, 627.5e6, 629e6, 630.5e6]}
+    probes = []
+    monkeypatch.setattr(lane, "probe_frequency",
+                        lambda sim, vdd, code, trim=0: probes.append((code, trim)) or 640e6)
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 0})
+    assert lane_bench.trained_free_running(None, 1.8, block, plan, 626.44e6) == 626.44e6
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 2})
+    assert lane_bench.trained_free_running(None, 1.8, block, plan, 626.44e6) == 629e6
+    assert probes == []
+    plan = lane_bench.trained_plan(STRESS, {"code": 17, "trim": 2})
+    assert lane_bench.trained_free_running(None, 1.8, block, plan, 626.44e6) == 640e6
+    assert probes == [(17, 2)]
+
+
+def test_slips_of_a_short_window_match_those_of_the_wander_check():
+    edges = free_ring(400, 0.01)
+    assert lane.grid_slips(edges, 4e-9, UI) == lane.clock_wander(edges, 4e-9, UI)[1] == 8
+    assert lane.grid_slips(free_ring(90, 0.0), 4e-9, UI) == 0
+    assert lane.grid_slips(free_ring(90, 0.03), 4e-9, UI) == int(np.floor(2 * 89 * 0.03 / 1.03 + 0.5)) == 5
+
+
+def test_trained_run_is_too_short_for_wander_but_counts_slips():
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 0})
+    table, stop, _ = synthetic_run(plan, flags=(12,))
+    with pytest.raises(MeasureError, match="pattern period"):
+        lane.analyse(table, plan, 1.8, stop)
+    figures, facts = lane.analyse(table, plan, 1.8, stop, measure_wander=False)
+    assert "clock_wander_ui" not in figures and "clock_locked" not in figures
+    assert figures["clock_slips"] == 0
+    assert figures["bit_errors"] == 0
+    assert figures["words_compared"] == 18
+    # one flag in 18 words scales to 3.6 in 64, inside the lock rule
+    assert figures["flagged_per_64"] == pytest.approx(64 / 18)
+    assert (figures["lock_rule_met"], figures["lock_kept"]) == (1, 1)
+    assert len(facts["flagged"]) == 18
+
+
+class TableSim:
+    """Stands in for the simulator: keeps each deck's name and returns one table."""
+
+    def __init__(self, workdir, table):
+        self.workdir = Path(workdir)
+        self.names = []
+        self.output = table
+
+    def run(self, name, body):
+        self.names.append(name)
+        (self.workdir / f"{name}.sp").write_text(body)
+
+    def table(self, filename):
+        assert filename == f"{self.names[-1]}.dat"
+        return self.output
+
+
+def test_trained_run_keeps_its_own_files(tmp_path):
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 1})
+    table, _, _ = synthetic_run(plan)
+    sim = TableSim(tmp_path, table)
+    record = tmp_path / "lane_trained.json"
+    lane.run(sim, 1.8, plan, record=record, context={"trim": 1}, name="lane_trained",
+             measure_wander=False)
+    assert sim.names == ["lane_trained"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lane_trained.json",
+                                                                "lane_trained.sp"]
+    assert json.loads(record.read_text())["plan"]["trim"] == 1
+
+
+def test_trained_names_stay_apart_from_the_stress_run():
+    plan = lane_bench.trained_plan(STRESS, {"code": 16, "trim": 0})
+    table, stop, _ = synthetic_run(plan)
+    figures, _ = lane.analyse(table, plan, 1.8, stop, measure_wander=False)
+    model = {"centre_phase_ui": 0.6, "flagged_words": 3, "slips": 0}
+    printed = lane_bench.trained_figures(plan, 626.44e6, figures, model)
+
+    table, stop, _ = synthetic_run(STRESS)
+    stress, _ = lane.analyse(table, STRESS, 1.8, stop)
+    stress_names = set(stress) | {f"model_{name}" for name in model} | {
+        "code", "train_time_us", "calibration_error_pct", "free_running_mhz", "data_rate_mbps",
+        "detuning_pct", "cpu_min"}
+    assert not set(printed) & stress_names
+    assert {f"trained_{name}" for name in figures} <= set(printed)
+    assert printed["model_trained_flagged_words"] == 3
+    assert printed["trained_trim"] == 0
+    assert printed["trained_data_rate_mbps"] == pytest.approx(1250.25)
+    assert printed["trained_detuning_pct"] == pytest.approx((1250.25e6 / (2 * 626.44e6) - 1) * 100)

@@ -72,10 +72,10 @@ class LanePlan:
 # ----------------------------------------------------------------------------
 # Code search and data rate
 # ----------------------------------------------------------------------------
-def probe_frequency(sim, vdd, code):
-    """Free-running ring frequency (Hz) at one code, from a short ring bench run."""
-    label = f"probe_c{code:02d}"
-    result = ring._run_codes(sim, f"ring_probe_c{code:02d}", vdd, [(label, code, 0, vdd)])[label]
+def probe_frequency(sim, vdd, code, trim=0):
+    """Free-running ring frequency (Hz) at one code and trim, from a short ring bench run."""
+    label = f"probe_c{code:02d}" + (f"_t{trim}" if trim else "")
+    result = ring._run_codes(sim, f"ring_{label}", vdd, [(label, code, trim, vdd)])[label]
     return float(ring.free_running_frequency(result["time"], result["vd"]))
 
 
@@ -316,6 +316,16 @@ def clock_wander(edge_times, start, ui, pattern_bits=PATTERN_BITS):
     return wander, slips
 
 
+def grid_slips(edge_times, start, ui):
+    """Whole UI by which a centre clock leaves its first phase against the data grid.
+
+    These are the slips of clock_wander, for a window too short to hold one
+    pattern period.
+    """
+    phase = grid_phase(edge_times, start, ui)
+    return int(np.floor(np.max(np.abs(phase - phase[0])) + 0.5))
+
+
 def lock_time(edge_times, period, tolerance, tail_time):
     """First time after which the clock phase stays within tolerance of its final value.
 
@@ -505,16 +515,21 @@ def energy_pj_per_bit(time, current, voltage, rate, extra_current=0.0):
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-def run(sim, vdd, plan, eye_png=None, record=None, context=None):
-    """Run the lane and return its printed figures; record keeps what the model needs."""
+def run(sim, vdd, plan, eye_png=None, record=None, context=None, name="lane", measure_wander=True):
+    """Run the lane and return its printed figures; record keeps what the model needs.
+
+    name sets the deck and its output, so two runs in one work directory keep
+    their own files.
+    """
     bits = sources.prbs7(plan.bits, plan.seed)
-    body, stop = deck_body(plan, vdd, bits, "lane.dat")
-    sim.run("lane", f".include {LANE}\n.include {CHANNEL}\n" + body)
-    table = sim.table("lane.dat")
-    missing = [name for name in ["time"] + SIGNALS if name not in table]
+    output = f"{name}.dat"
+    body, stop = deck_body(plan, vdd, bits, output)
+    sim.run(name, f".include {LANE}\n.include {CHANNEL}\n" + body)
+    table = sim.table(output)
+    missing = [signal for signal in ["time"] + SIGNALS if signal not in table]
     if missing:
-        raise MeasureError(f"lane.dat lacks {', '.join(missing)}")
-    figures, facts = analyse(table, plan, vdd, stop, eye_png, bits)
+        raise MeasureError(f"{output} lacks {', '.join(missing)}")
+    figures, facts = analyse(table, plan, vdd, stop, eye_png, bits, measure_wander)
     if record:
         write_record(record, plan, bits, stop, {**facts, **(context or {})})
     return figures
@@ -539,8 +554,13 @@ def write_record(path, plan, bits, stop, facts):
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
-def analyse(table, plan, vdd, stop, eye_png=None, bits=None):
-    """Figures of a lane run, and the facts the run record keeps."""
+def analyse(table, plan, vdd, stop, eye_png=None, bits=None, measure_wander=True):
+    """Figures of a lane run, and the facts the run record keeps.
+
+    Without measure_wander, for a window shorter than one pattern period,
+    slips are counted over the window alone and neither clock_wander_ui nor
+    clock_locked is given.
+    """
     if bits is None:
         bits = sources.prbs7(plan.bits, plan.seed)
     time = table["time"]
@@ -588,8 +608,12 @@ def analyse(table, plan, vdd, stop, eye_png=None, bits=None):
     margin = sampling_margin(slicer_input[index])
     used = np.zeros(centre.size, bool)
     used[index.reshape(-1)] = True
-    wander, slips = clock_wander(centre[used & is_even], plan.start, ui)
-    clock_locked = locked is not None and slips == 0 and wander <= WANDER_LIMIT
+    if measure_wander:
+        wander, slips = clock_wander(centre[used & is_even], plan.start, ui)
+        clock_locked = locked is not None and slips == 0 and wander <= WANDER_LIMIT
+    else:
+        wander, slips = None, grid_slips(centre[used & is_even], plan.start, ui)
+        clock_locked = False
 
     window = time >= narrow_from
     ripple = float(np.ptp(table["v(vdd_lane)"][window]))
@@ -636,6 +660,8 @@ def analyse(table, plan, vdd, stop, eye_png=None, bits=None):
         "late_margin_mv": late_margin,
         "grid_error_ui": grid_error,
     }
+    if wander is None:
+        del figures["clock_wander_ui"], figures["clock_locked"]
     if locked is not None:
         figures["lock_ns"] = (locked - release) * 1e9
     facts = {
