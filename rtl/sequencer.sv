@@ -18,7 +18,8 @@ module sequencer #(
     parameter int LOCK_FLAGS      = 4,
     parameter int LOSS_FLAGS      = 16,
     parameter int MIN_TRANSITIONS = 128,
-    parameter int HOLD_WINDOWS    = 64
+    parameter int HOLD_WINDOWS    = 64,
+    parameter int SETTLE_LONG     = 32
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -103,6 +104,7 @@ module sequencer #(
     logic        balance_done;
     logic        step_request;
     logic        step_down;
+    logic [8:0]  settle_last;
 
     // count and window decode
     assign count       = count_data[15:0];
@@ -121,6 +123,13 @@ module sequencer #(
     assign balance_done = !(wants_down || wants_up)
                           || balance_steps == 3'(BALANCE_STEPS)
                           || (balance_steps != 3'd0 && wants_down != balance_down);
+
+    // The DAC's window error after a step of 4 or 8 codes is up to 10 counts
+    // at 64 ns and under 3 at 256 ns on the drawn block, so those trials wait
+    // longer; the first trial does not step and the 2- and 1-code steps read
+    // within 3.5 counts at 64 ns.
+    assign settle_last = (!sixth && (bit_index == 3'd3 || bit_index == 3'd2))
+                         ? 9'(SETTLE_LONG - 1) : 9'(SETTLE_CYCLES - 1);
 
     // trim steps of ACQ's balance and TRACK's drift loop
     assign step_request = (state == S_ACQ && step == P_TRIM && balance_ours && !balance_done)
@@ -204,7 +213,7 @@ module sequencer #(
                 case (step)
                 P_SETTLE: begin
                     code <= sixth ? 5'd0 : search_code | (5'd1 << bit_index);
-                    if (timer == 9'(SETTLE_CYCLES - 1)) begin
+                    if (timer == settle_last) begin
                         strobe <= ~strobe;
                         step   <= P_OPEN;
                         timer  <= '0;

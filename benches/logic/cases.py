@@ -510,7 +510,7 @@ async def lock_drops_after_one_window(dut):
     entries, entered_at = 0, None
 
     def rule(word):
-        if state(dut) != TRACK:
+        if state(dut) != TRACK or entered_at is None:
             return None
         return (word % 2 == 0, word % 2 == 1) if word - entered_at >= 100 else None
 
