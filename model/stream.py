@@ -24,6 +24,9 @@ WRAP_UI     = 1.5        # |x| at which n moves two bits, half a ring period pas
 class LaneStream:
     """The lane of model/lane.py, run word by word against the training logic.
 
+    Its slicers carry the nominal slicer's measured offset, as the
+    transistor lane and the model's replay of it do.
+
     x is the ring's phase against the data grid, as in the bit model: the
     ring's edge for bit n lies at n + x, its rising edges at even n. Each bit
     adds the detuning of the code, trim, mode and rail in force, and a bit
@@ -217,7 +220,7 @@ class LaneStream:
         outer = self.offsets[parity]
         positions = np.column_stack([centre + outer[:, 0], centre, centre + outer[:, 1]])
         levels = 1e3 * record.sample(np.repeat(where, 3), positions.ravel()).reshape(-1, 3)
-        levels -= self.params.slicer_offset_mv
+        levels -= self.params.slicer_offset_nominal_mv
         if self.noise and self.params.slicer_noise_mv > 0:
             levels += self.rng.normal(0.0, self.params.slicer_noise_mv, levels.shape)
         decisions = levels > 0

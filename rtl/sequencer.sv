@@ -127,7 +127,7 @@ module sequencer #(
     // The DAC's window error after a step of 4 or 8 codes is up to 10 counts
     // at 64 ns and under 3 at 256 ns on the drawn block, so those trials wait
     // longer; the first trial does not step and the 2- and 1-code steps read
-    // within 3.5 counts at 64 ns.
+    // within 4.5 counts at 64 ns.
     assign settle_last = (!sixth && (bit_index == 3'd3 || bit_index == 3'd2))
                          ? 9'(SETTLE_LONG - 1) : 9'(SETTLE_CYCLES - 1);
 

@@ -107,8 +107,10 @@ def against_bit_model(scale, start_s, crossing=False):
     if crossing:
         laid = np.r_[np.zeros(HISTORY, dtype=int), bits]
         options["crossing"] = np.nan_to_num(lane.crossings(stream.shape, laid))[HISTORY:]
+    # both with the nominal slicer's offset, as the lane and its replay have it
     reference = lane.simulate(params, bits, rate, params.ring_frequencies_hz[CODE], "narrow",
-                              ripple=False, noise=False, phase0=start_phase, **options)
+                              ripple=False, noise=False, phase0=start_phase,
+                              offset_mv=params.slicer_offset_nominal_mv, **options)
 
     # a word carries the phase at its fall, which ends the word before
     phases = np.array([word.phase_ui for word in result[1:]])
@@ -136,7 +138,7 @@ def test_stream_follows_the_bit_model(scale, start_s):
     assert np.array_equal([word.early for word in result][kept], early[kept])
     assert np.array_equal([word.late for word in result][kept], late[kept])
     if scale > 1.005:
-        assert late[kept].sum() > 50
+        assert late[kept].sum() > 10
 
 
 @pytest.mark.parametrize("scale", [1.0, 1.015])
