@@ -10,7 +10,7 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
-.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density stage channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -89,6 +89,13 @@ density: layout
 	mkdir -p build/density
 	for corner in tt ss ff; do \
 	  signoff sim benches/density/density.toml density --corner $$corner --out build/density/out_$$corner | tee build/density/$$corner.txt; \
+	done
+
+# DAC settling after the search's code steps, outside CI
+settle: layout
+	mkdir -p build/settle
+	for corner in tt ss ff; do \
+	  signoff sim benches/settle/settle.toml settle --corner $$corner --out build/settle/out_$$corner | tee build/settle/$$corner.txt; \
 	done
 
 channel: setup
