@@ -2207,3 +2207,116 @@ wander (0.028, 0.040 and 0.031 UI). Training takes 12.73, 12.73 and 12.70 us at 
 cpu_seconds.txt) and 18.7, 17.6 and 25.2 in the lane bench (its cpu_min) at tt, ss and ff, where
 the lane bench took 9.5 at tt before, because it now runs the block runs of the parameter file
 itself.
+
+49. Training closed around the bit-by-bit model
+===============================================
+
+The logic bench drove a word-level model whose phase law was twice the bit model's, the logic
+judged lock only in wide injection, and a lock that held one window and dropped cycled between
+ACQ and TRACK without a flag (design review section 8, G5 to G11). The bench now runs the logic
+against the bit model itself, and the logic trims the ring to the balance of its early and late
+flags in narrow injection before it judges lock there.
+
+The bench's lane is model/stream.py, the equations of model/lane.py advanced one word at a time
+from the corner's parameter file: the ring's phase against the data grid steps by the detuning of
+the code, trim, mode and rail in force and by the measured pull of each pulse, and the samples
+fall on the channel's pulse response at the clock path's delay. The word's ring edges set the
+word clock, the strobe and the div latch as before. On the tt parameter file with ripple and noise
+off it follows model/lane.py's simulate within 0.006 UI at 1.00, 1.01, 0.99 and 1.015 times
+1.25 Gb/s, with the same flags and decisions from the sixteenth word on
+(tests/test_logic_model.py). The word model and its Adler law are gone. The logic bench reads the
+parameter files of tt, ss and ff in tests/cases/corners, which are the model bench's
+model_params.json of the clean-clone CI run of commit 94f077d, copied unchanged. The model and
+lane benches train the logic on the file that they write themselves, with the data 200 ppm fast.
+
+CAL holds trim at 1 and keeps its 256-period windows. ACQ pulls in for 16 refclk cycles in wide
+injection, then switches to narrow injection and takes the early and late words of 16-word
+blocks. Each block whose counts differ steps trim towards the side with fewer flags (and the
+code when trim wraps), until a block balances, the sign turns or six steps are spent. The lock
+rule is then judged on a 64-word window in narrow injection. In TRACK every window sets or clears
+locked, and the count of failed acquisitions clears only after lock has held 64 windows (one drift
+block).
+
+The failures met on the way are listed below, each from the bench on the bit model.
+
+1. With a balance margin of two words and at most four steps, the pick 1 % below the data at ff
+   left one to three late words in every block after four steps, so the first lock window
+   flagged 5 words and narrow lock came at 15.41 us. Stepping on any difference and allowing six
+   steps (the ring's slowing under data adds to the calibration residual) locked at 13.23 us.
+2. The case of a narrow pull too weak to hold, a tenth of the measured pull with the data 3 % off,
+   reached TRACK: the balance rounds walked the ring onto the data, where a tenth of the pull
+   holds it. The case now removes the narrow pull altogether, with the data 1 % off. Even then
+   the trim can leave the free ring within half a step of the data, and one window passed as the
+   phase drifted by (once with the nominal slicer offset), so the case asks for FAIL with
+   lock_timeout and at most four entries into TRACK, each a failed acquisition.
+3. The lock-drop case read its entry word before it had seen TRACK and crashed once in two runs.
+4. The stream laid the channel's pulse for 1.25 Gb/s at every rate (0.0006 UI at 1 %), and its
+   slicers carried the 20 mV offset that the BER estimate assumes, where the transistor lane and
+   its replay use the nominal slicer's measured offset. With the assumed offset the tt and ss
+   parameter files trained to the same code and trim, and ff to one trim step higher (code 6,
+   trim 2 against trim 1).
+
+With that case mended, the bench's 32 cases pass in 186 s (benches/logic/run.py on the working
+tree of commit 6a3ae96, Icarus, one core).
+Training from reset to narrow lock takes 12.72 us on the tt file at 1.25 Gb/s, and 12.72, 12.72
+and 12.70 us on the tt, ss and ff files with the data 200 ppm fast, at codes 16, 26 and 6 and
+trim 1 (train.py on the files of the lane benches of run R11). With the ring that CAL keeps 1 %
+off the data the times are 13.26 and 12.74 us (fast and slow data) at tt, 13.08 and 12.73 at ss,
+and 13.43 and 12.72 at ff; a search that ends on code 0 takes 14.87 us. The five mutants of the
+review (make mutants) each fail the bench: the count tolerance of 32 fails the cases at 1.2 %
+past either end code, the lock rule at 16 fails the flag-count cases, the swapped mode override
+fails the register case, the trim wrap that steps the code down fails the 1 % picks and the
+drift case, and the 255-period window fails the calibration sweep, the register count and two
+end-code cases.
+
+50. DAC settling on the drawn block
+===================================
+
+The sequencer opened its count window 64 ns after it set a code, and the settling of the drawn
+DAC had never been measured. make settle (benches/settle) steps the code of the extracted ring,
+DAC and pulse generator with the bias block and the ring's loads, and counts the ring cycles in a
+2.048 us window opened W ns after the step against the settled ring at the new code. The errors
+below are in counts of the window (one count is 0.078 %), the worst of tt, ss and ff for each
+step, from make settle on commit 3df6e3b and a scratch run of the same decks for the 2-code and
+end steps.
+
+=================== ========== ========== ==========
+Step                W = 64 ns  W = 128 ns W = 256 ns
+=================== ========== ========== ==========
+16 to 8, 16 to 24   -4.46      -1.79      +2.76
+8 to 4, 24 to 28    -10.27     -4.93      +2.41
+12 to 14, 4 to 6    -0.40      +0.96      +1.49
+20 to 18, 28 to 26  -4.43      -1.85      +2.36
+12 to 13            +0.60      +0.50      +0.60
+1 to 0, 30 to 31    -1.05      (+0.63)    (+1.92)
+=================== ========== ========== ==========
+
+The ring does not settle as one pole. After every step it first slows, by 16 to 20 % for 24 to
+28, then runs 1 to 2 % fast for 300 to 600 ns, so every error at 256 ns reads high and a longer
+wait does not always read closer. One probe of 24 to 28 at tt showed the cascode bias vcn falling
+from 1.177 to 0.887 V when bit 2 switches on and recovering over 200 to 300 ns, which points at the
+switch drive pulling charge from the cascode bias nodes that 2.5 uA feeds. The circuit is not
+changed here.
+
+The search now waits 256 ns before the windows that follow a step of 8 or 4 codes, and 64 ns
+before the others: the first window does not step, and the 2- and 1-code steps read within 4.5
+counts at 64 ns. This adds 0.38 us to training (12.72 us against 12.33 us on the tt file) and
+keeps the sixth window's 14.87 us within 15 us, where 256 ns before every window would take
+15.6 us. The model has no settling term, so the logic bench's counts are exact and no case sees
+the residual error, and the row stays on signoff/pending.
+
+51. The PRBS31 drift row through the longest runs
+=================================================
+
+The drift_slips_prbs31 row ran on a window from seed 0x6A09E667, chosen away from the long runs,
+whose longest run was 19 bits (design review section 6, E8). It now runs 1e6 bits of PRBS31
+from 64 bits before the all-ones state, so the window holds the 31-bit run of ones and the 30-bit
+run of zeros, after one drift block (40960 bits) of the same sequence as a settle whose slips are
+not counted. The ramp keeps its slope over the settle, so the judged bits see 1 %.
+
+On the parameter files of the clean-clone CI run of commit 94f077d the row slips 13, 8 and 13
+times at tt, ss and ff (9, 6 and 5 trim steps), where the old window slipped 4, 2 and 2, and the
+longest judged run is 31 bits at every corner. The slips bunch in the first 4000 bits after the
+all-ones state and near the 30-, 29- and 28-bit zero runs, and each trim step follows its slip.
+The ramp runs towards the model's slow PRBS7 side, 1.25 % at every corner, 0.625 % short of the
+transistors'. The row is a listed miss.
