@@ -666,7 +666,7 @@ The lane with the triode-load stage, the step-current injection and the redrawn 
 reviewed by running its sign-off again on a clean clone, by transistor lanes at detunings, sides
 and seeds chosen for the review, by five mutants of the logic run against its bench, and by
 reading the model against the transistor records. G1 to G4 are built into the model (design note
-48); G5 to G12 and G14 belong to the training work and are open; G13 is mended in the record.
+48), G5 to G12 and G14 into the training (design notes 49 to 52), and G13 is mended in the record.
 
 .. list-table::
    :header-rows: 1
@@ -719,55 +719,64 @@ reading the model against the transistor records. G1 to G4 are built into the mo
    * - G5
      - The logic bench is closed around a word model whose phase law is twice the bit model's.
      - high
-     - Open; the training work moves the logic bench onto the bit-by-bit model.
-     - Open.
+     - The bench drives the bit-by-bit model itself, word by word (model/stream.py), from the
+       parameter files of tt, ss and ff; the word model is gone (design note 49).
+     - tests/test_logic_model.py (the stream against model/lane.py on a shared case, within
+       0.006 UI with the same flags); every case of the logic bench.
    * - G6
      - A lane whose narrow lock slips after one window cycles between ACQ and TRACK for ever.
      - high
-     - Open; training work.
-     - Open.
+     - The count of failed acquisitions clears only after lock has held a drift block (64
+       windows), and a drop before that counts as a failed acquisition.
+     - Logic case lock_drops_after_one_window (four entries into TRACK, then lock_timeout).
    * - G7
      - locked is raised while narrow injection never meets the lock rule.
      - high
-     - Open; training work.
-     - Open.
+     - ACQ judges lock in narrow injection after the balance trim, and in TRACK every window sets
+       or clears locked by the lock rule.
+     - Logic cases flag_counts_in_acq and flag_counts_in_track, narrow_never_locks.
    * - G8
      - The bench does not pin the failing case at its boundary (a count tolerance of 2.5 %
        passes).
      - medium
-     - Open; training work.
-     - Open.
+     - End codes counted 1.2 % past either end must fail; dac_miss_timeout needs them.
+     - Logic cases range_misses_near_low and range_misses_near_high; mutant count_tolerance_32
+       (make mutants).
    * - G9
      - The bench cannot tell the lock threshold of 4 from 16.
      - medium
-     - Open; training work.
-     - Open.
+     - Cases with 3 and 4 flagged words in 64 in ACQ, and 3, 4, 15 and 16 in TRACK.
+     - Logic cases flag_counts_in_acq and flag_counts_in_track; mutant lock_rule_at_16.
    * - G10
      - The mode override can swap wide and inj_en unseen.
      - medium
-     - Open; training work.
-     - Open.
+     - The register case writes inj_en and wide each alone, and three distinct code and trim
+       overrides, and checks the pins each time.
+     - Logic case register_overrides; mutant mode_override_swapped.
    * - G11
      - The plan's count window of 128 refclk periods departed from the specification's 256.
      - high
-     - Open; training work (code searched over 256-period windows, trim set from the early and
-       late balance).
-     - Open.
+     - The code is searched over 256-period windows with trim held at 1, and ACQ sets trim from
+       the early and late balance in narrow injection before it judges lock (design note 49).
+     - Logic case train_picks_one_percent_off (every corner's file, 1 % off on each side, narrow
+       lock within 15 us); the model bench's train_time_us at every corner; mutant window_255.
    * - G12
      - On transistors the lock rule holds only near a balance point on the slow side of the idle
        calibration.
      - high
-     - Open; training work (trained lane at the code and trim that the logic finds on the model).
-     - Pending row lane_flagged_words.
+     - The lane bench runs a second, trained lane of 250 bits at the code and trim that the
+       logic finds on the model, with the data at 1.25 Gb/s plus 200 ppm (design note 52).
+     - Rows lane_trained_errors, lane_trained_lock_rule_met and lane_trained_lock_kept of the
+       lane bench at every corner; the stress run keeps lane_flagged_words.
    * - G13
      - The record is stale: section 7 called F1, F2 and F5 open after the stage was rebuilt, and
        flow/constraint.sdc cites the block before for its word-clock period.
      - low
-     - Section 7's rows F1, F2 and F5 are rewritten from the model bench of commit 437d3f2. The
-       constraint's citation follows with the flow's rerun in the training work.
-     - Reading of section 7; flow/constraint.sdc open.
+     - Section 7's rows F1, F2 and F5 are rewritten from the model bench of commit 437d3f2, and
+       flow/constraint.sdc cites the fastest ring on record (make crossed on commit 437d3f2).
+     - Reading of section 7 and of flow/constraint.sdc; the flow bench on the new logic.
    * - G14
      - `make lane CORNER=tt` stops before its eye when a row misses.
      - medium
-     - Open; training work.
-     - Open.
+     - The recipe copies the eye whatever the rows say and then exits with the sign-off's status.
+     - The Makefile's lane target; make lane on a clean clone.
