@@ -10,6 +10,11 @@ ILO_CONFIG  := signoff/tuslockrx_ilo.toml
 SIMDIR      := build/signoff/tuslockrx.sim.lane/spec/lane/tt
 CORNER      ?= tt
 
+# One thread for each numerical library, as for each ngspice run: the model's
+# small arrays gain nothing from more, and idle threads spin on shared cores.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS      := 1
+
 .PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------

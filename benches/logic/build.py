@@ -41,7 +41,7 @@ def build(build_dir):
 def run(runner, build_dir, module, testcase=None, extra_env=None, results="results.xml"):
     """Run one cocotb module; returns the path of its results file."""
     env = {"PYTHONPATH": os.pathsep.join([str(BENCH), str(ROOT)] + sys.path),
-           "COCOTB_LOG_LEVEL": "WARNING"}
+           "COCOTB_LOG_LEVEL": "WARNING", "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
     env.update(extra_env or {})
     xml = Path(build_dir) / results
     if xml.exists():

@@ -95,6 +95,7 @@ def _children_cpu():
 def _run(command, source, workdir, timeout):
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    environment.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     before = _children_cpu()
     try:
         result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
