@@ -2320,3 +2320,42 @@ longest judged run is 31 bits at every corner. The slips bunch in the first 4000
 all-ones state and near the 30-, 29- and 28-bit zero runs, and each trim step follows its slip.
 The ramp runs towards the model's slow PRBS7 side, 1.25 % at every corner, 0.625 % short of the
 transistors'. The row is a listed miss.
+
+52. The trained lane
+====================
+
+The lane bench ran one transistor lane, with its data 1.02 % off the ring's idle frequency, at
+the code that the logic found with a fixed count calibration, and that lane flagged most of its
+words at every corner (design review section 8, G12). The bench now runs a second, trained lane
+after it: 250 bits of PRBS7, 40 of them in wide injection, at the code and trim that the logic
+finds on the bit model of the bench's own parameter file, with the data at 1.25 Gb/s plus
+200 ppm. The model replays it. Its rows ask for no bit error and for the lane's own flags to meet
+the logic's lock rule and stay under its loss-of-lock limit, both scaled from the 18 or 19
+compared words to 64, so one flagged word meets the rule and two miss it. The short run counts
+slips over its window, since one pattern period of wander needs more words than it has. It costs
+about 8 to 13 CPU-minutes a corner, 1.9 CPU-seconds a bit.
+
+The runs are given below. R11 is the lane bench on a clean clone of commit a7a216a at each
+corner, whose logic decided with the model's assumed 20 mV slicer offset; R12 are scratch runs of
+the trained lane alone on R11's parameter files.
+
+============================= ============ ============ ============ ===============
+Run                           Code, trim   Flagged      Late margin  Model replay
+============================= ============ ============ ============ ===============
+tt, R11                       16, 1        0 of 18      +33.9 mV     0 flagged
+ss, R11                       26, 1        7 of 18      -14.4 mV     0 flagged
+ff, R11                       6, 2         0 of 19      +19.4 mV     0 flagged
+ff, R12 (the logic now)       6, 1         1 of 19      +2.7 mV      0 flagged
+ss, R12                       26, 2        4 of 18      +3.8 mV      0 flagged
+ss, R12                       26, 3        1 of 18      +22.0 mV     0 flagged
+============================= ============ ============ ============ ===============
+
+Every run decides every bit. At tt and ff the lane meets the rule at the code and trim that the
+logic finds, and at ss it does not: its flags are all late and spread over the run, and the lane
+meets the rule only two trim steps higher. The ring slows under data (ring_duty_shift), so the
+lane balances about 0.5 % above the idle calibration, and the model, which flags none of these
+runs, does not see it. Its late margin on the ss run at trim 1 is +13.5 mV against the lane's
+-14.4 mV, the same disagreement that lane_outer_margin_agreement shows at ss, and within 0.02 UI
+of the crossing. The stress run keeps its codes and its figures (22, 22 and 14 of 27 words
+flagged). The trained rows at ss stand on signoff/pending with these attempts. The remedy lies in
+the model's late margin near the crossings or in the pulse-density shift at its cause.
