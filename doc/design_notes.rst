@@ -2277,8 +2277,8 @@ DAC had never been measured. make settle (benches/settle) steps the code of the 
 DAC and pulse generator with the bias block and the ring's loads, and counts the ring cycles in a
 2.048 us window opened W ns after the step against the settled ring at the new code. The errors
 below are in counts of the window (one count is 0.078 %), the worst of tt, ss and ff for each
-step, from make settle on commit 3df6e3b and a scratch run of the same decks for the 2-code and
-end steps.
+step, from make settle's bench on the working tree of commit 09fbc82 and a scratch run of the
+same decks for the 2-code and end steps (datasheet section 13, run R15).
 
 =================== ========== ========== ==========
 Step                W = 64 ns  W = 128 ns W = 256 ns

@@ -136,24 +136,32 @@ parentheses.
 ## 7. Training
 
 After rst_n is released the logic holds rstb low for 0.51 us of bias settling, then searches
-the DAC code MSB first. Each trial counts ring cycles over a window of 256 refclk periods
-(2.048 us) as five times the word clocks plus the change of div, so a window holds 1280 counts
-at 625 MHz. The code counted nearest 1280 is kept. ACQ opens the input in wide injection, pulls
-in for 16 refclk cycles and then judges lock over 64-word windows: fewer than 4 flagged words
-and at least 128 transitions. TRACK runs narrow injection, and its drift loop steps trim by one
+the DAC code MSB first with trim held at 1. Each trial counts ring cycles over a window of 256
+refclk periods (2.048 us) as five times the word clocks plus the change of div, so a window holds
+1280 counts at 625 MHz, and opens 64 ns after its code is set, or 256 ns after a step of 8 or 4
+codes, which the DAC needs to settle (design note 50). The code counted nearest 1280 is kept.
+ACQ opens the input in wide injection and pulls in for 16 refclk cycles, then switches to narrow
+injection and counts the early and late words of 16-word blocks. Each block whose counts differ
+steps trim (and the code when trim wraps) towards the side with fewer flags, until a block
+balances, the sign turns or six steps are spent. The lock rule is then judged on a 64-word
+window in narrow injection: fewer than 4 flagged words and at least 128 transitions. TRACK runs
+narrow injection, sets or clears locked with every window, and its drift loop steps trim by one
 when the early flags lead the late ones by two in a block of 4096 words, and the code when trim
 wraps. Loss of lock in TRACK (16 or more flagged words in 64, or fewer than 128 transitions)
-returns to ACQ, and four failed acquisitions end in FAIL with lock_timeout. A DAC range that
-misses 625 MHz ends CAL in FAIL with cal_timeout. The full rules are in rtl/README.rst.
+returns to ACQ, a lock that has not held for a drift block counts as a failed acquisition, and
+four failed acquisitions end in FAIL with lock_timeout. A DAC range that misses 625 MHz ends CAL
+in FAIL with cal_timeout. The full rules are in rtl/README.rst.
 
 The training trace below was taken at tt. Its source is the training logic in Icarus on the
-word-level lane model with the DAC table of that corner's block runs.
+bit-by-bit lane model of the tt parameter file in tests/cases/corners, with the data 200 ppm fast
+(benches/logic/train.py, logic of commit 6a3ae96). The ring's phase runs free through CAL and
+settles when ACQ enters narrow injection.
 
 ![Training trace at tt](training_tt.png)
 
-The training time from the release of rst_n to the end of the first clean window in TRACK is
-given in section 8.3. A search that ends on code 0 spends a sixth window, 14.87 us on the
-nominal table of the logic bench.
+The training time from the release of rst_n to the first window that meets the lock rule in
+narrow injection is given in section 8.3. A search that ends on code 0 spends a sixth window,
+14.87 us on the tt file (logic bench, design note 49).
 
 ## 8. Performance
 
@@ -206,6 +214,29 @@ at tt, folded on the recovered centre clocks, is below (run R1). A run of a few 
 devices are silent in a transient, so these runs estimate no rate.
 
 ![Eye at the slicer input, tt](eye_tt.png)
+
+The trained run follows the stress run in the same bench: 250 bits of PRBS7, 40 of them in wide
+injection, at the code and trim that the training logic finds on the bit model of the corner's
+parameter file, with the data at 1.25 Gb/s plus 200 ppm, as a lane in service sees it. Its rows
+hold the lane's own flags to the logic's lock rule and loss-of-lock limit, scaled from the
+compared words to 64, so one flagged word meets the rule and two miss it. Source: extracted,
+run R13 (the same figures as run R11 at tt and ss; at ff the logic of R11 kept trim 2).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| code and trim found by the logic on the model | 16, 1 | 26, 1 | 6, 1 | |
+| data against twice the ring's idle frequency (%) | -0.47 | +0.15 | +0.06 | |
+| PRBS7 bit errors, bits compared | 0 of 180 | 0 of 180 | 0 of 190 | 0 |
+| slips against the data grid | 0 | 0 | 0 | 0 |
+| words flagged early or late, of the compared words | 0 of 18 | **7 of 18** | 1 of 19 | |
+| logic's lock rule met, lock kept | 1, 1 | **0, 0** | 1, 1 | 1, 1 |
+| centre clock after the data grid, transistors (model replay) (UI) | 0.587 (0.602) | 0.601 (0.611) | 0.612 (0.665) | |
+| smallest signed late slicer input (mV) | 33.9 | -14.4 | 2.7 | |
+
+At ss the flags are all late and spread over the run. Scratch runs of the trained lane alone on
+the ss parameter file of run R11 (run R12) flag 4 of 18 words one trim step higher and 1 of 18
+two steps higher, so the lane balances about 0.5 % above where the model balances, and the model,
+which flags none of these runs, does not see it (design note 52).
 
 ### 8.2 Clock path
 
@@ -297,13 +328,16 @@ the smaller side of the model's PRBS7 range, 60 mVpp of neighbour-lane ripple th
 pushing, and the clock path's measured delay. The BER estimate integrates the whole Gaussian of
 the timing jitter in log form over the sampled margins, with the noise and jitter stated in the
 table, once at the assumed random jitter and once at the run's own rms phase wander taken as
-random. Source: model, run R9. The training time is the logic in Icarus on the word-level lane
-model, whose inputs the model derives from the corner's parameter file.
+random. Source: model, run R9, and for the training time and the drift runs run R13. The training
+time is the logic in Icarus on the bit-by-bit model of the corner's parameter file, with the
+data 200 ppm fast. The PRBS31 drift run starts 64 bits before the all-ones state, so its judged
+1e6 bits hold the 31-bit run of ones and the 30-bit run of zeros, after one drift block of settle
+(design note 51).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training time, reset to narrow lock (us) | 12.73 | 12.73 | 12.70 | at most 15 |
-| code picked on the model | 16 | 26 | 6 | |
+| training time, reset to narrow lock (us) | 12.72 | 12.72 | 12.70 | at most 15 |
+| code and trim picked on the model | 16, 1 | 26, 1 | 6, 1 | |
 | BER estimate, PRBS7, 200 ppm and 1 % residual, assumed jitter (log10) | -82.1 | -77.5 | -80.6 | at most -12 |
 | the same at the model's own rms wander (log10) | -22.9 | -18.5 | -12.2 | |
 | the model's own rms wander in that run (UI) | 0.028 | 0.040 | 0.031 | |
@@ -312,7 +346,8 @@ model, whose inputs the model derives from the corner's parameter file.
 | assumed random clock jitter (UI rms) | 0.01 | 0.01 | 0.01 | |
 | smallest sampled margin of that run (mV) | 160.9 | 170.0 | 166.4 | |
 | slips in 1e6 PRBS7 bits, 1 % ramp, drift loop on | 0 | 0 | 0 | 0 |
-| slips in 1e6 PRBS31 bits, 1 % ramp, drift loop on | **4** | **2** | **2** | 0 |
+| slips in 1e6 PRBS31 bits from the all-ones state, 1 % ramp, drift loop on | **13** | **8** | **13** | 0 |
+| longest run in those bits, trim steps taken | 31, 9 | 31, 6 | 31, 5 | |
 
 The bathtub at tt is below (run R9).
 
@@ -357,41 +392,46 @@ Source: extracted DAC and ring, schematic slicers, run R8.
 
 ### 9.1 Verification
 
-The logic bench runs the RTL in Icarus Verilog 13 with cocotb 2.0.1, closed around the
-word-level lane model, with fixed seeds. Its cases are listed in rtl/README.rst section 10.
-Source: run R8.
+The logic bench runs the RTL in Icarus Verilog 13 with cocotb 2.0.1, closed around the bit-by-bit
+lane model of the parameter files of tt, ss and ff (tests/cases/corners), with fixed seeds. Its
+cases are listed in rtl/README.rst section 10. Source: run R13.
 
 | Figure | Value | Limit |
 |---|---|---|
-| cases | 27 | at least 6 |
+| cases | 32 | at least 6 |
 | failed cases | 0 | 0 |
-| cal_timeout on both DAC ranges that miss 625 MHz | 1 | 1 |
+| cal_timeout on both DAC ranges that miss 625 MHz, at 3 % and at 1.2 % | 1 | 1 |
 | outputs unknown at any refclk edge from reset to TRACK | 0 | 0 |
+| training to narrow lock with the ring kept 1 % off the data, worst of tt, ss, ff and both sides (us) | 13.43 | at most 15 |
+
+The review's five mutants of the logic (tests/cases/mutants) each fail the bench (`make mutants`
+on commit 3df6e3b, rtl/README.rst section 10).
 
 ### 9.2 Implementation
 
 The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, and timed with
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
-with a derate of 5 % early and late. Source: run R8.
+with a derate of 5 % early and late. Source: run R13.
 
 | Figure | Value | Limit |
 |---|---|---|
 | word clock period constrained, refclk period (ns) | 5.82, 8.0 | at most 6.4 |
 | derate, early and late (%) | 5 | at least 5 |
 | detailed-route violations | 0 | 0 |
-| worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +1.007 | at least 0 |
-| worst hold slack, slow library (ns) | +0.085 | at least 0 |
+| worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +0.767 | at least 0 |
+| worst hold slack, slow library (ns) | +0.141 | at least 0 |
 | worst setup slack, fast library ff_n40C_1v95, minimum RC (ns) | +2.535 | at least 0 |
-| worst hold slack, fast library (ns) | +0.100 | at least 0 |
-| cells, including taps | 3223 | |
-| cell area, core area (um2) | 29353, 62167 | |
+| worst hold slack, fast library (ns) | +0.117 | at least 0 |
+| cells, including taps | 3675 | |
+| cell area, core area (um2) | 32839, 70028 | |
 
-wclk has its real waveform, high for three ring cycles and low for two. Its period is that of
-the fastest ring that the DAC and trim could set at ff on the block before this one (850.8 MHz at
-code 31, about 858 MHz with trim 3; this block tops out at 825.5 MHz at ff, 105 C, 1.89 V), and it must follow every change of the clock path. word, early, late, div and sack are
-launched from the falling edge of wclk with the lane's measured delays (they settle 36 to 197 ps
-before that edge at tt, ss and ff). The crossings between refclk and wclk are bounded at one word
-clock period, and rst_n is asynchronous.
+wclk has its real waveform, high for three ring cycles and low for two. Its period covers the
+fastest ring on record, the drawn block at ff, 105 C, 1.89 V (825.5 MHz at code 31, run R2),
+with trim 3 and the idle shift with injection on (about 835 MHz, 5.99 ns for five cycles), and
+keeps 3 % above that. It must follow every change of the clock path. word, early, late, div and
+sack are launched from the falling edge of wclk with the lane's measured delays (they settle 36
+to 197 ps before that edge at tt, ss and ff). The crossings between refclk and wclk are bounded at
+one word clock period, and rst_n is asynchronous.
 
 ## 10. Energy
 
@@ -482,6 +522,11 @@ Every figure above comes from one of the runs below.
 | R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
 | R9 | `signoff sim signoff/tuslockrx.toml model --corner C` and the same for lane, on commit 2e54926 at tt, ss and ff (the lane benches on commit 7154f8a, whose lane bench differs only in printing no phase-response summary), six runs side by side on eight cores | section 8.3, the model's figures of section 8.1; its transistor figures equal those of R1 |
 | R10 | `.ci/run` on a clean clone of commit 46475a3 with an empty HOME and CI=true: the project's tests (995), then `signoff run` whole on both configurations | the same figures as R9 (855 compared, CPU times aside), and the CI time below |
+| R11 | `signoff sim signoff/tuslockrx.toml lane --corner C` on a clean clone of commit a7a216a at tt, ss and ff, side by side | the trained lane of section 8.1 and design note 52 |
+| R12 | the trained lane alone (a scratch bench calling lane_bench.trained_lane) on R11's parameter files: ss at code 26 with trim 2 and 3, ff at code 6 with trim 1 | design note 52, section 8.1 |
+| R13 | `.ci/run` on a clean clone of commit 56863fe with an empty HOME and CI=true, on six cores (taskset -c 2-7) beside run R14: the project's tests (1113), then `signoff run` whole on both configurations | sections 8.1 (trained lane), 8.3 (training, drift), 9, and the CI time below |
+| R14 | the same as R13 on two cores (taskset -c 0,1) | the CI time below |
+| R15 | make settle's bench (`signoff sim benches/settle/settle.toml settle --corner C`) on the working tree of commit 09fbc82, whose block is that of commit 437d3f2, at tt, ss and ff, with a scratch run of the same decks for the 2-code and end steps | section 7, design note 50 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -507,12 +552,12 @@ and its recorded attempts, and no release is cut while one stands.
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
 | ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); three operating splits left 0.74 to 1.06 % at tt, since the ring slows at 25 % and speeds up at 50 % |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
+| trained lane at ss: lock rule and lock kept | 7 of 18 words flagged (run R13) | the lane balances two trim steps above the model, whose late margin is 28 mV higher |
 | the model's 1010 ranges against the transistors' | 7, 6 and 7 bisection steps | the rows for a run of one bit come from pairs of edges, not from trains |
 | the model's PRBS7 range and ring phase at ff | 1.25 % apart; unlocked on transistors at 1.02 % fast | as above; the transistors' fast side is 0.625 % |
 | the lane replay: centre phase at ff, outer margins at ss and ff, flagged words | 0.046 UI; 32.2 and 38.6 %; 3, 3 and 5 words apart | the phase at ff follows the PRBS7 range; the late margin's difference is not resolved |
-| PRBS31 drift run on the model | 4, 2 and 2 slips | the model's slow PRBS7 side is 0.625 % short of the transistors' |
-| DAC settling before a count window | not measured on the drawn DAC | the window opens 64 ns after a code change while the DAC still settles |
+| PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the slips bunch at the 31- and 30-bit runs |
+| DAC settling before a count window | up to 4.4 counts (0.35 %) with the waits now used (run R15) | the DAC's cascode bias recovers over 200 to 300 ns; the model has no settling term |
 | crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C |
-| PRBS31 drift run through the longest runs | not run | the row's window holds runs of up to 19 bits; the window from the all-ones start slipped in the review's runs |
 | energy by block at ff, and on this block | section 10 | the metered lane stalled at ff; the split is of the block before |
 | rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
