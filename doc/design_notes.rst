@@ -2263,7 +2263,7 @@ and 12.70 us on the tt, ss and ff files with the data 200 ppm fast, at codes 16,
 trim 1 (train.py on the files of the lane benches of run R11). With the ring that CAL keeps 1 %
 off the data the times are 13.26 and 12.74 us (fast and slow data) at tt, 13.08 and 12.73 at ss,
 and 13.43 and 12.72 at ff; a search that ends on code 0 takes 14.87 us. The five mutants of the
-review (make mutants) each fail the bench: the count tolerance of 32 fails the cases at 1.2 %
+review (make mutants on commit bb03035) each fail the bench: the count tolerance of 32 fails the cases at 1.2 %
 past either end code, the lock rule at 16 fails the flag-count cases, the swapped mode override
 fails the register case, the trim wrap that steps the code down fails the 1 % picks and the
 drift case, and the 255-period window fails the calibration sweep, the register count and two

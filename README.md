@@ -11,8 +11,9 @@ slicers sample each half-rate bit at -0.25, 0 and +0.25 UI, a two-of-three vote 
 retimer and a 2:10 deserialiser give the word on a 125 MHz word clock, the ring divided by five.
 The blocks are hand-written SPICE subcircuits on the kit's devices. The ring, its DAC and the pulse
 generator are also drawn by one script (layout/ilo.py), and every bench simulates them extracted. SystemVerilog logic trains the
-lane: it sets the DAC code by a binary search on a count of ring cycles, acquires in wide injection,
-tracks in narrow injection and trims the ring from the outer samples. A bit-by-bit Python model,
+lane: it sets the DAC code by a binary search on a count of ring cycles, pulls in with wide
+injection, trims the ring in narrow injection to the balance of the outer samples' flags before it
+judges lock there, and tracks in narrow injection with a drift loop on the same flags. A bit-by-bit Python model,
 built from the block benches of each corner, carries training and long runs.
 
 ## 1. Block diagram
@@ -34,13 +35,14 @@ and its source (model, schematic or extracted layout), together with the pins, m
 training sequence, energy by block, area and crossed corners. The table below gives the main
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
 other block from its schematic. They come from the model and lane benches on commit 2e54926
-(datasheet section 13, run R9), whose transistor figures equal those of commit 437d3f2 (run
-R1), and the logic rows from `.ci/run` on a clean clone of commit 94012d6 (run R8). `.ci/run` on
-a clean clone of commit 46475a3 (run R10) printed every model and lane figure of R9 again
-unchanged and ended SIGNOFF OPEN on the lane (every failed item on the pending list) and SIGNOFF
-PASS on the drawn block, with all five planted faults caught, in 27 min 29 s of wall time and
-155.5 CPU-minutes on eight cores. Figures in bold miss their limit and stand on the pending
-list, signoff/pending, with their reasons.
+(datasheet section 13, run R9), whose transistor figures equal those of commit 437d3f2 (run R1),
+and the training, trained-lane, logic and flow rows from `.ci/run` on a clean clone of commit
+56863fe (run R13). Of the 855 figures that R9 printed, R13 printed 843 again unchanged (CPU times
+aside); the 12 that differ are the training times and the PRBS31 drift run's. R13 ended SIGNOFF
+OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the drawn block, with
+all five planted faults caught, in 51 min 48 s of wall time and 232.3 CPU-minutes on six cores
+shared with a two-core run of the same commit. Figures in bold miss their limit and stand on the
+pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -63,11 +65,12 @@ list, signoff/pending, with their reasons.
 | model's 1010 range against the transistors', worst side (bisection steps) | **7** | **6** | **7** | at most 1 |
 | model's PRBS7 range against the transistors', worse side (%) | 0.625 | 0.625 | **1.25** | at most 0.625 |
 | model's PRBS7 ring phase, 1.02 % fast and slow, against the transistors' (UI) | 0.028 | 0.009 | **0.5** (fast side unlocked on transistors) | within 0.03 |
-| training time, model (us) | 12.73 | 12.73 | 12.70 | at most 15 |
+| training time, logic on the model, data 200 ppm fast (us) | 12.72 | 12.72 | 12.70 | at most 15 |
+| trained lane at the logic's code and trim, 1.25 Gb/s plus 200 ppm: bit errors, flagged words | 0, 0 of 18 | 0, **7 of 18** | 0, 1 of 19 | 0 errors, lock rule met |
 | BER estimate, model (log10), at the assumed 0.01 UI and at the model's own jitter | -82.1, -22.9 | -77.5, -18.5 | -80.6, -12.2 | at most -12 |
-| logic bench, failed of 27 cases | 0 | | | 0 |
-| logic in the stock flow, worst setup and hold slack, slow library (ns) | +1.007, +0.085 | | | at least 0 |
-| logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.100 | | | at least 0 |
+| logic bench on the bit model of each corner, failed of 32 cases | 0 | | | 0 |
+| logic in the stock flow, worst setup and hold slack, slow library (ns) | +0.767, +0.141 | | | at least 0 |
+| logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.117 | | | at least 0 |
 
 The model steps the ring by a phase response per pulse, measured on the extracted block through
 the real edge detector, pulse generator, ring and clock buffer for rising and falling edges,
@@ -113,12 +116,13 @@ The two commands below do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make test` | draws the oscillator block, runs the project's own tests, then `signoff run` whole on signoff/tuslockrx.toml and, beside it, on signoff/tuslockrx_ilo.toml, and prints the pending list (this is what .ci/run calls) |
-| `make lane CORNER=tt` | runs the lane on transistors at one corner and writes its eye to doc/eye_CORNER.png |
+| `make lane CORNER=tt` | runs the lane bench at one corner (the stress run and the trained run on transistors), writes the stress run's eye to doc/eye_CORNER.png whatever its rows say, and exits non-zero when a row misses |
 
 The Makefile also runs single benches at one corner (`make model`, `make ilo`, `make frontend`,
 `make logic`, `make flow`), the crossed corners, the pulse-density bench and the one-stage bench
-outside CI (`make crossed`, `make density`, `make stage`), the drawing and extraction (`make
-layout`) and the channel generator (`make channel`).
+outside CI (`make crossed`, `make density`, `make stage`), the DAC's settling after a code step
+(`make settle`), the review's mutants of the logic against its bench (`make mutants`), the drawing
+and extraction (`make layout`) and the channel generator (`make channel`).
 
 ## 4. Contents
 
@@ -128,7 +132,7 @@ The folders of the project are listed below.
 |---|---|
 | circuits/ | one subcircuit a block, and the lane top; the ring's delay cell, ring_stage, has a file of its own because the edge detector and the clock buffer use it as their replica cell |
 | rtl/ | the training logic, one SystemVerilog module a file, and its document rtl/README.rst |
-| model/ | the bit-by-bit lane model, and the word-level lane model that the logic bench drives |
+| model/ | the bit-by-bit lane model, also run a word at a time against the logic bench (model/stream.py) |
 | channel/ | the channel generator and the netlist it writes |
 | benches/ | the bench script and its measurement package, the mismatch bench, the logic bench, the flow bench and the crossed-corner configuration |
 | flow/ | the logic's flow settings, constraints and timing script |

@@ -405,7 +405,7 @@ cases are listed in rtl/README.rst section 10. Source: run R13.
 | training to narrow lock with the ring kept 1 % off the data, worst of tt, ss, ff and both sides (us) | 13.43 | at most 15 |
 
 The review's five mutants of the logic (tests/cases/mutants) each fail the bench (`make mutants`
-on commit 3df6e3b, rtl/README.rst section 10).
+on commit bb03035, whose logic and bench are those of run R13, rtl/README.rst section 10).
 
 ### 9.2 Implementation
 
@@ -541,6 +541,18 @@ pulse-density runs shared for most of it. R10 ended SIGNOFF OPEN on the lane, ev
 on the pending list, and SIGNOFF PASS on the drawn block, with the same five faults caught; it
 took 27 min 29 s of wall time and 155.5 CPU-minutes (user 9208 s and system 124 s) on eight
 cores with nothing else running.
+
+R13 ended SIGNOFF OPEN on the lane (44 of 55 rows met, the 11 failed all on the pending list) and
+SIGNOFF PASS on the drawn block; 1113 tests passed, and the four planted faults of the lane and the
+layout fault were each caught. Of the 855 model and lane figures of R9, 843 were printed again
+unchanged (CPU times aside); the 12 that differ are the training times (12.72, 12.72 and 12.70 us
+against 12.73, 12.73 and 12.70) and the PRBS31 drift run's slips and trim steps, whose window
+changed (design note 51). The whole of `.ci/run` took 51 min 48 s of wall time and 232.3
+CPU-minutes (user 13779 s and system 158 s) on six cores, beside run R14 on the other two and,
+for its first 15 minutes, a lane run of `make lane CORNER=tt` on a clean clone of commit 7997514.
+The lane benches took 32.7, 32.5 and 42.1 CPU-minutes, of which the trained lanes 9.4, 9.0 and
+12.7, the model benches 27.1, 28.3 and 28.3, the flow 18.4 (detailed routing on six threads) and
+the logic bench 3.2.
 
 ## 14. Open items
 
