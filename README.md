@@ -41,7 +41,9 @@ and the training, trained-lane, logic and flow rows from `.ci/run` on a clean cl
 aside); the 12 that differ are the training times and the PRBS31 drift run's. R13 ended SIGNOFF
 OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the drawn block, with
 all five planted faults caught, in 51 min 48 s of wall time and 232.3 CPU-minutes on six cores
-shared with a two-core run of the same commit. Figures in bold miss their limit and stand on the
+shared with a two-core run of the same commit (run R14), which ended the same way in 112 min 6 s
+and 219.4 CPU-minutes; both are over the 200 CPU-minutes budgeted and R14 is over the 110 minutes
+aimed at for two cores, which the pending list records (ci_time). Figures in bold miss their limit and stand on the
 pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |

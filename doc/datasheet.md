@@ -553,6 +553,10 @@ for its first 15 minutes, a lane run of `make lane CORNER=tt` on a clean clone o
 The lane benches took 32.7, 32.5 and 42.1 CPU-minutes, of which the trained lanes 9.4, 9.0 and
 12.7, the model benches 27.1, 28.3 and 28.3, the flow 18.4 (detailed routing on six threads) and
 the logic bench 3.2.
+R14, the same commit on two cores (taskset -c 0,1), ended the same way and printed the same 936
+model and lane figures as R13; it took 112 min 6 s of wall time, 2 minutes over the 110 minutes
+aimed at for two cores, and 219.4 CPU-minutes (user 13019 s and system 146 s), over the 200
+budgeted. Both stand on the pending list (ci_time) with where the time goes.
 
 ## 14. Open items
 
@@ -562,6 +566,7 @@ and its recorded attempts, and no release is cut while one stands.
 | Item | Figure | Reason |
 |---|---|---|
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
+| CI time | 219.4 to 232.3 CPU-minutes; 112 min 6 s on two cores (runs R13, R14) | the trained lanes add 31 CPU-minutes; the lane bench repeats the model bench's block runs |
 | ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); three operating splits left 0.74 to 1.06 % at tt, since the ring slows at 25 % and speeds up at 50 % |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | trained lane at ss: lock rule and lock kept | 7 of 18 words flagged (run R13) | the lane balances two trim steps above the model, whose late margin is 28 mV higher |
