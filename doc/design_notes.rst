@@ -2332,8 +2332,8 @@ finds on the bit model of the bench's own parameter file, with the data at 1.25 
 200 ppm. The model replays it. Its rows ask for no bit error and for the lane's own flags to meet
 the logic's lock rule and stay under its loss-of-lock limit, both scaled from the 18 or 19
 compared words to 64, so one flagged word meets the rule and two miss it. The short run counts
-slips over its window, since one pattern period of wander needs more words than it has. It costs
-about 8 to 13 CPU-minutes a corner, 1.9 CPU-seconds a bit.
+slips over its window, since one pattern period of wander needs more words than it has. Its deck
+took 9.4, 9.0 and 12.7 CPU-minutes at tt, ss and ff in run R13, 2.2 to 3.0 CPU-seconds a bit.
 
 The runs are given below. R11 is the lane bench on a clean clone of commit a7a216a at each
 corner, whose logic decided with the model's assumed 20 mV slicer offset; R12 are scratch runs of
