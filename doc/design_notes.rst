@@ -2359,3 +2359,33 @@ runs, does not see it. Its late margin on the ss run at trim 1 is +13.5 mV again
 of the crossing. The stress run keeps its codes and its figures (22, 22 and 14 of 27 words
 flagged). The trained rows at ss stand on signoff/pending with these attempts. The remedy lies in
 the model's late margin near the crossings or in the pulse-density shift at its cause.
+
+53. CI time
+===========
+
+The trained lanes, the logic bench on the bit model and the flow on the new logic took the whole
+`.ci/run` to 232.3 CPU-minutes on six cores beside a two-core run (run R13) and 219.4 on two
+cores (run R14), which took 112 min 6 s, against a budget of 200 CPU-minutes and 110 minutes on
+two cores. The clean-clone runs of commit 94f077d took 152.7 to 179.7 CPU-minutes. The lane
+benches now take 29 to 42 CPU-minutes a corner: the stress run 11.6 to 17.3, the trained run 9.0
+to 12.7, and about 12 for the block runs of the parameter file, which the model bench runs too
+because benches share no results. The flow's detailed routing takes 15.4 to 18.4 CPU-minutes on
+its threads, and the logic bench and its two faults about 9.
+
+One cause was found and mended on the way. The model runs, the training and the logic bench left
+OpenBLAS free to start a thread for each core, and the idle threads spun on cores shared with
+ngspice, so a training run took 13.4 CPU-seconds against 8.8 with one thread. make, the logic
+bench and the benches' model runs now set one thread for each numerical library. No other cut
+is made: fewer phase-response decks would move the model's table and with it every model figure,
+and a shorter trained lane would judge the lock rule on fewer than 18 words, where one flagged
+word already counts as 3.6 in 64. The item stands on signoff/pending as ci_time.
+
+54. Sequencer's failed-window paths
+===================================
+
+The balance step, the lock window and TRACK each carried their own copy of the count of failed
+windows and acquisitions, three blocks of the same lines, so a change to one (as the review's
+mutants make) could leave the others behind. The sequencer now forms window_failed and
+acquisition_failed once, from one watchdog term, and counts attempts in one place after the
+state case. The logic bench's cases and the timeout fault (rebuilt on the new lines, still caught
+by wclk_stopped_in_cal, wclk_stopped_in_track and sack_never_returns) run on it unchanged.

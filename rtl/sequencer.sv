@@ -105,6 +105,10 @@ module sequencer #(
     logic        step_request;
     logic        step_down;
     logic [8:0]  settle_last;
+    logic        watchdog;
+    logic        window_failed;
+    logic        track_lost;
+    logic        acquisition_failed;
 
     // count and window decode
     assign count       = count_data[15:0];
@@ -130,6 +134,20 @@ module sequencer #(
     // within 4.5 counts at 64 ns.
     assign settle_last = (!sixth && (bit_index == 3'd3 || bit_index == 3'd2))
                          ? 9'(SETTLE_LONG - 1) : 9'(SETTLE_CYCLES - 1);
+
+    // A missing balance or window result counts as a failed window in ACQ and
+    // as loss of lock in TRACK, so a stopped word clock can never hold either.
+    assign watchdog      = timer == 9'(WATCHDOG_CYCLES - 1);
+    assign window_failed = state == S_ACQ
+                           && ((step == P_TRIM && !balance_ours && watchdog)
+                               || (step == P_WAIT && !(window_ours && window_locks)
+                                   && (window_ours || watchdog)));
+    assign track_lost    = state == S_TRACK && ((window_ours && window_loses) || watchdog);
+
+    // An attempt ends after eight failed windows in ACQ, or when TRACK loses a
+    // lock that has not yet held for a drift block.
+    assign acquisition_failed = (window_failed && windows == 4'(ACQ_WINDOWS - 1))
+                                || (track_lost && held != 7'(HOLD_WINDOWS));
 
     // trim steps of ACQ's balance and TRACK's drift loop
     assign step_request = (state == S_ACQ && step == P_TRIM && balance_ours && !balance_done)
@@ -307,20 +325,6 @@ module sequencer #(
                             balance_steps <= balance_steps + 3'd1;
                             balance_down  <= wants_down;
                         end
-                    end else if (timer == 9'(WATCHDOG_CYCLES - 1)) begin
-                        timer   <= '0;
-                        windows <= windows + 4'd1;
-                        restart <= ~restart;
-                        balance_steps <= '0;
-                        if (windows == 4'(ACQ_WINDOWS - 1)) begin
-                            windows <= '0;
-                            step    <= P_PULLIN;
-                            if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
-                                state        <= S_FAIL;
-                                lock_timeout <= 1'b1;
-                            end else
-                                attempts <= attempts + 2'd1;
-                        end
                     end
                 end
 
@@ -332,24 +336,23 @@ module sequencer #(
                         timer   <= '0;
                         held    <= '0;
                         locked  <= 1'b1;
-                    end else if (window_ours || timer == 9'(WATCHDOG_CYCLES - 1)) begin
-                        timer         <= '0;
-                        windows       <= windows + 4'd1;
-                        restart       <= ~restart;
-                        step          <= P_TRIM;
-                        balance_steps <= '0;
-                        if (windows == 4'(ACQ_WINDOWS - 1)) begin
-                            windows <= '0;
-                            step    <= P_PULLIN;
-                            if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
-                                state        <= S_FAIL;
-                                lock_timeout <= 1'b1;
-                            end else
-                                attempts <= attempts + 2'd1;
-                        end
                     end
                 end
                 endcase
+
+                // a failed window, or no result in time, starts another balance
+                // round, and every eighth begins the attempt again in wide
+                if (window_failed) begin
+                    timer         <= '0;
+                    windows       <= windows + 4'd1;
+                    restart       <= ~restart;
+                    step          <= P_TRIM;
+                    balance_steps <= '0;
+                    if (windows == 4'(ACQ_WINDOWS - 1)) begin
+                        windows <= '0;
+                        step    <= P_PULLIN;
+                    end
+                end
             end
 
             // ----------------------------------------------------------------
@@ -360,20 +363,13 @@ module sequencer #(
                 wide   <= 1'b0;
                 // A lock that drops before it has held a drift block counts
                 // as a failed acquisition, so lock and loss can never cycle.
-                if ((window_ours && window_loses) || timer == 9'(WATCHDOG_CYCLES - 1)) begin
+                if (track_lost) begin
                     state   <= S_ACQ;
                     step    <= P_PULLIN;
                     timer   <= '0;
                     windows <= '0;
                     locked  <= 1'b0;
                     wide    <= 1'b1;
-                    if (held != 7'(HOLD_WINDOWS)) begin
-                        if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
-                            state        <= S_FAIL;
-                            lock_timeout <= 1'b1;
-                        end else
-                            attempts <= attempts + 2'd1;
-                    end
                 end else if (window_ours) begin
                     locked <= window_locks;
                     timer  <= '0;
@@ -396,6 +392,15 @@ module sequencer #(
             end
 
             endcase
+
+            // failed acquisitions, the fourth ends in FAIL
+            if (acquisition_failed) begin
+                if (attempts == 2'(ACQ_ATTEMPTS - 1)) begin
+                    state        <= S_FAIL;
+                    lock_timeout <= 1'b1;
+                end else
+                    attempts <= attempts + 2'd1;
+            end
 
             // trim steps, wrapping into the code, dropped at either end
             if (step_request) begin
