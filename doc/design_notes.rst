@@ -2388,4 +2388,7 @@ windows and acquisitions, three blocks of the same lines, so a change to one (as
 mutants make) could leave the others behind. The sequencer now forms window_failed and
 acquisition_failed once, from one watchdog term, and counts attempts in one place after the
 state case. The logic bench's cases and the timeout fault (rebuilt on the new lines, still caught
-by wclk_stopped_in_cal, wclk_stopped_in_track and sack_never_returns) run on it unchanged.
+by wclk_stopped_in_cal, wclk_stopped_in_track and sack_never_returns) run on it unchanged, with
+the same figures. The routed logic changed with it: 3585 cells against 3675, and a worst setup
+slack at the slow library of +0.398 ns against +0.767 ns (`.ci/run` on a clean clone of commit
+8a36151, run R16).

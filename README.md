@@ -43,7 +43,9 @@ OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the
 all five planted faults caught, in 51 min 48 s of wall time and 232.3 CPU-minutes on six cores
 shared with a two-core run of the same commit (run R14), which ended the same way in 112 min 6 s
 and 219.4 CPU-minutes; both are over the 200 CPU-minutes budgeted and R14 is over the 110 minutes
-aimed at for two cores, which the pending list records (ci_time). Figures in bold miss their limit and stand on the
+aimed at for two cores, which the pending list records (ci_time). `.ci/run` on a clean clone of
+commit 8a36151 (run R16, eight cores, nothing else running) ended the same way with the same model
+and lane figures in 47 min 55 s and 232.1 CPU-minutes; the flow rows come from it. Figures in bold miss their limit and stand on the
 pending list, signoff/pending, with their reasons.
 
 | Figure | tt | ss | ff | Limit |
@@ -71,8 +73,8 @@ pending list, signoff/pending, with their reasons.
 | trained lane at the logic's code and trim, 1.25 Gb/s plus 200 ppm: bit errors, flagged words | 0, 0 of 18 | 0, **7 of 18** | 0, 1 of 19 | 0 errors, lock rule met |
 | BER estimate, model (log10), at the assumed 0.01 UI and at the model's own jitter | -82.1, -22.9 | -77.5, -18.5 | -80.6, -12.2 | at most -12 |
 | logic bench on the bit model of each corner, failed of 32 cases | 0 | | | 0 |
-| logic in the stock flow, worst setup and hold slack, slow library (ns) | +0.767, +0.141 | | | at least 0 |
-| logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.535, +0.117 | | | at least 0 |
+| logic in the stock flow, worst setup and hold slack, slow library (ns) | +0.398, +0.151 | | | at least 0 |
+| logic in the stock flow, worst setup and hold slack, fast library (ns) | +2.508, +0.125 | | | at least 0 |
 
 The model steps the ring by a phase response per pulse, measured on the extracted block through
 the real edge detector, pulse generator, ring and clock buffer for rising and falling edges,

@@ -411,19 +411,19 @@ on commit bb03035, whose logic and bench are those of run R13, rtl/README.rst se
 
 The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, and timed with
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
-with a derate of 5 % early and late. Source: run R13.
+with a derate of 5 % early and late. Source: run R16.
 
 | Figure | Value | Limit |
 |---|---|---|
 | word clock period constrained, refclk period (ns) | 5.82, 8.0 | at most 6.4 |
 | derate, early and late (%) | 5 | at least 5 |
 | detailed-route violations | 0 | 0 |
-| worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +0.767 | at least 0 |
-| worst hold slack, slow library (ns) | +0.141 | at least 0 |
-| worst setup slack, fast library ff_n40C_1v95, minimum RC (ns) | +2.535 | at least 0 |
-| worst hold slack, fast library (ns) | +0.117 | at least 0 |
-| cells, including taps | 3675 | |
-| cell area, core area (um2) | 32839, 70028 | |
+| worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +0.398 | at least 0 |
+| worst hold slack, slow library (ns) | +0.151 | at least 0 |
+| worst setup slack, fast library ff_n40C_1v95, minimum RC (ns) | +2.508 | at least 0 |
+| worst hold slack, fast library (ns) | +0.125 | at least 0 |
+| cells, including taps | 3585 | |
+| cell area, core area (um2) | 32525, 69186 | |
 
 wclk has its real waveform, high for three ring cycles and low for two. Its period covers the
 fastest ring on record, the drawn block at ff, 105 C, 1.89 V (825.5 MHz at code 31, run R2),
@@ -526,6 +526,7 @@ Every figure above comes from one of the runs below.
 | R12 | the trained lane alone (a scratch bench calling lane_bench.trained_lane) on R11's parameter files: ss at code 26 with trim 2 and 3, ff at code 6 with trim 1 | design note 52, section 8.1 |
 | R13 | `.ci/run` on a clean clone of commit 56863fe with an empty HOME and CI=true, on six cores (taskset -c 2-7) beside run R14: the project's tests (1113), then `signoff run` whole on both configurations | sections 8.1 (trained lane), 8.3 (training, drift), 9, and the CI time below |
 | R14 | the same as R13 on two cores (taskset -c 0,1) | the CI time below |
+| R16 | `.ci/run` on a clean clone of commit 8a36151 (the sequencer's failed-window paths counted in one place, design note 54) with an empty HOME and CI=true, on eight cores with nothing else running | section 9.2, and the CI time below |
 | R15 | make settle's bench (`signoff sim benches/settle/settle.toml settle --corner C`) on the working tree of commit 09fbc82, whose block is that of commit 437d3f2, at tt, ss and ff, with a scratch run of the same decks for the 2-code and end steps | section 7, design note 50 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
@@ -557,6 +558,11 @@ R14, the same commit on two cores (taskset -c 0,1), ended the same way and print
 model and lane figures as R13; it took 112 min 6 s of wall time, 2 minutes over the 110 minutes
 aimed at for two cores, and 219.4 CPU-minutes (user 13019 s and system 146 s), over the 200
 budgeted. Both stand on the pending list (ci_time) with where the time goes.
+
+R16 ended the same way (44 of 55 rows met, the 11 failed all pending, the drawn block passed,
+every fault caught, 1113 tests), printed the same 936 model and lane figures as R13 and R14, and
+took 47 min 55 s of wall time and 232.1 CPU-minutes (user 13768 s and system 156 s) on eight
+cores. Its flow figures (section 9.2) come from the sequencer of design note 54.
 
 ## 14. Open items
 
