@@ -107,22 +107,34 @@ channel: setup
 	$(PYTHON) channel/gen_channel.py
 
 # ----------------------------------------------------------------------------
-# Tests: own tests, then the whole sign-off
+# Tests: own tests beside the whole sign-off
 # ----------------------------------------------------------------------------
-test: setup layout pytest signoff
-
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn block's configuration runs beside the lane's, its report printed
 # after the lane's; either verdict failing fails the target.
+define SIGNOFF_BOTH
+status=0; ilo=0; \
+signoff run $(ILO_CONFIG) > build/signoff_ilo.txt 2>&1 & ilo_pid=$$!; \
+signoff run $(CONFIG) || status=$$?; \
+wait $$ilo_pid || ilo=$$?; \
+echo "----- $(ILO_CONFIG) -----"; cat build/signoff_ilo.txt; \
+echo "----- signoff/pending -----"; cat signoff/pending
+endef
+
 signoff: layout
-	@status=0; ilo=0; \
-	signoff run $(ILO_CONFIG) > build/signoff_ilo.txt 2>&1 & pid=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
-	wait $$pid || ilo=$$?; \
-	echo "----- $(ILO_CONFIG) -----"; cat build/signoff_ilo.txt; \
-	echo "----- signoff/pending -----"; cat signoff/pending; \
+	@$(SIGNOFF_BOTH); \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$ilo
+
+# The tests run beside sign-off, their output printed after it, so that on a
+# machine of two cores neither waits for the other.
+test: setup layout
+	@$(PYTHON) -m pytest -q tests > build/pytest.txt 2>&1 & test_pid=$$!; \
+	$(SIGNOFF_BOTH); \
+	tests=0; wait $$test_pid || tests=$$?; \
+	echo "----- pytest -----"; cat build/pytest.txt; \
+	if [ $$tests -ne 0 ]; then exit $$tests; fi; \
 	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$ilo
 
 clean:

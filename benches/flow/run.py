@@ -19,6 +19,7 @@ CORNERS = {
     "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "rules.openrcx.sky130A.min.calibre"),
 }
 STAGE = Path("sky130hd/tuslock_logic/base")
+FLOW_THREADS = 2
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
@@ -165,7 +166,9 @@ def main():
     workdir = Path(env.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     # Yosys's abc can hang under a long TMPDIR, so the flow gets a short one.
-    env.update(PROJECT_ROOT=str(ROOT), NUM_CORES=str(len(os.sched_getaffinity(0))),
+    # Two threads on every machine: the routed result then does not depend on
+    # the core count, and more threads only spin beside the other benches.
+    env.update(PROJECT_ROOT=str(ROOT), NUM_CORES=str(min(FLOW_THREADS, len(os.sched_getaffinity(0)))),
                TMPDIR="/tmp")
     try:
         flow(workdir, env)
