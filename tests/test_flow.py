@@ -2,6 +2,7 @@
 # test_flow.py    report parsing of the flow bench and the lane delays
 # ============================================================================
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 
@@ -137,3 +138,60 @@ def test_missing_empty_or_garbled_reports_fail(tmp_path):
             parse("worst slack -\ncreate_clock -name wclk -period x\n")
     with pytest.raises(FlowError):
         run.worst_slack("worst slack max 0.1\nworst slack max 0.2\n")
+
+
+# ----------------------------------------------------------------------------
+# Parasitic annotation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, figures", [("annotation_clean.rpt", (0, 0)),
+                                           ("annotation_loaded.rpt", (1, 0)),
+                                           ("annotation_partial.rpt", (1, 1))])
+def test_annotation_known_answer(name, figures):
+    assert run.annotation(case(name)) == {"default": figures}
+
+
+def test_annotation_sections_per_scene():
+    text = case("annotation_clean.rpt") + case("annotation_loaded.rpt").replace("default", "other")
+    assert run.annotation(text) == {"default": (0, 0), "other": (1, 0)}
+
+
+@pytest.mark.parametrize("name", ["annotation_unparsed.rpt", "annotation_truncated.rpt"])
+def test_unparsed_or_truncated_annotation_fails(name):
+    with pytest.raises(FlowError):
+        run.annotation(case(name))
+
+
+@pytest.mark.parametrize("text", ["unannotated drivers 0\npartially unannotated drivers 0\n",
+                                  "scene default\nunannotated drivers 1\npartially unannotated drivers 0\n",
+                                  "scene default\nunannotated drivers 0\npartially unannotated drivers 0\n"
+                                  "scene default\nunannotated drivers 0\npartially unannotated drivers 0\n",
+                                  "scene default\n     0 wdata[10]\n"])
+def test_malformed_annotation_fails(text):
+    with pytest.raises(FlowError):
+        run.annotation(text)
+
+
+def test_missing_annotation_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        run.annotation(run.read_report(tmp_path / "annotation.rpt"))
+
+
+def test_figures_count_loaded_drivers_at_each_corner(tmp_path):
+    logs = tmp_path / "logs" / run.STAGE
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / "route.json", logs / "5_2_route.json")
+    shutil.copy(CASES / "report.json", logs / "6_report.json")
+    for corner, report in (("slow", "annotation_loaded.rpt"), ("fast", "annotation_clean.rpt")):
+        reports = tmp_path / f"timing_{corner}"
+        reports.mkdir()
+        for name in ("worst_setup.rpt", "worst_hold.rpt", "constraints.sdc"):
+            shutil.copy(CASES / name, reports / name)
+        shutil.copy(CASES / report, reports / "annotation.rpt")
+    values = run.figures(tmp_path)
+    assert values["loaded_unannotated_drivers_slow"] == 1
+    assert values["loaded_unannotated_drivers_fast"] == 0
+    assert values["partially_annotated_drivers_slow"] == 0
+    (tmp_path / "timing_fast" / "annotation.rpt").unlink()
+    with pytest.raises(FlowError):
+        run.figures(tmp_path)

@@ -88,6 +88,47 @@ def derate_pct(text):
     return min(margins.values())
 
 
+def annotation(text):
+    """Unannotated drivers with a load and partially unannotated drivers of each scene.
+
+    Reads the report that flow/sta.tcl writes: for each scene, the count of
+    unannotated drivers, one line for each with its loads, then the count of
+    partially unannotated drivers.
+    """
+    scenes = {}
+    scene = None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) == 2 and words[0] == "scene":
+            if scene is not None:
+                raise FlowError(f"scene {scene} has no partially unannotated count")
+            scene = words[1]
+            if scene in scenes:
+                raise FlowError(f"scene {scene} is reported twice")
+            expected, listed, loaded = None, 0, 0
+        elif scene is None:
+            raise FlowError(f"annotation line outside a scene: {line!r}")
+        elif (found := re.fullmatch(r"unannotated drivers (\d+)", line)) and expected is None:
+            expected = int(found[1])
+        elif (found := re.fullmatch(r"\s*(\d+) (\S+)", line)) and expected is not None:
+            listed += 1
+            loaded += int(found[1]) > 0
+        elif (found := re.fullmatch(r"partially unannotated drivers (\d+)", line)) and expected is not None:
+            if listed != expected:
+                raise FlowError(f"scene {scene}: {listed} unannotated drivers listed, {expected} counted")
+            scenes[scene] = (loaded, int(found[1]))
+            scene = None
+        else:
+            raise FlowError(f"unparsed annotation line: {line!r}")
+    if scene is not None:
+        raise FlowError(f"scene {scene} has no partially unannotated count")
+    if not scenes:
+        raise FlowError("the annotation report holds no scene")
+    return scenes
+
+
 def metric(text, key):
     """One number from a metrics file that the flow writes (JSON)."""
     try:
@@ -147,6 +188,9 @@ def figures(workdir):
             read_report(timing_reports / "worst_setup.rpt"))
         values[f"hold_slack_{corner}_ns"] = worst_slack(
             read_report(timing_reports / "worst_hold.rpt"))
+        scenes = annotation(read_report(timing_reports / "annotation.rpt")).values()
+        values[f"loaded_unannotated_drivers_{corner}"] = sum(loaded for loaded, _ in scenes)
+        values[f"partially_annotated_drivers_{corner}"] = sum(partial for _, partial in scenes)
     constraints = read_report(workdir / "timing_slow/constraints.sdc")
     values["wclk_period_ns"] = clock_period(constraints, "wclk")
     values["derate_pct"] = derate_pct(constraints)
