@@ -119,7 +119,7 @@ The two commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make test` | draws the oscillator block, runs the project's own tests, then `signoff run` whole on signoff/tuslockrx.toml and, beside it, on signoff/tuslockrx_ilo.toml, and prints the pending list (this is what .ci/run calls) |
+| `make test` | draws the oscillator block, runs `signoff run` whole on signoff/tuslockrx.toml and, beside it, on signoff/tuslockrx_ilo.toml and the project's own tests, and prints both reports, the pending list and the tests' output (this is what .ci/run calls) |
 | `make lane CORNER=tt` | runs the lane bench at one corner (the stress run and the trained run on transistors), writes the stress run's eye to doc/eye_CORNER.png whatever its rows say, and exits non-zero when a row misses |
 
 The Makefile also runs single benches at one corner (`make model`, `make ilo`, `make frontend`,
