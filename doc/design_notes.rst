@@ -2392,3 +2392,24 @@ by wclk_stopped_in_cal, wclk_stopped_in_track and sack_never_returns) run on it 
 the same figures. The routed logic changed with it: 3585 cells against 3675, and a worst setup
 slack at the slow library of +0.398 ns against +0.767 ns (`.ci/run` on a clean clone of commit
 8a36151, run R16).
+
+55. Parasitic annotation in the flow bench
+==========================================
+
+The flow bench wrote OpenROAD's parasitic annotation report but never read it, so a routed net
+that OpenRCX left without parasitics would have been timed on its pin capacitance alone. The
+timing script (flow/sta.tcl) now lists, for each scene, every driver that
+report_parasitic_annotation -report_unannotated names, with the number of load pins on its net
+(an output port counts as a load), and then the count of partially unannotated drivers. The flow
+bench stops on a missing report, a missing scene or any line it cannot parse, and prints
+loaded_unannotated_drivers and partially_annotated_drivers at the slow and fast library. Own
+rows hold all four to 0.
+
+A make flow run of commit 7f7dd33 with the new report (two threads, scratch) lists 68
+unannotated drivers at each library, all without a load: wdata[15:7], which the logic does not
+read, the outputs of the 57 clock-tree dummy loads clkload0 to clkload56, and two open LO pins of
+the reset tie cells. No driver is partially unannotated, so every figure is 0, and the timing
+figures equal those of run R16. The report of a run on a SPEF with one net and one load removed
+lists wdata[0] with its load and one partially unannotated driver, and is one of the tests'
+inputs, beside a clean, a truncated and a garbled report and a missing file. No planted fault
+exercises these rows in CI.

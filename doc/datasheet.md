@@ -418,6 +418,8 @@ with a derate of 5 % early and late. Source: run R16.
 | word clock period constrained, refclk period (ns) | 5.82, 8.0 | at most 6.4 |
 | derate, early and late (%) | 5 | at least 5 |
 | detailed-route violations | 0 | 0 |
+| unannotated drivers with a load, slow and fast library | 0, 0 | 0 |
+| partially unannotated drivers, slow and fast library | 0, 0 | 0 |
 | worst setup slack, slow library ss_100C_1v60, maximum RC (ns) | +0.398 | at least 0 |
 | worst hold slack, slow library (ns) | +0.151 | at least 0 |
 | worst setup slack, fast library ff_n40C_1v95, minimum RC (ns) | +2.508 | at least 0 |
