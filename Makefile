@@ -15,7 +15,7 @@ CORNER      ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle stage channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle energy stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -94,6 +94,13 @@ density: layout
 	mkdir -p build/density
 	for corner in tt ss ff; do \
 	  signoff sim benches/density/density.toml density --corner $$corner --out build/density/out_$$corner | tee build/density/$$corner.txt; \
+	done
+
+# Energy per bit of each block group in the stress lane, outside CI
+energy: layout
+	mkdir -p build/energy
+	for corner in tt ss ff; do \
+	  signoff sim benches/energy/energy.toml energy --corner $$corner --out build/energy/out_$$corner | tee build/energy/$$corner.txt; \
 	done
 
 # DAC settling after the search's code steps, outside CI

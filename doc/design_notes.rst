@@ -2413,3 +2413,171 @@ figures equal those of run R16. The report of a run on a SPEF with one net and o
 lists wdata[0] with its load and one partially unannotated driver, and is one of the tests'
 inputs, beside a clean, a truncated and a garbled report and a missing file. No planted fault
 exercises these rows in CI.
+
+57. The pulse-density shift at its cause
+========================================
+
+make density's bench moves the ring 1.17 % at tt between pulse duties of 0, 25 and 50 %
+(ring_duty_shift, design note 47). That bench feeds the pulse generator and the ring from one
+ideal supply, meters them with zero-volt sources only and has no edge detector, so a shared rail
+cannot cause the shift it measures. It was taken apart on scratch copies of the extracted pulse
+generator in the same deck at tt and code 16: 400 ps pulses, 400 ns counted, one run at duty 0 and
+12 at 25 and 50 % with the same seeds in every deck. Source: extracted ring, DAC and pulse
+generator, with only the pulse generator changed (scratch runs, datasheet section 13, run R20).
+The shift is the spread of the three means, as the bench takes it.
+
+================================================ ======== ======== ======== =======
+Deck                                             0 %      25 %     50 %     Shift
+================================================ ======== ======== ======== =======
+as drawn (12 runs a duty)                        626.66   623.02   629.91   1.10 %
+step current at zero, switches toggling          632.97   633.88   636.70   0.59 %
+step parked in injn, switches toggling           625.16   627.20   630.07   0.79 %
+ideal steering of the same step, no switches     638.22   633.17   637.69   0.79 %
+ideal steering, edges slowed to 150 ps           638.22   636.36   639.32   0.47 %
+as drawn without the 27 fF of wiring on s1       629.12   623.36   629.27   0.94 %
+as drawn, step 14 % weaker                       628.37   626.67   631.90   0.83 %
+as drawn, edges slowed to 150 ps                 626.61   619.58   622.46   1.12 %
+switches driven to overlap                       626.59   619.91   625.15   1.07 %
+cascode between step source and switches         630.08   627.68   630.95   0.52 %
+cascode, step current made up                    628.77   624.56   629.72   0.82 %
+cascode, edges slowed to 150 ps                  630.05   626.15   628.42   0.62 %
+================================================ ======== ======== ======== =======
+
+The table gives the ring in MHz. Its standard error is 0.03 to 0.12 % at 25 and 50 %, so the
+shifts are good to about 0.1 %.
+
+Two parts of about equal size add up. The ring's own response to the swap, with the step steered
+ideally, slows it by 0.79 % at 25 % and hardly moves it at 50 %; slower steering edges and a
+weaker step both shrink it. The switches, toggling with no current to steer, speed the ring up
+more the denser the pulses (+0.14 and +0.59 %). Their part comes from the step source's drain s1
+and the switch node na: the switch sources sit at the tails, about 0.97 V, so an NMOS switch
+conducts only with its gate above about 1.45 V, while b and bb cross at 0.9 V. At every swap both
+switches are off for 30 to 40 ps, s1 and na dip by 30 to 80 mV and take about 200 ps to recover,
+and the tail that takes the step then refills them. Removing s1's wiring or placing a cascode in
+front of it takes the 50 % point to +0.02 to +0.15 %, but the 25 % dip, which the switch part had
+partly offset, stays. The bias lines (vbl, ictl, ictlr) and the step current move by microvolts
+and under 0.1 % between the duties, so nothing reaches the ring through its bias.
+
+The attempts on the circuit are the fixed shares of the copy bias into injp of design note 47
+(0.74 % at best), the cascode in front of the switches (0.52 %, of which about half comes from a
+step 14 % weaker, which also weakens injection; 0.82 % with the step made up), the cascode with
+steering edges slowed to 150 ps (0.62 %) and switches driven to overlap (1.07 %). None reaches the
+0.3 % that design review section 5, E16 asks for, and none is kept. The runs point at a pulse
+generator that keeps its switch node small and steady and moves the step between the tails more
+gently than the present 50 ps switching; how to build the gentler move was not settled, and none
+of these decks was run at ss or ff. The density bench drives b and bb from sources with 50 ps
+edges and holds a high, so only the na side carries the step, where in the lane a and ab toggle
+too. The row stays on signoff/pending.
+
+58. The clock path at the crossed corners
+=========================================
+
+make crossed's bench on the drawn block (datasheet section 12, run R2) misses in four places: no
+code reaches 625 MHz at sf, -40 C, 1.71 V; at ss, -40 C the pushing is 1.65 %/100 mV and the
+centre clock +0.087 UI; at ff, 105 C the idle ring with injection enabled moves 0.33 % (1.71 V)
+and 0.32 % (1.89 V) against inj_en low. Each was taken apart on scratch decks (datasheet section
+13, runs R21 and R22). None of the changes below is adopted yet: the DAC's codes and the edge
+detector sit in every lane and model figure at every corner, and the redrawn DAC changes the
+fastest ring that the word clock's constraint must cover (section 9.2), so they go in together
+with one full run of every bench.
+
+DAC span. A crossed bench on an all-schematic block is of no use, because the ring's wiring exists
+only in its extraction (sf, -40 C gave 679.9 to 997.2 MHz). With the ring and pulse generator
+extracted and the DAC from its schematic, the code sweep reproduces the extracted rows within
+0.1 MHz (418.7 to 610.8 MHz at sf, -40 C), so the DAC's own wiring does not matter for it. Two
+spare codes at both ends ask for code 29 at sf, -40 C to reach about 621 MHz and for code 2 at
+ff, 105 C, 1.89 V to stay under about 629 MHz; the window below is how far the whole sweep may
+move while both keep two codes. The fixed offset into the ring tail diode (XPF, XQF) flattens the
+steps at the low codes, which kept dac_step_mismatch within 1.6 % (design note 29).
+
+======================= ======== ========== ========== ========== =============== ===============
+Deck                    Offset   Last diode sf -40 C   ff 105 C   Window          Mismatch, worst
+                        (uA)     (units)    code       code                       tt, sf -40 C
+======================= ======== ========== ========== ========== =============== ===============
+as drawn                5        272        31 (0)     5 (5)      -0.97 %         1.15, 1.45 %
+offset quartered        1.25     239        30 (1)     4 (4)      2.47 %          not run
+offset quartered        1.25     235        28 (3)     3 (3)      2.61 %          1.28, 1.62 %
+offset halved           2.5      243        29 (2)     2 (2)      1.60 %          1.24, 1.56 %
+no offset               0        229        28 (3)     3 (3)      3.56 %          1.33 %, not run
+bit 3 base one unit up  1.25     239        29 (2)     3 (3)      2.43 %          1.32, 1.67 %
+offset at three eighths 1.875    239        29 (2)     2 (2)      2.10 %          1.26, 1.59 %
+======================= ======== ========== ========== ========== =============== ===============
+
+The codes nearest 625 MHz are given with their spare codes in parentheses. With the offset
+quartered and 235 units every locked and crossed corner reaches 625 MHz with three codes to
+spare, the steps lie between 0.98 and 1.44 %, the trim step rises from 0.26 to 0.28 % at tt and
+0.34 % at sf, -40 C, and tt moves from code 16 to 13. The mismatch row (eight samples at tt)
+holds at 1.28 %, but at sf, -40 C one sample reaches 1.62 % at the bit 3 carry. Giving bit 3 one
+more base unit moved the worst step to the bit 4 carry (1.67 %); a one-unit move is too coarse,
+and bits 3 and 4 would have to move together on larger bases, which is a redraw of the mirror
+arrays. An offset of 1.875 uA with 239 units keeps two spare codes at each binding corner with
+about 1 % of window each way, steps of 0.96 to 1.42 %, and 1.59 % worst under mismatch at sf,
+-40 C; it and the halved offset are the candidates for the redraw.
+
+The mismatch deck's own ring waveforms show that two spare codes hold for nominal devices only.
+Over its eight fixed-seed samples the free-running ring at one code spreads by 8.6 to 11.6 %
+(one sigma) at sf, -40 C and 3.3 to 4.9 % at tt, and three of the eight samples at sf, -40 C stop
+below 625 MHz at code 31 (offset quartered, 235 units). The DAC's output varies by 1.8 % only.
+The swing level vbl spreads by 7.6 mV and the ring follows it at about 1.4 % a millivolt; holding
+vbl from an ideal source at the samples' mean halves the spread, so most of it comes from
+swing_bias's replica and amplifier, which no stage averages. No row of the specification samples
+the ring's frequency under mismatch at the crossed corners.
+
+Idle shift at ff, 105 C. The three idle decks of the bench reproduce 0.335 and 0.315 %, and
+both modes run fast by the same amount, so the cause is common to them. With inj_en high on
+steady data the edge detector's converter outputs stop at 1.617 V against 1.710 V, because the
+off leg of each steered pair still carries current there and the leaker of one tenth of a DAC
+unit cannot hold the mirror it feeds. The lower gate level on the pulse generator's on switches
+raises their resistance, and the ring sees the step path's wiring through it; the currents into
+injp and injn do not move. Four times the leaker (XMKuc, XMKud, XMKdc, XMKdd at m=4) gives 0.187
+and 0.211 % at the two ff, 105 C corners, 0.036 % at tt (0.035 before) and moves the centre
+clock by +0.004 UI at tt and +0.011 UI at ff, 105 C. Twice the converter pairs' width made it
+worse (0.356 %). At ss, -40 C the idle shift (0.746 %) is all in wide mode, so it belongs to the
+wide-mode trim of swing_bias and the leakers leave it unchanged.
+
+Pushing at ss, -40 C. Stepping one supply group at a time by 50 mV gives the ring with its swing
+loop and phase loads +4.55, the pulse generator's gate drive -3.36, the DAC +0.28 and the bias
+block +0.13 %/100 mV (at tt +2.96, -2.18, +0.13 and +0.07). The excess over tt comes from the
+ring core: the swing that swing_bias's replica loop sets falls 3.0 % per 100 mV at ss, -40 C
+against 1.8 % at tt. A diagnostic deck with an ideal amplifier in swing_bias moved the ring to
+378 MHz and is not comparable. No variant aimed at the pushing was completed.
+
+Centre clock at ss, -40 C. The clock deck's waveforms split the latency into the edge detector,
+the ring's locked phase and clkbuf's stages. From tt to ss, -40 C the latency grows by 0.075 UI:
+clkbuf +0.074, the edge detector +0.018 and the ring's lock -0.017 UI. Within clkbuf the replica
+stage follows the UI (+0.006 UI), while the converter adds 0.036 UI and the two inverters
+0.033 UI. Because ss, -40 C sits at +0.087 and ff, 105 C at -0.021 UI, 0.108 UI apart, no fixed
+change of clkbuf's trim can put both within 0.05 UI, and its CMOS part must spread less over the
+corners. The leakers above move ss, -40 C to +0.091 UI. No variant aimed at it was run.
+
+59. Energy by block on the triode-load block
+============================================
+
+The split of the lane's energy by block came from the block before the triode-load ring stage,
+and only at tt and ss: zero-volt meters on each instance stopped the lane at ff in its first
+step, and meters on each group ran over ten times slower and stopped the tt lane at 114.5 ns
+(design note 40). Two ways of metering the stress lane deck of the lane bench were tried at tt, ss
+and ff on commit 7f7dd33, at the codes of run R1 (datasheet section 13, run R23).
+
+The first gave each block group its own supply with the package's R and L scaled by its share of
+the mean rail current, so that the branches in parallel are the package. It ran at every corner
+in the unmetered run's time and its groups summed to within 0.3 % of the lane's total, but it is
+not the lane that is signed off: the small, fast groups see a far softer supply than the shared
+rail (the slicers' pins swing 0.5 to 0.9 Vpp against 0.15 to 0.17 V on the rail), and the lane's
+margins move by up to 25 mV and its flags at ff from 14 to 23 words.
+
+The second keeps the shared rail and places a 5 mOhm resistor from the lane's rail to each
+group, whose current is the drop formed in the simulator's double precision. It ran at tt, ss and
+ff in 0.99, 1.00 and 0.90 of the unmetered run's CPU time with the same number of time points
+within 0.3 %, the groups summed to the lane's own meter within 1e-9, and the lane's figures stayed
+within 0.3 mV and the same flags. Only the ff lock time moved (13.9 against 6.0 ns), because it is
+set by the last clock edge outside tolerance. A resistor on every one of the 18 instances also ran
+at tt and ff in the unmetered time, where zero-volt sources on the same nodes stalled; why the
+resistors run where the sources did not was not found. make energy (benches/energy) runs the
+second way outside CI, at the code nearest 625 MHz of each corner's DAC sweep, and stops when the
+groups miss the lane's own meter by more than 0.1 %. The signed-off lane bench stays unmetered.
+
+The split is given in datasheet section 10. Against the block before, at tt, the injection group
+falls by 0.63 and the ring group by 0.76 pJ/bit and clkbuf rises by 0.16, which together make the
+lane's fall from 11.36 to 10.12 pJ/bit. The pulse generator draws nothing from vdd: its steered
+current flows through the ring's loads and counts with the ring.

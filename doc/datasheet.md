@@ -438,29 +438,27 @@ one word clock period, and rst_n is asynchronous.
 ## 10. Energy
 
 The lane's energy per bit is given in section 8.1 at every corner (run R1). The split by block
-below was measured on the block before the triode-load ring stage and is not rerun on this one:
-the lane now takes 10.12 pJ/bit at tt against the 11.36 of that table. Each block's share
-was read from lane runs whose supply pins were metered apart, over the same compared window and
-time-weighted. Each block's energy is its mean signed supply current times the lane's vdd, so the
-charge that the DAC's capacitance to vdd hands back to the rippling rail is not counted twice.
-Source: extracted, runs R4 (tt) and R5 (ss).
+group below comes from the same stress lane deck with a 5 mOhm meter from the lane's rail to each
+group (design note 59), which leaves the lane's figures unchanged. Each group's energy is its mean
+signed supply current times the lane's rail over the narrow-injection window, so the charge that
+the DAC's capacitance hands back to the rippling rail is not counted twice, and the groups sum to
+the lane's own meter. Source: extracted, run R23 (make energy's deck at the codes of R1).
 
-| Block | tt (pJ/bit) | ss (pJ/bit) | Budget at tt (mA) |
-|---|---|---|---|
-| rx_term | 0.055 | 0.042 | |
-| ctle | 2.186 | 1.538 | 3.0 |
-| edge_det, pulse_gen | 2.337 | 2.692 | 2.0 |
-| ring, ring_dac, bias | 1.774 | 2.011 | 2.5 |
-| clkbuf | 3.286 | 3.658 | 3.0 |
-| slicers (six) | 0.802 | 0.768 | 1.5 |
-| vote, retimer, deser | 0.843 | 0.770 | 1.0 |
-| 50 uA reference | 0.071 | 0.067 | |
-| lane | 11.355 | 11.546 | 13.0 |
+| Block group | tt (pJ/bit) | ss (pJ/bit) | ff (pJ/bit) | Budget at tt (mA) |
+|---|---|---|---|---|
+| rx_term | 0.055 | 0.043 | 0.072 | |
+| ctle | 2.173 | 1.548 | 3.077 | 3.0 |
+| edge_det, pulse_gen | 1.706 | 1.796 | 1.769 | 2.0 |
+| ring, ring_dac, bias, swing_bias | 1.018 | 1.042 | 0.983 | 2.5 |
+| clkbuf | 3.448 | 3.483 | 3.502 | 3.0 |
+| slicers (six) | 0.802 | 0.767 | 0.831 | 1.5 |
+| vote, retimer, deser | 0.845 | 0.766 | 0.915 | 1.0 |
+| 50 uA reference | 0.071 | 0.068 | 0.075 | |
+| lane | 10.117 | 9.513 | 11.223 | 13.0 |
 
-pulse_gen draws almost nothing from vdd, because its steered current flows through the ring's
-loads and is counted with the ring. There is no split at ff. The meters change the solver's step
-sequence, and the metered lane stalled at ff (and, with the meters grouped, at tt), so the
-signed-off lane runs unmetered and the split is not part of the sign-off. The lane's limit is
+pulse_gen draws nothing from vdd, because its steered current flows through the ring's loads and
+is counted with the ring. clkbuf takes 3.45 pJ/bit at tt, about 2.4 mA against the 3.0 mA
+budgeted. The signed-off lane runs unmetered, and make energy runs outside CI. The lane's limit is
 26 pJ/bit at tt.
 
 ## 11. Area
@@ -510,6 +508,16 @@ bench's 30-minute limit, so that corner's clock figures are not measured. Pushin
 clock and the idle shift between the injection settings miss at ss and -40 C, and the idle shift
 also at ff and 105 C. Each miss stands on the pending list.
 
+Scratch decks have found a fix for two of the misses, neither adopted yet (design note 58, runs
+R21 and R22). A DAC with its fixed offset cut from 5 to 1.875 uA and its last diode at 239 units
+reaches 625 MHz with two codes to spare at every locked and crossed corner, with steps of 0.96 to
+1.42 % and 1.26 % worst under mismatch at tt; and four times the edge detector's converter
+leakers bring the idle shift at ff and 105 C to 0.187 and 0.211 %. Both move every lane and model
+figure, so they wait for the DAC's redraw and one full run of every bench. Pushing and the centre
+clock at ss and -40 C are traced to the ring core's swing loop and to clkbuf's CMOS stages, with
+no fix yet. Under mismatch the ring at one code spreads by 8.6 to 11.6 % at sf and -40 C, so the
+spare codes above hold for nominal devices.
+
 ## 13. Runs
 
 Every figure above comes from one of the runs below.
@@ -520,8 +528,8 @@ Every figure above comes from one of the runs below.
 | R2 | `make crossed`'s bench (`signoff sim benches/crossed/crossed.toml blocks --corner C`) on commit 437d3f2, the six crossed corners side by side | section 12 |
 | R3 | `signoff run signoff/tuslockrx_ilo.toml` on the drawn block of commit 437d3f2 (unchanged since commit 6bd74bf): DRC, LVS, extraction and bench ilo of the drawn block, and the planted layout fault | section 11 |
 | R6 | make density's bench (`signoff sim benches/density/density.toml density --corner C`) on the ring and pulse generator of commit 437d3f2, with the steering levels ending flat | the ring against pulse density, sections 8.2 and 14 |
-| R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | section 10, tt |
-| R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | section 10, ss |
+| R4 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on commit 3e2073c, the block before this one, with a supply meter on each instance | the split of the block before, design note 40 |
+| R5 | the lane bench at ss in `.ci/run` on a clean clone of commit 5db9623, the block before this one, with a supply meter on each energy group | the split of the block before, design note 40 |
 | R9 | `signoff sim signoff/tuslockrx.toml model --corner C` and the same for lane, on commit 2e54926 at tt, ss and ff (the lane benches on commit 7154f8a, whose lane bench differs only in printing no phase-response summary), six runs side by side on eight cores | section 8.3, the model's figures of section 8.1; its transistor figures equal those of R1 |
 | R10 | `.ci/run` on a clean clone of commit 46475a3 with an empty HOME and CI=true: the project's tests (995), then `signoff run` whole on both configurations | the same figures as R9 (855 compared, CPU times aside), and the CI time below |
 | R11 | `signoff sim signoff/tuslockrx.toml lane --corner C` on a clean clone of commit a7a216a at tt, ss and ff, side by side | the trained lane of section 8.1 and design note 52 |
@@ -530,6 +538,13 @@ Every figure above comes from one of the runs below.
 | R14 | the same as R13 on two cores (taskset -c 0,1) | the CI time below |
 | R16 | `.ci/run` on a clean clone of commit 8a36151 (the sequencer's failed-window paths counted in one place, design note 54) with an empty HOME and CI=true, on eight cores with nothing else running | section 9.2, and the CI time below |
 | R15 | make settle's bench (`signoff sim benches/settle/settle.toml settle --corner C`) on the working tree of commit 09fbc82, whose block is that of commit 437d3f2, at tt, ss and ff, with a scratch run of the same decks for the 2-code and end steps | section 7, design note 50 |
+| R17 | `signoff sim signoff/tuslockrx.toml lane --corner tt` on a clean clone of commit 7f7dd33, beside scratch runs | the CPU time of each deck (design note 56); every figure equal to R16's |
+| R18 | `.ci/run` on a clean clone of commit 6e27939 with an empty HOME and CI=true, on two cores (taskset -c 0,1, nice -10) while scratch runs and R19 used the other six | sections 8.1, 8.3, 9 and the CI time below |
+| R19 | `signoff run signoff/tuslockrx.toml --release` and `signoff run signoff/tuslockrx_ilo.toml --release` on a clean clone of commit 6e27939, on six cores (taskset -c 2-7, nice 19) | the release verdict in section 14 |
+| R20 | scratch decks of make density's bench at tt, with the extracted pulse generator changed one way a deck, 12 runs a duty (design note 57) | section 8.2 and the pending row ring_duty_shift |
+| R21 | scratch code sweeps of the DAC bench at the locked and crossed corners, with the ring and pulse generator extracted and the DAC from edited copies of its schematic, and the mismatch bench's DAC deck (design note 58) | section 12 |
+| R22 | scratch decks of the blocks bench's idle, pushing and clock decks at the crossed corners and tt on the drawn block, with edited copies of edge_det and swing_bias (design note 58) | section 12 |
+| R23 | the stress lane deck of the lane bench at tt, ss and ff on commit 7f7dd33 (the codes of R1), with each block group's supply behind a 5 mOhm resistor from the lane's rail (design note 59) | section 10 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -575,7 +590,7 @@ and its recorded attempts, and no release is cut while one stands.
 |---|---|---|
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
 | CI time | 219.4 to 232.3 CPU-minutes; 112 min 6 s on two cores (runs R13, R14) | the trained lanes add 31 CPU-minutes; the lane bench repeats the model bench's block runs |
-| ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); three operating splits left 0.74 to 1.06 % at tt, since the ring slows at 25 % and speeds up at 50 % |
+| ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); the ring's own response to the current swap and the switch node's dip at each swap are of about equal size (0.79 and 0.59 to 0.79 % at tt, run R20); the best attempt left 0.52 % with a weaker step and 0.82 % without (design note 57) |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | trained lane at ss: lock rule and lock kept | 7 of 18 words flagged (run R13) | the lane balances two trim steps above the model, whose late margin is 28 mV higher |
 | the model's 1010 ranges against the transistors' | 7, 6 and 7 bisection steps | the rows for a run of one bit come from pairs of edges, not from trains |
@@ -583,6 +598,6 @@ and its recorded attempts, and no release is cut while one stands.
 | the lane replay: centre phase at ff, outer margins at ss and ff, flagged words | 0.046 UI; 32.2 and 38.6 %; 3, 3 and 5 words apart | the phase at ff follows the PRBS7 range; the late margin's difference is not resolved |
 | PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the slips bunch at the 31- and 30-bit runs |
 | DAC settling before a count window | up to 4.4 counts (0.35 %) with the waits now used (run R15) | the DAC's cascode bias recovers over 200 to 300 ns; the model has no settling term |
-| crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C |
+| crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C; scratch fixes for the DAC span and the ff idle shift wait for the DAC's redraw and a full run (design note 58) |
 | energy by block at ff, and on this block | section 10 | the metered lane stalled at ff; the split is of the block before |
 | rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
