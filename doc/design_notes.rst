@@ -2575,7 +2575,10 @@ set by the last clock edge outside tolerance. A resistor on every one of the 18 
 at tt and ff in the unmetered time, where zero-volt sources on the same nodes stalled; why the
 resistors run where the sources did not was not found. make energy (benches/energy) runs the
 second way outside CI, at the code nearest 625 MHz of each corner's DAC sweep, and stops when the
-groups miss the lane's own meter by more than 0.1 %. The signed-off lane bench stays unmetered.
+groups miss the lane's own meter by more than 0.1 %. Run on commit 53971f6 at tt, ss and ff
+(run R24) it chose codes 16, 26 and 6 and printed the figures of R23 again, with the lane's
+10.117, 9.513 and 11.223 pJ/bit and the flags and margins of run R1. The signed-off lane bench
+stays unmetered.
 
 The split is given in datasheet section 10. Against the block before, at tt, the injection group
 falls by 0.63 and the ring group by 0.76 pJ/bit and clkbuf rises by 0.16, which together make the

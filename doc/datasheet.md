@@ -442,7 +442,8 @@ group below comes from the same stress lane deck with a 5 mOhm meter from the la
 group (design note 59), which leaves the lane's figures unchanged. Each group's energy is its mean
 signed supply current times the lane's rail over the narrow-injection window, so the charge that
 the DAC's capacitance hands back to the rippling rail is not counted twice, and the groups sum to
-the lane's own meter. Source: extracted, run R23 (make energy's deck at the codes of R1).
+the lane's own meter. Source: extracted, run R24 (make energy), equal to the scratch decks of run R23
+at every corner.
 
 | Block group | tt (pJ/bit) | ss (pJ/bit) | ff (pJ/bit) | Budget at tt (mA) |
 |---|---|---|---|---|
@@ -545,6 +546,7 @@ Every figure above comes from one of the runs below.
 | R21 | scratch code sweeps of the DAC bench at the locked and crossed corners, with the ring and pulse generator extracted and the DAC from edited copies of its schematic, and the mismatch bench's DAC deck (design note 58) | section 12 |
 | R22 | scratch decks of the blocks bench's idle, pushing and clock decks at the crossed corners and tt on the drawn block, with edited copies of edge_det and swing_bias (design note 58) | section 12 |
 | R23 | the stress lane deck of the lane bench at tt, ss and ff on commit 7f7dd33 (the codes of R1), with each block group's supply behind a 5 mOhm resistor from the lane's rail (design note 59) | section 10 |
+| R24 | make energy (`signoff sim benches/energy/energy.toml energy --corner C`) on commit 53971f6 at tt, ss and ff, at codes 16, 26 and 6 from each corner's DAC sweep; 10.9, 9.6 and 15.7 CPU-minutes | section 10 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -599,5 +601,4 @@ and its recorded attempts, and no release is cut while one stands.
 | PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the slips bunch at the 31- and 30-bit runs |
 | DAC settling before a count window | up to 4.4 counts (0.35 %) with the waits now used (run R15) | the DAC's cascode bias recovers over 200 to 300 ns; the model has no settling term |
 | crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C; scratch fixes for the DAC span and the ff idle shift wait for the DAC's redraw and a full run (design note 58) |
-| energy by block at ff, and on this block | section 10 | the metered lane stalled at ff; the split is of the block before |
 | rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
