@@ -2414,6 +2414,44 @@ lists wdata[0] with its load and one partially unannotated driver, and is one of
 inputs, beside a clean, a truncated and a garbled report and a missing file. No planted fault
 exercises these rows in CI.
 
+56. CI time, second pass
+========================
+
+Two cuts that change no figure were made to the `.ci/run` of design note 53. The flow now routes on
+two threads on every machine (FLOW_THREADS in benches/flow/run.py), so its routed result does not
+depend on the core count: on eight threads it took 18.4 CPU-minutes in run R16, on two 8.7 with
+every figure equal. make test runs the project's tests beside sign-off and prints their output
+after it, so that on two cores the tests no longer hold one core while the other waits.
+
+The table below gives where the lane bench's CPU goes at tt, from the CPU time that each deck
+writes (run R17, a lane bench at tt on a clean clone of commit 7f7dd33 beside scratch runs).
+
+============================================ ============
+Decks                                        CPU (min)
+============================================ ============
+DAC sweep, trim, CTLE, clock and pushing     3.6
+phase response, both modes (12 decks)        6.2
+training, probe and operating point          0.2
+stress lane, 340 bits                        10.4
+trained lane, 250 bits                       7.5
+whole bench                                  27.7
+============================================ ============
+
+The model bench at tt took 24.0 CPU-minutes in run R18: the phase response 6.4, the PRBS7 range
+trials 7.3, the 1010 range bisections 4.0 and the rest in single decks. Every deck of both benches
+is a figure's own simulation, so no further cut is possible without moving figures.
+
+`.ci/run` on a clean clone of commit 6e27939, limited to two cores (taskset -c 0,1, at nice -10
+while scratch runs and run R19 loaded the other six; run R18), passed in 101 min 22 s of wall time
+and 194.1 CPU-minutes (user 11516 s and system 131 s), within the 110 minutes and 200
+CPU-minutes budgeted. Its model and lane benches took 24.0, 24.1 and 24.6 and 28.3, 25.8 and 36.7
+CPU-minutes at tt, ss and ff, against 27.1 to 28.3 and 32.5 to 42.1 in run R13. They printed 936
+model and lane figures, every one equal to those of run R19 on the same commit, and the lane's at
+tt equal to R17's; R13's records are not in this checkout, so the comparison with it rests on the figures
+quoted in the datasheet, which R18 repeats. The same decks thus took about 15 % less CPU than in
+R13, whose eight cores were all busy with two CI runs, and the margin to both budgets is of the
+same order as that spread.
+
 57. The pulse-density shift at its cause
 ========================================
 

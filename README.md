@@ -36,17 +36,23 @@ training sequence, energy by block, area and crossed corners. The table below gi
 figures. Transistor figures come from the extracted ring, DAC and pulse generator with every
 other block from its schematic. They come from the model and lane benches on commit 2e54926
 (datasheet section 13, run R9), whose transistor figures equal those of commit 437d3f2 (run R1),
-and the training, trained-lane, logic and flow rows from `.ci/run` on a clean clone of commit
-56863fe (run R13). Of the 855 figures that R9 printed, R13 printed 843 again unchanged (CPU times
-aside); the 12 that differ are the training times and the PRBS31 drift run's. R13 ended SIGNOFF
-OPEN on the lane (every failed item on the pending list) and SIGNOFF PASS on the drawn block, with
-all five planted faults caught, in 51 min 48 s of wall time and 232.3 CPU-minutes on six cores
-shared with a two-core run of the same commit (run R14), which ended the same way in 112 min 6 s
-and 219.4 CPU-minutes; both are over the 200 CPU-minutes budgeted and R14 is over the 110 minutes
-aimed at for two cores, which the pending list records (ci_time). `.ci/run` on a clean clone of
-commit 8a36151 (run R16, eight cores, nothing else running) ended the same way with the same model
-and lane figures in 47 min 55 s and 232.1 CPU-minutes; the flow rows come from it. Figures in bold miss their limit and stand on the
-pending list, signoff/pending, with their reasons.
+and the training, trained-lane and logic rows from `.ci/run` on a clean clone of commit 56863fe
+(run R13). `.ci/run` on a clean clone of commit 6e27939, limited to two cores (run R18), printed
+the same model and lane figures and gives the flow rows. It ended SIGNOFF OPEN on the lane, 48 of
+59 rows met and the 11 failed all on the pending list, and SIGNOFF PASS on the drawn block, with
+all five planted faults caught and 1125 tests passed, in 101 min 22 s of wall time and 194.1
+CPU-minutes, within the 110 minutes and 200 CPU-minutes budgeted for two cores.
+
+The release run, `signoff run --release` on both configurations of commit 6e27939 (run R19),
+ended SIGNOFF FAIL on the lane and SIGNOFF PASS on the drawn block, so no release is cut. The
+lane's 11 unmet rows are lane_flagged_words (every corner), lane_trained_lock_rule_met and
+lane_trained_lock_kept (ss), lock_range_narrow_prbs7_transistors (ss), drift_slips_prbs31 (every
+corner), model_lock_1010_agreement (every corner), model_prbs7_range_agreement,
+model_prbs7_phase_agreement and lane_phase_agreement (ff), lane_outer_margin_agreement (ss and
+ff) and lane_flag_agreement (every corner). Each stands on the pending list with its best figure,
+its analysis and its recorded attempts, and none carries out_of_reach yet. The crossed corners,
+the ring against pulse density and the DAC's settling are the project's own open items on the
+same list (datasheet section 14). Figures in bold in the table below miss their limit.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

@@ -411,7 +411,8 @@ on commit bb03035, whose logic and bench are those of run R13, rtl/README.rst se
 
 The logic is taken through the stock OpenROAD flow on sky130hd by benches/flow, and timed with
 OpenSTA on the routed design with its extracted parasitics at the slow and the fast library,
-with a derate of 5 % early and late. Source: run R16.
+with a derate of 5 % early and late, on two routing threads. Source: run R18, whose timing
+figures and cell count equal those of run R16 on eight threads.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -583,10 +584,20 @@ every fault caught, 1113 tests), printed the same 936 model and lane figures as 
 took 47 min 55 s of wall time and 232.1 CPU-minutes (user 13768 s and system 156 s) on eight
 cores. Its flow figures (section 9.2) come from the sequencer of design note 54.
 
+R18 ended SIGNOFF OPEN on the lane (48 of 59 rows met, the 4 new flow annotation rows among
+them, and the 11 failed all pending) and SIGNOFF PASS on the drawn block, with every planted fault
+caught and 1125 tests passed. It printed 936 model and lane figures, every one equal to those of
+R19, and the lane's at tt equal to R17's. It took 101 min 22 s of wall time and 194.1 CPU-minutes
+(user 11516 s and system 131 s) on two cores, within the 110 minutes and 200 CPU-minutes
+budgeted (design note 56). R19's run of the lane's configuration took 88 min 52 s and 195.2
+CPU-minutes on six cores beside R18 and scratch runs; its verdict is given in section 14.
+
 ## 14. Open items
 
 The items below are not met. Each stands on the pending list (signoff/pending) with its reason
-and its recorded attempts, and no release is cut while one stands.
+and its recorded attempts, and no release is cut while one stands. The release run on both
+configurations of commit 6e27939 (run R19) ended SIGNOFF FAIL on the lane, with 48 of its 59 rows
+met and 11 unmet, each of them in the table below, and SIGNOFF PASS on the drawn block. No unmet row carries out_of_reach yet, so none may stand at a release.
 
 | Item | Figure | Reason |
 |---|---|---|
