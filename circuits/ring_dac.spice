@@ -66,7 +66,7 @@ XD2S  vdd       off2    n2s       vss sky130_fd_pr__nfet_01v8 w=2    l=0.15     
 * because the diode and the outputs sit at different drain voltages. L=8
 * units doubled the gate load and slowed the DAC after a code change (design
 * note 29).
-XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=272 mult=272  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit of the output arrays; 272 puts 625 MHz near code 19 at tt on the drawn block (design note 44)
+XPR   vbp       vbp     vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=4    m=272 mult=272  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit of the output arrays; 272 puts 625 MHz near code 16 at tt on the drawn block
 
 * cascode gate biases
 * Every switch is also the cascode of its branch. Without them the DAC
