@@ -2570,7 +2570,8 @@ raises their resistance, and the ring sees the step path's wiring through it; th
 injp and injn do not move. Four times the leaker (XMKuc, XMKud, XMKdc, XMKdd at m=4) gives 0.187
 and 0.211 % at the two ff, 105 C corners, 0.036 % at tt (0.035 before) and moves the centre
 clock by +0.004 UI at tt and +0.011 UI at ff, 105 C. Twice the converter pairs' width made it
-worse (0.356 %). At ss, -40 C the idle shift (0.746 %) is all in wide mode, so it belongs to the
+worse (0.356 %), and twice the leaker gave 0.303 and 0.289 % (tt 0.036 %). At ss, -40 C the idle
+shift (0.746 %) is all in wide mode, so it belongs to the
 wide-mode trim of swing_bias and the leakers leave it unchanged.
 
 Pushing at ss, -40 C. Stepping one supply group at a time by 50 mV gives the ring with its swing
@@ -2622,3 +2623,34 @@ The split is given in datasheet section 10. Against the block before, at tt, the
 falls by 0.63 and the ring group by 0.76 pJ/bit and clkbuf rises by 0.16, which together make the
 lane's fall from 11.36 to 10.12 pJ/bit. The pulse generator draws nothing from vdd: its steered
 current flows through the ring's loads and counts with the ring.
+
+60. Attempts on the PRBS31 drift loop
+=====================================
+
+The drift_slips_prbs31 row (design note 51) had no attempt on the drift loop itself. Three were
+run on scratch copies of the model with the parameter files of run R18, at seed 1, where the
+project's model slips 13, 8 and 13 times at tt, ss and ff (datasheet section 13, run R26). They
+are model runs only; the logic bench was not run.
+
+========================================================= ======= ======= =======
+Drift loop                                                tt      ss      ff
+========================================================= ======= ======= =======
+as built (drift limit of 2 flags)                         13      8       13
+drift limit of 1 flag (DRIFT_LIMIT of word_monitor)       11      4       21
+limit of 1 and a trim step of half size                   10      8       18
+trim step of half size, limit of 2                        14      not run not run
+========================================================= ======= ======= =======
+
+The table gives the slips in 1e6 bits. Seeds 2 and 3 at tt gave 10 and 9 slips with the lower
+limit against 14 and 14 as built. The half step would need a third trim bit in the DAC and a
+wider trim in the sequencer and registers, so it was only modelled, as half the measured trim step.
+
+A change of the loop alone cannot reach 0 in this run. The ring starts 1 % off, and in the settle
+the early and late samples, about 0.25 UI from the centre, register no flag, so the first slip
+comes in the 31-bit run of ones before the loop has anything to act on. Most flags then come from
+slips: at tt every one of the 34 flagged words lies within 40 words of a slip. During a slip the
+phase passes the crossing inside a long run, so the first flags after it are often late and step
+the trim the wrong way (3 of 9 steps at tt). With the lower limit this runs away at ff, where
+the ring reaches -2.3 % with 16 slips in the first 1600 judged bits. The model's drift run also
+begins with the whole 1 % at trim 0, where the logic runs its balance trim in ACQ before TRACK;
+that start is not modelled yet. The row stays on signoff/pending.

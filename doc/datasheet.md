@@ -548,6 +548,7 @@ Every figure above comes from one of the runs below.
 | R22 | scratch decks of the blocks bench's idle, pushing and clock decks at the crossed corners and tt on the drawn block, with edited copies of edge_det and swing_bias (design note 58) | section 12 |
 | R23 | the stress lane deck of the lane bench at tt, ss and ff on commit 7f7dd33 (the codes of R1), with each block group's supply behind a 5 mOhm resistor from the lane's rail (design note 59) | section 10 |
 | R24 | make energy (`signoff sim benches/energy/energy.toml energy --corner C`) on commit 53971f6 at tt, ss and ff, at codes 16, 26 and 6 from each corner's DAC sweep; 10.9, 9.6 and 15.7 CPU-minutes | section 10 |
+| R26 | the model's PRBS31 drift run (model/estimate.py drift_prbs31) on scratch copies of the model with changed drift loops, on the parameter files of R18, seed 1 (design note 60) | the pending row drift_slips_prbs31 |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -609,7 +610,7 @@ met and 11 unmet, each of them in the table below, and SIGNOFF PASS on the drawn
 | the model's 1010 ranges against the transistors' | 7, 6 and 7 bisection steps | the rows for a run of one bit come from pairs of edges, not from trains |
 | the model's PRBS7 range and ring phase at ff | 1.25 % apart; unlocked on transistors at 1.02 % fast | as above; the transistors' fast side is 0.625 % |
 | the lane replay: centre phase at ff, outer margins at ss and ff, flagged words | 0.046 UI; 32.2 and 38.6 %; 3, 3 and 5 words apart | the phase at ff follows the PRBS7 range; the late margin's difference is not resolved |
-| PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the slips bunch at the 31- and 30-bit runs |
+| PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the first slip comes in the 31-bit run before the loop sees a flag, and three changes of the loop left 10 to 21 (design note 60) |
 | DAC settling before a count window | up to 4.4 counts (0.35 %) with the waits now used (run R15) | the DAC's cascode bias recovers over 200 to 300 ns; the model has no settling term |
 | crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C; scratch fixes for the DAC span and the ff idle shift wait for the DAC's redraw and a full run (design note 58) |
 | rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
