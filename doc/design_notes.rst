@@ -2587,7 +2587,23 @@ clkbuf +0.074, the edge detector +0.018 and the ring's lock -0.017 UI. Within cl
 stage follows the UI (+0.006 UI), while the converter adds 0.036 UI and the two inverters
 0.033 UI. Because ss, -40 C sits at +0.087 and ff, 105 C at -0.021 UI, 0.108 UI apart, no fixed
 change of clkbuf's trim can put both within 0.05 UI, and its CMOS part must spread less over the
-corners. The leakers above move ss, -40 C to +0.091 UI. No variant aimed at it was run.
+corners. The leakers above move ss, -40 C to +0.091 UI.
+
+Two scratch copies of clkbuf were run in the same clock deck. The first doubled every device of
+the eight converters (tail m=6 to m=12 on the same bias, the other devices twice as wide so the
+levels stay) and raised the trim capacitor to about 180 fF to re-centre tt: +0.034 UI at ss,
+-40 C, -0.024 at tt and +0.051 at ff, 105 C, 1.71 V, which misses, because at 98 fF the replica is
+already near its delay limit and more trim only cuts its swing. The second doubled the converters
+alone: +0.024 UI at ss, -40 C, -0.037 at tt, -0.019 and -0.006 at ff, 105 C, -0.038 at ss, 105 C
+with low passives, and -0.026 and -0.027 at the ss and ff corners of sign-off, every one within
+0.05 UI. At ss and tt the converter swings nearly rail to rail and its delay follows its current,
+so doubling it takes 0.047 to 0.056 UI off; at ff and 105 C the converter never fully switches
+and its delay follows the replica, so the change moves it by at most 0.016 UI. It costs clkbuf
+current, 4.04 mA at tt against 2.45 mA, over clkbuf's 3.0 mA budget though far inside the lane's
+energy limit, slows the ring by 0.1 to 0.2 % at the same code, and leaves the phase spacing at
+ss, -40 C (0.044 UI) unchanged. The model, lane and PRBS7 benches were not run with it, and sf,
+-40 C was not run. Taking each converter from the next replica stage would shift every clock by
+0.125 UI and was not tried.
 
 59. Energy by block on the triode-load block
 ============================================

@@ -515,9 +515,10 @@ R21 and R22). A DAC with its fixed offset cut from 5 to 1.875 uA and its last di
 reaches 625 MHz with two codes to spare at every locked and crossed corner, with steps of 0.96 to
 1.42 % and 1.26 % worst under mismatch at tt; and four times the edge detector's converter
 leakers bring the idle shift at ff and 105 C to 0.187 and 0.211 %. Both move every lane and model
-figure, so they wait for the DAC's redraw and one full run of every bench. Pushing and the centre
-clock at ss and -40 C are traced to the ring core's swing loop and to clkbuf's CMOS stages, with
-no fix yet. Under mismatch the ring at one code spreads by 8.6 to 11.6 % at sf and -40 C, so the
+figure, so they wait for the DAC's redraw and one full run of every bench. Doubling clkbuf's
+converters brings the centre clock within 0.05 UI at every corner run (+0.024 UI at ss and
+-40 C), at 1.6 mA more clkbuf current at tt. Pushing at ss and -40 C is traced to the ring core's
+swing loop, with no fix yet. Under mismatch the ring at one code spreads by 8.6 to 11.6 % at sf and -40 C, so the
 spare codes above hold for nominal devices.
 
 ## 13. Runs
@@ -545,7 +546,7 @@ Every figure above comes from one of the runs below.
 | R19 | `signoff run signoff/tuslockrx.toml --release` and `signoff run signoff/tuslockrx_ilo.toml --release` on a clean clone of commit 6e27939, on six cores (taskset -c 2-7, nice 19) | the release verdict in section 14 |
 | R20 | scratch decks of make density's bench at tt, with the extracted pulse generator changed one way a deck, 12 runs a duty (design note 57) | section 8.2 and the pending row ring_duty_shift |
 | R21 | scratch code sweeps of the DAC bench at the locked and crossed corners, with the ring and pulse generator extracted and the DAC from edited copies of its schematic, and the mismatch bench's DAC deck (design note 58) | section 12 |
-| R22 | scratch decks of the blocks bench's idle, pushing and clock decks at the crossed corners and tt on the drawn block, with edited copies of edge_det and swing_bias (design note 58) | section 12 |
+| R22 | scratch decks of the blocks bench's idle, pushing and clock decks at the crossed corners, tt, ss and ff on the drawn block, with edited copies of edge_det, swing_bias and clkbuf (design note 58) | section 12 |
 | R23 | the stress lane deck of the lane bench at tt, ss and ff on commit 7f7dd33 (the codes of R1), with each block group's supply behind a 5 mOhm resistor from the lane's rail (design note 59) | section 10 |
 | R24 | make energy (`signoff sim benches/energy/energy.toml energy --corner C`) on commit 53971f6 at tt, ss and ff, at codes 16, 26 and 6 from each corner's DAC sweep; 10.9, 9.6 and 15.7 CPU-minutes | section 10 |
 | R26 | the model's PRBS31 drift run (model/estimate.py drift_prbs31) on scratch copies of the model with changed drift loops, on the parameter files of R18, seed 1 (design note 60) | the pending row drift_slips_prbs31 |
