@@ -613,5 +613,5 @@ met and 11 unmet, each of them in the table below, and SIGNOFF PASS on the drawn
 | the lane replay: centre phase at ff, outer margins at ss and ff, flagged words | 0.046 UI; 32.2 and 38.6 %; 3, 3 and 5 words apart | the phase at ff follows the PRBS7 range; the late margin's difference is not resolved |
 | PRBS31 drift run on the model, through the longest runs | 13, 8 and 13 slips (run R13) | the model's slow PRBS7 side is 0.625 % short of the transistors'; the first slip comes in the 31-bit run before the loop sees a flag, and three changes of the loop left 10 to 21 (design note 60) |
 | DAC settling before a count window | up to 4.4 counts (0.35 %) with the waits now used (run R15) | the DAC's cascode bias recovers over 200 to 300 ns; the model has no settling term |
-| crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C; scratch fixes for the DAC span and the ff idle shift wait for the DAC's redraw and a full run (design note 58) |
+| crossed corners | section 12 | no code reaches 625 MHz at sf, -40 C; pushing, centre and idle shift at ss, -40 C; idle shift at ff, 105 C; scratch fixes for the DAC span, the ff idle shift and the centre clock wait for the DAC's redraw and a full run (design note 58) |
 | rms clock jitter, narrow (stretch) | 2.17 % UI at ss (model, run R9) | gates nothing |
