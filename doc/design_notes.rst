@@ -2450,7 +2450,12 @@ model and lane figures, every one equal to those of run R19 on the same commit, 
 tt equal to R17's; R13's records are not in this checkout, so the comparison with it rests on the figures
 quoted in the datasheet, which R18 repeats. The same decks thus took about 15 % less CPU than in
 R13, whose eight cores were all busy with two CI runs, and the margin to both budgets is of the
-same order as that spread.
+same order as that spread. The same run on commit 6d0784c, with make energy and its tests added
+and the machine otherwise quiet (run R25), passed in 96 min 43 s and 190.3 CPU-minutes (user
+11294 s and system 122 s) and printed the same 950 model, lane and flow figures as R18. No
+eight-core run was made after the cuts: R16's took 232.1 CPU-minutes with 18.4 of them in the
+flow, so under its conditions the whole run would take about 222, over the 200 budgeted, and the
+item stays on signoff/pending as ci_time.
 
 57. The pulse-density shift at its cause
 ========================================

@@ -41,7 +41,10 @@ and the training, trained-lane and logic rows from `.ci/run` on a clean clone of
 the same model and lane figures and gives the flow rows. It ended SIGNOFF OPEN on the lane, 48 of
 59 rows met and the 11 failed all on the pending list, and SIGNOFF PASS on the drawn block, with
 all five planted faults caught and 1125 tests passed, in 101 min 22 s of wall time and 194.1
-CPU-minutes, within the 110 minutes and 200 CPU-minutes budgeted for two cores.
+CPU-minutes, within the 110 minutes aimed at for two cores and the 200 CPU-minutes budgeted. The
+same on commit 6d0784c (run R25), which adds make energy, ended the same way with the same
+figures and 1134 tests in 96 min 43 s and 190.3 CPU-minutes. No eight-core run was made after
+the cuts, and the pending list keeps the CPU budget open on eight cores (ci_time).
 
 The release run, `signoff run --release` on both configurations of commit 6e27939 (run R19),
 ended SIGNOFF FAIL on the lane and SIGNOFF PASS on the drawn block, so no release is cut. The
