@@ -597,7 +597,8 @@ CPU-minutes on six cores beside R18 and scratch runs; its verdict is given in se
 R25 ended the same way (48 of 59 rows met, the 11 failed all pending, the drawn block passed,
 every fault caught, 1134 tests) with the same 950 model, lane and flow figures as R18, in 96 min
 43 s of wall time and 190.3 CPU-minutes (user 11294 s and system 122 s) on two cores. No
-eight-core run was made after the cuts of design note 56.
+eight-core run was made after the cuts of design note 56. Commits after 6d0784c change only the
+documents, the reasons on signoff/pending and one comment in circuits/ring_dac.spice.
 
 ## 14. Open items
 
