@@ -9,10 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from rxbench import frontend, lane, ring, sources  # noqa: E402
 from rxbench.measure import MeasureError  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
+from layout.merge import logical_lines  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -34,16 +36,6 @@ GROUPS = {
 # ----------------------------------------------------------------------------
 # Metered lane top
 # ----------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def metered_top(text, top="lane", name="lane_metered"):
     """The lane top with one supply port a block group in place of vdd."""
     group_of = {cell: group for group, cells in GROUPS.items() for cell in cells}
