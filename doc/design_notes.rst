@@ -2675,3 +2675,17 @@ the trim the wrong way (3 of 9 steps at tt). With the lower limit this runs away
 the ring reaches -2.3 % with 16 slips in the first 1600 judged bits. The model's drift run also
 begins with the whole 1 % at trim 0, where the logic runs its balance trim in ACQ before TRACK;
 that start is not modelled yet. The row stays on signoff/pending.
+
+61. Small failures met on the way
+=================================
+
+Three slips were found while the changes above were made, each mended in its own commit.
+
+1. The first version of make test ran sign-off in a sub-make beside the tests, and the sub-make
+   ran the phony layout target a second time, redrawing and re-extracting the block. The dry run
+   showed it before commit. Both targets now share one recipe (SIGNOFF_BOTH) in one make.
+2. The last diode's comment in circuits/ring_dac.spice said that 272 units put 625 MHz near code
+   19 at tt; that was the figure of the 211-unit diode, not updated when commit 44616e1 changed
+   it, and every run since calibrates to code 16. The comment now says code 16.
+3. make energy carried its own copy of the continuation-line reader of layout/merge.py; it now
+   imports it. The copy was line for line the same, so no figure of run R24 depends on it.
