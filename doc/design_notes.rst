@@ -2457,6 +2457,11 @@ eight-core run was made after the cuts: R16's took 232.1 CPU-minutes with 18.4 o
 flow, so under its conditions the whole run would take about 222, over the 200 budgeted, and the
 item stays on signoff/pending as ci_time.
 
+`.ci/run` on a clean clone of commit 68527d5 on eight cores with nothing else running (run R27)
+then passed in 38 min 46 s of wall time and 192.4 CPU-minutes (user 11399 s and system 144 s),
+with the same verdicts, every fault caught and 1134 tests, so the budget holds on eight cores as
+well and ci_time is removed from signoff/pending.
+
 57. The pulse-density shift at its cause
 ========================================
 
