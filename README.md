@@ -43,8 +43,9 @@ the same model and lane figures and gives the flow rows. It ended SIGNOFF OPEN o
 all five planted faults caught and 1125 tests passed, in 101 min 22 s of wall time and 194.1
 CPU-minutes, within the 110 minutes aimed at for two cores and the 200 CPU-minutes budgeted. The
 same on commit 6d0784c (run R25), which adds make energy, ended the same way with the same
-figures and 1134 tests in 96 min 43 s and 190.3 CPU-minutes. No eight-core run was made after
-the cuts, and the pending list keeps the CPU budget open on eight cores (ci_time).
+figures and 1134 tests in 96 min 43 s and 190.3 CPU-minutes. On eight cores with nothing else
+running, `.ci/run` on a clean clone of commit 68527d5 (run R27) ended the same way in 38 min 46 s
+of wall time and 192.4 CPU-minutes.
 
 The release run, `signoff run --release` on both configurations of commit 6e27939 (run R19),
 ended SIGNOFF FAIL on the lane and SIGNOFF PASS on the drawn block, so no release is cut. The

@@ -551,6 +551,7 @@ Every figure above comes from one of the runs below.
 | R24 | make energy (`signoff sim benches/energy/energy.toml energy --corner C`) on commit 53971f6 at tt, ss and ff, at codes 16, 26 and 6 from each corner's DAC sweep; 10.9, 9.6 and 15.7 CPU-minutes | section 10 |
 | R26 | the model's PRBS31 drift run (model/estimate.py drift_prbs31) on scratch copies of the model with changed drift loops, on the parameter files of R18, seed 1 (design note 60) | the pending row drift_slips_prbs31 |
 | R25 | `.ci/run` on a clean clone of commit 6d0784c (make energy and its tests added to R18's commit) with an empty HOME and CI=true, on two cores (taskset -c 0,1, nice -10), the machine otherwise quiet | the CI time below |
+| R27 | `.ci/run` on a clean clone of commit 68527d5 (make energy reading continuation lines through layout/merge.py) with /usr/bin/time, on eight cores with nothing else running | the CI time below |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
 R3 ended SIGNOFF PASS, and its layout fault (a DAC copy array one unit short) was caught by the
@@ -596,9 +597,10 @@ budgeted (design note 56). R19's run of the lane's configuration took 88 min 52 
 CPU-minutes on six cores beside R18 and scratch runs; its verdict is given in section 14.
 R25 ended the same way (48 of 59 rows met, the 11 failed all pending, the drawn block passed,
 every fault caught, 1134 tests) with the same 950 model, lane and flow figures as R18, in 96 min
-43 s of wall time and 190.3 CPU-minutes (user 11294 s and system 122 s) on two cores. No
-eight-core run was made after the cuts of design note 56. Commits after 6d0784c change only the
-documents, the reasons on signoff/pending and one comment in circuits/ring_dac.spice.
+43 s of wall time and 190.3 CPU-minutes (user 11294 s and system 122 s) on two cores.
+R27 ended the same way (48 of 59 rows met, the 11 failed all pending, the drawn block passed,
+every fault caught, 1134 tests) in 38 min 46 s of wall time and 192.4 CPU-minutes (user 11399 s
+and system 144 s) on eight cores, within the 200 CPU-minutes budgeted.
 
 ## 14. Open items
 
@@ -610,7 +612,6 @@ met and 11 unmet, each of them in the table below, and SIGNOFF PASS on the drawn
 | Item | Figure | Reason |
 |---|---|---|
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
-| CI time on eight cores | about 222 CPU-minutes estimated from run R16 less the flow's cut; 190.3 and 194.1 CPU-minutes and 96 min 43 s and 101 min 22 s on two cores (runs R25, R18) | no eight-core run after the cuts; the same decks take about 15 % more CPU when all eight cores are busy (design note 56) |
 | ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); the ring's own response to the current swap and the switch node's dip at each swap are of about equal size (0.79 and 0.59 to 0.79 % at tt, run R20); the best attempt left 0.52 % with a weaker step and 0.82 % without (design note 57) |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | trained lane at ss: lock rule and lock kept | 7 of 18 words flagged (run R13) | the lane balances two trim steps above the model, whose late margin is 28 mV higher |
