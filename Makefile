@@ -15,7 +15,7 @@ CORNER      ?= tt
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle energy stage channel test pytest signoff pending clean
+.PHONY: setup layout lane model frontend logic mutants flow ilo crossed density settle energy startup stage channel test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -108,6 +108,14 @@ settle: layout
 	mkdir -p build/settle
 	for corner in tt ss ff; do \
 	  signoff sim benches/settle/settle.toml settle --corner $$corner --out build/settle/out_$$corner | tee build/settle/$$corner.txt; \
+	done
+
+# CAL's first window after power-up, rst_n released at several times after
+# the supply ramp, outside CI
+startup: layout
+	mkdir -p build/startup
+	for corner in tt ss ff; do \
+	  signoff sim benches/startup/startup.toml startup --corner $$corner --out build/startup/out_$$corner | tee build/startup/$$corner.txt; \
 	done
 
 channel: setup

@@ -86,8 +86,11 @@ _running = {}
 
 
 async def bring_up(dut, params=None, data=None, seed=1, trace=False, start_delay=None,
-                   ripple=True):
-    """Fresh lane model and reset; a second call in one case replaces the first."""
+                   ripple=True, stream=LaneStream):
+    """Fresh lane model and reset; a second call in one case replaces the first.
+
+    stream makes the lane model from (params, data, seed=, ripple=).
+    """
     clock = _running.get("clock")
     if clock is None or clock.done():
         _running["clock"] = Clock(dut.refclk, 8, unit="ns").start()
@@ -101,7 +104,7 @@ async def bring_up(dut, params=None, data=None, seed=1, trace=False, start_delay
 
     data = data or words.DataSource("prbs7")
     data.origin_s = now_s()
-    model = LaneStream(params or corner(), data, seed=seed, ripple=ripple)
+    model = stream(params or corner(), data, seed=seed, ripple=ripple)
     driver = LaneDriver(dut, model, seed=seed, trace=trace)
     driver.start_delay = start_delay
     driver.start()
