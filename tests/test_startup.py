@@ -34,29 +34,52 @@ def slow_start_edges(first=0.1e-6, start=0.6, span=0.5e-6, stop=1.2e-6, settled=
 # Decks
 # ----------------------------------------------------------------------------
 
+def ports():
+    return startup.clock_top(startup.lane.LANE.read_text())[1]
+
+
+def test_lane_top_leaves_out_the_word_back_end():
+    text, kept = startup.clock_top(startup.lane.LANE.read_text())
+    assert text.startswith(f".subckt {startup.TOP} ")
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert not set(cells) & set(startup.LEFT_OUT)
+    assert {"bias", "ring_dac", "ring", "clkbuf", "edge_det", "pulse_gen", "ctle"} <= set(cells)
+    assert cells.count("slicer") == 6
+    # the outputs of the back end are no longer ports; rstb still feeds the ring
+    assert "wclk" not in kept and "strobe" not in kept and "rstb" in kept
+    assert kept[-2:] == ["vdd", "vss"]
+
+
+def test_lane_top_without_its_back_end_fails():
+    text = startup.lane.LANE.read_text().replace("deser\n", "deser_missing\n")
+    with pytest.raises(MeasureError):
+        startup.clock_top(text)
+
+
 def test_start_up_deck_ramps_supply_reference_and_controls():
-    body = startup.deck_body(1.8, 0.6e-6, 1.6e-6, "d0.txt")
+    body = startup.deck_body(1.8, 0.6e-6, 1.6e-6, "d0.txt", ports())
     assert "Vsupply vdd_lane 0 pwl(0 0 2e-08 1.8000)" in body
     assert "Iref vdd_lane iref pwl(0 0 2e-08 5e-05)" in body
     # code 16 and trim 1: code4 and trim0 follow the supply, the other pins sit at 0 V
     assert "Ecode4 code4_s 0 vdd_lane 0 1" in body and "Vcode3 code3_s 0 0" in body
     assert "Etrim0 trim0_s 0 vdd_lane 0 1" in body and "Vtrim1 trim1_s 0 0" in body
-    for pin in ("inj_en", "wide", "strobe"):
+    for pin in ("inj_en", "wide"):
         assert f"V{pin} {pin}_s 0 0" in body
     assert "Vrelease release 0 pwl(0 0 6e-07 0 6.0005e-07 1)" in body
     assert "tran 5e-12 1.6e-06 0 2e-11" in body
     assert ".ic" not in body
+    assert f"rstb vdd_lane 0 {startup.TOP}" in body
 
 
 def test_reference_deck_starts_settled():
-    body = startup.deck_body(1.71, 2e-9, 250e-9, "reference.txt", ramp=False)
+    body = startup.deck_body(1.71, 2e-9, 250e-9, "reference.txt", ports(), ramp=False)
     assert "Vsupply vdd_lane 0 1.7100" in body
     assert "Iref vdd_lane iref 5e-05" in body
 
 
 def test_rstb_outside_the_run_fails():
     with pytest.raises(ValueError):
-        startup.deck_body(1.8, 2e-6, 1e-6, "x.txt")
+        startup.deck_body(1.8, 2e-6, 1e-6, "x.txt", ports())
 
 
 def test_every_deck_runs_until_the_ring_has_settled():

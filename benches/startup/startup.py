@@ -2,10 +2,11 @@
 # ============================================================================
 # startup.py    CAL's first window after power-up
 # ============================================================================
-# The whole lane (pads idle) is powered from zero: vdd and the 50 uA into
-# iref ramp up together in RAMP, the control pins follow vdd at RESET's
-# levels, and rstb rises RSTB_DELAY after rst_n, as the training logic does
-# it. Each start-up deck releases rst_n a time D after the ramp ends and runs
+# The lane (pads idle) is powered from zero: vdd and the 50 uA into iref
+# ramp up together in RAMP, the control pins follow vdd at RESET's levels,
+# and rstb rises RSTB_DELAY after rst_n, as the training logic does it. The
+# vote, retimer and deser are left out: they hang on the slicers, ck2 and the
+# ideal supply, never on a bias net, and they hold most of the lane's devices. Each start-up deck releases rst_n a time D after the ramp ends and runs
 # until its ring has settled; a reference deck starts from the operating
 # point. The training logic then runs CAL in Icarus on the corner's lane
 # model, its ring following the measured start-up, once for each D and once
@@ -30,6 +31,7 @@ from rxbench.measure import MeasureError  # noqa: E402
 from rxbench.modelrun import corner_name  # noqa: E402
 from rxbench.spice import Sim, SimError, corner_vdd  # noqa: E402
 from settle import edge_frequency, rising_edges  # noqa: E402
+from layout.merge import logical_lines  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -50,6 +52,9 @@ REFERENCE_STOP = 250e-9                  # s
 STEP, MAX_STEP = 5e-12, 20e-12           # s, as the lane bench
 LIMIT_PCT      = 1.0                     # free-running error after calibration
 WORKERS        = 4
+TIMEOUT        = 4 * 3600                # s of wall time a deck
+LEFT_OUT       = ("vote", "retimer", "deser")
+TOP            = "lane_clock"
 PARAMS         = HERE.parents[1] / "tests" / "cases" / "corners"
 
 SIGNALS = ["v(xlane.p0)", "v(xlane.p4)"]
@@ -68,7 +73,34 @@ def control_source(name, node, level):
     return f"{source}\nR{name} {node}_s {node} 1k"
 
 
-def deck_body(vdd, rstb_at, stop, out_file, ramp=True):
+def clock_top(text, top="lane"):
+    """The lane top without the LEFT_OUT blocks, as TOP, and its ports.
+
+    A port that only a left-out block used is dropped.
+    """
+    lines, inside, kept, dropped, ports = [], False, [], 0, None
+    for line in logical_lines(text):
+        low = line.lower().split()
+        if low[:2] == [".subckt", top]:
+            inside, ports = True, low[2:]
+        elif inside and low[:1] == [".ends"]:
+            inside = False
+        elif inside and low and low[0].startswith("x"):
+            if low[-1] in LEFT_OUT:
+                dropped += 1
+            else:
+                kept.append(low)
+    if ports is None or inside:
+        raise MeasureError(f"no complete subcircuit {top}")
+    if dropped != len(LEFT_OUT) or not kept:
+        raise MeasureError(f"{dropped} blocks left out of {top}, not {len(LEFT_OUT)}")
+    used = {net for words in kept for net in words[1:-1]}
+    ports = [port for port in ports if port in used]
+    lines = [f".subckt {TOP} {' '.join(ports)}"] + [" ".join(words) for words in kept] + [f".ends {TOP}"]
+    return "\n".join(lines) + "\n", ports
+
+
+def deck_body(vdd, rstb_at, stop, out_file, ports, ramp=True):
     """The lane with pads idle, powered by a ramp from zero (or settled), rstb rising at rstb_at."""
     if not 0 < rstb_at < stop:
         raise ValueError(f"rstb at {rstb_at!r} s must fall inside the run of {stop!r} s")
@@ -86,23 +118,20 @@ def deck_body(vdd, rstb_at, stop, out_file, ramp=True):
         text.append(control_source(f"code{bit}", f"code{bit}", (CODE >> bit) & 1))
     for bit in range(2):
         text.append(control_source(f"trim{bit}", f"trim{bit}", (TRIM >> bit) & 1))
-    for name in ("inj_en", "wide", "strobe"):
+    for name in ("inj_en", "wide"):
         text.append(control_source(name, name, 0))
     text.append(f"Vrelease release 0 pwl(0 0 {rstb_at:.6g} 0 {rstb_at + 50e-12:.6g} 1)\n"
                 "Brstb rstb_s 0 V=v(vdd_lane)*v(release)\nRrstb rstb_s rstb 1k")
-    words = " ".join(f"word{index}" for index in range(lane.WORD_BITS))
-    text.append("Xlane inp inn iref code0 code1 code2 code3 code4 trim0 trim1 wide inj_en rstb\n"
-                f"+ {words} wclk early late div0 div1 div2 strobe sack vdd_lane 0 lane")
-    for index in range(lane.WORD_BITS):
-        text.append(f"Cw{index} word{index} 0 5f")
-    text.append("Cwclk wclk 0 20f\nCearly early 0 5f\nClate late 0 5f")
+    if ports[-2:] != ["vdd", "vss"]:
+        raise MeasureError(f"{TOP} does not end in vdd vss: {' '.join(ports)}")
+    text.append(f"Xlane {' '.join(ports[:-2])} vdd_lane 0 {TOP}")
     text.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                 f"save {' '.join(SIGNALS)}\n"
                 f"tran {STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}\n"
                 f"let vd = {SIGNALS[0]} - {SIGNALS[1]}\n"
                 f"wrdata {out_file} vd\n"
                 "quit\n.endc")
-    return f".include {lane.LANE}\n.include {lane.CHANNEL}\n" + "\n".join(text) + "\n"
+    return "\n".join(text) + "\n"
 
 
 def release_time(delay):
@@ -115,16 +144,23 @@ def stop_time(delay):
     return max(rstb + MIN_RUN, RAMP + SETTLED_BY)
 
 
-def decks(vdd):
-    runs = {"reference": deck_body(vdd, REFERENCE_RSTB, REFERENCE_STOP, "reference.txt", ramp=False)}
-    runs.update({label(delay): deck_body(vdd, release_time(delay), stop_time(delay), f"{label(delay)}.txt")
+def decks(vdd, top):
+    """Deck bodies by name; top is the path of the lane top without the back end."""
+    text, ports = clock_top(lane.LANE.read_text())
+    Path(top).write_text("* lane top without vote, retimer and deser, written by benches/startup/startup.py\n"
+                         + text)
+    head = f".include {top}\n.include {lane.CHANNEL}\n"
+    runs = {"reference": head + deck_body(vdd, REFERENCE_RSTB, REFERENCE_STOP, "reference.txt", ports,
+                                          ramp=False)}
+    runs.update({label(delay): head + deck_body(vdd, release_time(delay), stop_time(delay),
+                                                f"{label(delay)}.txt", ports)
                  for delay in DELAYS})
     return runs
 
 
 def simulate(sim, name, body):
     """One deck in a worker process, so that its CPU log line is its own."""
-    sim.run(name, body)
+    sim.run(name, body, timeout=TIMEOUT)
     return name
 
 
@@ -211,7 +247,7 @@ def bench(sim, vdd, corner):
     params = PARAMS / f"{corner}.json"
     if not params.is_file():
         raise MeasureError(f"no parameter file {params}")
-    runs = decks(vdd)
+    runs = decks(vdd, Path(sim.workdir) / f"{TOP}.spice")
     with ProcessPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(simulate, sim, name, body) for name, body in runs.items()]
         for future in futures:
