@@ -202,7 +202,9 @@ module sequencer #(
             case (state)
 
             // ----------------------------------------------------------------
-            // bias settling with the ring held
+            // the DAC settles at code 16 with the ring held; the bias's own
+            // start-up after power-up is not covered here, but by rst_n held
+            // low (datasheet, section 7)
             // ----------------------------------------------------------------
             S_RESET: begin
                 rstb   <= 1'b0;

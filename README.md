@@ -135,7 +135,8 @@ The two commands below do all the set-up on a fresh machine.
 The Makefile also runs single benches at one corner (`make model`, `make ilo`, `make frontend`,
 `make logic`, `make flow`), the crossed corners, the pulse-density bench and the one-stage bench
 outside CI (`make crossed`, `make density`, `make stage`), the DAC's settling after a code step
-(`make settle`), the energy per bit of each block group (`make energy`), the review's mutants of the logic against its bench (`make mutants`), the drawing
+(`make settle`), the energy per bit of each block group (`make energy`), CAL's first window
+after power-up with rst_n released at three times after the supply ramp (`make startup`), the review's mutants of the logic against its bench (`make mutants`), the drawing
 and extraction (`make layout`) and the channel generator (`make channel`).
 
 ## 4. Contents
@@ -148,7 +149,7 @@ The folders of the project are listed below.
 | rtl/ | the training logic, one SystemVerilog module a file, and its document rtl/README.rst |
 | model/ | the bit-by-bit lane model, also run a word at a time against the logic bench (model/stream.py) |
 | channel/ | the channel generator and the netlist it writes |
-| benches/ | the bench script and its measurement package, the mismatch bench, the logic bench, the flow bench, the crossed-corner configuration and the benches outside CI (pulse density, DAC settling, energy by block, one ring stage) |
+| benches/ | the bench script and its measurement package, the mismatch bench, the logic bench, the flow bench, the crossed-corner configuration and the benches outside CI (pulse density, DAC settling, energy by block, start-up, one ring stage) |
 | flow/ | the logic's flow settings, constraints and timing script |
 | layout/ | the script that draws the oscillator block, the finger merge of its extraction, and the configuration that `signoff extract` reads |
 | signoff/ | the two configurations (the lane, and the drawn oscillator block), their locked limits and the pending list |

@@ -112,8 +112,9 @@ The injection has three settings, selected by inj_en and wide.
 | 1 | 1 | wide injection, acquisition | ACQ |
 | 1 | 0 | narrow injection, tracking | TRACK |
 
-A pulse swaps the two injected tails exactly, so the idle ring runs at the same frequency in
-all three settings (mode shift under 0.25 %, section 8.2). Registers 0 and 1 can override code,
+Against inj_en low, the idle ring moves by up to 0.56 % in wide injection and 0.14 % in narrow
+injection (section 8.3), so CAL's count, taken with inj_en low, holds for the idle ring in
+narrow injection but not in wide injection. Registers 0 and 1 can override code,
 trim, inj_en and wide while the sequencer runs on, and register 0 selects PRBS7 or PRBS31 for the
 generator and the checker.
 
@@ -265,7 +266,7 @@ centre clock is measured on 1010 sent at the ring's own free-running rate at the
 | wide range over narrow range, smaller sides | 2.25 | 2.33 | 2.2 | at least 1.5 |
 | lock range, narrow, PRBS7, low and high side (%) | 1.875, 1.25 | **1.875, 1.875** | 1.875, 0.625 | at least 2.5 at ss |
 | ring shift, edge held high against low, narrow and wide (%) | 0.009, 0.201 | 0.022, 0.142 | 0.013, 0.262 | under 0.3 |
-| idle shift between the injection settings (%) | 0.035 | 0.156 | 0.240 | under 0.3 |
+| idle shift between the injection settings, lock bench: edge_det driven directly on steady data, replica loads in place of clkbuf (%) | 0.035 | 0.156 | 0.240 | under 0.3 |
 | centre clock after the data crossing, 1010 at zero detuning (UI) | 0.512 | 0.529 | 0.476 | |
 | centre clock from the eye centre (UI) | +0.012 | +0.029 | -0.024 | within 0.05 |
 | clock phase spacing error (UI) | 0.029 | 0.028 | 0.028 | under 0.04 |
