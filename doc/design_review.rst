@@ -780,3 +780,9 @@ reading the model against the transistor records. G1 to G4 are built into the mo
      - medium
      - The recipe copies the eye whatever the rows say and then exits with the sign-off's status.
      - The Makefile's lane target; make lane on a clean clone.
+   * - G15
+     - rst_n released as a 20 ns supply ramp ends: CAL counts a ring still starting, keeps code
+       17 (+1.52 %) at tt.
+     - medium
+     - rst_n held low 1 us after vdd and iref are steady (datasheet section 7).
+     - make startup, run R28.

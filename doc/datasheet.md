@@ -78,7 +78,7 @@ samples word, early, late, div and sack on the rising edge of wclk. Its other pi
 | Pin | Direction | Width | Function |
 |---|---|---|---|
 | refclk | in | 1 | reference clock, 125 MHz |
-| rst_n | in | 1 | reset, active low, asserted asynchronously |
+| rst_n | in | 1 | reset, active low, asserted asynchronously; held low until vdd and iref have been steady for at least 1 us (section 7) |
 | addr, wdata, write | in | 3, 16, 1 | register port |
 | rdata | out | 16 | register read data, one refclk cycle after addr |
 | pattern | out | 10 | PRBS test pattern on refclk |
@@ -136,7 +136,21 @@ parentheses.
 
 ## 7. Training
 
-After rst_n is released the logic holds rstb low for 0.51 us of bias settling, then searches
+rst_n must stay low until vdd and iref have been steady for at least 1 us. The 0.51 us that
+RESET then holds rstb low covers the DAC at code 16, not the bias's start-up: the ring's tail
+current comes through the DAC's long-channel mirrors, whose gates the 50 uA charges after
+power-up. With vdd and iref ramped from zero in 20 ns and rst_n released at the end of the ramp,
+the ring starts 72, 197 and 134 ns after rstb and is within 0.1 % of its settled rate only 664,
+721 and 540 ns after rstb at tt, ss and ff, so CAL's first window counts 1167, 1017 and 1328
+against 1286, 1157 and 1420 settled; at tt CAL then keeps code 17, +1.52 % against the +-1 %
+limit (a recorded failing case). With rst_n released 0.5 us after the ramp the first window
+counts within one count of settled and CAL's error stays within +-0.49 % (at tt it keeps code 15
+of the tie with code 16); released 1 us after, CAL keeps the settled code 16, 26 and 6 with the
+settled count at every corner. Source: make startup, run R28, the ring, DAC and pulse generator
+extracted and the other blocks from their schematics (vote, retimer and deser left out), with CAL
+run in Icarus on the corner's lane model whose ring follows the measured start-up.
+
+After rst_n is released the logic holds rstb low for 0.51 us, then searches
 the DAC code MSB first with trim held at 1. Each trial counts ring cycles over a window of 256
 refclk periods (2.048 us) as five times the word clocks plus the change of div, so a window holds
 1280 counts at 625 MHz, and opens 64 ns after its code is set, or 256 ns after a step of 8 or 4
@@ -552,6 +566,7 @@ Every figure above comes from one of the runs below.
 | R24 | make energy (`signoff sim benches/energy/energy.toml energy --corner C`) on commit 53971f6 at tt, ss and ff, at codes 16, 26 and 6 from each corner's DAC sweep; 10.9, 9.6 and 15.7 CPU-minutes | section 10 |
 | R26 | the model's PRBS31 drift run (model/estimate.py drift_prbs31) on scratch copies of the model with changed drift loops, on the parameter files of R18, seed 1 (design note 60) | the pending row drift_slips_prbs31 |
 | R25 | `.ci/run` on a clean clone of commit 6d0784c (make energy and its tests added to R18's commit) with an empty HOME and CI=true, on two cores (taskset -c 0,1, nice -10), the machine otherwise quiet | the CI time below |
+| R28 | make startup's bench (`signoff sim benches/startup/startup.toml startup --corner C`) on commit fe94f1d at tt, ss and ff side by side; 83.5, 77.6 and 102.6 CPU-minutes | section 7 |
 | R27 | `.ci/run` on a clean clone of commit 68527d5 (make energy reading continuation lines through layout/merge.py) with /usr/bin/time, on eight cores with nothing else running | the CI time below |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
