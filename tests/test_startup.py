@@ -142,3 +142,17 @@ def test_settled_stream_runs_at_the_code():
     model.start(2e-9)
     word = model.next_word(16, 1, 0, 0)
     assert word.frequency_hz == pytest.approx(model.params.ring_frequencies_hz[16] * (1 + model.step))
+
+
+# ----------------------------------------------------------------------------
+# CAL's outcome
+# ----------------------------------------------------------------------------
+
+def test_cal_passes_only_in_acq_without_time_out_within_one_percent():
+    good = {"state": startup.ACQ, "cal_timeout": 0, "error_pct": 0.49}
+    assert startup.cal_passed(good)
+    assert not startup.cal_passed({**good, "error_pct": 1.52})
+    assert not startup.cal_passed({**good, "state": 4})
+    assert not startup.cal_passed({**good, "cal_timeout": 1})
+    with pytest.raises(KeyError):
+        startup.cal_passed({"state": startup.ACQ, "error_pct": 0.0})

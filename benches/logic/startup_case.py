@@ -14,7 +14,6 @@ from model import words
 from model.params import Params
 from model.stream import LaneStream
 
-REFCLK_S = 8e-9
 CAL_LIMIT_US = 20
 
 

@@ -6,7 +6,8 @@
 # ramp up together in RAMP, the control pins follow vdd at RESET's levels,
 # and rstb rises RSTB_DELAY after rst_n, as the training logic does it. The
 # vote, retimer and deser are left out: they hang on the slicers, ck2 and the
-# ideal supply, never on a bias net, and they hold most of the lane's devices. Each start-up deck releases rst_n a time D after the ramp ends and runs
+# ideal supply, never on a bias net, and they hold most of the lane's devices.
+# Each start-up deck releases rst_n a time D after the ramp ends and runs
 # until its ring has settled; a reference deck starts from the operating
 # point. The training logic then runs CAL in Icarus on the corner's lane
 # model, its ring following the measured start-up, once for each D and once
@@ -51,6 +52,7 @@ REFERENCE_FROM = 50e-9                   # s
 REFERENCE_STOP = 250e-9                  # s
 STEP, MAX_STEP = 5e-12, 20e-12           # s, as the lane bench
 LIMIT_PCT      = 1.0                     # free-running error after calibration
+ACQ            = 2                       # the state that a successful CAL enters
 WORKERS        = 4
 TIMEOUT        = 4 * 3600                # s of wall time a deck
 LEFT_OUT       = ("vote", "retimer", "deser")
@@ -78,7 +80,7 @@ def clock_top(text, top="lane"):
 
     A port that only a left-out block used is dropped.
     """
-    lines, inside, kept, dropped, ports = [], False, [], 0, None
+    inside, kept, dropped, ports = False, [], 0, None
     for line in logical_lines(text):
         low = line.lower().split()
         if low[:2] == [".subckt", top]:
@@ -241,6 +243,13 @@ def emit_cal(name, result):
     emit(f"{name}_code", result["code"])
     emit(f"{name}_error_pct", result["error_pct"])
     emit(f"{name}_state", result["state"])
+    emit(f"{name}_cal_timeout", result["cal_timeout"])
+
+
+def cal_passed(result):
+    """CAL ended in ACQ without its time-out, on a code within LIMIT_PCT of 625 MHz."""
+    return (result["state"] == ACQ and not result["cal_timeout"]
+            and abs(result["error_pct"]) <= LIMIT_PCT)
 
 
 def bench(sim, vdd, corner):
@@ -265,6 +274,8 @@ def bench(sim, vdd, corner):
     settled = run_cal(runner, build_dir.resolve(), "settled", params, first_edge=float(reference_edges[0]))
     emit("rstb_delay_us", settled["rstb_delay_s"] * 1e6)
     emit_cal("settled", settled)
+    if not cal_passed(settled):
+        raise MeasureError(f"CAL on the settled ring did not pass: {settled}")
 
     # A release that can't be judged is reported and the others still run;
     # the bench then fails.
@@ -286,7 +297,7 @@ def bench(sim, vdd, corner):
             print(f"release {name} not judged: {error}", file=sys.stderr, flush=True)
             failed.append(name)
             continue
-        kept = result["code"] == settled["code"] and abs(result["error_pct"]) <= LIMIT_PCT
+        kept = cal_passed(result) and result["code"] == settled["code"]
         emit(f"{name}_kept_settled_code", int(kept))
 
     emit("cpu_min", cpu_seconds() / 60)
