@@ -148,7 +148,9 @@ counts within one count of settled and CAL's error stays within +-0.49 % (at tt 
 of the tie with code 16); released 1 us after, CAL keeps the settled code 16, 26 and 6 with the
 settled count at every corner. Source: make startup, run R28, the ring, DAC and pulse generator
 extracted and the other blocks from their schematics (vote, retimer and deser left out), with CAL
-run in Icarus on the corner's lane model whose ring follows the measured start-up.
+run in Icarus on the corner's lane model whose ring follows the measured start-up. The errors
+are those of the kept code's frequency in the corner's parameter file (model), not a transistor
+run at that code.
 
 After rst_n is released the logic holds rstb low for 0.51 us, then searches
 the DAC code MSB first with trim held at 1. Each trial counts ring cycles over a window of 256
