@@ -2694,3 +2694,25 @@ Three slips were found while the changes above were made, each mended in its own
    it, and every run since calibrates to code 16. The comment now says code 16.
 3. make energy carried its own copy of the continuation-line reader of layout/merge.py; it now
    imports it. The copy was line for line the same, so no figure of run R24 depends on it.
+
+62. Failures met building make startup
+======================================
+
+Three failures were met while the start-up bench of datasheet section 7 was built (run R28).
+
+1. The first decks stopped at once with "unknown subckt lane": the deck body included the channel
+   but not circuits/lane.spice, which the lane bench adds in its own run call. The deck now
+   includes the top it instantiates.
+2. The whole lane at a 20 ps largest step took about 40 CPU-minutes a simulated microsecond with
+   the ring held and past 60 with it running (scratch decks of 100 ns at tt, 250 and 72 s of
+   CPU against 20 and 100 ps steps), so the start-up decks of 1.6 to 2.9 us would have needed
+   70 to 120 CPU-minutes each; the first launch was stopped, and the second ran past the hour
+   that a deck was then given (rxbench's default time-out) at every corner. Cause: the back end
+   (deser above all) holds most of the lane's devices and every step pays for them. Fix: the
+   decks leave out vote, retimer and deser, which hang on the slicers, ck2 and the ideal supply
+   and on no bias net (100 ns of the held lane then took 64 s, of the running lane 126 s), and a
+   deck may run four hours. A larger step was not taken, since every ring bench runs at 20 ps.
+3. Read again after R28, the bench counted a release as passed by its kept code and error alone,
+   so a CAL that ended in FAIL or with cal_timeout near the settled code would have passed, and
+   the settled CAL was not required to pass. Both now require ACQ without cal_timeout (commit
+   61dd27b). Every CAL run of R28 ended in ACQ, so its figures stand.
