@@ -2716,3 +2716,13 @@ Three failures were met while the start-up bench of datasheet section 7 was buil
    so a CAL that ended in FAIL or with cal_timeout near the settled code would have passed, and
    the settled CAL was not required to pass. Both now require ACQ without cal_timeout (commit
    61dd27b). Every CAL run of R28 ended in ACQ, so its figures stand.
+
+The closing `.ci/run` of this work (run R31, a clean clone of commit 3cdf5f2, eight cores, the
+machine otherwise quiet, empty HOME and CI=true) passed: SIGNOFF OPEN on the lane with 48 of 59
+rows met and the 11 failed all pending, SIGNOFF PASS on the drawn block, 1145 tests. It took
+1 h 09 min 23 s and 398.7 CPU-minutes (user 23748 s, system 173 s), against run R27's 38 min 46 s
+and 192.4 on the same benches, so the 200 CPU-minutes are missed again and ci_time is back on
+signoff/pending. The work per deck did not change, but its CPU did: the lane benches took 52.4,
+50.0 and 63.3 CPU-minutes and the model benches 57.5, 60.0 and 60.1 at tt, ss and ff, and one
+phase-response deck run alone afterwards took 108 s of CPU, against about 60 s when design note
+48 was written and 220 s inside R31. No cut was tried after R31.

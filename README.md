@@ -45,7 +45,10 @@ CPU-minutes, within the 110 minutes aimed at for two cores and the 200 CPU-minut
 same on commit 6d0784c (run R25), which adds make energy, ended the same way with the same
 figures and 1134 tests in 96 min 43 s and 190.3 CPU-minutes. On eight cores with nothing else
 running, `.ci/run` on a clean clone of commit 68527d5 (run R27) ended the same way in 38 min 46 s
-of wall time and 192.4 CPU-minutes.
+of wall time and 192.4 CPU-minutes. The same on commit 3cdf5f2 (run R31), on a machine whose
+decks now take 1.5 to 2.4 times the CPU they took in R27, ended the same way with 1145 tests in
+1 h 09 min 23 s and 398.7 CPU-minutes, over the 200 budgeted; the pending list keeps the CPU
+budget open (ci_time).
 
 The release run, `signoff run --release` on both configurations of commit 6e27939 (run R19),
 ended SIGNOFF FAIL on the lane and SIGNOFF PASS on the drawn block, so no release is cut. The

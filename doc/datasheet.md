@@ -569,6 +569,7 @@ Every figure above comes from one of the runs below.
 | R26 | the model's PRBS31 drift run (model/estimate.py drift_prbs31) on scratch copies of the model with changed drift loops, on the parameter files of R18, seed 1 (design note 60) | the pending row drift_slips_prbs31 |
 | R25 | `.ci/run` on a clean clone of commit 6d0784c (make energy and its tests added to R18's commit) with an empty HOME and CI=true, on two cores (taskset -c 0,1, nice -10), the machine otherwise quiet | the CI time below |
 | R28 | make startup's bench (`signoff sim benches/startup/startup.toml startup --corner C`) on commit fe94f1d at tt, ss and ff side by side; 83.5, 77.6 and 102.6 CPU-minutes | section 7 |
+| R31 | `.ci/run` on a clean clone of commit 3cdf5f2 with an empty HOME and CI=true and /usr/bin/time, on eight cores with nothing else running | the CI time below |
 | R27 | `.ci/run` on a clean clone of commit 68527d5 (make energy reading continuation lines through layout/merge.py) with /usr/bin/time, on eight cores with nothing else running | the CI time below |
 | R8 | `.ci/run` on a clean clone of commit 94012d6 with an empty HOME and CI=true: the project's tests, then `signoff run` whole on both configurations (benches model, lane, frontend, mismatch, logic and flow, and the five planted faults) | sections 8.6 and 9, and the same figures as R1 and R3 |
 
@@ -618,7 +619,10 @@ every fault caught, 1134 tests) with the same 950 model, lane and flow figures a
 43 s of wall time and 190.3 CPU-minutes (user 11294 s and system 122 s) on two cores.
 R27 ended the same way (48 of 59 rows met, the 11 failed all pending, the drawn block passed,
 every fault caught, 1134 tests) in 38 min 46 s of wall time and 192.4 CPU-minutes (user 11399 s
-and system 144 s) on eight cores, within the 200 CPU-minutes budgeted.
+and system 144 s) on eight cores, within the 200 CPU-minutes budgeted. R31 ended the same way
+(48 of 59, the 11 failed all pending, the drawn block passed, 1145 tests) in 1 h 09 min 23 s of
+wall time and 398.7 CPU-minutes (user 23748 s and system 173 s) on eight cores, over the 200
+budgeted: its decks, unchanged since R27, each took 1.5 to 2.4 times the CPU (design note 62).
 
 ## 14. Open items
 
@@ -631,6 +635,7 @@ met and 11 unmet, each of them in the table below, and SIGNOFF PASS on the drawn
 |---|---|---|
 | lock range, narrow, PRBS7 | 1.875 % at ss on both sides | the ring runs on at its own rate through the pattern's seven-bit runs; an ideal edge detector reaches 0.247 and 0.292 UI of wander at +-2.5 % |
 | ring against pulse density | 1.17, 1.02 and 0.92 % | measured outside CI (make density); the ring's own response to the current swap and the switch node's dip at each swap are of about equal size (0.79 and 0.59 to 0.79 % at tt, run R20); the best attempt left 0.52 % with a weaker step and 0.82 % without (design note 57) |
+| CI time | 398.7 CPU-minutes and 1 h 09 min 23 s on eight cores (run R31) | the decks, unchanged since run R27 (192.4 CPU-minutes), took 1.5 to 2.4 times the CPU; no cut tried after R31 (design note 62) |
 | flagged words in the detuned lane | 22, 22 and 14 words | Adler phase at 1 % detuning on the short side of the PRBS7 range |
 | trained lane at ss: lock rule and lock kept | 7 of 18 words flagged (run R13) | the lane balances two trim steps above the model, whose late margin is 28 mV higher |
 | the model's 1010 ranges against the transistors' | 7, 6 and 7 bisection steps | the rows for a run of one bit come from pairs of edges, not from trains |
